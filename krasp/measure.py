@@ -1,0 +1,71 @@
+"""Measurements on simulated waveforms: edges, frequency, phase, power, spur, lock."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be 1-D arrays of one length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time must not decrease")
+    return time, value
+
+
+def crossings(time, value, level, direction="rise"):
+    """Times at which value crosses level, linearly interpolated.
+
+    direction is 'rise', 'fall' or 'both'.
+    """
+    time, value = _check(time, value)
+    if direction not in ("rise", "fall", "both"):
+        raise MeasurementError(f"unknown direction {direction!r}")
+    above = value >= level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    if direction == "rise":
+        change = change[above[change + 1]]
+    elif direction == "fall":
+        change = change[~above[change + 1]]
+    v0, v1 = value[change], value[change + 1]
+    t0, t1 = time[change], time[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency from the first and last edge inside [start, stop]."""
+    edges = np.asarray(edges, dtype=float)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} edges are too few for a frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def average(time, value, start, stop):
+    """Time average of value over [start, stop] by the trapezoid rule."""
+    time, value = _check(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g}..{stop:g} lies outside the run "
+                               f"{time[0]:g}..{time[-1]:g}")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Power drawn from a supply whose source current is current.
+
+    ngspice gives a voltage source's current flowing from its + node through
+    the source, so a supply that delivers power shows a negative current.
+    """
+    return -vdd * average(time, current, start, stop)

@@ -1,0 +1,186 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+
+# Two ngspice processes per bench, so that signoff's own parallel corners do
+# not oversubscribe the machine.
+WORKERS = 2
+
+WIRE_FF = 0.15
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+    header: Path
+    netlist: Path
+    rundir: Path
+    seed: str = ""
+    extra: dict = field(default_factory=dict)
+
+
+def corner_from_env(env=None):
+    env = os.environ if env is None else env
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+              "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE", "SIGNOFF_HEADER",
+              "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in needed if not env.get(name)]
+    if missing:
+        raise SimulationError("environment lacks " + ", ".join(missing)
+                              + " (run the bench through signoff)")
+    header = Path(env["SIGNOFF_HEADER"])
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    return Corner(
+        name=env["SIGNOFF_CORNER"],
+        process=env["SIGNOFF_PROCESS"],
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        res_scale=float(env["SIGNOFF_RES_SCALE"]),
+        cap_scale=float(env["SIGNOFF_CAP_SCALE"]),
+        header=header,
+        netlist=netlist,
+        rundir=Path(env["SIGNOFF_DIR"]),
+        seed=env.get("SIGNOFF_SEED", ""),
+    )
+
+
+def preamble(corner, wire_scale=1.0, temp=None, includes=()):
+    """Header, netlist and levels above, as the first lines of a deck."""
+    lines = [f".include {corner.header}"]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines.append(f".param wire_scale={wire_scale:g}")
+    lines.append(f".include {corner.netlist}")
+    for name in includes:
+        path = Path(name)
+        if not path.is_absolute():
+            path = CIRCUITS / name if (CIRCUITS / name).exists() else ROOT / name
+        if not path.is_file():
+            raise SimulationError(f"missing include {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+# ngspice prints "name = value" for .meas and for print of a scalar
+MEAS_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\b", re.M)
+FATAL = re.compile(r"(timestep too small|singular matrix|simulation aborted|"
+                   r"Error:|error on line|unknown subckt|could not find|"
+                   r"no such vector|doAnalyses: )", re.I)
+
+
+@dataclass
+class Result:
+    name: str
+    folder: Path
+    values: dict
+    log: str
+
+    def wave(self, filename="wave.txt"):
+        return read_wrdata(self.folder / filename)
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi = OSDI.replace("$PDK_ROOT", pdk)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def run(corner, name, deck, expect=(), timeout=None):
+    """Run one deck in its own folder and return the printed scalars.
+
+    Every name in expect must be printed exactly once with a finite value,
+    because a failed .meas keeps its old value and an aborted ASAP7 run can
+    still exit with code 0.
+    """
+    folder = corner.rundir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / "deck.sp"
+    if not deck.lstrip().startswith("*"):
+        deck = f"* {name}\n" + deck
+    if not deck.rstrip().endswith(".end"):
+        deck = deck.rstrip() + "\n.end\n"
+    path.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice is not on PATH") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice did not finish") from exc
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {folder}/run.log")
+    bad = FATAL.search(log)
+    if bad:
+        raise SimulationError(f"{name}: '{bad.group(0)}' in {folder}/run.log")
+    values = {}
+    counts = {}
+    for key, text in MEAS_LINE.findall(log):
+        key = key.lower()
+        counts[key] = counts.get(key, 0) + 1
+        values[key] = float(text)
+    for key in expect:
+        key = key.lower()
+        if counts.get(key, 0) != 1:
+            raise SimulationError(f"{name}: '{key}' printed {counts.get(key, 0)} times")
+        if not np.isfinite(values[key]):
+            raise SimulationError(f"{name}: '{key}' is not finite")
+    return Result(name, folder, values, log)
+
+
+def run_many(corner, jobs, timeout=None):
+    """jobs: list of (name, deck, expect). Results come back in job order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run, corner, name, deck, expect, timeout)
+                   for name, deck, expect in jobs]
+        return [future.result() for future in futures]
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = [name.lower() for name in handle.readline().split()]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable data") from exc
+    if data.shape[0] < 2 or data.shape[1] != len(names) or not names or names[0] != "time":
+        raise SimulationError(f"{path}: {data.shape} does not match {names}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def wrdata_lines(filename, vectors):
+    """Control lines that write vectors with their names on the first line."""
+    return ["set wr_vecnames", "set wr_singlescale",
+            f"wrdata {filename} " + " ".join(vectors)]
