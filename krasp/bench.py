@@ -6,6 +6,7 @@ import math
 import sys
 import time
 
+from krasp.measure import MeasurementError
 from krasp.spice import SimulationError, corner_from_env
 
 # bench name: (module in krasp.benches, keyword arguments of its run())
@@ -19,6 +20,7 @@ BENCHES = {
     "pfd": ("pfd", {}),
     "divider": ("divider", {}),
     "loop": ("loop", {}),
+    "loop_behavioural": ("loop_behavioural", {}),
 }
 
 
@@ -36,7 +38,7 @@ def main(argv=None):
         corner = corner_from_env()
         module = importlib.import_module(f"krasp.benches.{module_name}")
         figures = module.run(corner, **options)
-    except SimulationError as exc:
+    except (SimulationError, MeasurementError) as exc:
         print(f"{args.bench}: {exc}", file=sys.stderr)
         return 1
     missing = [name for name in module.FIGURES if name not in figures]

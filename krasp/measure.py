@@ -69,3 +69,52 @@ def supply_power(time, current, vdd, start, stop):
     the source, so a supply that delivers power shows a negative current.
     """
     return -vdd * average(time, current, start, stop)
+
+
+def edges_per_interval(edges, marks):
+    """Number of edges in each interval [marks[k], marks[k+1])."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise MeasurementError("need at least two marks")
+    if np.any(np.diff(marks) <= 0):
+        raise MeasurementError("marks must rise")
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
+def nearest_offsets(edges, marks):
+    """For each mark, the signed time from the mark to the nearest edge."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("need at least two edges")
+    index = np.clip(np.searchsorted(edges, marks), 1, edges.size - 1)
+    before = edges[index - 1]
+    after = edges[index]
+    nearest = np.where(marks - before <= after - marks, before, after)
+    return nearest - marks
+
+
+def reference_spur_dbc(edges, per_cycle, f_out):
+    """Reference spur from the edge times of a locked output.
+
+    The edges' deviation from a straight line is averaged at each of the
+    per_cycle positions inside a reference cycle, which leaves the
+    deterministic pattern. Its fundamental is a phase modulation of
+    2*pi*f_out*amplitude radians, and each sideband of a small PM lies at
+    20*log10(beta/2) below the carrier.
+    """
+    edges = np.asarray(edges, dtype=float)
+    cycles = edges.size // per_cycle
+    if cycles < 2:
+        raise MeasurementError(f"{edges.size} edges hold fewer than two reference cycles")
+    edges = edges[: cycles * per_cycle]
+    count = np.arange(edges.size)
+    slope, intercept = np.polyfit(count, edges, 1)
+    error = edges - (intercept + slope * count)
+    pattern = error.reshape(cycles, per_cycle).mean(axis=0)
+    harmonic = 2.0 / per_cycle * np.sum(pattern * np.exp(-2j * np.pi * np.arange(per_cycle) / per_cycle))
+    beta = 2 * np.pi * f_out * np.abs(harmonic)
+    if beta == 0:
+        return -np.inf
+    return 20 * np.log10(beta / 2)

@@ -1,0 +1,270 @@
+"""Closed loop in sub-sampling mode: preset trim, lock, window and a reference step."""
+
+import time
+
+import numpy as np
+
+from krasp import lock, measure
+from krasp.measure import MeasurementError
+from krasp.spice import BENCHES, SimulationError, preamble, run as run_deck, wrdata_lines
+
+FIGURES = ["locked", "spur_dbc", "power_mw", "preset_residual_pct", "initial_error_ps",
+           "error_mean_ps", "error_spread_ps", "settled_after_step", "cycle_counts_ok",
+           "path_offset_ps", "band", "vctrl_preset_v", "vctrl_lock_v", "trim_runs",
+           "loop_seconds"]
+
+F_OUT = 4.0e9
+N_DIV = 16
+T_REF = N_DIV / F_OUT
+T_RING = 1 / F_OUT
+
+START_ERROR = 6e-12          # ring lags the sampler's lock point at t = 0
+REFERENCE_STEP = 6e-12
+SETTLE_CYCLES = 37
+WINDOW_CYCLES = 20
+AFTER_STEP_CYCLES = 30
+LEAD_IN = 2e-9               # first reference edge no earlier than this
+
+TRIM_TIME = 20e-9
+TRIM_FROM = 4e-9             # frequency read from here to the end
+TRIM_TOLERANCE = 5e-5        # 0.005 %
+TRIM_RUNS = 6
+KVCO_GUESS = 2.5e9           # Hz/V, replaced by the secant after two runs
+PROBE_OFFSETS = np.arange(-45e-12, 46e-12, 10e-12)
+SAMPLE_DELAY_GUESS = 25e-12  # ref_in to sampling instant, refined by the probe run
+HOLD_READ = 1.5e-9           # held difference read this long after each edge
+
+MAX_STEP = 2e-12
+EDGE = 20e-12                # reference rise and fall, 10 to 90 %
+REF_SOURCE_OHMS = 100
+
+SUBSAMPLING = {"ss_en": 1, "cp_en": 1, "dz_en": 1, "dz": 15, "preset_en": 0, "en": 1}
+OPEN_LOOP = {"ss_en": 0, "cp_en": 0, "dz_en": 1, "dz": 15, "preset_en": 0, "en": 1}
+
+
+def control_range(vdd):
+    return (0.2, vdd - 0.2)
+
+
+def reference_pwl(edges, vdd, stop):
+    """Rising edges at the given times (50 % point), falling half a period later."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) < T_REF / 2) or edges[0] < EDGE:
+        raise SimulationError("reference edges must be spaced and start after one edge time")
+    half = EDGE / 0.8 / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + T_REF / 2
+        points += [(edge - half, 0.0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    points.append((max(stop, points[-1][0] + EDGE), 0.0))
+    return " ".join(f"{t * 1e12:.4f}p {v:g}" for t, v in points)
+
+
+def control_sources(controls, band, vdd):
+    lines = []
+    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    bits.update({f"dz{k}": (controls["dz"] >> k) & 1 for k in range(4)})
+    for name in ("en", "ss_en", "cp_en", "dz_en", "preset_en"):
+        bits[name] = controls[name]
+    for name, bit in bits.items():
+        lines.append(f"v_{name} {name} 0 {vdd if bit else 0:g}")
+    return lines
+
+
+# TRANSISTOR DECK
+
+class TransistorLoop:
+    includes = ["ring.sp", "divider.sp", "krasp_analog.sp", BENCHES / "lane_load.sp"]
+    tap = "v(xdut.tap0)"
+    hold = ("v(xdut.hold_p)", "v(xdut.hold_n)")
+    pfd_ref = "v(xdut.ref)"
+    output = "v(ph0)"
+    supply = "i(vdd)"
+
+    def __init__(self, corner):
+        self.corner = corner
+        from krasp import divmeas
+        from krasp.benches import ring as ring_bench
+        self.divider_ic = divmeas.divider_ic
+        self.ring_ic = ring_bench.start_ic
+
+    def deck(self, band, vctrl, controls, ref_edges, stop, record):
+        vdd = self.corner.vdd
+        lines = [f"* krasp loop band {band}", preamble(self.corner, includes=self.includes),
+                 f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}"]
+        lines += control_sources(controls, band, vdd)
+        lines.append(f"vref ref_src 0 pwl({reference_pwl(ref_edges, vdd, stop)})")
+        lines.append(f"rref ref_src ref_in {REF_SOURCE_OHMS}")
+        phases = " ".join(f"ph{k}" for k in range(10))
+        lines.append(f"xdut ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en "
+                     f"ss_en cp_en preset_en {phases} div vctrl vdd 0 krasp_analog")
+        for k in range(10):
+            lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
+        ic = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xfilter.vint)={vctrl:.6f}"]
+        ic += self.ring_ic("xdut.xring", vdd)
+        ic += self.divider_ic("xdut.xdiv", 0, vdd)
+        lines.append(".ic " + " ".join(ic))
+        lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p")
+        lines += [".control", "run"] + wrdata_lines("wave.txt", record) + [".endc", ".end"]
+        return "\n".join(lines)
+
+    def vectors(self, closed):
+        vectors = [self.tap, "v(ref_in)", *self.hold, "v(div)", "v(vctrl)"]
+        if closed:
+            vectors += [self.pfd_ref, self.output, self.supply]
+        return vectors
+
+
+# MEASUREMENT
+
+def held_after(wave, hold, marks):
+    time_axis = wave["time"]
+    diff = wave[hold[0]] - wave[hold[1]]
+    reads = np.asarray(marks) + HOLD_READ
+    if reads[-1] > time_axis[-1]:
+        raise MeasurementError("run ends before the last held sample")
+    return np.interp(reads, time_axis, diff)
+
+
+def trim(loop, corner, band, vctrl, log):
+    """Open-loop runs of the loop netlist until the ring is within TRIM_TOLERANCE."""
+    vdd = corner.vdd
+    level = vdd / 2
+    low, high = control_range(vdd)
+    ref_edges = LEAD_IN + T_REF * np.arange(int((TRIM_TIME - LEAD_IN) / T_REF))
+    history = []
+    for attempt in range(TRIM_RUNS):
+        deck = loop.deck(band, vctrl, OPEN_LOOP, ref_edges, TRIM_TIME, loop.vectors(False))
+        wave = run_deck(corner, f"trim{attempt}", deck).wave()
+        tap_edges = measure.crossings(wave["time"], wave[loop.tap], level, "rise")
+        f = measure.frequency(tap_edges, start=TRIM_FROM)
+        history.append((vctrl, f))
+        log(f"trim run {attempt}: vctrl {vctrl:.6f} V, {f / 1e9:.6f} GHz")
+        if abs(f / F_OUT - 1) < TRIM_TOLERANCE:
+            div_edges = measure.crossings(wave["time"], wave["v(div)"], level, "rise")
+            return vctrl, f, tap_edges, div_edges, history
+        if len(history) >= 2:
+            (v0, f0), (v1, f1) = history[-2], history[-1]
+            gain = (f1 - f0) / (v1 - v0)
+        else:
+            gain = KVCO_GUESS
+        if gain <= 0:
+            raise SimulationError(f"ring frequency does not rise with vctrl ({gain:g} Hz/V)")
+        vctrl = vctrl + (F_OUT - f) / gain
+        if not low <= vctrl <= high:
+            raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V, outside the control range")
+    raise SimulationError(f"preset trim did not converge in {TRIM_RUNS} runs: {history}")
+
+
+def extend(edges, count):
+    """The tap's edges continued as a straight line from the later half of the run."""
+    late = edges[edges.size // 2:]
+    index = np.arange(edges.size // 2, edges.size)
+    slope, intercept = np.polyfit(index, late, 1)
+    extra = intercept + slope * np.arange(edges.size, edges.size + count)
+    return np.concatenate([edges, extra])
+
+
+def probe(loop, corner, band, vctrl, tap_edges):
+    """Open-loop run with reference edges stepped across the guessed lock point.
+
+    It returns the tap-to-reference offset at which the held difference
+    crosses zero in this netlist.
+    """
+    level = corner.vdd / 2
+    edges = extend(tap_edges, PROBE_OFFSETS.size * N_DIV + N_DIV)
+    first = np.searchsorted(edges, LEAD_IN + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
+    marks = edges[first + N_DIV * np.arange(PROBE_OFFSETS.size)] - SAMPLE_DELAY_GUESS - PROBE_OFFSETS
+    stop = marks[-1] + T_REF
+    deck = loop.deck(band, vctrl, OPEN_LOOP, marks, stop, loop.vectors(False))
+    wave = run_deck(corner, "probe", deck).wave()
+    seen = measure.crossings(wave["time"], wave[loop.tap], level, "rise")
+    ref_marks = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
+    held = held_after(wave, loop.hold, ref_marks)
+    offsets = measure.nearest_offsets(seen, ref_marks)
+    return lock.lock_point_linear(offsets, held)
+
+
+def closed_edges(tap_edges, zero, div_edges, count):
+    """Reference edges START_ERROR ahead of the tap's lock point, nearest div.
+
+    The ring lags the sampler's lock point by START_ERROR, and the chosen tap
+    edge is the one nearest the first div edge, so the helper's PFD starts
+    inside its guard zone.
+    """
+    usable = tap_edges[tap_edges - zero - START_ERROR >= LEAD_IN]
+    first_div = div_edges[div_edges >= usable[0]]
+    if first_div.size == 0:
+        raise SimulationError("div did not toggle in the trim run")
+    start = usable[np.argmin(np.abs(usable - first_div[0]))]
+    start_edge = start - zero - START_ERROR
+    return start_edge + T_REF * np.arange(count), start_edge - first_div[0]
+
+
+def run(corner):
+    started = time.time()
+    messages = []
+    log = messages.append
+    loop = TransistorLoop(corner)
+    band, vctrl0 = choose_band(corner)
+    vctrl, f, tap_edges, div_edges, history = trim(loop, corner, band, vctrl0, log)
+    zero = probe(loop, corner, band, vctrl, tap_edges)
+
+    cycles = SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES
+    ref_edges, path_guess = closed_edges(tap_edges, zero, div_edges, cycles)
+    step_index = SETTLE_CYCLES + WINDOW_CYCLES
+    ref_edges[step_index:] += REFERENCE_STEP
+    stop = ref_edges[-1] + T_REF
+    deck = loop.deck(band, vctrl, SUBSAMPLING, ref_edges, stop, loop.vectors(True))
+    result = run_deck(corner, "closed", deck)
+    return judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f,
+                        history, started)
+
+
+def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, history, started):
+    vdd = corner.vdd
+    level = vdd / 2
+    wave = result.wave()
+    t = wave["time"]
+    ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")
+    if ref_marks.size != ref_edges.size:
+        raise MeasurementError(f"{ref_marks.size} reference edges seen, {ref_edges.size} placed")
+    tap_edges = measure.crossings(t, wave[loop.tap], level, "rise")
+    held = held_after(wave, loop.hold, ref_marks)
+    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + WINDOW_CYCLES)
+    start, stop = ref_marks[window.start], ref_marks[window.stop]
+    inside = (t >= start) & (t <= stop)
+    vctrl_wave = wave["v(vctrl)"][inside]
+    report = lock.judge(ref_marks, tap_edges, held, vctrl_wave.min(), vctrl_wave.max(),
+                        control_range(vdd), window, step_index, AFTER_STEP_CYCLES)
+
+    out_edges = measure.crossings(t, wave[loop.output], level, "rise")
+    out_edges = out_edges[(out_edges >= start) & (out_edges < stop)]
+    spur = measure.reference_spur_dbc(out_edges, N_DIV, F_OUT)
+    power = measure.supply_power(t, wave[loop.supply], vdd, start, stop)
+
+    pfd_ref = measure.crossings(t, wave[loop.pfd_ref], level, "rise")
+    div_edges = measure.crossings(t, wave["v(div)"], level, "rise")
+    path = measure.nearest_offsets(div_edges, pfd_ref[(pfd_ref >= start) & (pfd_ref < stop)])
+
+    return {
+        "locked": report.locked,
+        "spur_dbc": spur,
+        "power_mw": power * 1e3,
+        "preset_residual_pct": (f / F_OUT - 1) * 100,
+        "initial_error_ps": report.errors_ps[0],
+        "error_mean_ps": report.error_mean_ps,
+        "error_spread_ps": report.error_spread_ps,
+        "settled_after_step": report.settled_after_step,
+        "cycle_counts_ok": report.counts_ok,
+        "path_offset_ps": float(np.mean(path)) * 1e12,
+        "band": band,
+        "vctrl_preset_v": vctrl,
+        "vctrl_lock_v": float(np.mean(vctrl_wave)),
+        "trim_runs": len(history),
+        "loop_seconds": time.time() - started,
+    }
+
+
+def choose_band(corner):
+    raise SimulationError("band choice is not written yet")

@@ -1,0 +1,76 @@
+"""The loop bench's flow closed around behavioural oscillator, sampler and pump."""
+
+import time
+
+import numpy as np
+
+from krasp.benches import loop
+from krasp.spice import BENCHES, preamble, run as run_deck, wrdata_lines
+
+FIGURES = ["locked", "spur_dbc", "initial_error_ps", "error_mean_ps", "error_spread_ps",
+           "settled_after_step", "preset_residual_pct", "trim_runs"]
+
+# fitted by hand to the plan's gains: K_SS 40 mV/ps, K_d 0.64 uA/rad, 250 ps pulse
+VCO = {"f0": 3.99e9, "kvco": 2.5e9, "v0": 0.35, "slope": 2.3}
+GM = 6.4e-6
+PULSE_DELAY = 0.5e-9
+PULSE_WIDTH = 250e-12
+
+
+class BehaviouralLoop:
+    tap = "v(p0)"
+    hold = ("v(hold_p)", "v(hold_n)")
+    pfd_ref = "v(ref_in)"
+    output = "v(p0)"
+    supply = "i(vdd)"
+
+    def __init__(self, corner):
+        self.corner = corner
+
+    def deck(self, band, vctrl, controls, ref_edges, stop, record):
+        vdd = self.corner.vdd
+        params = " ".join(f"{key}={value:g}" for key, value in VCO.items())
+        pulse = loop.reference_pwl(np.asarray(ref_edges) + PULSE_DELAY, vdd, stop)
+        gm = GM if controls["ss_en"] else 0.0
+        lines = [
+            "* krasp behavioural loop",
+            preamble(self.corner, includes=[BENCHES / "behavioural.sp"]),
+            f"vdd vdd 0 {vdd:g}",
+            f"vpreset preset_en 0 0",
+            f"vref ref_src 0 pwl({loop.reference_pwl(ref_edges, vdd, stop)})",
+            f"rref ref_src ref_in {loop.REF_SOURCE_OHMS}",
+            f"brefb refb 0 v={{{vdd:g} - v(ref_in)}}",
+            f"vpulse pulse 0 pwl({pulse})",
+            f"xvco vctrl p0 p5 div vdd 0 vco_behav {params}",
+            "xsampler refb p0 p5 hold_p hold_n 0 sampler_behav",
+            f"xgm hold_p hold_n pulse vctrl vdd 0 gm_pump_behav gm={gm:g}",
+            "xfilter vctrl preset_en vdd 0 loop_filter",
+            f".ic v(vctrl)={vctrl:.6f} v(xfilter.vint)={vctrl:.6f} v(xvco.phase)=0",
+            f".tran 1p {stop * 1e9:.4f}n 0 {loop.MAX_STEP * 1e12:g}p",
+            ".control", "run", *wrdata_lines("wave.txt", record), ".endc", ".end",
+        ]
+        return "\n".join(lines)
+
+    def vectors(self, closed):
+        vectors = [self.tap, "v(ref_in)", *self.hold, "v(div)", "v(vctrl)"]
+        if closed:
+            vectors.append(self.supply)
+        return vectors
+
+
+def run(corner):
+    started = time.time()
+    model = BehaviouralLoop(corner)
+    vctrl0 = VCO["v0"]
+    vctrl, f, tap_edges, div_edges, history = loop.trim(model, corner, 0, vctrl0, print)
+    zero = loop.probe(model, corner, 0, vctrl, tap_edges)
+    cycles = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES + loop.AFTER_STEP_CYCLES
+    ref_edges, _ = loop.closed_edges(tap_edges, zero, div_edges, cycles)
+    step_index = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES
+    ref_edges[step_index:] += loop.REFERENCE_STEP
+    stop = ref_edges[-1] + loop.T_REF
+    deck = model.deck(0, vctrl, loop.SUBSAMPLING, ref_edges, stop, model.vectors(True))
+    result = run_deck(corner, "closed", deck)
+    figures = loop.judge_closed(corner, model, result, ref_edges, step_index, 0, vctrl, f,
+                                history, started)
+    return {name: figures[name] for name in FIGURES}

@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from krasp import lock
+from krasp.measure import MeasurementError
+
+T_REF = 4e-9
+T_RING = T_REF / 16
+SLOPE = -40e-3 / 1e-12
+
+
+def run(errors_ps, offset_ps=20.0, extra_edge_cycle=None):
+    """Edges of a ring whose p0 crossing sits errors_ps off the lock point."""
+    cycles = len(errors_ps)
+    ref = 1e-9 + T_REF * np.arange(cycles)
+    edges = []
+    for k in range(cycles):
+        start = ref[k] + (offset_ps + errors_ps[k]) * 1e-12
+        edges.extend(start + T_RING * np.arange(16))
+        if k == extra_edge_cycle:
+            edges.append(start + 0.5 * T_RING)
+    held = SLOPE * np.asarray(errors_ps) * 1e-12
+    return ref, np.sort(edges), held
+
+
+def settled_run(mean=0.5):
+    errors = np.concatenate([6 * np.exp(-np.arange(40) / 6), np.full(20, 0.0), 6 * np.exp(-np.arange(30) / 6)])
+    return errors + mean
+
+
+def judge(errors, **kwargs):
+    ref, edges, held = run(errors, **kwargs)
+    return lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(40, 60), 60, 30)
+
+
+def test_locked_run_passes_and_finds_offset():
+    report = judge(settled_run(0.0))
+    assert report.locked == 1
+    assert report.offset_ps == pytest.approx(20.0, abs=0.01)
+    assert report.errors_ps[0] == pytest.approx(6.0, abs=0.01)
+
+
+def test_offset_sign_follows_held_slope():
+    ref, edges, held = run(settled_run(0.0), offset_ps=-15.0)
+    report = lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(40, 60), 60, 30)
+    assert report.offset_ps == pytest.approx(-15.0, abs=0.01)
+
+
+def test_extra_ring_cycle_fails():
+    report = judge(settled_run(0.0), extra_edge_cycle=45)
+    assert report.counts_ok == 0 and report.locked == 0
+
+
+def test_wandering_phase_fails():
+    errors = settled_run(0.0)
+    errors[50] += 3.0
+    report = judge(errors)
+    assert report.error_spread_ps == pytest.approx(3.0, abs=0.2)
+    assert report.locked == 0
+
+
+def test_unsettled_after_step_fails():
+    errors = settled_run(0.0)
+    errors[80:] += 4.0
+    assert judge(errors).settled_after_step == 0
+
+
+def test_vctrl_out_of_range_fails_either_side():
+    ref, edges, held = run(settled_run(0.0))
+    for low, high in ((0.1, 0.4), (0.3, 0.6)):
+        report = lock.judge(ref, edges, held, low, high, (0.2, 0.5), slice(40, 60), 60, 30)
+        assert report.vctrl_ok == 0 and report.locked == 0
+
+
+def test_mismatched_inputs_fail():
+    ref, edges, held = run(settled_run(0.0))
+    with pytest.raises(MeasurementError):
+        lock.judge(ref, edges, held[:-1], 0.3, 0.4, (0.2, 0.5), slice(40, 60), 60, 30)
+    with pytest.raises(MeasurementError):
+        lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(40, 70), 60, 30)
+    with pytest.raises(MeasurementError):
+        lock.lock_point(np.zeros(10), np.zeros(10))
