@@ -66,7 +66,10 @@ def judge(ref_marks, tap_edges, held, vctrl_low, vctrl_high, control_range,
     zero = lock_point(offsets, held)
     errors = (offsets - zero) * 1e12
 
-    marks = ref_marks[window.start:window.stop + 1]
+    # count between points half a ring period off the lock point, so that an
+    # edge sitting on a reference edge is never split between two cycles
+    half_period = np.median(np.diff(ref_marks)) / PER_CYCLE / 2
+    marks = ref_marks[window.start:window.stop + 1] + zero + half_period
     counts = edges_per_interval(tap_edges, marks)
     counts_ok = int(np.all(counts == PER_CYCLE))
 

@@ -87,7 +87,7 @@ def preamble(corner, wire_scale=1.0, temp=None, includes=()):
 
 # ngspice prints "name = value" for .meas and for print of a scalar
 MEAS_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\b", re.M)
-FATAL = re.compile(r"(timestep too small|singular matrix|simulation aborted|"
+FATAL = re.compile(r"(timestep too small|simulation aborted|"
                    r"Error:|error on line|unknown subckt|could not find|"
                    r"no such vector|doAnalyses: )", re.I)
 

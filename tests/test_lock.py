@@ -80,3 +80,17 @@ def test_mismatched_inputs_fail():
         lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(40, 70), 60, 30)
     with pytest.raises(MeasurementError):
         lock.lock_point(np.zeros(10), np.zeros(10))
+
+
+def test_edges_on_the_reference_are_counted_once():
+    errors = settled_run(0.0)
+    ref, edges, held = run(errors, offset_ps=0.0)
+    edges = edges - 0.01e-12
+    report = lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(40, 60), 60, 30)
+    assert report.counts_ok == 1
+
+
+def test_mean_outside_linear_range_fails():
+    report = judge(settled_run(0.0) + 12.0)
+    assert report.error_mean_ps == pytest.approx(12.0, abs=0.01)
+    assert report.locked == 0

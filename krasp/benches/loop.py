@@ -35,7 +35,11 @@ SAMPLE_DELAY_GUESS = 25e-12  # ref_in to sampling instant, refined by the probe 
 HOLD_READ = 1.5e-9           # held difference read this long after each edge
 
 MAX_STEP = 2e-12
+BAND_RUN = 3e-9
 EDGE = 20e-12                # reference rise and fall, 10 to 90 %
+# tanh(k sin) edge: 10 to 90 % of the swing in EDGE
+EDGE_SHARPNESS = 2 * np.arctanh(0.8) * T_REF / (2 * np.pi * EDGE)
+SWITCH = 100e-12             # time constant of the shift and gate steps
 REF_SOURCE_OHMS = 100
 
 SUBSAMPLING = {"ss_en": 1, "cp_en": 1, "dz_en": 1, "dz": 15, "preset_en": 0, "en": 1}
@@ -58,6 +62,32 @@ def reference_pwl(edges, vdd, stop):
         points += [(edge - half, 0.0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
     points.append((max(stop, points[-1][0] + EDGE), 0.0))
     return " ".join(f"{t * 1e12:.4f}p {v:g}" for t, v in points)
+
+
+def reference_expression(edges, vdd):
+    """A square wave with tanh edges, rising at each of the given times.
+
+    The shape has no breakpoints: a PWL corner that fell on a ring edge
+    stopped ngspice with a vanishing time step. The wave is held low before
+    the first edge, and each edge's shift from the regular grid is switched
+    in a quarter period ahead of it, on the low plateau.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.abs(np.diff(edges) - T_REF) > T_REF / 8):
+        raise SimulationError("reference edges must lie about one period apart")
+    shifts = edges - T_REF * np.arange(edges.size)
+    sharp = EDGE_SHARPNESS
+    terms = [f"{shifts[0] * 1e12:.5f}p"]
+    for index in range(1, edges.size):
+        delta = shifts[index] - shifts[index - 1]
+        if abs(delta) > 1e-16:
+            at = edges[index] - T_REF / 4
+            terms.append(f"{delta * 1e12:.5f}p*(1+tanh((time-{at * 1e12:.4f}p)/{SWITCH * 1e12:g}p))/2")
+    shift = " + ".join(terms)
+    start = edges[0] - T_REF / 4
+    gate = f"(1+tanh((time-{start * 1e12:.4f}p)/{SWITCH * 1e12:g}p))/2"
+    wave = f"(1+tanh({sharp:g}*sin(2*pi*(time-({shift}))/{T_REF * 1e9:g}n)))/2"
+    return f"{vdd:g}*{wave}*{gate}"
 
 
 def control_sources(controls, band, vdd):
@@ -84,16 +114,15 @@ class TransistorLoop:
     def __init__(self, corner):
         self.corner = corner
         from krasp import divmeas
-        from krasp.benches import ring as ring_bench
         self.divider_ic = divmeas.divider_ic
-        self.ring_ic = ring_bench.start_ic
+        self.ring_ic = ring_ic
 
     def deck(self, band, vctrl, controls, ref_edges, stop, record):
         vdd = self.corner.vdd
         lines = [f"* krasp loop band {band}", preamble(self.corner, includes=self.includes),
                  f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}"]
         lines += control_sources(controls, band, vdd)
-        lines.append(f"vref ref_src 0 pwl({reference_pwl(ref_edges, vdd, stop)})")
+        lines.append(f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd)}}}")
         lines.append(f"rref ref_src ref_in {REF_SOURCE_OHMS}")
         phases = " ".join(f"ph{k}" for k in range(10))
         lines.append(f"xdut ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en "
@@ -101,9 +130,10 @@ class TransistorLoop:
         for k in range(10):
             lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
         ic = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xfilter.vint)={vctrl:.6f}"]
-        ic += self.ring_ic("xdut.xring", vdd)
-        ic += self.divider_ic("xdut.xdiv", 0, vdd)
+        ic += self.ring_ic("xdut", vdd)
         lines.append(".ic " + " ".join(ic))
+        # tap 3 starts low with this ring snapshot
+        lines += self.divider_ic("xdut.xdiv", 0, vdd, input_level=0)
         lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p")
         lines += [".control", "run"] + wrdata_lines("wave.txt", record) + [".endc", ".end"]
         return "\n".join(lines)
@@ -175,7 +205,7 @@ def probe(loop, corner, band, vctrl, tap_edges):
     edges = extend(tap_edges, PROBE_OFFSETS.size * N_DIV + N_DIV)
     first = np.searchsorted(edges, LEAD_IN + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
     marks = edges[first + N_DIV * np.arange(PROBE_OFFSETS.size)] - SAMPLE_DELAY_GUESS - PROBE_OFFSETS
-    stop = marks[-1] + T_REF
+    stop = marks[-1] + 0.75 * T_REF
     deck = loop.deck(band, vctrl, OPEN_LOOP, marks, stop, loop.vectors(False))
     wave = run_deck(corner, "probe", deck).wave()
     seen = measure.crossings(wave["time"], wave[loop.tap], level, "rise")
@@ -214,7 +244,7 @@ def run(corner):
     ref_edges, path_guess = closed_edges(tap_edges, zero, div_edges, cycles)
     step_index = SETTLE_CYCLES + WINDOW_CYCLES
     ref_edges[step_index:] += REFERENCE_STEP
-    stop = ref_edges[-1] + T_REF
+    stop = ref_edges[-1] + 0.75 * T_REF
     deck = loop.deck(band, vctrl, SUBSAMPLING, ref_edges, stop, loop.vectors(True))
     result = run_deck(corner, "closed", deck)
     return judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f,
@@ -266,5 +296,53 @@ def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, hi
     }
 
 
+def ring_ic(prefix, vdd):
+    """A snapshot of the running ring: p0 to p2 and p8, p9 high, the rest low."""
+    high = {0, 1, 2, 8, 9}
+    path = f"{prefix}." if prefix else ""
+    return [f"v({path}p{k})={vdd if k in high else 0:g}" for k in range(10)]
+
+
+def ring_deck(corner, band, vctrl, stop):
+    vdd = corner.vdd
+    nodes = " ".join(f"p{k}" for k in range(10))
+    lines = [f"* ring of the loop, band {band}",
+             preamble(corner, includes=["ring.sp", BENCHES / "lane_load.sp"]),
+             f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}", "ven en 0 {vdd}",
+             f"vctrl vctrl 0 {vctrl:.6f}",
+             *(f"v_band{k} band{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(5)),
+             "xbias en nbias pbias vdd 0 bias",
+             f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
+    for k in range(10):
+        lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer", f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
+                  f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
+    lines.append(".ic " + " ".join(ring_ic("", vdd)))
+    lines.append(f".tran 1p {stop * 1e9:.4f}n 0 1p")
+    lines += [".control", "run", *wrdata_lines("wave.txt", ["v(tap0)"]), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def ring_frequency(corner, band, vctrl):
+    wave = run_deck(corner, f"band{band}", ring_deck(corner, band, vctrl, BAND_RUN)).wave()
+    edges = measure.crossings(wave["time"], wave["v(tap0)"], corner.vdd / 2, "rise")
+    return measure.frequency(edges, start=BAND_RUN / 2)
+
+
 def choose_band(corner):
-    raise SimulationError("band choice is not written yet")
+    """Band nearest 4.0 GHz at mid-supply, found as the sequencer's search finds it."""
+    mid = corner.vdd / 2
+    seen = {}
+
+    def frequency_of(code):
+        if code not in seen:
+            seen[code] = ring_frequency(corner, code, mid)
+        return seen[code]
+
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if frequency_of(trial) <= F_OUT:
+            band = trial
+    candidates = [band] + ([band + 1] if band < 31 else [])
+    errors = [abs(frequency_of(code) - F_OUT) for code in candidates]
+    return candidates[int(np.argmin(errors))], mid

@@ -37,7 +37,7 @@ class BehaviouralLoop:
             preamble(self.corner, includes=[BENCHES / "behavioural.sp"]),
             f"vdd vdd 0 {vdd:g}",
             f"vpreset preset_en 0 0",
-            f"vref ref_src 0 pwl({loop.reference_pwl(ref_edges, vdd, stop)})",
+            f"bref ref_src 0 v={{{loop.reference_expression(ref_edges, vdd)}}}",
             f"rref ref_src ref_in {loop.REF_SOURCE_OHMS}",
             f"brefb refb 0 v={{{vdd:g} - v(ref_in)}}",
             f"vpulse pulse 0 pwl({pulse})",
@@ -68,7 +68,7 @@ def run(corner):
     ref_edges, _ = loop.closed_edges(tap_edges, zero, div_edges, cycles)
     step_index = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES
     ref_edges[step_index:] += loop.REFERENCE_STEP
-    stop = ref_edges[-1] + loop.T_REF
+    stop = ref_edges[-1] + 0.75 * loop.T_REF
     deck = model.deck(0, vctrl, loop.SUBSAMPLING, ref_edges, stop, model.vectors(True))
     result = run_deck(corner, "closed", deck)
     figures = loop.judge_closed(corner, model, result, ref_edges, step_index, 0, vctrl, f,
