@@ -2,9 +2,9 @@
 * 8-fin input pair holds the mismatch of each tap near 0.7 ps
 Nn1 mid in vss vss nmos_rvt l=20n nfin=8
 Np1 mid in vdd vdd pmos_rvt l=20n nfin=8
-* second stage sets the edge rate seen by the sampler
-Nn2 out mid vss vss nmos_rvt l=20n nfin=4
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
+* second stage at 2 fins slows the edge the sampler sees
+Nn2 out mid vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
 cw1 mid vss {0.15f*cap_scale*wire_scale}
 cw2 out vss {0.15f*cap_scale*wire_scale}
 .ends

@@ -1,5 +1,6 @@
 """Closed loop in sub-sampling mode: preset trim, lock, window and a reference step."""
 
+import sys
 import time
 
 import numpy as np
@@ -20,18 +21,19 @@ T_RING = 1 / F_OUT
 
 START_ERROR = 6e-12          # ring lags the sampler's lock point at t = 0
 REFERENCE_STEP = 6e-12
-SETTLE_CYCLES = 37
+SETTLE_CYCLES = 15
 WINDOW_CYCLES = 20
 AFTER_STEP_CYCLES = 30
 LEAD_IN = 2e-9               # first reference edge no earlier than this
 
-TRIM_TIME = 20e-9
+FIRST_TRIM_TIME = 12e-9
 TRIM_FROM = 4e-9             # frequency read from here to the end
 TRIM_TOLERANCE = 5e-5        # 0.005 %
 TRIM_RUNS = 6
 KVCO_GUESS = 2.5e9           # Hz/V, replaced by the secant after two runs
-PROBE_OFFSETS = np.arange(-45e-12, 46e-12, 10e-12)
-SAMPLE_DELAY_GUESS = 25e-12  # ref_in to sampling instant, refined by the probe run
+# the first probe edge only warms the sampler up and is not fitted
+PROBE_OFFSETS = np.concatenate([[0.0], np.arange(-40e-12, 41e-12, 10e-12)])
+SAMPLE_DELAY_GUESS = 30e-12  # ref_in to the tap's lock point, refined by the probe
 HOLD_READ = 1.5e-9           # held difference read this long after each edge
 
 MAX_STEP = 2e-12
@@ -131,6 +133,9 @@ class TransistorLoop:
             lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
         ic = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xfilter.vint)={vctrl:.6f}"]
         ic += self.ring_ic("xdut", vdd)
+        # boot capacitors charged as after a hold phase, with tap 0 high and tap 5 low
+        ic += [f"v(xdut.xsampler.bot_p)={vdd:g}", f"v(xdut.xsampler.top_p)={2 * vdd:g}",
+               "v(xdut.xsampler.bot_n)=0", f"v(xdut.xsampler.top_n)={vdd:g}"]
         lines.append(".ic " + " ".join(ic))
         # tap 3 starts low with this ring snapshot
         lines += self.divider_ic("xdut.xdiv", 0, vdd, input_level=0)
@@ -157,62 +162,69 @@ def held_after(wave, hold, marks):
 
 
 def trim(loop, corner, band, vctrl, log):
-    """Open-loop runs of the loop netlist until the ring is within TRIM_TOLERANCE."""
+    """Open-loop runs of the loop netlist until the ring is within TRIM_TOLERANCE.
+
+    From the second run on, the reference edges step across the guessed lock
+    point. They are placed on the previous run's tap edges, stretched to the
+    target frequency, which is close enough for a probe that only has to
+    reach into the sampler's linear range. The converged run then also gives
+    the tap-to-reference offset at which the held difference is zero.
+    """
     vdd = corner.vdd
     level = vdd / 2
     low, high = control_range(vdd)
-    ref_edges = LEAD_IN + T_REF * np.arange(int((TRIM_TIME - LEAD_IN) / T_REF))
     history = []
+    previous = None
     for attempt in range(TRIM_RUNS):
-        deck = loop.deck(band, vctrl, OPEN_LOOP, ref_edges, TRIM_TIME, loop.vectors(False))
+        if previous is None:
+            ref_edges = LEAD_IN + T_REF * np.arange(2)
+            stop = FIRST_TRIM_TIME
+        else:
+            ref_edges = probe_marks(previous, history[-1][1] / F_OUT)
+            stop = ref_edges[-1] + 0.75 * T_REF
+        deck = loop.deck(band, vctrl, OPEN_LOOP, ref_edges, stop, loop.vectors(False))
         wave = run_deck(corner, f"trim{attempt}", deck).wave()
-        tap_edges = measure.crossings(wave["time"], wave[loop.tap], level, "rise")
+        t = wave["time"]
+        tap_edges = measure.crossings(t, wave[loop.tap], level, "rise")
         f = measure.frequency(tap_edges, start=TRIM_FROM)
         history.append((vctrl, f))
         log(f"trim run {attempt}: vctrl {vctrl:.6f} V, {f / 1e9:.6f} GHz")
-        if abs(f / F_OUT - 1) < TRIM_TOLERANCE:
-            div_edges = measure.crossings(wave["time"], wave["v(div)"], level, "rise")
-            return vctrl, f, tap_edges, div_edges, history
-        if len(history) >= 2:
-            (v0, f0), (v1, f1) = history[-2], history[-1]
-            gain = (f1 - f0) / (v1 - v0)
-        else:
-            gain = KVCO_GUESS
-        if gain <= 0:
-            raise SimulationError(f"ring frequency does not rise with vctrl ({gain:g} Hz/V)")
-        vctrl = vctrl + (F_OUT - f) / gain
-        if not low <= vctrl <= high:
-            raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V, outside the control range")
+        converged = abs(f / F_OUT - 1) < TRIM_TOLERANCE
+        if converged and previous is not None:
+            ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")[1:ref_edges.size]
+            held = held_after(wave, loop.hold, ref_marks)
+            zero = lock.lock_point_linear(measure.nearest_offsets(tap_edges, ref_marks), held)
+            div_edges = measure.crossings(t, wave["v(div)"], level, "rise")
+            return vctrl, f, tap_edges, div_edges, zero, history
+        if not converged:
+            if len(history) >= 2 and history[-1][0] != history[-2][0]:
+                (v0, f0), (v1, f1) = history[-2], history[-1]
+                gain = (f1 - f0) / (v1 - v0)
+            else:
+                gain = KVCO_GUESS
+            if gain <= 0:
+                raise SimulationError(f"ring frequency does not rise with vctrl ({gain:g} Hz/V)")
+            vctrl = vctrl + (F_OUT - f) / gain
+            if not low <= vctrl <= high:
+                raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V, "
+                                      "outside the control range")
+        previous = tap_edges
     raise SimulationError(f"preset trim did not converge in {TRIM_RUNS} runs: {history}")
 
 
-def extend(edges, count):
-    """The tap's edges continued as a straight line from the later half of the run."""
-    late = edges[edges.size // 2:]
-    index = np.arange(edges.size // 2, edges.size)
+def probe_marks(previous, scale):
+    """Reference edges stepped across the guessed lock point."""
+    base = previous[0]
+    stretched = base + (previous - base) * scale
+    late = stretched[stretched.size // 2:]
+    index = np.arange(stretched.size // 2, stretched.size)
     slope, intercept = np.polyfit(index, late, 1)
-    extra = intercept + slope * np.arange(edges.size, edges.size + count)
-    return np.concatenate([edges, extra])
-
-
-def probe(loop, corner, band, vctrl, tap_edges):
-    """Open-loop run with reference edges stepped across the guessed lock point.
-
-    It returns the tap-to-reference offset at which the held difference
-    crosses zero in this netlist.
-    """
-    level = corner.vdd / 2
-    edges = extend(tap_edges, PROBE_OFFSETS.size * N_DIV + N_DIV)
-    first = np.searchsorted(edges, LEAD_IN + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
-    marks = edges[first + N_DIV * np.arange(PROBE_OFFSETS.size)] - SAMPLE_DELAY_GUESS - PROBE_OFFSETS
-    stop = marks[-1] + 0.75 * T_REF
-    deck = loop.deck(band, vctrl, OPEN_LOOP, marks, stop, loop.vectors(False))
-    wave = run_deck(corner, "probe", deck).wave()
-    seen = measure.crossings(wave["time"], wave[loop.tap], level, "rise")
-    ref_marks = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
-    held = held_after(wave, loop.hold, ref_marks)
-    offsets = measure.nearest_offsets(seen, ref_marks)
-    return lock.lock_point_linear(offsets, held)
+    needed = PROBE_OFFSETS.size * N_DIV + 2 * N_DIV
+    extended = np.concatenate([stretched, intercept + slope * np.arange(stretched.size,
+                                                                          stretched.size + needed)])
+    first = np.searchsorted(extended, LEAD_IN + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
+    picks = extended[first + N_DIV * np.arange(PROBE_OFFSETS.size)]
+    return picks - SAMPLE_DELAY_GUESS - PROBE_OFFSETS
 
 
 def closed_edges(tap_edges, zero, div_edges, count):
@@ -233,12 +245,13 @@ def closed_edges(tap_edges, zero, div_edges, count):
 
 def run(corner):
     started = time.time()
-    messages = []
-    log = messages.append
+
+    def log(message):
+        print(message, file=sys.stderr, flush=True)
+
     loop = TransistorLoop(corner)
     band, vctrl0 = choose_band(corner)
-    vctrl, f, tap_edges, div_edges, history = trim(loop, corner, band, vctrl0, log)
-    zero = probe(loop, corner, band, vctrl, tap_edges)
+    vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl0, log)
 
     cycles = SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES
     ref_edges, path_guess = closed_edges(tap_edges, zero, div_edges, cycles)

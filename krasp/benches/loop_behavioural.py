@@ -62,8 +62,7 @@ def run(corner):
     started = time.time()
     model = BehaviouralLoop(corner)
     vctrl0 = VCO["v0"]
-    vctrl, f, tap_edges, div_edges, history = loop.trim(model, corner, 0, vctrl0, print)
-    zero = loop.probe(model, corner, 0, vctrl, tap_edges)
+    vctrl, f, tap_edges, div_edges, zero, history = loop.trim(model, corner, 0, vctrl0, print)
     cycles = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES + loop.AFTER_STEP_CYCLES
     ref_edges, _ = loop.closed_edges(tap_edges, zero, div_edges, cycles)
     step_index = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES

@@ -1,0 +1,54 @@
+.subckt gm_pump hold_p hold_n pulse ss_en vctrl nbias vdd vss
+* ENABLE
+* minimum gates, pulse AND ss_en
+Nnnand_a enb pulse nand_mid vss nmos_rvt l=20n nfin=1
+Nnnand_b nand_mid ss_en vss vss nmos_rvt l=20n nfin=1
+Npnand_a enb pulse vdd vdd pmos_rvt l=20n nfin=1
+Npnand_b enb ss_en vdd vdd pmos_rvt l=20n nfin=1
+Nninv en enb vss vss nmos_rvt l=20n nfin=1
+Npinv en enb vdd vdd pmos_rvt l=20n nfin=1
+
+* TAIL BIAS
+* 4 uA from nbias, turned into a pmos gate for the tails
+Nnref pgate nbias vss vss nmos_rvt l=40n nfin=2
+Nppdiode pgate pgate vdd vdd pmos_rvt l=40n nfin=2
+Nptail_a src_a pgate vdd vdd pmos_rvt l=40n nfin=1
+Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1
+
+* DEGENERATED PAIR
+* pmos pair because the held common mode sits below mid-supply
+* lvt at 2 fins leaves the tails in saturation at ss
+Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2
+Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2
+* sets gm near 7.5 uS, and tracks the loop filter resistor
+rdeg src_a src_b {240k*res_scale}
+
+* SINK PATH
+* l=40n mirrors for output resistance, minimum switches for a small drain dump
+Nndn_diode dn_gate dn_gate vss vss nmos_rvt l=40n nfin=1
+Nndn_out dn_drain dn_gate vss vss nmos_rvt l=40n nfin=1
+Nndn_switch vctrl en dn_drain vss nmos_rvt l=20n nfin=1
+* drain rests at vss while off, so the node never floats
+Nndn_rest dn_drain enb vss vss nmos_rvt l=20n nfin=1
+
+* SOURCE PATH
+Nnup_diode up_mirror up_mirror vss vss nmos_rvt l=40n nfin=1
+Nnup_mirror up_gate up_mirror vss vss nmos_rvt l=40n nfin=1
+Npup_diode up_gate up_gate vdd vdd pmos_rvt l=40n nfin=1
+Npup_out up_drain up_gate vdd vdd pmos_rvt l=40n nfin=1
+Npup_switch vctrl enb up_drain vdd pmos_rvt l=20n nfin=1
+Npup_rest up_drain en vdd vdd pmos_rvt l=20n nfin=1
+
+cw_enb enb vss {0.15f*cap_scale*wire_scale}
+cw_en en vss {0.15f*cap_scale*wire_scale}
+cw_nand_mid nand_mid vss {0.15f*cap_scale*wire_scale}
+cw_pgate pgate vss {0.15f*cap_scale*wire_scale}
+cw_src_a src_a vss {0.15f*cap_scale*wire_scale}
+cw_src_b src_b vss {0.15f*cap_scale*wire_scale}
+cw_dn_gate dn_gate vss {0.15f*cap_scale*wire_scale}
+cw_dn_drain dn_drain vss {0.15f*cap_scale*wire_scale}
+cw_up_mirror up_mirror vss {0.15f*cap_scale*wire_scale}
+cw_up_gate up_gate vss {0.15f*cap_scale*wire_scale}
+cw_up_drain up_drain vss {0.15f*cap_scale*wire_scale}
+cw_vctrl vctrl vss {0.15f*cap_scale*wire_scale}
+.ends

@@ -1,0 +1,233 @@
+"""Stimulus and measurements of the sub-sampling detector benches."""
+
+import math
+
+import numpy as np
+
+from krasp.measure import MeasurementError, crossings
+
+RING_PERIOD = 250e-12
+REF_PERIOD = 4e-9
+VCO_RADIAN = RING_PERIOD / (2 * math.pi)
+
+
+# STIMULUS
+
+def pwl_text(points):
+    """PWL source arguments from (time, value) pairs, dropping repeated times."""
+    kept = []
+    for time, value in points:
+        if kept and time <= kept[-1][0]:
+            continue
+        kept.append((time, value))
+    if len(kept) < 2:
+        raise MeasurementError("a PWL source needs at least two points")
+    return " ".join(f"{time * 1e12:.4f}p {value:.5g}" for time, value in kept)
+
+
+def ring_rises(ref_times, delays, before=6, after=10):
+    """Rising crossings of p0, shifted by delays[k] around reference edge k.
+
+    The phase steps between windows fall in the track phase, well before the
+    next sampling edge.
+    """
+    if len(ref_times) != len(delays) or not len(ref_times):
+        raise MeasurementError("one delay per reference edge is needed")
+    rises = []
+    for index, (edge, delay) in enumerate(zip(ref_times, delays)):
+        first = -before if index else -int(edge // RING_PERIOD) + 1
+        rises += [edge + delay + step * RING_PERIOD for step in range(first, after)]
+    rises = np.array(rises)
+    if np.any(np.diff(rises) < RING_PERIOD / 2):
+        raise MeasurementError("delay steps too large for the ring windows")
+    return rises
+
+
+def trapezoid(rises, edge, high, invert=False):
+    """Points of a 50% duty trapezoid with 0-100% edges of the given width."""
+    low_level, high_level = (high, 0.0) if invert else (0.0, high)
+    points = [(0.0, low_level)]
+    for rise in rises:
+        fall = rise + RING_PERIOD / 2
+        points += [(rise - edge / 2, low_level), (rise + edge / 2, high_level),
+                   (fall - edge / 2, high_level), (fall + edge / 2, low_level)]
+    return points
+
+
+def reference(ref_times, edge, high):
+    """Reference pulses, high for half of REF_PERIOD from each edge."""
+    points = [(0.0, 0.0)]
+    for rise in ref_times:
+        fall = rise + REF_PERIOD / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high),
+                   (fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    return points
+
+
+# HELD VALUE FITS
+
+def _sorted_sweep(offsets, values):
+    offsets = np.asarray(offsets, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 3:
+        raise MeasurementError("a sweep needs at least three offsets with one value each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(values))):
+        raise MeasurementError("sweep holds a value that is not finite")
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], values[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("sweep repeats an offset")
+    return offsets, values
+
+
+def zero_crossing(offsets, values):
+    """Offset at which a falling sweep crosses zero, linearly interpolated.
+
+    Exactly one sign change is accepted, because the held difference falls
+    monotonically as the ring is delayed.
+    """
+    offsets, values = _sorted_sweep(offsets, values)
+    sign = np.sign(values)
+    change = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    change = change[~((sign[change] == 0) & (change > 0))]
+    if change.size != 1:
+        raise MeasurementError(f"sweep crosses zero {change.size} times")
+    index = change[0]
+    if values[index] < values[index + 1]:
+        raise MeasurementError("sweep rises through zero")
+    v0, v1 = values[index], values[index + 1]
+    if v0 == v1:
+        return offsets[index]
+    return offsets[index] + v0 * (offsets[index + 1] - offsets[index]) / (v0 - v1)
+
+
+def slope_at(offsets, values, centre, half_width):
+    """Least-squares slope of the points within half_width of centre."""
+    offsets, values = _sorted_sweep(offsets, values)
+    near = np.abs(offsets - centre) <= half_width
+    if np.count_nonzero(near) < 3:
+        raise MeasurementError(f"fewer than three points within {half_width:g} of {centre:g}")
+    slope, _ = np.polyfit(offsets[near], values[near], 1)
+    return slope
+
+
+def linear_range(offsets, values, centre, slope, tolerance=0.2):
+    """Smaller distance from centre, on either side, at which the sweep
+    departs from the line slope * (offset - centre) by tolerance of the line.
+    """
+    offsets, values = _sorted_sweep(offsets, values)
+    if slope == 0 or not math.isfinite(slope):
+        raise MeasurementError("a linear range needs a finite non-zero slope")
+    distances = []
+    for side in (1, -1):
+        reach = side * (offsets - centre)
+        order = np.argsort(reach)
+        reach, held = reach[order], values[order]
+        mask = reach > 0
+        reach, held = reach[mask], held[mask]
+        line = slope * side * reach
+        error = np.abs(held - line) / np.abs(line) - tolerance
+        beyond = np.flatnonzero(error > 0)
+        if beyond.size == 0:
+            raise MeasurementError("sweep never leaves the line on one side")
+        index = beyond[0]
+        if index == 0:
+            distances.append(reach[0])
+            continue
+        r0, r1 = reach[index - 1], reach[index]
+        e0, e1 = error[index - 1], error[index]
+        distances.append(r0 + (r1 - r0) * (-e0) / (e1 - e0))
+    return min(distances)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("worst of an empty or non-finite set")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def spread_pct(values, reference):
+    """Range of values in percent of the magnitude of reference."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or reference == 0:
+        raise MeasurementError("spread needs finite values and a non-zero reference")
+    return float((values.max() - values.min()) / abs(reference) * 100)
+
+
+# WAVEFORM READINGS
+
+def values_at(time, value, instants):
+    """value interpolated at each instant, which must lie inside the run."""
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.size < 2 or np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise MeasurementError("reading taken outside the run")
+    return np.interp(instants, time, value)
+
+
+def edge_time(time, value, high, direction="rise"):
+    """10-90% transition times of every complete edge."""
+    start_level, stop_level = (0.1 * high, 0.9 * high)
+    if direction == "fall":
+        start_level, stop_level = stop_level, start_level
+    starts = crossings(time, value, start_level, direction)
+    stops = crossings(time, value, stop_level, direction)
+    widths = []
+    for start in starts:
+        later = stops[stops > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise MeasurementError(f"no complete {direction} edge")
+    return np.array(widths)
+
+
+def pulses_after(time, value, high, instants, window):
+    """Delay from each instant to the next pulse, and that pulse's width.
+
+    Exactly one pulse must start within window after every instant.
+    """
+    rises = crossings(time, value, high / 2, "rise")
+    falls = crossings(time, value, high / 2, "fall")
+    delays, widths = [], []
+    for instant in instants:
+        inside = rises[(rises > instant) & (rises < instant + window)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} pulses after {instant:g} s")
+        ends = falls[falls > inside[0]]
+        if not ends.size:
+            raise MeasurementError(f"pulse at {inside[0]:g} s never ends")
+        delays.append(inside[0] - instant)
+        widths.append(ends[0] - inside[0])
+    return np.array(delays), np.array(widths)
+
+
+def cycle_charge(time, current, start, stop):
+    """Net and returning charge of current over [start, stop].
+
+    Returning charge is (integral |i| - |integral i|) / 2, the part that flows
+    and comes back within the window.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasurementError("time and current must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("current holds a value that is not finite")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g}..{stop:g} lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, current)
+
+    # split each step at a sign change so that |i| integrates exactly
+    t0, t1, i0, i1 = grid[:-1], grid[1:], samples[:-1], samples[1:]
+    net = np.sum((i0 + i1) / 2 * (t1 - t0))
+    crossing = (i0 * i1) < 0
+    absolute = np.where(crossing,
+                        (i0 ** 2 + i1 ** 2) / (2 * (np.abs(i0) + np.abs(i1)) + 1e-300),
+                        np.abs(i0 + i1) / 2) * (t1 - t0)
+    total = np.sum(absolute)
+    return net, (total - abs(net)) / 2
