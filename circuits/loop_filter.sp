@@ -1,5 +1,26 @@
 .subckt loop_filter vctrl preset_en vdd vss
-r1 vctrl mid {4.4k*res_scale}
-c1 mid vss {24p*cap_scale}
+
+* FILTER
+r1 vctrl vint {4.4k*res_scale}
+c1 vint vss {24p*cap_scale}
 c2 vctrl vss {1.2p*cap_scale}
+
+* PRESET TO MID-SUPPLY
+* divider switched at both ends, so it draws nothing while preset_en is low
+Npi1 preb preset_en vss vss nmos_rvt l=20n nfin=1
+Npi2 preb preset_en vdd vdd pmos_rvt l=20n nfin=1
+Npt ptop preb vdd vdd pmos_rvt l=20n nfin=12
+rtop ptop vctrl {2k*res_scale}
+rbot vctrl pbot {2k*res_scale}
+Npb pbot preset_en vss vss nmos_rvt l=20n nfin=8
+* R1 shorted during preset, so that C1 charges without its time constant
+Nps1 vint preset_en vctrl vss nmos_rvt l=20n nfin=4
+Nps2 vint preb vctrl vdd pmos_rvt l=20n nfin=4
+
+* WIRE LOADS
+cw_preb preb vss {0.15f*cap_scale*wire_scale}
+cw_ptop ptop vss {0.15f*cap_scale*wire_scale}
+cw_pbot pbot vss {0.15f*cap_scale*wire_scale}
+cw_vint vint vss {0.15f*cap_scale*wire_scale}
+cw_vctrl vctrl vss {0.15f*cap_scale*wire_scale}
 .ends

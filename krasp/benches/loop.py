@@ -107,7 +107,9 @@ def control_sources(controls, band, vdd):
 
 class TransistorLoop:
     includes = ["ring.sp", "divider.sp", "krasp_analog.sp", BENCHES / "lane_load.sp"]
-    tap = "v(xdut.tap0)"
+    # the ring node itself: the sampler's kickback bends tap 0 near the
+    # sampling instant, which can add a crossing there
+    tap = "v(xdut.p0)"
     hold = ("v(xdut.hold_p)", "v(xdut.hold_n)")
     pfd_ref = "v(xdut.ref)"
     output = "v(ph0)"

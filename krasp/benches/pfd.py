@@ -1,0 +1,205 @@
+"""PFD bench: reset delay, dead zone of every code, event outputs and power."""
+
+import numpy as np
+
+from krasp import helpermeas, spice
+from krasp.measure import MeasurementError, supply_power
+
+FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(16)]
+           + ["dz_step_max_ps", "up_dz_ok", "pfd_power_uw"])
+
+PERIOD = 4e-9          # reference period, for the power slots
+GAP = 0.5e-9           # after the later clock falls
+INSIDE = 200e-12       # a lead well inside the guard zone
+EDGE = 20e-12
+HIGH = 0.8e-9
+FIRST = 0.2e-9         # earlier clock edge inside a slot
+LAG_CODES = (0, 3, 15) # dn side checked at both ends and the pull-in code
+SPEED = {"tt": 1.0, "ss": 1.8, "ff": 0.55}   # zone against tt, roughly
+
+OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
+
+
+def offset(code, process="tt"):
+    """A lead 150 ps beyond the expected zone at this corner. The gated width
+    grows a little slower than the offset far beyond the zone, so every code
+    is measured at about the same distance from its edge."""
+    return 150e-12 + (15e-12 + 30e-12 * code) * SPEED.get(process, 1.8)
+
+
+class Schedule:
+    """Piecewise-linear stimulus for the clocks, the code bits and dz_en."""
+
+    def __init__(self):
+        self.time = 0.0
+        self.ref = []
+        self.div = []
+        self.bits = {name: [] for name in ["dz0", "dz1", "dz2", "dz3", "dz_en"]}
+        self.slots = []
+
+    def add(self, length, offset, code, enable, note):
+        start = self.time
+        length = length or FIRST + abs(offset) + HIGH + GAP
+        levels = {f"dz{bit}": (code >> bit) & 1 for bit in range(4)}
+        levels["dz_en"] = int(enable)
+        for name, level in levels.items():
+            self.bits[name].append((start, level))
+        ref_edge = start + FIRST + max(0.0, -offset)
+        div_edge = start + FIRST + max(0.0, offset)
+        self.ref.append(ref_edge)
+        self.div.append(div_edge)
+        self.slots.append(dict(start=start, stop=start + length, offset=offset,
+                               code=code, enable=enable, note=note))
+        self.time += length
+
+    @staticmethod
+    def clock(edges):
+        points = [(0.0, 0)]
+        for edge in edges:
+            points += [(edge, 0), (edge + EDGE, 1), (edge + HIGH, 1), (edge + HIGH + EDGE, 0)]
+        return points
+
+    @staticmethod
+    def steps(changes):
+        points = [(0.0, changes[0][1])]
+        for time, level in changes[1:]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+        return points
+
+    def sources(self):
+        def pwl(name, node, points):
+            text = " ".join(f"{time:.6g} {'{vdd}' if level else 0}" for time, level in points)
+            return f"v{name} {node} 0 pwl({text})"
+
+        lines = [pwl("ref", "ref_src", self.clock(self.ref)),
+                 pwl("div", "div_src", self.clock(self.div))]
+        for name, changes in self.bits.items():
+            lines.append(pwl(name, f"{name}_src", self.steps(changes)))
+            lines.append(f"r{name} {name}_src {name} 1k")
+        return lines
+
+
+def deck(corner, schedule):
+    lines = [spice.preamble(corner),
+             # The kit flop finds no operating point with the header's 1e12 at tt
+             # and ff, nor with 1e11 at ff, so every node gets a stronger shunt here.
+             ".option rshunt=1e10",
+             "",
+             "* SUPPLIES",
+             "vvdd vdd 0 {vdd}",
+             "vdrv vdrv 0 {vdd}",
+             "",
+             "* STIMULUS",
+             *schedule.sources(),
+             "rref ref_src ref_in 1k",
+             "rdiv div_src div_in 1k",
+             "",
+             "* REFERENCE BUFFER",
+             "* div goes through a copy too, so that a zero offset at the sources",
+             "* is a zero offset at the PFD",
+             "xref ref_in ref refb vdrv 0 ref_buffer",
+             "xdivbuf div_in div divb vdrv 0 ref_buffer",
+             "cref refb 0 1f",
+             "cdiv divb 0 1f",
+             "",
+             "* DUT",
+             "xdut ref div dz0 dz1 dz2 dz3 dz_en up dn up_dz dn_dz vdd 0 pfd",
+             "",
+             "* LOADS",
+             "* pump switch gates on up and dn, event flops on up_dz and dn_dz"]
+    for name, fins in (("up", 2), ("dn", 2), ("up_dz", 1), ("dn_dz", 1)):
+        lines += [f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin={fins}",
+                  f"Nl{name}p l{name} {name} vdrv vdrv pmos_rvt l=20n nfin={fins}",
+                  f"cl{name} {name} 0 {{0.3f*cap_scale}}"]
+    lines += ["",
+              ".control",
+              f"tran 0.5p {schedule.time + 0.1e-9:.6g} 0 1p",
+              *spice.wrdata_lines("wave.txt", ["v(" + name + ")" for name in OUTPUTS]
+                                  + ["i(vvdd)"]),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def first_schedule(process):
+    schedule = Schedule()
+    for index in range(3):
+        schedule.add(PERIOD, 0.0, 15, False, "fallback" if index else "warm")
+    for code in range(8):
+        schedule.add(None, offset(code, process), code, True, "lead")
+        if code in LAG_CODES:
+            schedule.add(None, -offset(code, process), code, True, "lag")
+    return schedule
+
+
+def second_schedule(process):
+    schedule = Schedule()
+    schedule.add(PERIOD, 0.0, 8, False, "warm")
+    for code in range(8, 16):
+        schedule.add(None, offset(code, process), code, True, "lead")
+        if code in LAG_CODES:
+            schedule.add(None, -offset(code, process), code, True, "lag")
+    schedule.add(None, INSIDE, 15, True, "inside lead")
+    schedule.add(None, -INSIDE, 15, True, "inside lag")
+    return schedule
+
+
+def evaluate(wave, schedule, level):
+    time = wave["time"]
+    signal = {name: wave[f"v({name})"] for name in OUTPUTS}
+    widths, zones, ok = [], {}, True
+    for slot in schedule.slots:
+        start, stop = slot["start"], slot["stop"]
+
+        def quiet(name):
+            return helpermeas.is_quiet(time, signal[name], level, start, stop)
+
+        def width(name):
+            return helpermeas.single_width(time, signal[name], level, start, stop)
+
+        if slot["note"] == "fallback":
+            widths += [width("up"), width("dn")]
+        elif slot["note"] in ("lead", "lag"):
+            lead = slot["note"] == "lead"
+            fire, silent = ("up", "dn") if lead else ("dn", "up")
+            gated = width(f"{fire}_dz")
+            ok &= abs(width(fire) - gated) < 10e-12
+            ok &= quiet(f"{silent}_dz") and quiet(silent)
+            zones[(slot["code"], fire)] = helpermeas.dead_zone(abs(slot["offset"]), gated)
+        elif slot["note"].startswith("inside"):
+            ok &= all(quiet(name) for name in OUTPUTS)
+    return widths, zones, bool(ok)
+
+
+def run(corner, **options):
+    schedules = [first_schedule(corner.process), second_schedule(corner.process)]
+    jobs = [(f"pfd_{index}", deck(corner, schedule), [])
+            for index, schedule in enumerate(schedules)]
+    results = spice.run_many(corner, jobs)
+
+    level = corner.vdd / 2
+    widths, zones, ok = [], {}, True
+    try:
+        for result, schedule in zip(results, schedules):
+            more_widths, more_zones, more_ok = evaluate(result.wave("wave.txt"), schedule, level)
+            widths += more_widths
+            zones |= more_zones
+            ok &= more_ok
+        first = results[0].wave("wave.txt")
+        power_slots = [slot for slot in schedules[0].slots if slot["note"] == "fallback"]
+        power = supply_power(first["time"], first["i(vvdd)"], corner.vdd,
+                             power_slots[0]["start"], power_slots[-1]["stop"])
+    except MeasurementError as exc:
+        raise spice.SimulationError(f"pfd: {exc}") from exc
+
+    up_zones = [zones[(code, "up")] for code in range(16)]
+    step, rising = helpermeas.step_max(up_zones)
+    figures = {"reset_delay_ps": float(np.mean(widths)) * 1e12}
+    figures |= {f"dz_code{code}_ps": zone * 1e12 for code, zone in enumerate(up_zones)}
+    figures["dz_step_max_ps"] = step * 1e12
+    figures["dz_monotonic"] = float(rising)
+    figures["dz_updn_max_ps"] = max(abs(zones[(code, "up")] - zones[(code, "dn")])
+                                    for code in LAG_CODES) * 1e12
+    figures["reset_delay_spread_ps"] = (max(widths) - min(widths)) * 1e12
+    figures["up_dz_ok"] = float(ok)
+    figures["pfd_power_uw"] = power * 1e6
+    return figures

@@ -1,0 +1,108 @@
+"""Measurements of the helper path: PFD pulses, dead zones, pump currents and charge."""
+
+import numpy as np
+
+from krasp.measure import MeasurementError, _check, crossings
+
+
+def pulses(time, value, level, start, stop):
+    """(rise, width) of every high pulse that rises and falls inside [start, stop]."""
+    time, value = _check(time, value)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    found = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size == 0 or later[0] > stop:
+            raise MeasurementError(f"pulse rising at {rise:g} does not fall before {stop:g}")
+        found.append((rise, later[0] - rise))
+    return found
+
+
+def single_width(time, value, level, start, stop):
+    """Width of the one pulse inside [start, stop]; none or several is an error."""
+    found = pulses(time, value, level, start, stop)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} pulses between {start:g} and {stop:g}, expected one")
+    return found[0][1]
+
+
+def is_quiet(time, value, level, start, stop):
+    """True when value stays below level over [start, stop]."""
+    time, value = _check(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g}..{stop:g} lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    edges = np.interp([start, stop], time, value)
+    return bool(np.all(value[inside] < level) and np.all(edges < level))
+
+
+def dead_zone(offset, gated_width):
+    """Phase offset at which the gated pulse shrinks to zero width.
+
+    A raw pulse lasts offset + reset width and the gate removes a fixed
+    delay from its start, so the gated width grows one for one with the
+    offset and the zone is offset - gated_width.
+    """
+    if not (np.isfinite(offset) and np.isfinite(gated_width)) or gated_width <= 0:
+        raise MeasurementError(f"no gated pulse to measure (width {gated_width!r})")
+    if gated_width >= offset + 1e-9:
+        raise MeasurementError("gated pulse is wider than the offset plus 1 ns")
+    return offset - gated_width
+
+
+def step_max(values):
+    """Largest step between neighbouring codes, and whether the codes rise monotonically."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError("need two or more finite values")
+    steps = np.diff(values)
+    return float(np.max(np.abs(steps))), bool(np.all(steps > 0))
+
+
+def mismatch_pct(up, down):
+    """Worst |up - down| over their mean, in percent, over matching points."""
+    up = np.atleast_1d(np.asarray(up, dtype=float))
+    down = np.atleast_1d(np.asarray(down, dtype=float))
+    if up.shape != down.shape or up.size == 0:
+        raise MeasurementError("up and down currents must come in matching points")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasurementError("a current is not finite")
+    mean = 0.5 * (np.abs(up) + np.abs(down))
+    if np.any(mean <= 0):
+        raise MeasurementError("a pump current is zero")
+    return float(np.max(np.abs(np.abs(up) - np.abs(down)) / mean) * 100.0)
+
+
+def charges(time, current, start, stop):
+    """Net and returning charge of a current over [start, stop].
+
+    Returning charge is the part that flows in and back out again, the
+    smaller of the positive and the negative charge.
+    """
+    time, current = _check(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g}..{stop:g} lies outside the run "
+                               f"{time[0]:g}..{time[-1]:g}")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    value = np.interp(grid, time, current)
+
+    # split each trapezoid at its zero crossing
+    positive = negative = 0.0
+    for t0, t1, i0, i1 in zip(grid[:-1], grid[1:], value[:-1], value[1:]):
+        span = t1 - t0
+        if i0 * i1 >= 0:
+            area = 0.5 * (i0 + i1) * span
+            if area >= 0:
+                positive += area
+            else:
+                negative -= area
+        else:
+            split = span * i0 / (i0 - i1)
+            first, second = 0.5 * i0 * split, 0.5 * i1 * (span - split)
+            for area in (first, second):
+                if area >= 0:
+                    positive += area
+                else:
+                    negative -= area
+    return positive - negative, min(positive, negative)

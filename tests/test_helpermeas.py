@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from krasp import helpermeas
+from krasp.measure import MeasurementError
+
+
+def pulse_train(spans, stop=10e-9, step=1e-12, high=0.7):
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for rise, fall in spans:
+        value[(time >= rise) & (time < fall)] = high
+    return time, value
+
+
+# PULSES
+
+def test_pulses_finds_each_width():
+    time, value = pulse_train([(1e-9, 1.2e-9), (4e-9, 4.05e-9)])
+    found = helpermeas.pulses(time, value, 0.35, 0.0, 9e-9)
+    assert len(found) == 2
+    assert found[0][1] == pytest.approx(200e-12, abs=2e-12)
+    assert found[1][1] == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_single_width_rejects_none_and_two():
+    time, value = pulse_train([(1e-9, 1.2e-9), (4e-9, 4.05e-9)])
+    assert helpermeas.single_width(time, value, 0.35, 3e-9, 5e-9) == pytest.approx(50e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        helpermeas.single_width(time, value, 0.35, 0.0, 9e-9)
+    with pytest.raises(MeasurementError):
+        helpermeas.single_width(time, value, 0.35, 5e-9, 9e-9)
+
+
+def test_pulse_cut_by_window_fails():
+    time, value = pulse_train([(1e-9, 3e-9)])
+    with pytest.raises(MeasurementError):
+        helpermeas.pulses(time, value, 0.35, 0.0, 2e-9)
+
+
+def test_is_quiet():
+    time, value = pulse_train([(1e-9, 1.2e-9)])
+    assert helpermeas.is_quiet(time, value, 0.35, 2e-9, 9e-9)
+    assert not helpermeas.is_quiet(time, value, 0.35, 0.0, 2e-9)
+    with pytest.raises(MeasurementError):
+        helpermeas.is_quiet(time, value, 0.35, 5e-9, 20e-9)
+
+
+def test_garbled_waveform_fails():
+    time, value = pulse_train([(1e-9, 1.2e-9)])
+    value[10] = np.nan
+    with pytest.raises(MeasurementError):
+        helpermeas.pulses(time, value, 0.35, 0.0, 9e-9)
+    with pytest.raises(MeasurementError):
+        helpermeas.pulses(time[:-1], value, 0.35, 0.0, 9e-9)
+
+
+# DEAD ZONE
+
+def test_dead_zone_is_offset_minus_width():
+    assert helpermeas.dead_zone(900e-12, 450e-12) == pytest.approx(450e-12)
+    assert helpermeas.dead_zone(900e-12, 890e-12) == pytest.approx(10e-12)
+
+
+def test_dead_zone_needs_a_pulse():
+    with pytest.raises(MeasurementError):
+        helpermeas.dead_zone(900e-12, 0.0)
+    with pytest.raises(MeasurementError):
+        helpermeas.dead_zone(900e-12, float("nan"))
+
+
+def test_step_max_both_orders():
+    assert helpermeas.step_max([0.0, 30.0, 90.0]) == (60.0, True)
+    assert helpermeas.step_max([0.0, 60.0, 90.0]) == (60.0, True)
+    step, rising = helpermeas.step_max([0.0, 60.0, 50.0])
+    assert step == 60.0 and not rising
+    with pytest.raises(MeasurementError):
+        helpermeas.step_max([1.0])
+
+
+# PUMP CURRENTS
+
+def test_mismatch_worst_point_in_both_orders():
+    assert helpermeas.mismatch_pct([64, 60], [64, 64]) == pytest.approx(100 * 4 / 62)
+    assert helpermeas.mismatch_pct([60, 64], [64, 64]) == pytest.approx(100 * 4 / 62)
+    assert helpermeas.mismatch_pct([64, 64], [60, 64]) == pytest.approx(100 * 4 / 62)
+
+
+def test_mismatch_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        helpermeas.mismatch_pct([64, 64], [64])
+    with pytest.raises(MeasurementError):
+        helpermeas.mismatch_pct([0.0], [0.0])
+    with pytest.raises(MeasurementError):
+        helpermeas.mismatch_pct([np.nan], [64.0])
+
+
+def test_charges_of_a_returning_pulse_pair():
+    # 64 uA in for 100 ps, then 32 uA out for 100 ps
+    time = np.arange(0.0, 4e-9, 1e-13)
+    current = np.zeros_like(time)
+    current[(time >= 1e-9) & (time < 1.1e-9)] = 64e-6
+    current[(time >= 2e-9) & (time < 2.1e-9)] = -32e-6
+    net, back = helpermeas.charges(time, current, 0.5e-9, 3.5e-9)
+    assert net == pytest.approx(3.2e-15, rel=0.01)
+    assert back == pytest.approx(3.2e-15, rel=0.01)
+    net, back = helpermeas.charges(time, -current, 0.5e-9, 3.5e-9)
+    assert net == pytest.approx(-3.2e-15, rel=0.01)
+    assert back == pytest.approx(3.2e-15, rel=0.01)
+
+
+def test_charges_of_a_steady_current():
+    time = np.linspace(0.0, 4e-9, 101)
+    net, back = helpermeas.charges(time, np.full_like(time, 1e-9), 0.0, 4e-9)
+    assert net == pytest.approx(4e-18)
+    assert back == 0.0
+
+
+def test_charges_splits_a_ramp_at_zero():
+    time = np.array([0.0, 2e-9])
+    net, back = helpermeas.charges(time, np.array([-1e-6, 1e-6]), 0.0, 2e-9)
+    assert net == pytest.approx(0.0, abs=1e-21)
+    assert back == pytest.approx(0.5e-15)
+
+
+def test_charges_window_outside_run_fails():
+    time = np.linspace(0.0, 4e-9, 101)
+    with pytest.raises(MeasurementError):
+        helpermeas.charges(time, np.zeros_like(time), 1e-9, 5e-9)
