@@ -1,0 +1,101 @@
+.subckt ring_stage inp inn outp outn vctrl band0 band1 band2 band3 band4 nbias vdd vss
+* CONTROL CURRENT
+* a mirror and a follower of nbias blend the temperature slope, vctrl adds the fine span
+Nfix pgate nbias vss vss nmos_rvt l=40n nfin=8 ; 16 uA at typical
+Nfollow pgate nbias follow vss nmos_slvt l=40n nfin=24 ; about 16 uA, weaker slope
+rfollow follow vss {16k*res_scale}
+Nvc pgate vctrl tune vss nmos_slvt l=40n nfin=48 ; wide so vgs stays near threshold
+rtune tune vss {10k*res_scale} ; about 25 uA at the top of the range
+Npdio pgate pgate vdd vdd pmos_rvt l=40n nfin=36 ; near 1 uA per fin
+Npmir ngate pgate vdd vdd pmos_rvt l=40n nfin=36
+Nndio ngate ngate vss vss nmos_rvt l=40n nfin=36 ; near 1 uA per fin
+
+* BAND SELECT
+* static logic at minimum size
+Nbinv0 band0_b band0 vss vss nmos_rvt l=20n nfin=1
+Npbinv0 band0_b band0 vdd vdd pmos_rvt l=20n nfin=1
+Nbinv1 band1_b band1 vss vss nmos_rvt l=20n nfin=1
+Npbinv1 band1_b band1 vdd vdd pmos_rvt l=20n nfin=1
+Nbinv2 band2_b band2 vss vss nmos_rvt l=20n nfin=1
+Npbinv2 band2_b band2 vdd vdd pmos_rvt l=20n nfin=1
+Nbinv3 band3_b band3 vss vss nmos_rvt l=20n nfin=1
+Npbinv3 band3_b band3 vdd vdd pmos_rvt l=20n nfin=1
+Nbinv4 band4_b band4 vss vss nmos_rvt l=20n nfin=1
+Npbinv4 band4_b band4 vdd vdd pmos_rvt l=20n nfin=1
+
+* leg gate muxes, the gate is parked at its rail when the bit is low
+Nnpass0 ngate0 band0 ngate vss nmos_slvt l=20n nfin=1
+Nnpark0 ngate0 band0_b vss vss nmos_rvt l=20n nfin=1
+Nppass0 pgate0 band0_b pgate vdd pmos_slvt l=20n nfin=1
+Nppark0 pgate0 band0 vdd vdd pmos_rvt l=20n nfin=1
+Nnpass1 ngate1 band1 ngate vss nmos_slvt l=20n nfin=1
+Nnpark1 ngate1 band1_b vss vss nmos_rvt l=20n nfin=1
+Nppass1 pgate1 band1_b pgate vdd pmos_slvt l=20n nfin=1
+Nppark1 pgate1 band1 vdd vdd pmos_rvt l=20n nfin=1
+Nnpass2 ngate2 band2 ngate vss nmos_slvt l=20n nfin=1
+Nnpark2 ngate2 band2_b vss vss nmos_rvt l=20n nfin=1
+Nppass2 pgate2 band2_b pgate vdd pmos_slvt l=20n nfin=1
+Nppark2 pgate2 band2 vdd vdd pmos_rvt l=20n nfin=1
+Nnpass3 ngate3 band3 ngate vss nmos_slvt l=20n nfin=1
+Nnpark3 ngate3 band3_b vss vss nmos_rvt l=20n nfin=1
+Nppass3 pgate3 band3_b pgate vdd pmos_slvt l=20n nfin=1
+Nppark3 pgate3 band3 vdd vdd pmos_rvt l=20n nfin=1
+Nnpass4 ngate4 band4 ngate vss nmos_slvt l=20n nfin=1
+Nnpark4 ngate4 band4_b vss vss nmos_rvt l=20n nfin=1
+Nppass4 pgate4 band4_b pgate vdd pmos_slvt l=20n nfin=1
+Nppark4 pgate4 band4 vdd vdd pmos_rvt l=20n nfin=1
+
+* DRIVE LEGS
+* base of 24 units plus binary legs of 1 to 16 units, 5 nmos and 8 pmos fins a unit
+Nnbase nrail ngate vss vss nmos_lvt l=40n nfin=120 ; keeps the first band step near 5 %
+Nnleg0 nrail ngate0 vss vss nmos_lvt l=40n nfin=5
+Nnleg1 nrail ngate1 vss vss nmos_lvt l=40n nfin=10
+Nnleg2 nrail ngate2 vss vss nmos_lvt l=40n nfin=20
+Nnleg3 nrail ngate3 vss vss nmos_lvt l=40n nfin=40
+Nnleg4 nrail ngate4 vss vss nmos_lvt l=40n nfin=80
+Npbase prail pgate vdd vdd pmos_lvt l=40n nfin=192
+Npleg0 prail pgate0 vdd vdd pmos_lvt l=40n nfin=8
+Npleg1 prail pgate1 vdd vdd pmos_lvt l=40n nfin=16
+Npleg2 prail pgate2 vdd vdd pmos_lvt l=40n nfin=32
+Npleg3 prail pgate3 vdd vdd pmos_lvt l=40n nfin=64
+Npleg4 prail pgate4 vdd vdd pmos_lvt l=40n nfin=128
+
+* SIGNAL PATH
+* wide inverters so that their own load sets the node capacitance, about 2 mW at 4 GHz
+* l=20n here because at l=40n the inverters and not the legs limited the top bands
+Nninvp outp inp nrail vss nmos_rvt l=20n nfin=376
+Npinvp outp inp prail vdd pmos_rvt l=20n nfin=564
+Nninvn outn inn nrail vss nmos_rvt l=20n nfin=376
+Npinvn outn inn prail vdd pmos_rvt l=20n nfin=564
+
+* KEEPERS
+Nnkeepn outn outp nrail vss nmos_rvt l=20n nfin=94 ; quarter of the main inverter
+Npkeepn outn outp prail vdd pmos_rvt l=20n nfin=141
+Nnkeepp outp outn nrail vss nmos_rvt l=20n nfin=94
+Npkeepp outp outn prail vdd pmos_rvt l=20n nfin=141
+
+* WIRE LOAD
+cw_outp outp vss {0.15f*cap_scale*wire_scale}
+cw_outn outn vss {0.15f*cap_scale*wire_scale}
+cw_nrail nrail vss {0.15f*cap_scale*wire_scale}
+cw_prail prail vss {0.15f*cap_scale*wire_scale}
+cw_pgate pgate vss {0.15f*cap_scale*wire_scale}
+cw_ngate ngate vss {0.15f*cap_scale*wire_scale}
+cw_tune tune vss {0.15f*cap_scale*wire_scale}
+cw_follow follow vss {0.15f*cap_scale*wire_scale}
+cw_band0_b band0_b vss {0.15f*cap_scale*wire_scale}
+cw_band1_b band1_b vss {0.15f*cap_scale*wire_scale}
+cw_band2_b band2_b vss {0.15f*cap_scale*wire_scale}
+cw_band3_b band3_b vss {0.15f*cap_scale*wire_scale}
+cw_band4_b band4_b vss {0.15f*cap_scale*wire_scale}
+cw_ngate0 ngate0 vss {0.15f*cap_scale*wire_scale}
+cw_ngate1 ngate1 vss {0.15f*cap_scale*wire_scale}
+cw_ngate2 ngate2 vss {0.15f*cap_scale*wire_scale}
+cw_ngate3 ngate3 vss {0.15f*cap_scale*wire_scale}
+cw_ngate4 ngate4 vss {0.15f*cap_scale*wire_scale}
+cw_pgate0 pgate0 vss {0.15f*cap_scale*wire_scale}
+cw_pgate1 pgate1 vss {0.15f*cap_scale*wire_scale}
+cw_pgate2 pgate2 vss {0.15f*cap_scale*wire_scale}
+cw_pgate3 pgate3 vss {0.15f*cap_scale*wire_scale}
+cw_pgate4 pgate4 vss {0.15f*cap_scale*wire_scale}
+.ends

@@ -1,0 +1,161 @@
+"""Ring oscillator tuning curves: frequency, band overlap, drift margin and K_VCO."""
+
+import numpy as np
+
+from krasp.measure import MeasurementError, crossings
+
+PHASES = 10
+SEARCH_CYCLES = 64  # reference cycles of one band count
+COUNT_SLACK = 2  # one count of read error on each of two adjacent bands
+
+
+def ring_frequency(time, phases, level, start, stop, min_edges=8):
+    """Frequency from the rising edges of p0..p9 inside [start, stop].
+
+    The edges of all ten phases are merged, so a window shorter than one
+    period still holds several edges. They must come in the order p0, p1,
+    ..., p9, p0, otherwise the phases are misnamed or the ring is not
+    oscillating in its intended mode.
+    """
+    if len(phases) != PHASES:
+        raise MeasurementError(f"expected {PHASES} phases, got {len(phases)}")
+    times = []
+    names = []
+    for index, value in enumerate(phases):
+        edges = crossings(time, value, level, "rise")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        times.extend(edges)
+        names.extend([index] * len(edges))
+    if len(times) < min_edges:
+        raise MeasurementError(f"{len(times)} edges in {start:g}..{stop:g}, "
+                               "the ring is not oscillating")
+    order = np.argsort(times)
+    times = np.asarray(times)[order]
+    names = np.asarray(names)[order]
+    steps = np.diff(names) % PHASES
+    if np.any(steps != 1):
+        raise MeasurementError("rising edges do not follow the order p0..p9")
+    sequence = np.concatenate(([0], np.cumsum(steps)))
+    slope = np.polyfit(sequence, times, 1)[0]
+    if not slope > 0:
+        raise MeasurementError("edge times do not increase")
+    return 1.0 / (PHASES * slope)
+
+
+def _curve(vctrl, freq):
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 2:
+        raise MeasurementError("a tuning curve needs matching vctrl and frequency points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise MeasurementError("tuning curve holds a value that is not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasurementError("vctrl points must increase")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequency does not rise with vctrl")
+    return vctrl, freq
+
+
+def vctrl_for(vctrl, freq, target):
+    """vctrl that gives target, extrapolated along the end segments."""
+    vctrl, freq = _curve(vctrl, freq)
+    segment = int(np.clip(np.searchsorted(freq, target) - 1, 0, freq.size - 2))
+    slope = (freq[segment + 1] - freq[segment]) / (vctrl[segment + 1] - vctrl[segment])
+    return vctrl[segment] + (target - freq[segment]) / slope
+
+
+def slope_at(vctrl, freq, target):
+    """Slope of the segment that holds target (frequency unit per volt)."""
+    vctrl, freq = _curve(vctrl, freq)
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasurementError(f"{target:g} lies outside {freq[0]:g}..{freq[-1]:g}")
+    segment = int(np.clip(np.searchsorted(freq, target) - 1, 0, freq.size - 2))
+    return (freq[segment + 1] - freq[segment]) / (vctrl[segment + 1] - vctrl[segment])
+
+
+def overlap_pct(lower, upper):
+    """Overlap of two adjacent bands as a share of the narrower span, negative for a gap."""
+    lower = np.asarray(lower, dtype=float)
+    upper = np.asarray(upper, dtype=float)
+    span = min(lower[-1] - lower[0], upper[-1] - upper[0])
+    if not span > 0:
+        raise MeasurementError("a band has no fine span")
+    return 100.0 * (lower[-1] - upper[0]) / span
+
+
+def overlap_min_pct(curves):
+    """curves: frequency arrays over the control points, in band order."""
+    if len(curves) < 2:
+        raise MeasurementError("overlap needs at least two bands")
+    return min(overlap_pct(curves[band], curves[band + 1]) for band in range(len(curves) - 1))
+
+
+def step_pct(middle):
+    """Steps between adjacent bands at one vctrl, in percent of the lower band."""
+    middle = np.asarray(middle, dtype=float)
+    if middle.size < 2 or not np.all(middle > 0):
+        raise MeasurementError("steps need two or more positive frequencies")
+    return 100.0 * (middle[1:] / middle[:-1] - 1.0)
+
+
+def fine_span_pct(freq):
+    """Fine span of one band as a share of its centre."""
+    freq = np.asarray(freq, dtype=float)
+    return 100.0 * (freq[-1] - freq[0]) / (0.5 * (freq[-1] + freq[0]))
+
+
+def nearest_band(middle, target):
+    """Band whose frequency at mid-supply lies nearest target.
+
+    middle maps band code to frequency.
+    """
+    if not middle:
+        raise MeasurementError("no bands to choose from")
+    return min(sorted(middle), key=lambda band: abs(middle[band] - target))
+
+
+def admissible_bands(middle, target, cycles=SEARCH_CYCLES, slack=COUNT_SLACK):
+    """Bands that the search may keep at this temperature.
+
+    The search counts cycles x f / target over one window, reads the count
+    to within one, and keeps the nearer of two adjacent bands. Any band
+    within slack counts of the best distance from cycles can therefore win.
+    """
+    if not middle:
+        raise MeasurementError("no bands to choose from")
+    distance = {band: abs(cycles * freq / target - cycles) for band, freq in middle.items()}
+    best = min(distance.values())
+    return sorted(band for band, value in distance.items() if value <= best + slack)
+
+
+def control_margin_pct(value, low, high):
+    """Distance of value from the nearer end of low..high as a share of the range."""
+    if not high > low:
+        raise MeasurementError("control range is empty")
+    return 100.0 * min(value - low, high - value) / (high - low)
+
+
+def drift_margin_pct(vctrl, curves, target, middle_index=None):
+    """Worst control margin when the band kept at one temperature is held at the other.
+
+    curves maps temperature to {band: frequencies over vctrl}. Exactly two
+    temperatures are expected, and every band admissible at one must have a
+    curve at the other.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    if middle_index is None:
+        middle_index = vctrl.size // 2
+    temps = sorted(curves)
+    if len(temps) != 2:
+        raise MeasurementError(f"drift needs two temperatures, got {temps}")
+    worst = None
+    for start, end in ((temps[0], temps[1]), (temps[1], temps[0])):
+        middle = {band: freq[middle_index] for band, freq in curves[start].items()}
+        for band in admissible_bands(middle, target):
+            if band not in curves[end]:
+                raise MeasurementError(f"band {band} has no curve at {end:g} C")
+            held = vctrl_for(vctrl, curves[end][band], target)
+            margin = control_margin_pct(held, vctrl[0], vctrl[-1])
+            if worst is None or margin < worst[0]:
+                worst = (margin, start, end, band)
+    return worst
