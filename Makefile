@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
 
-.PHONY: setup test pytest signoff loop plots clean
+.PHONY: setup test pytest loop loop-corners plots clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -28,3 +28,7 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# the whole transistor loop at ss and ff, over an hour a corner, so outside CI
+loop-corners: setup
+	KRASP_LOOP_CORNERS=tt,ss,ff $(SIGNOFF) sim $(CONFIG) loop --corner ss,ff

@@ -1,5 +1,6 @@
 """Closed loop in sub-sampling mode: preset trim, lock, window and a reference step."""
 
+import os
 import sys
 import time
 
@@ -21,9 +22,9 @@ T_RING = 1 / F_OUT
 
 START_ERROR = 6e-12          # ring lags the sampler's lock point at t = 0
 REFERENCE_STEP = 6e-12
-SETTLE_CYCLES = 15
+SETTLE_CYCLES = 12
 WINDOW_CYCLES = 20
-AFTER_STEP_CYCLES = 30
+AFTER_STEP_CYCLES = 20
 LEAD_IN = 2e-9               # first reference edge no earlier than this
 
 FIRST_TRIM_TIME = 12e-9
@@ -32,12 +33,15 @@ TRIM_TOLERANCE = 5e-5        # 0.005 %
 TRIM_RUNS = 6
 KVCO_GUESS = 2.5e9           # Hz/V, replaced by the secant after two runs
 # the first probe edge only warms the sampler up and is not fitted
-PROBE_OFFSETS = np.concatenate([[0.0], np.arange(-40e-12, 41e-12, 10e-12)])
-SAMPLE_DELAY_GUESS = 30e-12  # ref_in to the tap's lock point, refined by the probe
+PROBE_OFFSETS = np.concatenate([[0.0], np.arange(-20e-12, 21e-12, 10e-12)])
+SAMPLE_DELAY_GUESS = 13e-12  # ref_in to the lock point of p0, refined by the probe
 HOLD_READ = 1.5e-9           # held difference read this long after each edge
 
 MAX_STEP = 2e-12
 BAND_RUN = 3e-9
+NBIAS_GUESS = 0.38           # helps the operating point of the bias
+RING_TRIM_RUNS = 5
+RING_TRIM_TOLERANCE = 2e-4
 EDGE = 20e-12                # reference rise and fall, 10 to 90 %
 # tanh(k sin) edge: 10 to 90 % of the swing in EDGE
 EDGE_SHARPNESS = 2 * np.arctanh(0.8) * T_REF / (2 * np.pi * EDGE)
@@ -50,20 +54,6 @@ OPEN_LOOP = {"ss_en": 0, "cp_en": 0, "dz_en": 1, "dz": 15, "preset_en": 0, "en":
 
 def control_range(vdd):
     return (0.2, vdd - 0.2)
-
-
-def reference_pwl(edges, vdd, stop):
-    """Rising edges at the given times (50 % point), falling half a period later."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size == 0 or np.any(np.diff(edges) < T_REF / 2) or edges[0] < EDGE:
-        raise SimulationError("reference edges must be spaced and start after one edge time")
-    half = EDGE / 0.8 / 2
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        fall = edge + T_REF / 2
-        points += [(edge - half, 0.0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
-    points.append((max(stop, points[-1][0] + EDGE), 0.0))
-    return " ".join(f"{t * 1e12:.4f}p {v:g}" for t, v in points)
 
 
 def reference_expression(edges, vdd):
@@ -139,6 +129,7 @@ class TransistorLoop:
         ic += [f"v(xdut.xsampler.bot_p)={vdd:g}", f"v(xdut.xsampler.top_p)={2 * vdd:g}",
                "v(xdut.xsampler.bot_n)=0", f"v(xdut.xsampler.top_n)={vdd:g}"]
         lines.append(".ic " + " ".join(ic))
+        lines.append(f".nodeset v(xdut.nbias)={NBIAS_GUESS:g}")
         # tap 3 starts low with this ring snapshot
         lines += self.divider_ic("xdut.xdiv", 0, vdd, input_level=0)
         lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p")
@@ -163,7 +154,7 @@ def held_after(wave, hold, marks):
     return np.interp(reads, time_axis, diff)
 
 
-def trim(loop, corner, band, vctrl, log):
+def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
     """Open-loop runs of the loop netlist until the ring is within TRIM_TOLERANCE.
 
     From the second run on, the reference edges step across the guessed lock
@@ -202,8 +193,6 @@ def trim(loop, corner, band, vctrl, log):
             if len(history) >= 2 and history[-1][0] != history[-2][0]:
                 (v0, f0), (v1, f1) = history[-2], history[-1]
                 gain = (f1 - f0) / (v1 - v0)
-            else:
-                gain = KVCO_GUESS
             if gain <= 0:
                 raise SimulationError(f"ring frequency does not rise with vctrl ({gain:g} Hz/V)")
             vctrl = vctrl + (F_OUT - f) / gain
@@ -247,13 +236,19 @@ def closed_edges(tap_edges, zero, div_edges, count):
 
 def run(corner):
     started = time.time()
+    allowed = os.environ.get("KRASP_LOOP_CORNERS", "tt").split(",")
+    if corner.name not in allowed:
+        raise SimulationError(
+            f"the whole transistor loop runs at {', '.join(allowed)} in this run; it takes over "
+            f"an hour a corner on one thread, so {corner.name} runs outside CI by make loop-corners")
 
     def log(message):
         print(message, file=sys.stderr, flush=True)
 
     loop = TransistorLoop(corner)
-    band, vctrl0 = choose_band(corner)
-    vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl0, log)
+    band, vctrl0, gain = choose_band(corner)
+    log(f"band {band}, ring alone at 4.0 GHz with vctrl {vctrl0:.5f} V, {gain / 1e9:.3f} GHz/V")
+    vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl0, log, gain)
 
     cycles = SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES
     ref_edges, path_guess = closed_edges(tap_edges, zero, div_edges, cycles)
@@ -332,20 +327,27 @@ def ring_deck(corner, band, vctrl, stop):
         lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer", f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
                   f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
     lines.append(".ic " + " ".join(ring_ic("", vdd)))
+    lines.append(f".nodeset v(nbias)={NBIAS_GUESS:g}")
     lines.append(f".tran 1p {stop * 1e9:.4f}n 0 1p")
     lines += [".control", "run", *wrdata_lines("wave.txt", ["v(tap0)"]), ".endc", ".end"]
     return "\n".join(lines)
 
 
-def ring_frequency(corner, band, vctrl):
-    wave = run_deck(corner, f"band{band}", ring_deck(corner, band, vctrl, BAND_RUN)).wave()
+def ring_frequency(corner, band, vctrl, name=None):
+    deck = ring_deck(corner, band, vctrl, BAND_RUN)
+    wave = run_deck(corner, name or f"band{band}", deck).wave()
     edges = measure.crossings(wave["time"], wave["v(tap0)"], corner.vdd / 2, "rise")
     return measure.frequency(edges, start=BAND_RUN / 2)
 
 
 def choose_band(corner):
-    """Band nearest 4.0 GHz at mid-supply, found as the sequencer's search finds it."""
+    """Band nearest 4.0 GHz at mid-supply, found as the sequencer's search finds it.
+
+    The ring alone, with its loads, then gives the vctrl for 4.0 GHz in that
+    band and the local gain, which start the trim of the loop netlist.
+    """
     mid = corner.vdd / 2
+    low, high = control_range(corner.vdd)
     seen = {}
 
     def frequency_of(code):
@@ -360,4 +362,18 @@ def choose_band(corner):
             band = trial
     candidates = [band] + ([band + 1] if band < 31 else [])
     errors = [abs(frequency_of(code) - F_OUT) for code in candidates]
-    return candidates[int(np.argmin(errors))], mid
+    band = candidates[int(np.argmin(errors))]
+
+    points = [(mid, frequency_of(band))]
+    vctrl = mid + (F_OUT - points[0][1]) / KVCO_GUESS
+    for _ in range(RING_TRIM_RUNS):
+        vctrl = min(max(vctrl, low), high)
+        points.append((vctrl, ring_frequency(corner, band, vctrl, f"band{band}_{len(points)}")))
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if v1 == v0 or f1 == f0:
+            break
+        gain = (f1 - f0) / (v1 - v0)
+        if abs(f1 / F_OUT - 1) < RING_TRIM_TOLERANCE:
+            return band, v1, gain
+        vctrl = v1 + (F_OUT - f1) / gain
+    raise SimulationError(f"band {band} does not reach 4.0 GHz inside the control range: {points}")

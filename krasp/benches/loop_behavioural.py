@@ -30,7 +30,9 @@ class BehaviouralLoop:
     def deck(self, band, vctrl, controls, ref_edges, stop, record):
         vdd = self.corner.vdd
         params = " ".join(f"{key}={value:g}" for key, value in VCO.items())
-        pulse = loop.reference_pwl(np.asarray(ref_edges) + PULSE_DELAY, vdd, stop)
+        edges = np.asarray(ref_edges)
+        opens = loop.reference_expression(edges + PULSE_DELAY, 1.0)
+        closes = loop.reference_expression(edges + PULSE_DELAY + PULSE_WIDTH, 1.0)
         gm = GM if controls["ss_en"] else 0.0
         lines = [
             "* krasp behavioural loop",
@@ -40,7 +42,7 @@ class BehaviouralLoop:
             f"bref ref_src 0 v={{{loop.reference_expression(ref_edges, vdd)}}}",
             f"rref ref_src ref_in {loop.REF_SOURCE_OHMS}",
             f"brefb refb 0 v={{{vdd:g} - v(ref_in)}}",
-            f"vpulse pulse 0 pwl({pulse})",
+            f"bpulse pulse 0 v={{{vdd:g}*({opens})*(1-({closes}))}}",
             f"xvco vctrl p0 p5 div vdd 0 vco_behav {params}",
             "xsampler refb p0 p5 hold_p hold_n 0 sampler_behav",
             f"xgm hold_p hold_n pulse vctrl vdd 0 gm_pump_behav gm={gm:g}",
