@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
 
-.PHONY: setup test pytest loop loop-corners plots clean
+.PHONY: setup test pytest loop loop-corners blocks plots clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -11,10 +11,20 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# the README's test command: unit tests, then the whole sign-off
+# block benches that no row reads yet, so that signoff run leaves them out
+BLOCKS := bias sampler gm_pump charge_pump pfd divider loop_behavioural
+
+# the README's test command: unit tests, the whole sign-off, and the block
+# benches at every corner beside it
 test: setup
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner tt,ss,ff --out build/signoff/blocks \
+	    > build/blocks.log 2>&1 & blocks=$$!; \
+	$(SIGNOFF) run $(CONFIG); verdict=$$?; \
+	wait $$blocks; block_status=$$?; \
+	echo "== block benches (signoff sim, exit $$block_status)"; cat build/blocks.log; \
+	test $$verdict -eq 0 && test $$block_status -eq 0
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -23,8 +33,12 @@ pytest: setup
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
+blocks: setup
+	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner tt,ss,ff --out build/signoff/blocks
+
+# from the run folders that make test leaves
 plots: setup
-	$(PYTHON) -m krasp.plots
+	$(PYTHON) -m krasp.plots build/signoff/krasp/spec/ring/tt build/signoff/krasp/spec/loop/tt doc
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ from krasp.spice import read_wrdata  # noqa: E402
 
 
 def tuning_curves(ring_dir, vdd, out):
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=110)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
     points = ring.control_points(vdd)
     for band in range(ring.BANDS):
         folder = Path(ring_dir) / f"band{band:02d}"
@@ -31,7 +31,7 @@ def tuning_curves(ring_dir, vdd, out):
     axes.axhline(4.0, color="0.5", lw=0.8, ls="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning curves, 32 bands (schematic, ring bench)")
+    axes.set_title("Ring tuning curves, 32 bands, tt (schematic, ring bench)")
     figure.tight_layout()
     figure.savefig(out)
 
@@ -45,11 +45,11 @@ def lock_transient(loop_dir, vdd, out):
     held = loop.held_after(wave, ("v(xdut.hold_p)", "v(xdut.hold_n)"), refs)
     offsets = measure.nearest_offsets(edges, refs)
     errors = (offsets - lock.lock_point(offsets, held)) * 1e12
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=110, sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
     top.plot(refs * 1e9, errors, ".-", lw=0.8)
     top.axhline(0, color="0.5", lw=0.8)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Locked run in sub-sampling mode (schematic, loop bench)")
+    top.set_title("Locked run in sub-sampling mode, tt (schematic, loop bench)")
     bottom.plot(t * 1e9, wave["v(vctrl)"] * 1e3, lw=0.8)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")

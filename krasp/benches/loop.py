@@ -239,7 +239,7 @@ def run(corner):
     allowed = os.environ.get("KRASP_LOOP_CORNERS", "tt").split(",")
     if corner.name not in allowed:
         raise SimulationError(
-            f"the whole transistor loop runs at {', '.join(allowed)} in this run; it takes over "
+            f"the whole transistor loop runs at {', '.join(allowed)} in this run; it takes about "
             f"an hour a corner on one thread, so {corner.name} runs outside CI by make loop-corners")
 
     def log(message):

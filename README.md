@@ -26,7 +26,26 @@ The sequencer, frequency counter, lock monitor and registers (krasp_logic) are n
 Results
 -------
 
-All figures come from schematic simulations (no layout exists), by the command bench named in each row, run with `signoff sim signoff/krasp.toml BENCH --corner CORNER`. The model is not built yet, so no jitter, phase margin, bandwidth or cold-start figure exists.
+Every figure comes from a schematic simulation (nothing is laid out), made by the command bench named in its row. The closed-loop figures are from `signoff run signoff/krasp.toml` in a clean clone, and the block figures from `signoff sim signoff/krasp.toml BENCH --corner CORNER` on the same netlists. The model is not built yet, so no jitter, phase margin, bandwidth or cold-start figure exists, and those rows stand in `signoff/pending`.
+
+### Closed loop, sub-sampling mode, tt
+
+| Figure | Limit | Value |
+|---|---|---|
+| locked (whole transistor loop, started 6 ps off lock) | 1 | 1 |
+| reference spur, settled window (dBc) | at most -35 | -85.7 |
+| supply power, settled window (mW) | at most 20 (stretch 10) | 2.99 |
+| band and vctrl at lock | | 13, 0.3559 V |
+| preset residual after trim (%) | under 0.005 | -0.0003 |
+| phase error at the first reference edge (ps) | about 6 | 5.37 |
+| mean phase error and largest deviation from it in the window (ps) | mean within 10, deviation within 2 | -0.92, 0.20 |
+| settles again after a 6 ps reference step | yes | yes |
+| div to PFD reference offset d (ps) | | -74 |
+| run time on one thread (s) | 1500 (plan) | 2324 |
+
+The run is `signoff run` at tt. At ss and ff the loop bench stops with a message in CI, because one corner takes about 40 minutes on one thread, and `lock_corners` and `spur_ss` stay pending. `make loop-corners` runs them outside CI.
+
+### Blocks
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -47,9 +66,13 @@ All figures come from schematic simulations (no layout exists), by the command b
 | divider toggles at the ring's bottom and 1.1 times its top | both | yes | yes | yes | divider |
 | bias current (uA) and settling (ns) | 10, 500 (plan) | 10.02, 0.28 | 11.03, 0.29 | 10.05, 0.24 | bias |
 
-LOOP_TABLE
+The tuning curves at tt and the lock transient at tt are plotted from the same runs by `make plots`.
 
-The plan's budgets for the closed transistor loop (25 minutes a corner on one thread) and for the whole CI run (about 30 minutes on 8 cores) are not met. RUNTIME_NOTE
+![Tuning curves at tt](doc/tuning_curves_tt.png)
+
+![Lock transient at tt](doc/lock_transient_tt.png)
+
+The plan's budgets for the closed transistor loop (25 minutes a corner on one thread) and for the whole CI run (about 30 minutes on 8 cores) are not met. The loop took 2324 s at tt, and one whole `.ci/run` in a clean clone took CI_TIME on 8 cores. The ring bench takes 15 to 20 CPU minutes a corner against the 5 planned.
 
 
 Running it
@@ -64,7 +87,7 @@ Two commands, each of which installs the Python packages it needs (numpy, scipy,
 
 The machine must also have ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN.
 
-One bench at one corner runs with `signoff sim signoff/krasp.toml BENCH --corner tt`.
+One bench at one corner runs with `signoff sim signoff/krasp.toml BENCH --corner tt`. `signoff run` leaves out the block benches that no row reads yet (bias, sampler, gm_pump, charge_pump, pfd, divider and the behavioural loop), so `make test` runs them at every corner with `signoff sim` beside it and fails when one of them fails.
 
 Repository
 ----------
