@@ -240,7 +240,7 @@ def run(corner):
     if corner.name not in allowed:
         raise SimulationError(
             f"the whole transistor loop runs at {', '.join(allowed)} in this run; it takes about "
-            f"an hour a corner on one thread, so {corner.name} runs outside CI by make loop-corners")
+            f"40 minutes a corner on one thread, so {corner.name} runs outside CI by make loop-corners")
 
     def log(message):
         print(message, file=sys.stderr, flush=True)
