@@ -13,7 +13,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 from krasp import lock, measure  # noqa: E402
 from krasp.benches import loop, ring  # noqa: E402

@@ -94,3 +94,24 @@ def test_mean_outside_linear_range_fails():
     report = judge(settled_run(0.0) + 12.0)
     assert report.error_mean_ps == pytest.approx(12.0, abs=0.01)
     assert report.locked == 0
+
+
+def saturating(offsets_ps, zero_ps, slope=-32e-3, limit=0.6):
+    return np.clip(slope * (np.asarray(offsets_ps) - zero_ps), -limit, limit)
+
+
+def test_probe_lock_point_ignores_saturated_ends():
+    offsets = np.arange(-20, 21, 10) + 13.0
+    held = saturating(offsets, 17.0)
+    found = lock.lock_point_linear(offsets * 1e-12, held)
+    assert found == pytest.approx(17e-12, abs=0.01e-12)
+    mirrored = lock.lock_point_linear(offsets[::-1] * 1e-12, held[::-1])
+    assert mirrored == pytest.approx(17e-12, abs=0.01e-12)
+
+
+def test_probe_that_misses_the_lock_point_fails():
+    offsets = np.arange(-20, 21, 10) + 13.0
+    with pytest.raises(MeasurementError):
+        lock.lock_point_linear(offsets * 1e-12, saturating(offsets, 80.0))
+    with pytest.raises(MeasurementError):
+        lock.lock_point_linear(offsets * 1e-12, saturating(offsets, 17.0)[:-1])

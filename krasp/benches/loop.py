@@ -95,7 +95,24 @@ def control_sources(controls, band, vdd):
 
 # TRANSISTOR DECK
 
-class TransistorLoop:
+class LoopDeck:
+    """Probe names of a loop deck and the vectors that the measurements read."""
+
+    tap = pfd_ref = output = None
+    hold = ()
+    supply = "i(vdd)"
+
+    def __init__(self, corner):
+        self.corner = corner
+
+    def vectors(self, closed):
+        vectors = [self.tap, "v(ref_in)", *self.hold, "v(div)", "v(vctrl)"]
+        if closed:
+            vectors += [self.pfd_ref, self.output, self.supply]
+        return list(dict.fromkeys(vectors))
+
+
+class TransistorLoop(LoopDeck):
     includes = ["ring.sp", "divider.sp", "krasp_analog.sp", BENCHES / "lane_load.sp"]
     # the ring node itself: the sampler's kickback bends tap 0 near the
     # sampling instant, which can add a crossing there
@@ -103,10 +120,9 @@ class TransistorLoop:
     hold = ("v(xdut.hold_p)", "v(xdut.hold_n)")
     pfd_ref = "v(xdut.ref)"
     output = "v(ph0)"
-    supply = "i(vdd)"
 
     def __init__(self, corner):
-        self.corner = corner
+        super().__init__(corner)
         from krasp import divmeas
         self.divider_ic = divmeas.divider_ic
         self.ring_ic = ring_ic
@@ -136,11 +152,6 @@ class TransistorLoop:
         lines += [".control", "run"] + wrdata_lines("wave.txt", record) + [".endc", ".end"]
         return "\n".join(lines)
 
-    def vectors(self, closed):
-        vectors = [self.tap, "v(ref_in)", *self.hold, "v(div)", "v(vctrl)"]
-        if closed:
-            vectors += [self.pfd_ref, self.output, self.supply]
-        return vectors
 
 
 # MEASUREMENT
@@ -234,6 +245,10 @@ def closed_edges(tap_edges, zero, div_edges, count):
     return start_edge + T_REF * np.arange(count), start_edge - first_div[0]
 
 
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
 def run(corner):
     started = time.time()
     allowed = os.environ.get("KRASP_LOOP_CORNERS", "tt").split(",")
@@ -242,16 +257,17 @@ def run(corner):
             f"the whole transistor loop runs at {', '.join(allowed)} in this run; it takes about "
             f"40 minutes a corner on one thread, so {corner.name} runs outside CI by make loop-corners")
 
-    def log(message):
-        print(message, file=sys.stderr, flush=True)
-
     loop = TransistorLoop(corner)
-    band, vctrl0, gain = choose_band(corner)
-    log(f"band {band}, ring alone at 4.0 GHz with vctrl {vctrl0:.5f} V, {gain / 1e9:.3f} GHz/V")
-    vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl0, log, gain)
+    band, vctrl, gain = choose_band(corner)
+    log(f"band {band}, ring alone at 4.0 GHz with vctrl {vctrl:.5f} V, {gain / 1e9:.3f} GHz/V")
+    return close_loop(corner, loop, band, vctrl, gain, log, started)
 
+
+def close_loop(corner, loop, band, vctrl, gain, log, started):
+    """Trim, then the closed run with its window and reference step, judged."""
+    vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl, log, gain)
     cycles = SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES
-    ref_edges, path_guess = closed_edges(tap_edges, zero, div_edges, cycles)
+    ref_edges, _ = closed_edges(tap_edges, zero, div_edges, cycles)
     step_index = SETTLE_CYCLES + WINDOW_CYCLES
     ref_edges[step_index:] += REFERENCE_STEP
     stop = ref_edges[-1] + 0.75 * T_REF

@@ -5,7 +5,7 @@ import time
 import numpy as np
 
 from krasp.benches import loop
-from krasp.spice import BENCHES, preamble, run as run_deck, wrdata_lines
+from krasp.spice import BENCHES, preamble, wrdata_lines
 
 FIGURES = ["locked", "spur_dbc", "initial_error_ps", "error_mean_ps", "error_spread_ps",
            "settled_after_step", "preset_residual_pct", "trim_runs"]
@@ -17,15 +17,11 @@ PULSE_DELAY = 0.5e-9
 PULSE_WIDTH = 250e-12
 
 
-class BehaviouralLoop:
+class BehaviouralLoop(loop.LoopDeck):
     tap = "v(p0)"
     hold = ("v(hold_p)", "v(hold_n)")
     pfd_ref = "v(ref_in)"
     output = "v(p0)"
-    supply = "i(vdd)"
-
-    def __init__(self, corner):
-        self.corner = corner
 
     def deck(self, band, vctrl, controls, ref_edges, stop, record):
         vdd = self.corner.vdd
@@ -38,7 +34,7 @@ class BehaviouralLoop:
             "* krasp behavioural loop",
             preamble(self.corner, includes=[BENCHES / "behavioural.sp"]),
             f"vdd vdd 0 {vdd:g}",
-            f"vpreset preset_en 0 0",
+            "vpreset preset_en 0 0",
             f"bref ref_src 0 v={{{loop.reference_expression(ref_edges, vdd)}}}",
             f"rref ref_src ref_in {loop.REF_SOURCE_OHMS}",
             f"brefb refb 0 v={{{vdd:g} - v(ref_in)}}",
@@ -53,25 +49,9 @@ class BehaviouralLoop:
         ]
         return "\n".join(lines)
 
-    def vectors(self, closed):
-        vectors = [self.tap, "v(ref_in)", *self.hold, "v(div)", "v(vctrl)"]
-        if closed:
-            vectors.append(self.supply)
-        return vectors
-
 
 def run(corner):
     started = time.time()
     model = BehaviouralLoop(corner)
-    vctrl0 = VCO["v0"]
-    vctrl, f, tap_edges, div_edges, zero, history = loop.trim(model, corner, 0, vctrl0, print)
-    cycles = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES + loop.AFTER_STEP_CYCLES
-    ref_edges, _ = loop.closed_edges(tap_edges, zero, div_edges, cycles)
-    step_index = loop.SETTLE_CYCLES + loop.WINDOW_CYCLES
-    ref_edges[step_index:] += loop.REFERENCE_STEP
-    stop = ref_edges[-1] + 0.75 * loop.T_REF
-    deck = model.deck(0, vctrl, loop.SUBSAMPLING, ref_edges, stop, model.vectors(True))
-    result = run_deck(corner, "closed", deck)
-    figures = loop.judge_closed(corner, model, result, ref_edges, step_index, 0, vctrl, f,
-                                history, started)
+    figures = loop.close_loop(corner, model, 0, VCO["v0"], loop.KVCO_GUESS, loop.log, started)
     return {name: figures[name] for name in FIGURES}
