@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A closed run started from the ring fit's vctrl slips a cycle at ss and settles late, and the divider starts in an arbitrary state.
      - serious
      - Open-loop runs of the loop netlist trim the preset below 0.005 %, and the divider and PFD flops start from fixed .ic values.
-     - ``loop`` bench prints ``preset_residual_pct`` and ``initial_error_ps``.
+     - ``loop`` bench prints ``preset_residual_pct`` and ``initial_error_ps`` (-0.0003 % and 5.4 ps at tt in ``signoff run``, schematic).
    * - R4
      - Agreement judged on the initial error measures the fit of f(band, vctrl), not the loop.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring's top at ff is above the divider's old target, and a divider that drops edges drives the helper the wrong way.
      - moderate
      - The divider toggles from the ring's bottom to 1.1 times its top at the same corner.
-     - ``divider`` bench runs the ring at its ends and the divider at both.
+     - ``divider`` bench runs the ring at its ends and the divider at both, at every corner in ``make test``.
    * - R14
      - The tuning sign was never fixed.
      - moderate
@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R17
      - The loop and repeated sweeps put CI above its time.
      - moderate
-     - The loop bench fits only what its step needs, and its deck merges each lane load's four inputs.
-     - CI wall time is recorded in the README.
+     - The loop bench fits only what its step needs, and its deck merges each lane load's four inputs. The whole loop still takes about 40 minutes a corner, so CI runs it at tt and ss and ff run by ``make loop-corners``.
+     - Loop and CI wall times are recorded in the README. The plan's 25 and 30 minute budgets are not met.
    * - S1
      - In PULL_IN with leakage pulling vctrl down, the helper parks the phase a few ps beyond the zone's edge and fires every cycle, so 32 quiet cycles never come and the chip ends in CAL_FAIL.
      - serious

@@ -43,7 +43,10 @@ Every figure comes from a schematic simulation (nothing is laid out), made by th
 | div to PFD reference offset d (ps) | | -74 |
 | run time on one thread (s) | 1500 (plan) | 2324 |
 
-The run is `signoff run` at tt. At ss and ff the loop bench stops with a message in CI, because one corner takes about 40 minutes on one thread, and `lock_corners` and `spur_ss` stay pending. `make loop-corners` runs them outside CI.
+The run is `signoff run` at tt. At ss and ff the loop bench stops with a message in CI, because one corner takes about 40 minutes on one thread, and `lock_corners` and `spur_ss` stay pending. `make loop-corners` runs them outside CI. Its one run so far gave these results (schematic, `signoff sim` through `make loop-corners`):
+
+- ss: locked, spur -79.7 dBc, power 2.54 mW, band 21 at 0.3230 V, window mean -2.02 ps with 1.45 ps largest deviation, 2548 s.
+- ff: no result. The first trim run found no operating point (the ring's NaN operating point at ff, -40 °C, described in `doc/notes/loop.md`).
 
 ### Blocks
 
@@ -72,7 +75,7 @@ The tuning curves at tt and the lock transient at tt are plotted from the same r
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The plan's budgets for the closed transistor loop (25 minutes a corner on one thread) and for the whole CI run (about 30 minutes on 8 cores) are not met. The loop took 2324 s at tt, and one whole `.ci/run` in a clean clone took CI_TIME on 8 cores. The ring bench takes 15 to 20 CPU minutes a corner against the 5 planned.
+The plan's budgets for the closed transistor loop (25 minutes a corner on one thread) and for the whole CI run (about 30 minutes on 8 cores) are not met. The loop took 2324 s at tt, and one whole `.ci/run` in a clean clone with an empty HOME took 2816 s on 8 cores (with `make loop-corners` running beside it; a first clean run without the block benches took 2332 s). The ring bench takes 15 to 20 CPU minutes a corner against the 5 planned.
 
 
 Running it
@@ -83,7 +86,7 @@ Two commands, each of which installs the Python packages it needs (numpy, scipy,
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the closed transistor loop at the typical corner, which prints `locked`, `spur_dbc` and `power_mw` among its figures |
-| `make test` | the tests: pytest, then `signoff run signoff/krasp.toml` over every bench and corner |
+| `make test` | the tests: pytest, then `signoff run signoff/krasp.toml` with the block benches at every corner beside it |
 
 The machine must also have ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN.
 

@@ -17,3 +17,7 @@ The lock test requires exactly 16 ring cycles in every reference cycle of the wi
 - **Extra crossing on tap 0.** The sampler's kickback bends tap 0 near the sampling instant, which is where the tap crosses mid-supply in lock. A 1 ns window of one trim run read 4.25 GHz against 3.97 GHz because of it. Frequency and phase are now read at the ring node p0, which the tap buffer isolates from the kickback.
 - **First sample after start.** The sampler's boot capacitors are charged by the first hold phase, so the first held sample of a run was wrong. The boot nodes now start from `.ic` values, and the first probe edge of a trim run is not fitted.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The settling part was cut to 12 cycles and the part after the step to 20, and the probe of the lock point rides on the trim runs. The band choice also trims vctrl on the ring alone (3 ns runs) and measures its gain there, so the loop netlist needed two trim runs at tt. The whole bench took 2324 s at tt in `signoff run`, over the 25 minutes planned.
+
+## Runs outside CI
+
+`make loop-corners` runs the whole loop at ss and ff. At ff the first trim run found no operating point: gmin stepping failed at a leg gate of the ring's last stage (`xdut.xring.x4.npleg0`), the same NaN operating point that the ring bench meets now and then at ff, -40 °C. The ring bench retries such a run with other nodesets of nbias, and the pfd and divider benches use `.option rshunt=1e10`. The loop bench does neither yet, so ff is a listed miss of `lock_corners`.
