@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from krasp.measure import MeasurementError, edges_per_interval, nearest_offsets
+from krasp.measure import MeasurementError, edges_per_interval, nearest_offsets, paired
 
 PER_CYCLE = 16
 TOLERANCE_PS = 2.0
@@ -24,16 +24,6 @@ class LockReport:
     errors_ps: np.ndarray
 
 
-def _samples(offsets, held):
-    offsets = np.asarray(offsets, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if offsets.shape != held.shape or offsets.size < 3:
-        raise MeasurementError("offsets and held samples must match, three at least")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(held))):
-        raise MeasurementError("offsets or held samples are not finite")
-    return offsets, held
-
-
 def lock_point(offsets, held, span=15e-12):
     """Tap-to-reference offset at which the held difference is zero.
 
@@ -41,7 +31,7 @@ def lock_point(offsets, held, span=15e-12):
     over the samples within span of the median offset, which keeps the fit
     inside the sampler's linear range.
     """
-    offsets, held = _samples(offsets, held)
+    offsets, held = paired(offsets, held, 3, "offsets and held samples")
     use = np.abs(offsets - np.median(offsets)) <= span
     if use.sum() < 3 or np.ptp(offsets[use]) < 1e-12:
         raise MeasurementError("too little spread of phase error to find the lock point")
@@ -99,7 +89,7 @@ def lock_point_linear(offsets, held, share=0.6):
     Only samples whose held difference stays under share of the largest one
     are fitted, which keeps the saturated ends out of the line.
     """
-    offsets, held = _samples(offsets, held)
+    offsets, held = paired(offsets, held, 3, "offsets and held samples")
     use = np.abs(held) < share * np.max(np.abs(held))
     if use.sum() < 2:
         raise MeasurementError("fewer than two probe samples in the sampler's linear range")

@@ -7,6 +7,17 @@ class MeasurementError(ValueError):
     pass
 
 
+def paired(first, second, minimum=2, what="the two arrays"):
+    """Two 1-D arrays of one length, at least minimum long, every value finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < minimum:
+        raise MeasurementError(f"{what} must be 1-D arrays of one length, {minimum} at least")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"{what} hold a value that is not finite")
+    return first, second
+
+
 def _check(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)

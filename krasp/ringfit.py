@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from krasp.measure import MeasurementError, crossings
+from krasp.measure import MeasurementError, crossings, paired
 
 PHASES = 10
 SEARCH_CYCLES = 64  # reference cycles of one band count
@@ -43,12 +43,7 @@ def ring_frequency(time, phases, level, start, stop, min_edges=8):
 
 
 def _curve(vctrl, freq):
-    vctrl = np.asarray(vctrl, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 2:
-        raise MeasurementError("a tuning curve needs matching vctrl and frequency points")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
-        raise MeasurementError("tuning curve holds a value that is not finite")
+    vctrl, freq = paired(vctrl, freq, 2, "a tuning curve's vctrl and frequency points")
     if np.any(np.diff(vctrl) <= 0):
         raise MeasurementError("vctrl points must increase")
     if np.any(np.diff(freq) <= 0):

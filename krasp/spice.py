@@ -18,8 +18,6 @@ OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # not oversubscribe the machine.
 WORKERS = 2
 
-WIRE_FF = 0.15
-
 
 class SimulationError(RuntimeError):
     pass

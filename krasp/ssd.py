@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from krasp.measure import MeasurementError, crossings
+from krasp.measure import MeasurementError, crossings, paired
 
 RING_PERIOD = 250e-12
 REF_PERIOD = 4e-9
@@ -67,12 +67,7 @@ def reference(ref_times, edge, high):
 # HELD VALUE FITS
 
 def _sorted_sweep(offsets, values):
-    offsets = np.asarray(offsets, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 3:
-        raise MeasurementError("a sweep needs at least three offsets with one value each")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(values))):
-        raise MeasurementError("sweep holds a value that is not finite")
+    offsets, values = paired(offsets, values, 3, "a sweep's offsets and values")
     order = np.argsort(offsets)
     offsets, values = offsets[order], values[order]
     if np.any(np.diff(offsets) <= 0):
@@ -210,12 +205,7 @@ def cycle_charge(time, current, start, stop):
     Returning charge is (integral |i| - |integral i|) / 2, the part that flows
     and comes back within the window.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise MeasurementError("time and current must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasurementError("current holds a value that is not finite")
+    time, current = paired(time, current, 2, "time and current")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError(f"window {start:g}..{stop:g} lies outside the run")
     inside = (time > start) & (time < stop)

@@ -79,3 +79,14 @@ def test_spur_of_known_modulation():
 def test_spur_needs_two_cycles():
     with pytest.raises(MeasurementError):
         measure.reference_spur_dbc(np.arange(20) / 4e9, 16, 4e9)
+
+
+def test_paired_refuses_mismatch_short_and_nan():
+    first, second = measure.paired([1, 2, 3], [4, 5, 6], 3)
+    assert first.dtype == float and list(second) == [4, 5, 6]
+    with pytest.raises(MeasurementError):
+        measure.paired([1, 2, 3], [4, 5], 2)
+    with pytest.raises(MeasurementError):
+        measure.paired([1, 2], [4, 5], 3)
+    with pytest.raises(MeasurementError):
+        measure.paired([1, np.inf, 3], [4, 5, 6], 3)

@@ -18,7 +18,6 @@ FIGURES = ["locked", "spur_dbc", "power_mw", "preset_residual_pct", "initial_err
 F_OUT = 4.0e9
 N_DIV = 16
 T_REF = N_DIV / F_OUT
-T_RING = 1 / F_OUT
 
 START_ERROR = 6e-12          # ring lags the sampler's lock point at t = 0
 REFERENCE_STEP = 6e-12
@@ -242,7 +241,7 @@ def closed_edges(tap_edges, zero, div_edges, count):
         raise SimulationError("div did not toggle in the trim run")
     start = usable[np.argmin(np.abs(usable - first_div[0]))]
     start_edge = start - zero - START_ERROR
-    return start_edge + T_REF * np.arange(count), start_edge - first_div[0]
+    return start_edge + T_REF * np.arange(count)
 
 
 def log(message):
@@ -267,7 +266,7 @@ def close_loop(corner, loop, band, vctrl, gain, log, started):
     """Trim, then the closed run with its window and reference step, judged."""
     vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl, log, gain)
     cycles = SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES
-    ref_edges, _ = closed_edges(tap_edges, zero, div_edges, cycles)
+    ref_edges = closed_edges(tap_edges, zero, div_edges, cycles)
     step_index = SETTLE_CYCLES + WINDOW_CYCLES
     ref_edges[step_index:] += REFERENCE_STEP
     stop = ref_edges[-1] + 0.75 * T_REF

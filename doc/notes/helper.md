@@ -104,4 +104,4 @@ The dead zone scales with the ideal capacitors and with the weak pull-down, so i
 - At ss the sweep is not monotonic between codes 11 and 12 (631 ps and 623 ps), and the steps reach 100 ps. The same result came at two different leads, so it is the circuit and not the measurement. Codes 3 and 15, which the sequencer uses, are in order at every corner. We have not yet found why bit 2 adds less delay with bit 3 set at ss.
 - The reset width is 61 ps to 119 ps, set mostly by the kit flop's reset to QN, not 40 ps.
 - In fallback each cycle leaves -1.35 fC to -1.63 fC of net charge, from charge sharing at the switch-side nodes of the pump. The loop absorbs it as a static phase offset of about 20 ps. A dummy branch that holds these nodes at vctrl would remove it.
-- The pfd bench needs `.option rshunt=1e10` after the header, and so will every deck that holds the kit flop.
+- The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
