@@ -21,6 +21,8 @@ BENCHES = {
     "divider": ("divider", {}),
     "loop": ("loop", {}),
     "loop_behavioural": ("loop_behavioural", {}),
+    "model": ("model", {}),
+    "logic": ("logic", {}),
 }
 
 
