@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
 
-.PHONY: setup test pytest loop loop-corners blocks plots clean
+.PHONY: setup test pytest loop loop-whole blocks plots clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -11,20 +11,10 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# block benches that no row reads yet, so that signoff run leaves them out
-BLOCKS := bias sampler gm_pump charge_pump pfd divider loop_behavioural
-
-# the README's test command: unit tests, the whole sign-off, and the block
-# benches at every corner beside it
+# the README's test command: unit tests, then the whole sign-off
 test: setup
 	$(PYTHON) -m pytest -q tests
-	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner tt,ss,ff --out build/signoff/blocks \
-	    > build/blocks.log 2>&1 & blocks=$$!; \
-	$(SIGNOFF) run $(CONFIG); verdict=$$?; \
-	wait $$blocks; block_status=$$?; \
-	echo "== block benches (signoff sim, exit $$block_status)"; cat build/blocks.log; \
-	test $$verdict -eq 0 && test $$block_status -eq 0
+	$(SIGNOFF) run $(CONFIG)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +22,9 @@ pytest: setup
 # main job: the typical closed loop on transistors
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# block benches whose runs the model bench repeats in lean form
+BLOCKS := bias sampler gm_pump charge_pump pfd divider
 
 blocks: setup
 	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner tt,ss,ff --out build/signoff/blocks
@@ -42,7 +35,3 @@ plots: setup
 
 clean:
 	rm -rf build
-
-# the whole transistor loop at ss and ff, over an hour a corner, so outside CI
-loop-corners: setup
-	KRASP_LOOP_CORNERS=tt,ss,ff $(SIGNOFF) sim $(CONFIG) loop --corner ss,ff
