@@ -1,5 +1,5 @@
 .subckt krasp_analog ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en
-+ ss_en cp_en preset_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div vctrl vdd vss
++ ss_en cp_en preset_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div up_dz dn_dz vctrl vdd vss
 
 * BIAS AND RING
 xbias en nbias pbias vdd vss bias

@@ -27,16 +27,19 @@ Ncb3p dzb3 dz3 vdd vdd pmos_rvt l=20n nfin=1
 * UP DEAD-ZONE LINE
 Nua1 rawu qnu vss vss nmos_rvt l=20n nfin=1
 Nua2 rawu qnu vdd vdd pmos_rvt l=20n nfin=1
-* strong pull-up resets the ramp, weak stack sets its slope
+* strong pull-up resets the ramp, a resistor sets its slope
+* The zone was set by device current before and spread 3.5 times from ff to
+* ss. An RC ramp spreads with the passives instead, which keeps the guard
+* zone wide enough at ff for the handover.
 Nup1 xu rawu vdd vdd pmos_rvt l=20n nfin=2
-Nun1 xu rawu su vss nmos_rvt l=40n nfin=1
-Nun2 su rawu vss vss nmos_rvt l=40n nfin=1
-* 30 ps per unit at tt, switched at their bottom plate
-cub xu vss {0.9f*cap_scale}
-cu0 xu bu0 {1.33f*cap_scale}
-cu1 xu bu1 {2.6f*cap_scale}
-cu2 xu bu2 {4.75f*cap_scale}
-cu3 xu bu3 {9.6f*cap_scale}
+rud xu su {39k*res_scale}
+Nun1 su rawu vss vss nmos_rvt l=20n nfin=2
+* weights trimmed on the pfd bench, switched at their bottom plate
+cub xu vss {0.2f*cap_scale}
+cu0 xu bu0 {1.0f*cap_scale}
+cu1 xu bu1 {1.55f*cap_scale}
+cu2 xu bu2 {3.6f*cap_scale}
+cu3 xu bu3 {9.6f*cap_scale} ; widens the guard code for the handover at ff
 * switch fins scale with their capacitor
 Nus0 bu0 dz0 vss vss nmos_rvt l=20n nfin=1
 Nus1 bu1 dz1 vss vss nmos_rvt l=20n nfin=1
@@ -76,12 +79,12 @@ Nuop3 up dz_en uo2 vdd pmos_rvt l=20n nfin=3
 Nda1 rawd qnd vss vss nmos_rvt l=20n nfin=1
 Nda2 rawd qnd vdd vdd pmos_rvt l=20n nfin=1
 Ndp1 xd rawd vdd vdd pmos_rvt l=20n nfin=2
-Ndn1 xd rawd sd vss nmos_rvt l=40n nfin=1
-Ndn2 sd rawd vss vss nmos_rvt l=40n nfin=1
-cdb xd vss {0.9f*cap_scale}
-cd0 xd bd0 {1.33f*cap_scale}
-cd1 xd bd1 {2.6f*cap_scale}
-cd2 xd bd2 {4.75f*cap_scale}
+rdd xd sd {39k*res_scale}
+Ndn1 sd rawd vss vss nmos_rvt l=20n nfin=2
+cdb xd vss {0.2f*cap_scale}
+cd0 xd bd0 {1.0f*cap_scale}
+cd1 xd bd1 {1.55f*cap_scale}
+cd2 xd bd2 {3.6f*cap_scale}
 cd3 xd bd3 {9.6f*cap_scale}
 Nds0 bd0 dz0 vss vss nmos_rvt l=20n nfin=1
 Nds1 bd1 dz1 vss vss nmos_rvt l=20n nfin=1

@@ -63,7 +63,7 @@ Ports
      - out
      - status flags, also in STATUS
 
-The ports ``dz[3:0]`` connect to ``dz3..dz0`` of the pfd and ``band[4:0]`` to ``band4..band0`` of the ring. The pfd's ``up_dz`` and ``dn_dz`` are not yet brought out of ``krasp_analog``, so the analog top must gain these two ports before the logic is connected on transistors.
+The ports ``dz[3:0]`` connect to ``dz3..dz0`` of the pfd and ``band[4:0]`` to ``band4..band0`` of the ring. The pfd's ``up_dz`` and ``dn_dz`` leave ``krasp_analog`` as ports of the same names, for the lock monitor.
 
 States
 ------
@@ -82,7 +82,7 @@ States
    * - 1
      - BIAS
      - bias on, preset on
-     - after 256 cycles, to SEARCH
+     - after 640 cycles, to SEARCH
    * - 2
      - SEARCH
      - preset on, band under search
@@ -134,8 +134,9 @@ The monitor keeps the events of the last 16 cycles. A slip is 4 or more events a
 Rules
 -----
 
+- BIAS lasts 640 cycles (2.56 us). The bias cell filters nbias with about 220 ns at tt, so that its own noise stays out of the ring's phase noise, and the bias current settles to 1 % in about 2.1 us at ss (review R15). The band search must count a ring whose bias has settled.
 - PULL_IN has a fixed length of 256 cycles and no quiet-cycle exit (reviews S1 and S3). With leakage pulling vctrl down, the helper rests a few picoseconds beyond its zone edge and fires every cycle, so a quiet exit would never come. A quiet exit can also come while the phase still drifts faster than the sampler can stop at its lowest gain. 256 cycles cover the helper's settling at the lowest loop gain, and HANDOVER judges the result behind the guard zone.
-- HANDOVER dwells 256 cycles before it looks for 64 quiet cycles (review C7). At ss no event can fire inside the 826 ps guard, while a pull-in from near the sampler's wrong-slope point takes about 120 cycles. Lock must never rise before the phase has settled.
+- HANDOVER dwells 256 cycles before it looks for 64 quiet cycles (review C7). At ss no event can fire inside the guard (826 ps in the first pfd, about 690 ps now), while a pull-in from near the sampler's wrong-slope point takes about 120 cycles. Lock must never rise before the phase has settled.
 - In FALLBACK the charge pump takes the raw PFD pulses (dz_en low), while up_dz and dn_dz stay gated by the guard code (review S4). Lock is asserted after a good window, cleared at once by a slip or by a bad window, and 4 bad windows in a row start SEARCH. A ring held at a control-range limit and 0.3 % slow reads within one count of 256 but slips a whole period every 21 cycles, so the events are what clear lock.
 - With sub-sampling forced, HANDOVER times out into SEARCH, and LOCKED judges its windows like FALLBACK instead of dropping to it. With fallback forced, PULL_IN goes straight to FALLBACK.
 - The force bits are read when PULL_IN, HANDOVER and LOCKED decide, so a change is best followed by a restart.

@@ -57,7 +57,7 @@ module krasp_ctrl (
     localparam logic [1:0] FORCE_SUB_SAMPLING = 2'd1;
     localparam logic [1:0] FORCE_FALLBACK = 2'd2;
 
-    localparam logic [15:0] BIAS_CYCLES = 16'd256;
+    localparam logic [15:0] BIAS_CYCLES = 16'd640;  // the nbias filter settles in 2.1 us at ss
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;
     localparam logic [15:0] PULL_IN_CYCLES = 16'd256;
     localparam logic [15:0] DWELL_CYCLES = 16'd256;

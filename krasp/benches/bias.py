@@ -7,15 +7,20 @@ FIGURES = ["bias_current_ua", "bias_settle_ns", "bias_tc_pct", "bias_power_uw"]
 COLD = -40.0
 HOT = 125.0
 EN_RISE = 20e-9
-STOP = 250e-9
-TAIL = 50e-9
+# the nbias filter (tau about 220 ns) sets the settling, so the run is long and
+# its step is coarse; the start-up itself is over in under 0.5 ns
+STOP = 3.0e-6
+TAIL = 0.5e-6
+MAX_STEP = 10e-12           # 20 ps stalls in the start-up at ff
+
+EN_EDGE = 100e-12          # en rises in about this time
 
 
-def circuit(corner, en_source):
+def circuit(corner, en_source, wire_scale=1.0):
     # Probe mirrors copy both diodes onto their own supply, with the drain held
     # at the diode voltage so that the copy carries the diode current exactly.
     return "\n".join([
-        spice.preamble(corner),
+        spice.preamble(corner, wire_scale=wire_scale),
         "vss vss 0 0",
         "vdd vdd 0 {vdd}",
         "vdd_probe vdd_probe 0 {vdd}",
@@ -43,8 +48,8 @@ def match_probes():
             "op"]
 
 
-def static_deck(corner):
-    lines = [circuit(corner, "ven en_drive 0 {vdd}"), ".control"]
+def static_deck(corner, wire_scale=1.0):
+    lines = [circuit(corner, "ven en_drive 0 {vdd}", wire_scale), ".control"]
     for label, temp in (("cold", COLD), ("hot", HOT), ("nominal", corner.temp)):
         lines.append(f"set temp={temp:g}")
         lines += match_probes()
@@ -58,17 +63,36 @@ def static_deck(corner):
     return "\n".join(lines)
 
 
-def settle_deck(corner, level_n, level_p):
-    source = (f"ven en_drive 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 20e-12:g} {corner.vdd:g})")
+def settle_deck(corner, level_n, level_p, en_rise=EN_RISE, stop=STOP, wire_scale=1.0):
+    # a tanh edge has no breakpoint for the coarse step to stall on
+    source = (f"ben en_drive 0 v={{{corner.vdd:g}*(1+tanh((time-{en_rise + EN_EDGE / 2:g})"
+              f"/{EN_EDGE / 4:g}))/2}}")
     return "\n".join([
-        circuit(corner, source),
+        circuit(corner, source, wire_scale),
         ".control",
         f"alter vprobe_n dc = {level_n:.6g}",
         f"alter vprobe_p dc = {level_p:.6g}",
-        f"tran 1n {STOP:g} 0 1p",
+        f"tran 1n {stop:g} 0 {MAX_STEP:g}",
         *spice.wrdata_lines("settle.txt", ["v(en)", "i(vprobe_n)"]),
         ".endc",
     ])
+
+
+def settling(corner, result, operating_current, stop=STOP, tail=TAIL):
+    """Settling time from the en edge, with the end of the run checked against the operating point."""
+    wave = result.wave("settle.txt")
+    time = wave["time"]
+    current = -wave["i(vprobe_n)"]
+    try:
+        start = crossings(time, wave["v(en)"], corner.vdd / 2, "rise")[0]
+        final = average(time, current, stop - tail, stop)
+        settle_time = settling_time(time, current, start, final)
+    except (MeasurementError, IndexError) as exc:
+        raise spice.SimulationError(f"bias settling: {exc}") from exc
+    if abs(final - operating_current) > 0.01 * operating_current:
+        raise spice.SimulationError(f"settled current {final:g} A disagrees with the "
+                                    f"operating point {operating_current:g} A")
+    return settle_time
 
 
 def run(corner, **options):
@@ -81,18 +105,7 @@ def run(corner, **options):
 
     settle = spice.run(corner, "bias_settle",
                        settle_deck(corner, values["level_n"], values["level_p"]))
-    wave = settle.wave("settle.txt")
-    time = wave["time"]
-    current = -wave["i(vprobe_n)"]
-    try:
-        start = crossings(time, wave["v(en)"], corner.vdd / 2, "rise")[0]
-        final = average(time, current, STOP - TAIL, STOP)
-        settle_time = settling_time(time, current, start, final)
-    except (MeasurementError, IndexError) as exc:
-        raise spice.SimulationError(f"bias settling: {exc}") from exc
-    if abs(final - values["i_nominal"]) > 0.01 * values["i_nominal"]:
-        raise spice.SimulationError(f"settled current {final:g} A disagrees with the "
-                                    f"operating point {values['i_nominal']:g} A")
+    settle_time = settling(corner, settle, values["i_nominal"])
 
     return {
         "bias_current_ua": values["i_nominal"] * 1e6,

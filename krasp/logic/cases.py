@@ -174,6 +174,7 @@ register("stopped_divider", stopped_divider)
 def band_top_hz(band):
     # ring frequency with vctrl at the top rail and no pump, at ring_scale 1
     loop = EdgeLoop(params(), start_vctrl=params().vdd)
+    loop.bias_level = 1.0
     controls = Controls(bias_en=1, preset_en=0, band=band, ss_en=0, cp_en=0)
     result = None
     for _ in range(256):
