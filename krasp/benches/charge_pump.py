@@ -20,7 +20,7 @@ def control_points(vdd):
     return list(np.linspace(0.2, vdd - 0.2, POINTS))
 
 
-def deck(corner, vctrl, up, dn, cp_en=True, pulses=False):
+def deck(corner, vctrl, up, dn, cp_en=True, pulses=False, wire_scale=1.0):
     """Pump at a held vctrl, with up and dn static or pulsed once a cycle."""
     def drive(name, active):
         if pulses and active:
@@ -41,7 +41,7 @@ def deck(corner, vctrl, up, dn, cp_en=True, pulses=False):
                 f"N{name}2p {name} {name}_b vdrv vdrv pmos_rvt l=20n nfin=3"]
 
     stop = CYCLES * PERIOD + START
-    lines = [spice.preamble(corner),
+    lines = [spice.preamble(corner, wire_scale=wire_scale),
              "",
              "* SUPPLIES",
              "vvss vss 0 0",
@@ -66,6 +66,45 @@ def deck(corner, vctrl, up, dn, cp_en=True, pulses=False):
              *spice.wrdata_lines("wave.txt", ["i(vctl)", "i(vvdd)"]),
              ".endc"]
     return "\n".join(lines)
+
+
+def current_deck(corner, points, wire_scale=1.0):
+    """Static up and then down current over vctrl, as two DC sweeps."""
+    low, high = points[0], points[-1]
+    increment = (high - low) / (len(points) - 1)
+    text = deck(corner, points[0], True, False, wire_scale=wire_scale)
+    head = text[:text.index(".control")]
+    vdd = corner.vdd
+    return "\n".join([
+        head.rstrip(),
+        ".control",
+        f"dc vctl {low:.6g} {high:.6g} {increment:.6g}",
+        *spice.wrdata_lines("up.txt", ["i(vctl)"]),
+        "alter vup dc = 0",
+        f"alter vdn dc = {vdd:g}",
+        f"dc vctl {low:.6g} {high:.6g} {increment:.6g}",
+        *spice.wrdata_lines("dn.txt", ["i(vctl)"]),
+        ".endc"])
+
+
+def static_currents(result, points):
+    """Up and down currents at each sweep point, both positive for a working pump."""
+    currents = []
+    for name in ("up.txt", "dn.txt"):
+        path = result.folder / name
+        if not path.is_file():
+            raise MeasurementError(f"{path} was not written")
+        try:
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+        except ValueError as exc:
+            raise MeasurementError(f"{path}: unreadable data") from exc
+        if data.shape != (len(points), 2) or np.max(np.abs(data[:, 0] - points)) > 1e-6:
+            raise MeasurementError(f"{path} does not hold the sweep {list(points)}")
+        currents.append(data[:, 1])
+    up, down = currents[0], -currents[1]
+    if np.min(up) <= 0 or np.min(down) <= 0:
+        raise MeasurementError("a pump current has the wrong sign")
+    return up, down
 
 
 def last_cycle():

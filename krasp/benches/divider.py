@@ -77,12 +77,12 @@ def clock_source(vdd, period, cycles, start):
     return "vclock clock_source 0 pwl(" + " ".join(points) + ")"
 
 
-def divider_deck(corner, input_frequency, cycles):
+def divider_deck(corner, input_frequency, cycles, extra=(), wire_scale=1.0):
     period = 1.0 / input_frequency
     start = 2 * EDGE
     stop = start + cycles * period
     return "\n".join([
-        spice.preamble(corner, includes=["divider.sp"]),
+        spice.preamble(corner, wire_scale=wire_scale, includes=["divider.sp"]),
         SHUNT,
         "vdd vdd 0 {vdd}",
         "vdd_div vdd_div 0 {vdd}",
@@ -98,7 +98,7 @@ def divider_deck(corner, input_frequency, cycles):
         *divider_ic("xdiv", START_STATE, corner.vdd),
         ".control",
         f"tran 1p {stop:.6g} 0 1p",
-        *spice.wrdata_lines("divider.txt", ["v(in)", "v(div)", "i(vdd_div)"]),
+        *spice.wrdata_lines("divider.txt", ["v(in)", "v(div)", "i(vdd_div)", *extra]),
         ".endc",
     ])
 

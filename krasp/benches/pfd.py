@@ -15,7 +15,7 @@ EDGE = 20e-12
 HIGH = 0.8e-9
 FIRST = 0.2e-9         # earlier clock edge inside a slot
 LAG_CODES = (0, 3, 15) # dn side checked at both ends and the pull-in code
-SPEED = {"tt": 1.0, "ss": 1.8, "ff": 0.55}   # zone against tt, roughly
+SPEED = {"tt": 1.0, "ss": 1.45, "ff": 0.65}  # zone against tt, roughly
 
 OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
 
@@ -24,13 +24,15 @@ def offset(code, process="tt"):
     """A lead 150 ps beyond the expected zone at this corner. The gated width
     grows a little slower than the offset far beyond the zone, so every code
     is measured at about the same distance from its edge."""
-    return 150e-12 + (15e-12 + 30e-12 * code) * SPEED.get(process, 1.8)
+    return 150e-12 + (10e-12 + 30e-12 * code) * SPEED.get(process, 1.45)
 
 
 class Schedule:
     """Piecewise-linear stimulus for the clocks, the code bits and dz_en."""
 
-    def __init__(self):
+    def __init__(self, high=HIGH, gap=GAP):
+        self.high = high
+        self.gap = gap
         self.time = 0.0
         self.ref = []
         self.div = []
@@ -39,7 +41,7 @@ class Schedule:
 
     def add(self, length, offset, code, enable, note):
         start = self.time
-        length = length or FIRST + abs(offset) + HIGH + GAP
+        length = length or FIRST + abs(offset) + self.high + self.gap
         levels = {f"dz{bit}": (code >> bit) & 1 for bit in range(4)}
         levels["dz_en"] = int(enable)
         for name, level in levels.items():
@@ -52,11 +54,11 @@ class Schedule:
                                code=code, enable=enable, note=note))
         self.time += length
 
-    @staticmethod
-    def clock(edges):
+    def clock(self, edges):
         points = [(0.0, 0)]
         for edge in edges:
-            points += [(edge, 0), (edge + EDGE, 1), (edge + HIGH, 1), (edge + HIGH + EDGE, 0)]
+            points += [(edge, 0), (edge + EDGE, 1), (edge + self.high, 1),
+                       (edge + self.high + EDGE, 0)]
         return points
 
     @staticmethod
@@ -79,8 +81,10 @@ class Schedule:
         return lines
 
 
-def deck(corner, schedule):
-    lines = [spice.preamble(corner),
+def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
+    """PFD between two reference buffers, loaded by stand-ins or, when pump is
+    a vctrl level, by the charge pump with its bias into a held vctrl."""
+    lines = [spice.preamble(corner, wire_scale=wire_scale),
              # The kit flop finds no operating point with the header's 1e12 at tt
              # and ff, nor with 1e11 at ff, so every node gets a stronger shunt here.
              ".option rshunt=1e10",
@@ -107,15 +111,23 @@ def deck(corner, schedule):
              "",
              "* LOADS",
              "* pump switch gates on up and dn, event flops on up_dz and dn_dz"]
-    for name, fins in (("up", 2), ("dn", 2), ("up_dz", 1), ("dn_dz", 1)):
+    stand_ins = (("up", 2), ("dn", 2), ("up_dz", 1), ("dn_dz", 1))
+    vectors = ["v(" + name + ")" for name in OUTPUTS] + ["i(vvdd)"]
+    if pump is not None:
+        stand_ins = stand_ins[2:]
+        lines += ["vbias vdd_bias 0 {vdd}",
+                  "xbias vdd_bias nbias pbias vdd_bias 0 bias",
+                  "xcp up dn vdd_bias vctrl nbias vdd_bias 0 charge_pump",
+                  f"vctl vctrl 0 {pump:.6g}"]
+        vectors.append("i(vctl)")
+    for name, fins in stand_ins:
         lines += [f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin={fins}",
                   f"Nl{name}p l{name} {name} vdrv vdrv pmos_rvt l=20n nfin={fins}",
                   f"cl{name} {name} 0 {{0.3f*cap_scale}}"]
     lines += ["",
               ".control",
-              f"tran 0.5p {schedule.time + 0.1e-9:.6g} 0 1p",
-              *spice.wrdata_lines("wave.txt", ["v(" + name + ")" for name in OUTPUTS]
-                                  + ["i(vvdd)"]),
+              f"tran 0.5p {schedule.time + 0.1e-9:.6g} 0 {step}",
+              *spice.wrdata_lines("wave.txt", vectors),
               ".endc"]
     return "\n".join(lines)
 

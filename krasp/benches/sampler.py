@@ -20,7 +20,7 @@ SWEEP = np.concatenate([np.arange(-45e-12, -5.1e-12, 5e-12),
                         np.arange(35e-12, 75.1e-12, 5e-12)])
 
 
-def detector_deck(corner, delays, pump=None):
+def detector_deck(corner, delays, pump=None, wire_scale=1.0):
     """The detector from ref_in and two ring phases, one reference edge per delay.
 
     The first edge only charges the bootstrap capacitors and is not read.
@@ -32,7 +32,7 @@ def detector_deck(corner, delays, pump=None):
     rises = ssd.ring_rises(edges, delays)
     vdd = corner.vdd
     lines = [
-        spice.preamble(corner),
+        spice.preamble(corner, wire_scale=wire_scale),
         "vdd_det vdd_det 0 {vdd}",
         "vdd_ref vdd_ref 0 {vdd}",
         "vdd_load vdd_load 0 {vdd}",

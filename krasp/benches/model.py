@@ -1,0 +1,83 @@
+"""Model bench: block fits, linear loop, noise, spurs, handover and cold start at one corner."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from krasp.model import fit, handover, linear, noise, spur
+from krasp.model.params import PULL_IN_CODE, GUARD_CODE
+
+FIGURES = ["pm_ss_deg", "pm_fb_deg", "bw_ss_mhz", "bw_fb_mhz", "jitter_ss_ps", "jitter_fb_ps",
+           "spur_fb_dbc", "spur_ss_model_dbc", "handover_margin_ps", "cold_start_us",
+           "cold_start_failed_starts", "ring_pn_1mhz_dbc", "model_cpu_s"]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def cpu():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def share_figures(mode, shares):
+    return {f"share_{mode}_{name}_pct": share * 100 for name, share in shares.items()}
+
+
+def run(corner, wire_scale=1.0):
+    started = cpu()
+    params = fit.fit_corner(corner, wire_scale=wire_scale, log=log)
+    params_path = corner.rundir / "params.json"
+    params.to_json(params_path)
+    figures = {f"fit_{name}": value for name, value in fit.block_figures(params).items()}
+
+    # LINEAR LOOP
+    figures.update(linear.figures(params, log=log))
+
+    # NOISE
+    ring = noise.ring_noise(corner, params, wire_scale=wire_scale, log=log)
+    blocks = noise.block_noise(corner, params, wire_scale=wire_scale, log=log)
+    curves = {}
+    for mode in ("ss", "fb"):
+        total, shares = noise.jitter(params, ring, mode, blocks, log=log)
+        figures[f"jitter_{mode}_ps"] = total * 1e12
+        figures.update(share_figures(mode, shares))
+        offsets, by_source = noise.phase_noise_by_source(params, ring, blocks, mode)
+        curves.update({f"{mode}_{name}": values for name, values in by_source.items()})
+        curves["offset_hz"] = offsets
+    np.savez(corner.rundir / "phase_noise.npz", **curves)
+    figures["ring_pn_1mhz_dbc"] = noise.part_dbc(ring, "total", 1e6)
+
+    # SPURS
+    figures["spur_fb_dbc"] = spur.spur_fb_dbc(params)
+    figures["spur_ss_model_dbc"] = spur.spur_ss_dbc(params)
+
+    # HANDOVER
+    margin = handover.handover_margin(params, log=log)
+    figures["handover_margin_ps"] = margin["margin"] * 1e12
+    figures["handover_worst_phase_ps"] = margin["worst_phase"] * 1e12
+    figures["pull_in_zone_ps"] = params.dead_zone[PULL_IN_CODE] * 1e12
+    figures["guard_zone_ps"] = params.dead_zone[GUARD_CODE] * 1e12
+    figures["ss_pull_in_cycles"] = margin["worst_pull_in_cycles"]
+    figures["wrong_slope_pull_in_cycles"] = margin["wrong_slope_pull_in_cycles"]
+    figures["handover_failed_starts"] = len(margin["failed_starts"])
+
+    # COLD START
+    from krasp.logic import cold_start
+    cold = cold_start(params_path, corner.rundir / "cold_start", log=log)
+    figures["cold_start_us"] = cold["cold_start_us"]
+    figures["cold_start_failed_starts"] = cold["failed_starts"]
+    figures["cold_start_cases"] = cold["cases"]
+
+    figures["model_cpu_s"] = cpu() - started
+    return {name: value for name, value in figures.items()
+            if isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) or name in FIGURES}

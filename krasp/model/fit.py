@@ -1,0 +1,555 @@
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+
+import numpy as np
+
+from krasp import helpermeas, ringfit, spice, ssd
+from krasp.benches import bias, charge_pump, divider, pfd, ring, sampler
+from krasp.divmeas import RATIO, temperature_change_pct
+from krasp.measure import MeasurementError, crossings
+from krasp.model.params import (BANDS, C1_NOMINAL, C2_NOMINAL, DZ_CODES, F_OUT, GUARD_CODE,
+                                PULL_IN_CODE, R1_NOMINAL, T_OUT, LoopParams, ParamsError)
+
+CONTROL_MARGIN = 0.2
+
+# RING
+# Band codes switch inside a run, but only the three low bits: switching the
+# 16-unit leg moves the leg gate node so far that the ring needs over a
+# nanosecond to settle, while a step of the low bits settles in 0.2 ns.
+BAND_GROUP = 8
+BAND_HOLD = 0.5e-9
+BAND_SETTLE = 0.2e-9
+CURVE_HOLD = 0.55e-9
+CURVE_SETTLE = 0.25e-9
+CURVE_OFFSETS = np.array([-0.06, -0.03, 0.0, 0.03, 0.06])
+RING_START = 0.3e-9          # extra time in the first step for the start from .ic
+RING_RAMP = 20e-12
+RING_STEP = "2p"
+KVCO_GUESS = 3e9
+TAP_DIVIDER = 3              # the divider runs from tap 3
+MIN_EDGES = 6                # band 0 at ss gives about seven in a 0.3 ns window
+
+# SUB-SAMPLING DETECTOR
+SAMPLE_OFFSET_GUESS = 13e-12
+DETECTOR_OFFSETS = 1e-12 * np.array([-60, -45, -35, -25, -18, -12, -8, -5, -2.5, 0, 2.5, 5, 8,
+                                     12, 18, 25, 35, 45, 60])
+SLOPE_HALF_WIDTH = 5e-12
+CHARGE_BEFORE = 0.25e-9
+PULSE_WINDOW = 1.5e-9
+
+# HELPER PATH
+PFD_HIGH = 0.3e-9
+PFD_GAP = 0.3e-9
+# Dead zones at a 2 ps step agree with 1 ps to 0.05 ps, but at ff the kit flops
+# stop a 2 ps run with "timestep too small", so a failed run is repeated at 1 ps.
+PFD_STEPS = ("2p", "1p")
+PFD_SPLIT = 9                # codes below this go into the first run
+LAG_CODES = (PULL_IN_CODE, GUARD_CODE)
+SAMPLER_OVERSHOOT = 20e-12   # estimate, for the margin from the codes alone
+
+# DIVIDER AND BIAS
+DIVIDER_CYCLES = RATIO + 4
+BIAS_EN = 1e-9
+BIAS_STOP = 3.0e-6         # the nbias filter settles in 1.2 (ff) to 2.1 us (ss)
+BIAS_TAIL = 0.5e-6
+
+
+def _quiet(message):
+    pass
+
+
+class Runs:
+    """One pool of ngspice workers shared by every group of a fit."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.pool = ThreadPoolExecutor(max_workers=spice.WORKERS)
+        self.sources = {}
+
+    def folder(self, group):
+        rundir = self.corner.rundir / f"fit_{group}"
+        self.sources[group] = str(rundir)
+        return replace(self.corner, rundir=rundir)
+
+    def deck(self, group, name, text, expect=()):
+        return self.pool.submit(spice.run, self.folder(group), name, text, expect)
+
+    def call(self, group, function, *args):
+        return self.pool.submit(function, self.folder(group), *args)
+
+    def close(self, cancel=False):
+        self.pool.shutdown(wait=True, cancel_futures=cancel)
+
+
+def _children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def _measured(name, function, *args):
+    try:
+        return function(*args)
+    except MeasurementError as exc:
+        raise MeasurementError(f"{name}: {exc}") from exc
+
+
+# RING
+
+def _staircase(levels, hold):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        at = RING_START + index * hold
+        points += [(at, levels[index - 1]), (at + RING_RAMP, levels[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def ring_deck(corner, steps, hold, wire_scale, guess):
+    """The ring with its loads as in the loop, stepping through (band, vctrl) pairs."""
+    vdd = corner.vdd
+    nodes = [f"p{k}" for k in range(10)]
+    stop = RING_START + hold * len(steps)
+    lines = [spice.preamble(corner, wire_scale=wire_scale,
+                            includes=["ring.sp", spice.BENCHES / "lane_load.sp"]),
+             ".option method=trap",
+             f".nodeset v(nbias)={guess:g}",
+             "",
+             "* SUPPLIES AND CONTROLS",
+             f"vdd vdd 0 {vdd:g}",
+             f"vlane vdd_lane 0 {vdd:g}",
+             "ven en 0 {vdd}",
+             "vctrl vctrl 0 " + _staircase([level for _, level in steps], hold)]
+    for bit in range(5):
+        levels = [vdd * ((band >> bit) & 1) for band, _ in steps]
+        lines.append(f"vband{bit} band{bit} 0 " + _staircase(levels, hold))
+    lines += ["",
+              "* RING, TAPS AND PHASE BUFFERS",
+              "xbias en nbias pbias vdd 0 bias",
+              "xring " + " ".join(nodes) + " vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
+    for k in range(10):
+        lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer",
+                  f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
+                  f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
+    # a snapshot of the running ring, so that it oscillates from the first cycle
+    high = {0, 1, 2, 8, 9}
+    lines += ["",
+              ".ic " + " ".join(f"v(p{k})={vdd if k in high else 0:g}" for k in range(10)),
+              ".control",
+              f"tran {RING_STEP} {stop:.6g} 0 {RING_STEP}",
+              *spice.wrdata_lines("wave.txt", [f"v({node})" for node in nodes]),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def _ring_run(corner, name, steps, hold, settle, wire_scale):
+    def text(guess):
+        return ring_deck(corner, steps, hold, wire_scale, guess)
+    result = ring.run_guessed(corner, name, text)
+    wave = result.wave("wave.txt")
+    phases = [wave[f"v(p{k})"] for k in range(10)]
+    frequencies = []
+    for index in range(len(steps)):
+        start = RING_START + index * hold
+        frequencies.append(_measured(name, ringfit.ring_frequency, wave["time"], phases,
+                                     corner.vdd / 2, start + settle, start + hold,
+                                     MIN_EDGES))
+    return np.array(frequencies)
+
+
+def search_band(table):
+    """Binary search at mid-supply, then the nearer of the result and the band above."""
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if table[trial] <= F_OUT:
+            band = trial
+    candidates = [band] + ([band + 1] if band < BANDS - 1 else [])
+    return min(candidates, key=lambda code: abs(table[code] - F_OUT))
+
+
+def curve_points(vdd, f_mid):
+    """vctrl points around the expected 4.0 GHz level, kept inside the control range."""
+    low, high = CONTROL_MARGIN, vdd - CONTROL_MARGIN
+    centre = vdd / 2 + (F_OUT - f_mid) / KVCO_GUESS
+    span = CURVE_OFFSETS[-1] - CURVE_OFFSETS[0]
+    centre = min(max(centre, low - CURVE_OFFSETS[0]), high - CURVE_OFFSETS[-1])
+    if span > high - low:
+        raise MeasurementError("control range is narrower than the curve")
+    return centre + CURVE_OFFSETS
+
+
+def _submit_table(runs, corner, wire_scale):
+    futures = []
+    for first in range(0, BANDS, BAND_GROUP):
+        steps = [(band, corner.vdd / 2) for band in range(first, first + BAND_GROUP)]
+        futures.append(runs.call("ring", _ring_run, f"bands{first:02d}", steps, BAND_HOLD,
+                                 BAND_SETTLE, wire_scale))
+    return futures
+
+
+def _ring_fit(runs, corner, table_futures, wire_scale):
+    table = np.concatenate([future.result() for future in table_futures])
+    steps = ringfit.step_pct(table)
+    if np.any(steps <= 0):
+        raise MeasurementError(f"band table is not monotonic: {np.round(table / 1e9, 4)} GHz")
+    band = search_band(table)
+    points = curve_points(corner.vdd, table[band])
+    curve = runs.call("ring", _ring_run, f"curve{band:02d}", [(band, level) for level in points],
+                      CURVE_HOLD, CURVE_SETTLE, wire_scale).result()
+    if not curve[0] <= F_OUT <= curve[-1]:
+        raise MeasurementError(f"band {band} spans {curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz "
+                               f"over {points[0]:.3f} to {points[-1]:.3f} V, without 4.0 GHz")
+    vctrl_lock = _measured("curve", ringfit.vctrl_for, points, curve, F_OUT)
+    kvco = _measured("curve", ringfit.slope_at, points, curve, F_OUT)
+    return {
+        "band_f_mid": [float(value) for value in table],
+        "lock_band": int(band),
+        "curve_vctrl": [float(value) for value in points],
+        "curve_f": [float(value) for value in curve],
+        "kvco": float(kvco),
+        "vctrl_lock": float(vctrl_lock),
+    }
+
+
+# SUB-SAMPLING DETECTOR
+
+def detector_delays():
+    delays = SAMPLE_OFFSET_GUESS + DETECTOR_OFFSETS
+    return [delays[0::2], delays[1::2]]
+
+
+def _submit_detector(runs, corner, wire_scale):
+    return [runs.deck("detector", f"detector{index}",
+                      sampler.detector_deck(corner, delays, pump=corner.vdd / 2,
+                                            wire_scale=wire_scale))
+            for index, delays in enumerate(detector_delays())]
+
+
+def _first_after(marks, edges):
+    index = np.searchsorted(edges, marks)
+    if np.any(index >= edges.size):
+        raise MeasurementError("a reference edge has no buffered edge after it")
+    return edges[index] - marks
+
+
+def detector_figures(results, vdd):
+    """Held difference, pump charge and pulse timing over the ring delays of both runs."""
+    delays, late, net, returning, waves = [], [], [], [], []
+    buffer_delays = []
+    for result, run_delays in zip(results, detector_delays()):
+        wave, edges, held, late_values = sampler.read_cycles(result, vdd, run_delays)
+        time = wave["time"]
+        for edge in edges:
+            charge, back = ssd.cycle_charge(time, wave["i(vctrl)"], edge - CHARGE_BEFORE,
+                                            edge - CHARGE_BEFORE + ssd.REF_PERIOD)
+            net.append(charge)
+            returning.append(back)
+        delays += list(run_delays)
+        late += list(late_values)
+        waves.append((wave, edges))
+        buffered = crossings(time, wave["v(ref)"], vdd / 2, "rise")
+        buffer_delays += list(_first_after(edges, buffered))
+
+    order = np.argsort(delays)
+    delays = np.asarray(delays)[order]
+    late = np.asarray(late)[order]
+    net = np.asarray(net)[order]
+    returning = np.asarray(returning)[order]
+
+    # SAMPLER
+    zero = ssd.zero_crossing(delays, late)
+    kss = -ssd.slope_at(delays, late, zero, SLOPE_HALF_WIDTH)
+    if not kss > 0:
+        raise MeasurementError(f"held difference rises with ring delay ({kss:g} V/s)")
+    reach = ssd.linear_range(delays, late, zero, -kss)
+
+    # PUMP
+    kd = ssd.slope_at(delays, net, zero, SLOPE_HALF_WIDTH) * ssd.VCO_RADIAN / ssd.REF_PERIOD
+    if not kd > 0:
+        raise MeasurementError(f"gm_pump sinks when the ring lags (K_d {kd:g} A/rad)")
+    starts, widths = [], []
+    for wave, edges in waves:
+        start, width = ssd.pulses_after(wave["time"], wave["v(pulse)"], vdd, edges + zero,
+                                        PULSE_WINDOW)
+        starts += list(start)
+        widths += list(width)
+    width = float(np.mean(widths))
+
+    fields = {
+        "ss_delays": [float(value) for value in delays - zero],
+        "ss_held": [float(value) for value in late],
+        "kss": float(kss),
+        "linear_range": float(reach),
+        "gm_delays": [float(value) for value in delays - zero],
+        "gm_charge": [float(value) for value in net],
+        "kd": float(kd),
+        "pulse_delay": float(zero + np.mean(starts) + width / 2),
+        "pulse_width": width,
+        "ss_net_charge": float(np.interp(zero, delays, net)),
+        "ss_returning_charge": float(np.interp(zero, delays, returning)),
+    }
+    figures = {
+        "sample_offset_ps": zero * 1e12,
+        "ref_buffer_delay_ps": float(np.mean(buffer_delays)) * 1e12,
+        "pulse_start_ps": float(np.mean(starts)) * 1e12,
+    }
+    return fields, figures
+
+
+# HELPER PATH
+
+def pfd_schedules(process):
+    """Two runs: fallback cycles and the low codes, then the high codes."""
+    first = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
+    first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "warm")
+    first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "fallback")
+    second = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
+    second.add(None, 0.0, PFD_SPLIT, False, "warm")
+    for code in range(DZ_CODES):
+        schedule = first if code < PFD_SPLIT else second
+        schedule.add(None, pfd.offset(code, process), code, True, "lead")
+        if code in LAG_CODES:
+            schedule.add(None, -pfd.offset(code, process), code, True, "lag")
+    return [first, second]
+
+
+def _pfd_run(corner, name, schedule, pump_level, wire_scale):
+    for step in PFD_STEPS:
+        try:
+            return spice.run(corner, name, pfd.deck(corner, schedule, pump=pump_level, step=step,
+                                                    wire_scale=wire_scale))
+        except spice.SimulationError as exc:
+            failure = exc
+    raise failure
+
+
+def _submit_helper(runs, corner, wire_scale):
+    pump_level = corner.vdd / 2
+    schedules = pfd_schedules(corner.process)
+    pfd_runs = [runs.call("helper", _pfd_run, f"pfd{index}", schedule, pump_level, wire_scale)
+                for index, schedule in enumerate(schedules)]
+    points = charge_pump.control_points(corner.vdd)
+    currents = runs.deck("helper", "pump_currents",
+                         charge_pump.current_deck(corner, points, wire_scale=wire_scale))
+    return schedules, pfd_runs, points, currents
+
+
+def dead_zone_codes(zones):
+    """Up-side zone of every code, which must rise with the code, and the largest step."""
+    missing = [code for code in range(DZ_CODES) if (code, "up") not in zones]
+    if missing:
+        raise MeasurementError(f"no dead zone for codes {missing}")
+    dead_zone = [zones[(code, "up")] for code in range(DZ_CODES)]
+    step, rising = helpermeas.step_max(dead_zone)
+    if not rising:
+        listed = ", ".join(f"{zone * 1e12:.1f}" for zone in dead_zone)
+        raise MeasurementError(f"dead zone is not monotonic in its code: {listed} ps")
+    return dead_zone, step
+
+
+def handover_margin(zones, overshoot=SAMPLER_OVERSHOOT):
+    """Guard zone less the pull-in zone, half a ring period and the sampler's overshoot,
+    taking the narrower guard and the wider pull-in zone of the two sides."""
+    guard = min(zones[(GUARD_CODE, side)] for side in ("up", "dn"))
+    pull_in = max(zones[(PULL_IN_CODE, side)] for side in ("up", "dn"))
+    return guard - pull_in - T_OUT / 2 - overshoot
+
+
+def helper_figures(schedules, pfd_results, points, current_result, vdd):
+    level = vdd / 2
+    widths, zones, events_ok = [], {}, True
+    fallback = None
+    for result, schedule in zip(pfd_results, schedules):
+        wave = result.wave("wave.txt")
+        more_widths, more_zones, more_ok = pfd.evaluate(wave, schedule, level)
+        widths += more_widths
+        zones |= more_zones
+        events_ok &= more_ok
+        for slot in schedule.slots:
+            if slot["note"] == "fallback":
+                fallback = helpermeas.charges(wave["time"], wave["i(vctl)"], slot["start"],
+                                              slot["start"] + ssd.REF_PERIOD)
+    if not events_ok:
+        raise MeasurementError("a gated pulse fired on the wrong side or inside the zone")
+    if fallback is None or not widths:
+        raise MeasurementError("no fallback cycle in the PFD runs")
+
+    dead_zone, step = dead_zone_codes(zones)
+    up, down = charge_pump.static_currents(current_result, points)
+
+    fields = {
+        "cp_vctrl": [float(value) for value in points],
+        "cp_up": [float(value) for value in up],
+        "cp_dn": [float(value) for value in down],
+        "cp_net_charge": float(fallback[0]),
+        "cp_returning_charge": float(fallback[1]),
+        "dead_zone": [float(value) for value in dead_zone],
+        "reset_delay": float(np.mean(widths)),
+    }
+    middle = len(points) // 2
+    figures = {f"dz_code{code}_ps": zone * 1e12 for code, zone in enumerate(dead_zone)}
+    figures |= {
+        f"dz_code{code}_dn_ps": zones[(code, "dn")] * 1e12 for code in LAG_CODES}
+    figures |= {
+        "dz_step_max_ps": step * 1e12,
+        "dz_margin_ps": handover_margin(zones) * 1e12,
+        "reset_delay_ps": float(np.mean(widths)) * 1e12,
+        "i_up_ua": float(up[middle]) * 1e6,
+        "i_dn_ua": float(down[middle]) * 1e6,
+        "cp_mismatch_max_pct": helpermeas.mismatch_pct(up, down),
+        "cp_net_charge_fc": fallback[0] * 1e15,
+        "cp_returning_charge_fc": fallback[1] * 1e15,
+    }
+    return fields, figures
+
+
+# DIVIDER
+
+def _submit_divider(runs, corner, wire_scale):
+    return runs.deck("divider", "divider_4ghz",
+                     divider.divider_deck(corner, F_OUT, DIVIDER_CYCLES, extra=["v(clock)"],
+                                          wire_scale=wire_scale))
+
+
+def divider_figures(result, vdd):
+    """Delay from the tap buffer's input to div, at the second div rise of the run."""
+    wave = result.wave("divider.txt")
+    time = wave["time"]
+    level = vdd / 2
+    ring_edges = crossings(time, wave["v(clock)"], level, "rise")
+    tap_edges = crossings(time, wave["v(in)"], level, "rise")
+    div_edges = crossings(time, wave["v(div)"], level, "rise")
+    if div_edges.size < 2:
+        raise MeasurementError(f"{div_edges.size} div rises in {DIVIDER_CYCLES} input cycles")
+    passed = np.searchsorted(tap_edges, div_edges[:2])
+    if passed[1] - passed[0] != RATIO:
+        raise MeasurementError(f"{passed[1] - passed[0]} input edges between div rises")
+    tap_edge = tap_edges[passed[1] - 1]
+    ring_edge = ring_edges[np.searchsorted(ring_edges, tap_edge) - 1]
+    divider_only = div_edges[1] - tap_edge
+    total = div_edges[1] - ring_edge
+    if not 0 < divider_only < total < T_OUT:
+        raise MeasurementError(f"divider delays {divider_only:g} s and {total:g} s are unusable")
+    return total, {"div_delay_ps": total * 1e12, "div_only_delay_ps": divider_only * 1e12,
+                   "tap_buffer_delay_ps": (total - divider_only) * 1e12}
+
+
+def path_offset(sample_offset, div_delay, ref_buffer_delay):
+    """Phase of div at the PFD against the reference there, with the ring on the sampler's
+    lock point, wrapped into one ring period because the loop may settle on any ring edge."""
+    raw = sample_offset + TAP_DIVIDER * T_OUT / 10 + div_delay - ref_buffer_delay
+    return (raw + T_OUT / 2) % T_OUT - T_OUT / 2
+
+
+# BIAS
+
+def _bias_settling(corner, wire_scale):
+    static = spice.run(corner, "bias_static", bias.static_deck(corner, wire_scale),
+                       expect=["i_cold", "i_hot", "i_nominal", "level_n", "level_p"])
+    values = static.values
+    if values["i_nominal"] <= 0:
+        raise MeasurementError(f"nbias probe carries {values['i_nominal']:g} A")
+    result = spice.run(corner, "bias_settle",
+                       bias.settle_deck(corner, values["level_n"], values["level_p"],
+                                        en_rise=BIAS_EN, stop=BIAS_STOP, wire_scale=wire_scale))
+    settle = bias.settling(corner, result, values["i_nominal"], stop=BIAS_STOP, tail=BIAS_TAIL)
+    drift = temperature_change_pct(values["i_cold"], values["i_hot"], values["i_nominal"])
+    return settle, values["i_nominal"], drift
+
+
+# FITS
+
+def fit_sub_sampling(corner, wire_scale=1.0, log=None):
+    """Sampler and gm_pump fields of LoopParams, from two detector runs."""
+    log = log or _quiet
+    runs = Runs(corner)
+    try:
+        results = [future.result() for future in _submit_detector(runs, corner, wire_scale)]
+    finally:
+        runs.close(cancel=True)
+    fields, figures = _measured("detector", detector_figures, results, corner.vdd)
+    log(f"{corner.name} detector: K_SS {fields['kss'] * 1e-9:.2f} mV/ps, "
+        f"K_d {fields['kd'] * 1e6:.3f} uA/rad, lock point {figures['sample_offset_ps']:.1f} ps")
+    return fields
+
+
+def fit_corner(corner, wire_scale=1.0, log=None):
+    """Every LoopParams field of one corner from lean block runs on two ngspice workers.
+
+    The block figures quoted per corner go into params.sources["figures"].
+    """
+    log = log or _quiet
+    cpu_start = _children_cpu()
+    runs = Runs(corner)
+    try:
+        table = _submit_table(runs, corner, wire_scale)
+        detector = _submit_detector(runs, corner, wire_scale)
+        schedules, pfd_runs, points, currents = _submit_helper(runs, corner, wire_scale)
+        divider_run = _submit_divider(runs, corner, wire_scale)
+        settling = runs.call("bias", _bias_settling, wire_scale)
+
+        oscillator = _ring_fit(runs, corner, table, wire_scale)
+        log(f"{corner.name} ring: band {oscillator['lock_band']}, "
+            f"{oscillator['vctrl_lock']:.4f} V, {oscillator['kvco'] / 1e9:.3f} GHz/V")
+        sub_sampling, detector_extra = _measured(
+            "detector", detector_figures, [future.result() for future in detector],
+            corner.vdd)
+        helper, helper_extra = _measured(
+            "helper", helper_figures, schedules, [future.result() for future in pfd_runs],
+            points, currents.result(), corner.vdd)
+        div_delay, divider_extra = _measured("divider", divider_figures, divider_run.result(),
+                                             corner.vdd)
+        bias_settle, bias_current, bias_drift = settling.result()
+    except BaseException:
+        runs.close(cancel=True)
+        raise
+    runs.close()
+
+    offset = path_offset(detector_extra["sample_offset_ps"] * 1e-12, div_delay,
+                         detector_extra["ref_buffer_delay_ps"] * 1e-12)
+    params = LoopParams(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
+                        res_scale=corner.res_scale, cap_scale=corner.cap_scale,
+                        wire_scale=wire_scale, **oscillator, **sub_sampling, **helper,
+                        div_delay=div_delay, path_offset=offset, bias_settle=bias_settle,
+                        r1=R1_NOMINAL * corner.res_scale, c1=C1_NOMINAL * corner.cap_scale,
+                        c2=C2_NOMINAL * corner.cap_scale)
+
+    figures = {
+        "band_4ghz": oscillator["lock_band"],
+        "vctrl_4ghz_v": oscillator["vctrl_lock"],
+        "kvco_ghz_per_v": oscillator["kvco"] / 1e9,
+        "kss_mv_per_ps": sub_sampling["kss"] * 1e-9,
+        "linear_range_ps": sub_sampling["linear_range"] * 1e12,
+        "kd_ua_per_rad": sub_sampling["kd"] * 1e6,
+        "pulse_delay_ps": sub_sampling["pulse_delay"] * 1e12,
+        "pulse_width_ps": sub_sampling["pulse_width"] * 1e12,
+        "ss_net_charge_fc": sub_sampling["ss_net_charge"] * 1e15,
+        "ss_returning_charge_fc": sub_sampling["ss_returning_charge"] * 1e15,
+        **detector_extra,
+        **helper_extra,
+        **divider_extra,
+        "path_offset_ps": offset * 1e12,
+        "bias_current_ua": bias_current * 1e6,
+        "bias_settle_ns": bias_settle * 1e9,
+        "bias_tc_pct": bias_drift,
+        "fit_cpu_s": _children_cpu() - cpu_start,
+    }
+    params.sources = dict(runs.sources, figures={name: float(value)
+                                                 for name, value in figures.items()})
+    try:
+        params.check()
+    except ParamsError as exc:
+        raise MeasurementError(str(exc)) from exc
+    if not all(math.isfinite(value) for value in params.sources["figures"].values()):
+        raise MeasurementError(f"{corner.name}: a block figure is not finite")
+    log(f"{corner.name} fit took {figures['fit_cpu_s']:.0f} CPU seconds")
+    return params
+
+
+def block_figures(params):
+    """Block figures of a fitted set, by name, as fit_corner stored them."""
+    figures = params.sources.get("figures")
+    if not isinstance(figures, dict) or not figures:
+        raise MeasurementError(f"{params.corner}: the parameter set holds no block figures")
+    return dict(figures)

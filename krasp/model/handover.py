@@ -1,0 +1,158 @@
+"""Handover from the helper's pull-in to the sampler, over a set of starts."""
+
+import math
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+from krasp.model.edges import Controls, EdgeLoop, ModelError, vctrl_for
+from krasp.model.params import F_OUT, GUARD_CODE, PULL_IN_CODE, T_OUT
+
+PULL_IN_CYCLES = 256
+HANDOVER_CYCLES = 512
+TAIL = 64                  # cycles that set the settled phase error
+SETTLED_BAND = 2e-12       # s, around the settled phase error
+SLIP_SHARE = 1e-4          # ring frequency error that counts as slipping
+LEAKAGES = (+0.25e-15, -0.25e-15)
+
+
+@dataclass
+class Start:
+    phase: float           # s, ring against the sampler's lock point, positive lags
+    frequency: float       # relative frequency error of the ring at the start
+    divider_state: int
+
+
+def default_starts(phases=5, divider_states=(0, 4, 8, 12), frequencies=(-0.03, 0.0, 0.03)):
+    """Ring phases over one ring period, divider states over the reference period,
+    and the band search's worst frequency error (two counts in 64) on either side."""
+    ring = [(index / phases - 0.5) * T_OUT for index in range(phases)]
+    return [Start(phase, frequency, state)
+            for frequency in frequencies for state in divider_states for phase in ring]
+
+
+def pull_in_controls(params):
+    return Controls(bias_en=1, preset_en=0, band=params.lock_band, ss_en=0, cp_en=1,
+                    dz_en=1, dz_code=PULL_IN_CODE)
+
+
+def handover_controls(params):
+    return Controls(bias_en=1, preset_en=0, band=params.lock_band, ss_en=1, cp_en=1,
+                    dz_en=1, dz_code=GUARD_CODE)
+
+
+def settling(errors, ring_hz, events):
+    """Settled phase error, cycles until the error stays within SETTLED_BAND of it,
+    and whether the tail is a steady lock without slips or events."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * TAIL or not np.all(np.isfinite(errors)):
+        raise ModelError(f"need {2 * TAIL} finite phase errors, got {errors.size}")
+    final = float(np.mean(errors[-TAIL:]))
+    outside = np.flatnonzero(np.abs(errors - final) > SETTLED_BAND)
+    cycles = int(outside[-1] + 1) if outside.size else 0
+    steady = (cycles <= errors.size - TAIL
+              and abs(np.mean(ring_hz[-TAIL:]) / F_OUT - 1) < SLIP_SHARE
+              and not np.any(events[-TAIL:]))
+    return final, cycles, bool(steady)
+
+
+def run_start(params, start, leakage, handover_cycles=HANDOVER_CYCLES):
+    vctrl = vctrl_for(params, F_OUT * (1 + start.frequency))
+    loop = EdgeLoop(params, leakage=leakage, start_phase=start.phase, start_vctrl=vctrl,
+                    divider_state=start.divider_state)
+    loop.bias_level = 1.0
+    pulled = loop.run(pull_in_controls(params), PULL_IN_CYCLES)
+    held = loop.run(handover_controls(params), handover_cycles)
+
+    phases = held["pfd_phase"]
+    paired = phases[np.isfinite(phases)]
+    if paired.size < handover_cycles // 2:
+        raise ModelError(f"{params.corner}: PFD paired only {paired.size} of {handover_cycles} "
+                         f"handover cycles from {start} with {leakage * 1e15:+.2f} fC")
+    events = held["up_event"] | held["dn_event"]
+    final, cycles, steady = settling(held["phase_error"], held["ring_hz"], events)
+    parked = pulled["pfd_phase"][np.isfinite(pulled["pfd_phase"])]
+    return dict(asdict(start), leakage=leakage,
+                parked_phase=float(parked[-1]) if parked.size else math.nan,
+                handover_phase=float(paired[0]),
+                worst_phase=float(np.max(np.abs(paired))),
+                events=int(np.count_nonzero(events)),
+                final_error=final, pull_in_cycles=cycles,
+                locked=steady and abs(final) <= params.linear_range)
+
+
+def wrong_slope_pull_in(params, offset=5e-12, leakages=LEAKAGES, cycles=HANDOVER_CYCLES):
+    """Sampler pull-in started in the handover mode offset beside its wrong-slope
+    point, on either side: the worst cycles to settle, nan when a run never locks."""
+    worst = 0
+    for side in (+1, -1):
+        for leakage in leakages:
+            loop = EdgeLoop(params, leakage=leakage, start_phase=side * (T_OUT / 2 - offset),
+                            start_vctrl=vctrl_for(params, F_OUT))
+            loop.bias_level = 1.0
+            held = loop.run(handover_controls(params), cycles)
+            events = held["up_event"] | held["dn_event"]
+            final, settled, steady = settling(held["phase_error"], held["ring_hz"], events)
+            if not steady or abs(final) > params.linear_range:
+                return math.nan
+            worst = max(worst, settled)
+    return worst
+
+
+def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HANDOVER_CYCLES,
+                    log=None):
+    """Guard dead zone less the largest PFD phase after handover, worst over every
+    start and leakage, with the sub-sampling pull-in of each run."""
+    starts = default_starts() if starts is None else list(starts)
+    if not starts or not leakages:
+        raise ModelError("no starts to run")
+    records = [run_start(params, start, leakage, handover_cycles)
+               for start in starts for leakage in leakages]
+    guard = params.dead_zone[GUARD_CODE]
+    worst = max(records, key=lambda record: record["worst_phase"])
+    failed = [record for record in records if not record["locked"]]
+    settled = [record["pull_in_cycles"] for record in records if record["locked"]]
+    figures = {
+        "margin": guard - worst["worst_phase"],
+        "worst_phase": worst["worst_phase"],
+        "guard_zone": guard,
+        "pull_in_zone": params.dead_zone[PULL_IN_CODE],
+        "worst_pull_in_cycles": max(settled) if settled else math.nan,
+        "wrong_slope_pull_in_cycles": wrong_slope_pull_in(params, leakages=leakages,
+                                                          cycles=handover_cycles),
+        "starts": len(records),
+        "failed_starts": failed,
+        "records": records,
+    }
+    if log:
+        log(f"{params.corner}: handover margin {figures['margin'] * 1e12:.1f} ps "
+            f"(guard {guard * 1e12:.1f} ps, worst PFD phase {worst['worst_phase'] * 1e12:.1f} ps "
+            f"from start {worst['phase'] * 1e12:.0f} ps, {worst['frequency'] * 100:+.0f} %, "
+            f"divider state {worst['divider_state']}, leakage {worst['leakage'] * 1e15:+.2f} fC), "
+            f"worst sub-sampling pull-in {figures['worst_pull_in_cycles']} cycles "
+            f"({figures['wrong_slope_pull_in_cycles']} from beside the wrong-slope point), "
+            f"{len(failed)} of {len(records)} runs failed")
+    return figures
+
+
+def main(argv=None):
+    import argparse
+
+    from krasp.model.edges import step_response
+    from krasp.model.params import LoopParams
+
+    parser = argparse.ArgumentParser(description="Handover margin and step response of fitted sets")
+    parser.add_argument("params", nargs="+", help="LoopParams JSON of a corner")
+    args = parser.parse_args(argv)
+    for path in args.params:
+        params = LoopParams.from_json(path)
+        figures = handover_margin(params, log=print)
+        for record in figures["failed_starts"]:
+            print(f"{params.corner}: failed start {record}")
+        response = step_response(params, 6e-12, 30)
+        print(f"{params.corner}: step response (ps) "
+              + " ".join(f"{value * 1e12:.2f}" for value in response))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,803 @@
+"""Phase noise and integrated jitter of the loop in both modes (estimates)."""
+
+import math
+import re
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from krasp import spice
+from krasp.measure import MeasurementError, crossings
+from krasp.model import linear
+from krasp.model.params import F_OUT, F_REF, T_REF
+from krasp.spice import SimulationError, preamble, wrdata_lines
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+F_LOW = 100e3
+F_HIGH = 100e6
+POINTS_PER_DECADE = 40
+
+PHASES = 10
+STAGES = 5
+NBIAS_GUESS = 0.38
+
+# KICK TRANSIENT
+KICKS = 30
+KICK_CHARGE = 2e-15           # C into p0
+KICK_SIGMA = 2e-12            # s, Gaussian current pulse
+KICK_SPACING = 1.5            # ring cycles between kicks, plus half of 1/KICKS
+LEAD_CYCLES = 4               # ring settles before the first kick
+STEPS_PER_CYCLE = 200
+SETTLE_AFTER_KICK = 0.75      # cycles of edges left out after each kick
+
+# DEVICE NOISE AT BIAS POINTS OF THE CYCLE
+SNAPSHOTS = 4                 # each gives five stages at T/10, so 20 points over T/2
+NOISE_POINTS = 2              # per decade in .noise
+NOISE_START = 1e5
+NOISE_STOP = 1e9
+TRANSFER_FREQUENCY = 1e3
+MIN_COVERAGE = 0.9            # of a held node's noise, bias path aside
+GAIN_AGREEMENT = (0.75, 1.25)  # K_VCO from the sensitivity against the fitted one
+
+
+class NoiseError(MeasurementError):
+    pass
+
+
+def log_nothing(message):
+    pass
+
+
+# RING DECKS
+
+def ring_lines(corner, params, wire_scale, vctrl_line, nbias_node="nbias"):
+    vdd = corner.vdd
+    nodes = " ".join(f"p{k}" for k in range(PHASES))
+    band = params.lock_band
+    lines = [preamble(corner, wire_scale=wire_scale,
+                      includes=["ring.sp", spice.BENCHES / "lane_load.sp"]),
+             "",
+             "* SUPPLIES AND CONTROLS",
+             f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}", f"ven en 0 {vdd:g}",
+             vctrl_line]
+    lines += [f"v_band{k} band{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(5)]
+    lines += ["", "* RING AND LOADS", f"xbias en {nbias_node} pbias vdd 0 bias",
+              f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
+    for k in range(PHASES):
+        lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer",
+                  f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
+                  f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
+    return lines
+
+
+def kick_times(period):
+    """Kick instants, which land on KICKS phases of the cycle about 1/KICKS apart."""
+    spacing = (KICK_SPACING + 0.5 / KICKS) * period
+    first = LEAD_CYCLES * period
+    return first + spacing * np.arange(KICKS), spacing
+
+
+def kick_deck(corner, params, wire_scale=1.0):
+    period = 1 / F_OUT
+    times, spacing = kick_times(period)
+    stop = times[-1] + spacing
+    amplitude = KICK_CHARGE / (KICK_SIGMA * math.sqrt(2 * math.pi))
+    first, last = times[0] - spacing / 2, times[-1] + spacing / 2
+    # One Gaussian per kick period, folded with floor() so that the source
+    # has no breakpoints near a ring edge.
+    folded = f"(time-{times[0]:.6e}-{spacing:.6e}*floor((time-{times[0]:.6e})/{spacing:.6e}+0.5))"
+    kick = (f"{amplitude:.6e}*exp(-0.5*({folded}/{KICK_SIGMA:.3e})^2)"
+            f"*(time>{first:.6e})*(time<{last:.6e})")
+    lines = [f"* ring impulse sensitivity, band {params.lock_band}",
+             *ring_lines(corner, params, wire_scale, f"vctrl vctrl 0 {params.vctrl_lock:.6f}"),
+             "",
+             "* CHARGE KICKS INTO P0",
+             f"bkick 0 p0 i={{{kick}}}",
+             "",
+             ".option method=trap",
+             ".ic " + " ".join(f"v(p{k})={corner.vdd if k in (0, 1, 2, 8, 9) else 0:g}"
+                               for k in range(PHASES)),
+             f".nodeset v(nbias)={NBIAS_GUESS:g}"]
+    step = period / STEPS_PER_CYCLE
+    lines += [".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              *wrdata_lines("wave.txt", [f"v(p{k})" for k in range(PHASES)]), ".endc", ".end"]
+    return "\n".join(lines), times
+
+
+# IMPULSE SENSITIVITY FROM THE KICKS
+
+@dataclass
+class Sensitivity:
+    phase: np.ndarray          # rad of p0, 0 at its rising mid-swing crossing
+    shift: np.ndarray          # rad of phase gained per coulomb into p0
+    period: float              # s
+    reference_rise: float      # s, a p0 rise before the first kick
+
+    def at(self, phase):
+        """Periodic linear interpolation of the sensitivity."""
+        order = np.argsort(self.phase)
+        x, y = self.phase[order], self.shift[order]
+        x = np.concatenate([x[-1:] - 2 * np.pi, x, x[:1] + 2 * np.pi])
+        y = np.concatenate([y[-1:], y, y[:1]])
+        return np.interp(np.mod(phase, 2 * np.pi), x, y)
+
+    @property
+    def rms(self):
+        return float(np.sqrt(np.mean(self.shift ** 2)))
+
+    @property
+    def mean(self):
+        return float(np.mean(self.shift))
+
+
+def edge_table(time_axis, nodes, level):
+    """Every rising and falling crossing of every node, with its kind and count."""
+    times, kinds, counts = [], [], []
+    for index, value in enumerate(nodes):
+        for offset, direction in enumerate(("rise", "fall")):
+            edges = crossings(time_axis, value, level, direction)
+            times.append(edges)
+            kinds.append(np.full(edges.size, 2 * index + offset))
+            counts.append(np.arange(edges.size))
+    return np.concatenate(times), np.concatenate(kinds), np.concatenate(counts)
+
+
+def sensitivity_from_edges(times, kinds, counts, kicks, charge, period_guess,
+                           settle=SETTLE_AFTER_KICK):
+    """Phase step of each kick from a least-squares fit of all edges.
+
+    Every edge kind keeps its own offset, all share one period, and each kick
+    adds one step to every later edge. Edges within settle cycles after a kick
+    are left out, because the ring's amplitude is still recovering there.
+    """
+    times = np.asarray(times, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size < 3 or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("need at least three kicks in rising order")
+    if charge == 0:
+        raise NoiseError("kick charge must not be zero")
+    keep = np.ones(times.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((times > kick - 0.05 * period_guess) & (times < kick + settle * period_guess))
+    keep &= times < kicks[-1] + (KICK_SPACING + 1) * period_guess
+    keep &= times > 2 * period_guess
+    first = times < kicks[0]
+    if np.count_nonzero(first & keep) < 10:
+        raise NoiseError("too few edges before the first kick")
+    after = np.searchsorted(kicks, times[keep])
+    if np.any(np.bincount(after, minlength=kicks.size + 1) < 4):
+        raise NoiseError("a kick interval holds fewer than four usable edges")
+
+    kind_ids = np.unique(kinds)
+    columns = [np.asarray(kinds)[keep] == kind for kind in kind_ids]
+    columns.append(np.asarray(counts, dtype=float)[keep])
+    columns += [(after > index).astype(float) for index in range(kicks.size)]
+    design = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(design, times[keep], rcond=None)
+    fitted = design @ solution
+    residual = times[keep] - fitted
+    period = solution[len(kind_ids)]
+    steps = solution[len(kind_ids) + 1:]
+    if not 0.5 * period_guess < period < 2 * period_guess:
+        raise NoiseError(f"fitted period {period:g} s is far from {period_guess:g} s")
+
+    # the p0 rise line (kind 0) before each kick gives the kick's phase
+    rise_offset = solution[list(kind_ids).index(0)]
+    shifted = kicks - rise_offset - np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    phase = 2 * np.pi * np.mod(shifted / period, 1.0)
+    shift = -2 * np.pi * steps / period / charge
+    return Sensitivity(phase, shift, period, rise_offset), float(np.std(residual))
+
+
+def measure_sensitivity(corner, params, wire_scale=1.0, name="kicks"):
+    deck, kicks = kick_deck(corner, params, wire_scale)
+    result = spice.run(corner, name, deck)
+    wave = result.wave()
+    nodes = [wave[f"v(p{k})"] for k in range(PHASES)]
+    times, kinds, counts = edge_table(wave["time"], nodes, corner.vdd / 2)
+    sensitivity, scatter = sensitivity_from_edges(times, kinds, counts, kicks, KICK_CHARGE,
+                                                  1 / F_OUT)
+    return sensitivity, scatter, wave
+
+
+# DEVICE NOISE DECK
+
+def stage_devices(netlist):
+    """Noisy elements of one ring_stage, each marked when it drives an output node."""
+    text = Path(netlist).read_text().lower()
+    match = re.search(r"^\.subckt\s+ring_stage\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise NoiseError(f"{netlist} holds no ring_stage")
+    devices = {}
+    for line in match.group(0).splitlines()[1:]:
+        words = line.split()
+        if words and words[0][:1] in ("n", "r"):
+            channel = words[1:2] + words[3:4] if words[0].startswith("n") else words[1:3]
+            devices[words[0]] = bool({"outp", "outn"} & set(channel))
+    if not any(devices.values()):
+        raise NoiseError("no ring_stage element drives outp or outn")
+    return devices
+
+
+def vector_names(stage, devices):
+    """Noise vectors of one stage's elements: total, and flicker for transistors."""
+    names = []
+    for device in devices:
+        full = f"onoise_{device[0]}.xring.x{stage}.{device}"
+        names.append(full)
+        if device.startswith("n"):
+            names.append(full + "_1overf")
+    return names
+
+
+def snapshot_levels(wave, times):
+    return np.array([[np.interp(when, wave["time"], wave[f"v(p{k})"]) for k in range(PHASES)]
+                     for when in times])
+
+
+def noise_deck(corner, params, levels, weights, devices, wire_scale=1.0):
+    """Ring with every node held at each snapshot's levels.
+
+    The noise current into each held node of a stage is weighted by the
+    node's sensitivity at that snapshot and summed in a noiseless B source,
+    so the correlation of a stage's two nodes is kept. nbias comes from the
+    bias cell through a zero-volt source that carries the transfer from
+    nbias, and .noise of v(nbias) gives the bias cell's own noise.
+    """
+    vctrl = f"vctrl vctrl 0 dc {params.vctrl_lock:.6f} ac 0"
+    lines = [f"* ring device noise at bias points, band {params.lock_band}",
+             *ring_lines(corner, params, wire_scale, vctrl, nbias_node="nbias_cell"),
+             "vnb nbias nbias_cell dc 0 ac 0",
+             "",
+             "* HELD NODES AND WEIGHTED SUMS"]
+    lines += [f"vh{k} p{k} 0 dc {levels[0][k]:.6f}" for k in range(PHASES)]
+    for snapshot, pairs in enumerate(weights):
+        for stage, (weight_a, weight_b) in enumerate(pairs):
+            lines.append(f"bw{snapshot}_{stage} w{snapshot}_{stage} 0 v={weight_a:.6e}*i(vh{stage})"
+                         f"+{weight_b:.6e}*i(vh{stage + 5})")
+    lines += ["", ".option sparse", f".nodeset v(nbias_cell)={NBIAS_GUESS:g}",
+              ".control", "set wr_vecnames", "set wr_singlescale"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1"
+    for snapshot, level in enumerate(levels):
+        lines += [f"alter vh{k} dc={level[k]:.6f}" for k in range(PHASES)]
+        for stage in range(STAGES):
+            vectors = " ".join(vector_names(stage, devices))
+            lines += [f"noise v(w{snapshot}_{stage}) vctrl {sweep}", "setplot noise1",
+                      f"wrdata noise_{snapshot}_{stage}.txt {vectors} onoise_spectrum",
+                      "destroy all"]
+        for source in ("vctrl", "vnb"):
+            lines += [f"alter @{source}[acmag]=1",
+                      f"ac lin 1 {TRANSFER_FREQUENCY:g} {TRANSFER_FREQUENCY:g}"]
+            lines += [f"let g_{source}_{snapshot}_{k} = real(i(vh{k}))" for k in range(PHASES)]
+            lines += [f"print g_{source}_{snapshot}_{k}" for k in range(PHASES)]
+            lines += [f"alter @{source}[acmag]=0", "destroy all"]
+    lines += [f"noise v(nbias) vctrl {sweep}", "setplot noise1",
+              "wrdata bias_noise.txt onoise_spectrum", "destroy all", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def node_weights(sensitivity, snapshot_phase):
+    """Sensitivity of p(stage) and p(stage+5) at each snapshot."""
+    weights = []
+    for phase0 in snapshot_phase:
+        pairs = []
+        for stage in range(STAGES):
+            phase = phase0 - 2 * np.pi * stage / PHASES
+            pairs.append((float(sensitivity.at(phase)), float(sensitivity.at(phase - np.pi))))
+        weights.append(pairs)
+    return weights
+
+
+def read_spectra(path):
+    """Columns of a wrdata noise file, squared to densities per hertz."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = [name.lower() for name in handle.readline().split()]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable data") from exc
+    if not names or names[0] != "frequency" or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape} does not match {names[:3]}...")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: a density is not finite")
+    return data[:, 0], {name: data[:, index] ** 2 for index, name in enumerate(names) if index}
+
+
+@dataclass
+class RingNoise:
+    f: np.ndarray                     # Hz offset
+    s_phi: dict                       # rad^2/Hz single-sided, by part of the free-running ring
+    sensitivity: Sensitivity
+    k_vctrl_isf: float = math.nan     # Hz/V, from the sensitivity and the held transfers
+    k_nbias_isf: float = math.nan     # Hz/V
+    bound: np.ndarray = None          # rad^2/Hz, ring devices taken as direct white noise
+    coverage: float = math.nan        # stage's share of a held node's noise, bias path aside
+    edge_scatter: float = math.nan    # s rms of the kick fit
+    cpu_seconds: float = math.nan
+    folder: str = ""
+    blocks: "BlockNoise" = None       # pumps and reference buffer of the same corner
+
+    def total(self, f=None):
+        total = sum(self.s_phi.values())
+        if f is None:
+            return total
+        return log_interpolate(f, self.f, total)
+
+    def dbc(self, offset):
+        return 10 * math.log10(float(self.total(np.array([offset]))[0]) / 2)
+
+
+def log_interpolate(f, grid, values):
+    f = np.asarray(f, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if np.any(f < grid[0] * (1 - 1e-9)) or np.any(f > grid[-1] * (1 + 1e-9)):
+        raise NoiseError(f"offset outside {grid[0]:g}..{grid[-1]:g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(grid), np.log(np.maximum(values, 1e-300))))
+
+
+def combine(weights, spectra, transfers, bias_spectrum, devices):
+    """Hajimiri combination of the weighted held-node noise.
+
+    spectra[(snapshot, stage)] = (f, {vector: density}) of a stage's
+    sensitivity-weighted node currents, in (rad/s)^2/Hz; transfers[(source,
+    snapshot, node)] = injected current per volt; devices maps each element
+    to True when it drives an output node. The white noise of those enters
+    through the weighted density's mean over the cycle. Every other element
+    reaches the outputs through the rails or the leg gates, like vctrl, and
+    enters through the square of its mean weighted amplitude, as flicker
+    does everywhere, so an element is taken to push the phase one way
+    wherever it conducts. The bound takes all of it like direct white noise,
+    which no sign pattern or bandwidth can exceed.
+    """
+    f = None
+    direct, bound, coverage = [], [], []
+    amplitude = {}
+    white_amplitude = {}
+    gains = {"vctrl": [], "vnb": []}
+    bias_grid, bias_columns = bias_spectrum
+    for snapshot, pairs in enumerate(weights):
+        for stage, (weight_a, weight_b) in enumerate(pairs):
+            try:
+                grid, columns = spectra[(snapshot, stage)]
+            except KeyError as exc:
+                raise NoiseError(f"noise run {exc} is missing") from exc
+            if f is None:
+                f = grid
+            elif grid.shape != f.shape or not np.allclose(grid, f):
+                raise NoiseError("noise runs use different frequency grids")
+            sum_direct = np.zeros_like(f)
+            sum_all = np.zeros_like(f)
+            for device, drives_output in devices.items():
+                name = f"onoise_{device[0]}.xring.x{stage}.{device}"
+                total = columns[name]
+                flicker = (np.minimum(columns[name + "_1overf"], total) if device.startswith("n")
+                           else np.zeros_like(f))
+                white = total - flicker
+                if drives_output:
+                    sum_direct += white
+                else:
+                    white_amplitude.setdefault(device, []).append(np.sqrt(white))
+                amplitude.setdefault(device, []).append(np.sqrt(flicker))
+                sum_all += total
+            for source in gains:
+                gains[source].append(weight_a * transfers[(source, snapshot, stage)]
+                                     + weight_b * transfers[(source, snapshot, stage + 5)])
+            through_bias = gains["vnb"][-1] ** 2 * bias_columns["onoise_spectrum"]
+            others = columns["onoise_spectrum"] - through_bias
+            coverage.append(np.median(sum_all / np.maximum(others, 1e-300)))
+            direct.append(sum_direct)
+            bound.append(sum_all)
+    if f is None:
+        raise NoiseError("no noise run was read")
+    if bias_grid.shape != f.shape or not np.allclose(bias_grid, f):
+        raise NoiseError("bias noise uses another frequency grid")
+    through_gates = sum(np.mean(values, axis=0) ** 2 for values in white_amplitude.values())
+    rate_white = STAGES * (np.mean(direct, axis=0) + through_gates)
+    rate_flicker = STAGES * sum(np.mean(values, axis=0) ** 2 for values in amplitude.values())
+    rate_bound = STAGES * np.mean(bound, axis=0)
+    k_vctrl = STAGES * float(np.mean(gains["vctrl"])) / (2 * np.pi)
+    k_nbias = STAGES * float(np.mean(gains["vnb"])) / (2 * np.pi)
+    omega2 = (2 * np.pi * f) ** 2
+    rate_bias = (2 * np.pi * k_nbias) ** 2 * bias_columns["onoise_spectrum"]
+    s_phi = {"ring_white": rate_white / omega2, "ring_flicker": rate_flicker / omega2,
+             "ring_bias": rate_bias / omega2}
+    return f, s_phi, k_vctrl, k_nbias, rate_bound / omega2, float(np.median(coverage))
+
+
+# FREE-RUNNING RING
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
+    """Phase noise of the free-running ring at the lock band and vctrl (an estimate)."""
+    started = children_cpu()
+    sensitivity, scatter, wave = measure_sensitivity(corner, params, wire_scale)
+    log(f"ring sensitivity: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, period "
+        f"{sensitivity.period * 1e12:.2f} ps, rms {sensitivity.rms * 1e-15:.4f} rad/fC, "
+        f"mean {sensitivity.mean * 1e-15:+.4f} rad/fC, edge fit scatter {scatter * 1e15:.1f} fs")
+
+    rises = crossings(wave["time"], wave["v(p0)"], corner.vdd / 2, "rise")
+    target = (LEAD_CYCLES - 2) * sensitivity.period
+    anchor = rises[np.argmin(np.abs(rises - target))]
+    offsets = np.arange(SNAPSHOTS) * sensitivity.period / (PHASES * SNAPSHOTS)
+    levels = snapshot_levels(wave, anchor + offsets)
+    phases = 2 * np.pi * offsets / sensitivity.period
+
+    weights = node_weights(sensitivity, phases)
+    devices = stage_devices(corner.netlist)
+    deck = noise_deck(corner, params, levels, weights, devices, wire_scale)
+    expect = [f"g_{source}_{snapshot}_{k}" for source in ("vctrl", "vnb")
+              for snapshot in range(SNAPSHOTS) for k in range(PHASES)]
+    result = spice.run(corner, "ring_noise", deck, expect=expect)
+    spectra = {(snapshot, stage): read_spectra(result.folder / f"noise_{snapshot}_{stage}.txt")
+               for snapshot in range(SNAPSHOTS) for stage in range(STAGES)}
+    transfers = {(source, snapshot, k): result.values[f"g_{source}_{snapshot}_{k}"]
+                 for source in ("vctrl", "vnb") for snapshot in range(SNAPSHOTS)
+                 for k in range(PHASES)}
+    bias = read_spectra(result.folder / "bias_noise.txt")
+    f, s_phi, k_vctrl, k_nbias, bound, coverage = combine(weights, spectra, transfers, bias,
+                                                          devices)
+    ring = RingNoise(f, s_phi, sensitivity, k_vctrl, k_nbias, bound, coverage, scatter,
+                     children_cpu() - started, str(result.folder.parent))
+    check_ring(ring, params)
+    parts = ", ".join(f"{name[5:]} {part_dbc(ring, name, 1e6):.1f}" for name in s_phi)
+    log(f"ring: {ring.dbc(1e6):.1f} dBc/Hz at 1 MHz ({parts}); K_VCO from the sensitivity "
+        f"{k_vctrl / 1e9:.2f} GHz/V against {params.kvco / 1e9:.2f} fitted; the stage holds "
+        f"{coverage * 100:.0f}% of a held node's noise besides the bias; "
+        f"{ring.cpu_seconds:.0f} CPU s")
+    return ring
+
+
+def check_ring(ring, params):
+    """Refuse an estimate that misses noise or whose sensitivity disagrees with the fit."""
+    if not MIN_COVERAGE <= ring.coverage <= 2 - MIN_COVERAGE:
+        raise NoiseError(f"the stage's elements hold {ring.coverage * 100:.0f}% of a held node's "
+                         "noise besides the bias path, so the estimate misses a source")
+    ratio = ring.k_vctrl_isf / params.kvco
+    if not GAIN_AGREEMENT[0] <= ratio <= GAIN_AGREEMENT[1]:
+        raise NoiseError(f"K_VCO from the sensitivity is {ratio:.2f} of the fitted one")
+
+
+def part_dbc(ring, part, offset):
+    """L(offset) of one part of the free-running ring, or of all of it for 'total'."""
+    values = ring.total() if part == "total" else ring.s_phi[part]
+    return 10 * math.log10(float(log_interpolate([offset], ring.f, values)[0]) / 2)
+
+
+# PUMPS AND REFERENCE BUFFER
+
+HOLD_COMMON = 0.25            # V, held common mode of the sampler at lock
+REF_EDGE = 20e-12             # s, reference source 10 to 90 %
+REF_SOURCE_OHMS = 100
+REF_STAGES = ("n1", "n2", "n3", "ref")   # nodes that switch on the sampling edge, in order
+REF_NODES = ("ref_in", "n1", "n2", "n3", "n4", "ref", "refb")
+REF_RUN = 1.2e-9
+REF_EDGE_AT = 0.5e-9
+REF_STEP = 0.5e-12
+HOLD_SHARE = 1.25             # noise acts from 10 % of a node's swing to its mid-point
+
+
+def subckt_devices(netlist, name):
+    text = Path(netlist).read_text().lower()
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise NoiseError(f"{netlist} holds no {name}")
+    devices = []
+    for line in match.group(0).splitlines()[1:]:
+        words = line.split()
+        if words and words[0][:1] in ("n", "r"):
+            devices.append(words[0])
+    return devices
+
+
+def flicker_vectors(instance, devices):
+    return [f"onoise_{device[0]}.{instance}.{device}_1overf" for device in devices
+            if device.startswith("n")]
+
+
+def pump_deck(corner, params, devices, wire_scale=1.0):
+    """gm_pump and charge pump held in their on state, output held at vctrl_lock."""
+    vdd = corner.vdd
+    middle = HOLD_COMMON
+    lines = ["* pump noise in the on state",
+             preamble(corner, wire_scale=wire_scale),
+             f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
+             "xbias en nbias pbias vdd 0 bias",
+             "",
+             "* GM_PUMP DURING ITS PULSE, HELD DIFFERENCE AT ZERO",
+             f"vhp hold_p 0 {middle:g}", f"vhn hold_n 0 {middle:g}",
+             f"vpulse pulse 0 {vdd:g}", f"vssen ss_en 0 {vdd:g}",
+             "xgm hold_p hold_n pulse ss_en out_gm nbias vdd 0 gm_pump",
+             f"vgm out_gm 0 dc {params.vctrl_lock:.6f} ac 0",
+             "bgm sense_gm 0 v=i(vgm)",
+             "",
+             "* CHARGE PUMP WITH BOTH SWITCHES ON",
+             f"vup up 0 {vdd:g}", f"vdn dn 0 {vdd:g}", f"vcpen cp_en 0 {vdd:g}",
+             "xcp up dn cp_en out_cp nbias vdd 0 charge_pump",
+             f"vcp out_cp 0 dc {params.vctrl_lock:.6f} ac 0",
+             "bcp sense_cp 0 v=i(vcp)",
+             "",
+             ".option sparse", f".nodeset v(nbias)={NBIAS_GUESS:g}",
+             ".control", "set wr_vecnames", "set wr_singlescale"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1"
+    bias_flicker = flicker_vectors("xbias", devices["bias"])
+    for label, source, instance in (("gm", "vgm", "xgm"), ("cp", "vcp", "xcp")):
+        vectors = flicker_vectors(instance, devices[instance]) + bias_flicker
+        lines += [f"noise v(sense_{label}) {source} {sweep}", "setplot noise1",
+                  f"wrdata {label}_noise.txt onoise_spectrum " + " ".join(vectors),
+                  "destroy all"]
+    lines += ["op", "let current_gm = i(vgm)", "let current_cp = i(vcp)", "print current_gm",
+              "print current_cp", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def split_spectrum(columns):
+    """White and flicker parts of a current density from its flicker columns."""
+    total = columns["onoise_spectrum"]
+    flicker = sum(value for name, value in columns.items() if name.endswith("_1overf"))
+    if isinstance(flicker, int):
+        raise NoiseError("no flicker column was written")
+    flicker = np.minimum(flicker, total)
+    return total - flicker, flicker
+
+
+def ref_lines(corner, wire_scale, loads=True):
+    vdd = corner.vdd
+    lines = [preamble(corner, wire_scale=wire_scale),
+             f"vdd vdd 0 {vdd:g}",
+             "xref ref_in ref refb vdd 0 ref_buffer"]
+    if loads:
+        # The PFD's clock pin is left off: its two kit flops cost 80 s of this
+        # 1 ns run against 2 s without them.
+        lines += ["* SAMPLER AND PULSE GENERATOR LOADS",
+                  f"vmid mid 0 {vdd / 2:g}",
+                  "xsampler ref refb mid mid hold_p hold_n vdd 0 sampler",
+                  "xpulse ref pulse vdd 0 pulse_gen"]
+    return lines
+
+
+def ref_transient_deck(corner, wire_scale=1.0):
+    vdd = corner.vdd
+    sharp = 2 * math.atanh(0.8) / REF_EDGE
+    nodes = " ".join(f"v({node_path(node)})" for node in REF_NODES)
+    lines = ["* reference buffer edge", *ref_lines(corner, wire_scale),
+             f"bsrc src 0 v={{{vdd:g}*(1+tanh({sharp:.6e}*(time-{REF_EDGE_AT:.4e})))/2}}",
+             f"rsrc src ref_in {REF_SOURCE_OHMS}",
+             ".option method=trap",
+             ".control", f"tran {REF_STEP:.3e} {REF_RUN:.4e} 0 {REF_STEP:.3e}",
+             *wrdata_lines("wave.txt", nodes.split()), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def node_path(node):
+    return node if node in ("ref_in", "ref", "refb") else f"xref.{node}"
+
+
+def ref_noise_deck(corner, snapshots, wire_scale=1.0):
+    """Buffer nodes held at the levels of each stage's mid-swing on the sampling edge.
+
+    The loads hang on held nodes by their gates only, so they are left out,
+    which also spares the operating point the sampler's floating hold nodes.
+    """
+    lines = ["* reference buffer noise at its switching points",
+             *ref_lines(corner, wire_scale, loads=False)]
+    first = snapshots[0][1]
+    for index, node in enumerate(REF_NODES):
+        lines.append(f"vh{index} {node_path(node)} 0 dc {first[index]:.6f} ac 0")
+        lines.append(f"bs{index} s{index} 0 v=i(vh{index})")
+    lines += [".option sparse", ".control", "set wr_vecnames", "set wr_singlescale"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1"
+    for snapshot, (node, levels) in enumerate(snapshots):
+        index = REF_NODES.index(node)
+        lines += [f"alter vh{k} dc={levels[k]:.6f}" for k in range(len(REF_NODES))]
+        lines += [f"noise v(s{index}) vh0 {sweep}", "setplot noise1",
+                  f"wrdata ref_noise_{snapshot}.txt onoise_spectrum", "destroy all",
+                  "op", f"let current_{snapshot} = i(vh{index})", f"print current_{snapshot}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+@dataclass
+class BlockNoise:
+    gm_white: np.ndarray          # A^2/Hz single-sided, gm_pump output while pulsing
+    gm_flicker: np.ndarray
+    cp_white: np.ndarray          # charge pump, both switches on
+    cp_flicker: np.ndarray
+    f: np.ndarray
+    ref_jitter: float             # s rms added by the reference buffer per edge
+    ref_stages: list = field(default_factory=list)   # (node, slope V/s, current A, jitter s)
+    cpu_seconds: float = math.nan
+
+
+def block_noise(corner, params, wire_scale=1.0, log=log_nothing):
+    started = children_cpu()
+    devices = {name: subckt_devices(corner.netlist, name)
+               for name in ("bias", "gm_pump", "charge_pump")}
+    devices = {"bias": devices["bias"], "xgm": devices["gm_pump"], "xcp": devices["charge_pump"]}
+    pump, edge = spice.run_many(corner, [
+        ("pump_noise", pump_deck(corner, params, devices, wire_scale),
+         ["current_gm", "current_cp"]),
+        ("ref_edge", ref_transient_deck(corner, wire_scale), [])])
+    f, gm = read_spectra(pump.folder / "gm_noise.txt")
+    f_cp, cp = read_spectra(pump.folder / "cp_noise.txt")
+    gm_white, gm_flicker = split_spectrum(gm)
+    cp_white, cp_flicker = split_spectrum(cp)
+
+    wave = edge.wave()
+    snapshots, stages = [], []
+    for node in REF_STAGES:
+        value = wave[f"v({node_path(node)})"]
+        direction = "rise" if node in ("n2", "ref") else "fall"
+        low, high = value.min(), value.max()
+        middle = crossings(wave["time"], value, corner.vdd / 2, direction)
+        tenth = crossings(wave["time"], value, low + (0.1 if direction == "rise" else 0.9)
+                          * (high - low), direction)
+        if middle.size != 1 or tenth.size != 1:
+            raise NoiseError(f"reference buffer node {node} switched {middle.size} times")
+        when = middle[0]
+        levels = [np.interp(when, wave["time"], wave[f"v({node_path(name)})"])
+                  for name in REF_NODES]
+        snapshots.append((node, levels))
+        slope = abs(np.interp(when, wave["time"][1:], np.diff(value) / np.diff(wave["time"])))
+        stages.append([node, slope, math.nan, HOLD_SHARE * (when - tenth[0])])
+    noise = spice.run(corner, "ref_noise", ref_noise_deck(corner, snapshots, wire_scale),
+                      expect=[f"current_{k}" for k in range(len(snapshots))])
+    total = 0.0
+    ref_stages = []
+    for snapshot, stage in enumerate(stages):
+        node, slope, _, duration = stage
+        grid, columns = read_spectra(noise.folder / f"ref_noise_{snapshot}.txt")
+        current = abs(noise.values[f"current_{snapshot}"])
+        white = columns["onoise_spectrum"][-1]
+        jitter = math.sqrt(white / 2 * duration) / current
+        total += jitter ** 2
+        ref_stages.append((node, slope, current, jitter))
+    blocks = BlockNoise(gm_white, gm_flicker, cp_white, cp_flicker, f, math.sqrt(total),
+                        ref_stages, children_cpu() - started)
+    log(f"gm_pump {math.sqrt(gm_white[-1]) * 1e12:.2f} pA/rtHz white; charge pump "
+        f"{math.sqrt(cp_white[-1]) * 1e12:.2f} pA/rtHz white; reference buffer "
+        f"{blocks.ref_jitter * 1e15:.1f} fs per edge; {blocks.cpu_seconds:.0f} CPU s")
+    return blocks
+
+
+# LOOP SOURCES
+
+def hold_capacitance(path=spice.CIRCUITS / "sampler.sp"):
+    """Hold capacitors of the sampler as drawn (F, each side), before cap_scale."""
+    text = Path(path).read_text().lower()
+    values = []
+    for side in ("p", "n"):
+        match = re.search(rf"^chold_{side}\s+\S+\s+\S+\s+\{{?([0-9.]+)f", text, re.M)
+        if not match:
+            raise NoiseError(f"{path}: no chold_{side}")
+        values.append(float(match.group(1)) * 1e-15)
+    return values
+
+
+def offsets():
+    decades = math.log10(F_HIGH / F_LOW)
+    return np.geomspace(F_LOW, F_HIGH, int(round(decades * POINTS_PER_DECADE)) + 1)
+
+
+def source_spectra(params, ring, mode, blocks=None, f=None):
+    """Output phase noise of every source, rad^2/Hz single-sided in VCO radians.
+
+    blocks defaults to the pump and reference buffer noise kept with the ring.
+    """
+    if ring is None:
+        raise NoiseError("the ring's phase noise is missing")
+    blocks = ring.blocks if blocks is None else blocks
+    if blocks is None:
+        raise NoiseError("the pump and reference buffer noise is missing")
+    f = offsets() if f is None else np.asarray(f, dtype=float)
+    loop = linear.loop_of(params, mode)
+    error = np.abs(linear.error_transfer(loop, f)) ** 2
+    closed = np.abs(linear.closed_loop(loop, f)) ** 2
+    kelvin = params.temp + KELVIN
+    out = {}
+
+    # oscillator side, high-pass to the output
+    for part, values in ring.s_phi.items():
+        out[part] = log_interpolate(f, ring.f, values) * error
+    s = 2j * np.pi * f
+    divider = loop.c1 / (loop.c1 + loop.c2 + s * loop.r1 * loop.c1 * loop.c2)
+    out["filter_r1"] = (4 * BOLTZMANN * kelvin * loop.r1
+                        * np.abs(divider * 2 * np.pi * loop.kvco / s) ** 2 * error)
+
+    # detector side, in VCO radians at the input, low-pass to the output
+    vco_radian = 1 / (2 * np.pi * F_OUT)
+    if mode == "ss":
+        holds = [value * params.cap_scale for value in hold_capacitance()]
+        variance = sum(BOLTZMANN * kelvin / value for value in holds)
+        kss = params.kss * vco_radian
+        out["sampler_ktc"] = 2 * variance / kss ** 2 / F_REF * closed
+        duty = params.pulse_width / T_REF
+        white = log_interpolate(f, blocks.f, blocks.gm_white)
+        flicker = log_interpolate(f, blocks.f, np.maximum(blocks.gm_flicker, 1e-300))
+        out["gm_pump"] = (duty * white + duty ** 2 * flicker) / loop.kd ** 2 * closed
+    else:
+        duty = params.reset_delay / T_REF
+        white = log_interpolate(f, blocks.f, blocks.cp_white)
+        flicker = log_interpolate(f, blocks.f, np.maximum(blocks.cp_flicker, 1e-300))
+        out["charge_pump"] = (duty * white + duty ** 2 * flicker) / loop.kd ** 2 * closed
+    out["ref_buffer"] = 2 * (blocks.ref_jitter / vco_radian) ** 2 / F_REF * closed
+    return f, out
+
+
+def integrated_jitter(f, s_phi, f_carrier=F_OUT, low=F_LOW, high=F_HIGH):
+    """rms jitter (s) of a single-sided phase density integrated from low to high."""
+    f = np.asarray(f, dtype=float)
+    s_phi = np.asarray(s_phi, dtype=float)
+    if f.ndim != 1 or f.shape != s_phi.shape or f.size < 2:
+        raise NoiseError("offsets and densities must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s_phi))):
+        raise NoiseError("a density or an offset is not finite")
+    if np.any(np.diff(f) <= 0) or np.any(s_phi < 0):
+        raise NoiseError("offsets must rise and densities must not be negative")
+    if f[0] > low * (1 + 1e-9) or f[-1] < high * (1 - 1e-9):
+        raise NoiseError(f"densities cover {f[0]:g}..{f[-1]:g} Hz, not {low:g}..{high:g} Hz")
+    inside = (f >= low * (1 - 1e-9)) & (f <= high * (1 + 1e-9))
+    grid, values = f[inside], s_phi[inside]
+    # power law between points, exact for f^-n shapes
+    variance = 0.0
+    for f0, f1, v0, v1 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if v0 <= 0 or v1 <= 0:
+            variance += 0.5 * (v0 + v1) * (f1 - f0)
+            continue
+        slope = math.log(v1 / v0) / math.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            variance += v0 * f0 * math.log(f1 / f0)
+        else:
+            variance += v0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return math.sqrt(variance) / (2 * math.pi * f_carrier)
+
+
+def jitter(params, ring, mode, blocks=None, log=log_nothing):
+    """Integrated rms jitter estimate (s) of one mode and each source's share of the variance."""
+    f, parts = source_spectra(params, ring, mode, blocks)
+    total = integrated_jitter(f, sum(parts.values()))
+    shares = {name: (integrated_jitter(f, values) / total) ** 2 for name, values in parts.items()}
+    label = {"ss": "sub-sampling", "fb": "fallback"}[mode]
+    log(f"{label} jitter estimate {total * 1e12:.3f} ps rms, 100 kHz to 100 MHz")
+    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+        log(f"  {name:<14s} {share * 100:5.1f} %  ({math.sqrt(share) * total * 1e12:.3f} ps)")
+    return total, shares
+
+
+def phase_noise_by_source(params, ring, blocks, mode):
+    """Offsets (Hz) and L(f) in dBc/Hz of every source and their sum, for a plot."""
+    f, parts = source_spectra(params, ring, mode, blocks)
+    curves = {name: 10 * np.log10(values / 2) for name, values in parts.items()}
+    curves["total"] = 10 * np.log10(sum(parts.values()) / 2)
+    curves["free_running_ring"] = 10 * np.log10(ring.total(f) / 2)
+    return f, curves
+
+
+def measure(corner, params, wire_scale=1.0, log=log_nothing):
+    """Ring, pump and reference buffer noise of one corner, ready for jitter()."""
+    ring = ring_noise(corner, params, wire_scale, log)
+    ring.blocks = block_noise(corner, params, wire_scale, log)
+    return ring
+
+
+def figures(params, ring, log=log_nothing):
+    """Jitter estimates of both modes and the ring's phase noise, as the model bench prints them."""
+    out = {"ring_pn_1mhz_dbc": ring.dbc(1e6), "ring_kvco_isf_ghz_per_v": ring.k_vctrl_isf / 1e9,
+           "ring_noise_cpu_s": ring.cpu_seconds}
+    for mode in ("ss", "fb"):
+        total, shares = jitter(params, ring, mode, log=log)
+        out[f"jitter_{mode}_ps"] = total * 1e12
+        for name, share in shares.items():
+            out[f"jitter_{mode}_share_{name}_pct"] = share * 100
+    return out
