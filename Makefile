@@ -23,6 +23,10 @@ pytest: setup
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
+# the whole transistor loop in one run at tt (over 30 minutes, so outside CI)
+loop-whole: setup
+	$(SIGNOFF) sim $(CONFIG) loop_whole --corner tt --out build/loop_whole
+
 # block benches whose runs the model bench repeats in lean form
 BLOCKS := bias sampler gm_pump charge_pump pfd divider
 
@@ -31,7 +35,8 @@ blocks: setup
 
 # from the run folders that make test leaves
 plots: setup
-	$(PYTHON) -m krasp.plots build/signoff/krasp/spec/ring/tt build/signoff/krasp/spec/loop/tt doc
+	$(PYTHON) -m krasp.plots build/signoff/krasp/spec/ring/tt build/signoff/krasp/spec/loop/tt \
+		build/signoff/krasp/spec/model/tt doc
 
 clean:
 	rm -rf build

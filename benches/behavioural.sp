@@ -11,6 +11,20 @@ bp5 p5 vss v={v(vdd,vss)/2*(1 - tanh(slope*sin(2*pi*v(phase))))}
 bdiv div vss v={v(vdd,vss)/2*(1 + tanh(20*sin(2*pi*v(phase)/16)))}
 .ends
 
+* FITTED RING AND DIVIDER
+* The node holds only the excess phase in cycles, so that it stays small and
+* the solver's voltage tolerance never rounds it. p0 rises where
+* f0*time + phase is a whole number, and div where it is div_cycle plus a
+* multiple of 16. slope and div_sharp set the p0 and div edges at mid-supply.
+.subckt ring_fitted vctrl p0 p5 div vdd vss params: f0=4e9 kvco=3e9 v0=0.35 slope=2.3
++ div_cycle=0 div_sharp=60
+bphase 0 phase i={kvco*(v(vctrl,vss) - v0)}
+cphase phase 0 1
+bp0 p0 vss v={v(vdd,vss)/2*(1 + tanh(slope*sin(2*pi*(f0*time + v(phase)))))}
+bp5 p5 vss v={v(vdd,vss)/2*(1 - tanh(slope*sin(2*pi*(f0*time + v(phase)))))}
+bdiv div vss v={v(vdd,vss)/2*(1 + tanh(div_sharp*sin(2*pi*(f0*time + v(phase) - div_cycle)/16)))}
+.ends
+
 * SAMPLER
 * Tracks while ref is low, holds from its rising edge.
 .model sample_switch sw vt=0.35 vh=0.01 ron=200 roff=1e13

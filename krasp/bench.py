@@ -21,6 +21,7 @@ BENCHES = {
     "divider": ("divider", {}),
     "loop": ("loop", {}),
     "loop_behavioural": ("loop_behavioural", {}),
+    "loop_whole": ("loop_whole", {}),
     "model": ("model", {}),
     "logic": ("logic", {}),
 }

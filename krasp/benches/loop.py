@@ -1,67 +1,126 @@
-"""Closed loop in sub-sampling mode: preset trim, lock, window and a reference step."""
+"""Closed loop in sub-sampling mode: a settling run on a fitted ring and ten transistor cycles."""
 
+import math
 import os
 import sys
 import time
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from krasp import lock, measure
+from krasp import lock, measure, ssd
 from krasp.measure import MeasurementError
+from krasp.model.params import (C1_NOMINAL, C2_NOMINAL, DZ_CODES, GUARD_CODE, R1_NOMINAL,
+                                LoopParams)
 from krasp.spice import BENCHES, SimulationError, preamble, run as run_deck, wrdata_lines
 
-FIGURES = ["locked", "spur_dbc", "power_mw", "preset_residual_pct", "initial_error_ps",
-           "error_mean_ps", "error_spread_ps", "settled_after_step", "cycle_counts_ok",
-           "path_offset_ps", "band", "vctrl_preset_v", "vctrl_lock_v", "trim_runs",
-           "loop_seconds"]
+FIGURES = ["locked", "spur_dbc", "power_mw",
+           "settle_locked", "settle_initial_error_ps", "settle_error_mean_ps",
+           "settle_error_spread_ps", "step_counts_ok", "step_corrected", "step_first_error_ps",
+           "step_last_error_ps", "step_start_error_ps", "linear_range_ps", "band",
+           "vctrl_lock_v", "kvco_ghz_per_v", "div_delay_ps", "path_offset_ps",
+           "ring_error_pct", "loop_seconds", "cpu_seconds"]
 
 F_OUT = 4.0e9
 N_DIV = 16
 T_REF = N_DIV / F_OUT
+T_OUT = 1 / F_OUT
 
-START_ERROR = 6e-12          # ring lags the sampler's lock point at t = 0
-REFERENCE_STEP = 6e-12
-SETTLE_CYCLES = 12
-WINDOW_CYCLES = 20
+START_ERROR = 6e-12          # ring lags the sampler's lock point at the settling run's first edge
+REFERENCE_STEP = 6e-12       # reference later at the transistor run's first edge
+SETTLE_CYCLES = 8             # settling run, then its lock window
+WINDOW_CYCLES = 12
+STEP_CYCLES = 10
+SPUR_FROM = 4                # transistor cycles 4 to 9 give spur and power
+WHOLE_SETTLE_CYCLES = 12      # whole loop: settling, window, and cycles after its step
+WHOLE_WINDOW_CYCLES = 20
 AFTER_STEP_CYCLES = 20
-LEAD_IN = 2e-9               # first reference edge no earlier than this
-
-FIRST_TRIM_TIME = 12e-9
-TRIM_FROM = 4e-9             # frequency read from here to the end
-TRIM_TOLERANCE = 5e-5        # 0.005 %
-TRIM_RUNS = 6
-KVCO_GUESS = 2.5e9           # Hz/V, replaced by the secant after two runs
-# the first probe edge only warms the sampler up and is not fitted
-PROBE_OFFSETS = np.concatenate([[0.0], np.arange(-20e-12, 21e-12, 10e-12)])
-SAMPLE_DELAY_GUESS = 13e-12  # ref_in to the lock point of p0, refined by the probe
-HOLD_READ = 1.5e-9           # held difference read this long after each edge
+LEAD_IN = 2e-9               # whole loop: first reference edge no earlier than this
 
 MAX_STEP = 2e-12
-BAND_RUN = 3e-9
-NBIAS_GUESS = 0.38           # helps the operating point of the bias
-RING_TRIM_RUNS = 5
-RING_TRIM_TOLERANCE = 2e-4
 EDGE = 20e-12                # reference rise and fall, 10 to 90 %
 # tanh(k sin) edge: 10 to 90 % of the swing in EDGE
 EDGE_SHARPNESS = 2 * np.arctanh(0.8) * T_REF / (2 * np.pi * EDGE)
 SWITCH = 100e-12             # time constant of the shift and gate steps
 REF_SOURCE_OHMS = 100
 
-SUBSAMPLING = {"ss_en": 1, "cp_en": 1, "dz_en": 1, "dz": 15, "preset_en": 0, "en": 1}
-OPEN_LOOP = {"ss_en": 0, "cp_en": 0, "dz_en": 1, "dz": 15, "preset_en": 0, "en": 1}
+# POWER-UP
+
+# Every transistor deck starts from a dead chip: the supply ramps from zero,
+# so the transient needs no operating point, and only the loop filter's and
+# the nbias filter's charge and a small kick on p0 are given as initial
+# conditions.
+RAMP_START = 20e-12
+RAMP = 200e-12
+RING_KICK = 0.05             # V on p0 at t = 0, sets the ring's start phase
+REF_FALL = 1.0e-9            # reference high from power-up to here charges the sampler's boot caps
+FIRST_EDGE_MIN = 2.5e-9
+SS_ENABLE_LEAD = T_REF / 4   # ss_en rises this long before the first counted edge
+CP_ENABLE_DELAY = T_REF / 4  # cp_en rises this long after it, once the PFD has reset
+POWER_UP_STOP = 0.6e-9       # supply and bias settled
+START_RUNS = 5
+START_TOLERANCE = 20e-6       # V, about 0.07 ps of drift per reference cycle
+NBIAS_RUNS = 5
+NBIAS_TOLERANCE = 20e-6       # V, about 0.25 MHz of ring frequency
+LEAD_STOP = 5.2e-9           # one div period after DIV_FROM at 4.0 GHz
+SETTLED_FROM = 1.5e-9        # ring and bias settled after power-up
+DIV_FROM = 1.0e-9            # div rises before this can be the power-up's own
+SAMPLE_DELAY_GUESS = 13e-12  # ref_in to the lock point of p0
+HOLD_READ = 1.5e-9           # held difference read this long after each edge
+
+# RING ALONE
+BAND_RUN = 3e-9
+TRIM_RUN = 6e-9              # holds one div rise after SETTLED_FROM at the slowest ring
+NBIAS_GUESS = 0.38
+RING_TRIM_RUNS = 5
+RING_TRIM_TOLERANCE = 5e-5   # 0.005 %, the transistor run starts from this fit
+KVCO_GUESS = 2.5e9
+DIVIDER_STAGES = ("v(xdiv.q0)", "v(xdiv.q1)", "v(xdiv.q2)", "v(div)")
+
+# WHOLE LOOP TRIM
+FIRST_TRIM_TIME = 12e-9
+TRIM_FROM = 4e-9
+TRIM_TOLERANCE = 5e-5
+TRIM_RUNS = 6
+# the first probe edge only warms the sampler up and is not fitted
+PROBE_OFFSETS = np.concatenate([[0.0], np.arange(-20e-12, 21e-12, 10e-12)])
+
+# MODEL FIELDS WITHOUT A FIT
+# In sub-sampling lock the helper is silent inside the guard zone, so the
+# model takes the plan's charge pump and dead zone instead of a helper fit.
+PLAN_PUMP = 64e-6
+PLAN_DEAD_ZONE_STEP = 30e-12
+PLAN_RESET_DELAY = 40e-12
+PLAN_BIAS_SETTLE = 0.5e-6
+
+SUBSAMPLING = {"ss_en": 1, "cp_en": 1, "dz_en": 1, "dz": GUARD_CODE, "preset_en": 0, "en": 1}
+OPEN_LOOP = {"ss_en": 0, "cp_en": 0, "dz_en": 1, "dz": GUARD_CODE, "preset_en": 0, "en": 1}
 
 
 def control_range(vdd):
     return (0.2, vdd - 0.2)
 
 
-def reference_expression(edges, vdd):
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+# SOURCES
+
+def reference_expression(edges, vdd, first_fall=None):
     """A square wave with tanh edges, rising at each of the given times.
 
     The shape has no breakpoints: a PWL corner that fell on a ring edge
     stopped ngspice with a vanishing time step. The wave is held low before
     the first edge, and each edge's shift from the regular grid is switched
-    in a quarter period ahead of it, on the low plateau.
+    in a quarter period ahead of it, on the low plateau. With first_fall the
+    wave is also high from t = 0 and falls at first_fall, as a reference
+    that runs while the chip powers up.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2 or np.any(np.abs(np.diff(edges) - T_REF) > T_REF / 8):
@@ -78,21 +137,626 @@ def reference_expression(edges, vdd):
     start = edges[0] - T_REF / 4
     gate = f"(1+tanh((time-{start * 1e12:.4f}p)/{SWITCH * 1e12:g}p))/2"
     wave = f"(1+tanh({sharp:g}*sin(2*pi*(time-({shift}))/{T_REF * 1e9:g}n)))/2"
-    return f"{vdd:g}*{wave}*{gate}"
+    text = f"{vdd:g}*{wave}*{gate}"
+    if first_fall is not None:
+        if not 0 < first_fall <= start - 5 * SWITCH:
+            raise SimulationError("the power-up high phase must end well before the first edge")
+        width = EDGE / (2 * np.arctanh(0.8))
+        text += f" + {vdd:g}*(1-tanh((time-{first_fall * 1e12:.4f}p)/{width * 1e12:.4f}p))/2"
+    return text
 
 
-def control_sources(controls, band, vdd):
+def ramp(vdd):
+    return (f"pwl(0 0 {RAMP_START * 1e12:g}p 0 {(RAMP_START + RAMP) * 1e12:g}p {vdd:g})")
+
+
+# NBIAS START
+# The bias cell's nbias filter (about 110 ns) would take a microsecond to
+# charge from a dead chip, so every power-up deck starts its capacitor charged.
+# Short power-up runs of the bias cell alone correct that charge until nbias
+# lands on its operating point, as the filter's charge is corrected below.
+
+_NBIAS_START = {}
+
+
+def bias_power_up_deck(corner, start):
+    vdd = corner.vdd
+    return "\n".join([
+        "* bias power-up", preamble(corner),
+        f"vdd vdd 0 {ramp(vdd)}", f"ven en 0 {ramp(vdd)}",
+        "xbias en nbias pbias vdd 0 bias",
+        f".ic v(nbias)={start:.7f}",
+        f".tran 1p {POWER_UP_STOP * 1e9 + 0.02:g}n 0 {MAX_STEP * 1e12:g}p uic",
+        f".meas tran nbias_end find v(nbias) at={POWER_UP_STOP * 1e9:g}n",
+        ".end"])
+
+
+def nbias_start(corner, log=log):
+    """Charge on the nbias filter at t = 0 that leaves nbias on its operating point
+    once the supply is up."""
+    if corner.name in _NBIAS_START:
+        return _NBIAS_START[corner.name]
+    vdd = corner.vdd
+    op = run_deck(corner, "nbias_op", "\n".join([
+        "* bias operating point", preamble(corner), f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
+        "xbias en nbias pbias vdd 0 bias", ".control", "op", "let nbias_op = v(nbias)",
+        "print nbias_op", ".endc", ".end"]), expect=["nbias_op"])
+    wanted = op.values["nbias_op"]
+    start = wanted
+    for attempt in range(NBIAS_RUNS):
+        result = run_deck(corner, f"nbias_start{attempt}", bias_power_up_deck(corner, start),
+                          expect=["nbias_end"])
+        miss = result.values["nbias_end"] - wanted
+        if abs(miss) < NBIAS_TOLERANCE:
+            log(f"nbias filter charged to {start:.6f} V lands {miss * 1e6:+.1f} uV off its "
+                f"operating point {wanted:.6f} V after power-up")
+            _NBIAS_START[corner.name] = start
+            return start
+        start -= miss
+    raise SimulationError(f"power-up leaves nbias off its operating point after {NBIAS_RUNS} runs")
+
+
+def step_source(name, at, vdd):
+    """A sequencer output that rises at at, or stays low when at is None."""
+    if at is None:
+        return f"v_{name} {name} 0 0"
+    return f"b_{name} {name} 0 v={{{vdd:g}*(1+tanh((time-{at * 1e12:.4f}p)/{SWITCH * 1e12:g}p))/2}}"
+
+
+def control_sources(controls, band, vdd, powered=False):
+    """DC control inputs, or with powered the high ones ramped with the supply.
+
+    band None leaves out the band bits, for a deck without the ring.
+    """
     lines = []
-    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    bits = {} if band is None else {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"dz{k}": (controls["dz"] >> k) & 1 for k in range(4)})
     for name in ("en", "ss_en", "cp_en", "dz_en", "preset_en"):
-        bits[name] = controls[name]
+        if name in controls:
+            bits[name] = controls[name]
     for name, bit in bits.items():
-        lines.append(f"v_{name} {name} 0 {vdd if bit else 0:g}")
+        if powered and bit:
+            lines.append(f"v_{name} {name} 0 {ramp(vdd)}")
+        else:
+            lines.append(f"v_{name} {name} 0 {vdd if bit else 0:g}")
     return lines
 
 
-# TRANSISTOR DECK
+# RING ALONE
+
+@dataclass
+class RingFit:
+    band: int
+    vctrl: float                 # V for 4.0 GHz with the ring's real loads
+    kvco: float                  # Hz/V, secant of the last two trim runs
+    points: list                 # (vctrl, Hz) of the lock band
+    band_mid: dict               # band: Hz at mid-supply, as the search saw them
+    slope: float = math.nan      # V/s, p0 rising through mid-supply
+    div_delay: float = math.nan  # s, p0 rise to the div rise that it causes
+    div_edge: float = math.nan   # s, div rise 10 to 90 %
+    runs: list = field(default_factory=list)
+
+
+def ring_ic(prefix, vdd):
+    """A snapshot of the running ring: p0 to p2 and p8, p9 high, the rest low."""
+    high = {0, 1, 2, 8, 9}
+    path = f"{prefix}." if prefix else ""
+    return [f"v({path}p{k})={vdd if k in high else 0:g}" for k in range(10)]
+
+
+def ring_deck(corner, band, vctrl, stop):
+    vdd = corner.vdd
+    nodes = " ".join(f"p{k}" for k in range(10))
+    lines = [f"* ring of the loop, band {band}",
+             preamble(corner, includes=["ring.sp", "divider.sp", BENCHES / "lane_load.sp"]),
+             f"vdd vdd 0 {ramp(vdd)}", f"vlane vdd_lane 0 {ramp(vdd)}", f"ven en 0 {ramp(vdd)}",
+             f"vctrl vctrl 0 {vctrl:.6f}",
+             *(f"v_band{k} band{k} 0 {ramp(vdd) if (band >> k) & 1 else 0}" for k in range(5)),
+             "xbias en nbias pbias vdd 0 bias",
+             f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
+    for k in range(10):
+        lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer", f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
+                  f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
+    lines.append("xdiv tap3 div vdd 0 divider")
+    lines.append(f".ic v(p0)={RING_KICK:g} v(nbias)={nbias_start(corner):.7f}")
+    lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic")
+    vectors = ["v(p0)", "v(tap3)", *DIVIDER_STAGES]
+    lines += [".control", "run", *wrdata_lines("wave.txt", vectors), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def crossing_slope(time, value, level, start):
+    """Mean slope of value at its rising crossings of level after start."""
+    time, value = measure.paired(time, value, 3, "time and value")
+    above = value >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    index = index[time[index] >= start]
+    if index.size < 2:
+        raise MeasurementError("fewer than two rising crossings to read a slope from")
+    slopes = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    return float(np.mean(slopes))
+
+
+def divider_delay(ring_rises, input_rises, stage_rises, output_rise):
+    """Delay from a ring rise to the divider output rise that it causes.
+
+    The ripple chain is walked back from output_rise: each stage toggles on a
+    rise of the stage before it, so the latest rise of that stage before the
+    toggle is its cause. stage_rises lists the rises of every stage before the
+    output, the first stage first.
+    """
+    cause = output_rise
+    for rises in reversed([input_rises, *stage_rises]):
+        rises = np.asarray(rises, dtype=float)
+        earlier = rises[rises < cause]
+        if earlier.size == 0:
+            raise MeasurementError("a divider stage has no rise before the edge it causes")
+        cause = earlier[-1]
+    ring_rises = np.asarray(ring_rises, dtype=float)
+    earlier = ring_rises[ring_rises < cause]
+    if earlier.size == 0:
+        raise MeasurementError("no ring rise before the divider input rise")
+    delay = output_rise - earlier[-1]
+    if not 0 < delay < T_REF / 2:
+        raise MeasurementError(f"divider delay {delay:g} s is unusable")
+    return delay
+
+
+def ring_run(corner, band, vctrl, stop, name):
+    deck = ring_deck(corner, band, vctrl, stop)
+    wave = run_deck(corner, name, deck).wave()
+    edges = measure.crossings(wave["time"], wave["v(p0)"], corner.vdd / 2, "rise")
+    return measure.frequency(edges, start=SETTLED_FROM), wave
+
+
+def read_ring(corner, wave):
+    """p0 slope, divider delay and div edge of a settled trim run."""
+    level = corner.vdd / 2
+    t = wave["time"]
+    rises = {name: measure.crossings(t, wave[name], level, "rise")
+             for name in ("v(p0)", "v(tap3)", *DIVIDER_STAGES)}
+    outputs = rises["v(div)"][rises["v(div)"] >= SETTLED_FROM]
+    if outputs.size == 0:
+        raise MeasurementError("div did not rise in the settled part of the trim run")
+    delay = divider_delay(rises["v(p0)"], rises["v(tap3)"],
+                          [rises[name] for name in DIVIDER_STAGES[:-1]], outputs[0])
+    slope = crossing_slope(t, wave["v(p0)"], level, SETTLED_FROM)
+    settled = t >= SETTLED_FROM
+    div_edge = ssd.edge_time(t[settled], wave["v(div)"][settled], corner.vdd)
+    return slope, delay, float(np.mean(div_edge))
+
+
+def choose_band(corner, log=log):
+    """Band nearest 4.0 GHz at mid-supply, found as the sequencer's search finds it.
+
+    The ring alone, with its loads and the divider on tap 3, then gives the
+    vctrl for 4.0 GHz in that band, the local gain, the p0 edge and the
+    divider's delay.
+    """
+    mid = corner.vdd / 2
+    low, high = control_range(corner.vdd)
+    seen = {}
+
+    def frequency_of(code):
+        if code not in seen:
+            seen[code] = ring_run(corner, code, mid, BAND_RUN, f"band{code}")[0]
+        return seen[code]
+
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if frequency_of(trial) <= F_OUT:
+            band = trial
+    candidates = [band] + ([band + 1] if band < 31 else [])
+    errors = [abs(frequency_of(code) - F_OUT) for code in candidates]
+    band = candidates[int(np.argmin(errors))]
+
+    points = [(mid, frequency_of(band))]
+    gain = KVCO_GUESS
+    vctrl = mid + (F_OUT - points[0][1]) / gain
+    for _ in range(RING_TRIM_RUNS):
+        vctrl = min(max(vctrl, low), high)
+        f, wave = ring_run(corner, band, vctrl, TRIM_RUN, f"band{band}_{len(points)}")
+        points.append((vctrl, f))
+        log(f"ring alone, band {band}: vctrl {vctrl:.6f} V, {f / 1e9:.6f} GHz")
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if v1 == v0 or f1 == f0:
+            break
+        gain = (f1 - f0) / (v1 - v0)
+        if gain <= 0:
+            raise SimulationError(f"ring frequency does not rise with vctrl ({gain:g} Hz/V)")
+        if abs(f1 / F_OUT - 1) < RING_TRIM_TOLERANCE:
+            slope, delay, div_edge = read_ring(corner, wave)
+            return RingFit(band, v1, gain, points, seen, slope, delay, div_edge)
+        vctrl = v1 + (F_OUT - f1) / gain
+    raise SimulationError(f"band {band} does not reach 4.0 GHz inside the control range: {points}")
+
+
+# SETTLING RUN
+
+@dataclass
+class Settled:
+    report: lock.LockReport
+    vctrl: float                 # V at the end, in the quiet part before the closing edge
+    vint: float
+    ring_offset: float           # s, p0 rise less the reference at the closing edge
+    path: float                  # s, div rise less the reference, window mean
+    path_pfd: float              # s, the same at the PFD's inputs
+    vctrl_mean: float
+
+
+def settling_deck(corner, ring, vctrl, ref_edges, div_cycle, stop, record):
+    vdd = corner.vdd
+    sharp = 2 * np.arctanh(0.8) * N_DIV / (2 * np.pi * F_OUT * ring.div_edge)
+    params = (f"f0={F_OUT:g} kvco={ring.kvco:.6g} v0={ring.vctrl:.6f} "
+              f"slope={ring.slope / (vdd / 2 * 2 * np.pi * F_OUT):.5g} "
+              f"div_cycle={div_cycle:.6f} div_sharp={sharp:.5g}")
+    first = ref_edges[0]
+    lines = [f"* krasp settling run band {ring.band}",
+             preamble(corner, includes=[BENCHES / "behavioural.sp"]),
+             f"vdd vdd 0 {ramp(vdd)}",
+             *control_sources({"en": 1, "dz_en": 1, "dz": GUARD_CODE, "preset_en": 0}, None,
+                              vdd, powered=True),
+             step_source("ss_en", first - SS_ENABLE_LEAD, vdd),
+             step_source("cp_en", first + CP_ENABLE_DELAY, vdd),
+             f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd, REF_FALL)}}}",
+             f"rref ref_src ref_in {REF_SOURCE_OHMS}",
+             f"xring vctrl p0 p5 div vdd 0 ring_fitted {params}",
+             "xbias en nbias pbias vdd 0 bias",
+             "xtap0 p0 tap0 vdd 0 tap_buffer",
+             "xtap5 p5 tap5 vdd 0 tap_buffer",
+             "xrefbuf ref_in ref refb vdd 0 ref_buffer",
+             "xsampler ref refb tap0 tap5 hold_p hold_n vdd 0 sampler",
+             "xpulse ref pulse vdd 0 pulse_gen",
+             "xgm hold_p hold_n pulse ss_en vctrl nbias vdd 0 gm_pump",
+             "xpfd ref div dz0 dz1 dz2 dz3 dz_en up dn up_dz dn_dz vdd 0 pfd",
+             "xcp up dn cp_en vctrl nbias vdd 0 charge_pump",
+             "xfilter vctrl preset_en vdd 0 loop_filter",
+             f".ic v(vctrl)={vctrl:.6f} v(xfilter.vint)={vctrl:.6f} v(xring.phase)=0 "
+             f"v(nbias)={nbias_start(corner):.7f}",
+             f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic",
+             ".control", "run", *wrdata_lines("wave.txt", record), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def settling_run(corner, ring, linear_range, log=log):
+    """The loop on the fitted ring and divider, from the preset vctrl with a phase error.
+
+    The fitted ring holds 4.0 GHz at the preset, so its p0 rises are known
+    before the run: the first counted reference edge comes START_ERROR early
+    on one of them, and the divider is set to rise on the ring edge nearest
+    that reference edge.
+    """
+    vdd = corner.vdd
+    level = vdd / 2
+    first_rise = math.ceil((FIRST_EDGE_MIN + SAMPLE_DELAY_GUESS) * F_OUT)
+    count = SETTLE_CYCLES + WINDOW_CYCLES
+    ref_edges = (first_rise * T_OUT - SAMPLE_DELAY_GUESS - START_ERROR
+                 + T_REF * np.arange(count + 1))
+    delay_cycles = ring.div_delay * F_OUT
+    div_cycle = first_rise + delay_cycles - round(delay_cycles)
+    stop = ref_edges[-1] + HOLD_READ + 0.1e-9
+    record = ["v(p0)", "v(ref_in)", "v(ref)", "v(hold_p)", "v(hold_n)", "v(div)", "v(vctrl)",
+              "v(xfilter.vint)"]
+    deck = settling_deck(corner, ring, ring.vctrl, ref_edges, div_cycle, stop, record)
+    wave = run_deck(corner, "settle", deck).wave()
+
+    t = wave["time"]
+    ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")
+    if ref_marks.size != ref_edges.size:
+        raise MeasurementError(f"settling run: {ref_marks.size} reference edges seen, "
+                               f"{ref_edges.size} placed")
+    tap_edges = measure.crossings(t, wave["v(p0)"], level, "rise")
+    held = held_after(wave, ("v(hold_p)", "v(hold_n)"), ref_marks)
+    window = slice(SETTLE_CYCLES, count)
+    start, end = ref_marks[window.start], ref_marks[window.stop]
+    inside = (t >= start) & (t <= end)
+    vctrl_wave = wave["v(vctrl)"][inside]
+    report = lock.judge(ref_marks, tap_edges, held, vctrl_wave.min(), vctrl_wave.max(),
+                        control_range(vdd), window, linear_range * 1e12)
+
+    div_edges = measure.crossings(t, wave["v(div)"], level, "rise")
+    pfd_ref = measure.crossings(t, wave["v(ref)"], level, "rise")
+    path = measure.nearest_offsets(div_edges, ref_marks[window])
+    pfd_marks = pfd_ref[(pfd_ref >= start) & (pfd_ref < end)]
+    path_pfd = measure.nearest_offsets(div_edges, pfd_marks)
+    quiet = ref_marks[-1] - 0.2e-9
+    state = Settled(report,
+                    float(np.interp(quiet, t, wave["v(vctrl)"])),
+                    float(np.interp(quiet, t, wave["v(xfilter.vint)"])),
+                    float(measure.nearest_offsets(tap_edges, ref_marks[-1:])[0]),
+                    float(np.mean(path)), float(np.mean(path_pfd)), float(np.mean(vctrl_wave)))
+    drift = np.polyfit(np.arange(5), report.errors_ps[-5:], 1)[0]
+    log(f"settling run (fitted ring and divider, the rest on transistors): locked "
+        f"{report.locked}, phase error (ps) " + " ".join(f"{value:.2f}" for value in report.errors_ps)
+        + f", still moving {drift:+.3f} ps a cycle at the end; first error "
+        f"{report.errors_ps[0]:.2f} ps, window mean "
+        f"{report.error_mean_ps:.2f} ps, spread {report.error_spread_ps:.2f} ps, counts "
+        f"{report.counts_ok}, vctrl {state.vctrl_mean:.5f} V, div at the PFD "
+        f"{state.path_pfd * 1e12:.1f} ps after ref")
+    return state
+
+
+# TRANSISTOR RUN
+
+def transistor_deck(corner, band, vctrl, vint, ref_edges, ss_on, cp_on, stop, record):
+    vdd = corner.vdd
+    lines = [f"* krasp loop band {band}",
+             preamble(corner, includes=["ring.sp", "divider.sp", "krasp_analog.sp",
+                                        BENCHES / "lane_load.sp"]),
+             f"vdd vdd 0 {ramp(vdd)}", f"vlane vdd_lane 0 {ramp(vdd)}"]
+    controls = {"en": 1, "dz_en": 1, "dz": GUARD_CODE, "preset_en": 0}
+    lines += control_sources(controls, band, vdd, powered=True)
+    lines += [step_source("ss_en", ss_on, vdd), step_source("cp_en", cp_on, vdd)]
+    lines.append(f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd, REF_FALL)}}}")
+    lines.append(f"rref ref_src ref_in {REF_SOURCE_OHMS}")
+    phases = " ".join(f"ph{k}" for k in range(10))
+    lines.append(f"xdut ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en "
+                 f"ss_en cp_en preset_en {phases} div up_dz dn_dz vctrl vdd 0 krasp_analog")
+    for k in range(10):
+        lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
+    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vint)={vint:.6f} "
+                 f"v(xdut.p0)={RING_KICK:g} v(xdut.nbias)={nbias_start(corner):.7f}")
+    lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic")
+    lines += [".control", "run", *wrdata_lines("wave.txt", record), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def idle_edges(stop):
+    """Reference edges beyond the run, so that only the power-up high phase is seen."""
+    return stop + 2 * T_REF + T_REF * np.arange(2)
+
+
+def power_up_start(corner, band, vctrl, vint, log=log):
+    """Initial filter charge that leaves vctrl and vint at the wanted values after power-up.
+
+    The ring's control gates and the pumps take charge from vctrl while the
+    supply ramps, and R1 moves it on to the inner node, so the charge given at
+    t = 0 is corrected by short power-up runs until both nodes land within
+    START_TOLERANCE of the settled state.
+    """
+    start = np.array([vctrl, vint])
+    wanted = start.copy()
+    gain = np.ones(2)
+    previous = None
+    record = ["v(vctrl)", "v(xdut.xfilter.vint)"]
+    for attempt in range(START_RUNS):
+        deck = transistor_deck(corner, band, start[0], start[1], idle_edges(POWER_UP_STOP),
+                               None, None, POWER_UP_STOP, record)
+        wave = run_deck(corner, f"powerup{attempt}", deck).wave()
+        miss = np.array([wave[name][-1] for name in record]) - wanted
+        log(f"power-up run {attempt}: filter charged to {start[0]:.6f} V and {start[1]:.6f} V "
+            f"lands {miss[0] * 1e6:+.1f} uV and {miss[1] * 1e6:+.1f} uV off")
+        if np.all(np.abs(miss) < START_TOLERANCE):
+            return float(start[0]), float(start[1])
+
+        # R1 passes part of each correction on to the other node, so the
+        # step is scaled by the gain each node showed in the last two runs
+        if previous is not None:
+            moved = start - previous[0]
+            usable = np.abs(moved) > 1e-6
+            gain[usable] = np.clip((miss - previous[1])[usable] / moved[usable], 0.3, 1.5)
+        previous = (start.copy(), miss)
+        start = start - miss / gain
+    raise SimulationError(f"power-up leaves the filter off its settled state after "
+                          f"{START_RUNS} runs")
+
+
+def first_counted_edge(ring_rises, div_rises, ring_offset, path, earliest):
+    """Earliest reference edge, on the lock grid, that repeats the settled state.
+
+    The reference must lie ring_offset before a ring rise, and the div rise
+    nearest it must come path after it, as at the end of the settling run.
+    Rises past the last one seen are extrapolated on the fitted ring period.
+    """
+    ring_rises = np.asarray(ring_rises, dtype=float)
+    div_rises = np.asarray(div_rises, dtype=float)
+    if ring_rises.size < 4 or div_rises.size < 1:
+        raise MeasurementError("too few ring or div rises to place the reference")
+    count = ring_rises.size
+    period, origin = np.polyfit(np.arange(count), ring_rises, 1)
+    if not 0.8 * T_OUT < period < 1.2 * T_OUT:
+        raise MeasurementError(f"ring period {period:g} s is far from 250 ps")
+    later = origin + period * np.arange(count, count + 2 * N_DIV)
+    for rise in np.concatenate([ring_rises, later]):
+        edge = rise - ring_offset
+        if edge < earliest:
+            continue
+        wanted = edge + path
+        turns = np.round((wanted - div_rises[-1]) / (N_DIV * period))
+        if abs(div_rises[-1] + turns * N_DIV * period - wanted) < period / 2:
+            return float(edge)
+    raise MeasurementError("no ring rise repeats the settled divider state")
+
+
+@dataclass
+class LeadIn:
+    ring_rises: np.ndarray
+    div_rises: np.ndarray
+    frequency: float
+    vctrl: float
+
+
+def lead_in(corner, band, vctrl, vint, name="lead"):
+    """The transistor deck open, up to where the counted edges will start."""
+    stop = LEAD_STOP
+    deck = transistor_deck(corner, band, vctrl, vint, idle_edges(stop), None, None, stop,
+                           ["v(xdut.p0)", "v(div)", "v(vctrl)"])
+    wave = run_deck(corner, name, deck).wave()
+    t = wave["time"]
+    level = corner.vdd / 2
+    rises = measure.crossings(t, wave["v(xdut.p0)"], level, "rise")
+    divs = measure.crossings(t, wave["v(div)"], level, "rise")
+    rises = rises[rises >= SETTLED_FROM]
+    divs = divs[divs >= DIV_FROM]
+    return LeadIn(rises, divs, measure.frequency(rises), float(wave["v(vctrl)"][-1]))
+
+
+@dataclass
+class Stepped:
+    report: lock.StepReport
+    spur: float
+    power: float
+    vint_change: float
+
+
+def step_run(corner, band, vctrl, vint, first_lock_edge, kss, name="step"):
+    """Ten reference cycles on transistors, the reference REFERENCE_STEP late from the first."""
+    vdd = corner.vdd
+    level = vdd / 2
+    edges = first_lock_edge + REFERENCE_STEP + T_REF * np.arange(STEP_CYCLES + 1)
+    stop = edges[-1] + 0.3e-9
+    record = ["v(xdut.p0)", "v(ref_in)", "v(xdut.hold_p)", "v(xdut.hold_n)", "v(div)",
+              "v(vctrl)", "v(xdut.xfilter.vint)", "v(ph0)", "i(vdd)"]
+    deck = transistor_deck(corner, band, vctrl, vint, edges, edges[0] - SS_ENABLE_LEAD,
+                           edges[0] + CP_ENABLE_DELAY, stop, record)
+    wave = run_deck(corner, name, deck).wave()
+    t = wave["time"]
+    ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")
+    if ref_marks.size != edges.size:
+        raise MeasurementError(f"transistor run: {ref_marks.size} reference edges seen, "
+                               f"{edges.size} placed")
+    tap_edges = measure.crossings(t, wave["v(xdut.p0)"], level, "rise")
+    held = held_after(wave, ("v(xdut.hold_p)", "v(xdut.hold_n)"), ref_marks[:-1])
+    report = lock.judge_step(ref_marks, tap_edges, held, REFERENCE_STEP, kss)
+
+    start, end = ref_marks[SPUR_FROM], ref_marks[-1]
+    out_edges = measure.crossings(t, wave["v(ph0)"], level, "rise")
+    out_edges = out_edges[(out_edges >= start) & (out_edges < end)]
+    spur = measure.reference_spur_dbc(out_edges, N_DIV, F_OUT)
+    power = measure.supply_power(t, wave["i(vdd)"], vdd, start, end)
+    quiet = ref_marks - 0.2e-9
+    vint_at = np.interp(quiet, t, wave["v(xdut.xfilter.vint)"])
+    return Stepped(report, spur, power, float(vint_at[-1] - vint_at[0]))
+
+
+# MODEL
+
+def band_table(measured):
+    """All 32 band frequencies at mid-supply, log-interpolated from the search's bands."""
+    codes = np.array(sorted(measured))
+    if codes.size < 2:
+        raise MeasurementError("two searched bands at least are needed for a band table")
+    logs = np.log([measured[code] for code in codes])
+    slope, intercept = np.polyfit(codes, logs, 1)
+    table = np.exp(np.interp(np.arange(32), codes, logs))
+    below, above = np.arange(32) < codes[0], np.arange(32) > codes[-1]
+    table[below] = np.exp(logs[0] + slope * (np.arange(32)[below] - codes[0]))
+    table[above] = np.exp(logs[-1] + slope * (np.arange(32)[above] - codes[-1]))
+    return [float(value) for value in table]
+
+
+def model_params(corner, ring, settled, sub_sampling):
+    """LoopParams from this bench's own ring, divider and path, the sampler fit, and the
+    plan's helper path."""
+    points = sorted(dict(ring.points).items())
+    vdd = corner.vdd
+    return LoopParams(
+        corner=corner.name, vdd=vdd, temp=corner.temp, res_scale=corner.res_scale,
+        cap_scale=corner.cap_scale,
+        band_f_mid=band_table(ring.band_mid), lock_band=ring.band,
+        curve_vctrl=[float(v) for v, _ in points], curve_f=[float(f) for _, f in points],
+        kvco=float(ring.kvco), vctrl_lock=float(ring.vctrl),
+        **sub_sampling,
+        cp_vctrl=[0.2, vdd - 0.2], cp_up=[PLAN_PUMP] * 2, cp_dn=[PLAN_PUMP] * 2,
+        cp_net_charge=0.0, cp_returning_charge=0.0,
+        dead_zone=[PLAN_DEAD_ZONE_STEP * code for code in range(DZ_CODES)],
+        reset_delay=PLAN_RESET_DELAY, div_delay=float(ring.div_delay),
+        path_offset=float((settled.path_pfd + T_OUT / 2) % T_OUT - T_OUT / 2),
+        bias_settle=PLAN_BIAS_SETTLE,
+        r1=R1_NOMINAL * corner.res_scale, c1=C1_NOMINAL * corner.cap_scale,
+        c2=C2_NOMINAL * corner.cap_scale,
+        sources={"oscillator": "loop bench ring-alone trim", "sub_sampling": "fit_sub_sampling",
+                 "helper": "plan values, silent inside the guard zone in lock",
+                 "path_offset": "settling run"}).check()
+
+
+def model_error(corner, ring, settled, sub_sampling, response_ps, log=log):
+    from krasp.model import edges
+    params = model_params(corner, ring, settled, sub_sampling)
+    model = edges.step_response(params, step=REFERENCE_STEP, cycles=STEP_CYCLES)
+    log("model step response (ps): " + " ".join(f"{value * 1e12:.2f}" for value in model))
+    return lock.model_error_pct(response_ps, model, REFERENCE_STEP)
+
+
+# TWO-RUN FLOW
+
+def run(corner):
+    from krasp.model.fit import fit_sub_sampling
+    started = time.time()
+    cpu_start = children_cpu()
+
+    # the sampler fit runs its two decks side by side, and everything after it one at a time
+    sub_sampling = fit_sub_sampling(corner, log=log)
+    linear_range = sub_sampling["linear_range"]
+    log(f"sampler linear range {linear_range * 1e12:.2f} ps, K_SS "
+        f"{sub_sampling['kss'] * 1e-9:.2f} mV/ps (fit_sub_sampling)")
+    ring = choose_band(corner)
+    log(f"band {ring.band}, ring alone at 4.0 GHz with vctrl {ring.vctrl:.5f} V, "
+        f"{ring.kvco / 1e9:.3f} GHz/V, p0 slope {ring.slope / 1e9:.2f} V/ns, "
+        f"divider delay {ring.div_delay * 1e12:.1f} ps")
+
+    settled = settling_run(corner, ring, linear_range)
+    vctrl, vint = power_up_start(corner, ring.band, settled.vctrl, settled.vint)
+
+    lead = lead_in(corner, ring.band, vctrl, vint)
+    ring_error = (lead.frequency / F_OUT - 1) * 100
+    log(f"lead-in (transistors, open loop): ring {lead.frequency / 1e9:.6f} GHz "
+        f"({ring_error:+.4f} %), vctrl {lead.vctrl:.6f} V at {LEAD_STOP * 1e9:g} ns")
+    first = first_counted_edge(lead.ring_rises, lead.div_rises, settled.ring_offset,
+                               settled.path, FIRST_EDGE_MIN)
+    stepped = step_run(corner, ring.band, vctrl, vint, first, sub_sampling["kss"])
+    report = stepped.report
+    log(f"transistor run (whole deck, started in lock, reference {REFERENCE_STEP * 1e12:g} ps "
+        f"late from the first edge): ring cycles per reference cycle "
+        f"{' '.join(str(int(count)) for count in report.counts)}, phase error (ps) "
+        + " ".join(f"{value:.2f}" for value in report.errors_ps)
+        + f", vint moved {stepped.vint_change * 1e6:.1f} uV; spur and power over cycles "
+        f"{SPUR_FROM} to {STEP_CYCLES - 1}")
+
+    figures = {
+        "locked": int(settled.report.locked and report.counts_ok and report.corrected),
+        "spur_dbc": stepped.spur,
+        "power_mw": stepped.power * 1e3,
+        "settle_locked": settled.report.locked,
+        "settle_initial_error_ps": float(settled.report.errors_ps[0]),
+        "settle_error_mean_ps": settled.report.error_mean_ps,
+        "settle_error_spread_ps": settled.report.error_spread_ps,
+        "step_counts_ok": report.counts_ok,
+        "step_corrected": report.corrected,
+        "step_first_error_ps": float(report.errors_ps[0]),
+        "step_last_error_ps": float(report.errors_ps[-1]),
+        "step_start_error_ps": float(report.errors_ps[0] + REFERENCE_STEP * 1e12),
+        "linear_range_ps": linear_range * 1e12,
+        "band": ring.band,
+        "vctrl_lock_v": settled.vctrl_mean,
+        "kvco_ghz_per_v": ring.kvco / 1e9,
+        "div_delay_ps": ring.div_delay * 1e12,
+        "path_offset_ps": settled.path_pfd * 1e12,
+        "ring_error_pct": ring_error,
+    }
+    try:
+        figures["model_error_pct"] = model_error(corner, ring, settled, sub_sampling,
+                                                 report.response_ps)
+    except (MeasurementError, ValueError) as exc:
+        log(f"model_error_pct not given: {exc}")
+    figures["loop_seconds"] = time.time() - started
+    figures["cpu_seconds"] = children_cpu() - cpu_start
+    log(f"{corner.name}: {figures['loop_seconds']:.0f} s wall, "
+        f"{figures['cpu_seconds']:.0f} CPU seconds in ngspice")
+    return figures
+
+
+def held_after(wave, hold, marks):
+    time_axis = wave["time"]
+    diff = wave[hold[0]] - wave[hold[1]]
+    reads = np.asarray(marks) + HOLD_READ
+    if reads[-1] > time_axis[-1]:
+        raise MeasurementError("run ends before the last held sample")
+    return np.interp(reads, time_axis, diff)
+
+
+# WHOLE LOOP
 
 class LoopDeck:
     """Probe names of a loop deck and the vectors that the measurements read."""
@@ -111,7 +775,13 @@ class LoopDeck:
         return list(dict.fromkeys(vectors))
 
 
-class TransistorLoop(LoopDeck):
+class WholeLoop(LoopDeck):
+    """The whole transistor loop for one long run, started from a ring snapshot.
+
+    Its operating point is found at the tt and ss corners only (see the
+    two-run flow for the power-up start that every corner takes).
+    """
+
     includes = ["ring.sp", "divider.sp", "krasp_analog.sp", BENCHES / "lane_load.sp"]
     # the ring node itself: the sampler's kickback bends tap 0 near the
     # sampling instant, which can add a crossing there
@@ -120,13 +790,8 @@ class TransistorLoop(LoopDeck):
     pfd_ref = "v(xdut.ref)"
     output = "v(ph0)"
 
-    def __init__(self, corner):
-        super().__init__(corner)
-        from krasp import divmeas
-        self.divider_ic = divmeas.divider_ic
-        self.ring_ic = ring_ic
-
     def deck(self, band, vctrl, controls, ref_edges, stop, record):
+        from krasp import divmeas
         vdd = self.corner.vdd
         lines = [f"* krasp loop band {band}", preamble(self.corner, includes=self.includes),
                  f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}"]
@@ -135,33 +800,21 @@ class TransistorLoop(LoopDeck):
         lines.append(f"rref ref_src ref_in {REF_SOURCE_OHMS}")
         phases = " ".join(f"ph{k}" for k in range(10))
         lines.append(f"xdut ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en "
-                     f"ss_en cp_en preset_en {phases} div vctrl vdd 0 krasp_analog")
+                     f"ss_en cp_en preset_en {phases} div up_dz dn_dz vctrl vdd 0 krasp_analog")
         for k in range(10):
             lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
         ic = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xfilter.vint)={vctrl:.6f}"]
-        ic += self.ring_ic("xdut", vdd)
+        ic += ring_ic("xdut", vdd)
         # boot capacitors charged as after a hold phase, with tap 0 high and tap 5 low
         ic += [f"v(xdut.xsampler.bot_p)={vdd:g}", f"v(xdut.xsampler.top_p)={2 * vdd:g}",
                "v(xdut.xsampler.bot_n)=0", f"v(xdut.xsampler.top_n)={vdd:g}"]
         lines.append(".ic " + " ".join(ic))
         lines.append(f".nodeset v(xdut.nbias)={NBIAS_GUESS:g}")
         # tap 3 starts low with this ring snapshot
-        lines += self.divider_ic("xdut.xdiv", 0, vdd, input_level=0)
+        lines += divmeas.divider_ic("xdut.xdiv", 0, vdd, input_level=0)
         lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p")
         lines += [".control", "run"] + wrdata_lines("wave.txt", record) + [".endc", ".end"]
         return "\n".join(lines)
-
-
-
-# MEASUREMENT
-
-def held_after(wave, hold, marks):
-    time_axis = wave["time"]
-    diff = wave[hold[0]] - wave[hold[1]]
-    reads = np.asarray(marks) + HOLD_READ
-    if reads[-1] > time_axis[-1]:
-        raise MeasurementError("run ends before the last held sample")
-    return np.interp(reads, time_axis, diff)
 
 
 def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
@@ -244,39 +897,22 @@ def closed_edges(tap_edges, zero, div_edges, count):
     return start_edge + T_REF * np.arange(count)
 
 
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def run(corner):
-    started = time.time()
-    allowed = os.environ.get("KRASP_LOOP_CORNERS", "tt").split(",")
-    if corner.name not in allowed:
-        raise SimulationError(
-            f"the whole transistor loop runs at {', '.join(allowed)} in this run; it takes about "
-            f"40 minutes a corner on one thread, so {corner.name} runs outside CI by make loop-corners")
-
-    loop = TransistorLoop(corner)
-    band, vctrl, gain = choose_band(corner)
-    log(f"band {band}, ring alone at 4.0 GHz with vctrl {vctrl:.5f} V, {gain / 1e9:.3f} GHz/V")
-    return close_loop(corner, loop, band, vctrl, gain, log, started)
-
-
-def close_loop(corner, loop, band, vctrl, gain, log, started):
+def close_loop(corner, loop, band, vctrl, gain, log, started, linear_range):
     """Trim, then the closed run with its window and reference step, judged."""
     vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl, log, gain)
-    cycles = SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES
+    cycles = WHOLE_SETTLE_CYCLES + WHOLE_WINDOW_CYCLES + AFTER_STEP_CYCLES
     ref_edges = closed_edges(tap_edges, zero, div_edges, cycles)
-    step_index = SETTLE_CYCLES + WINDOW_CYCLES
+    step_index = WHOLE_SETTLE_CYCLES + WHOLE_WINDOW_CYCLES
     ref_edges[step_index:] += REFERENCE_STEP
     stop = ref_edges[-1] + 0.75 * T_REF
     deck = loop.deck(band, vctrl, SUBSAMPLING, ref_edges, stop, loop.vectors(True))
     result = run_deck(corner, "closed", deck)
     return judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f,
-                        history, started)
+                        history, started, linear_range)
 
 
-def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, history, started):
+def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, history, started,
+                 linear_range):
     vdd = corner.vdd
     level = vdd / 2
     wave = result.wave()
@@ -286,12 +922,13 @@ def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, hi
         raise MeasurementError(f"{ref_marks.size} reference edges seen, {ref_edges.size} placed")
     tap_edges = measure.crossings(t, wave[loop.tap], level, "rise")
     held = held_after(wave, loop.hold, ref_marks)
-    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + WINDOW_CYCLES)
+    window = slice(WHOLE_SETTLE_CYCLES, WHOLE_SETTLE_CYCLES + WHOLE_WINDOW_CYCLES)
     start, stop = ref_marks[window.start], ref_marks[window.stop]
     inside = (t >= start) & (t <= stop)
     vctrl_wave = wave["v(vctrl)"][inside]
     report = lock.judge(ref_marks, tap_edges, held, vctrl_wave.min(), vctrl_wave.max(),
-                        control_range(vdd), window, step_index, AFTER_STEP_CYCLES)
+                        control_range(vdd), window, linear_range * 1e12, step_index,
+                        AFTER_STEP_CYCLES)
 
     out_edges = measure.crossings(t, wave[loop.output], level, "rise")
     out_edges = out_edges[(out_edges >= start) & (out_edges < stop)]
@@ -321,74 +958,38 @@ def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, hi
     }
 
 
-def ring_ic(prefix, vdd):
-    """A snapshot of the running ring: p0 to p2 and p8, p9 high, the rest low."""
-    high = {0, 1, 2, 8, 9}
-    path = f"{prefix}." if prefix else ""
-    return [f"v({path}p{k})={vdd if k in high else 0:g}" for k in range(10)]
+def run_whole(corner):
+    """The whole transistor loop in one run: trim, settle, window and a reference step."""
+    from krasp.model.fit import fit_sub_sampling
+    started = time.time()
+    cpu_start = children_cpu()
+    linear_range = fit_sub_sampling(corner, log=log)["linear_range"]
+    ring = choose_band(corner)
+    log(f"band {ring.band}, ring alone at 4.0 GHz with vctrl {ring.vctrl:.5f} V, "
+        f"{ring.kvco / 1e9:.3f} GHz/V; sampler linear range {linear_range * 1e12:.2f} ps")
+    figures = close_loop(corner, WholeLoop(corner), ring.band, ring.vctrl, ring.kvco, log,
+                         started, linear_range)
+    figures["linear_range_ps"] = linear_range * 1e12
+    figures["cpu_seconds"] = children_cpu() - cpu_start
+    return figures
 
 
-def ring_deck(corner, band, vctrl, stop):
-    vdd = corner.vdd
-    nodes = " ".join(f"p{k}" for k in range(10))
-    lines = [f"* ring of the loop, band {band}",
-             preamble(corner, includes=["ring.sp", BENCHES / "lane_load.sp"]),
-             f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}", "ven en 0 {vdd}",
-             f"vctrl vctrl 0 {vctrl:.6f}",
-             *(f"v_band{k} band{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(5)),
-             "xbias en nbias pbias vdd 0 bias",
-             f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
-    for k in range(10):
-        lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer", f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
-                  f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
-    lines.append(".ic " + " ".join(ring_ic("", vdd)))
-    lines.append(f".nodeset v(nbias)={NBIAS_GUESS:g}")
-    lines.append(f".tran 1p {stop * 1e9:.4f}n 0 1p")
-    lines += [".control", "run", *wrdata_lines("wave.txt", ["v(tap0)"]), ".endc", ".end"]
-    return "\n".join(lines)
+def main(argv=None):
+    from krasp.bench import format_figure
+    from krasp.spice import corner_from_env
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["whole"]:
+        print("usage: python3 -m krasp.benches.loop whole", file=sys.stderr)
+        return 2
+    try:
+        figures = run_whole(corner_from_env())
+    except (SimulationError, MeasurementError) as exc:
+        print(f"loop whole: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(format_figure(name, value))
+    return 0 if all(math.isfinite(value) for value in figures.values()) else 1
 
 
-def ring_frequency(corner, band, vctrl, name=None):
-    deck = ring_deck(corner, band, vctrl, BAND_RUN)
-    wave = run_deck(corner, name or f"band{band}", deck).wave()
-    edges = measure.crossings(wave["time"], wave["v(tap0)"], corner.vdd / 2, "rise")
-    return measure.frequency(edges, start=BAND_RUN / 2)
-
-
-def choose_band(corner):
-    """Band nearest 4.0 GHz at mid-supply, found as the sequencer's search finds it.
-
-    The ring alone, with its loads, then gives the vctrl for 4.0 GHz in that
-    band and the local gain, which start the trim of the loop netlist.
-    """
-    mid = corner.vdd / 2
-    low, high = control_range(corner.vdd)
-    seen = {}
-
-    def frequency_of(code):
-        if code not in seen:
-            seen[code] = ring_frequency(corner, code, mid)
-        return seen[code]
-
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        if frequency_of(trial) <= F_OUT:
-            band = trial
-    candidates = [band] + ([band + 1] if band < 31 else [])
-    errors = [abs(frequency_of(code) - F_OUT) for code in candidates]
-    band = candidates[int(np.argmin(errors))]
-
-    points = [(mid, frequency_of(band))]
-    vctrl = mid + (F_OUT - points[0][1]) / KVCO_GUESS
-    for _ in range(RING_TRIM_RUNS):
-        vctrl = min(max(vctrl, low), high)
-        points.append((vctrl, ring_frequency(corner, band, vctrl, f"band{band}_{len(points)}")))
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if v1 == v0 or f1 == f0:
-            break
-        gain = (f1 - f0) / (v1 - v0)
-        if abs(f1 / F_OUT - 1) < RING_TRIM_TOLERANCE:
-            return band, v1, gain
-        vctrl = v1 + (F_OUT - f1) / gain
-    raise SimulationError(f"band {band} does not reach 4.0 GHz inside the control range: {points}")
+if __name__ == "__main__":
+    sys.exit(main())

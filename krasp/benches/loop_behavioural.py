@@ -15,6 +15,7 @@ VCO = {"f0": 3.99e9, "kvco": 2.5e9, "v0": 0.35, "slope": 2.3}
 GM = 6.4e-6
 PULSE_DELAY = 0.5e-9
 PULSE_WIDTH = 250e-12
+LINEAR_RANGE = 10e-12        # the plan's range, which the behavioural sampler is drawn to
 
 
 class BehaviouralLoop(loop.LoopDeck):
@@ -53,5 +54,6 @@ class BehaviouralLoop(loop.LoopDeck):
 def run(corner):
     started = time.time()
     model = BehaviouralLoop(corner)
-    figures = loop.close_loop(corner, model, 0, VCO["v0"], loop.KVCO_GUESS, loop.log, started)
+    figures = loop.close_loop(corner, model, 0, VCO["v0"], loop.KVCO_GUESS, loop.log, started,
+                             LINEAR_RANGE)
     return {name: figures[name] for name in FIGURES}

@@ -1,23 +1,62 @@
 # Closed loop
 
-The loop bench closes every block as transistors in `circuits/krasp_analog.sp`, with the ten lane loads on their own supply (each with its four interpolator inputs merged into one 16-fin pair). The controls that the sequencer will drive are DC sources in the deck, set to sub-sampling mode: ss_en, cp_en and dz_en high, dead-zone code 15, preset off, bias on. No logic acts during the run.
+The whole transistor loop took 39 minutes at tt on an idle machine and 46 under CI's load, past the 30 minutes a corner after which the specification's two runs take its place. The loop bench therefore runs those two runs at every corner it is given, and the whole loop stays a run outside CI at tt.
 
-## Run
+## Ring alone
 
-1. The band is chosen as the sequencer will choose it: a binary search at mid-supply on the ring with its real loads, then the result and the band above are compared, and the one nearer 4.0 GHz is kept.
-2. Open-loop runs of the whole loop netlist (both pumps off) trim the vctrl preset until the ring is within 0.005 % of 4.0 GHz. The first run is 12 ns long. From the second run on, the reference edges also step from -20 to +20 ps across the guessed lock point, which gives the offset at which the sampler's held difference crosses zero in this very netlist.
-3. The closed run starts from the same initial conditions, so the ring and divider follow the trim run until the first reference edge. That edge is placed 6 ps ahead of the lock point (the ring lags), on the ring edge nearest the first div edge, so the PFD starts inside its guard zone.
-4. After 12 cycles of settling the lock test runs over 20 reference cycles. The reference then moves 6 ps, and the loop must settle again within 20 cycles.
+The band is chosen as the sequencer will choose it: a binary search at mid-supply on the ring with its real loads, then the result and the band above are compared, and the one nearer 4.0 GHz is kept. Runs of 6 ns at the chosen band then trim vctrl by the secant until the ring is within 0.005 % of 4.0 GHz. The ring-alone deck also holds the divider on tap 3, so the trimmed run gives:
 
-The lock test requires exactly 16 ring cycles in every reference cycle of the window, a phase error within 2 ps of its mean, a mean inside the sampler's linear range (10 ps), vctrl inside the control range, and the last 10 cycles after the step within 2 ps of the window's mean. The phase error of each reference cycle is the time from the reference edge to the nearest rising crossing of the ring node p0, less the lock point found from the held samples of the whole run.
+| Figure | How it is read |
+|---|---|
+| vctrl for 4.0 GHz and K_VCO | secant of the last two trim runs |
+| p0 edge | mean slope of p0 through mid-supply |
+| divider delay | from a div rise back through q2, q1, q0 and tap 3 to the p0 rise that caused it, each stage's cause being the latest rise of the stage before it |
+| div edge | 10 to 90 % rise time |
+
+The trim runs use the 2 ps maximum step of the loop decks, because the ring's frequency moves by up to 0.2 % between a 1 ps and a 2 ps step.
+
+## Settling run
+
+The settling run closes the loop around a behavioural ring and divider (`ring_fitted` in the behavioural stand-ins), with every other block on transistors: bias, tap buffers on p0 and p5, reference buffer, sampler, pulse generator, gm_pump, PFD, charge pump and loop filter. The ring keeps only its excess phase on a node, so its p0 rises are known before the run: 4.0 GHz at the trimmed vctrl and K_VCO around it, with the measured p0 slope and div edge. The divider rises the measured delay after a p0 rise, on the ring edge nearest the first counted reference edge.
+
+The run starts from the preset vctrl with the ring 6 ps behind the sampler's guessed lock point. After 8 cycles of settling the lock test runs over the next 12 cycles. The state at the end (vctrl and the filter's inner node 0.2 ns before the closing edge, the p0 rise against that edge, and the div rise against the reference) starts the transistor run.
+
+## Transistor run
+
+The transistor run is the whole `krasp_analog` deck with its lane loads. Its reference comes 6 ps late at the first of ten counted edges against the settled state, so that a dead pump or a wrong gain shows. Eleven reference edges close ten cycles. Spur and power are read over cycles 4 to 9.
+
+The run repeats the settled state as follows:
+
+- vctrl and the inner node start from the settled values, less the shift that the power-up itself puts on them (a 0.5 ns run measures it).
+- A 5.2 ns lead-in of the same deck with both pumps off gives the ring's rises and a div rise.
+- The first counted edge is placed on the earliest ring rise after 2.5 ns whose div rise repeats the settled divider state, at the settled offset from that ring rise.
+- ss_en rises a quarter period before the first counted edge and cp_en a quarter period after it, as the sequencer's outputs would. Before that the PFD may hold a stale div event, which the first reference edge clears.
+
+## Power-up start
+
+Every transistor deck starts from a dead chip. The supply and the control inputs that are high ramp from zero over 200 ps, the transient starts with `uic`, and only the loop filter's charge, the nbias filter's charge and a 50 mV kick on p0 are given as initial conditions. The nbias filter (about 220 ns) would take microseconds to charge, so short power-up runs of the bias cell alone correct its starting charge until nbias lands within 20 uV of its operating point once the supply is up. The kick sets the ring's start phase, so every run of one deck starts the same way. The bias starts through its own start-up. The reference is high from t = 0 and falls at 1 ns, which charges the sampler's boot capacitors in a normal hold phase before the first sample.
+
+## Lock test
+
+| Run | Passes when |
+|---|---|
+| settling run | exactly 16 ring cycles in every reference cycle of the window, phase error within 2 ps of its mean, the mean inside the sampler's linear range at the corner, vctrl inside the control range |
+| transistor run | exactly 16 ring cycles in each of the ten reference cycles, and a correction of the right sign: the response at the last edge has moved back towards zero and is at most 0.75 of the step |
+
+`locked` is 1 only when both runs pass. The phase error of a cycle is the time from the reference edge to the nearest p0 rise, less the lock point, which is fitted to the run's own held samples. The linear range comes from the sampler fit of the model (`fit_sub_sampling`), which the bench runs beside the band search.
+
+The response of the transistor run at each edge is its phase error less the error that the first edge would have shown without the step. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
+
+## Whole loop at tt
+
+The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. Its deck starts from a ring snapshot and an operating point, which is found at tt and ss but not at ff. The lock test bounds its mean phase error by the sampler fit's linear range as well.
 
 ## Failures met on the way
 
-- **PWL corner on a ring edge.** A trim run stopped with "timestep too small" at the start of a reference ramp, and moving that ramp by 1.2 ps cured it. The reference is now a tanh-edged square wave with no breakpoints (20 ps from 10 to 90 %), held low before its first edge. Its edges are checked in ngspice by `tests/test_reference.py`.
-- **Extra crossing on tap 0.** The sampler's kickback bends tap 0 near the sampling instant, which is where the tap crosses mid-supply in lock. A 1 ns window of one trim run read 4.25 GHz against 3.97 GHz because of it. Frequency and phase are now read at the ring node p0, which the tap buffer isolates from the kickback.
-- **First sample after start.** The sampler's boot capacitors are charged by the first hold phase, so the first held sample of a run was wrong. The boot nodes now start from `.ic` values, and the first probe edge of a trim run is not fitted.
-- **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The settling part was cut to 12 cycles and the part after the step to 20, and the probe of the lock point rides on the trim runs. The band choice also trims vctrl on the ring alone (3 ns runs) and measures its gain there, so the loop netlist needed two trim runs at tt. The whole bench took 2324 s at tt in `signoff run`, over the 25 minutes planned.
-
-## Runs outside CI
-
-`make loop-corners` runs the whole loop at ss and ff. At ff the first trim run found no operating point: gmin stepping failed at a leg gate of the ring's last stage (`xdut.xring.x4.npleg0`), the same NaN operating point that the ring bench meets now and then at ff, -40 °C. The ring bench retries such a run with other nodesets of nbias, and the pfd and divider benches use `.option rshunt=1e10`. The loop bench does neither yet, so ff is a listed miss of `lock_corners`.
+- **PWL corner on a ring edge.** A trim run stopped with "timestep too small" at the start of a reference ramp, and moving that ramp by 1.2 ps cured it. The reference is now a tanh-edged square wave with no breakpoints (20 ps from 10 to 90 %). Its edges, and the power-up high phase, are checked in ngspice by `tests/test_reference.py`.
+- **Extra crossing on tap 0.** The sampler's kickback bends tap 0 near the sampling instant, which is where the tap crosses mid-supply in lock. A 1 ns window of one trim run read 4.25 GHz against 3.97 GHz because of it. Frequency and phase are read at the ring node p0, which the tap buffer isolates from the kickback.
+- **First sample after start.** The sampler's boot capacitors are charged by the first hold phase, so the first held sample of a run was wrong. The whole-loop deck starts the boot nodes from `.ic` values. The two-run decks hold the reference high from power-up instead, so the capacitors charge in a real hold phase.
+- **No operating point at ff, -40 °C.** The first trim run at ff stopped with NaN in every node: dynamic and true gmin stepping, source stepping and the transient operating point all failed (band 7, vctrl 0.358 V, `build/loop/op_ff/op_b7`). The ring snapshot is not the cause, because the same deck without any `.ic` or `.nodeset` fails the same way, and so do decks without the PFD, without the divider, or without the sampler path. With every source at zero and no initial condition the operating point converges at once, but forcing vctrl to 0.358 V by `.ic` at zero supply fails again. Newton's method starting far from the solution throws the BSIM-CMG devices into a bias where they return NaN, which at ff and -40 °C happens on the way to the full-supply solution. We removed the operating point instead of guessing start values for it: every transistor deck now ramps its supply from zero with `uic` (Power-up start above). The ring then starts the same way at tt, ss and ff (2.5 ns runs, `build/loop/op_*/op_uic_kick`). Note that when gmin and source stepping fail, the transient operating point that ngspice tries last drops the `.ic` values (vctrl came out at 3 mV in `build/loop/op_ff/op_ramp_only`).
+- **Power-up charge on the filter.** The supply ramp pulls charge through the ring's control gates and the pumps, and vctrl lands 2.7 mV (tt) to 4.1 mV (ff) above its initial value. The inner node stays put, so the filter then relaxes through R1 over 3 to 5 ns. The first ff transistor run started that way showed the ring at 4.000866 GHz in its lead-in and a response 1 ps off at its second edge (`build/loop/tr_ff`). Short power-up runs now correct the initial charge until both nodes land within 20 uV of the settled state. Three runs were needed at ff, and the lead-in then read 4.000103 GHz (`build/loop/tr2_ff`).
+- **Time step of the settling run.** A 4 ps maximum step ran the settling run five times faster than 2 ps, but it moved the held samples by 10 % and the phase after five cycles by 0.65 ps (`build/loop/speed2`, `build/loop/speed4`). The settling run keeps the 2 ps step of the transistor decks and was cut to 8 cycles of settling and a 12-cycle window instead.
+- **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
