@@ -67,7 +67,13 @@ def run(corner, wire_scale=1.0):
     figures["pull_in_zone_ps"] = params.dead_zone[PULL_IN_CODE] * 1e12
     figures["guard_zone_ps"] = params.dead_zone[GUARD_CODE] * 1e12
     figures["ss_pull_in_cycles"] = margin["worst_pull_in_cycles"]
-    figures["wrong_slope_pull_in_cycles"] = margin["wrong_slope_pull_in_cycles"]
+    wrong_slope = margin["wrong_slope_pull_in_cycles"]
+    figures["wrong_slope_locked"] = int(math.isfinite(wrong_slope))
+    if math.isfinite(wrong_slope):
+        figures["wrong_slope_pull_in_cycles"] = wrong_slope
+    else:
+        log("pull-in from beside the sampler's wrong-slope point: at least one start never "
+            "locked (wrong_slope_locked = 0)")
     figures["handover_failed_starts"] = len(margin["failed_starts"])
 
     # COLD START

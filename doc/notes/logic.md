@@ -39,7 +39,9 @@ Bench `logic` at tt, run as signoff runs it (`python3 -m krasp.bench logic` in t
 
 The bench printed failures 0, reset_unknowns 0 (216 output bits read), cases 19 and cold_start_us 5.8. It took 347 CPU seconds and 182 s of wall time, of which the fit took 300 CPU seconds and the cases about 47. The typed tt set gave the same verdicts.
 
-The cold start takes about 1450 cycles against the plan's estimate of about 1150. The band search takes about 88 cycles a step instead of 80, because of the 16-cycle settle, the start and the counter's handshake, and HANDOVER cannot end before 320 cycles.
+These runs were made with a BIAS state of 256 cycles. BIAS now lasts 640 cycles, because the bias cell's nbias filter settles in about 2.1 us at ss, and the model bench's cold starts take 7.336, 7.332 and 7.328 us at tt, ss and ff (RTL in Icarus around the model fitted at each corner, `signoff sim signoff/krasp.toml model --corner CORNER`).
+
+The cold start took about 1450 cycles with the shorter BIAS state, against the plan's estimate of about 1150. The band search takes about 88 cycles a step instead of 80, because of the 16-cycle settle, the start and the counter's handshake, and HANDOVER cannot end before 320 cycles.
 
 ## Other corners
 

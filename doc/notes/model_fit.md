@@ -1,0 +1,80 @@
+# Model fit
+
+The model takes its parameters at each corner from block runs that the model bench makes itself, through the corner's header and cell netlist. `krasp.model.fit.fit_corner` runs them on two ngspice workers and returns a checked `LoopParams`. `fit_sub_sampling` runs only the detector part and returns the sampler and gm_pump fields. The block figures quoted per corner are kept in `params.sources["figures"]` and read back with `block_figures`, and `params.sources` also names the run folder of every group.
+
+The runs are lean versions of the block benches. They reuse the benches' decks and measurements, load each block with its next stage, and feed the clocks through 1 kOhm with real edges.
+
+## Runs
+
+| Group | Runs | What is read |
+|---|---|---|
+| ring | four band runs of 8 bands each at mid-supply, then one vctrl run of the kept band | the band table, the band that the search keeps, f(vctrl) near 4.0 GHz, K_VCO and vctrl at 4.0 GHz |
+| detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 19 ring delays in all | held p0 - p5, K_SS, linear range, charge per cycle, K_d, pulse timing, net and returning charge at the held zero, reference buffer delay |
+| helper | two PFD runs with the charge pump and its bias on up and dn, one DC sweep of the pump | dead zone of every code, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
+| divider | one run of 20 input cycles at 4.0 GHz | delay from the ring node p3 to div |
+| bias | the bias bench's operating points at -40, 125 °C and the corner's own temperature, then a 6 ns settling run | bias current, its temperature change, settling from en |
+
+The ring deck is the loop's: ring, bias, ten tap buffers and ten phase buffers into lane loads with their four inputs merged. It steps through (band, vctrl) pairs inside one run. Each step holds 0.5 ns for a band and 0.55 ns for a vctrl level, and the frequency is fitted to the rising edges of all ten phases from 0.2 ns (band) or 0.25 ns (vctrl) after the step to its end. A run covers eight bands that share their two high bits. The search is then run on the table as the sequencer runs it: a binary search at mid-supply, then the result and the band above, keeping the nearer to 4.0 GHz. The kept band gets a run at five vctrl levels, 30 mV apart, centred on the level that the table and a 3 GHz/V guess give for 4.0 GHz.
+
+Every figure is taken at the corner's own temperature, because the corners are the temperature ends (-40 °C at ff, 125 °C at ss). The bias run also reports the change of its current from -40 to 125 °C.
+
+## Definitions
+
+- Ring delays count from the sampler's lock point (the delay at which the held difference is zero). A positive delay is a ring that lags. Held p0 - p5 is then negative and the gm_pump sources charge into vctrl.
+- `pulse_delay` runs from the reference edge (ref_in at 50 %) to the middle of the pump pulse.
+- `div_delay` runs from the ring node p3 to div and includes the tap buffer, so a div edge follows its p0 edge by 3 T/10 plus `div_delay`.
+- `path_offset` is the phase of div against ref at the PFD with the ring on the sampler's lock point: the lock point after ref_in, plus 75 ps to p3, plus `div_delay`, less the reference buffer's delay. It is wrapped into one ring period, because the loop can settle on any ring edge.
+- `cp_net_charge` and `cp_returning_charge` come from one reference period of the PFD in fallback (dz_en low, zero phase), so both pulses fire for the reset width.
+- The dead zone of a code is the up side's. The dn side is measured at codes 3 and 15. The handover margin from the codes is the narrower guard zone less the wider pull-in zone, half a ring period (125 ps) and 20 ps of sampler overshoot (an estimate).
+
+## Results
+
+Schematic, the model bench at each corner (`signoff sim signoff/krasp.toml model --corner CORNER`), on the netlist with the nbias filter and the widened guard code.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band kept, vctrl at 4.0 GHz (V) | 13, 0.3562 | 21, 0.3254 | 7, 0.3582 |
+| K_VCO at 4.0 GHz (GHz/V) | 3.23 | 2.47 | 3.69 |
+| K_SS (mV/ps) | 33.2 | 17.7 | 61.6 |
+| linear range (ps) | 12.8 | 21.7 | 7.4 |
+| K_d (uA/rad) | 0.636 | 0.395 | 0.801 |
+| pulse delay to its middle, width (ps) | 616, 290 | 1027, 495 | 357, 163 |
+| gm_pump net, returning charge at the zero (fC) | +0.015, 0.066 | -0.014, 0.072 | +0.028, 0.065 |
+| dead zone, code 3 up / dn (ps) | 95.4 / 92.2 | 126.9 / 121.7 | 52.8 / 50.9 |
+| dead zone, code 15 up / dn (ps) | 500.3 / 498.1 | 684.6 / 693.0 | 325.0 / 323.2 |
+| largest step between codes (ps) | 116.8 | 104.5 | 82.0 |
+| handover margin from the codes (ps) | 257.7 | 412.7 | 125.4 |
+| handover margin, edge-by-edge model (ps) | 295.1 | 463.3 | 87.7 |
+| reset delay (ps) | 85.2 | 120.1 | 61.5 |
+| pump up / down at mid-supply (uA) | 66.2 / 65.6 | 71.1 / 70.5 | 67.3 / 66.7 |
+| pump mismatch over the control range (%) | 2.3 | 4.4 | 1.7 |
+| fallback net, returning charge (fC) | -1.04, 0.57 | -0.83, 0.77 | -1.17, 0.50 |
+| divider delay from p3, of which the tap buffer (ps) | 117.7, 9.5 | 156.7, 12.5 | 93.3, 7.2 |
+| reference buffer delay (ps) | 31.5 | 40.9 | 24.6 |
+| path offset (ps) | -75.4 | -46.0 | -93.0 |
+| bias current (uA), settling from en to 1 % (ns) | 10.02, 1651 | 11.03, 2071 | 10.05, 1168 |
+| CPU time of the fit (s), three model benches and a loop bench side by side | 801 | 796 | 1019 |
+
+The first transistor loop measured a div to PFD offset of -74 ps at tt, against the path offset estimated here from the block figures.
+
+The bias settling is set by the nbias filter (5 kOhm and 20 pF with the output diode's own 1/gm), so the settling run lasts 3 us at a 10 ps maximum step. A 20 ps step stalled in the start-up at ff with "timestep too small", which is also why en rises on a tanh edge rather than a PWL corner. Before the filter the bias settled in under 0.3 ns.
+
+## Dead zone against corner (review cases C1 and C4)
+
+The dead-zone ramp of the PFD used to be set by a weak stacked nmos, so the zone followed device current and cap_scale together and spread 3.5 times from ff to ss. At ff the guard code gave 237 ps and the pull-in code 47 ps, which left about 45 ps of handover margin. At ss the codes were not monotonic (code 11 at 630.7 ps, code 12 at 623.4 ps).
+
+The ramp is now an RC discharge. A 39 kOhm resistor, scaled by res_scale, in series with an nmos switch discharges the ramp node, and the switched capacitors were trimmed to 0.2 fF fixed and 1.0, 1.55, 3.6 and 7.6 fF. The zone now follows res_scale times cap_scale (0.64 to 1.44) rather than device speed, and the guard code spreads 2.1 times from ff to ss. Code 3 sits at 95 ps at tt (79 ps with the pfd bench's lighter loads). With the first trimmed weights the guard zone at ss was 0.6 ns and the margin from the codes at ff was 85 ps. Every code is monotonic at every corner.
+
+The steps between codes are not even (11 to 62 ps over the corners). The increment that a bit adds depends on the other bits, because an unused capacitor's bottom plate and its switches stay on the ramp node. We trimmed the weights on the increments that were measured rather than on the drawn capacitors.
+
+The fit raises `MeasurementError` when the codes of a corner are not monotonic.
+
+The guard code's largest capacitor (cu3 and cd3) was then widened from 7.6 to 9.6 fF, because the edge-by-edge model gave 47.1 ps of handover margin at ff against the 50 ps wanted (C1). The margin at ff is now 87.7 ps in the model, and the codes in the table above come from the widened PFD.
+
+## Failures met on the way
+
+- **Band switching.** A run that stepped through all 32 codes in order needed more than a nanosecond after 15 to 16, where the 16-unit leg turns on and the lower legs turn off, and still read 4.12 GHz against 3.97 GHz at its end. A step of the three low bits settles to 0.1 % in 0.2 ns. Each band run now keeps the two high bits fixed.
+- **Short windows.** A 0.3 ns window at band 0 holds only seven rising edges of the ten phases, and the ring bench's check asks for eight. The fit accepts six, since the edges are merged from all phases and fitted by a line.
+- **PFD runs at ff.** With a 2 ps maximum step, the PFD runs at ff stopped with "timestep too small" (reported at dz0) in the middle of an up pulse, with the old and the new PFD alike and with or without the pump. A 1 ps step runs through, so a failed PFD run is repeated at 1 ps. This costs about 100 CPU seconds at ff.
+- **Lead too close to the zone.** The first RC trial was measured with the old lead offsets, which put code 15 only 20 ps beyond its zone. The gated pulses were then too short to grow one for one with the lead, and the steps came out between 30 and 54 ps. The pfd bench's lead now assumes 10 ps plus 30 ps per code at tt, scaled by 1.45 at ss and 0.65 at ff, which keeps every code 110 to 215 ps beyond its zone.
+- **Lean detector run.** The detector runs at 1.4 CPU seconds per simulated nanosecond, and every point costs a whole 4 ns reference period. We fitted both the sampler and the pump from one sweep of 19 delays with the real pump on the hold nodes, instead of the 32-point sampler sweep and the three 14-point pump sweeps of the benches.

@@ -1,0 +1,135 @@
+# Loop dynamics, phase noise and spurs (model)
+
+The model's linear part takes one corner's fitted LoopParams and gives the loop's margins and bandwidth in both modes, an estimate of the integrated jitter with each source's share, and the reference spur from the charge that reaches vctrl. The ring's own phase noise is estimated from two kinds of ngspice run on the ring with its real loads. Every jitter and phase-noise figure here is an estimate. ngspice devices are silent in a transient, so no figure comes from a noiseless run.
+
+## Linear loop
+
+Both modes share the filter Z(s), which is R1 + 1/(s C1) in parallel with 1/(s C2). The open-loop gain is counted in VCO radians.
+
+| Mode | Open-loop gain L(s) | Detector gain | Delay |
+|---|---|---|---|
+| sub-sampling | K_d Z(s) 2π K_VCO / s · exp(-s t_d) | K_d from the gm_pump fit (A per VCO radian) | pulse_delay, reference edge to the pump pulse centre |
+| fallback | I_cp/(2π) Z(s) 2π K_VCO / (N s) · exp(-s t_d) | I_cp, the mean of up and down at vctrl_lock | reset_delay, which bounds the PFD's own delay |
+
+Phase margin and crossover are read where |L| = 1, and the bandwidth is the highest frequency at which |L/(1+L)| is still 1/√2.
+
+The sampled check runs the same loop in discrete time at f_ref. Its states are the C1 voltage, vctrl and the VCO phase. The charge of one sampled error lands as a rectangular pulse (pulse_width wide around pulse_delay in sub-sampling mode, a short pulse at reset_delay in fallback), and the states are advanced exactly between pulses by the matrix exponential. The margin and bandwidth are read on the unit circle up to f_ref/2, and a closed loop with a pole outside the unit circle fails. The bench prints the worse of the two forms, the lower margin and the wider bandwidth.
+
+The loop gain is printed as a ratio to the plan's typical value, K_d K_VCO R1 with K_d = 0.64 µA/rad, K_VCO = 2.5 GHz/V and R1 = 4.4 kΩ. The fallback's equivalent uses I_cp/(2πN) in place of K_d. Note that the fitted tt K_VCO is 3.2 GHz/V, so tt itself sits near 1.3 on this scale.
+
+## Ring phase noise
+
+We follow the impulse sensitivity method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section IV).
+
+- One transient of the ring at the corner's lock band and vctrl_lock, with its bias cell, tap buffers, phase buffers and merged lane loads, takes 30 Gaussian charge kicks of 2 fC (σ = 2 ps) into p0. It uses trap with a step of T/200. The kicks are 1.5 cycles plus 1/60 of a cycle apart, so they land on 30 phases about T/30 apart. One least-squares fit of every rising and falling edge of all ten phases gives a common period, one offset per edge kind and one time step per kick. Edges within 0.75 cycles after a kick are left out while the amplitude recovers. The step of each kick, divided by its charge, is the sensitivity h(x) in radians per coulomb.
+- The same transient gives the node voltages at four instants T/40 apart. For each instant a .noise deck holds all ten ring nodes at those voltages through DC sources and leaves the rails and gate nodes to the operating point. Each stage's two held-node currents are weighted by h at their own phases and summed in a noiseless B source. Because stage k carries p(k) and p(k+5) and lags stage 0 by kT/10, the four instants give 20 points over half a cycle, and the weighted stage noise repeats every half cycle.
+- Each element's density comes from the per-device output of .noise, split into flicker (the `_1overf` generator) and the rest. White noise of an element that drives outp or outn enters through the mean of its weighted density over the cycle. Every other element reaches the outputs through the rails or the leg gates, like vctrl does, and enters through the square of its mean weighted amplitude. Flicker enters the same way. The flicker and gate-path estimate assumes that an element pushes the phase one way wherever it conducts, which holds for the legs and mirrors. The bound, which takes every element like direct white noise, is also computed.
+- nbias reaches the ring from the bias cell through a zero-volt source. Its transfer into each held node (an ac run at 1 kHz), weighted by h and averaged, gives the ring's sensitivity to nbias, and .noise of v(nbias) gives the bias cell's noise. The same is done with vctrl, which checks the method against the fitted K_VCO.
+
+KLU breaks .noise, so the noise decks set `.option sparse`. A .noise input source needs an `ac` value even when it is only the reference of the input-referred noise, otherwise ngspice aborts the analysis with "ac input not found".
+
+## Loop sources
+
+| Source | Model | Transfer to the output |
+|---|---|---|
+| ring (devices, bias, flicker) | free-running phase noise above | 1/(1+L) |
+| loop filter resistor | 4kT R1 at the corner's temperature, divided onto vctrl by C1/(C1 + C2 + s R1 C1 C2) | 2π K_VCO/s, then 1/(1+L) |
+| sampler kT/C | kT/C on each hold capacitor (chold in the sampler netlist, 2 fF times cap_scale), over K_SS in V per VCO radian, white once a reference cycle | L/(1+L) |
+| gm_pump | .noise of the pump's output current while pulse and ss_en are high, held inputs at 0.25 V, output at vctrl_lock. White noise times the duty pulse_width/T_ref, flicker times its square, over K_d² | L/(1+L) |
+| charge pump and PFD (fallback) | .noise of the pump with up and dn both on, output at vctrl_lock, active for reset_delay each cycle, over (I_cp/2πN)². The N² of the fallback sits in this denominator | L/(1+L) |
+| reference buffer | white jitter per edge, see below | L/(1+L) |
+
+The reference buffer's jitter is taken stage by stage on the sampling edge. A transient of the buffer driven through 100 Ω with a 20 ps edge, loaded by the sampler and the pulse generator, gives each switching node's mid-swing instant. There every buffer node is held at its transient voltage, and .noise gives the white current density S into the switching node while the operating point gives the current I that charges it. The node's time error is √(S/2 · τ)/I, with τ 1.25 times its time from 10% to 50% of the swing, and the stages add in power. The PFD's clock pin is left off this transient, because its two kit flops took 80 s of a 1 ns run against 2 s without them.
+
+The external reference is ideal in these figures. The divider's own jitter in fallback is not included.
+
+## Spur
+
+The charge that returns within a reference cycle (cp_returning_charge, ss_returning_charge) is taken as one short pulse, and the net charge is cancelled by a static phase error. In fallback that error is a pulse of I_cp lasting |Q_net|/I_cp. In sub-sampling mode the gm_pump cancels it within its own pulse. The fundamental of both pulse trains goes through Z(j2πf_ref) to a ripple on vctrl, and each sideband of the frequency modulation lies at 20 log10(K_VCO V/(2 f_ref)). Both components are added in magnitude, because both land just after the reference edge. For a short pulse into C2 the ripple is Q/(π C2), so 2.5 fC into 1.2 pF with 3 GHz/V gives -48.0 dBc.
+
+## Results
+
+The model bench at each corner (`signoff sim signoff/krasp.toml model --corner CORNER`), on the netlist with the nbias filter. Ring, pump and buffer noise come from schematic ngspice runs through the corner's header and netlist. Every jitter figure is an estimate.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| sub-sampling jitter estimate (ps rms) | 2.26 | 3.71 | 2.05 |
+| fallback jitter estimate (ps rms) | 2.21 | 2.74 | 2.32 |
+| ring with its loop's bias at 1 MHz, free-running (dBc/Hz) | -73.9 | -75.6 | -72.7 |
+| phase margin, sub-sampling (deg) | 62.9 | 63.6 | 63.3 |
+| phase margin, fallback (deg) | 63.8 | 61.4 | 63.6 |
+| bandwidth, sub-sampling (MHz) | 13.42 | 7.52 | 15.49 |
+| bandwidth, fallback (MHz) | 13.61 | 13.36 | 12.71 |
+| loop gain / plan typical, sub-sampling | 1.28 | 0.73 | 1.48 |
+| loop gain / plan typical, fallback | 1.32 | 1.30 | 1.23 |
+| fallback spur (dBc) | -51.3 | -55.2 | -47.9 |
+| sub-sampling spur from the pump charges (dBc) | -77.2 | -80.6 | -73.0 |
+
+| Share of the variance (%) | tt ss | tt fb | ss ss | ss fb | ff ss | ff fb |
+|---|---|---|---|---|---|---|
+| ring_white | 61.53 | 60.32 | 71.52 | 80.31 | 55.67 | 50.01 |
+| ring_flicker | 0.91 | 0.89 | 1.41 | 1.03 | 0.65 | 0.67 |
+| ring_bias | 33.00 | 32.05 | 24.25 | 14.12 | 39.90 | 44.23 |
+| filter_r1 | 4.25 | 4.15 | 2.58 | 2.57 | 3.59 | 3.30 |
+| sampler_ktc | 0.01 |  | 0.01 |  | 0.00 |  |
+| gm_pump | 0.20 |  | 0.18 |  | 0.11 |  |
+| ref_buffer | 0.07 | 0.07 | 0.05 | 0.13 | 0.04 | 0.03 |
+| charge_pump |  | 2.50 |  | 1.84 |  | 1.75 |
+
+## Results before the nbias filter
+
+These runs were made before the bias cell filtered nbias. All figures are model figures with each corner's fitted parameters. The ring, pump and buffer noise comes from schematic ngspice runs through the corner's header and netlist. Every jitter figure is an estimate.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| sub-sampling jitter estimate (ps rms) | 7.90 | 9.96 | 6.72 |
+| fallback jitter estimate (ps rms) | 7.67 | 7.71 | 7.22 |
+| free-running ring at 1 MHz (dBc/Hz) | -70.3 | -70.6 | -70.9 |
+| of which bias cell through nbias (dBc/Hz) | -70.6 | -71.1 | -71.1 |
+| of which ring devices, white (dBc/Hz) | -83.9 | -81.2 | -84.2 |
+| of which ring devices, flicker (dBc/Hz) | -94.1 | -92.3 | -94.5 |
+| ring devices taken as direct white noise, bound (dBc/Hz) | -78.1 | -76.3 | -78.4 |
+| K_VCO from the sensitivity / fitted (GHz/V) | 2.95 | 2.36 | 3.47 |
+| nbias sensitivity (GHz/V) | 12.5 | 10.1 | 14.7 |
+| reference buffer jitter per edge (fs) | 163 | 279 | 105 |
+| phase margin, sub-sampling (deg) | 62.9 | 63.6 | 63.3 |
+| phase margin, fallback (deg) | 63.8 | 61.4 | 63.6 |
+| bandwidth, sub-sampling (MHz) | 13.43 | 7.51 | 15.50 |
+| bandwidth, fallback (MHz) | 13.61 | 13.35 | 12.72 |
+| crossover, sub-sampling (MHz) | 8.45 | 4.88 | 9.98 |
+| crossover, fallback (MHz) | 8.69 | 8.23 | 8.44 |
+| loop gain / plan typical, sub-sampling | 1.28 | 0.73 | 1.48 |
+| loop gain / plan typical, fallback | 1.32 | 1.30 | 1.23 |
+| fallback spur (dBc) | -51.3 | -55.2 | -47.9 |
+| sub-sampling spur from the pump charges (dBc) | -77.2 | -80.6 | -73.0 |
+| static phase error, fallback (ps) | 15.8 | 11.7 | 17.5 |
+| ring noise runs (CPU s) | 107 | 100 | 116 |
+| pump and buffer noise runs (CPU s) | 3 | 2 | 4 |
+
+| Share of the variance (%) | tt ss | tt fb | ss ss | ss fb | ff ss | ff fb |
+|---|---|---|---|---|---|---|
+| ring_bias | 94.56 | 94.38 | 89.37 | 89.06 | 94.43 | 94.27 |
+| ring_white | 4.99 | 4.99 | 10.04 | 10.24 | 5.16 | 5.14 |
+| ring_flicker | 0.07 | 0.07 | 0.20 | 0.13 | 0.06 | 0.07 |
+| filter_r1 | 0.35 | 0.34 | 0.36 | 0.32 | 0.33 | 0.34 |
+| sampler_ktc | 0.00 |  | 0.00 |  | 0.00 |  |
+| gm_pump | 0.02 |  | 0.03 |  | 0.01 |  |
+| charge_pump |  | 0.21 |  | 0.23 |  | 0.18 |
+| ref_buffer | 0.01 | 0.01 | 0.01 | 0.02 | 0.00 | 0.00 |
+
+| Without the bias path (what-if, ps rms) | tt | ss | ff |
+|---|---|---|---|
+| sub-sampling | 1.84 | 3.25 | 1.59 |
+| fallback | 1.82 | 2.55 | 1.73 |
+
+The sensitivity method reads the oscillator's gain 4 to 9% below the fitted K_VCO at every corner, so the ring's noise may be about 0.5 dB higher than shown. The ring's noise runs take 100 to 116 CPU seconds a corner and the pump and buffer runs 2 to 4, one ngspice process at a time except for the two small pump and buffer decks.
+
+## Design notes
+
+- The bias cell's noise set the ring's phase noise, and the jitter rows were not met because of it (sub-sampling 9.96 ps at ss against 4 ps, fallback 7.71 ps at ss against 6 ps, before the filter). The ring's legs take about two thirds of their current from nbias, which carries about 31 nV/√Hz of white noise from the bias cell at tt. The ring's frequency moves by 12.5 GHz/V of nbias at tt. A transient check with nbias moved by ±4 mV gave 13.5 GHz/V, and the same check gave 3.19 GHz/V for vctrl against 2.95 GHz/V from the sensitivity. The bias path alone gives about -71 dBc/Hz at 1 MHz, 17 dB above the plan's -88 dBc/Hz, and most of it lies above the loop's bandwidth, so it reaches the output. The estimate without the bias path is 3.25 ps at the worst corner. The bias cell now low-passes nbias (see the next note).
+- The fallback's pump current does not follow K_d over the corners. At ss the sub-sampling loop gain falls to 0.73 of the plan's typical while the fallback stays at 1.30, so I_CP = 2πN K_d holds only near tt. Both modes still keep more than 61° of margin and 16 MHz or less of bandwidth.
+- Without the bias path the ring's devices give about -84 dBc/Hz at 1 MHz. The largest parts come from each stage's own control mirrors (the pgate and ngate diodes and Nfix) and from the band-select pass gates in series with the leg gates, not from the inverters.
+- The sampled and the continuous loop agree within 1° of margin and 0.5 MHz of bandwidth, because crossover lies near f_ref/30.
+- The first noise deck of the reference buffer kept the sampler and the pulse generator on the held nodes and found no operating point ("timestep too small" at hold_p), because the sampler's hold capacitors float while the held ref keeps its switch off. The loads hang on held nodes by their gates only, so the noise deck now leaves them out, and the transient that sets the edge keeps them.
+- With kicks 1.5 cycles apart the sensitivity's rms reads about 5% lower and its mean about 10% lower than with kicks 4 cycles apart (tt, probe runs of the schematic ring), because the ring's amplitude has not fully recovered 0.75 cycles after a kick. The closer spacing halves the transient, which is most of the run time.
+- **nbias filter, first try.** 5 kOhm and 10 pF after the output diode (whose own 1/gm adds about 6 kOhm) gave 2.84 ps at tt, 4.41 ps at ss and 2.67 ps at ff in sub-sampling mode: still 10 % over the row at ss, where the loop's bandwidth is lowest (7.5 MHz) and the ring's own white noise alone gives about 3.2 ps. The filter's corner and its settling are tied (settling to 1 % takes about 7 time constants), so a lower corner needs a longer BIAS state. With 20 pF the corner is about 0.7 MHz, the estimate at ss is 3.71 ps, and the bias current settles to 1 % in 2.07 us at ss, so BIAS now lasts 640 cycles and the cold start grew by 1.5 us to about 7.3 us. Raising the sub-sampling gain at ss (0.73 of the plan's typical) would be the other way to gain margin; it was not tried.
