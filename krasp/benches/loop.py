@@ -28,7 +28,7 @@ T_OUT = 1 / F_OUT
 
 START_ERROR = 6e-12          # ring lags the sampler's lock point at the settling run's first edge
 REFERENCE_STEP = 6e-12       # reference later at the transistor run's first edge
-SETTLE_CYCLES = 8             # settling run, then its lock window
+SETTLE_CYCLES = 12            # settling run, then its lock window
 WINDOW_CYCLES = 12
 STEP_CYCLES = 10
 SPUR_FROM = 4                # transistor cycles 4 to 9 give spur and power
@@ -60,12 +60,14 @@ CP_ENABLE_DELAY = T_REF / 4  # cp_en rises this long after it, once the PFD has 
 POWER_UP_STOP = 0.6e-9       # supply and bias settled
 START_RUNS = 5
 START_TOLERANCE = 20e-6       # V, about 0.07 ps of drift per reference cycle
+LEAD_RUNS = 3
+LEAD_TOLERANCE = 5e-6         # ring against 4.0 GHz in the lead-in, 0.02 ps per reference cycle
 NBIAS_RUNS = 5
 NBIAS_TOLERANCE = 20e-6       # V, about 0.25 MHz of ring frequency
 LEAD_STOP = 5.2e-9           # one div period after DIV_FROM at 4.0 GHz
 SETTLED_FROM = 1.5e-9        # ring and bias settled after power-up
 DIV_FROM = 1.0e-9            # div rises before this can be the power-up's own
-SAMPLE_DELAY_GUESS = 13e-12  # ref_in to the lock point of p0
+SAMPLE_DELAY_GUESS = 7.5e-12 # ref_in to the lock point of p0 (6.6 to 8.8 ps in the settling runs)
 HOLD_READ = 1.5e-9           # held difference read this long after each edge
 
 # RING ALONE
@@ -507,7 +509,7 @@ def idle_edges(stop):
     return stop + 2 * T_REF + T_REF * np.arange(2)
 
 
-def power_up_start(corner, band, vctrl, vint, log=log):
+def power_up_start(corner, band, vctrl, vint, log=log, name="powerup"):
     """Initial filter charge that leaves vctrl and vint at the wanted values after power-up.
 
     The ring's control gates and the pumps take charge from vctrl while the
@@ -523,7 +525,7 @@ def power_up_start(corner, band, vctrl, vint, log=log):
     for attempt in range(START_RUNS):
         deck = transistor_deck(corner, band, start[0], start[1], idle_edges(POWER_UP_STOP),
                                None, None, POWER_UP_STOP, record)
-        wave = run_deck(corner, f"powerup{attempt}", deck).wave()
+        wave = run_deck(corner, f"{name}{attempt}", deck).wave()
         miss = np.array([wave[name][-1] for name in record]) - wanted
         log(f"power-up run {attempt}: filter charged to {start[0]:.6f} V and {start[1]:.6f} V "
             f"lands {miss[0] * 1e6:+.1f} uV and {miss[1] * 1e6:+.1f} uV off")
@@ -699,7 +701,21 @@ def run(corner):
     settled = settling_run(corner, ring, linear_range)
     vctrl, vint = power_up_start(corner, ring.band, settled.vctrl, settled.vint)
 
+    # The transistor ring runs a little off the ring-alone trim in the whole
+    # deck, so the settled filter charge is shifted until the lead-in holds
+    # 4.0 GHz; otherwise the run would start with a drift of its own.
+    target = (settled.vctrl, settled.vint)
     lead = lead_in(corner, ring.band, vctrl, vint)
+    for attempt in range(1, LEAD_RUNS):
+        miss = lead.frequency / F_OUT - 1
+        if abs(miss) < LEAD_TOLERANCE:
+            break
+        shift = -(lead.frequency - F_OUT) / ring.kvco
+        log(f"lead-in ring {miss * 100:+.4f} % off 4.0 GHz: filter target moved by "
+            f"{shift * 1e6:+.1f} uV")
+        target = (target[0] + shift, target[1] + shift)
+        vctrl, vint = power_up_start(corner, ring.band, *target, name=f"powerup_lead{attempt}_")
+        lead = lead_in(corner, ring.band, vctrl, vint, name=f"lead{attempt}")
     ring_error = (lead.frequency / F_OUT - 1) * 100
     log(f"lead-in (transistors, open loop): ring {lead.frequency / 1e9:.6f} GHz "
         f"({ring_error:+.4f} %), vctrl {lead.vctrl:.6f} V at {LEAD_STOP * 1e9:g} ns")
