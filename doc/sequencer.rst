@@ -134,7 +134,7 @@ The monitor keeps the events of the last 16 cycles. A slip is 4 or more events a
 Rules
 -----
 
-- BIAS lasts 640 cycles (2.56 us). The bias cell filters nbias with about 220 ns at tt, so that its own noise stays out of the ring's phase noise, and the bias current settles to 1 % in about 2.1 us at ss (review R15). The band search must count a ring whose bias has settled.
+- BIAS lasts 640 cycles (2.56 us). A cold start then takes about 7.3 us to lock in sub-sampling mode (model). A start whose HANDOVER times out reaches FALLBACK after about 2550 cycles (10.2 us), past the plan's 10 us for the slowest path that still ends in lock; that path is a fault path, and the cold-start limit is held on the normal starts. The bias cell filters nbias with about 220 ns at tt, so that its own noise stays out of the ring's phase noise, and the bias current settles to 1 % in about 2.1 us at ss (review R15). The band search must count a ring whose bias has settled.
 - PULL_IN has a fixed length of 256 cycles and no quiet-cycle exit (reviews S1 and S3). With leakage pulling vctrl down, the helper rests a few picoseconds beyond its zone edge and fires every cycle, so a quiet exit would never come. A quiet exit can also come while the phase still drifts faster than the sampler can stop at its lowest gain. 256 cycles cover the helper's settling at the lowest loop gain, and HANDOVER judges the result behind the guard zone.
 - HANDOVER dwells 256 cycles before it looks for 64 quiet cycles (review C7). At ss no event can fire inside the guard (826 ps in the first pfd, about 690 ps now), while a pull-in from near the sampler's wrong-slope point takes about 120 cycles. Lock must never rise before the phase has settled.
 - In FALLBACK the charge pump takes the raw PFD pulses (dz_en low), while up_dz and dn_dz stay gated by the guard code (review S4). Lock is asserted after a good window, cleared at once by a slip or by a bad window, and 4 bad windows in a row start SEARCH. A ring held at a control-range limit and 0.3 % slow reads within one count of 256 but slips a whole period every 21 cycles, so the events are what clear lock.

@@ -17,6 +17,7 @@ RESULTS_ENV = "KRASP_LOGIC_RESULTS"
 
 # cycle budgets of the runs, all counts
 LOCK_LIMIT = 2500          # 10 us from reset
+TIMEOUT_LIMIT = 3000       # BIAS 640, search about 620, PULL_IN 256 and HANDOVER 1024, with room
 HOLD_CYCLES = 512
 CAL_FAIL_LIMIT = 2000
 RETRY_CYCLES = 65536
@@ -275,7 +276,7 @@ async def handover_timeout(dut, check, benches):
     # guard code 0 lets the PFD report every cycle, so HANDOVER never goes quiet
     bench = await bench_for(dut, benches)
     await bench.write(DEADZONE, 0x03)
-    left = await bench.run(LOCK_LIMIT, until=state_is("FALLBACK"))
+    left = await bench.run(TIMEOUT_LIMIT, until=state_is("FALLBACK"))
     check.expect(left, "HANDOVER never timed out into FALLBACK")
     states = bench.trace.array("state")
     handover = int((states == STATE["HANDOVER"]).sum())

@@ -59,4 +59,6 @@ The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `
 - **No operating point at ff, -40 °C.** The first trim run at ff stopped with NaN in every node: dynamic and true gmin stepping, source stepping and the transient operating point all failed (band 7, vctrl 0.358 V, `build/loop/op_ff/op_b7`). The ring snapshot is not the cause, because the same deck without any `.ic` or `.nodeset` fails the same way, and so do decks without the PFD, without the divider, or without the sampler path. With every source at zero and no initial condition the operating point converges at once, but forcing vctrl to 0.358 V by `.ic` at zero supply fails again. Newton's method starting far from the solution throws the BSIM-CMG devices into a bias where they return NaN, which at ff and -40 °C happens on the way to the full-supply solution. We removed the operating point instead of guessing start values for it: every transistor deck now ramps its supply from zero with `uic` (Power-up start above). The ring then starts the same way at tt, ss and ff (2.5 ns runs, `build/loop/op_*/op_uic_kick`). Note that when gmin and source stepping fail, the transient operating point that ngspice tries last drops the `.ic` values (vctrl came out at 3 mV in `build/loop/op_ff/op_ramp_only`).
 - **Power-up charge on the filter.** The supply ramp pulls charge through the ring's control gates and the pumps, and vctrl lands 2.7 mV (tt) to 4.1 mV (ff) above its initial value. The inner node stays put, so the filter then relaxes through R1 over 3 to 5 ns. The first ff transistor run started that way showed the ring at 4.000866 GHz in its lead-in and a response 1 ps off at its second edge (`build/loop/tr_ff`). Short power-up runs now correct the initial charge until both nodes land within 20 uV of the settled state. Three runs were needed at ff, and the lead-in then read 4.000103 GHz (`build/loop/tr2_ff`).
 - **Time step of the settling run.** A 4 ps maximum step ran the settling run five times faster than 2 ps, but it moved the held samples by 10 % and the phase after five cycles by 0.65 ps (`build/loop/speed2`, `build/loop/speed4`). The settling run keeps the 2 ps step of the transistor decks and was cut to 8 cycles of settling and a 12-cycle window instead.
+- **Settling run off its intended start.** The reference of the settling run was placed 13 ps plus 6 ps before a p0 rise, on a guessed delay from ref_in to the sampler's lock point. The runs showed first errors of 11.2 ps (tt), 12.4 ps (ss) and 10.2 ps (ff), so the lock point lies 6.6 to 8.8 ps after ref_in, and the guess is now 7.5 ps. At ss the loop (7.5 MHz) then had not settled in 8 cycles: the window's spread was 4.1 ps and the error still moved 0.29 ps a cycle, so `locked` was 0 there (run `signoff sim signoff/krasp.toml loop --corner ss`, first two-run version). The edge-by-edge model follows that run best with about +0.08 fC of net charge per cycle, which at ss, with K_d = 0.395 uA/rad, moves the lock point by a few picoseconds. The settling part is now 12 cycles.
+- **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The lead-in now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the lead-in until the ring is within 0.0005 %.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
