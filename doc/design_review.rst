@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With one dead zone for pull-in and hold, the sampler's nearest lock point lies outside the zone in about half of the starts, and HANDOVER never ends.
      - serious
      - Pull-in zone (code 3) in PULL_IN, guard zone (code 15) from HANDOVER on, guard wider than pull-in plus T/2 plus d plus 50 ps.
-     - ``pfd`` bench prints every code's dead zone and the reset delay; ``loop`` prints the path offset d. The handover margin, the sequencer and its cocotb cases are not built yet.
+     - ``model`` bench: every code's dead zone from its own PFD runs, and ``handover_margin_ps`` from the edge-by-edge model over 120 starts at every corner (C1 corrected the rule: d does not enter). ``logic`` bench: the cold starts end in LOCKED.
    * - R3
      - A closed run started from the ring fit's vctrl slips a cycle at ss and settles late, and the divider starts in an arbitrary state.
      - serious
@@ -31,17 +31,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Agreement judged on the initial error measures the fit of f(band, vctrl), not the loop.
      - serious
      - Lock first, then move the reference by 6 ps in the same run.
-     - ``loop`` bench runs the step and checks that the loop settles again. The model and ``model_error_pct`` are not built yet.
+     - ``loop`` bench: a 6 ps reference step at the first of ten transistor cycles, started in lock, compared edge by edge with the model's response to the same step (``model_error_pct``, C8).
    * - R5
      - At twice the typical gain with fast passives the bandwidth passes 25 MHz.
      - serious
      - K_d = 0.64 uA/rad, I_CP = 64 uA, C1/C2 = 20, gain window 0.5 to 1.6 times typical.
-     - Not built yet (model rows pm and bw). The pump benches print the gains the model will use.
+     - ``model`` bench prints ``pm_ss_deg``, ``pm_fb_deg``, ``bw_ss_mhz`` and ``bw_fb_mhz`` with the sample-to-pulse delay, in continuous and sampled form, and the loop gain as a ratio to the plan's typical, at every corner.
    * - R6
      - A brick-wall integration of the ring's noise understated the jitter.
      - serious
      - Ring at -88 dBc/Hz at 1 MHz and 2 mW, integration through the loop's transfer.
-     - Not built yet (model rows jitter_ss and jitter_fb).
+     - ``model`` bench: phase noise by source through the loop's transfers and jitter from 100 kHz to 100 MHz in both modes (estimates). The ring's noise came out dominated by the bias cell's noise on nbias, so the bias cell now filters nbias.
    * - R7
      - 1.2 fC of net charge per cycle needs 15 ps of static phase error, outside the sampler's linear range.
      - serious
@@ -56,22 +56,22 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Binary-weighted legs give 12 % steps at code 0, and the search ends one band low.
      - serious
      - 32 bands with equal current steps on a base leg, no step above 6 %, and the search compares the result with the band above.
-     - ``ring`` bench prints ``max_step_pct``. The search logic is not built yet.
+     - ``ring`` bench prints ``max_step_pct``. ``krasp_ctrl`` compares the search's result with the band above; the ``logic`` bench's cold starts run it around the model.
    * - R10
      - A stopped ring or divider never freezes the count, so SEARCH hangs.
      - moderate
      - A done timeout on clk_ref reads the count as 0.
-     - Not built yet (logic).
+     - ``freq_counter``; the ``logic`` case ``stopped_divider`` reads COUNT 0 and ends in CAL_FAIL.
    * - R11
      - An 8-bit lock counter wraps in a 256-cycle window.
      - moderate
      - 10-bit monitor counter.
-     - Not built yet (logic).
+     - ``lock_monitor``; the ``logic`` case ``locked_hold`` runs ten 256-cycle windows in lock.
    * - R12
      - An exact count across clock domains makes lock chatter in FALLBACK.
      - moderate
      - Lock holds while the count error stays under 2.
-     - Not built yet (logic).
+     - ``lock_monitor``; the ``logic`` cases ``forced_fallback`` and ``loss_of_lock`` hold lock in FALLBACK.
    * - R13
      - The ring's top at ff is above the divider's old target, and a divider that drops edges drives the helper the wrong way.
      - moderate
@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R15
      - At ss the first count starts before the bias and the preset have settled.
      - moderate
-     - BIAS lasts 256 cycles with the preset on from its entry.
-     - ``bias`` bench prints ``bias_settle_ns`` at every corner. The sequencer is not built yet.
+     - BIAS lasts 256 cycles with the preset on from its entry. It now lasts 640 cycles, because the nbias filter added for the jitter settles in about 2.1 us at ss.
+     - ``model`` bench fits the bias settling at every corner, and the cold start runs the RTL's BIAS state around it.
    * - R16
      - 2-fin buffer inputs put the worst phase spacing above 4 ps.
      - moderate
@@ -95,13 +95,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R17
      - The loop and repeated sweeps put CI above its time.
      - moderate
-     - The loop bench fits only what its step needs, and its deck merges each lane load's four inputs. The whole loop still takes about 40 minutes a corner, so CI runs it at tt and ss and ff run by ``make loop-corners``.
-     - Loop and CI wall times are recorded in the README. The plan's 25 and 30 minute budgets are not met.
+     - The loop bench fits only what its step needs, and its deck merges each lane load's four inputs. The whole loop takes about 40 minutes a corner, so the specification's two runs take its place at every corner (C5).
+     - Loop and CI wall and CPU times are recorded in the README.
    * - S1
      - In PULL_IN with leakage pulling vctrl down, the helper parks the phase a few ps beyond the zone's edge and fires every cycle, so 32 quiet cycles never come and the chip ends in CAL_FAIL.
      - serious
      - PULL_IN ends after a fixed 256 cycles, and HANDOVER judges the result behind the guard zone. Cold start runs from several initial phases with both leakage signs.
-     - Not built yet (sequencer and model). The rule is in the sequencer's description in ``doc/sequencer.rst``.
+     - ``krasp_ctrl``: PULL_IN lasts exactly 256 cycles. The ``logic`` and ``model`` benches run cold starts from several phases and both leakage signs around the model.
    * - S2
      - A count error of one can keep the lower of two bands 4.4 % slow, and 6 % of drift then pushes vctrl out of range. A drift check on the nominal band alone can pass while other dies fail.
      - serious
@@ -111,9 +111,49 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At half gain with d = 40 ps, PULL_IN can hand over a drift that the sampler cannot stop. The phase slips to the guard edge, HANDOVER times out into FALLBACK, and FALLBACK asserts lock, so cold start passes without sub-sampling.
      - serious
      - PULL_IN lasts until the helper's residual drift is below what the sampler stops at its lowest gain, and the cold-start case requires sub-sampling mode at lock.
-     - Not built yet (sequencer, model and cold start). The rule is in ``doc/sequencer.rst``.
+     - ``model`` bench: ``cold_start_us`` counts only starts that end in LOCKED in sub-sampling mode, and the handover runs hand over at the lowest gain corner (ss) as well.
    * - S4
      - In FALLBACK at a control-range limit the ring slips 12 ps a cycle, yet a 256-cycle count reads within one, so lock stays asserted on a slipping clock.
      - serious
      - In FALLBACK the pump takes the ungated pulses while up_dz and dn_dz stay gated by the guard code, and repeated events clear lock and start SEARCH.
-     - The pfd separates the pump outputs (ungated when dz_en is low) from up_dz and dn_dz (always gated by the code), which the ``pfd`` bench prints. The sequencer part is not built yet, as described in ``doc/sequencer.rst``.
+     - The pfd separates the pump outputs (ungated when dz_en is low) from up_dz and dn_dz (always gated by the code), and ``krasp_analog`` brings up_dz and dn_dz out. ``logic`` case ``fallback_slip``: a ring held 0.3 % slow in FALLBACK clears lock and starts SEARCH.
+   * - C1
+     - Handover at ff. The dead zone spread 3.5 times from ff to ss, and at ff the pull-in code (47 ps) plus T/2 plus about 20 ps of sampler overshoot left about 45 ps to the guard code (237 ps) against the 50 ps wanted.
+     - serious
+     - The dead-zone ramp is an RC discharge that follows res_scale times cap_scale, and the guard code's capacitor was widened after the model showed 47 ps of margin at ff.
+     - ``model`` bench, ``handover_margin_ps`` at every corner: 295.1 ps at tt, 463.3 ps at ss and 87.7 ps at ff, where the largest PFD phase after handover is 237.3 ps against a 325.0 ps guard zone (schematic block runs, ``signoff run``).
+   * - C2
+     - The loop bench failed by design at ss and ff, and at ff its operating point was not found.
+     - serious
+     - Every transistor deck ramps its supply from zero with ``uic``, so no operating point is needed. The loop bench runs at every corner.
+     - ``loop`` bench at tt, ss and ff (``lock_corners``).
+   * - C3
+     - The lock test bounded the mean phase error by 10 ps while the sampler's linear range is 7.9 ps at ff.
+     - moderate
+     - The loop bench takes the linear range from the corner's sampler fit.
+     - ``loop`` bench prints ``linear_range_ps`` at each corner and judges the settling run by it.
+   * - C4
+     - The dead zone was not monotonic at ss (code 11 above code 12).
+     - moderate
+     - The RC ramp with trimmed weights; the fit fails a corner whose codes are not monotonic.
+     - ``model`` bench, every code at every corner (``fit_dz_code*_ps``).
+   * - C5
+     - CI's length and CPU: a clean-clone run took 46 minutes, ``make test`` ran 21 block runs beside ``signoff run``, and a model that repeated the block benches would pass 40 CPU-minutes a corner.
+     - serious
+     - ``make test`` runs pytest and ``signoff run`` only. The model bench's block runs are lean (four band runs of eight bands, one vctrl run, 19 detector delays, two PFD runs). The whole loop left CI.
+     - README: CI's wall and CPU time and each bench's CPU.
+   * - C6
+     - The locked run started 6 ps off, inside the sampler's linear range, while a handover leaves up to T/2 plus the pull-in zone.
+     - moderate
+     - The edge-by-edge model runs the pull-in from every handover and from beside the sampler's wrong-slope point at every corner.
+     - ``model`` bench prints ``ss_pull_in_cycles`` (69, 142 and 165 cycles at tt, ss and ff) and the pull-in from beside the wrong-slope point (104 and 135 cycles at tt and ss). At ff that start does not lock (``wrong_slope_locked`` = 0): the gm_pump saturates near 0.5 fC per cycle, and the row ``review_c6`` stays in ``signoff/pending``. The README says how far off the transistor runs start.
+   * - C7
+     - Lock was flagged before the sampler settled: at ss HANDOVER left after 64 quiet cycles while a pull-in from near the wrong-slope point takes about 120.
+     - serious
+     - HANDOVER dwells 256 cycles before it looks for 64 quiet ones. ``cold_start_us`` is taken at the later of the lock flag and the settled phase.
+     - ``logic`` and ``model`` benches: each cold start checks that lock never rises before the phase has entered and stayed within 2 ps.
+   * - C8
+     - Ten transistor cycles started in lock cannot fail, since an open loop also shows 16 counts.
+     - serious
+     - The reference steps by 6 ps at the first of the ten edges, and the response must correct with the right sign and agree with the model's.
+     - ``loop`` bench at every corner: ``step_corrected`` and ``model_error_pct``.
