@@ -144,16 +144,26 @@ def judge_step(ref_marks, tap_edges, held, step, kss):
 
     counts = cycle_counts(ref_marks, tap_edges, zero)
     counts_ok = int(np.all(counts == PER_CYCLE))
-    moved_back = (response[-1] - response[0]) * np.sign(step_ps) > 0
-    shed = abs(response[-1]) <= (1 - MIN_CORRECTION) * abs(step_ps)
-    corrected = int(moved_back and shed)
-    return StepReport(counts_ok, corrected, zero * 1e12, errors, response, counts)
+    return StepReport(counts_ok, correction(response, step_ps), zero * 1e12, errors, response,
+                      counts)
+
+
+def correction(response_ps, step_ps):
+    """1 when a step response has moved back towards zero and has shed at least
+    MIN_CORRECTION of the step by its last edge."""
+    response_ps = np.asarray(response_ps, dtype=float)
+    if response_ps.ndim != 1 or response_ps.size < 2 or not np.all(np.isfinite(response_ps)):
+        raise MeasurementError("a step response needs two finite edges at least")
+    moved_back = (response_ps[-1] - response_ps[0]) * np.sign(step_ps) > 0
+    shed = abs(response_ps[-1]) <= (1 - MIN_CORRECTION) * abs(step_ps)
+    return int(moved_back and shed)
 
 
 def model_error_pct(response_ps, model_errors, step):
     """Largest difference per edge between two step responses, in percent of the step.
 
-    response_ps is the transistor response from judge_step. model_errors are
+    response_ps is the transistor response to the step, per edge (the loop
+    bench takes the step run less a run without the step). model_errors are
     the model's phase errors (s) at the same edges, from the model's own lock,
     and are referred to the error the first edge would have shown without the
     step, as the transistor response is.

@@ -220,3 +220,12 @@ def test_model_error_needs_matching_responses():
         lock.model_error_pct(decaying(), decaying()[:-1] * 1e-12, 6e-12)
     with pytest.raises(MeasurementError):
         lock.model_error_pct(decaying(), np.full(10, np.nan), 6e-12)
+
+
+def test_correction_needs_the_right_sign_and_a_quarter_of_the_step():
+    # a reference 6 ps later shows as -6 ps at its first edge
+    assert lock.correction([-6.0, -4.0, -2.0, -1.0], 6.0) == 1
+    assert lock.correction([-6.0, -5.5, -5.0, -4.6], 6.0) == 0   # sheds under a quarter
+    assert lock.correction([-6.0, -7.0, -8.0, -9.0], 6.0) == 0   # moves away
+    with pytest.raises(MeasurementError):
+        lock.correction([-6.0], 6.0)

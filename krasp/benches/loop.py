@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -16,7 +17,8 @@ from krasp.spice import BENCHES, SimulationError, preamble, run as run_deck, wrd
 
 FIGURES = ["locked", "spur_dbc", "power_mw",
            "settle_locked", "settle_initial_error_ps", "settle_error_mean_ps",
-           "settle_error_spread_ps", "step_counts_ok", "step_corrected", "step_first_error_ps",
+           "settle_error_spread_ps", "step_counts_ok", "step_corrected", "step_drift_ps",
+           "step_first_error_ps",
            "step_last_error_ps", "step_start_error_ps", "linear_range_ps", "band",
            "vctrl_lock_v", "kvco_ghz_per_v", "div_delay_ps", "path_offset_ps",
            "ring_error_pct", "loop_seconds", "cpu_seconds"]
@@ -600,27 +602,58 @@ class Stepped:
     spur: float
     power: float
     vint_change: float
+    response_ps: np.ndarray       # step run less the run without the step, per edge
+    corrected: int                # judged on response_ps
+    drift_ps: np.ndarray          # the run without the step, against its first edge
+
+
+def transistor_run(corner, band, vctrl, vint, first_lock_edge, step, name):
+    """Ten reference cycles on transistors from the settled state, the reference step
+    late from the first counted edge. The enables come at the same times whatever the
+    step, so that two runs differ by the reference alone."""
+    edges = first_lock_edge + step + T_REF * np.arange(STEP_CYCLES + 1)
+    stop = first_lock_edge + REFERENCE_STEP + T_REF * STEP_CYCLES + 0.3e-9
+    enable = first_lock_edge + REFERENCE_STEP
+    record = ["v(xdut.p0)", "v(ref_in)", "v(xdut.hold_p)", "v(xdut.hold_n)", "v(div)",
+              "v(vctrl)", "v(xdut.xfilter.vint)", "v(ph0)", "i(vdd)"]
+    deck = transistor_deck(corner, band, vctrl, vint, edges, enable - SS_ENABLE_LEAD,
+                           enable + CP_ENABLE_DELAY, stop, record)
+    wave = run_deck(corner, name, deck).wave()
+    ref_marks = measure.crossings(wave["time"], wave["v(ref_in)"], corner.vdd / 2, "rise")
+    if ref_marks.size != edges.size:
+        raise MeasurementError(f"transistor run {name}: {ref_marks.size} reference edges seen, "
+                               f"{edges.size} placed")
+    return wave, ref_marks
 
 
 def step_run(corner, band, vctrl, vint, first_lock_edge, kss, name="step"):
-    """Ten reference cycles on transistors, the reference REFERENCE_STEP late from the first."""
+    """Ten reference cycles on transistors with the reference REFERENCE_STEP late from the
+    first counted edge, and the same ten cycles without the step.
+
+    The settled state is not exactly the transistor loop's own lock, so the
+    phase still moves a little in a run without the step. The response to the
+    step is therefore the difference of the two runs at each edge, and the
+    correction and the comparison with the model are judged on it.
+    """
     vdd = corner.vdd
     level = vdd / 2
-    edges = first_lock_edge + REFERENCE_STEP + T_REF * np.arange(STEP_CYCLES + 1)
-    stop = edges[-1] + 0.3e-9
-    record = ["v(xdut.p0)", "v(ref_in)", "v(xdut.hold_p)", "v(xdut.hold_n)", "v(div)",
-              "v(vctrl)", "v(xdut.xfilter.vint)", "v(ph0)", "i(vdd)"]
-    deck = transistor_deck(corner, band, vctrl, vint, edges, edges[0] - SS_ENABLE_LEAD,
-                           edges[0] + CP_ENABLE_DELAY, stop, record)
-    wave = run_deck(corner, name, deck).wave()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stepped = pool.submit(transistor_run, corner, band, vctrl, vint, first_lock_edge,
+                              REFERENCE_STEP, name)
+        still = pool.submit(transistor_run, corner, band, vctrl, vint, first_lock_edge, 0.0,
+                            f"{name}_none")
+        wave, ref_marks = stepped.result()
+        still_wave, still_marks = still.result()
     t = wave["time"]
-    ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")
-    if ref_marks.size != edges.size:
-        raise MeasurementError(f"transistor run: {ref_marks.size} reference edges seen, "
-                               f"{edges.size} placed")
     tap_edges = measure.crossings(t, wave["v(xdut.p0)"], level, "rise")
     held = held_after(wave, ("v(xdut.hold_p)", "v(xdut.hold_n)"), ref_marks[:-1])
     report = lock.judge_step(ref_marks, tap_edges, held, REFERENCE_STEP, kss)
+
+    still_edges = measure.crossings(still_wave["time"], still_wave["v(xdut.p0)"], level, "rise")
+    offsets = measure.nearest_offsets(tap_edges, ref_marks[:-1])
+    still_offsets = measure.nearest_offsets(still_edges, still_marks[:-1])
+    response = (offsets - still_offsets) * 1e12
+    drift = (still_offsets - still_offsets[0]) * 1e12
 
     start, end = ref_marks[SPUR_FROM], ref_marks[-1]
     out_edges = measure.crossings(t, wave["v(ph0)"], level, "rise")
@@ -629,7 +662,8 @@ def step_run(corner, band, vctrl, vint, first_lock_edge, kss, name="step"):
     power = measure.supply_power(t, wave["i(vdd)"], vdd, start, end)
     quiet = ref_marks - 0.2e-9
     vint_at = np.interp(quiet, t, wave["v(xdut.xfilter.vint)"])
-    return Stepped(report, spur, power, float(vint_at[-1] - vint_at[0]))
+    return Stepped(report, spur, power, float(vint_at[-1] - vint_at[0]), response,
+                   lock.correction(response, REFERENCE_STEP * 1e12), drift)
 
 
 # MODEL
@@ -729,9 +763,13 @@ def run(corner):
         + " ".join(f"{value:.2f}" for value in report.errors_ps)
         + f", vint moved {stepped.vint_change * 1e6:.1f} uV; spur and power over cycles "
         f"{SPUR_FROM} to {STEP_CYCLES - 1}")
+    log("transistor run without the step, phase against its first edge (ps): "
+        + " ".join(f"{value:.2f}" for value in stepped.drift_ps))
+    log("response to the step, the two runs' difference (ps): "
+        + " ".join(f"{value:.2f}" for value in stepped.response_ps))
 
     figures = {
-        "locked": int(settled.report.locked and report.counts_ok and report.corrected),
+        "locked": int(settled.report.locked and report.counts_ok and stepped.corrected),
         "spur_dbc": stepped.spur,
         "power_mw": stepped.power * 1e3,
         "settle_locked": settled.report.locked,
@@ -739,7 +777,8 @@ def run(corner):
         "settle_error_mean_ps": settled.report.error_mean_ps,
         "settle_error_spread_ps": settled.report.error_spread_ps,
         "step_counts_ok": report.counts_ok,
-        "step_corrected": report.corrected,
+        "step_corrected": stepped.corrected,
+        "step_drift_ps": float(stepped.drift_ps[-1]),
         "step_first_error_ps": float(report.errors_ps[0]),
         "step_last_error_ps": float(report.errors_ps[-1]),
         "step_start_error_ps": float(report.errors_ps[0] + REFERENCE_STEP * 1e12),
@@ -753,7 +792,7 @@ def run(corner):
     }
     try:
         figures["model_error_pct"] = model_error(corner, ring, settled, sub_sampling,
-                                                 report.response_ps)
+                                                 stepped.response_ps)
     except (MeasurementError, ValueError) as exc:
         log(f"model_error_pct not given: {exc}")
     figures["loop_seconds"] = time.time() - started

@@ -51,6 +51,36 @@ The response of the transistor run at each edge is its phase error less the erro
 
 The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. Its deck starts from a ring snapshot and an operating point, which is found at tt and ss but not at ff. The lock test bounds its mean phase error by the sampler fit's linear range as well.
 
+## Results
+
+Schematic, `signoff sim signoff/krasp.toml loop --corner CORNER` at each corner, on the netlist with the nbias filter:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked (settling run and transistor cycles) | 1 | 1 | 1 |
+| settling run: first phase error (ps) | 5.66 | 6.88 | 4.54 |
+| settling run: window mean (ps) | -0.93 | -2.79 | -0.96 |
+| settling run: largest deviation from the window mean (ps) | 0.08 | 1.59 | 0.19 |
+| sampler linear range (ps) | 12.8 | 21.7 | 7.4 |
+| lead-in ring against 4.0 GHz after its trim (%) | -0.0001 | +0.0001 | -0.0001 |
+| transistor run: error the first edge would show without the step (ps) | -0.43 | -3.31 | -0.84 |
+| transistor run: phase error at the last of ten edges (ps) | 0.20 | -5.09 | 1.61 |
+| model error, largest per edge, share of the 6 ps step (%) | 9.5 | 4.0 | 32.9 |
+| reference spur, cycles 4 to 9 (dBc) | -80.3 | -73.5 | -84.8 |
+| supply power, cycles 4 to 9 (mW) | 2.99 | 2.54 | 3.45 |
+| wall time (s), with up to eight other runs beside it | 2487 | 3175 | 2556 |
+| CPU time in ngspice (s) | 2358 | 3028 | 2417 |
+
+The transistor response to the step, each edge less the error the first edge would have shown without the step (ps), against the model's response from its own lock:
+
+| Corner | Transistors | Model |
+|---|---|---|
+| tt | -6.00 -5.47 -4.63 -3.66 -2.70 -1.82 -1.05 -0.38 0.18 0.63 | -6.00 -5.45 -4.60 -3.67 -2.78 -1.97 -1.29 -0.73 -0.29 0.06 |
+| ss | -6.00 -5.88 -5.55 -5.07 -4.53 -3.95 -3.38 -2.80 -2.26 -1.78 | -6.00 -5.77 -5.36 -4.84 -4.29 -3.73 -3.18 -2.67 -2.20 -1.76 |
+| ff | -6.00 -5.17 -3.96 -2.67 -1.43 -0.34 0.60 1.35 1.97 2.45 | -6.00 -5.20 -4.14 -3.08 -2.13 -1.33 -0.68 -0.18 0.20 0.47 |
+
+At ff the transistors run ahead of the model from the third edge on, and `model_agreement` stays pending there. A gain error does not explain it: the model with 1.5 times the gm_pump charge, 1.5 times K_VCO or 1.5 times R1 levels off near +0.77 ps by the tenth edge (largest difference still 1.68 ps), while the transistor response still rises by 0.5 ps a cycle there. That looks like a drift of about 0.2 ps a cycle (0.005 % of frequency) that appears once the pumps are enabled, since the open-loop lead-in held 4.0 GHz within 0.0001 %. Its source is not found yet.
+
 ## Failures met on the way
 
 - **PWL corner on a ring edge.** A trim run stopped with "timestep too small" at the start of a reference ramp, and moving that ramp by 1.2 ps cured it. The reference is now a tanh-edged square wave with no breakpoints (20 ps from 10 to 90 %). Its edges, and the power-up high phase, are checked in ngspice by `tests/test_reference.py`.
