@@ -155,5 +155,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - C8
      - Ten transistor cycles started in lock cannot fail, since an open loop also shows 16 counts.
      - serious
-     - The reference steps by 6 ps at the first of the ten edges, and the response must correct with the right sign and agree with the model's.
+     - The reference steps by 6 ps at the first of the ten edges, and the response must correct with the right sign and agree with the model's. The response is the step run less a second run of the same ten cycles without the step, because the settled state still moves a little.
      - ``loop`` bench at every corner: ``step_corrected`` and ``model_error_pct``.

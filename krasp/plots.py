@@ -41,6 +41,7 @@ def phase_errors(wave, tap, hold, vdd):
     level = vdd / 2
     t = wave["time"]
     refs = measure.crossings(t, wave["v(ref_in)"], level, "rise")
+    refs = refs[refs + loop.HOLD_READ < t[-1]]  # each needs its held sample in the run
     edges = measure.crossings(t, wave[tap], level, "rise")
     held = loop.held_after(wave, hold, refs)
     offsets = measure.nearest_offsets(edges, refs)

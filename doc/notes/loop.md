@@ -23,12 +23,12 @@ The run starts from the preset vctrl with the ring 6 ps behind the sampler's gue
 
 ## Transistor run
 
-The transistor run is the whole `krasp_analog` deck with its lane loads. Its reference comes 6 ps late at the first of ten counted edges against the settled state, so that a dead pump or a wrong gain shows. Eleven reference edges close ten cycles. Spur and power are read over cycles 4 to 9.
+The transistor run is the whole `krasp_analog` deck with its lane loads. Its reference comes 6 ps late at the first of ten counted edges against the settled state, so that a dead pump or a wrong gain shows. Eleven reference edges close ten cycles. Spur and power are read over cycles 4 to 9. A second run of the same deck, from the same start and with the same enables, keeps the reference on the settled grid; the two run side by side.
 
 The run repeats the settled state as follows:
 
 - vctrl and the inner node start from the settled values, less the shift that the power-up itself puts on them (a 0.5 ns run measures it).
-- A 5.2 ns lead-in of the same deck with both pumps off gives the ring's rises and a div rise.
+- A 5.2 ns lead-in of the same deck with both pumps off gives the ring's rises and a div rise, and its frequency moves the filter's target until the ring holds 4.0 GHz within 0.0005 %.
 - The first counted edge is placed on the earliest ring rise after 2.5 ns whose div rise repeats the settled divider state, at the settled offset from that ring rise.
 - ss_en rises a quarter period before the first counted edge and cp_en a quarter period after it, as the sequencer's outputs would. Before that the PFD may hold a stale div event, which the first reference edge clears.
 
@@ -41,19 +41,19 @@ Every transistor deck starts from a dead chip. The supply and the control inputs
 | Run | Passes when |
 |---|---|
 | settling run | exactly 16 ring cycles in every reference cycle of the window, phase error within 2 ps of its mean, the mean inside the sampler's linear range at the corner, vctrl inside the control range |
-| transistor run | exactly 16 ring cycles in each of the ten reference cycles, and a correction of the right sign: the response at the last edge has moved back towards zero and is at most 0.75 of the step |
+| transistor runs | exactly 16 ring cycles in each of the ten reference cycles of the step run, and a correction of the right sign: the response (the difference of the two runs) at the last edge has moved back towards zero and is at most 0.75 of the step |
 
 `locked` is 1 only when both runs pass. The phase error of a cycle is the time from the reference edge to the nearest p0 rise, less the lock point, which is fitted to the run's own held samples. The linear range comes from the sampler fit of the model (`fit_sub_sampling`), which the bench runs beside the band search.
 
-The response of the transistor run at each edge is its phase error less the error that the first edge would have shown without the step. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
+The response of the transistors to the step at each edge is the step run's reference-to-p0 offset less that of the run without the step. The settled state is not exactly the transistor loop's own lock, so the run without the step still moves (1.9 ps in ten cycles at ff), and taking the difference keeps that out of the response. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
 
 ## Whole loop at tt
 
 The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. Its deck starts from a ring snapshot and an operating point, which is found at tt and ss but not at ff. The lock test bounds its mean phase error by the sampler fit's linear range as well.
 
-## Results
+## Results of the single transistor run
 
-Schematic, `signoff sim signoff/krasp.toml loop --corner CORNER` at each corner, on the netlist with the nbias filter:
+Schematic, `signoff sim signoff/krasp.toml loop --corner CORNER` at each corner, on the netlist with the nbias filter, before the run without the step was added (each response below is the step run's error less the error its first edge would have shown without the step):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The transistor response to the step, each edge less the error the first edge wou
 | ss | -6.00 -5.88 -5.55 -5.07 -4.53 -3.95 -3.38 -2.80 -2.26 -1.78 | -6.00 -5.77 -5.36 -4.84 -4.29 -3.73 -3.18 -2.67 -2.20 -1.76 |
 | ff | -6.00 -5.17 -3.96 -2.67 -1.43 -0.34 0.60 1.35 1.97 2.45 | -6.00 -5.20 -4.14 -3.08 -2.13 -1.33 -0.68 -0.18 0.20 0.47 |
 
-At ff the transistors run ahead of the model from the third edge on, and `model_agreement` stays pending there. A gain error does not explain it: the model with 1.5 times the gm_pump charge, 1.5 times K_VCO or 1.5 times R1 levels off near +0.77 ps by the tenth edge (largest difference still 1.68 ps), while the transistor response still rises by 0.5 ps a cycle there. That looks like a drift of about 0.2 ps a cycle (0.005 % of frequency) that appears once the pumps are enabled, since the open-loop lead-in held 4.0 GHz within 0.0001 %. Its source is not found yet.
+At ff the transistors ran ahead of the model from the third edge on. A gain error did not explain it: the model with 1.5 times the gm_pump charge, 1.5 times K_VCO or 1.5 times R1 levels off near +0.77 ps by the tenth edge (largest difference still 1.68 ps), while the transistor response still rises by 0.5 ps a cycle there. A run of the same deck without the step (a copy of the ff step deck with every reference edge 6 ps earlier, run by hand) moved by 0.05, 0.19, 0.42, 0.68, 0.94, 1.20, 1.44, 1.67 and 1.90 ps from its first edge: the settled state was not the transistor loop's own lock. The difference of the two runs, -6.00 -5.21 -4.14 -3.10 -2.11 -1.28 -0.60 -0.09 0.29 0.55 ps, follows the model within 0.1 ps. The bench now makes that second run itself.
 
 ## Failures met on the way
 
