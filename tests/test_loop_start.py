@@ -61,14 +61,14 @@ def test_crossing_slope_needs_crossings():
 
 # FIRST COUNTED EDGE
 
-def lead(period=T_OUT * 1.0001, first=1.55e-9, rises=15, div_after=6):
+def open_edges(period=T_OUT * 1.0001, first=1.55e-9, rises=15, div_after=6):
     ring = first + period * np.arange(rises)
     div = np.array([ring[div_after] + 140e-12])
     return ring, div, period
 
 
 def test_first_edge_repeats_the_settled_state():
-    ring, div, period = lead()
+    ring, div, period = open_edges()
     edge = loop.first_counted_edge(ring, div, 13e-12, -110e-12, 2.5e-9)
     # div comes 140 ps after rise 6, so rise 7 (and every 16th after it) puts
     # div 110 ps ahead of a reference 13 ps ahead of that rise
@@ -78,17 +78,17 @@ def test_first_edge_repeats_the_settled_state():
 
 
 def test_first_edge_moves_one_ring_period_with_the_path():
-    ring, div, period = lead()
+    ring, div, period = open_edges()
     early = loop.first_counted_edge(ring, div, 13e-12, -110e-12, 2.5e-9)
     later = loop.first_counted_edge(ring, div, 13e-12, -110e-12 - period, 2.5e-9)
     assert later - early == pytest.approx(period, abs=1e-15)
 
 
 def test_first_edge_needs_a_ring_near_four_gigahertz():
-    ring, div, _ = lead(period=T_OUT * 1.5)
+    ring, div, _ = open_edges(period=T_OUT * 1.5)
     with pytest.raises(MeasurementError):
         loop.first_counted_edge(ring, div, 13e-12, -110e-12, 2.5e-9)
-    ring, div, _ = lead()
+    ring, div, _ = open_edges()
     with pytest.raises(MeasurementError):
         loop.first_counted_edge(ring, div[:0], 13e-12, -110e-12, 2.5e-9)
 

@@ -37,7 +37,7 @@ SPUR_FROM = 4                # transistor cycles 4 to 9 give spur and power
 WHOLE_SETTLE_CYCLES = 12      # whole loop: settling, window, and cycles after its step
 WHOLE_WINDOW_CYCLES = 20
 AFTER_STEP_CYCLES = 20
-LEAD_IN = 2e-9               # whole loop: first reference edge no earlier than this
+FIRST_REF_AT = 2e-9          # whole loop: first reference edge no earlier than this
 
 MAX_STEP = 2e-12
 EDGE = 20e-12                # reference rise and fall, 10 to 90 %
@@ -57,16 +57,16 @@ RAMP = 200e-12
 RING_KICK = 0.05             # V on p0 at t = 0, sets the ring's start phase
 REF_FALL = 1.0e-9            # reference high from power-up to here charges the sampler's boot caps
 FIRST_EDGE_MIN = 2.5e-9
-SS_ENABLE_LEAD = T_REF / 4   # ss_en rises this long before the first counted edge
+SS_ENABLE_EARLY = T_REF / 4  # ss_en rises this long before the first counted edge
 CP_ENABLE_DELAY = T_REF / 4  # cp_en rises this long after it, once the PFD has reset
 POWER_UP_STOP = 0.6e-9       # supply and bias settled
 START_RUNS = 5
 START_TOLERANCE = 20e-6       # V, about 0.07 ps of drift per reference cycle
-LEAD_RUNS = 3
-LEAD_TOLERANCE = 5e-6         # ring against 4.0 GHz in the lead-in, 0.02 ps per reference cycle
+OPEN_RUNS = 3
+OPEN_TOLERANCE = 5e-6         # ring against 4.0 GHz in the open-loop run, 0.02 ps per reference cycle
 NBIAS_RUNS = 5
 NBIAS_TOLERANCE = 20e-6       # V, about 0.25 MHz of ring frequency
-LEAD_STOP = 5.2e-9           # one div period after DIV_FROM at 4.0 GHz
+OPEN_STOP = 5.2e-9           # one div period after DIV_FROM at 4.0 GHz
 SETTLED_FROM = 1.5e-9        # ring and bias settled after power-up
 DIV_FROM = 1.0e-9            # div rises before this can be the power-up's own
 SAMPLE_DELAY_GUESS = 7.5e-12 # ref_in to the lock point of p0 (6.6 to 8.8 ps in the settling runs)
@@ -401,7 +401,7 @@ def settling_deck(corner, ring, vctrl, ref_edges, div_cycle, stop, record):
              f"vdd vdd 0 {ramp(vdd)}",
              *control_sources({"en": 1, "dz_en": 1, "dz": GUARD_CODE, "preset_en": 0}, None,
                               vdd, powered=True),
-             step_source("ss_en", first - SS_ENABLE_LEAD, vdd),
+             step_source("ss_en", first - SS_ENABLE_EARLY, vdd),
              step_source("cp_en", first + CP_ENABLE_DELAY, vdd),
              f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd, REF_FALL)}}}",
              f"rref ref_src ref_in {REF_SOURCE_OHMS}",
@@ -574,16 +574,16 @@ def first_counted_edge(ring_rises, div_rises, ring_offset, path, earliest):
 
 
 @dataclass
-class LeadIn:
+class OpenRun:
     ring_rises: np.ndarray
     div_rises: np.ndarray
     frequency: float
     vctrl: float
 
 
-def lead_in(corner, band, vctrl, vint, name="lead"):
+def open_run(corner, band, vctrl, vint, name="open"):
     """The transistor deck open, up to where the counted edges will start."""
-    stop = LEAD_STOP
+    stop = OPEN_STOP
     deck = transistor_deck(corner, band, vctrl, vint, idle_edges(stop), None, None, stop,
                            ["v(xdut.p0)", "v(div)", "v(vctrl)"])
     wave = run_deck(corner, name, deck).wave()
@@ -593,7 +593,7 @@ def lead_in(corner, band, vctrl, vint, name="lead"):
     divs = measure.crossings(t, wave["v(div)"], level, "rise")
     rises = rises[rises >= SETTLED_FROM]
     divs = divs[divs >= DIV_FROM]
-    return LeadIn(rises, divs, measure.frequency(rises), float(wave["v(vctrl)"][-1]))
+    return OpenRun(rises, divs, measure.frequency(rises), float(wave["v(vctrl)"][-1]))
 
 
 @dataclass
@@ -616,7 +616,7 @@ def transistor_run(corner, band, vctrl, vint, first_lock_edge, step, name):
     enable = first_lock_edge + REFERENCE_STEP
     record = ["v(xdut.p0)", "v(ref_in)", "v(xdut.hold_p)", "v(xdut.hold_n)", "v(div)",
               "v(vctrl)", "v(xdut.xfilter.vint)", "v(ph0)", "i(vdd)"]
-    deck = transistor_deck(corner, band, vctrl, vint, edges, enable - SS_ENABLE_LEAD,
+    deck = transistor_deck(corner, band, vctrl, vint, edges, enable - SS_ENABLE_EARLY,
                            enable + CP_ENABLE_DELAY, stop, record)
     wave = run_deck(corner, name, deck).wave()
     ref_marks = measure.crossings(wave["time"], wave["v(ref_in)"], corner.vdd / 2, "rise")
@@ -736,24 +736,24 @@ def run(corner):
     vctrl, vint = power_up_start(corner, ring.band, settled.vctrl, settled.vint)
 
     # The transistor ring runs a little off the ring-alone trim in the whole
-    # deck, so the settled filter charge is shifted until the lead-in holds
+    # deck, so the settled filter charge is shifted until the open-loop run holds
     # 4.0 GHz; otherwise the run would start with a drift of its own.
     target = (settled.vctrl, settled.vint)
-    lead = lead_in(corner, ring.band, vctrl, vint)
-    for attempt in range(1, LEAD_RUNS):
-        miss = lead.frequency / F_OUT - 1
-        if abs(miss) < LEAD_TOLERANCE:
+    opened = open_run(corner, ring.band, vctrl, vint)
+    for attempt in range(1, OPEN_RUNS):
+        miss = opened.frequency / F_OUT - 1
+        if abs(miss) < OPEN_TOLERANCE:
             break
-        shift = -(lead.frequency - F_OUT) / ring.kvco
-        log(f"lead-in ring {miss * 100:+.4f} % off 4.0 GHz: filter target moved by "
+        shift = -(opened.frequency - F_OUT) / ring.kvco
+        log(f"open-loop run ring {miss * 100:+.4f} % off 4.0 GHz: filter target moved by "
             f"{shift * 1e6:+.1f} uV")
         target = (target[0] + shift, target[1] + shift)
-        vctrl, vint = power_up_start(corner, ring.band, *target, name=f"powerup_lead{attempt}_")
-        lead = lead_in(corner, ring.band, vctrl, vint, name=f"lead{attempt}")
-    ring_error = (lead.frequency / F_OUT - 1) * 100
-    log(f"lead-in (transistors, open loop): ring {lead.frequency / 1e9:.6f} GHz "
-        f"({ring_error:+.4f} %), vctrl {lead.vctrl:.6f} V at {LEAD_STOP * 1e9:g} ns")
-    first = first_counted_edge(lead.ring_rises, lead.div_rises, settled.ring_offset,
+        vctrl, vint = power_up_start(corner, ring.band, *target, name=f"powerup_open{attempt}_")
+        opened = open_run(corner, ring.band, vctrl, vint, name=f"open{attempt}")
+    ring_error = (opened.frequency / F_OUT - 1) * 100
+    log(f"open-loop run (transistors, open loop): ring {opened.frequency / 1e9:.6f} GHz "
+        f"({ring_error:+.4f} %), vctrl {opened.vctrl:.6f} V at {OPEN_STOP * 1e9:g} ns")
+    first = first_counted_edge(opened.ring_rises, opened.div_rises, settled.ring_offset,
                                settled.path, FIRST_EDGE_MIN)
     stepped = step_run(corner, ring.band, vctrl, vint, first, sub_sampling["kss"])
     report = stepped.report
@@ -888,7 +888,7 @@ def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
     previous = None
     for attempt in range(TRIM_RUNS):
         if previous is None:
-            ref_edges = LEAD_IN + T_REF * np.arange(2)
+            ref_edges = FIRST_REF_AT + T_REF * np.arange(2)
             stop = FIRST_TRIM_TIME
         else:
             ref_edges = probe_marks(previous, history[-1][1] / F_OUT)
@@ -931,7 +931,7 @@ def probe_marks(previous, scale):
     needed = PROBE_OFFSETS.size * N_DIV + 2 * N_DIV
     extended = np.concatenate([stretched, intercept + slope * np.arange(stretched.size,
                                                                           stretched.size + needed)])
-    first = np.searchsorted(extended, LEAD_IN + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
+    first = np.searchsorted(extended, FIRST_REF_AT + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
     picks = extended[first + N_DIV * np.arange(PROBE_OFFSETS.size)]
     return picks - SAMPLE_DELAY_GUESS - PROBE_OFFSETS
 
@@ -943,7 +943,7 @@ def closed_edges(tap_edges, zero, div_edges, count):
     edge is the one nearest the first div edge, so the helper's PFD starts
     inside its guard zone.
     """
-    usable = tap_edges[tap_edges - zero - START_ERROR >= LEAD_IN]
+    usable = tap_edges[tap_edges - zero - START_ERROR >= FIRST_REF_AT]
     first_div = div_edges[div_edges >= usable[0]]
     if first_div.size == 0:
         raise SimulationError("div did not toggle in the trim run")

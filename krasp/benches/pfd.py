@@ -10,7 +10,7 @@ FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(16)]
 
 PERIOD = 4e-9          # reference period, for the power slots
 GAP = 0.5e-9           # after the later clock falls
-INSIDE = 200e-12       # a lead well inside the guard zone
+INSIDE = 200e-12       # ref ahead by an offset well inside the guard zone
 EDGE = 20e-12
 HIGH = 0.8e-9
 FIRST = 0.2e-9         # earlier clock edge inside a slot
@@ -21,7 +21,7 @@ OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
 
 
 def offset(code, process="tt"):
-    """A lead 150 ps beyond the expected zone at this corner. The gated width
+    """An offset 150 ps beyond the expected zone at this corner. The gated width
     grows a little slower than the offset far beyond the zone, so every code
     is measured at about the same distance from its edge."""
     return 150e-12 + (10e-12 + 30e-12 * code) * SPEED.get(process, 1.45)
@@ -137,9 +137,9 @@ def first_schedule(process):
     for index in range(3):
         schedule.add(PERIOD, 0.0, 15, False, "fallback" if index else "warm")
     for code in range(8):
-        schedule.add(None, offset(code, process), code, True, "lead")
+        schedule.add(None, offset(code, process), code, True, "ahead")
         if code in LAG_CODES:
-            schedule.add(None, -offset(code, process), code, True, "lag")
+            schedule.add(None, -offset(code, process), code, True, "behind")
     return schedule
 
 
@@ -147,11 +147,11 @@ def second_schedule(process):
     schedule = Schedule()
     schedule.add(PERIOD, 0.0, 8, False, "warm")
     for code in range(8, 16):
-        schedule.add(None, offset(code, process), code, True, "lead")
+        schedule.add(None, offset(code, process), code, True, "ahead")
         if code in LAG_CODES:
-            schedule.add(None, -offset(code, process), code, True, "lag")
-    schedule.add(None, INSIDE, 15, True, "inside lead")
-    schedule.add(None, -INSIDE, 15, True, "inside lag")
+            schedule.add(None, -offset(code, process), code, True, "behind")
+    schedule.add(None, INSIDE, 15, True, "inside ahead")
+    schedule.add(None, -INSIDE, 15, True, "inside behind")
     return schedule
 
 
@@ -170,9 +170,9 @@ def evaluate(wave, schedule, level):
 
         if slot["note"] == "fallback":
             widths += [width("up"), width("dn")]
-        elif slot["note"] in ("lead", "lag"):
-            lead = slot["note"] == "lead"
-            fire, silent = ("up", "dn") if lead else ("dn", "up")
+        elif slot["note"] in ("ahead", "behind"):
+            ahead = slot["note"] == "ahead"
+            fire, silent = ("up", "dn") if ahead else ("dn", "up")
             gated = width(f"{fire}_dz")
             ok &= abs(width(fire) - gated) < 10e-12
             ok &= quiet(f"{silent}_dz") and quiet(silent)

@@ -25,7 +25,7 @@ OTHER_CASES = [
     "no_band_slow",          # ring_scale 0.5, CAL_FAIL, retry after 65536 cycles
     "no_band_fast",          # ring_scale 2.2, CAL_FAIL, restart by register
     "stopped_divider",       # count reads 0 after the done timeout
-    "forced_sub_sampling",   # locks, then a ring held slow leads to SEARCH, never FALLBACK
+    "forced_sub_sampling",   # locks, then a ring held slow goes to SEARCH, never FALLBACK
     "forced_fallback",
     "loss_of_lock",          # quarter-period reference step while locked
     "handover_timeout",      # guard code 0, so HANDOVER never goes quiet

@@ -308,9 +308,9 @@ def pfd_schedules(process):
     second.add(None, 0.0, PFD_SPLIT, False, "warm")
     for code in range(DZ_CODES):
         schedule = first if code < PFD_SPLIT else second
-        schedule.add(None, pfd.offset(code, process), code, True, "lead")
+        schedule.add(None, pfd.offset(code, process), code, True, "ahead")
         if code in LAG_CODES:
-            schedule.add(None, -pfd.offset(code, process), code, True, "lag")
+            schedule.add(None, -pfd.offset(code, process), code, True, "behind")
     return [first, second]
 
 

@@ -30,7 +30,7 @@ KICKS = 30
 KICK_CHARGE = 2e-15           # C into p0
 KICK_SIGMA = 2e-12            # s, Gaussian current pulse
 KICK_SPACING = 1.5            # ring cycles between kicks, plus half of 1/KICKS
-LEAD_CYCLES = 4               # ring settles before the first kick
+WARM_CYCLES = 4               # ring settles before the first kick
 STEPS_PER_CYCLE = 200
 SETTLE_AFTER_KICK = 0.75      # cycles of edges left out after each kick
 
@@ -77,7 +77,7 @@ def ring_lines(corner, params, wire_scale, vctrl_line, nbias_node="nbias"):
 def kick_times(period):
     """Kick instants, which land on KICKS phases of the cycle about 1/KICKS apart."""
     spacing = (KICK_SPACING + 0.5 / KICKS) * period
-    first = LEAD_CYCLES * period
+    first = WARM_CYCLES * period
     return first + spacing * np.arange(KICKS), spacing
 
 
@@ -427,7 +427,7 @@ def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
         f"mean {sensitivity.mean * 1e-15:+.4f} rad/fC, edge fit scatter {scatter * 1e15:.1f} fs")
 
     rises = crossings(wave["time"], wave["v(p0)"], corner.vdd / 2, "rise")
-    target = (LEAD_CYCLES - 2) * sensitivity.period
+    target = (WARM_CYCLES - 2) * sensitivity.period
     anchor = rises[np.argmin(np.abs(rises - target))]
     offsets = np.arange(SNAPSHOTS) * sensitivity.period / (PHASES * SNAPSHOTS)
     levels = snapshot_levels(wave, anchor + offsets)

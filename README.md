@@ -75,7 +75,7 @@ Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring
 | transistor run: 16 ring cycles in each reference cycle | 1 | 1 | 1 | 1 |
 | run without the step: phase moved over the ten edges (ps) |  | 0.29 | 0.02 | 1.90 |
 | response to the step (step run less run without it): correction of the right sign | 1 | 1 | 1 | 1 |
-| ring off 4.0 GHz in the lead-in (%) |  | -0.0001 | +0.0001 | -0.0001 |
+| ring off 4.0 GHz in the open-loop run (%) |  | -0.0001 | +0.0001 | -0.0001 |
 | band kept by the bench's own search |  | 13 | 21 | 7 |
 | wall time of the bench (s) |  | 2714 | 3225 | 2213 |
 | CPU time in ngspice (s) |  | 2879 | 3111 | 2690 |

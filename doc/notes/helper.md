@@ -28,7 +28,7 @@ The base delay of the ramp is matched to the reset width, so that code 0 gives a
 | rstn | flop reset, active low |
 | xu, xd | dead-zone ramps, at vdd between events |
 
-The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. The dead zone of a code is taken from a single lead beyond the zone as the offset minus the gated width, because the gated pulse grows one for one with the offset. The gated width grows a little slower than that far beyond the zone (the ff sweep read 248 ps for code 15 at 750 ps of lead and 237 ps at 406 ps), so each code is measured at a lead about 150 ps beyond its expected zone at that corner.
+The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. The dead zone of a code is taken from a single offset beyond the zone as the offset minus the gated width, because the gated pulse grows one for one with the offset. The gated width grows a little slower than that far beyond the zone (the ff sweep read 248 ps for code 15 at 750 ps of offset and 237 ps at 406 ps), so each code is measured at an offset about 150 ps beyond its expected zone at that corner.
 
 ## Charge pump
 
@@ -101,7 +101,7 @@ The dead zone scales with the ideal capacitors and with the weak pull-down, so i
 ## Open points
 
 - The guard zone at ff (237 ps) leaves little handover margin. With the pull-in zone at 47 ps and T/2 = 125 ps, the divider-to-sampler offset d must stay under about 15 ps for 50 ps to spare. A zone that tracks the bias instead of plain device current would need an nbias port on the PFD.
-- At ss the sweep is not monotonic between codes 11 and 12 (631 ps and 623 ps), and the steps reach 100 ps. The same result came at two different leads, so it is the circuit and not the measurement. Codes 3 and 15, which the sequencer uses, are in order at every corner. We have not yet found why bit 2 adds less delay with bit 3 set at ss.
+- At ss the sweep is not monotonic between codes 11 and 12 (631 ps and 623 ps), and the steps reach 100 ps. The same result came at two different offsets, so it is the circuit and not the measurement. Codes 3 and 15, which the sequencer uses, are in order at every corner. We have not yet found why bit 2 adds less delay with bit 3 set at ss.
 - The reset width is 61 ps to 119 ps, set mostly by the kit flop's reset to QN, not 40 ps.
 - In fallback each cycle leaves -1.35 fC to -1.63 fC of net charge, from charge sharing at the switch-side nodes of the pump. The loop absorbs it as a static phase offset of about 20 ps. A dummy branch that holds these nodes at vctrl would remove it.
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).

@@ -28,7 +28,7 @@ The transistor run is the whole `krasp_analog` deck with its lane loads. Its ref
 The run repeats the settled state as follows:
 
 - vctrl and the inner node start from the settled values, less the shift that the power-up itself puts on them (a 0.5 ns run measures it).
-- A 5.2 ns lead-in of the same deck with both pumps off gives the ring's rises and a div rise, and its frequency moves the filter's target until the ring holds 4.0 GHz within 0.0005 %.
+- A 5.2 ns open-loop run of the same deck with both pumps off gives the ring's rises and a div rise, and its frequency moves the filter's target until the ring holds 4.0 GHz within 0.0005 %.
 - The first counted edge is placed on the earliest ring rise after 2.5 ns whose div rise repeats the settled divider state, at the settled offset from that ring rise.
 - ss_en rises a quarter period before the first counted edge and cp_en a quarter period after it, as the sequencer's outputs would. Before that the PFD may hold a stale div event, which the first reference edge clears.
 
@@ -62,7 +62,7 @@ Schematic, `signoff sim signoff/krasp.toml loop --corner CORNER` at each corner,
 | settling run: window mean (ps) | -0.93 | -2.79 | -0.96 |
 | settling run: largest deviation from the window mean (ps) | 0.08 | 1.59 | 0.19 |
 | sampler linear range (ps) | 12.8 | 21.7 | 7.4 |
-| lead-in ring against 4.0 GHz after its trim (%) | -0.0001 | +0.0001 | -0.0001 |
+| open-loop run: ring against 4.0 GHz after its trim (%) | -0.0001 | +0.0001 | -0.0001 |
 | transistor run: error the first edge would show without the step (ps) | -0.43 | -3.31 | -0.84 |
 | transistor run: phase error at the last of ten edges (ps) | 0.20 | -5.09 | 1.61 |
 | model error, largest per edge, share of the 6 ps step (%) | 9.5 | 4.0 | 32.9 |
@@ -87,8 +87,8 @@ At ff the transistors ran ahead of the model from the third edge on. A gain erro
 - **Extra crossing on tap 0.** The sampler's kickback bends tap 0 near the sampling instant, which is where the tap crosses mid-supply in lock. A 1 ns window of one trim run read 4.25 GHz against 3.97 GHz because of it. Frequency and phase are read at the ring node p0, which the tap buffer isolates from the kickback.
 - **First sample after start.** The sampler's boot capacitors are charged by the first hold phase, so the first held sample of a run was wrong. The whole-loop deck starts the boot nodes from `.ic` values. The two-run decks hold the reference high from power-up instead, so the capacitors charge in a real hold phase.
 - **No operating point at ff, -40 °C.** The first trim run at ff stopped with NaN in every node: dynamic and true gmin stepping, source stepping and the transient operating point all failed (band 7, vctrl 0.358 V, `build/loop/op_ff/op_b7`). The ring snapshot is not the cause, because the same deck without any `.ic` or `.nodeset` fails the same way, and so do decks without the PFD, without the divider, or without the sampler path. With every source at zero and no initial condition the operating point converges at once, but forcing vctrl to 0.358 V by `.ic` at zero supply fails again. Newton's method starting far from the solution throws the BSIM-CMG devices into a bias where they return NaN, which at ff and -40 °C happens on the way to the full-supply solution. We removed the operating point instead of guessing start values for it: every transistor deck now ramps its supply from zero with `uic` (Power-up start above). The ring then starts the same way at tt, ss and ff (2.5 ns runs, `build/loop/op_*/op_uic_kick`). Note that when gmin and source stepping fail, the transient operating point that ngspice tries last drops the `.ic` values (vctrl came out at 3 mV in `build/loop/op_ff/op_ramp_only`).
-- **Power-up charge on the filter.** The supply ramp pulls charge through the ring's control gates and the pumps, and vctrl lands 2.7 mV (tt) to 4.1 mV (ff) above its initial value. The inner node stays put, so the filter then relaxes through R1 over 3 to 5 ns. The first ff transistor run started that way showed the ring at 4.000866 GHz in its lead-in and a response 1 ps off at its second edge (`build/loop/tr_ff`). Short power-up runs now correct the initial charge until both nodes land within 20 uV of the settled state. Three runs were needed at ff, and the lead-in then read 4.000103 GHz (`build/loop/tr2_ff`).
+- **Power-up charge on the filter.** The supply ramp pulls charge through the ring's control gates and the pumps, and vctrl lands 2.7 mV (tt) to 4.1 mV (ff) above its initial value. The inner node stays put, so the filter then relaxes through R1 over 3 to 5 ns. The first ff transistor run started that way showed the ring at 4.000866 GHz in its open-loop run and a response 1 ps off at its second edge (`build/loop/tr_ff`). Short power-up runs now correct the initial charge until both nodes land within 20 uV of the settled state. Three runs were needed at ff, and the open-loop run then read 4.000103 GHz (`build/loop/tr2_ff`).
 - **Time step of the settling run.** A 4 ps maximum step ran the settling run five times faster than 2 ps, but it moved the held samples by 10 % and the phase after five cycles by 0.65 ps (`build/loop/speed2`, `build/loop/speed4`). The settling run keeps the 2 ps step of the transistor decks and was cut to 8 cycles of settling and a 12-cycle window instead.
 - **Settling run off its intended start.** The reference of the settling run was placed 13 ps plus 6 ps before a p0 rise, on a guessed delay from ref_in to the sampler's lock point. The runs showed first errors of 11.2 ps (tt), 12.4 ps (ss) and 10.2 ps (ff), so the lock point lies 6.6 to 8.8 ps after ref_in, and the guess is now 7.5 ps. At ss the loop (7.5 MHz) then had not settled in 8 cycles: the window's spread was 4.1 ps and the error still moved 0.29 ps a cycle, so `locked` was 0 there (run `signoff sim signoff/krasp.toml loop --corner ss`, first two-run version). The edge-by-edge model follows that run best with about +0.08 fC of net charge per cycle, which at ss, with K_d = 0.395 uA/rad, moves the lock point by a few picoseconds. The settling part is now 12 cycles.
-- **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The lead-in now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the lead-in until the ring is within 0.0005 %.
+- **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The open-loop run now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the open-loop run until the ring is within 0.0005 %.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
