@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
 
-.PHONY: setup test pytest loop loop-whole blocks plots clean
+.PHONY: setup test pytest loop loop-whole blocks crossings plots clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -32,6 +32,15 @@ BLOCKS := bias sampler gm_pump charge_pump pfd divider
 
 blocks: setup
 	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner tt,ss,ff --out build/signoff/blocks
+
+# each block's shortest bench at the crossings of the specification's ranges
+# (signoff/crossings.toml), outside CI; doc/crossings.md records the results
+CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := bias ring sampler gm_pump charge_pump pfd divider loop_behavioural
+
+crossings: setup
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--out build/crossings
 
 # from the run folders that make test leaves
 plots: setup

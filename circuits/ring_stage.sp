@@ -1,14 +1,6 @@
-.subckt ring_stage inp inn outp outn vctrl band0 band1 band2 band3 band4 nbias vdd vss
-* CONTROL CURRENT
-* a mirror and a follower of nbias blend the temperature slope, vctrl adds the fine span
-Nfix pgate nbias vss vss nmos_rvt l=40n nfin=8 ; 16 uA at typical
-Nfollow pgate nbias follow vss nmos_slvt l=40n nfin=24 ; about 16 uA, weaker slope
-rfollow follow vss {16k*res_scale}
-Nvc pgate vctrl tune vss nmos_slvt l=40n nfin=48 ; wide so vgs stays near threshold
-rtune tune vss {10k*res_scale} ; about 25 uA at the top of the range
-Npdio pgate pgate vdd vdd pmos_rvt l=40n nfin=36 ; near 1 uA per fin
-Npmir ngate pgate vdd vdd pmos_rvt l=40n nfin=36
-Nndio ngate ngate vss vss nmos_rvt l=40n nfin=36 ; near 1 uA per fin
+.subckt ring_stage inp inn outp outn ngate pgate band0 band1 band2 band3 band4 vdd vss
+* LEG GATES
+* ngate and pgate come from the shared ring_control
 
 * BAND SELECT
 * static logic at minimum size
@@ -81,8 +73,6 @@ cw_nrail nrail vss {0.15f*cap_scale*wire_scale}
 cw_prail prail vss {0.15f*cap_scale*wire_scale}
 cw_pgate pgate vss {0.15f*cap_scale*wire_scale}
 cw_ngate ngate vss {0.15f*cap_scale*wire_scale}
-cw_tune tune vss {0.15f*cap_scale*wire_scale}
-cw_follow follow vss {0.15f*cap_scale*wire_scale}
 cw_band0_b band0_b vss {0.15f*cap_scale*wire_scale}
 cw_band1_b band1_b vss {0.15f*cap_scale*wire_scale}
 cw_band2_b band2_b vss {0.15f*cap_scale*wire_scale}

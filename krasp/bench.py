@@ -13,6 +13,7 @@ from krasp.spice import SimulationError, corner_from_env
 BENCHES = {
     "ring": ("ring", {}),
     "ring_wire2x": ("ring", {"wire_scale": 2.0}),
+    "phases": ("phases", {}),
     "bias": ("bias", {}),
     "sampler": ("sampler", {}),
     "gm_pump": ("gm_pump", {}),
@@ -23,6 +24,7 @@ BENCHES = {
     "loop_behavioural": ("loop_behavioural", {}),
     "loop_whole": ("loop_whole", {}),
     "model": ("model", {}),
+    "model_wire2x": ("model", {"wire_scale": 2.0}),
     "logic": ("logic", {}),
 }
 

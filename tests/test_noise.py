@@ -166,6 +166,64 @@ def test_output_devices_count_white_noise_by_its_mean_square():
     assert np.allclose(at_output["ring_white"] * omega2, noise.STAGES * 9.0 / 2)
 
 
+def shared_case(amplitudes):
+    """One control element whose all-stage density is amplitudes[snapshot] squared."""
+    f = np.geomspace(1e5, 1e9, 13)
+    devices = {"ninv": True}
+    weights = [[(1.0, 1.0)] * noise.STAGES for _ in amplitudes]
+    spectra, transfers, shared_spectra = {}, {}, {}
+    for snapshot, amplitude in enumerate(amplitudes):
+        for stage in range(noise.STAGES):
+            f_, columns = weighted_run(f, np.zeros(f.size), np.zeros(f.size), devices)
+            columns["onoise_n.xring.xctrl.nvc"] = np.full(f.size, 0.5)
+            columns["onoise_n.xring.xctrl.nvc_1overf"] = np.zeros(f.size)
+            columns["onoise_spectrum"] = np.full(f.size, 0.5)
+            spectra[(snapshot, stage)] = (f, columns)
+        for source in ("vctrl", "vnb"):
+            for node in range(10):
+                transfers[(source, snapshot, node)] = 1.0
+        shared_spectra[snapshot] = (f, {"onoise_n.xring.xctrl.nvc": np.full(f.size, amplitude ** 2),
+                                        "onoise_n.xring.xctrl.nvc_1overf": np.zeros(f.size),
+                                        "onoise_spectrum": np.full(f.size, amplitude ** 2)})
+    bias = (f, {"onoise_spectrum": np.zeros(f.size)})
+    return noise.combine(weights, spectra, transfers, bias, devices, ["nvc"], shared_spectra)
+
+
+def test_shared_control_enters_once_by_its_mean_amplitude():
+    grid, parts, _, _, bound, coverage = shared_case([3.0, 1.0])
+    omega2 = (2 * np.pi * grid) ** 2
+    # no factor of five: the all-stage sum already adds the stages
+    assert np.allclose(parts["ring_white"] * omega2, 2.0 ** 2)
+    assert np.allclose(bound * omega2, (9.0 + 1.0) / 2)
+    # the stage runs hold the control element's share, so the coverage is whole
+    assert coverage == pytest.approx(1.0)
+
+
+def test_shared_control_needs_its_all_stage_runs():
+    f = np.geomspace(1e5, 1e9, 13)
+    weights = [[(1.0, 1.0)] * noise.STAGES]
+    spectra = {(0, stage): weighted_run(f, np.ones(f.size), np.zeros(f.size), {"ninv": True})
+               for stage in range(noise.STAGES)}
+    for stage in range(noise.STAGES):
+        spectra[(0, stage)][1]["onoise_n.xring.xctrl.nvc"] = np.zeros(f.size)
+    transfers = {(source, 0, node): 1.0 for source in ("vctrl", "vnb") for node in range(10)}
+    with pytest.raises(noise.NoiseError, match="all-stage"):
+        noise.combine(weights, spectra, transfers, (f, {"onoise_spectrum": f}), {"ninv": True},
+                      ["nvc"], {})
+
+
+def test_control_elements_are_read(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring_control vctrl nbias ngate pgate vdd vss\n"
+                       "Nvc pgate vctrl tune vss nmos_slvt l=40n nfin=312\n"
+                       "rtune tune vss {1.54k*res_scale}\n"
+                       "cw_tune tune vss 0.15f\n.ends\n")
+    assert noise.control_devices(netlist) == ["nvc", "rtune"]
+    netlist.write_text(".subckt ring_control a b\ncw a b 1f\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.control_devices(netlist)
+
+
 def test_combination_refuses_a_missing_run():
     f = np.geomspace(1e5, 1e9, 13)
     weights = [[(1.0, 1.0)] * noise.STAGES]
@@ -286,7 +344,7 @@ def test_bench_figures_name_both_modes():
 
 def test_stage_elements_are_read_and_marked(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ring_stage inp inn outp outn vctrl nbias vdd vss\n"
+    netlist.write_text(".subckt ring_stage inp inn outp outn ngate pgate vdd vss\n"
                        "Nnbase nrail ngate vss vss nmos_lvt l=40n nfin=120\n"
                        "Nninvp outp inp nrail vss nmos_rvt l=20n nfin=376\n"
                        "Npkeepn outn outp prail vdd pmos_rvt l=20n nfin=141\n"

@@ -206,28 +206,49 @@ def measure_sensitivity(corner, params, wire_scale=1.0, name="kicks"):
 
 # DEVICE NOISE DECK
 
-def stage_devices(netlist):
-    """Noisy elements of one ring_stage, each marked when it drives an output node."""
+def subckt_elements(netlist, cell):
+    """Noisy elements (transistors and resistors) of one subcircuit, with their channel nodes."""
     text = Path(netlist).read_text().lower()
-    match = re.search(r"^\.subckt\s+ring_stage\b.*?^\.ends", text, re.M | re.S)
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S)
     if not match:
-        raise NoiseError(f"{netlist} holds no ring_stage")
-    devices = {}
+        raise NoiseError(f"{netlist} holds no {cell}")
+    elements = {}
     for line in match.group(0).splitlines()[1:]:
         words = line.split()
         if words and words[0][:1] in ("n", "r"):
-            channel = words[1:2] + words[3:4] if words[0].startswith("n") else words[1:3]
-            devices[words[0]] = bool({"outp", "outn"} & set(channel))
+            elements[words[0]] = words[1:2] + words[3:4] if words[0].startswith("n") else words[1:3]
+    return elements
+
+
+def stage_devices(netlist):
+    """Noisy elements of one ring_stage, each marked when it drives an output node."""
+    devices = {name: bool({"outp", "outn"} & set(channel))
+               for name, channel in subckt_elements(netlist, "ring_stage").items()}
     if not any(devices.values()):
         raise NoiseError("no ring_stage element drives outp or outn")
     return devices
 
 
+def control_devices(netlist):
+    """Noisy elements of the ring_control cell that feeds the leg gates of every stage."""
+    devices = list(subckt_elements(netlist, "ring_control"))
+    if not devices:
+        raise NoiseError("ring_control holds no transistor or resistor")
+    return devices
+
+
+def device_vector(device, stage):
+    """Noise vector of a stage's element, or of the shared control cell's for stage None."""
+    where = "xctrl" if stage is None else f"x{stage}"
+    return f"onoise_{device[0]}.xring.{where}.{device}"
+
+
 def vector_names(stage, devices):
-    """Noise vectors of one stage's elements: total, and flicker for transistors."""
+    """Noise vectors of one stage's elements (or of the control cell's for stage None):
+    total, and flicker for transistors."""
     names = []
     for device in devices:
-        full = f"onoise_{device[0]}.xring.x{stage}.{device}"
+        full = device_vector(device, stage)
         names.append(full)
         if device.startswith("n"):
             names.append(full + "_1overf")
@@ -239,12 +260,14 @@ def snapshot_levels(wave, times):
                      for when in times])
 
 
-def noise_deck(corner, params, levels, weights, devices, wire_scale=1.0):
+def noise_deck(corner, params, levels, weights, devices, shared=(), wire_scale=1.0):
     """Ring with every node held at each snapshot's levels.
 
     The noise current into each held node of a stage is weighted by the
     node's sensitivity at that snapshot and summed in a noiseless B source,
-    so the correlation of a stage's two nodes is kept. nbias comes from the
+    so the correlation of a stage's two nodes is kept. The shared control
+    cell's elements reach every stage at once, so a second sum over all ten
+    nodes gives their noise with the stages added coherently. nbias comes from the
     bias cell through a zero-volt source that carries the transfer from
     nbias, and .noise of v(nbias) gives the bias cell's own noise.
     """
@@ -259,15 +282,23 @@ def noise_deck(corner, params, levels, weights, devices, wire_scale=1.0):
         for stage, (weight_a, weight_b) in enumerate(pairs):
             lines.append(f"bw{snapshot}_{stage} w{snapshot}_{stage} 0 v={weight_a:.6e}*i(vh{stage})"
                          f"+{weight_b:.6e}*i(vh{stage + 5})")
+        if shared:
+            lines.append(f"bw{snapshot}_all w{snapshot}_all 0 v="
+                         + "+".join(f"v(w{snapshot}_{stage})" for stage in range(len(pairs))))
     lines += ["", ".option sparse", f".nodeset v(nbias_cell)={NBIAS_GUESS:g}",
               ".control", "set wr_vecnames", "set wr_singlescale"]
     sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1"
     for snapshot, level in enumerate(levels):
         lines += [f"alter vh{k} dc={level[k]:.6f}" for k in range(PHASES)]
         for stage in range(STAGES):
-            vectors = " ".join(vector_names(stage, devices))
+            vectors = " ".join(vector_names(stage, devices) + vector_names(None, shared))
             lines += [f"noise v(w{snapshot}_{stage}) vctrl {sweep}", "setplot noise1",
                       f"wrdata noise_{snapshot}_{stage}.txt {vectors} onoise_spectrum",
+                      "destroy all"]
+        if shared:
+            vectors = " ".join(vector_names(None, shared))
+            lines += [f"noise v(w{snapshot}_all) vctrl {sweep}", "setplot noise1",
+                      f"wrdata noise_{snapshot}_all.txt {vectors} onoise_spectrum",
                       "destroy all"]
         for source in ("vctrl", "vnb"):
             lines += [f"alter @{source}[acmag]=1",
@@ -342,7 +373,7 @@ def log_interpolate(f, grid, values):
     return np.exp(np.interp(np.log(f), np.log(grid), np.log(np.maximum(values, 1e-300))))
 
 
-def combine(weights, spectra, transfers, bias_spectrum, devices):
+def combine(weights, spectra, transfers, bias_spectrum, devices, shared=(), shared_spectra=None):
     """Hajimiri combination of the weighted held-node noise.
 
     spectra[(snapshot, stage)] = (f, {vector: density}) of a stage's
@@ -355,6 +386,13 @@ def combine(weights, spectra, transfers, bias_spectrum, devices):
     does everywhere, so an element is taken to push the phase one way
     wherever it conducts. The bound takes all of it like direct white noise,
     which no sign pattern or bandwidth can exceed.
+
+    shared lists the elements of the control cell that feeds every stage,
+    and shared_spectra[snapshot] = (f, {vector: density}) their noise in the
+    sum of all stages' weighted currents. They enter once, by the square of
+    their mean amplitude over the snapshots, with no factor for the stages,
+    which that sum already holds; their share of each stage's own run counts
+    towards the coverage.
     """
     f = None
     direct, bound, coverage = [], [], []
@@ -375,7 +413,7 @@ def combine(weights, spectra, transfers, bias_spectrum, devices):
             sum_direct = np.zeros_like(f)
             sum_all = np.zeros_like(f)
             for device, drives_output in devices.items():
-                name = f"onoise_{device[0]}.xring.x{stage}.{device}"
+                name = device_vector(device, stage)
                 total = columns[name]
                 flicker = (np.minimum(columns[name + "_1overf"], total) if device.startswith("n")
                            else np.zeros_like(f))
@@ -386,12 +424,14 @@ def combine(weights, spectra, transfers, bias_spectrum, devices):
                     white_amplitude.setdefault(device, []).append(np.sqrt(white))
                 amplitude.setdefault(device, []).append(np.sqrt(flicker))
                 sum_all += total
+            sum_shared = sum((columns[device_vector(device, None)] for device in shared),
+                             np.zeros_like(f))
             for source in gains:
                 gains[source].append(weight_a * transfers[(source, snapshot, stage)]
                                      + weight_b * transfers[(source, snapshot, stage + 5)])
             through_bias = gains["vnb"][-1] ** 2 * bias_columns["onoise_spectrum"]
             others = columns["onoise_spectrum"] - through_bias
-            coverage.append(np.median(sum_all / np.maximum(others, 1e-300)))
+            coverage.append(np.median((sum_all + sum_shared) / np.maximum(others, 1e-300)))
             direct.append(sum_direct)
             bound.append(sum_all)
     if f is None:
@@ -402,6 +442,11 @@ def combine(weights, spectra, transfers, bias_spectrum, devices):
     rate_white = STAGES * (np.mean(direct, axis=0) + through_gates)
     rate_flicker = STAGES * sum(np.mean(values, axis=0) ** 2 for values in amplitude.values())
     rate_bound = STAGES * np.mean(bound, axis=0)
+    if shared:
+        white, flicker, total = shared_rates(f, weights, shared, shared_spectra)
+        rate_white = rate_white + white
+        rate_flicker = rate_flicker + flicker
+        rate_bound = rate_bound + total
     k_vctrl = STAGES * float(np.mean(gains["vctrl"])) / (2 * np.pi)
     k_nbias = STAGES * float(np.mean(gains["vnb"])) / (2 * np.pi)
     omega2 = (2 * np.pi * f) ** 2
@@ -409,6 +454,31 @@ def combine(weights, spectra, transfers, bias_spectrum, devices):
     s_phi = {"ring_white": rate_white / omega2, "ring_flicker": rate_flicker / omega2,
              "ring_bias": rate_bias / omega2}
     return f, s_phi, k_vctrl, k_nbias, rate_bound / omega2, float(np.median(coverage))
+
+
+def shared_rates(f, weights, shared, shared_spectra):
+    """White, flicker and bound rates of the control cell's elements from the all-stage sums."""
+    white_amplitude, flicker_amplitude, totals = {}, {}, []
+    for snapshot in range(len(weights)):
+        try:
+            grid, columns = shared_spectra[snapshot]
+        except (KeyError, TypeError) as exc:
+            raise NoiseError(f"all-stage noise run {snapshot} is missing") from exc
+        if grid.shape != f.shape or not np.allclose(grid, f):
+            raise NoiseError("the all-stage noise runs use another frequency grid")
+        snapshot_total = np.zeros_like(f)
+        for device in shared:
+            name = device_vector(device, None)
+            total = columns[name]
+            flicker = (np.minimum(columns[name + "_1overf"], total) if device.startswith("n")
+                       else np.zeros_like(f))
+            white_amplitude.setdefault(device, []).append(np.sqrt(total - flicker))
+            flicker_amplitude.setdefault(device, []).append(np.sqrt(flicker))
+            snapshot_total += total
+        totals.append(snapshot_total)
+    white = sum(np.mean(values, axis=0) ** 2 for values in white_amplitude.values())
+    flicker = sum(np.mean(values, axis=0) ** 2 for values in flicker_amplitude.values())
+    return white, flicker, np.mean(totals, axis=0)
 
 
 # FREE-RUNNING RING
@@ -435,7 +505,8 @@ def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
 
     weights = node_weights(sensitivity, phases)
     devices = stage_devices(corner.netlist)
-    deck = noise_deck(corner, params, levels, weights, devices, wire_scale)
+    shared = control_devices(corner.netlist)
+    deck = noise_deck(corner, params, levels, weights, devices, shared, wire_scale)
     expect = [f"g_{source}_{snapshot}_{k}" for source in ("vctrl", "vnb")
               for snapshot in range(SNAPSHOTS) for k in range(PHASES)]
     result = spice.run(corner, "ring_noise", deck, expect=expect)
@@ -444,9 +515,11 @@ def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
     transfers = {(source, snapshot, k): result.values[f"g_{source}_{snapshot}_{k}"]
                  for source in ("vctrl", "vnb") for snapshot in range(SNAPSHOTS)
                  for k in range(PHASES)}
+    shared_spectra = {snapshot: read_spectra(result.folder / f"noise_{snapshot}_all.txt")
+                      for snapshot in range(SNAPSHOTS)}
     bias = read_spectra(result.folder / "bias_noise.txt")
     f, s_phi, k_vctrl, k_nbias, bound, coverage = combine(weights, spectra, transfers, bias,
-                                                          devices)
+                                                          devices, shared, shared_spectra)
     ring = RingNoise(f, s_phi, sensitivity, k_vctrl, k_nbias, bound, coverage, scatter,
                      children_cpu() - started, str(result.folder.parent))
     check_ring(ring, params)

@@ -4,15 +4,17 @@ The ring is five pseudo-differential stages connected straight, so each single-e
 
 ## Control current
 
-Every stage builds its own leg gate voltages. Three currents are summed into a pmos diode (pgate) and mirrored once more into an nmos diode (ngate).
+One control cell, ring_control, builds the leg gate voltages of all five stages. Three currents are summed into a pmos diode (pgate) and mirrored once more into an nmos diode (ngate); both nodes run to every stage, where the band muxes pass them to the legs. A mirror in every stage, as in the first ring, put each stage's own mismatch into its delay and so into the phase spacing (see the phases notes).
 
 | Share | Device | Typical current | Temperature slope |
 |---|---|---|---|
-| bias mirror | nmos_rvt on nbias | 16 uA | that of the constant-gm bias, about +75 % from -40 to 125 °C |
-| bias follower | nmos_slvt on nbias over 16 kOhm | about 16 uA | small |
-| fine tuning | nmos_slvt on vctrl over 10 kOhm | 0 to 25 uA over the control range | small |
+| bias mirror | nmos_rvt on nbias | about 100 uA | that of the constant-gm bias, about +75 % from -40 to 125 °C |
+| bias follower | nmos_slvt on nbias over 2.46 kOhm | about 100 uA | small |
+| fine tuning | nmos_slvt on vctrl over 1.54 kOhm | 0 to 160 uA over the control range | small |
 
-Both diodes are rvt and run near 1 uA per fin, while the legs are lvt. The two bias shares set the frequency drift at fixed codes, and their split was chosen for a drift near zero at tt.
+The cell's devices are five stages' worth scaled by 1.3: with the gates shared, each stage's rails couple into the gates of the others, and the ring lost about 15 % of its frequency at a fixed code until the currents were raised.
+
+Both diodes are rvt and run near 1.3 uA per fin, while the legs are lvt. The two bias shares set the frequency drift at fixed codes, and their split was chosen for a drift near zero at tt.
 
 - Frequency rises with vctrl. vctrl only drives gates, so it draws no DC current from the loop filter.
 - We run the diodes at 30 uA and more because the rails couple into the leg gates. At 10 uA the leg gates rippled by 30 mV at the ring frequency and took several hundred picoseconds to follow a vctrl step.
@@ -27,9 +29,10 @@ A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are swit
 |---|---|---|
 | inp, inn | in | previous stage's outp and outn |
 | outp, outn | out | this stage's outputs, outp driven from inp |
-| vctrl | in | fine tuning, 0.2 V to VDD - 0.2 V |
+| ngate, pgate | in | leg gate voltages from ring_control |
 | band0..band4 | in | band code, static CMOS levels |
-| nbias | in | bias gate node of the constant-gm reference |
+
+The ring itself (ring.sp) takes vctrl (fine tuning, 0.2 V to VDD - 0.2 V), band0..band4 and nbias (bias gate node of the constant-gm reference), and holds ring_control and the five stages.
 
 With a_k = outp and b_k = outn of stage k, the ring ports are named in the order of their rising edges, 25 ps apart at 4 GHz.
 

@@ -1,0 +1,23 @@
+# Phase spacing under mismatch
+
+The ten phases reach the lanes through a tap buffer (to the sampler and divider) and a phase buffer (to the lane's interpolators, 200 um of route and four inputs) on every ring node. With no trim, the spacing of the buffered phases carries the mismatch of the ring stages, the ring's control, and the phase buffers.
+
+## Bench
+
+The phases bench (`krasp/benches/phases.py`) runs the bias cell, the ring, all ten tap and phase buffers and ten full lane loads (`benches/lane_load.sp`, four interpolator inputs each) over 30 seeds, 1 to 30. Every transistor of every instance gets its own `delvtrand`, drawn at sigma = 25 mV / sqrt(nfin) by numpy's default generator seeded by the seed number (`krasp/mismatch.py` makes a copy of each subcircuit per instance).
+
+- The bias cell's mismatch moves the ring by up to about 15 %, so each seed has its own band. The bench measures the seed's ring in the band that holds 4.0 GHz without mismatch, scales the band table of the ring without mismatch by that ratio, and keeps the band nearest 4.0 GHz at vctrl = VDD/2, as the sequencer's band search does.
+- A three-point tuning run (VDD/2 and 0.1 V either side) in that band gives vctrl for 4.0 GHz; the spacing run then holds vctrl fixed, and vctrl is corrected along the band's slope until the ring is within 0.2 % of 4.0 GHz (0.05 ps on a spacing), at most three runs.
+- The spacing run settles 0.8 ns and measures four cycles. The spacings are those of adjacent rising edges of the phase buffers' outputs at VDD/2, ph0 to ph1, ..., ph9 to the next ph0. A missing, extra or swapped edge fails the run (`krasp/phasemeas.py`).
+- spacing_error_ps is the largest deviation of any spacing from 25 ps over all seeds. The mean and sigma are those of the seeds' spacings, each averaged over its four cycles. The duty-cycle error is the largest of any buffered phase's high time over its period, less 50 %.
+
+## Design notes
+
+- The first ring built its leg gate voltages in every stage, from a mirror of nbias and the vctrl follower. One seed alone gave 4.3 ps of spacing error at tt (probe decks of the phases circuit at tt, schematic). Applying the mismatch to one group of devices at a time showed the stage's own control mirror at about 2.5 ps rms a spacing, the phase buffers' 8-fin input pair at about 1 ps, the drive legs at 0.7 ps, and the bias cell at nothing on the spacing (up to 10 % on the frequency). A stage's control mirror sets its current, and so its delay, directly. We moved the control into one cell, ring_control, whose mismatch moves all five stages alike.
+- With the gates shared, each stage's rail switching couples into the gates of the other four through the legs' gate capacitance. At a fixed code the ring lost about 15 % of its frequency (band 13 at 0.35 V at tt: 4.01 GHz before, 3.42 GHz after, probe decks, schematic). Raising the control currents 1.3 times won back most of it (3.90 GHz); the 32-fin phase buffers then took it to 3.75 GHz, and the band search moves 4.0 GHz up by two bands at tt.
+- The phase buffers' input and output pairs went from 8 and 16 fins to 32 fins each. With the shared control, seeds 1 to 4 at tt gave 2.63 ps worst and 1.07 ps sigma a spacing (probe decks, schematic). The drive legs then set most of it (seed 4: legs 1.9 ps, phase buffers 0.9 ps, stage inverters 0.6 ps).
+- A spacing run of a seed first drifted by up to 1 % against the tuning run's vctrl, because the three-point run was read while the control nodes were still settling. The bench reads the tuning points after 0.35 ns (0.45 ns for the first) and corrects vctrl by the measured miss, which brings every seed within 0.2 % in one or two runs.
+
+## Results
+
+Schematic, phases bench (`signoff sim signoff/krasp.toml phases --corner CORNER`); the figures of the clean-clone CI run are in the README.
