@@ -16,15 +16,24 @@ HIGH = 0.8e-9
 FIRST = 0.2e-9         # earlier clock edge inside a slot
 LAG_CODES = (0, 3, 15) # dn side checked at both ends and the pull-in code
 SPEED = {"tt": 1.0, "ss": 1.45, "ff": 0.65}  # zone against tt, roughly
+ZONE_CAPS_FF = (1.0, 1.55, 3.6, 9.6)  # cu0 to cu3 of the dead-zone line in pfd.sp
 
 OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
+
+
+def expected_zone(code, process="tt"):
+    """Zone of a code at the corner, roughly: 17 ps plus 28 ps for every fF
+    of ramp capacitor the code switches in at tt (a fit to the pfd bench's
+    codes), scaled by the corner's speed."""
+    farads = sum(weight for bit, weight in enumerate(ZONE_CAPS_FF) if code >> bit & 1)
+    return (17e-12 + 28e-12 * farads) * SPEED.get(process, 1.45)
 
 
 def offset(code, process="tt"):
     """An offset 150 ps beyond the expected zone at this corner. The gated width
     grows a little slower than the offset far beyond the zone, so every code
     is measured at about the same distance from its edge."""
-    return 150e-12 + (10e-12 + 30e-12 * code) * SPEED.get(process, 1.45)
+    return 150e-12 + expected_zone(code, process)
 
 
 class Schedule:

@@ -77,4 +77,5 @@ The guard code's largest capacitor (cu3 and cd3) was then widened from 7.6 to 9.
 - **Short windows.** A 0.3 ns window at band 0 holds only seven rising edges of the ten phases, and the ring bench's check asks for eight. The fit accepts six, since the edges are merged from all phases and fitted by a line.
 - **PFD runs at ff.** With a 2 ps maximum step, the PFD runs at ff stopped with "timestep too small" (reported at dz0) in the middle of an up pulse, with the old and the new PFD alike and with or without the pump. A 1 ps step runs through, so a failed PFD run is repeated at 1 ps. This costs about 100 CPU seconds at ff.
 - **Offset too close to the zone.** The first RC trial was measured with the old offsets, which put code 15 only 20 ps beyond its zone. The gated pulses were then too short to grow one for one with the offset, and the steps came out between 30 and 54 ps. The pfd bench's offset now assumes 10 ps plus 30 ps per code at tt, scaled by 1.45 at ss and 0.65 at ff, which keeps every code 110 to 215 ps beyond its zone.
+- **Offset stale after the guard capacitor grew.** The 30 ps a code of that rule counts code 8 as eight units, but cu3 has been 9.6 fF since the guard code was widened, so at ss code 9 (490 ps zone) was measured only 66 ps beyond its zone. With every wire load doubled the zone grew past that margin and the model_wire2x fit at ss stopped with no gated pulse in code 9's slot (`build/work/model_ss`, schematic). The expected zone is now 17 ps plus 28 ps per fF of switched ramp capacitor at tt, scaled as before, which puts every code of the 1x ss fit 115 to 180 ps beyond its zone.
 - **Lean detector run.** The detector runs at 1.4 CPU seconds per simulated nanosecond, and every point costs a whole 4 ns reference period. We fitted both the sampler and the pump from one sweep of 19 delays with the real pump on the hold nodes, instead of the 32-point sampler sweep and the three 14-point pump sweeps of the benches.
