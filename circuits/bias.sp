@@ -30,17 +30,21 @@ Npboff pbias en vdd vdd pmos_rvt l=20n nfin=1
 
 * OUTPUT DIODES
 * kit-sized consumer references
-Npout nbraw pgate vdd vdd pmos_slvt l=40n nfin=4 ; twice the core branch
-Nnbias nbraw nbraw vss vss nmos_rvt l=40n nfin=5
+* Four times the core branch: this current also slews the 20 pF filter at start-up,
+* which at twice the branch took 3 us at ss, -40 C. The diode doubles with it, so
+* nbias keeps its voltage.
+Npout nbraw pgate vdd vdd pmos_slvt l=40n nfin=8
+Nnbias nbraw nbraw vss vss nmos_rvt l=40n nfin=10
 
 * NBIAS FILTER
 * The core's white noise on nbias (about 31 nV/rtHz) set the ring's phase
 * noise, since the legs move 12.5 GHz/V with nbias. 5 kOhm and 20 pF, with the
 * diode's own 1/gm of about 6 kOhm, low-pass it at about 0.7 MHz, well below
 * the loop bandwidth (7.5 MHz at ss). 10 pF left the sub-sampling jitter at
-* 4.4 ps at ss. tau is about 220 ns, so the probe current settles to 1 % in
-* about 1.6 us at tt and 2.1 us at ss, inside the sequencer's 640-cycle BIAS
-* state. nbias carries only gate current, so R drops no DC.
+* 4.4 ps at ss. The start-up slews the capacitor, then tau is about 220 ns: the
+* probe current settles to 1 % in 1.1 us at tt, 1.45 us at ss and 1.8 us at ss,
+* -40 C, inside the sequencer's 640-cycle BIAS state (2.56 us). nbias carries
+* only gate current, so R drops no DC.
 Rfilt nbraw nbias {5k*res_scale}
 Cfilt nbias vss {20p*cap_scale} ; a MOS capacitor in layout
 Nnout pbias ngate vss vss nmos_slvt l=40n nfin=4 ; twice the core branch

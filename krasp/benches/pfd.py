@@ -16,24 +16,32 @@ HIGH = 0.8e-9
 FIRST = 0.2e-9         # earlier clock edge inside a slot
 LAG_CODES = (0, 3, 15) # dn side checked at both ends and the pull-in code
 SPEED = {"tt": 1.0, "ss": 1.45, "ff": 0.65}  # zone against tt, roughly
+STANDARD_RC = {"tt": 1.0, "ss": 1.44, "ff": 0.64}  # res_scale * cap_scale of tt, ss, ff
 ZONE_CAPS_FF = (1.0, 1.55, 3.6, 9.6)  # cu0 to cu3 of the dead-zone line in pfd.sp
 
 OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
 
 
-def expected_zone(code, process="tt"):
-    """Zone of a code at the corner, roughly: 17 ps plus 28 ps for every fF
-    of ramp capacitor the code switches in at tt (a fit to the pfd bench's
-    codes), scaled by the corner's speed."""
+def zone_scale(corner):
+    """Zone against tt: the process's own factor, moved by the corner's RC product
+    against the passives of its standard corner (the crossings pair each process
+    with the opposite spread, and the ramp is an RC)."""
+    speed = SPEED.get(corner.process, 1.45)
+    return speed * corner.res_scale * corner.cap_scale / STANDARD_RC.get(corner.process, 1.0)
+
+
+def expected_zone(code, scale=1.0):
+    """Zone of a code, roughly: 17 ps plus 28 ps for every fF of ramp capacitor
+    the code switches in at tt (a fit to the pfd bench's codes), times scale."""
     farads = sum(weight for bit, weight in enumerate(ZONE_CAPS_FF) if code >> bit & 1)
-    return (17e-12 + 28e-12 * farads) * SPEED.get(process, 1.45)
+    return (17e-12 + 28e-12 * farads) * scale
 
 
-def offset(code, process="tt"):
+def offset(code, scale=1.0):
     """An offset 150 ps beyond the expected zone at this corner. The gated width
     grows a little slower than the offset far beyond the zone, so every code
     is measured at about the same distance from its edge."""
-    return 150e-12 + expected_zone(code, process)
+    return 150e-12 + expected_zone(code, scale)
 
 
 class Schedule:
@@ -141,24 +149,24 @@ def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
     return "\n".join(lines)
 
 
-def first_schedule(process):
+def first_schedule(scale):
     schedule = Schedule()
     for index in range(3):
         schedule.add(PERIOD, 0.0, 15, False, "fallback" if index else "warm")
     for code in range(8):
-        schedule.add(None, offset(code, process), code, True, "ahead")
+        schedule.add(None, offset(code, scale), code, True, "ahead")
         if code in LAG_CODES:
-            schedule.add(None, -offset(code, process), code, True, "behind")
+            schedule.add(None, -offset(code, scale), code, True, "behind")
     return schedule
 
 
-def second_schedule(process):
+def second_schedule(scale):
     schedule = Schedule()
     schedule.add(PERIOD, 0.0, 8, False, "warm")
     for code in range(8, 16):
-        schedule.add(None, offset(code, process), code, True, "ahead")
+        schedule.add(None, offset(code, scale), code, True, "ahead")
         if code in LAG_CODES:
-            schedule.add(None, -offset(code, process), code, True, "behind")
+            schedule.add(None, -offset(code, scale), code, True, "behind")
     schedule.add(None, INSIDE, 15, True, "inside ahead")
     schedule.add(None, -INSIDE, 15, True, "inside behind")
     return schedule
@@ -192,7 +200,8 @@ def evaluate(wave, schedule, level):
 
 
 def run(corner, **options):
-    schedules = [first_schedule(corner.process), second_schedule(corner.process)]
+    scale = zone_scale(corner)
+    schedules = [first_schedule(scale), second_schedule(scale)]
     jobs = [(f"pfd_{index}", deck(corner, schedule), [])
             for index, schedule in enumerate(schedules)]
     results = spice.run_many(corner, jobs)

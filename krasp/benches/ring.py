@@ -33,6 +33,10 @@ POWER_START = 1.0e-9
 BIAS_GUESSES = (0.38, 0.36, 0.40, 0.34)
 
 PHASE_NODES = [f"p{index}" for index in range(ringfit.PHASES)]
+# Band 0 at 0.2 V runs near 1.6 GHz at ss, -40 C and at ff, -40 C with the high passive
+# spread, which leaves 7 edges in the first 0.45 ns window; the edges are merged from all
+# phases and fitted by a line, so six are enough, as in the model's ring fit.
+MIN_EDGES = 6
 
 
 def control_points(vdd):
@@ -121,7 +125,8 @@ def curve_from(result, vdd):
     wave = result.wave("wave.txt")
     phases = [wave[f"v({node})"] for node in PHASE_NODES]
     try:
-        return np.array([ringfit.ring_frequency(wave["time"], phases, vdd / 2, start, stop) / 1e9
+        return np.array([ringfit.ring_frequency(wave["time"], phases, vdd / 2, start, stop,
+                                                 MIN_EDGES) / 1e9
                          for start, stop in windows()])
     except MeasurementError as exc:
         raise SimulationError(f"{result.name}: {exc}") from exc

@@ -299,7 +299,7 @@ def detector_figures(results, vdd):
 
 # HELPER PATH
 
-def pfd_schedules(process):
+def pfd_schedules(scale):
     """Two runs: fallback cycles and the low codes, then the high codes."""
     first = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
     first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "warm")
@@ -308,9 +308,9 @@ def pfd_schedules(process):
     second.add(None, 0.0, PFD_SPLIT, False, "warm")
     for code in range(DZ_CODES):
         schedule = first if code < PFD_SPLIT else second
-        schedule.add(None, pfd.offset(code, process), code, True, "ahead")
+        schedule.add(None, pfd.offset(code, scale), code, True, "ahead")
         if code in LAG_CODES:
-            schedule.add(None, -pfd.offset(code, process), code, True, "behind")
+            schedule.add(None, -pfd.offset(code, scale), code, True, "behind")
     return [first, second]
 
 
@@ -326,7 +326,7 @@ def _pfd_run(corner, name, schedule, pump_level, wire_scale):
 
 def _submit_helper(runs, corner, wire_scale):
     pump_level = corner.vdd / 2
-    schedules = pfd_schedules(corner.process)
+    schedules = pfd_schedules(pfd.zone_scale(corner))
     pfd_runs = [runs.call("helper", _pfd_run, f"pfd{index}", schedule, pump_level, wire_scale)
                 for index, schedule in enumerate(schedules)]
     points = charge_pump.control_points(corner.vdd)
