@@ -38,14 +38,14 @@ Nnbias nbraw nbraw vss vss nmos_rvt l=40n nfin=10
 
 * NBIAS FILTER
 * The core's white noise on nbias (about 31 nV/rtHz) set the ring's phase
-* noise, since the legs move 12.5 GHz/V with nbias. 5 kOhm and 20 pF, with the
-* diode's own 1/gm of about 6 kOhm, low-pass it at about 0.7 MHz, well below
-* the loop bandwidth (7.5 MHz at ss). 10 pF left the sub-sampling jitter at
-* 4.4 ps at ss. The start-up slews the capacitor, then tau is about 220 ns: the
-* probe current settles to 1 % in 1.1 us at tt, 1.45 us at ss and 1.8 us at ss,
-* -40 C, inside the sequencer's 640-cycle BIAS state (2.56 us). nbias carries
+* noise, since the legs move 12.5 GHz/V with nbias. 8 kOhm and 20 pF, with the
+* diode's own 1/gm of about 3 kOhm, low-pass it at about 0.7 MHz, well below
+* the loop bandwidth. 10 pF left the sub-sampling jitter at 4.4 ps at ss, and
+* 5 kOhm with the doubled diode raised the ring's bias noise by 1.6 dB. The
+* start-up slews the capacitor, then tau is about 220 ns; the whole stays inside
+* the sequencer's 640-cycle BIAS state (2.56 us) down to ss, -40 C. nbias carries
 * only gate current, so R drops no DC.
-Rfilt nbraw nbias {5k*res_scale}
+Rfilt nbraw nbias {8k*res_scale}
 Cfilt nbias vss {20p*cap_scale} ; a MOS capacitor in layout
 Nnout pbias ngate vss vss nmos_slvt l=40n nfin=4 ; twice the core branch
 Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=5

@@ -37,7 +37,9 @@ T_OUT = 1 / F_OUT
 NOMINAL_SPACING = T_OUT / phasemeas.PHASES
 BANDS = 32
 STEP = "2p"
-NBIAS_GUESS = 0.38
+# The operating point fails now and then at ff, -40 C (seed 4 stopped with "timestep too
+# small" at xbias.enb), as in the ring bench; a failed run is repeated with the next guess.
+NBIAS_GUESSES = (0.38, 0.36, 0.40, 0.34)
 
 # band table of the ring without mismatch: bands stepped in one run at vctrl = VDD/2
 TABLE_RUNS = 4
@@ -103,7 +105,7 @@ def source(levels, first, hold):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(corner, cells, seed, bands, vctrl, stop, record):
+def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0]):
     """bands: one code, or a list stepped like the table's staircase; vctrl: a level or a list."""
     instances, definitions = names(cells, seed)
     vdd = corner.vdd
@@ -111,7 +113,7 @@ def deck(corner, cells, seed, bands, vctrl, stop, record):
              preamble(corner, includes=["ring.sp", "benches/lane_load.sp"])]
     if definitions:
         lines += ["", "* PER-INSTANCE COPIES WITH DELVTRAND", definitions]
-    lines += ["", ".option method=trap", f".nodeset v(nbias)={NBIAS_GUESS:g}", "",
+    lines += ["", ".option method=trap", f".nodeset v(nbias)={guess:g}", "",
               "* SUPPLIES", f"vring vdd_ring 0 {vdd:g}", f"vbuf vdd_buf 0 {vdd:g}",
               f"vlane vdd_lane 0 {vdd:g}", "",
               "* RING AND BIAS",
@@ -139,6 +141,16 @@ def deck(corner, cells, seed, bands, vctrl, stop, record):
     lines += ["", f".ic {start}", "", ".control", f"tran {STEP} {stop:.6g} 0 {STEP}",
               *wrdata_lines("wave.txt", [f"v({node})" for node in record]), ".endc", ".end"]
     return "\n".join(lines)
+
+
+def run_guessed(corner, name, *args):
+    """Run deck(corner, *args), trying the next bias guess after a failed run."""
+    for guess in NBIAS_GUESSES:
+        try:
+            return spice.run(corner, name, deck(corner, *args, guess=guess))
+        except SimulationError as exc:
+            failure = exc
+    raise failure
 
 
 def frequencies(result, vdd, spans, min_edges=8):
@@ -171,10 +183,12 @@ def band_table(corner, cells):
     groups = [list(range(start, start + per_run)) for start in range(0, BANDS, per_run)]
     stop = TABLE_FIRST + TABLE_HOLD * (per_run - 1)
     spans = staircase_spans(per_run, TABLE_FIRST, TABLE_HOLD, TABLE_START_SETTLE, TABLE_SETTLE)
-    jobs = [(f"table_{group[0]:02d}", deck(corner, cells, None, group, corner.vdd / 2, stop,
-                                          PHASE_NODES), ()) for group in groups]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_guessed, corner, f"table_{group[0]:02d}", cells, None, group,
+                               corner.vdd / 2, stop, PHASE_NODES) for group in groups]
+        results = [future.result() for future in futures]
     table = {}
-    for group, result in zip(groups, spice.run_many(corner, jobs)):
+    for group, result in zip(groups, results):
         table.update(zip(group, frequencies(result, corner.vdd, spans, TABLE_EDGES)))
     return table
 
@@ -198,8 +212,8 @@ def tune(corner, cells, seed, band, tag):
     stop = TUNE_FIRST + TUNE_HOLD * (len(levels) - 1)
     spans = staircase_spans(len(levels), TUNE_FIRST, TUNE_HOLD, SHORT_SETTLE, TUNE_SETTLE)
     for attempt in range(TUNE_RUNS):
-        result = spice.run(corner, f"{tag}_tune_b{band:02d}",
-                           deck(corner, cells, seed, band, levels, stop, PHASE_NODES))
+        result = run_guessed(corner, f"{tag}_tune_b{band:02d}",
+                             cells, seed, band, levels, stop, PHASE_NODES)
         freq = np.array(frequencies(result, corner.vdd, spans))
         if freq[0] <= F_OUT <= freq[-1]:
             try:
@@ -233,9 +247,8 @@ def spacing(corner, cells, seed, tuned, tag):
     vctrl = tuned.vctrl
     stop = SETTLE + HOLD
     for attempt in range(SPACING_RUNS):
-        result = spice.run(corner, f"{tag}_spacing{attempt}",
-                           deck(corner, cells, seed, tuned.band, vctrl, stop,
-                                PHASE_NODES + OUT_NODES))
+        result = run_guessed(corner, f"{tag}_spacing{attempt}",
+                             cells, seed, tuned.band, vctrl, stop, PHASE_NODES + OUT_NODES)
         wave = result.wave()
         frequency = frequencies(result, corner.vdd, [(SETTLE, stop)])[0]
         miss = frequency / F_OUT - 1
@@ -258,9 +271,8 @@ def spacing(corner, cells, seed, tuned, tag):
 
 def one_seed(corner, cells, table, nominal_band, seed):
     tag = f"seed{seed:02d}"
-    short = spice.run(corner, f"{tag}_short",
-                      deck(corner, cells, seed, nominal_band, corner.vdd / 2, SHORT_RUN,
-                           PHASE_NODES))
+    short = run_guessed(corner, f"{tag}_short",
+                        cells, seed, nominal_band, corner.vdd / 2, SHORT_RUN, PHASE_NODES)
     scale = frequencies(short, corner.vdd, [(SHORT_SETTLE, SHORT_RUN)])[0] / table[nominal_band]
     band = search_band(table, scale)
     tuned = tune(corner, cells, seed, band, tag)

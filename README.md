@@ -144,10 +144,11 @@ Running it
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, then `signoff run signoff/krasp.toml` (ring and ring_wire2x, model and loop at tt, ss and ff, logic at tt) |
+| `make test` | the test command: pytest, then `signoff run signoff/krasp.toml` (ring, ring_wire2x, phases, model, model_wire2x and loop at tt, ss and ff, logic at tt) |
 | `make loop` | the closed loop at the typical corner (settling run and ten transistor cycles), which prints `locked`, `spur_dbc`, `power_mw` and `model_error_pct` |
 | `make loop-whole` | the whole transistor loop in one run at tt (about 40 minutes on one thread, outside CI) |
 | `make blocks` | the block benches (bias, sampler, gm_pump, charge_pump, pfd, divider) at every corner, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C and 0.665 V, each process with the opposite passive spread), outside CI; `doc/crossings.md` holds the results |
 | `make plots` | the plots above, from the run folders that `make test` leaves |
 
 `make setup` installs the Python packages (numpy, scipy, numba, cocotb, pytest, matplotlib). The machine must also have ngspice 45 with OSDI support, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN, and `signoff/pending` lists every figure that is not met yet and every part that is not built.

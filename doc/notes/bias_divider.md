@@ -2,12 +2,12 @@
 
 ## Bias
 
-The bias is a beta multiplier. Two slvt diodes (2 fins each, l=40n) and a 4:1 nmos pair with a source resistor set the core current to about 5 uA per branch. The core uses slvt devices because a stacked pair of rvt diodes needs close to 0.78 V at 10 uA (schematic probe at tt), above the 0.665 V supply. Two output legs copy twice the core current into the kit-sized diodes that define the consumer nodes:
+The bias is a beta multiplier. Two slvt diodes (2 fins each, l=40n) and a 4:1 nmos pair with a source resistor set the core current to about 5 uA per branch. The core uses slvt devices because a stacked pair of rvt diodes needs close to 0.78 V at 10 uA (schematic probe at tt), above the 0.665 V supply. Two output legs copy the core current into the diodes that define the consumer nodes, four times a branch into the nbias diode and twice into the pbias diode:
 
 | Port | Direction | Meaning |
 |---|---|---|
 | en | in | high turns the bias on |
-| nbias | out | gate-drain of a diode nmos_rvt l=40n nfin=5 carrying 10 uA at tt (about 0.38 V) |
+| nbias | out | gate-drain of a diode nmos_rvt l=40n nfin=10 carrying 20 uA at tt (about 0.38 V), through an 8 kOhm and 20 pF low-pass |
 | pbias | out | gate-drain of a diode pmos_rvt l=40n nfin=5 to vdd carrying 10 uA at tt (about vdd - 0.40 V) |
 | vdd, vss | supply | |
 
@@ -19,13 +19,15 @@ A start-up leg watches ngate. While the core is off, a skewed inverter (weak rvt
 
 ### Results
 
-Schematic, bias testbench (`signoff sim signoff/krasp.toml bias --corner CORNER`):
+Schematic, bias testbench (`signoff sim signoff/krasp.toml bias --corner tt,ss,ff`, run folder `build/work/bias_std2`, with the nbias filter and the doubled output leg):
 
 | Corner | bias_current_ua | bias_settle_ns | bias_tc_pct | bias_power_uw |
 |---|---|---|---|---|
-| tt | 10.02 | 0.28 | 61.1 | 23.2 |
-| ss | 11.03 | 0.29 | 42.6 | 23.8 |
-| ff | 10.05 | 0.24 | 80.9 | 25.9 |
+| tt | 10.02 | 1455 | 61.1 | 30.2 |
+| ss | 11.03 | 1932 | 42.6 | 31.1 |
+| ff | 10.05 | 988 | 80.9 | 33.2 |
+
+The crossings are in `doc/crossings.md`.
 
 The current is read from a probe copy of the nbias diode (same device, drain held at the nbias voltage by a source on its own supply), so it equals the diode current. The testbench also hangs 48 fins of nmos_rvt and 16 fins of pmos_rvt on the outputs to stand for the consumers. Settling counts from the en edge to the last time the probe current is outside 1% of its final value. bias_tc_pct is the change from -40 °C to 125 °C at the corner's process and supply, in percent of the current at the corner's temperature.
 
@@ -95,3 +97,5 @@ The toggle flop has wide margin at both ends. In fixed-frequency probe runs (sch
 - A four-stage chain at ff/-40 °C still found no operating point with the header's 1e12 shunt, with or without .ic, because the floating stack nodes leak too little at -40 °C. With the .ic of each of the 16 states, 7 states failed at ff. The divider decks raise the shunt conductance to 1e-10 S (`.option rshunt=1e10`), and then every state starts at every corner. At 70 pA per node this leaves every dynamic hold intact. Any deck that holds the divider at ff needs the same option.
 - We tried a weak nmos keeper that holds precharge low while clk is high and store is high. It races the store node at the rising edge, and the divider stopped dividing, so we removed it.
 - An ss run at the bottom frequency stopped with "timestep too small" at a clock edge, reported at the supply branch, while the same circuit with vss tied to node 0 ran through. The divider and ring decks therefore tie vss to node 0 rather than through a 0 V source.
+- **Slow start at ss, -40 °C.** The first crossings run (`make crossings`, `build/crossings`) stopped the bias bench at ss, -40 °C and at ff, -40 °C with the high passive spread: the probe current was still 1.3 % below its operating point at 3 us. The core starts in 25 ns, but the output leg (twice a branch, 6 uA there) slews the 24 pF filter capacitor at 0.26 V/us, and nbias needs 0.37 V. The probe settled to 1 % at about 2.9 us, after the sequencer's 640-cycle BIAS state (2.56 us). The output leg and its diode doubled (8 and 10 fins) so that nbias keeps its voltage, which halves the slew time: 1.78 us at ss, -40 °C (`build/work/bias_x`).
+- **Bias noise after the doubled diode.** With the doubled diode its 1/gm fell from about 6 to 3 kOhm, the filter's corner rose, and the ring's bias noise at ss with doubled wires rose from -76.7 to -75.1 dBc/Hz at 1 MHz: jitter_ss_wire2x went from 3.93 to 4.20 ps (model_wire2x at ss, `build/work/mw2_final`). The filter resistor went from 5 to 8 kOhm, which restores the corner: -77.0 dBc/Hz and 3.89 ps (`build/work/mw2_ss3`), with settling at 2.22 us at ss, -40 °C (`build/work/bias_x2`).
