@@ -20,9 +20,9 @@ Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1
 * lvt at 2 fins leaves the tails in saturation at ss
 Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2
 Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2
-* sets gm near 11 uS, and tracks the loop filter resistor; 240k (7.5 uS) left the
-* sub-sampling loop at 5.2 MHz and 4.5 ps at ss with doubled wires
-rdeg src_a src_b {160k*res_scale}
+* sets gm near 7.5 uS, and tracks the loop filter resistor; 160k met the jitter at
+* ss with doubled wires but took the loop at ff 36 % off its model (wire notes)
+rdeg src_a src_b {240k*res_scale}
 
 * SINK PATH
 * l=40n mirrors for output resistance, minimum switches for a small drain dump

@@ -39,7 +39,10 @@ BANDS = 32
 STEP = "2p"
 # The operating point fails now and then at ff, -40 C (seed 4 stopped with "timestep too
 # small" at xbias.enb), as in the ring bench; a failed run is repeated with the next guess.
+# Seed 29 at ff failed at every guess while .ic held all ten phases against the
+# inverters, and converged with p0 alone held; that start comes last.
 NBIAS_GUESSES = (0.38, 0.36, 0.40, 0.34)
+STARTS = ("half", "p0")
 
 # band table of the ring without mismatch: bands stepped in one run at vctrl = VDD/2
 TABLE_RUNS = 4
@@ -105,7 +108,8 @@ def source(levels, first, hold):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0]):
+def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0],
+         start_mode="half"):
     """bands: one code, or a list stepped like the table's staircase; vctrl: a level or a list."""
     instances, definitions = names(cells, seed)
     vdd = corner.vdd
@@ -136,20 +140,27 @@ def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0]
         lines += [f"xtap{k} {node} tap{k} vdd_buf 0 {instances[f'xtap{k}']}",
                   f"xphase{k} {node} ph{k} vdd_buf 0 {instances[f'xphase{k}']}",
                   f"xlane{k} ph{k} vdd_lane 0 {instances[f'xlane{k}']}"]
-    start = " ".join(f"v({node})={vdd:g}" if k < 5 else f"v({node})=0"
-                     for k, node in enumerate(PHASE_NODES))
+    if start_mode == "half":
+        start = " ".join(f"v({node})={vdd:g}" if k < 5 else f"v({node})=0"
+                         for k, node in enumerate(PHASE_NODES))
+    else:
+        start = f"v({PHASE_NODES[0]})={vdd:g}"
     lines += ["", f".ic {start}", "", ".control", f"tran {STEP} {stop:.6g} 0 {STEP}",
               *wrdata_lines("wave.txt", [f"v({node})" for node in record]), ".endc", ".end"]
     return "\n".join(lines)
 
 
 def run_guessed(corner, name, *args):
-    """Run deck(corner, *args), trying the next bias guess after a failed run."""
-    for guess in NBIAS_GUESSES:
-        try:
-            return spice.run(corner, name, deck(corner, *args, guess=guess))
-        except SimulationError as exc:
-            failure = exc
+    """Run deck(corner, *args), trying the next bias guess, then the next start,
+    after a failed run."""
+    for start_mode in STARTS:
+        for guess in NBIAS_GUESSES:
+            try:
+                return spice.run(corner, name, deck(corner, *args, guess=guess,
+                                                    start_mode=start_mode))
+            except SimulationError as exc:
+                failure = exc
+            log(f"{name}: run failed at nbias guess {guess:g}, {start_mode} start")
     raise failure
 
 
