@@ -17,8 +17,10 @@ Nothing analog is laid out, so the margin against wiring is a run with every wir
 | before | rdeg 240 kOhm (gm 7.5 uS) | 4.49 | 5.24 | 15.49 | 63.3 |
 | 1 | rdeg 185 kOhm | 4.12 | 6.01 | 20.33 | 62.5 |
 | 2 | sampler switch 4 to 6 fins, boot capacitor 8 to 12 fF | no figure: the sample offset moved to 23.5 ps, outside the detector fit's sweep | | | |
-| 3 | rdeg 160 kOhm (gm about 11 uS) | 3.93 | 6.50 | 22.10 | 62.0 |
+| 3 | rdeg 160 kOhm (gm about 11 uS) | 3.93 (3.89 with the bias cell's later start-up change, `build/work/mw2_ss3`) | 6.50 | 22.10 | 62.0 |
 
-Attempt 3 is the design now. With the bias cell's later start-up change (bias notes) the same run gives 3.89 ps at ss (`build/work/mw2_ss3`). It meets the row at ss with 2 % to spare, and leaves the ff bandwidth 12 % inside its 25 MHz limit. The loop gain at ff is then 2.0 times the plan's typical, beyond the plan's window of 0.5 to 1.6: a single gm cannot hold K_d inside that window over K_SS's spread of 3.5. A tap edge whose slope does not follow process (a filtered, near-sine tap) or a gm trimmed by the sequencer would close both ends; neither is built.
+Attempt 3 met the row at ss with 2 % to spare and left the ff bandwidth 12 % inside its 25 MHz limit, but the loop gain at ff was then 2.0 times the plan's typical, beyond the plan's window of 0.5 to 1.6, and the loop bench at ff (transistors) put the response to the 6 ps step 36 % off the model's (model_agreement, at most 20 %; `signoff sim signoff/krasp.toml loop --corner tt,ss,ff`, run `build/work/loop_final`, which locked at tt and ff). The design keeps 240 kOhm, and jitter_ss_wire2x stands in `signoff/pending` at 4.44 ps (model_wire2x at ss on the netlist with the bias cell's later start-up change, `build/work/mw2_240`), with 3.89 ps from attempt 3 as the best figure reached.
+
+A single gm cannot hold K_d inside the plan's window over K_SS's spread of 3.5 with doubled wires. A tap edge whose slope does not follow process (a filtered, near-sine tap) or a gm trimmed by the sequencer would close both ends; neither is built.
 
 - **Sampler switch.** The larger switch and boot capacitor of attempt 2 moved the sampling instant by 5 ps, past the model fit's detector sweep, so that attempt gave no figure. It was not pursued, because the switch's load also sits on the tap.

@@ -1,0 +1,90 @@
+# Crossings
+
+The specification's ranges are 0.7 V ±5 %, -40 to 125 °C, and ±20 % on the passives. The three corners of CI pair them one way: tt at 0.7 V, 25 °C and nominal passives; ss at 0.665 V, 125 °C and passives at 1.2; ff at 0.735 V, -40 °C and passives at 0.8. `make crossings` runs each block's shortest bench once at the crossings that these pairings leave out (`signoff/crossings.toml`, outside CI):
+
+| Crossing | Process | Supply (V) | Temperature (°C) | Passives |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 | -40 | 1.2 |
+| ff_hot_low | ff | 0.665 | 125 | 0.8 |
+| ss_rc_low | ss | 0.665 | 125 | 0.8 |
+| ff_rc_high | ff | 0.735 | -40 | 1.2 |
+
+Every figure below is from the schematic. The first run was `make crossings` (run folder `build/crossings`) on the netlist before the bias cell's start-up change; the benches that failed there, or whose circuit or measurement changed after it, were run again on the netlist of this document, and each table names its run. Only the ring has rows of the specification among these benches; the other figures are held against the plan's figures in the architecture.
+
+## Ring
+
+`signoff sim signoff/crossings.toml ring`; rows ring_low (at most 3.6 GHz), ring_high (at least 4.4 GHz), ring_overlap (at least 10 %) and ring_drift (at least 5 %).
+
+| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| fmin, band 0 at 0.2 V (GHz) | RING_SS_COLD_FMIN | 2.59 | 2.41 | RING_FF_RC_HIGH_FMIN |
+| fmax, band 31 at VDD - 0.2 V (GHz) | RING_SS_COLD_FMAX | 6.53 | 5.70 | RING_FF_RC_HIGH_FMAX |
+| smallest band overlap (%) | RING_SS_COLD_OVERLAP | 67.9 | 67.1 | RING_FF_RC_HIGH_OVERLAP |
+| drift margin (%) | RING_SS_COLD_DRIFT | 5.36 | 27.0 | RING_FF_RC_HIGH_DRIFT |
+| band at 4.0 GHz, vctrl (V) | RING_SS_COLD_BAND | 9, 0.346 | 13, 0.345 | RING_FF_RC_HIGH_BAND |
+| K_VCO at 4.0 GHz (GHz/V) | RING_SS_COLD_KVCO | 2.46 | 1.94 | RING_FF_RC_HIGH_KVCO |
+| ring power at 4.0 GHz (mW) | RING_SS_COLD_POWER | 2.49 | 2.08 | RING_FF_RC_HIGH_POWER |
+| run | `build/crossings_ring` | `build/crossings` | `build/crossings` | `build/crossings_ring` |
+
+- In the first run the ring bench stopped at ss_cold and ff_rc_high with "7 edges in 4.5e-10..9e-10, the ring is not oscillating" on band 0. The ring was running, at about 1.67 GHz (the divider bench's lowest band there: 1.67 and 1.71 GHz). The bench asked for eight rising edges, merged from all ten phases, in its first 0.45 ns window, which a ring below 1.78 GHz cannot give. The window's line fit takes six edges now, as the model's ring fit always did.
+- ff_hot_low keeps only 5.36 % of drift margin against the row's 5 %: the band that holds 4.0 GHz there (band 8, worst) sits near the top of its control range at 125 °C. It is met, with the least margin of any ring row.
+
+## Bias
+
+`signoff sim signoff/crossings.toml bias --corner ss_cold,ff_rc_high,ff_hot_low,ss_rc_low` (run `build/work/bias_x2`, the netlist of this document). The plan asks for 10 uA and settling inside the sequencer's 640-cycle BIAS state (2.56 us).
+
+| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| bias current (uA) | 6.33 | 16.95 | 17.33 | 5.92 |
+| settling from en to 1 % (ns) | 2218 | 858 | 873 | 2203 |
+| power (uW) | 17.6 | 48.0 | 48.4 | 21.7 |
+
+- In the first run the bench stopped at ss_cold and ff_rc_high: at 3 us the current was still 1.3 % below its operating point. The filter capacitor was slewed by an output leg of 6 uA there; the leg and its diode are doubled now, and the filter resistor raised to keep its corner (bias notes). Settling at the two cold crossings is now 2.2 us, 13 % inside the BIAS state.
+- The current spans 5.9 to 17.3 uA over the crossings, because a constant-gm reference follows 1/R and rises with temperature. The ring's band search, the pumps' gains and the loop's figures all carry that spread; the model's fits take it from each corner's own runs.
+
+## Sampler, gm_pump, charge pump and divider
+
+`make crossings` (run `build/crossings`). These cells did not change after it, except the bias, whose output keeps its voltage.
+
+| Figure | plan | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| sampler gain K_SS (mV/ps) | 40 | 21.3 | 38.3 | 24.9 | 42.1 |
+| sampler linear range (ps) | 10 | 21.5 | 11.0 | 16.2 | 10.8 |
+| gm_pump gain K_d (uA/rad) | 0.64 | 0.587 | 0.526 | 0.469 | 0.566 |
+| gm_pump net charge a cycle (fC) | 0.25 | +0.052 | -0.084 | -0.169 | +0.092 |
+| charge pump up, down at mid-supply (uA) | 64 | 41.1, 40.7 | 110.3, 109.7 | 104.8, 104.1 | 40.2, 39.9 |
+| charge pump mismatch over the control range (%) | 5 | 1.7 | 4.2 | 8.2 | 1.5 |
+| divider divides at the lowest and highest band (1 = yes) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| divider delay (ps) | | 137 | 104 | 133 | 93 |
+
+- The charge pump's mismatch at ss_rc_low (8.2 % at the top of the control range, up 96.4 uA against down 104.6 uA at 0.465 V) is over the plan's 5 %. The up current falls off at the top of the control range while down holds; the pump runs at 105 uA there, with the constant-gm bias at 17 uA. In fallback the mismatch moves the static phase error. No row holds it; it stays listed in `signoff/pending`.
+
+## PFD
+
+`signoff sim signoff/crossings.toml pfd`: ss_cold and ff_hot_low from `build/crossings`; ss_rc_low and ff_rc_high from `build/crossings_pfd`, after the bench's offsets were made to follow the corner's RC product.
+
+| Figure | plan | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| reset delay (ps) | 40 | 106.8 | 80.9 | 116.9 | 61.9 |
+| zone, code 0 (ps) | just above 0 | 18.3 | -12.1 | -39.4 | 42.8 |
+| pull-in zone, code 3 (ps) | about 90 | 140.3 | 33.7 | 10.5 | 144.9 |
+| guard zone, code 15 (ps) | about 450 | 773.7 | 293.1 | 282.7 | 724.5 |
+| zones rise with the code (1 = yes) | 1 | 1 | 1 | 1 | 1 |
+| gated outputs only on their own side (1 = yes) | 1 | 1 | 1 | 0 | 1 |
+
+- In the first run the bench stopped at ff_rc_high with no pulse in a code's slot: the offsets followed the process only, and ff with the high passive spread has 2.25 times the RC of the ff corner, so the slots' offsets lay inside the zones. The offsets now scale with the corner's RC product against its process's standard corner.
+- At the hot crossings with the low passive spread the zone of code 0 falls below zero (-12 ps at ff_hot_low, -39 ps at ss_rc_low, and codes 1 and 2 too at ss_rc_low): the ramp's RC shrinks while the reset path, set by devices at 125 °C, grows. Both gated outputs then pass the lagging side's reset pulse at code 0, like a plain PFD. The sequencer uses codes 3 and 15 only; their zones are 33.7 and 293 ps at ff_hot_low and 10.5 and 283 ps at ss_rc_low, which leave 134 and 147 ps of guard zone beyond the pull-in zone and half a ring period. The pull-in zone of 10.5 ps at ss_rc_low still lies inside the sampler's 16 ps linear range there. The model's fit needs every code's zone above zero, so the model does not run at these two crossings; this stands in `signoff/pending`.
+
+## Loop
+
+`signoff sim signoff/crossings.toml loop_behavioural` (run `build/crossings`): the loop bench's flow around a behavioural ring, sampler and pump drawn to the plan's gains, with the transistor loop filter.
+
+| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| locked | 1 | 0 | 0 | 1 |
+| mean phase error in the window (ps) | -0.82 | -1.84 | -1.69 | -0.64 |
+| largest deviation from it (ps) | 0.20 | 1.37 | 1.30 | 0.20 |
+| settled within 20 cycles of the 6 ps step | 1 | 0 | 0 | 1 |
+
+- At ff_hot_low and ss_rc_low the behavioural loop had not settled the step within 20 cycles. Its blocks keep the plan's gains at every corner while the filter's R and C are at 0.8, so the loop's zero moves up and its gain down. The same bench at the ff corner, whose passives are also at 0.8, fails the same way (`signoff sim signoff/krasp.toml loop_behavioural --corner tt,ss,ff`, `build/work/lb_std`: locked 1, 1, 0), while the transistor loop bench and the model lock there with the blocks' own gains. The failure belongs to the behavioural bench's fixed gains, not to these crossings. The loop with its fitted blocks is judged by the model bench, which could not run at these two crossings (PFD above).
+- MODEL_COLD_CROSSINGS
