@@ -84,7 +84,7 @@ The loop's figures come from the loop bench (transistors, with a behavioural rin
 
 ### Whole transistor loop at tt (make loop-whole)
 
-The whole loop in one run (transistors, schematic) takes longer than the 30 minutes a corner after which the specification's two runs take its place, so it is a make target outside CI. Its last run, `make loop-whole` on the netlist of this README with up to fifteen other runs beside it on 8 cores, gave:
+The whole loop in one run (transistors, schematic) takes longer than the 30 minutes a corner after which the specification's two runs take its place, so it is a make target outside CI. Its last run, `make loop-whole` with up to fifteen other runs beside it on 8 cores, was on an earlier netlist: before the ring's shared control cell, the 32-fin phase buffers and the bias cell's start-up change. It has not been run on the netlist of this README. It gave:
 
 | Figure | Value |
 |---|---|
@@ -128,6 +128,30 @@ The whole loop in one run (transistors, schematic) takes longer than the 30 minu
 | divider delay from p3 (ps, model fit) |  | 117.7 | 156.7 | 93.3 |
 | bias current (uA, model fit) | 10 (plan) | 10.02 | 11.03 | 10.05 |
 | bias settling from en to 1 % (ns, model fit) | within BIAS, 2560 | 1651 | 2071 | 1168 |
+
+### Phases under mismatch
+
+The phases bench runs the bias cell, the ring, all ten tap buffers and phase buffers, and ten full lane loads (four interpolator inputs each) on transistors, over 30 fixed seeds, 1 to 30. Every transistor gets its own `delvtrand`, drawn at sigma = 25 mV / sqrt(nfin) by numpy's default generator seeded by the seed number. Each seed's ring runs at 4.0 GHz in the band that the sequencer's search would keep, with vctrl set for that seed as the loop would hold it, and no phase trim. Figures from the phases bench (transistors, schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| spacing error, worst of 30 seeds: largest deviation of adjacent buffered rising edges from 25 ps (ps) | at most 4 | | | |
+| worst seed |  | | | |
+| mean spacing over the seeds (ps) |  | | | |
+| sigma of the spacings, each seed's mean over its four cycles (ps) |  | | | |
+| duty-cycle error, worst phase of any seed (%) |  | | | |
+| spacing error without mismatch (ps) |  | | | |
+| band without mismatch |  | | | |
+| lowest band of any seed |  | | | |
+| highest band of any seed |  | | | |
+| vctrl of the seeds, lowest (V) |  | | | |
+| vctrl of the seeds, highest (V) |  | | | |
+| ring against 4.0 GHz, worst seed (ppm) |  | | | |
+| phases wall time of the bench (s) |  | | | |
+
+### Doubled wire loads
+
+MARGINS_TABLE
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 

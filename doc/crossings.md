@@ -17,16 +17,17 @@ Every figure below is from the schematic. The first run was `make crossings` (ru
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| fmin, band 0 at 0.2 V (GHz) | RING_SS_COLD_FMIN | 2.59 | 2.41 | RING_FF_RC_HIGH_FMIN |
-| fmax, band 31 at VDD - 0.2 V (GHz) | RING_SS_COLD_FMAX | 6.53 | 5.70 | RING_FF_RC_HIGH_FMAX |
-| smallest band overlap (%) | RING_SS_COLD_OVERLAP | 67.9 | 67.1 | RING_FF_RC_HIGH_OVERLAP |
-| drift margin (%) | RING_SS_COLD_DRIFT | 5.36 | 27.0 | RING_FF_RC_HIGH_DRIFT |
-| band at 4.0 GHz, vctrl (V) | RING_SS_COLD_BAND | 9, 0.346 | 13, 0.345 | RING_FF_RC_HIGH_BAND |
-| K_VCO at 4.0 GHz (GHz/V) | RING_SS_COLD_KVCO | 2.46 | 1.94 | RING_FF_RC_HIGH_KVCO |
-| ring power at 4.0 GHz (mW) | RING_SS_COLD_POWER | 2.49 | 2.08 | RING_FF_RC_HIGH_POWER |
+| fmin, band 0 at 0.2 V (GHz) | 1.67 | 2.59 | 2.41 | 1.71 |
+| fmax, band 31 at VDD - 0.2 V (GHz) | 5.30 | 6.53 | 5.70 | 6.16 |
+| smallest band overlap (%) | 73.7 | 67.9 | 67.1 | 78.0 |
+| drift margin (%) | 38.9 | 5.36 | 27.0 | 38.6 |
+| band at 4.0 GHz, vctrl (V) | 21, 0.336 | 9, 0.346 | 13, 0.345 | 16, 0.357 |
+| K_VCO at 4.0 GHz (GHz/V) | 3.60 | 2.46 | 1.94 | 4.15 |
+| ring power at 4.0 GHz (mW) | 1.68 | 2.49 | 2.08 | 2.58 |
 | run | `build/crossings_ring` | `build/crossings` | `build/crossings` | `build/crossings_ring` |
 
 - In the first run the ring bench stopped at ss_cold and ff_rc_high with "7 edges in 4.5e-10..9e-10, the ring is not oscillating" on band 0. The ring was running, at about 1.67 GHz (the divider bench's lowest band there: 1.67 and 1.71 GHz). The bench asked for eight rising edges, merged from all ten phases, in its first 0.45 ns window, which a ring below 1.78 GHz cannot give. The window's line fit takes six edges now, as the model's ring fit always did.
+- The largest step between neighbouring bands is 7.6 % at ss_cold and 9.4 % at ff_rc_high, against 5.4 % and 4.6 % at the hot crossings and the plan's 6 %. The overlap of neighbouring bands stays above 73 %, so the search still finds a band with 4.0 GHz inside its range; no row holds the step.
 - ff_hot_low keeps only 5.36 % of drift margin against the row's 5 %: the band that holds 4.0 GHz there (band 8, worst) sits near the top of its control range at 125 °C. It is met, with the least margin of any ring row.
 
 ## Bias
@@ -87,4 +88,14 @@ Every figure below is from the schematic. The first run was `make crossings` (ru
 | settled within 20 cycles of the 6 ps step | 1 | 0 | 0 | 1 |
 
 - At ff_hot_low and ss_rc_low the behavioural loop had not settled the step within 20 cycles. Its blocks keep the plan's gains at every corner while the filter's R and C are at 0.8, so the loop's zero moves up and its gain down. The same bench at the ff corner, whose passives are also at 0.8, fails the same way (`signoff sim signoff/krasp.toml loop_behavioural --corner tt,ss,ff`, `build/work/lb_std`: locked 1, 1, 0), while the transistor loop bench and the model lock there with the blocks' own gains. The failure belongs to the behavioural bench's fixed gains, not to these crossings. The loop with its fitted blocks is judged by the model bench, which could not run at these two crossings (PFD above).
-- MODEL_COLD_CROSSINGS
+- The model bench at the cold crossings (`signoff sim signoff/crossings.toml model --corner ss_cold,ff_rc_high`, run `build/crossings_model2`, fits on the schematic) computed the loop's dynamics from its fits, and then stopped in its noise part, on its own check that K_VCO from the ring's impulse sensitivity agrees with the fitted one: 5.25 times the fitted K_VCO at ss_cold and 2.02 times at ff_rc_high (1.09 at the ff corner). So no jitter, spur or cold-start figure comes from these crossings, and the check's cause at -40 °C with the high passive spread is not found yet; this stands in `signoff/pending`. The dynamics it printed before stopping:
+
+| Figure (model) | Limit | ss_cold | ff_rc_high |
+|---|---|---|---|
+| ring band and vctrl at 4.0 GHz (model fit) |  | 21, 0.327 V | 16, 0.356 V |
+| K_VCO (GHz/V, model fit) |  | 3.01 | 3.83 |
+| phase margin, sub-sampling, sampled (deg) | at least 45 | 59.0 | 57.4 |
+| bandwidth, sub-sampling, sampled (MHz) | at most 25 | 14.12 | 16.93 |
+| phase margin, fallback, sampled (deg) | at least 45 | 64.3 | 62.8 |
+| bandwidth, fallback, sampled (MHz) | at most 25 | 9.31 | 11.71 |
+

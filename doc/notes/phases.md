@@ -18,6 +18,20 @@ The phases bench (`krasp/benches/phases.py`) runs the bias cell, the ring, all t
 - The phase buffers' input and output pairs went from 8 and 16 fins to 32 fins each. With the shared control, seeds 1 to 4 at tt gave 2.63 ps worst and 1.07 ps sigma a spacing (probe decks, schematic). The drive legs then set most of it (seed 4: legs 1.9 ps, phase buffers 0.9 ps, stage inverters 0.6 ps).
 - A spacing run of a seed first drifted by up to 1 % against the tuning run's vctrl, because the three-point run was read while the control nodes were still settling. The bench reads the tuning points after 0.35 ns (0.45 ns for the first) and corrects vctrl by the measured miss, which brings every seed within 0.2 % in one or two runs.
 
+- **Operating point at ff.** At ff, -40 °C the operating point of two seeds' decks failed ("timestep too small" at the bias cell's enable node), seed 4 at the first nbias guess and seed 29 at all four. Held by `.ic`, the ten phases fight the inverters during the operating point; with p0 alone held, seed 29's deck converged and the ring started. A failed run is repeated with the next nbias guess, and last with p0 alone held.
+
+## Attempts on the spacing
+
+Row phase_spacing asks for at most 4 ps. The attempts so far, each on the schematic:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | one shared control cell in place of a mirror in every stage | one seed at tt from 4.3 to 2.6 ps (probe decks, seeds 1 to 4) |
+| 2 | phase buffers' pairs from 8 and 16 fins to 32 | seeds 1 to 4 at tt: 2.63 ps worst, 1.07 ps sigma (probe decks) |
+| design | both | 2.97 ps at tt, 3.20 ps at ss, 5.17 ps at ff (30 seeds; `build/work/phases_tt`, `build/work/phases_ssff`, `build/work/phases_ff2`) |
+
+At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at ss, and three seeds exceed 4 ps (seed 24: 5.17 ps, seed 26: 4.43 ps, seed 5: 4.37 ps). The device groups have not been separated at ff. At tt the drive legs were the largest share (seed 4: legs 1.9 ps, phase buffers 0.9 ps, stage inverters 0.6 ps), and at ff the seeds hold 4.0 GHz in bands 3 to 14, where the base leg and a few binary legs carry each stage's current, so fewer fins set each stage's delay than at ss (bands 15 to 31). Larger leg units, with the band plan redrawn around them, are the next attempt; it is not made yet, and the row stands in `signoff/pending` with 5.17 ps at ff after two recorded attempts.
+
 ## Results
 
-Schematic, phases bench (`signoff sim signoff/krasp.toml phases --corner CORNER`); the figures of the clean-clone CI run are in the README.
+Schematic, phases bench (`signoff sim signoff/krasp.toml phases --corner CORNER`); the figures of the clean-clone CI run are in the README. The range of bands over the seeds is wide: at ss one seed needed band 31, the top of the range, because the bias cell's mismatch moves the ring by up to about 15 %.
