@@ -28,35 +28,35 @@ Block diagram
 Results
 -------
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Three rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.44 ps against at most 4, doubled wires, model estimate), phase_spacing at ff (5.17 ps against at most 4, 30 seeds) and model_agreement at ff (36.9 % against at most 20, loop bench on transistors, where the transistor run at ff also drifts 14.9 ps over ten cycles without the step). Each stands in `signoff/pending` with its analysis; the stretch row jitter_ss_stretch is missed at ss (3.61 ps against 3).
 
 ### Jitter and spur
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter, sub-sampling, 100 kHz to 100 MHz (ps rms, model estimate) | at most 4 (stretch 3) | 2.26 | 3.71 | 2.05 |
-| jitter, fallback, 100 kHz to 100 MHz (ps rms, model estimate) | at most 6 | 2.21 | 2.74 | 2.32 |
-| reference spur, sub-sampling (dBc, transistor run of the loop bench) | at most -35 | -80.3 | -73.5 | -84.8 |
-| reference spur, sub-sampling (dBc, model from the pump charges) |  | -77.2 | -80.6 | -73.0 |
-| reference spur, fallback (dBc, model) | at most -35 (stretch) | -51.3 | -55.2 | -47.9 |
-| free-running ring with its bias at 1 MHz (dBc/Hz, model estimate) |  | -73.9 | -75.6 | -72.7 |
+| jitter, sub-sampling, 100 kHz to 100 MHz (ps rms, model estimate) | at most 4 (stretch 3) | 2.32 | 3.61 | 2.26 |
+| jitter, fallback, 100 kHz to 100 MHz (ps rms, model estimate) | at most 6 | 2.27 | 2.64 | 2.55 |
+| reference spur, sub-sampling (dBc, transistor run of the loop bench) | at most -35 | -92.9 | -72.9 | -58.9 |
+| reference spur, sub-sampling (dBc, model from the pump charges) |  | -76.5 | -80.7 | -72.1 |
+| reference spur, fallback (dBc, model) | at most -35 (stretch) | -50.5 | -55.3 | -47.0 |
+| free-running ring with its bias at 1 MHz (dBc/Hz, model estimate) |  | -72.6 | -75.6 | -70.7 |
 
-Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring white 62 %, ring bias 33 %, filter r1 4 %; sub-sampling at ss: ring white 72 %, ring bias 24 %, filter r1 3 %; sub-sampling at ff: ring white 56 %, ring bias 40 %, filter r1 4 %; fallback at tt: ring white 60 %, ring bias 32 %, filter r1 4 %; fallback at ss: ring white 80 %, ring bias 14 %, filter r1 3 %; fallback at ff: ring white 50 %, ring bias 44 %, filter r1 3 %.
+Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring white 59 %, ring bias 36 %, filter r1 4 %; sub-sampling at ss: ring white 68 %, ring bias 27 %, filter r1 3 %; sub-sampling at ff: ring white 55 %, ring bias 41 %, filter r1 3 %; fallback at tt: ring white 58 %, ring bias 35 %, filter r1 4 %; fallback at ss: ring white 78 %, ring bias 16 %, filter r1 3 %; fallback at ff: ring white 49 %, ring bias 46 %, filter r1 3 %.
 
 ### Loop dynamics and cold start (model)
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| phase margin, sub-sampling (deg) | at least 45 | 62.9 | 63.6 | 63.3 |
-| phase margin, fallback (deg) | at least 45 | 63.8 | 61.4 | 63.6 |
-| closed-loop bandwidth, sub-sampling (MHz) | at most 25 | 13.42 | 7.52 | 15.49 |
-| closed-loop bandwidth, fallback (MHz) | at most 25 | 13.61 | 13.36 | 12.71 |
-| loop gain against the plan's typical, sub-sampling | 0.5 to 1.6 (plan) | 1.28 | 0.73 | 1.48 |
-| loop gain against the plan's typical, fallback | 0.5 to 1.6 (plan) | 1.32 | 1.30 | 1.23 |
-| handover margin: guard zone less the largest PFD phase after handover (ps) | at least 50 (plan) | 295.1 | 463.3 | 87.7 |
-| sub-sampling pull-in from the worst handover (cycles) |  | 69 | 142 | 165 |
+| phase margin, sub-sampling (deg) | at least 45 | 62.3 | 63.6 | 63.1 |
+| phase margin, fallback (deg) | at least 45 | 63.3 | 61.5 | 63.8 |
+| closed-loop bandwidth, sub-sampling (MHz) | at most 25 | 14.70 | 7.45 | 17.30 |
+| closed-loop bandwidth, fallback (MHz) | at most 25 | 14.89 | 13.25 | 14.12 |
+| loop gain against the plan's typical, sub-sampling | 0.5 to 1.6 (plan) | 1.40 | 0.72 | 1.64 |
+| loop gain against the plan's typical, fallback | 0.5 to 1.6 (plan) | 1.44 | 1.29 | 1.36 |
+| handover margin: guard zone less the largest PFD phase after handover (ps) | at least 50 (plan) | 301.1 | 463.4 | 91.0 |
+| sub-sampling pull-in from the worst handover (cycles) |  | 60 | 107 | 153 |
 | pull-in from beside the wrong-slope point locks (1 = yes) |  | 1 | 1 | 0 |
-| cold start, bias enable to lock and settled phase, worst of 8 starts (us) | at most 10 | 7.336 | 7.332 | 7.328 |
+| cold start, bias enable to lock and settled phase, worst of 8 starts (us) | at most 10 | 7.336 | 7.328 | 7.328 |
 | cold starts that failed | 0 | 0 | 0 | 0 |
 
 ### Closed loop on transistors
@@ -64,21 +64,21 @@ Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked: settling run and ten transistor cycles | 1 | 1 | 1 | 1 |
-| supply power, transistor cycles 4 to 9 (mW) | at most 20 at tt (stretch 10) | 2.99 | 2.54 | 3.45 |
-| model error: largest difference per edge from the model's response to the 6 ps step, share of the step (%) | at most 20 | 4.7 | 1.0 | 1.5 |
-| settling run: first phase error (ps) |  | 5.66 | 6.88 | 4.54 |
-| settling run: mean phase error in the window (ps) | inside the linear range | -0.93 | -2.79 | -0.96 |
-| settling run: largest deviation from the window mean (ps) | within 2 | 0.08 | 1.59 | 0.19 |
+| supply power, transistor cycles 4 to 9 (mW) | at most 20 at tt (stretch 10) | 3.29 | 2.94 | 3.76 |
+| model error: largest difference per edge from the model's response to the 6 ps step, share of the step (%) | at most 20 | 5.8 | 1.8 | 36.9 |
+| settling run: first phase error (ps) |  | 5.52 | 6.78 | 4.30 |
+| settling run: mean phase error in the window (ps) | inside the linear range | -0.77 | -2.68 | -0.83 |
+| settling run: largest deviation from the window mean (ps) | within 2 | 0.12 | 1.53 | 0.17 |
 | sampler linear range at the corner (ps) |  | 12.84 | 21.66 | 7.39 |
-| transistor run: phase error at the first edge, with the step (ps) |  | -6.43 | -9.31 | -6.84 |
-| transistor run: phase error at the last edge (ps) |  | 0.20 | -5.09 | 1.61 |
+| transistor run: phase error at the first edge, with the step (ps) |  | -5.80 | -8.99 | -15.28 |
+| transistor run: phase error at the last edge (ps) |  | 1.19 | -5.07 | -25.77 |
 | transistor run: 16 ring cycles in each reference cycle | 1 | 1 | 1 | 1 |
-| run without the step: phase moved over the ten edges (ps) |  | 0.29 | 0.02 | 1.90 |
+| run without the step: phase moved over the ten edges (ps) |  | 0.44 | -0.28 | -14.88 |
 | response to the step (step run less run without it): correction of the right sign | 1 | 1 | 1 | 1 |
-| ring off 4.0 GHz in the open-loop run (%) |  | -0.0001 | +0.0001 | -0.0001 |
-| band kept by the bench's own search |  | 13 | 21 | 7 |
-| wall time of the bench (s) |  | 2714 | 3225 | 2213 |
-| CPU time in ngspice (s) |  | 2879 | 3111 | 2690 |
+| ring off 4.0 GHz in the open-loop run (%) |  | -0.0000 | +0.0002 | +0.0000 |
+| band kept by the bench's own search |  | 15 | 21 | 10 |
+| wall time of the bench (s) |  | 1476 | 1777 | 1525 |
+| CPU time in ngspice (s) |  | 1316 | 1508 | 1449 |
 
 The loop's figures come from the loop bench (transistors, with a behavioural ring and divider fitted at the corner in the settling run only). The settling run starts 6 ps off the sampler's lock point by placement (first measured errors in the table); the transistor runs start from its end state, which is within the linear range but not exactly the transistor loop's own lock. The step's response is the step run less the same ten cycles without the step. Larger starting errors (up to T/2 plus the pull-in zone after a handover) are covered by the edge-by-edge model's handover runs above.
 
@@ -110,24 +110,24 @@ The whole loop in one run (transistors, schematic) takes longer than the 30 minu
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lowest frequency, band 0 at 0.2 V (GHz) | at most 3.6 | 2.22 | 2.11 | 2.54 |
-| highest frequency, band 31 at VDD - 0.2 V (GHz) | at least 4.4 | 6.03 | 4.95 | 7.47 |
-| smallest band overlap (%) | at least 10 | 82.2 | 76.7 | 85.1 |
-| drift margin, worst band the search can keep (%) | at least 5 | 31.9 | 13.3 | 29.7 |
-| band kept by the search, vctrl at 4.0 GHz (model fit) |  | 13 | 21 | 7 |
-| K_VCO at 4.0 GHz (GHz/V, model fit) | 2 to 3 (plan) | 3.23 | 2.47 | 3.69 |
+| lowest frequency, band 0 at 0.2 V (GHz) | at most 3.6 | 1.97 | 1.95 | 2.17 |
+| highest frequency, band 31 at VDD - 0.2 V (GHz) | at least 4.4 | 6.03 | 4.99 | 7.24 |
+| smallest band overlap (%) | at least 10 | 73.6 | 67.6 | 76.9 |
+| drift margin, worst band the search can keep (%) | at least 5 | 32.8 | 38.9 | 19.3 |
+| band kept by the search, vctrl at 4.0 GHz (model fit) |  | 15 | 21 | 10 |
+| K_VCO at 4.0 GHz (GHz/V, model fit) | 2 to 3 (plan) | 3.51 | 2.44 | 4.09 |
 | sampler gain K_SS (mV/ps, model fit) | 40 (plan) | 33.2 | 17.7 | 61.6 |
 | sampler linear range (ps, model fit) | 10 (plan) | 12.8 | 21.7 | 7.4 |
 | gm_pump gain K_d (uA/rad, model fit) | 0.64 (plan) | 0.636 | 0.395 | 0.801 |
 | gm_pump net charge per cycle at the lock point (fC, model fit) | 0.25 with the charge pump | +0.015 | -0.014 | +0.028 |
 | charge pump up at mid-supply (uA, model fit) | 64 (plan) | 66.2 | 71.1 | 67.3 |
 | charge pump mismatch over the control range (%, model fit) | 5 (plan) | 2.3 | 4.4 | 1.7 |
-| pull-in dead zone, code 3 (ps, model fit) | about 90 (plan) | 95.4 | 126.9 | 52.8 |
+| pull-in dead zone, code 3 (ps, model fit) | about 90 (plan) | 95.8 | 127.1 | 50.8 |
 | guard dead zone, code 15 (ps, model fit) | about 450 (plan) | 500.3 | 684.6 | 325.0 |
 | PFD reset delay (ps, model fit) | about 40 (plan) | 85.2 | 120.1 | 61.5 |
 | divider delay from p3 (ps, model fit) |  | 117.7 | 156.7 | 93.3 |
 | bias current (uA, model fit) | 10 (plan) | 10.02 | 11.03 | 10.05 |
-| bias settling from en to 1 % (ns, model fit) | within BIAS, 2560 | 1651 | 2071 | 1168 |
+| bias settling from en to 1 % (ns, model fit) | within BIAS, 2560 | 1455 | 1933 | 988 |
 
 ### Phases under mismatch
 
@@ -135,23 +135,65 @@ The phases bench runs the bias cell, the ring, all ten tap buffers and phase buf
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| spacing error, worst of 30 seeds: largest deviation of adjacent buffered rising edges from 25 ps (ps) | at most 4 | | | |
-| worst seed |  | | | |
-| mean spacing over the seeds (ps) |  | | | |
-| sigma of the spacings, each seed's mean over its four cycles (ps) |  | | | |
-| duty-cycle error, worst phase of any seed (%) |  | | | |
-| spacing error without mismatch (ps) |  | | | |
-| band without mismatch |  | | | |
-| lowest band of any seed |  | | | |
-| highest band of any seed |  | | | |
-| vctrl of the seeds, lowest (V) |  | | | |
-| vctrl of the seeds, highest (V) |  | | | |
-| ring against 4.0 GHz, worst seed (ppm) |  | | | |
-| phases wall time of the bench (s) |  | | | |
+| spacing error, worst of 30 seeds: largest deviation of adjacent buffered rising edges from 25 ps (ps) | at most 4 | 2.94 | 3.20 | 5.17 |
+| worst seed |  | 29 | 29 | 24 |
+| mean spacing over the seeds (ps) |  | 24.996 | 25.010 | 24.991 |
+| sigma of the spacings, each seed's mean over its four cycles (ps) |  | 1.06 | 1.06 | 1.62 |
+| duty-cycle error, worst phase of any seed (%) |  | 1.08 | 3.29 | 2.74 |
+| spacing error without mismatch (ps) |  | 0.079 | 0.062 | 0.278 |
+| band without mismatch |  | 15 | 21 | 10 |
+| lowest band of any seed |  | 8 | 15 | 3 |
+| highest band of any seed |  | 23 | 31 | 14 |
+| vctrl of the seeds, lowest (V) |  | 0.305 | 0.317 | 0.316 |
+| vctrl of the seeds, highest (V) |  | 0.376 | 0.351 | 0.392 |
+| ring against 4.0 GHz, worst seed (ppm) |  | 1957 | 1928 | 1491 |
+| phases wall time of the bench (s) |  | 983 | 1069 | 1047 |
 
 ### Doubled wire loads
 
-MARGINS_TABLE
+Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), against the same benches at 1x, from the clean-clone CI run of this README. Ring rows are transistor figures of the schematic; loop rows are model estimates, fitted at each corner from the schematic's own block runs at the same wire scale. `doc/margins.md` is the same table, generated by `python3 -m krasp.margins`. The one row missed at 2x is jitter_ss at ss (4.44 ps against at most 4), which stands in `signoff/pending` with its three attempts (`doc/notes/wire2x.md`).
+
+| Row | Limit | Corner | 1x | 2x | Move | Margin at 1x | Margin at 2x | Source |
+|---|---|---|---|---|---|---|---|---|
+| ring_low | at most 3.6 GHz | tt | 1.973 | 1.97 | -0.00278 | +1.63 | +1.63 | schematic, ring and ring_wire2x |
+| ring_low | at most 3.6 GHz | ss | 1.952 | 1.949 | -0.00332 | +1.65 | +1.65 | schematic, ring and ring_wire2x |
+| ring_low | at most 3.6 GHz | ff | 2.169 | 2.166 | -0.00311 | +1.43 | +1.43 | schematic, ring and ring_wire2x |
+| ring_high | at least 4.4 GHz | tt | 6.029 | 5.993 | -0.0357 | +1.63 | +1.59 | schematic, ring and ring_wire2x |
+| ring_high | at least 4.4 GHz | ss | 4.99 | 4.957 | -0.0328 | +0.59 | +0.557 | schematic, ring and ring_wire2x |
+| ring_high | at least 4.4 GHz | ff | 7.244 | 7.212 | -0.0322 | +2.84 | +2.81 | schematic, ring and ring_wire2x |
+| ring_overlap | at least 10 % | tt | 73.62 | 74.18 | +0.56 | +63.6 | +64.2 | schematic, ring and ring_wire2x |
+| ring_overlap | at least 10 % | ss | 67.64 | 68.34 | +0.702 | +57.6 | +58.3 | schematic, ring and ring_wire2x |
+| ring_overlap | at least 10 % | ff | 76.95 | 77.3 | +0.352 | +66.9 | +67.3 | schematic, ring and ring_wire2x |
+| ring_drift | at least 5 % | tt | 32.78 | 19.45 | -13.3 | +27.8 | +14.4 | schematic, ring and ring_wire2x |
+| ring_drift | at least 5 % | ss | 38.86 | 34.4 | -4.46 | +33.9 | +29.4 | schematic, ring and ring_wire2x |
+| ring_drift | at least 5 % | ff | 19.32 | 20.24 | +0.922 | +14.3 | +15.2 | schematic, ring and ring_wire2x |
+| jitter_ss | at most 4 ps rms | tt | 2.322 | 2.711 | +0.388 | +1.68 | +1.29 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | ss | 3.605 | 4.437 | +0.831 | +0.395 | -0.437 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | ff | 2.259 | 2.541 | +0.282 | +1.74 | +1.46 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | tt | 2.322 | 2.711 | +0.388 | +0.678 | +0.289 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | ss | 3.605 | 4.437 | +0.831 | -0.605 | -1.44 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | ff | 2.259 | 2.541 | +0.282 | +0.741 | +0.459 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | tt | 2.273 | 2.261 | -0.0122 | +3.73 | +3.74 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | ss | 2.638 | 2.662 | +0.0248 | +3.36 | +3.34 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | ff | 2.554 | 2.54 | -0.0143 | +3.45 | +3.46 | model, model and model_wire2x |
+| spur_fb (stretch) | at most -35 dBc | tt | -50.52 | -48.69 | +1.83 | +15.5 | +13.7 | model, model and model_wire2x |
+| spur_fb (stretch) | at most -35 dBc | ss | -55.26 | -53.34 | +1.92 | +20.3 | +18.3 | model, model and model_wire2x |
+| spur_fb (stretch) | at most -35 dBc | ff | -47.04 | -45.05 | +1.99 | +12 | +10 | model, model and model_wire2x |
+| pm_ss | at least 45 deg | tt | 62.29 | 63.53 | +1.25 | +17.3 | +18.5 | model, model and model_wire2x |
+| pm_ss | at least 45 deg | ss | 63.59 | 62.94 | -0.651 | +18.6 | +17.9 | model, model and model_wire2x |
+| pm_ss | at least 45 deg | ff | 63.12 | 63.2 | +0.0825 | +18.1 | +18.2 | model, model and model_wire2x |
+| pm_fb | at least 45 deg | tt | 63.31 | 63.41 | +0.106 | +18.3 | +18.4 | model, model and model_wire2x |
+| pm_fb | at least 45 deg | ss | 61.48 | 61.71 | +0.233 | +16.5 | +16.7 | model, model and model_wire2x |
+| pm_fb | at least 45 deg | ff | 63.82 | 63.81 | -0.0166 | +18.8 | +18.8 | model, model and model_wire2x |
+| bw_ss | at most 25 MHz | tt | 14.7 | 11.03 | -3.66 | +10.3 | +14 | model, model and model_wire2x |
+| bw_ss | at most 25 MHz | ss | 7.452 | 5.236 | -2.22 | +17.5 | +19.8 | model, model and model_wire2x |
+| bw_ss | at most 25 MHz | ff | 17.3 | 14.13 | -3.18 | +7.7 | +10.9 | model, model and model_wire2x |
+| bw_fb | at most 25 MHz | tt | 14.89 | 14.63 | -0.256 | +10.1 | +10.4 | model, model and model_wire2x |
+| bw_fb | at most 25 MHz | ss | 13.25 | 12.95 | -0.302 | +11.8 | +12.1 | model, model and model_wire2x |
+| bw_fb | at most 25 MHz | ff | 14.12 | 14 | -0.114 | +10.9 | +11 | model, model and model_wire2x |
+| cold_start | at most 10 us | tt | 7.336 | 7.336 | +0 | +2.66 | +2.66 | model, model and model_wire2x |
+| cold_start | at most 10 us | ss | 7.328 | 7.336 | +0.008 | +2.67 | +2.66 | model, model and model_wire2x |
+| cold_start | at most 10 us | ff | 7.328 | 7.332 | +0.004 | +2.67 | +2.67 | model, model and model_wire2x |
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
@@ -161,7 +203,7 @@ MARGINS_TABLE
 
 ### Run time
 
-The clean-clone `.ci/run` of this README (empty HOME, 8 cores) took 3294 s of wall time (55 minutes) and 20503 CPU seconds (342 CPU-minutes) against the 30 minutes aimed at; `signoff run` itself took 3234 s. `signoff run` starts every bench and corner at once. Wall time per bench in that run: ring 20 to 23 minutes a corner, ring_wire2x 15 to 18, model 17 to 19, loop 37 to 54 (45 to 52 CPU-minutes in ngspice, the longest run), logic 10 minutes. The loop bench at ss sets the wall time. An earlier clean-clone run, with the single transistor run in the loop bench, took 4463 s and 22243 CPU seconds.
+The clean-clone `.ci/run` of this README (commit 08e2af2, empty HOME, 8 cores) took 1975 s of wall time (33 minutes) and 14667 CPU seconds (244 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 1956 s for its spec check. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 461 to 573 s, ring_wire2x 560 to 637 s, phases 983 to 1069 s, model 429 to 475 s, model_wire2x 340 to 360 s, loop 1476 to 1777 s (1316 to 1508 CPU seconds in ngspice), logic 327 s. The loop bench at ss is the longest run and sets the wall time.
 
 Running it
 ----------

@@ -34,4 +34,4 @@ At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at 
 
 ## Results
 
-Schematic, phases bench (`signoff sim signoff/krasp.toml phases --corner CORNER`); the figures of the clean-clone CI run are in the README. The range of bands over the seeds is wide: at ss one seed needed band 31, the top of the range, because the bias cell's mismatch moves the ring by up to about 15 %.
+Schematic, phases bench in the clean-clone CI run of the README (`signoff run signoff/krasp.toml`): spacing error 2.94 ps at tt (seed 29), 3.20 ps at ss (seed 29) and 5.17 ps at ff (seed 24), sigma 1.06, 1.06 and 1.62 ps, duty-cycle error at most 1.08, 3.29 and 2.74 %. The README holds the whole table. The range of bands over the seeds is wide: at ss one seed needed band 31, the top of the range, because the bias cell's mismatch moves the ring by up to about 15 %.

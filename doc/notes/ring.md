@@ -21,7 +21,7 @@ Both diodes are rvt and run near 1.3 uA per fin, while the legs are lvt. The two
 
 ## Bands
 
-A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are switched by band[4:0] (5 nmos and 8 pmos fins a unit). Each switched leg has its gate muxed between the diode voltage and its own rail, so no switch sits in series with the legs. The frequency rises a little faster than the leg current in the low bands, so the base is larger than the 16.7 units of an equal-step plan. This keeps every step under 6 % and still spans about 2.2 times at mid-supply.
+A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are switched by band[4:0] (5 nmos and 8 pmos fins a unit). Each switched leg has its gate muxed between the diode voltage and its own rail, so no switch sits in series with the legs. The frequency rises a little faster than the leg current in the low bands, so the base is larger than the 16.7 units of an equal-step plan. This kept every step under 6 % with a control mirror in every stage. With the shared control cell the largest step is 5.7 to 8.3 % (results below), while neighbouring bands still overlap by 67 % or more, and the bands span 2.2 times (ss) to 2.4 times (ff) at mid-supply (the phases bench's band tables).
 
 ## Ports and phases
 
@@ -58,24 +58,24 @@ Each ring node drives one tap_buffer and one phase_buffer, and every phase_buffe
 
 ## Results
 
-Schematic, ring bench (`signoff sim signoff/krasp.toml ring --corner CORNER`).
+Schematic, ring bench, from the clean-clone CI run of the README (`signoff run signoff/krasp.toml`), with the shared control cell.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fmin_ghz | 2.22 | 2.11 | 2.54 |
-| fmax_ghz | 6.03 | 4.95 | 7.47 |
-| overlap_min_pct | 82.2 | 76.7 | 85.1 |
-| drift_margin_pct | 31.9 | 13.2 | 29.7 |
-| max_step_pct | 4.80 | 4.12 | 5.06 |
-| fine_span_min_pct | 20.9 | 14.0 | 26.7 |
-| band_4ghz | 13 | 21 | 7 |
-| vctrl_4ghz_v | 0.357 | 0.327 | 0.358 |
-| kvco_ghz_per_v | 3.05 | 2.51 | 3.82 |
-| ring_power_mw | 2.06 | 1.75 | 2.54 |
+| fmin_ghz | 1.97 | 1.95 | 2.17 |
+| fmax_ghz | 6.03 | 4.99 | 7.24 |
+| overlap_min_pct | 73.6 | 67.6 | 76.9 |
+| drift_margin_pct | 32.8 | 38.9 | 19.3 |
+| max_step_pct | 7.35 | 5.69 | 8.34 |
+| fine_span_min_pct | 21.3 | 13.8 | 25.3 |
+| band_4ghz | 15 | 21 | 10 |
+| vctrl_4ghz_v | 0.371 | 0.333 | 0.364 |
+| kvco_ghz_per_v | 3.36 | 2.30 | 4.26 |
+| ring_power_mw | 2.25 | 1.90 | 2.76 |
 
 The power includes the bias cell, which shares the ring's supply in the testbench.
 
-With every wire load doubled (bench ring_wire2x, tt, schematic) the ring still meets its rows: fmin 2.22 GHz, fmax 5.99 GHz, overlap 82.8 %, drift margin 27.7 %, and 4.0 GHz moves to band 14 at 0.339 V.
+With every wire load doubled (bench ring_wire2x in the same CI run, schematic) the ring still meets its rows at every corner: fmin 1.97, 1.95 and 2.17 GHz, fmax 5.99, 4.96 and 7.21 GHz, overlap 74.2, 68.3 and 77.3 %, drift margin 19.4, 34.4 and 20.2 % (tt, ss, ff), and 4.0 GHz stays in bands 15, 21 and 10. `doc/margins.md` sets them beside the 1x figures.
 
 ## Design notes
 
