@@ -30,7 +30,19 @@ Row phase_spacing asks for at most 4 ps. The attempts so far, each on the schema
 | 2 | phase buffers' pairs from 8 and 16 fins to 32 | seeds 1 to 4 at tt: 2.63 ps worst, 1.07 ps sigma (probe decks) |
 | design | both | 2.97 ps at tt, 3.20 ps at ss, 5.17 ps at ff (30 seeds; `build/work/phases_tt`, `build/work/phases_ssff`, `build/work/phases_ff2`) |
 
-At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at ss, and three seeds exceed 4 ps (seed 24: 5.17 ps, seed 26: 4.43 ps, seed 5: 4.37 ps). The device groups have not been separated at ff. At tt the drive legs were the largest share (seed 4: legs 1.9 ps, phase buffers 0.9 ps, stage inverters 0.6 ps), and at ff the seeds hold 4.0 GHz in bands 3 to 14, where the base leg and a few binary legs carry each stage's current, so fewer fins set each stage's delay than at ss (bands 15 to 31). Larger leg units, with the band plan redrawn around them, are the next attempt; it is not made yet, and the row stands in `signoff/pending` with 5.17 ps at ff after two recorded attempts.
+At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at ss, and three seeds exceed 4 ps (seed 24: 5.17 ps, seed 26: 4.43 ps, seed 5: 4.37 ps). At ff the worst seed was then taken apart (seed 24, band 8, vctrl 0.3825 V, one spacing run a group on the CI run's netlist, probe decks, schematic): the mismatch was kept on one group of devices at a time, with the same draws as the full seed, and each spacing measured against the run's own mean spacing.
+
+| Mismatch kept on | worst deviation (ps) | sigma of the ten spacings (ps) |
+|---|---|---|
+| every device | 5.18 | 2.66 |
+| the stages' drive legs (base and binary legs) | 4.28 | 2.43 |
+| ring_control | 0.92 | 0.79 |
+| phase buffers | 0.83 | 0.43 |
+| tap buffers | 0.65 | 0.62 |
+| the stages' other devices (inverters, keepers, band muxes) | 0.51 | 0.27 |
+| bias cell and lane loads | 0.47 | 0.44 |
+
+Without any mismatch the spacings alternate by about ±0.44 ps between the a and b sides of the stages, which the rows for the tap buffers and the bias show alone. The drive legs set the figure at ff, not a buffer, so sizing the buffers would not meet the row. The legs are 120 to 190 fins of lvt at l=40n per stage in these bands, so their threshold spread is only about 2 mV; our reading, not yet checked by an operating-point run, is that at ff, -40 °C they carry the stage current at low overdrive, where the current follows the threshold most steeply. Raising the legs' overdrive (fewer fins or a higher-threshold flavour at the same current) or their fin count with the band plan redrawn is the third attempt; it is not made yet, and the row stands in `signoff/pending` with 5.17 ps at ff after two recorded attempts.
 
 ## Results
 
