@@ -29,6 +29,7 @@ Row phase_spacing asks for at most 4 ps. The attempts so far, each on the schema
 | 1 | one shared control cell in place of a mirror in every stage | one seed at tt from 4.3 to 2.6 ps (probe decks, seeds 1 to 4) |
 | 2 | phase buffers' pairs from 8 and 16 fins to 32 | seeds 1 to 4 at tt: 2.63 ps worst, 1.07 ps sigma (probe decks) |
 | design | both | 2.97 ps at tt, 3.20 ps at ss, 5.17 ps at ff (30 seeds; `build/work/phases_tt`, `build/work/phases_ssff`, `build/work/phases_ff2`) |
+| 3 | every drive leg and the control cell's three diodes at twice the fins, for the same leg current at half the density | 4.93 ps at tt (seed 8), sigma 1.98 ps, and 1.72 ps without mismatch (phases bench at tt on a copy of the netlist); not kept |
 
 At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at ss, and three seeds exceed 4 ps (seed 24: 5.17 ps, seed 26: 4.43 ps, seed 5: 4.37 ps). At ff the worst seed was then taken apart (seed 24, band 8, vctrl 0.3825 V, one spacing run a group on the CI run's netlist, probe decks, schematic): the mismatch was kept on one group of devices at a time, with the same draws as the full seed, and each spacing measured against the run's own mean spacing.
 
@@ -42,7 +43,7 @@ At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at 
 | the stages' other devices (inverters, keepers, band muxes) | 0.51 | 0.27 |
 | bias cell and lane loads | 0.47 | 0.44 |
 
-Without any mismatch the spacings alternate by about ±0.44 ps between the a and b sides of the stages, which the rows for the tap buffers and the bias show alone. The drive legs set the figure at ff, not a buffer, so sizing the buffers would not meet the row. The legs are 120 to 190 fins of lvt at l=40n per stage in these bands, so their threshold spread is only about 2 mV; our reading, not yet checked by an operating-point run, is that at ff, -40 °C they carry the stage current at low overdrive, where the current follows the threshold most steeply. Raising the legs' overdrive (fewer fins or a higher-threshold flavour at the same current) or their fin count with the band plan redrawn is the third attempt; it is not made yet, and the row stands in `signoff/pending` with 5.17 ps at ff after two recorded attempts.
+Without any mismatch the spacings alternate by about ±0.44 ps between the a and b sides of the stages, which the rows for the tap buffers and the bias show alone. The drive legs set the figure at ff, not a buffer, so sizing the buffers would not meet the row. The legs are 120 to 190 fins of lvt at l=40n per stage in these bands, so their threshold spread is only about 2 mV; our reading, not yet checked by an operating-point run, is that at ff, -40 °C they carry the stage current at low overdrive, where the current follows the threshold most steeply. The third attempt doubled the legs' fins (and the control diodes', so that the leg current stays) to cut their threshold spread by the square root of two. It made the spacing worse at tt: the ring ran 20 to 30 % faster at a given band, held 4.0 GHz in bands 2 to 12, and showed 1.72 ps of spacing error with no mismatch at all, which reads as the doubled gate capacitance on the shared ngate and pgate nodes coupling the stages more strongly. The row stands in `signoff/pending` with 5.17 ps at ff, its best figure, after three recorded attempts. Raising the legs' overdrive at the same fin count (a higher-threshold flavour at the same current, with the control cell redrawn) is the next step.
 
 ## Results
 
