@@ -9,6 +9,27 @@ SEARCH_CYCLES = 64  # reference cycles of one band count
 COUNT_SLACK = 2  # one count of read error on each of two adjacent bands
 
 
+def staircase(levels, first, hold, ramp):
+    """PWL source of a staircase: levels[0] up to first, then the next level every hold,
+    each step ramped over ramp."""
+    points = [(0.0, levels[0])]
+    start = first
+    for previous, level in zip(levels[:-1], levels[1:]):
+        points += [(start, previous), (start + ramp, level)]
+        start += hold
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def staircase_windows(count, first, hold, first_settle, settle):
+    """Measurement window of each of count steps of a staircase: from first_settle to
+    first for the first step, then from settle after each step's start to its end."""
+    spans = [(first_settle, first)]
+    for index in range(1, count):
+        begin = first + (index - 1) * hold
+        spans.append((begin + settle, begin + hold))
+    return spans
+
+
 def ring_frequency(time, phases, level, start, stop, min_edges=8):
     """Frequency from the rising edges of p0..p9 inside [start, stop].
 

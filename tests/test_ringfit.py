@@ -167,3 +167,14 @@ def test_drift_margin_needs_the_kept_band_at_both_ends():
         ringfit.drift_margin_pct(VCTRL, {-40: cold, 125: hot}, 4.0)
     with pytest.raises(MeasurementError):
         ringfit.drift_margin_pct(VCTRL, {-40: cold}, 4.0)
+
+
+def test_staircase_steps_each_hold_after_the_first():
+    text = ringfit.staircase([0.2, 0.3, 0.4], 1e-9, 0.5e-9, 20e-12)
+    assert text == "pwl(0 0.2 1e-09 0.2 1.02e-09 0.3 1.5e-09 0.3 1.52e-09 0.4)"
+
+
+def test_staircase_windows_follow_the_steps():
+    spans = ringfit.staircase_windows(3, 1e-9, 0.5e-9, 0.4e-9, 0.2e-9)
+    flat = [edge for span in spans for edge in span]
+    assert flat == pytest.approx([0.4e-9, 1e-9, 1.2e-9, 1.5e-9, 1.7e-9, 2e-9])

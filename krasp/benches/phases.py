@@ -22,6 +22,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from krasp import phasemeas, ringfit, spice
+from krasp.benches import ring
 from krasp.measure import MeasurementError, crossings
 from krasp.mismatch import SIGMA, Mismatch, read_subckts
 from krasp.spice import WORKERS, SimulationError, preamble, wrdata_lines
@@ -38,10 +39,9 @@ NOMINAL_SPACING = T_OUT / phasemeas.PHASES
 BANDS = 32
 STEP = "2p"
 # The operating point fails now and then at ff, -40 C (seed 4 stopped with "timestep too
-# small" at xbias.enb), as in the ring bench; a failed run is repeated with the next guess.
+# small" at xbias.enb), as in the ring bench, whose guesses for nbias are tried in turn.
 # Seed 29 at ff failed at every guess while .ic held all ten phases against the
 # inverters, and converged with p0 alone held; that start comes last.
-NBIAS_GUESSES = (0.38, 0.36, 0.40, 0.34)
 STARTS = ("half", "p0")
 
 # band table of the ring without mismatch: bands stepped in one run at vctrl = VDD/2
@@ -98,17 +98,7 @@ def names(cells, seed):
     return copies, draw.text()
 
 
-def source(levels, first, hold):
-    """A PWL staircase: levels[0] up to first, then one level each hold."""
-    points = [(0.0, levels[0])]
-    start = first
-    for previous, level in zip(levels[:-1], levels[1:]):
-        points += [(start, previous), (start + RAMP, level)]
-        start += hold
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0],
+def deck(corner, cells, seed, bands, vctrl, stop, record, guess=ring.BIAS_GUESSES[0],
          start_mode="half"):
     """bands: one code, or a list stepped like the table's staircase; vctrl: a level or a list."""
     instances, definitions = names(cells, seed)
@@ -125,7 +115,8 @@ def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0]
               "xring " + " ".join(PHASE_NODES)
               + f" vctrl band0 band1 band2 band3 band4 nbias vdd_ring 0 {instances['xring']}"]
     if isinstance(vctrl, (list, tuple)):
-        lines.append(f"vctrl vctrl 0 {source(list(vctrl), TUNE_FIRST, TUNE_HOLD)}")
+        lines.append("vctrl vctrl 0 "
+                     + ringfit.staircase(list(vctrl), TUNE_FIRST, TUNE_HOLD, RAMP))
     else:
         lines.append(f"vctrl vctrl 0 {vctrl:.6f}")
     codes = bands if isinstance(bands, (list, tuple)) else [bands]
@@ -134,7 +125,8 @@ def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0]
         if len(levels) == 1:
             lines.append(f"vband{bit} band{bit} 0 {levels[0]:g}")
         else:
-            lines.append(f"vband{bit} band{bit} 0 {source(levels, TABLE_FIRST, TABLE_HOLD)}")
+            lines.append(f"vband{bit} band{bit} 0 "
+                         + ringfit.staircase(levels, TABLE_FIRST, TABLE_HOLD, RAMP))
     lines += ["", "* TAPS, PHASE BUFFERS AND LANE LOADS"]
     for k, node in enumerate(PHASE_NODES):
         lines += [f"xtap{k} {node} tap{k} vdd_buf 0 {instances[f'xtap{k}']}",
@@ -151,16 +143,14 @@ def deck(corner, cells, seed, bands, vctrl, stop, record, guess=NBIAS_GUESSES[0]
 
 
 def run_guessed(corner, name, *args):
-    """Run deck(corner, *args), trying the next bias guess, then the next start,
-    after a failed run."""
+    """Run deck(corner, *args) through the ring bench's bias guesses, for each start in turn."""
     for start_mode in STARTS:
-        for guess in NBIAS_GUESSES:
-            try:
-                return spice.run(corner, name, deck(corner, *args, guess=guess,
-                                                    start_mode=start_mode))
-            except SimulationError as exc:
-                failure = exc
-            log(f"{name}: run failed at nbias guess {guess:g}, {start_mode} start")
+        try:
+            return ring.run_guessed(corner, name, lambda guess: deck(
+                corner, *args, guess=guess, start_mode=start_mode))
+        except SimulationError as exc:
+            failure = exc
+            log(f"{name}: run failed at every nbias guess, {start_mode} start")
     raise failure
 
 
@@ -174,14 +164,6 @@ def frequencies(result, vdd, spans, min_edges=8):
         raise SimulationError(f"{result.name}: {exc}") from exc
 
 
-def staircase_spans(count, first, hold, first_settle, settle):
-    spans = [(first_settle, first)]
-    for index in range(1, count):
-        begin = first + (index - 1) * hold
-        spans.append((begin + settle, begin + hold))
-    return spans
-
-
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -193,7 +175,8 @@ def band_table(corner, cells):
     per_run = BANDS // TABLE_RUNS
     groups = [list(range(start, start + per_run)) for start in range(0, BANDS, per_run)]
     stop = TABLE_FIRST + TABLE_HOLD * (per_run - 1)
-    spans = staircase_spans(per_run, TABLE_FIRST, TABLE_HOLD, TABLE_START_SETTLE, TABLE_SETTLE)
+    spans = ringfit.staircase_windows(per_run, TABLE_FIRST, TABLE_HOLD, TABLE_START_SETTLE,
+                                      TABLE_SETTLE)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_guessed, corner, f"table_{group[0]:02d}", cells, None, group,
                                corner.vdd / 2, stop, PHASE_NODES) for group in groups]
@@ -221,7 +204,8 @@ def tune(corner, cells, seed, band, tag):
     """vctrl for 4.0 GHz in band (or in a neighbour when 4.0 GHz lies outside its points)."""
     levels = [corner.vdd / 2 + offset for offset in TUNE_OFFSETS]
     stop = TUNE_FIRST + TUNE_HOLD * (len(levels) - 1)
-    spans = staircase_spans(len(levels), TUNE_FIRST, TUNE_HOLD, SHORT_SETTLE, TUNE_SETTLE)
+    spans = ringfit.staircase_windows(len(levels), TUNE_FIRST, TUNE_HOLD, SHORT_SETTLE,
+                                      TUNE_SETTLE)
     for attempt in range(TUNE_RUNS):
         result = run_guessed(corner, f"{tag}_tune_b{band:02d}",
                              cells, seed, band, levels, stop, PHASE_NODES)

@@ -45,20 +45,11 @@ def control_points(vdd):
 
 def windows():
     """Measurement window of each vctrl step."""
-    spans = [(START_SETTLE, FIRST_HOLD)]
-    for index in range(1, POINTS):
-        start = FIRST_HOLD + (index - 1) * HOLD
-        spans.append((start + SETTLE, start + HOLD))
-    return spans
+    return ringfit.staircase_windows(POINTS, FIRST_HOLD, HOLD, START_SETTLE, SETTLE)
 
 
 def staircase(levels):
-    points = [(0.0, levels[0])]
-    start = FIRST_HOLD
-    for previous, level in zip(levels[:-1], levels[1:]):
-        points += [(start, previous), (start + RAMP, level)]
-        start += HOLD
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return ringfit.staircase(levels, FIRST_HOLD, HOLD, RAMP)
 
 
 def deck(corner, band, vctrl_source, stop, wire_scale, temp=None, guess=BIAS_GUESSES[0]):

@@ -98,11 +98,7 @@ def _measured(name, function, *args):
 # RING
 
 def _staircase(levels, hold):
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        at = RING_START + index * hold
-        points += [(at, levels[index - 1]), (at + RING_RAMP, levels[index])]
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return ringfit.staircase(levels, RING_START + hold, hold, RING_RAMP)
 
 
 def ring_deck(corner, steps, hold, wire_scale, guess):
