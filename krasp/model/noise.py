@@ -10,6 +10,7 @@ import numpy as np
 
 from krasp import spice
 from krasp.measure import MeasurementError, crossings
+from krasp.mismatch import read_subckts
 from krasp.model import linear
 from krasp.model.params import F_OUT, F_REF, T_REF
 from krasp.spice import SimulationError, preamble, wrdata_lines
@@ -208,13 +209,15 @@ def measure_sensitivity(corner, params, wire_scale=1.0, name="kicks"):
 
 def subckt_elements(netlist, cell):
     """Noisy elements (transistors and resistors) of one subcircuit, with their channel nodes."""
-    text = Path(netlist).read_text().lower()
-    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S)
-    if not match:
+    try:
+        cells = read_subckts([netlist])
+    except SimulationError as exc:
+        raise NoiseError(str(exc)) from exc
+    if cell not in cells:
         raise NoiseError(f"{netlist} holds no {cell}")
     elements = {}
-    for line in match.group(0).splitlines()[1:]:
-        words = line.split()
+    for line in cells[cell][1]:
+        words = line.lower().split()
         if words and words[0][:1] in ("n", "r"):
             elements[words[0]] = words[1:2] + words[3:4] if words[0].startswith("n") else words[1:3]
     return elements
@@ -231,7 +234,7 @@ def stage_devices(netlist):
 
 def control_devices(netlist):
     """Noisy elements of the ring_control cell that feeds the leg gates of every stage."""
-    devices = list(subckt_elements(netlist, "ring_control"))
+    devices = subckt_devices(netlist, "ring_control")
     if not devices:
         raise NoiseError("ring_control holds no transistor or resistor")
     return devices
@@ -561,16 +564,7 @@ HOLD_SHARE = 1.25             # noise acts from 10 % of a node's swing to its mi
 
 
 def subckt_devices(netlist, name):
-    text = Path(netlist).read_text().lower()
-    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise NoiseError(f"{netlist} holds no {name}")
-    devices = []
-    for line in match.group(0).splitlines()[1:]:
-        words = line.split()
-        if words and words[0][:1] in ("n", "r"):
-            devices.append(words[0])
-    return devices
+    return list(subckt_elements(netlist, name))
 
 
 def flicker_vectors(instance, devices):
