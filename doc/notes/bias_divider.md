@@ -97,5 +97,5 @@ The toggle flop has wide margin at both ends. In fixed-frequency probe runs (sch
 - A four-stage chain at ff/-40 °C still found no operating point with the header's 1e12 shunt, with or without .ic, because the floating stack nodes leak too little at -40 °C. With the .ic of each of the 16 states, 7 states failed at ff. The divider decks raise the shunt conductance to 1e-10 S (`.option rshunt=1e10`), and then every state starts at every corner. At 70 pA per node this leaves every dynamic hold intact. Any deck that holds the divider at ff needs the same option.
 - We tried a weak nmos keeper that holds precharge low while clk is high and store is high. It races the store node at the rising edge, and the divider stopped dividing, so we removed it.
 - An ss run at the bottom frequency stopped with "timestep too small" at a clock edge, reported at the supply branch, while the same circuit with vss tied to node 0 ran through. The divider and ring decks therefore tie vss to node 0 rather than through a 0 V source.
-- **Slow start at ss, -40 °C.** The first crossings run (`make crossings`, `build/crossings`) stopped the bias bench at ss, -40 °C and at ff, -40 °C with the high passive spread: the probe current was still 1.3 % below its operating point at 3 us. The core starts in 25 ns, but the output leg (twice a branch, 6 uA there) slews the 24 pF filter capacitor at 0.26 V/us, and nbias needs 0.37 V. The probe settled to 1 % at about 2.9 us, after the sequencer's 640-cycle BIAS state (2.56 us). The output leg and its diode doubled (8 and 10 fins) so that nbias keeps its voltage, which halves the slew time: 1.78 us at ss, -40 °C (`build/work/bias_x`).
+- **Slow start at ss, -40 °C.** The first crossings run (`make crossings`, `build/crossings`, schematic) stopped the bias bench at ss, -40 °C and at ff, -40 °C with the high passive spread: the probe current was still 1.3 % below its operating point at 3 us. The core starts in 25 ns, but the output leg (twice a branch, 6 uA there) slews the 24 pF filter capacitor at 0.26 V/us, and nbias needs 0.37 V. The probe settled to 1 % at about 2.9 us, after the sequencer's 640-cycle BIAS state (2.56 us). The output leg and its diode doubled (8 and 10 fins) so that nbias keeps its voltage, which halves the slew time: 1.78 us at ss, -40 °C (`build/work/bias_x`).
 - **Bias noise after the doubled diode.** With the doubled diode its 1/gm fell from about 6 to 3 kOhm, the filter's corner rose, and the ring's bias noise at ss with doubled wires rose from -76.7 to -75.1 dBc/Hz at 1 MHz: jitter_ss_wire2x went from 3.93 to 4.20 ps (model_wire2x at ss with the gm_pump of the wire notes' attempt 3, `build/work/mw2_final`). The filter resistor went from 5 to 8 kOhm, which restores the corner: -77.0 dBc/Hz and 3.89 ps (`build/work/mw2_ss3`), with settling at 2.22 us at ss, -40 °C (`build/work/bias_x2`).

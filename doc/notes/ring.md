@@ -21,7 +21,7 @@ Both diodes are rvt and run near 1.3 uA per fin, while the legs are lvt. The two
 
 ## Bands
 
-A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are switched by band[4:0] (5 nmos and 8 pmos fins a unit). Each switched leg has its gate muxed between the diode voltage and its own rail, so no switch sits in series with the legs. The frequency rises a little faster than the leg current in the low bands, so the base is larger than the 16.7 units of an equal-step plan. This kept every step under 6 % with a control mirror in every stage. With the shared control cell the largest step is 5.7 to 8.3 % (results below), while neighbouring bands still overlap by 67 % or more, and the bands span 2.2 times (ss) to 2.4 times (ff) at mid-supply (the phases bench's band tables).
+A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are switched by band[4:0] (5 nmos and 8 pmos fins a unit). Each switched leg has its gate muxed between the diode voltage and its own rail, so no switch sits in series with the legs. The frequency rises a little faster than the leg current in the low bands, so the base is larger than the 16.7 units of an equal-step plan. This kept every step under 6 % with a control mirror in every stage. With the shared control cell the largest step is 5.7 to 8.3 % (results below), while neighbouring bands still overlap by 67 % or more, and the bands span 2.2 times (ss) to 2.4 times (ff) at mid-supply (the phases bench's band tables at mid-supply in the CI run, schematic).
 
 ## Ports and phases
 
@@ -55,6 +55,7 @@ Each ring node drives one tap_buffer and one phase_buffer, and every phase_buffe
 - The power is read in a separate run at the 4.0 GHz band and vctrl over whole periods of p0.
 - A 2 ps maximum step gave frequencies within 0.2 % of a 1 ps step.
 - A run takes 20 to 30 s, so a corner needs about 45 runs and 15 to 20 CPU minutes, well over the 5 minutes planned for it.
+- **Time-out.** The clean-clone run of the commit before the shared control failed its spec check after 3987 s; the part of its output that was kept does not name the row. In the run before it the ring bench took 20 to 23 minutes a corner against signoff's default time-out of 30 minutes, which is the likely cause, so ring and ring_wire2x now have `minutes = 60`. In the clean-clone runs of the README, where signoff ran eight bench corners at a time, a ring corner took 461 to 637 s.
 
 ## Results
 

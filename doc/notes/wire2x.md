@@ -10,7 +10,7 @@ Nothing analog is laid out, so the margin against wiring is a run with every wir
 ## Design notes
 
 - **PFD offsets too close at 2x.** The first `model_wire2x` run at ss stopped in the PFD fit with no gated pulse in code 9's slot. The bench's offset rule assumed 30 ps a code, but code 9 switches in the 9.6 fF guard capacitor, so at 1x its 490 ps zone lay only 66 ps inside the offset, and the doubled wires took the rest. The offsets now follow the switched ramp capacitance (see the model fit notes).
-- **Sub-sampling jitter at ss, 2x.** With the offsets mended, `model_wire2x` at ss gave 4.49 ps rms for jitter_ss_wire2x against at most 4 (schematic fit, model estimate, `build/work/model_ss2`). Doubled wires slow the tap edge into the sampler and load its switch: K_SS fell from 17.7 to 14.0 mV/ps and K_d from 0.395 to 0.284 uA/rad, so the loop's bandwidth fell from 7.5 to 5.2 MHz, and the ring's own noise (white 67 %, bias 29 % of the variance) passed a wider band. The cause is K_SS's spread with process (17.7 mV/ps at ss, 61.6 at ff): the tap edge is a CMOS edge, and the loop gain follows its speed. The three attempts, each `signoff sim signoff/krasp.toml model_wire2x --corner ss` on a copy of the netlist, with the model at ff for the wide end:
+- **Sub-sampling jitter at ss, 2x.** With the offsets mended, `model_wire2x` at ss gave 4.49 ps rms for jitter_ss_wire2x against at most 4 (schematic fit, model estimate, `build/work/model_ss2`). Doubled wires slow the tap edge into the sampler and load its switch: K_SS fell from 17.7 to 14.0 mV/ps and K_d from 0.395 to 0.284 uA/rad, so the loop's bandwidth fell from 7.5 to 5.2 MHz, and the ring's own noise (white 67 %, bias 29 % of the variance) passed a wider band. The cause is K_SS's spread with process (17.7 mV/ps at ss, 61.6 at ff): the tap edge is a CMOS edge, and the loop gain follows its speed. The three attempts, each `signoff sim signoff/krasp.toml model_wire2x --corner ss` on a copy of the netlist, with the model at ff for the wide end (model estimates, fitted on the schematic; the copies' run folders are not kept):
 
 | Attempt | Change | jitter_ss_wire2x at ss (ps) | bw_ss at ss, 2x (MHz) | bw_ss at ff, 1x (MHz) | pm_ss at ff, 1x (deg) |
 |---|---|---|---|---|---|
