@@ -203,7 +203,7 @@ Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), agains
 
 ### Run time
 
-The clean-clone `.ci/run` of this README (commit 08e2af2, empty HOME, 8 cores) took 1975 s of wall time (33 minutes) and 14667 CPU seconds (244 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 1956 s for its spec check. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 461 to 573 s, ring_wire2x 560 to 637 s, phases 983 to 1069 s, model 429 to 475 s, model_wire2x 340 to 360 s, loop 1476 to 1777 s (1316 to 1508 CPU seconds in ngspice), logic 327 s. The loop bench at ss is the longest run and sets the wall time. A second clean-clone run, on the commit that added this README's figures and notes (no circuit or bench changed), took 2225 s of wall time (37 minutes) and 16482 CPU seconds, with the same figures.
+The clean-clone `.ci/run` of this README (commit 08e2af2, empty HOME, 8 cores) took 1975 s of wall time (33 minutes) and 14667 CPU seconds (244 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 1956 s for its spec check. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 461 to 573 s, ring_wire2x 560 to 637 s, phases 983 to 1069 s, model 429 to 475 s, model_wire2x 340 to 360 s, loop 1476 to 1777 s (1316 to 1508 CPU seconds in ngspice), logic 327 s. The loop bench at ss is the longest run and sets the wall time. A last clean-clone run, on commit b478fb5 (no circuit changed; the benches' decks byte for byte the same), took 2044 s of wall time (34 minutes) and 15319 CPU seconds, and gave the same figures as the run above.
 
 Running it
 ----------
