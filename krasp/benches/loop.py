@@ -50,11 +50,14 @@ REF_SOURCE_OHMS = 100
 
 # Every transistor deck starts from a dead chip: the supply ramps from zero,
 # so the transient needs no operating point, and only the loop filter's and
-# the nbias filter's charge and a small kick on p0 are given as initial
+# the nbias filter's charge and a small kick on p0 and p5 are given as initial
 # conditions.
 RAMP_START = 20e-12
 RAMP = 200e-12
-RING_KICK = 0.05             # V on p0 at t = 0, sets the ring's start phase
+# The kick is differential, p0 up and p5 down. A kick on p0 alone started the
+# ring at ff with its two single-ended halves out of step, and their slow
+# alignment sped it up by 0.14 % over the next 15 ns.
+RING_KICK = 0.05             # V on p0, and its negative on p5, at t = 0
 REF_FALL = 1.0e-9            # reference high from power-up to here charges the sampler's boot caps
 FIRST_EDGE_MIN = 2.5e-9
 SS_ENABLE_EARLY = T_REF / 4  # ss_en rises this long before the first counted edge
@@ -262,7 +265,8 @@ def ring_deck(corner, band, vctrl, stop):
         lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer", f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
                   f"xlane{k} ph{k} vdd_lane 0 lane_load_merged"]
     lines.append("xdiv tap3 div vdd 0 divider")
-    lines.append(f".ic v(p0)={RING_KICK:g} v(nbias)={nbias_start(corner):.7f}")
+    lines.append(f".ic v(p0)={RING_KICK:g} v(p5)={-RING_KICK:g} "
+                 f"v(nbias)={nbias_start(corner):.7f}")
     lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic")
     vectors = ["v(p0)", "v(tap3)", *DIVIDER_STAGES]
     lines += [".control", "run", *wrdata_lines("wave.txt", vectors), ".endc", ".end"]
@@ -500,7 +504,8 @@ def transistor_deck(corner, band, vctrl, vint, ref_edges, ss_on, cp_on, stop, re
     for k in range(10):
         lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
     lines.append(f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vint)={vint:.6f} "
-                 f"v(xdut.p0)={RING_KICK:g} v(xdut.nbias)={nbias_start(corner):.7f}")
+                 f"v(xdut.p0)={RING_KICK:g} v(xdut.p5)={-RING_KICK:g} "
+                 f"v(xdut.nbias)={nbias_start(corner):.7f}")
     lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic")
     lines += [".control", "run", *wrdata_lines("wave.txt", record), ".endc", ".end"]
     return "\n".join(lines)

@@ -65,7 +65,10 @@ TUNE_RUNS = 3                 # bands tried when 4.0 GHz lies outside a band's t
 RAMP = 20e-12
 
 # spacing run at a fixed vctrl
-SETTLE = 0.8e-9
+# At ff the ring's two single-ended halves take about 3 ns to reach their
+# offset under mismatch (seed 24 moved from 4.7 to 6.5 ps and slowed by 1.1 %
+# after a 0.8 ns settle), so the edges are read after that.
+SETTLE = 3.0e-9
 CYCLES = 4
 HOLD = (CYCLES + 2.5) * T_OUT
 TOLERANCE = 2e-3              # of 4.0 GHz, 0.05 ps on a spacing
