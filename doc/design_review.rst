@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Cases D1 to D3 come from the same kind of review of three changes to the plan's blocks: one ring_control cell that sets the leg gates of all five stages in place of a mirror in each, phase buffers of 32-fin pairs, and the bias cell's output leg at 8 fins into a 10-fin diode. That review had the requirements, the plan and the changed netlists, ran DC, transient and noise decks of the ring and bias at the corners and crossings, and ran neither the loop nor the 30-seed phases bench. It found the bias cell's new leg settling in 2.10 us at ss, -40 °C with the passives at 1.2, inside the 2.56 us BIAS state, and no latch-off state in the shared control. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - The reference steps by 6 ps at the first of the ten edges, and the response must correct with the right sign and agree with the model's. The response is the step run less a second run of the same ten cycles without the step, because the settled state still moves a little.
      - ``loop`` bench at every corner: ``step_corrected`` and ``model_error_pct``.
+   * - D1
+     - Nvc has almost no drain headroom at the top of the control range. At ss, 0.665 V, 125 °C with vctrl at 0.465 V, pgate sits at 0.291 V and the tune node at 0.262 V, so Nvc is in triode, and the control current's slope falls from 404 uA/V at 0.30 V to 89 uA/V. Band 21 then spans 3.66 to 4.26 GHz over the control range, a fine span of about 15 % against the plan's 18 %, and K_VCO near the top is about 0.95 GHz/V.
+     - serious
+     - None yet. Raising pgate (lvt diodes in ring_control, with the leg current rescaled) would give Nvc 0.1 V at the range top. The ring note already lists the span at ss as open.
+     - ``ring`` bench prints ``fine_span_min_pct`` (13.8 % at ss in the README's CI run, schematic). No row of the specification holds it, so ``review_d1`` stands in ``signoff/pending``. The rows that depend on it, ``ring_overlap`` and ``ring_drift``, are met at every corner.
+   * - D2
+     - K_VCO at 4.0 GHz lies above the plan's 2 to 3 GHz/V: 3.43 GHz/V at tt and 4.36 GHz/V at ff, -40 °C. With pumps sized for 2.5 GHz/V the loop gain at ff would be 1.74 times typical, outside the 0.5 to 1.6 window.
+     - minor
+     - No change. The model takes K_VCO, K_SS, the gm_pump and the charge pump from each corner's own block runs, so the loop is judged at its real gain.
+     - ``model`` bench: the gain as a ratio to the plan's typical, ``pm_ss_deg``, ``pm_fb_deg``, ``bw_ss_mhz`` and ``bw_fb_mhz`` at every corner, all met.
+   * - D3
+     - The ring follows nbias with 14.7 GHz/V at tt and 18.7 GHz/V at ff, about 4.3 times its gain from vctrl, mostly through the undegenerated Nfix. The bias cell's noise then gives about -71 dBc/Hz at 1 MHz at ff, and about 2.75 ps of sub-sampling jitter alone at ff at typical gain.
+     - serious
+     - No change while the jitter rows are met. The model carries this line: its ring noise includes the bias cell's noise through the ring's measured sensitivity to nbias. A source resistor on Nfix would cut the sensitivity about three times, but needs the headroom of D1.
+     - ``model`` bench, ring bias line: -71.0 dBc/Hz at 1 MHz at ff, 1.45 ps of the 2.26 ps sub-sampling jitter there (``share_ss_ring_bias_pct`` 41 %, model estimate, README's CI run). ``jitter_ss`` is met at every corner. The stretch row's miss at ss is listed in ``signoff/pending``.
