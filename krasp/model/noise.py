@@ -31,7 +31,7 @@ KICKS = 30
 KICK_CHARGE = 2e-15           # C into p0
 KICK_SIGMA = 2e-12            # s, Gaussian current pulse
 KICK_SPACING = 1.5            # ring cycles between kicks, plus half of 1/KICKS
-WARM_CYCLES = 4               # ring settles before the first kick
+WARM_CYCLES = 12              # ring settles before the first kick and the snapshots
 STEPS_PER_CYCLE = 200
 SETTLE_AFTER_KICK = 0.75      # cycles of edges left out after each kick
 

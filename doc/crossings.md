@@ -88,7 +88,7 @@ Every figure below is from the schematic. The first run was `make crossings` (ru
 | settled within 20 cycles of the 6 ps step | 1 | 0 | 0 | 1 |
 
 - At ff_hot_low and ss_rc_low the behavioural loop had not settled the step within 20 cycles. Its blocks keep the plan's gains at every corner while the filter's R and C are at 0.8, so the loop's zero moves up and its gain down. The same bench at the ff corner, whose passives are also at 0.8, fails the same way (`signoff sim signoff/krasp.toml loop_behavioural --corner tt,ss,ff`, `build/work/lb_std`: locked 1, 1, 0), while the transistor loop bench and the model lock there with the blocks' own gains. The failure belongs to the behavioural bench's fixed gains, not to these crossings. The loop with its fitted blocks is judged by the model bench, which could not run at these two crossings (PFD above).
-- The model bench at the cold crossings (`signoff sim signoff/crossings.toml model --corner ss_cold,ff_rc_high`, run `build/crossings_model2`, fits on the schematic) computed the loop's dynamics from its fits, and then stopped in its noise part, on its own check that K_VCO from the ring's impulse sensitivity agrees with the fitted one: 5.25 times the fitted K_VCO at ss_cold and 2.02 times at ff_rc_high (1.09 at the ff corner). So no jitter, spur or cold-start figure comes from these crossings, and the check's cause at -40 °C with the high passive spread is not found yet; this stands in `signoff/pending`. The dynamics it printed before stopping:
+- The model bench at the cold crossings (`signoff sim signoff/crossings.toml model --corner ss_cold,ff_rc_high`, run `build/crossings_model2`, fits on the schematic) computed the loop's dynamics from its fits, and then stopped in its noise part, on its own check that K_VCO from the ring's impulse sensitivity agrees with the fitted one: 5.25 times the fitted K_VCO at ss_cold and 2.02 times at ff_rc_high (1.09 at the ff corner). So no jitter, spur or cold-start figure comes from these crossings; this stands in `signoff/pending`. The kick run's first cycles at ss_cold were 245 to 251 ps long, so its ring was still settling when the kicks began after four cycles. With twelve warm-up cycles the check still stopped the bench, at 2.15 times at ss_cold and -1.70 times at ff_rc_high, with an edge fit scatter of 0.70 and 1.18 ps against 0.12 to 0.24 ps at the corners (run `build/work/xmodel_cold`). Our reading, not yet checked, is that each kick into p0 alone also moves the offset between the ring's two single-ended halves, which at -40 °C with the high passives decays over many cycles, as the same offset does at ff in the loop and phases benches. The fit then takes that slow decay for phase steps. The dynamics it printed before stopping:
 
 | Figure (model) | Limit | ss_cold | ff_rc_high |
 |---|---|---|---|

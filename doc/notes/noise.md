@@ -131,5 +131,6 @@ The sensitivity method reads the oscillator's gain 4 to 9% below the fitted K_VC
 - Without the bias path the ring's devices give about -84 dBc/Hz at 1 MHz. The largest parts come from each stage's own control mirrors (the pgate and ngate diodes and Nfix) and from the band-select pass gates in series with the leg gates, not from the inverters.
 - The sampled and the continuous loop agree within 1° of margin and 0.5 MHz of bandwidth, because crossover lies near f_ref/30.
 - The first noise deck of the reference buffer kept the sampler and the pulse generator on the held nodes and found no operating point ("timestep too small" at hold_p), because the sampler's hold capacitors float while the held ref keeps its switch off. The loads hang on held nodes by their gates only, so the noise deck now leaves them out, and the transient that sets the edge keeps them.
+- The kick run first warmed the ring for four cycles, and the noise snapshots came from its second cycle. At ss the ring's first four cycles were 247.3, 248.8, 249.2 and 249.6 ps long (the CI run's kick deck), so the snapshots caught the ring before it had settled. With twelve warm-up cycles the ring's white noise at ss read 1.3 dB lower (-83.1 against -81.8 dBc/Hz at 1 MHz) and the sub-sampling jitter 3.25 against 3.61 ps (`signoff sim signoff/krasp.toml model --corner ss`, run `build/work/model_ss`, model estimate). The figures above come from the runs named with them.
 - With kicks 1.5 cycles apart the sensitivity's rms reads about 5% lower and its mean about 10% lower than with kicks 4 cycles apart (tt, probe runs of the schematic ring), because the ring's amplitude has not fully recovered 0.75 cycles after a kick. The closer spacing halves the transient, which is most of the run time.
 - **nbias filter, first try.** 5 kOhm and 10 pF after the output diode (whose own 1/gm adds about 6 kOhm) gave 2.84 ps at tt, 4.41 ps at ss and 2.67 ps at ff in sub-sampling mode: still 10 % over the row at ss, where the loop's bandwidth is lowest (7.5 MHz) and the ring's own white noise alone gives about 3.2 ps. The filter's corner and its settling are tied (settling to 1 % takes about 7 time constants), so a lower corner needs a longer BIAS state. With 20 pF the corner is about 0.7 MHz, the estimate at ss is 3.71 ps, and the bias current settles to 1 % in 2.07 us at ss, so BIAS now lasts 640 cycles and the cold start grew by 1.5 us to about 7.3 us. Raising the sub-sampling gain at ss (0.73 of the plan's typical) would be the other way to gain margin; it was not tried.
