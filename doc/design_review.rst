@@ -171,4 +171,4 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring follows nbias with 14.7 GHz/V at tt and 18.7 GHz/V at ff, about 4.3 times its gain from vctrl, mostly through the undegenerated Nfix. The bias cell's noise then gives about -71 dBc/Hz at 1 MHz at ff, and about 2.75 ps of sub-sampling jitter alone at ff at typical gain.
      - serious
      - No change while the jitter rows are met. The model carries this line: its ring noise includes the bias cell's noise through the ring's measured sensitivity to nbias. A source resistor on Nfix would cut the sensitivity about three times, but needs the headroom of D1.
-     - ``model`` bench, ring bias line: -71.0 dBc/Hz at 1 MHz at ff, 1.45 ps of the 2.26 ps sub-sampling jitter there (``share_ss_ring_bias_pct`` 41 %, model estimate, README's CI run). ``jitter_ss`` is met at every corner. The stretch row's miss at ss is listed in ``signoff/pending``.
+     - ``model`` bench, ring bias line: -71.1 dBc/Hz at 1 MHz at ff, 1.43 ps of the 2.31 ps sub-sampling jitter there (``share_ss_ring_bias_pct`` 39 %, model estimate, README's CI run). ``jitter_ss`` is met at every corner. The stretch row's miss at ss is listed in ``signoff/pending``.

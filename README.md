@@ -28,20 +28,20 @@ Block diagram
 Results
 -------
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Three rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.44 ps against at most 4, doubled wires, model estimate), phase_spacing at ff (5.17 ps against at most 4, 30 seeds) and model_agreement at ff (36.9 % against at most 20, loop bench on transistors, where the transistor run at ff also drifts 14.9 ps over ten cycles without the step). Each stands in `signoff/pending` with its analysis; the stretch row jitter_ss_stretch is missed at ss (3.61 ps against 3).
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Two rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.05 ps against at most 4, doubled wires, model estimate) and phase_spacing at ff (6.28 ps against at most 4, 30 seeds). Each stands in `signoff/pending` with its analysis and three recorded attempts, and so do the five rows of the logic's flow, which is not built yet. The stretch row jitter_ss_stretch is missed at ss (3.25 ps against 3).
 
 ### Jitter and spur
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter, sub-sampling, 100 kHz to 100 MHz (ps rms, model estimate) | at most 4 (stretch 3) | 2.32 | 3.61 | 2.26 |
-| jitter, fallback, 100 kHz to 100 MHz (ps rms, model estimate) | at most 6 | 2.27 | 2.64 | 2.55 |
-| reference spur, sub-sampling (dBc, transistor run of the loop bench) | at most -35 | -92.9 | -72.9 | -58.9 |
+| jitter, sub-sampling, 100 kHz to 100 MHz (ps rms, model estimate) | at most 4 (stretch 3) | 2.33 | 3.25 | 2.31 |
+| jitter, fallback, 100 kHz to 100 MHz (ps rms, model estimate) | at most 6 | 2.28 | 2.35 | 2.60 |
+| reference spur, sub-sampling (dBc, transistor run of the loop bench) | at most -35 | -96.4 | -73.0 | -67.9 |
 | reference spur, sub-sampling (dBc, model from the pump charges) |  | -76.5 | -80.7 | -72.1 |
 | reference spur, fallback (dBc, model) | at most -35 (stretch) | -50.5 | -55.3 | -47.0 |
-| free-running ring with its bias at 1 MHz (dBc/Hz, model estimate) |  | -72.6 | -75.6 | -70.7 |
+| free-running ring with its bias at 1 MHz (dBc/Hz, model estimate) |  | -72.7 | -75.9 | -70.8 |
 
-Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring white 59 %, ring bias 36 %, filter r1 4 %; sub-sampling at ss: ring white 68 %, ring bias 27 %, filter r1 3 %; sub-sampling at ff: ring white 55 %, ring bias 41 %, filter r1 3 %; fallback at tt: ring white 58 %, ring bias 35 %, filter r1 4 %; fallback at ss: ring white 78 %, ring bias 16 %, filter r1 3 %; fallback at ff: ring white 49 %, ring bias 46 %, filter r1 3 %.
+Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring white 59 %, ring bias 35 %, filter r1 4 %; sub-sampling at ss: ring white 62 %, ring bias 33 %, filter r1 3 %; sub-sampling at ff: ring white 57 %, ring bias 39 %, filter r1 3 %; fallback at tt: ring white 58 %, ring bias 34 %, filter r1 4 %; fallback at ss: ring white 73 %, ring bias 20 %, filter r1 3 %; fallback at ff: ring white 52 %, ring bias 43 %, filter r1 3 %.
 
 ### Loop dynamics and cold start (model)
 
@@ -65,20 +65,20 @@ Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring
 |---|---|---|---|---|
 | locked: settling run and ten transistor cycles | 1 | 1 | 1 | 1 |
 | supply power, transistor cycles 4 to 9 (mW) | at most 20 at tt (stretch 10) | 3.29 | 2.94 | 3.76 |
-| model error: largest difference per edge from the model's response to the 6 ps step, share of the step (%) | at most 20 | 5.8 | 1.8 | 36.9 |
-| settling run: first phase error (ps) |  | 5.52 | 6.78 | 4.30 |
-| settling run: mean phase error in the window (ps) | inside the linear range | -0.77 | -2.68 | -0.83 |
-| settling run: largest deviation from the window mean (ps) | within 2 | 0.12 | 1.53 | 0.17 |
+| model error: largest difference per edge from the model's response to the 6 ps step, share of the step (%) | at most 20 | 4.9 | 0.9 | 5.9 |
+| settling run: first phase error (ps) |  | 5.50 | 6.54 | 4.32 |
+| settling run: mean phase error in the window (ps) | inside the linear range | -0.75 | -2.63 | -0.85 |
+| settling run: largest deviation from the window mean (ps) | within 2 | 0.13 | 1.51 | 0.17 |
 | sampler linear range at the corner (ps) |  | 12.84 | 21.66 | 7.39 |
-| transistor run: phase error at the first edge, with the step (ps) |  | -5.80 | -8.99 | -15.28 |
-| transistor run: phase error at the last edge (ps) |  | 1.19 | -5.07 | -25.77 |
+| transistor run: phase error at the first edge, with the step (ps) |  | -5.71 | -8.66 | -6.24 |
+| transistor run: phase error at the last edge (ps) |  | 1.08 | -4.81 | 3.57 |
 | transistor run: 16 ring cycles in each reference cycle | 1 | 1 | 1 | 1 |
-| run without the step: phase moved over the ten edges (ps) |  | 0.44 | -0.28 | -14.88 |
+| run without the step: phase moved over the ten edges (ps) |  | 0.25 | -0.36 | 3.28 |
 | response to the step (step run less run without it): correction of the right sign | 1 | 1 | 1 | 1 |
-| ring off 4.0 GHz in the open-loop run (%) |  | -0.0000 | +0.0002 | +0.0000 |
+| ring off 4.0 GHz in the open-loop run (%) |  | +0.0000 | +0.0000 | -0.0002 |
 | band kept by the bench's own search |  | 15 | 21 | 10 |
-| wall time of the bench (s) |  | 1476 | 1777 | 1525 |
-| CPU time in ngspice (s) |  | 1316 | 1508 | 1449 |
+| wall time of the bench (s) |  | 1753 | 2053 | 1738 |
+| CPU time in ngspice (s) |  | 1419 | 1568 | 1463 |
 
 The loop's figures come from the loop bench (transistors, with a behavioural ring and divider fitted at the corner in the settling run only). The settling run starts 6 ps off the sampler's lock point by placement (first measured errors in the table); the transistor runs start from its end state, which is within the linear range but not exactly the transistor loop's own lock. The step's response is the step run less the same ten cycles without the step. Larger starting errors (up to T/2 plus the pull-in zone after a handover) are covered by the edge-by-edge model's handover runs above.
 
@@ -135,23 +135,23 @@ The phases bench runs the bias cell, the ring, all ten tap buffers and phase buf
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| spacing error, worst of 30 seeds: largest deviation of adjacent buffered rising edges from 25 ps (ps) | at most 4 | 2.94 | 3.20 | 5.17 |
+| spacing error, worst of 30 seeds: largest deviation of adjacent buffered rising edges from 25 ps (ps) | at most 4 | 3.07 | 3.19 | 6.28 |
 | worst seed |  | 29 | 29 | 24 |
-| mean spacing over the seeds (ps) |  | 24.996 | 25.010 | 24.991 |
-| sigma of the spacings, each seed's mean over its four cycles (ps) |  | 1.06 | 1.06 | 1.62 |
-| duty-cycle error, worst phase of any seed (%) |  | 1.08 | 3.29 | 2.74 |
-| spacing error without mismatch (ps) |  | 0.079 | 0.062 | 0.278 |
+| mean spacing over the seeds (ps) |  | 24.998 | 25.012 | 25.003 |
+| sigma of the spacings, each seed's mean over its four cycles (ps) |  | 1.10 | 1.06 | 2.21 |
+| duty-cycle error, worst phase of any seed (%) |  | 1.07 | 3.30 | 2.75 |
+| spacing error without mismatch (ps) |  | 0.071 | 0.023 | 0.298 |
 | band without mismatch |  | 15 | 21 | 10 |
 | lowest band of any seed |  | 8 | 15 | 3 |
 | highest band of any seed |  | 23 | 31 | 14 |
-| vctrl of the seeds, lowest (V) |  | 0.305 | 0.317 | 0.316 |
+| vctrl of the seeds, lowest (V) |  | 0.305 | 0.318 | 0.316 |
 | vctrl of the seeds, highest (V) |  | 0.376 | 0.351 | 0.392 |
-| ring against 4.0 GHz, worst seed (ppm) |  | 1957 | 1928 | 1491 |
-| phases wall time of the bench (s) |  | 983 | 1069 | 1047 |
+| ring against 4.0 GHz, worst seed (ppm) |  | 1892 | 1861 | 1557 |
+| phases wall time of the bench (s) |  | 1499 | 1633 | 1582 |
 
 ### Doubled wire loads
 
-Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), against the same benches at 1x, from the clean-clone CI run of this README. Ring rows are transistor figures of the schematic; loop rows are model estimates, fitted at each corner from the schematic's own block runs at the same wire scale. `doc/margins.md` is the same table, generated by `python3 -m krasp.margins`. The one row missed at 2x is jitter_ss at ss (4.44 ps against at most 4), which stands in `signoff/pending` with its three attempts (`doc/notes/wire2x.md`).
+Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), against the same benches at 1x, from the clean-clone CI run of this README. Ring rows are transistor figures of the schematic; loop rows are model estimates, fitted at each corner from the schematic's own block runs at the same wire scale. `doc/margins.md` is the same table, generated by `python3 -m krasp.margins`. The one row missed at 2x is jitter_ss at ss (4.05 ps against at most 4), which stands in `signoff/pending` with its three attempts (`doc/notes/wire2x.md`).
 
 | Row | Limit | Corner | 1x | 2x | Move | Margin at 1x | Margin at 2x | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -167,15 +167,15 @@ Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), agains
 | ring_drift | at least 5 % | tt | 32.78 | 19.45 | -13.3 | +27.8 | +14.4 | schematic, ring and ring_wire2x |
 | ring_drift | at least 5 % | ss | 38.86 | 34.4 | -4.46 | +33.9 | +29.4 | schematic, ring and ring_wire2x |
 | ring_drift | at least 5 % | ff | 19.32 | 20.24 | +0.922 | +14.3 | +15.2 | schematic, ring and ring_wire2x |
-| jitter_ss | at most 4 ps rms | tt | 2.322 | 2.711 | +0.388 | +1.68 | +1.29 | model, model and model_wire2x |
-| jitter_ss | at most 4 ps rms | ss | 3.605 | 4.437 | +0.831 | +0.395 | -0.437 | model, model and model_wire2x |
-| jitter_ss | at most 4 ps rms | ff | 2.259 | 2.541 | +0.282 | +1.74 | +1.46 | model, model and model_wire2x |
-| jitter_ss_stretch (stretch) | at most 3 ps rms | tt | 2.322 | 2.711 | +0.388 | +0.678 | +0.289 | model, model and model_wire2x |
-| jitter_ss_stretch (stretch) | at most 3 ps rms | ss | 3.605 | 4.437 | +0.831 | -0.605 | -1.44 | model, model and model_wire2x |
-| jitter_ss_stretch (stretch) | at most 3 ps rms | ff | 2.259 | 2.541 | +0.282 | +0.741 | +0.459 | model, model and model_wire2x |
-| jitter_fb | at most 6 ps rms | tt | 2.273 | 2.261 | -0.0122 | +3.73 | +3.74 | model, model and model_wire2x |
-| jitter_fb | at most 6 ps rms | ss | 2.638 | 2.662 | +0.0248 | +3.36 | +3.34 | model, model and model_wire2x |
-| jitter_fb | at most 6 ps rms | ff | 2.554 | 2.54 | -0.0143 | +3.45 | +3.46 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | tt | 2.326 | 2.734 | +0.409 | +1.67 | +1.27 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | ss | 3.254 | 4.046 | +0.792 | +0.746 | -0.0463 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | ff | 2.309 | 2.676 | +0.367 | +1.69 | +1.32 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | tt | 2.326 | 2.734 | +0.409 | +0.674 | +0.266 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | ss | 3.254 | 4.046 | +0.792 | -0.254 | -1.05 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | ff | 2.309 | 2.676 | +0.367 | +0.691 | +0.324 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | tt | 2.277 | 2.282 | +0.00537 | +3.72 | +3.72 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | ss | 2.348 | 2.368 | +0.0198 | +3.65 | +3.63 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | ff | 2.602 | 2.671 | +0.0699 | +3.4 | +3.33 | model, model and model_wire2x |
 | spur_fb (stretch) | at most -35 dBc | tt | -50.52 | -48.69 | +1.83 | +15.5 | +13.7 | model, model and model_wire2x |
 | spur_fb (stretch) | at most -35 dBc | ss | -55.26 | -53.34 | +1.92 | +20.3 | +18.3 | model, model and model_wire2x |
 | spur_fb (stretch) | at most -35 dBc | ff | -47.04 | -45.05 | +1.99 | +12 | +10 | model, model and model_wire2x |
@@ -203,7 +203,7 @@ Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), agains
 
 ### Run time
 
-The clean-clone `.ci/run` of this README (commit 08e2af2, empty HOME, 8 cores) took 1975 s of wall time (33 minutes) and 14667 CPU seconds (244 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 1956 s for its spec check. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 461 to 573 s, ring_wire2x 560 to 637 s, phases 983 to 1069 s, model 429 to 475 s, model_wire2x 340 to 360 s, loop 1476 to 1777 s (1316 to 1508 CPU seconds in ngspice), logic 327 s. The loop bench at ss is the longest run and sets the wall time. A last clean-clone run, on commit b478fb5 (no circuit changed; the benches' decks byte for byte the same), took 2044 s of wall time (34 minutes) and 15319 CPU seconds, and gave the same figures as the run above.
+The clean-clone `.ci/run` of this README (commit 4fecd04, empty HOME, 8 cores) took 2344 s of wall time (39 minutes) and 16544 CPU seconds (276 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 2323 s for its spec check. An OpenROAD run at low priority (about 370 CPU seconds) shared the machine for part of it. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 517 to 634 s, ring_wire2x 642 to 756 s, phases 1499 to 1633 s, model 514 to 549 s, model_wire2x 305 to 542 s, loop 1738 to 2053 s (1419 to 1568 CPU seconds in ngspice), logic 333 s. The loop bench at ss is the longest run and sets the wall time. The phases bench reads each seed's spacings after 3 ns of settling in place of 0.8 ns, which took it from about 1050 s to about 1600 s a corner.
 
 Running it
 ----------

@@ -92,4 +92,4 @@ At ff the transistors ran ahead of the model from the third edge on. A gain erro
 - **Settling run off its intended start.** The reference of the settling run was placed 13 ps plus 6 ps before a p0 rise, on a guessed delay from ref_in to the sampler's lock point. The runs showed first errors of 11.2 ps (tt), 12.4 ps (ss) and 10.2 ps (ff), so the lock point lies 6.6 to 8.8 ps after ref_in, and the guess is now 7.5 ps. At ss the loop (7.5 MHz) then had not settled in 8 cycles: the window's spread was 4.1 ps and the error still moved 0.29 ps a cycle, so `locked` was 0 there (run `signoff sim signoff/krasp.toml loop --corner ss`, first two-run version). The edge-by-edge model follows that run best with about +0.08 fC of net charge per cycle, which at ss, with K_d = 0.395 uA/rad, moves the lock point by a few picoseconds. The settling part is now 12 cycles.
 - **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The open-loop run now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the open-loop run until the ring is within 0.0005 %.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
-- **Model agreement at ff with the shared ring control.** With the ring's control moved into one shared cell (ring and phases notes), the loop bench at ff gave 36.9 % of model error (transistors, schematic; `signoff sim signoff/krasp.toml loop --corner tt,ff`, run `build/work/loop_240`; tt 5.8 %, and ss 1.8 % in `build/work/loop_ss`). The transistor run without the step moved by -14.9 ps over ten cycles and the sampler's held difference climbed from +43 mV to +561 mV, so the run slewed far outside the sampler's 7.4 ps linear range. With the former per-stage control the figure was 1.4 %. Copies of the CI run's ff decks, with more nodes recorded, found the cause in the ring's start. With both pumps off and vctrl and every control node steady to 0.1 mV, the ring at ff ran at 3.9974 GHz 0.5 ns after power-up and 4.0031 GHz at 18.5 ns, 0.14 % faster, with a time constant of about 5 ns. At tt and ss it settled within 2 ns. The kick on p0 alone started the two single-ended halves of the ring (p0, p6, p2, p8, p4 and p5, p1, p7, p3, p9) nearly in step, and at ff their keepers pull them apart slowly. The 5.2 ns open-loop run therefore trimmed vctrl in that transient, and during the ten cycles the ring ran up to 2.7 MHz faster than its trim. A kick of 50 mV up on p0 and down on p5 starts the halves apart, and the ring's period then holds within 0.02 ps from the first nanosecond (5.2 ns copies of the open-loop deck). With that kick the loop bench at ff gives 5.9 % of model error, a drift of 3.3 ps over ten cycles without the step, and a spur of -67.9 dBc (`signoff sim signoff/krasp.toml loop --corner ff`, run `build/work/loop_kick_ff`, transistors, schematic). The former per-stage control gave 1.4 % with the p0 kick, so the shared control seems to slow the halves' alignment at ff. We have not measured that directly. The loop still counted 16 ring cycles in every reference cycle and corrected the step with the right sign throughout.
+- **Model agreement at ff with the shared ring control.** With the ring's control moved into one shared cell (ring and phases notes), the loop bench at ff gave 36.9 % of model error (transistors, schematic; `signoff sim signoff/krasp.toml loop --corner tt,ff`, run `build/work/loop_240`; tt 5.8 %, and ss 1.8 % in `build/work/loop_ss`). The transistor run without the step moved by -14.9 ps over ten cycles and the sampler's held difference climbed from +43 mV to +561 mV, so the run slewed far outside the sampler's 7.4 ps linear range. With the former per-stage control the figure was 1.4 %. Copies of the CI run's ff decks, with more nodes recorded, found the cause in the ring's start. With both pumps off and vctrl and every control node steady to 0.1 mV, the ring at ff ran at 3.9974 GHz 0.5 ns after power-up and 4.0031 GHz at 18.5 ns, 0.14 % faster, with a time constant of about 5 ns. At tt and ss it settled within 2 ns. The kick on p0 alone started the two single-ended halves of the ring (p0, p6, p2, p8, p4 and p5, p1, p7, p3, p9) nearly in step, and at ff their keepers pull them apart slowly. The 5.2 ns open-loop run therefore trimmed vctrl in that transient, and during the ten cycles the ring ran up to 2.7 MHz faster than its trim. A kick of 50 mV up on p0 and down on p5 starts the halves apart, and the ring's period then holds within 0.02 ps from the first nanosecond (5.2 ns copies of the open-loop deck). With that kick the loop bench at ff gives 5.9 % of model error, a drift of 3.3 ps over ten cycles without the step, and a spur of -67.9 dBc (`signoff sim signoff/krasp.toml loop --corner ff`, run `build/work/loop_kick_ff`, transistors, schematic). In the README's clean-clone CI run (commit 4fecd04) the model error is 4.9 % at tt, 0.9 % at ss and 5.9 % at ff. The former per-stage control gave 1.4 % with the p0 kick, so the shared control seems to slow the halves' alignment at ff. We have not measured that directly. The loop still counted 16 ring cycles in every reference cycle and corrected the step with the right sign throughout.

@@ -50,4 +50,4 @@ Without any mismatch the spacings alternate by about ±0.44 ps between the a and
 
 ## Results
 
-Schematic, phases bench in the clean-clone CI run of the README (`signoff run signoff/krasp.toml`): spacing error 2.94 ps at tt (seed 29), 3.20 ps at ss (seed 29) and 5.17 ps at ff (seed 24), sigma 1.06, 1.06 and 1.62 ps, duty-cycle error at most 1.08, 3.29 and 2.74 %. The README holds the whole table. The range of bands over the seeds is wide: at ss one seed needed band 31, the top of the range, because the bias cell's mismatch moves the ring by up to about 15 %.
+Schematic, phases bench in the clean-clone CI run of the README (`signoff run signoff/krasp.toml`, commit 4fecd04, 3 ns settle): spacing error 3.07 ps at tt (seed 29), 3.19 ps at ss (seed 29) and 6.28 ps at ff (seed 24), sigma 1.10, 1.06 and 2.21 ps, duty-cycle error at most 1.07, 3.30 and 2.75 %. The README holds the whole table. The range of bands over the seeds is wide: at ss one seed needed band 31, the top of the range, because the bias cell's mismatch moves the ring by up to about 15 %.

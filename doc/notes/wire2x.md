@@ -19,7 +19,7 @@ Nothing analog is laid out, so the margin against wiring is a run with every wir
 | 2 | sampler switch 4 to 6 fins, boot capacitor 8 to 12 fF | no figure: the sample offset moved to 23.5 ps, outside the detector fit's sweep | | | |
 | 3 | rdeg 160 kOhm (gm about 11 uS) | 3.93 (3.89 with the bias cell's later start-up change, `build/work/mw2_ss3`) | 6.50 | 22.10 | 62.0 |
 
-Attempt 3 met the row at ss with 2 % to spare and left the ff bandwidth 12 % inside its 25 MHz limit, but the loop gain at ff was then 2.0 times the plan's typical, beyond the plan's window of 0.5 to 1.6, and the loop bench at ff (transistors) put the response to the 6 ps step 36 % off the model's (model_agreement, at most 20 %; `signoff sim signoff/krasp.toml loop --corner tt,ss,ff`, run `build/work/loop_final`, which locked at tt and ff). The design keeps 240 kOhm, and jitter_ss_wire2x stands in `signoff/pending` at 4.44 ps (model_wire2x at ss on the netlist with the bias cell's later start-up change, `build/work/mw2_240`), with 3.89 ps from attempt 3 as the best figure reached.
+Attempt 3 met the row at ss with 2 % to spare and left the ff bandwidth 12 % inside its 25 MHz limit, but the loop gain at ff was then 2.0 times the plan's typical, beyond the plan's window of 0.5 to 1.6, and the loop bench at ff (transistors) put the response to the 6 ps step 36 % off the model's (model_agreement, at most 20 %; `signoff sim signoff/krasp.toml loop --corner tt,ss,ff`, run `build/work/loop_final`, which locked at tt and ff). The design keeps 240 kOhm, and jitter_ss_wire2x stands in `signoff/pending` at 4.44 ps (model_wire2x at ss on the netlist with the bias cell's later start-up change, `build/work/mw2_240`), with 3.89 ps from attempt 3 as the best figure reached. The loop bench's miss at ff with attempt 3 came, as was found later, from the ring's start at ff (loop note, model agreement at ff): a kick on p0 alone left the ring speeding up by 0.14 % through the ten transistor cycles, and the same miss showed with 240 kOhm (36.9 %) until the kick was made differential. So only the loop gain of 2.0 times the plan's typical at ff still argues against attempt 3. With the kick run's twelve warm-up cycles in the noise model the design's figure is 4.05 ps (`build/work/mw2_ss`, and the README's CI run).
 
 A single gm cannot hold K_d inside the plan's window over K_SS's spread of 3.5 with doubled wires. A tap edge whose slope does not follow process (a filtered, near-sine tap) or a gm trimmed by the sequencer would close both ends; neither is built.
 
