@@ -26,6 +26,7 @@ BENCHES = {
     "model": ("model", {}),
     "model_wire2x": ("model", {"wire_scale": 2.0}),
     "logic": ("logic", {}),
+    "flow": ("flow", {}),
 }
 
 
