@@ -42,10 +42,11 @@ crossings: setup
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--out build/crossings
 
-# from the run folders that make test leaves
+# the datasheet's plots, from the run folders that make test leaves or from RUNS
+RUNS ?= build/signoff/krasp/spec
+
 plots: setup
-	$(PYTHON) -m krasp.plots build/signoff/krasp/spec/ring/tt build/signoff/krasp/spec/loop/tt \
-		build/signoff/krasp/spec/model/tt doc
+	$(PYTHON) -m krasp.plots $(RUNS) doc
 
 clean:
 	rm -rf build

@@ -115,7 +115,7 @@ Band search
 
 SEARCH starts from band 16 with the preset holding vctrl at mid-supply. Each step waits 16 cycles for the ring to settle and then counts div rising edges over 64 cycles, so a ring at 4.0 GHz reads 64. The five bits are decided from the top down, and a bit is kept unless its count is above 64. Because the search can end one band low, the result and the band above are then both counted, and the band whose count is nearer 64 is kept (the lower one on a tie). That count must be within 4 of 64, or the sequencer enters CAL_FAIL. With band 31 as the result only band 31 is counted. When CTRL.band_hold is set, SEARCH counts the held band once and applies the same limit.
 
-Each step lasts about 88 cycles including the counter's handshake, so the search takes about 620 cycles and the whole cold start about 1450 cycles (5.8 µs) from the bias enable to lock.
+Each step lasts about 88 cycles including the counter's handshake, so the search takes about 620 cycles. With the 640-cycle BIAS state, PULL_IN and HANDOVER the whole cold start takes about 1830 cycles (7.3 µs) from the bias enable to lock (the model bench's cold starts, 1831 to 1834 cycles at every corner).
 
 Frequency counter
 -----------------

@@ -46,7 +46,7 @@ At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at 
 | the stages' other devices (inverters, keepers, band muxes) | 0.51 | 0.27 |
 | bias cell and lane loads | 0.47 | 0.44 |
 
-Without any mismatch the spacings alternate by about ±0.44 ps between the a and b sides of the stages, which the rows for the tap buffers and the bias show alone. The drive legs set the figure at ff, not a buffer, so sizing the buffers would not meet the row. The legs are 120 to 190 fins of lvt at l=40n per stage in these bands, so their threshold spread is only about 2 mV; our reading, not yet checked by an operating-point run, is that at ff, -40 °C they carry the stage current at low overdrive, where the current follows the threshold most steeply. The third attempt doubled the legs' fins (and the control diodes', so that the leg current stays) to cut their threshold spread by the square root of two. It made the spacing worse at tt: the ring ran 20 to 30 % faster at a given band, held 4.0 GHz in bands 2 to 12, and showed 1.72 ps of spacing error with no mismatch at all, which reads as the doubled gate capacitance on the shared ngate and pgate nodes coupling the stages more strongly. The row stands in `signoff/pending` after three recorded attempts, with 6.28 ps at ff read after the 3 ns settle, the best figure of the design as kept. The settled spacings at ff alternate between the ring's two halves, so the offset between the halves, which only the keepers hold, sets most of the figure. Stronger coupling between the halves (larger keepers) is the next step to try, ahead of raising the legs' overdrive.
+Without any mismatch the spacings alternate by about ±0.44 ps between the a and b sides of the stages, which the rows for the tap buffers and the bias show alone. The drive legs set the figure at ff, not a buffer, so sizing the buffers would not meet the row. The legs are 120 to 190 fins of lvt at l=40n per stage in these bands, so their threshold spread is only about 2 mV; our reading, not yet checked by an operating-point run, is that at ff, -40 °C they carry the stage current at low overdrive, where the current follows the threshold most steeply. The third attempt doubled the legs' fins (and the control diodes', so that the leg current stays) to cut their threshold spread by the square root of two. It made the spacing worse at tt: the ring ran 20 to 30 % faster at a given band, held 4.0 GHz in bands 2 to 12, and showed 1.72 ps of spacing error with no mismatch at all, which reads as the doubled gate capacitance on the shared ngate and pgate nodes coupling the stages more strongly. The row stands in `signoff/pending` after three recorded attempts, with 6.28 ps at ff read after the 3 ns settle, the best figure of the design as kept. In the README's CI run 8 of the 30 seeds exceed 4 ps at ff, and none at tt or ss. The settled spacings at ff alternate between the ring's two halves, so the offset between the halves, which only the keepers hold, sets most of the figure. Stronger coupling between the halves (larger keepers) is the next step to try, ahead of raising the legs' overdrive.
 
 ## Results
 
