@@ -3,7 +3,7 @@ Krasp
 
 Krasp is a 4.0 GHz ten-phase receive clock for a four-lane serial receiver on the ASAP7 predictive FinFET kit, at 0.7 V ±5% from -40 to 125 °C. It is a sub-sampling PLL: the 250 MHz reference samples the ring oscillator directly, through a bootstrapped sampler and a transconductance pump. An integer-N helper loop (a PFD with a register-set dead zone, a charge pump and a TSPC divide-by-16) pulls the ring in and serves as the fallback mode. The lanes receive ten phases 25 ps apart from a five-stage pseudo-differential ring with 32 bands. A sequencer on the reference clock biases the loop, searches the band, pulls in with the helper, hands over to the sampler and watches lock.
 
-This is a pre-layout design on predictive models. Every analog block is a hand-written ngspice subcircuit, resistors and capacitors are ideal with a ±20% corner spread, and the logic is synthesisable SystemVerilog.
+This is a pre-layout design on predictive models. Every analog block is a hand-written ngspice subcircuit, resistors and capacitors are ideal with a ±20% corner spread, and the logic is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.md`, gives the pins, registers, modes, start-up sequence and every result with its mode, corner and source.
 
 Block diagram
 -------------
@@ -105,6 +105,19 @@ The whole loop in one run (transistors, schematic) takes longer than the 30 minu
 | X or Z outputs after reset | 0 | 0 |
 | cases run |  | 19 |
 | cold start around the tt model (us) |  | 7.336 |
+
+The logic through the stock OpenROAD flow on asap7 (flow bench, routed logic): synthesis at the slow Liberty, placement, clock tree and routing repaired against the slow and fast Liberty, then the routed design timed with the flow's extracted parasitics, one Liberty corner at a time, with a 5 % derate. The SDC (`flow/krasp_logic.sdc`) is in ps and fF. Power is taken at the typical Liberty in lock, with every input toggling 0.1 a reference period.
+
+| Figure | Limit | Value |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow Liberty (ns) | at least 0 | 0.588 |
+| worst hold slack, slow Liberty (ns) | at least 0 | 0.049 |
+| worst setup slack, fast Liberty (ns) | at least 0 | 0.548 |
+| worst hold slack, fast Liberty (ns) | at least 0 | 0.021 |
+| logic cells, without fill, tap and decap |  | 1580 |
+| logic area (um2) |  | 195.0 |
+| logic power in lock (mW) |  | 0.174 |
 
 ### Ring and fitted blocks
 
@@ -210,14 +223,14 @@ Running it
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, then `signoff run signoff/krasp.toml` (ring, ring_wire2x, phases, model, model_wire2x and loop at tt, ss and ff, logic at tt) |
+| `make test` | the test command: pytest, then `signoff run signoff/krasp.toml` (ring, ring_wire2x, phases, model, model_wire2x, loop and charge_pump at tt, ss and ff, logic and flow once, then the planted faults) |
 | `make loop` | the closed loop at the typical corner (settling run and ten transistor cycles), which prints `locked`, `spur_dbc`, `power_mw` and `model_error_pct` |
 | `make loop-whole` | the whole transistor loop in one run at tt (about 40 minutes on one thread, outside CI) |
 | `make blocks` | the block benches (bias, sampler, gm_pump, charge_pump, pfd, divider) at every corner, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C and 0.665 V, each process with the opposite passive spread), outside CI; `doc/crossings.md` holds the results |
-| `make plots` | the plots above, from the run folders that `make test` leaves |
+| `make plots` | the plots of the README and the datasheet, from the run folders that `make test` leaves (`RUNS=` names another run's spec folder) |
 
-`make setup` installs the Python packages (numpy, scipy, numba, cocotb, pytest, matplotlib). The machine must also have ngspice 45 with OSDI support, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN, and `signoff/pending` lists every figure that is not met yet and every part that is not built.
+`make setup` installs the Python packages (numpy, scipy, numba, cocotb, pytest, matplotlib). The machine must also have ngspice 45 with OSDI support, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad` and `yosys` (read_slang built in), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN, and `signoff/pending` lists every figure that is not met yet and every part that is not built.
 
 One bench at one corner runs with `signoff sim signoff/krasp.toml BENCH --corner tt`.
 
@@ -228,8 +241,9 @@ Repository
 |---|---|
 | `circuits/` | one ngspice subcircuit per block, and the levels above (`ring.sp`, `divider.sp`, `krasp_analog.sp`) |
 | `rtl/` | the logic, one SystemVerilog module a file |
+| `flow/` | the logic's OpenROAD configuration, its SDC and the timing script of the flow bench |
 | `benches/` | the lane load and the behavioural oscillator, sampler and pumps |
 | `krasp/` | the command benches (`python3 -m krasp.bench NAME`), their measurements, the loop model (`krasp/model/`) and the logic's cocotb bench (`krasp/logic/`) |
-| `tests/` | pytest tests, and in `tests/cases/` the inputs that they read |
+| `tests/` | pytest tests, in `tests/cases/` the inputs that they read, and in `tests/faults/` the planted faults' patches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the sequencer's rules and the design notes (`doc/notes/`) |
