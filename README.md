@@ -28,7 +28,7 @@ Block diagram
 Results
 -------
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Two rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.05 ps against at most 4, doubled wires, model estimate) and phase_spacing at ff (6.28 ps against at most 4, 30 seeds). Each stands in `signoff/pending` with its analysis and three recorded attempts, and so do the five rows of the logic's flow, which is not built yet. The stretch row jitter_ss_stretch is missed at ss (3.25 ps against 3).
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Two rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.05 ps against at most 4, doubled wires, model estimate) and phase_spacing at ff (6.28 ps against at most 4, 30 seeds). Each stands in `signoff/pending` with its analysis and three recorded attempts. The stretch row jitter_ss_stretch is missed at ss (3.25 ps against 3).
 
 ### Jitter and spur
 
