@@ -258,3 +258,38 @@ def test_block_figures_need_a_fitted_set():
         fit.block_figures(params)
     params.sources["figures"] = {"kss_mv_per_ps": 33.2}
     assert fit.block_figures(params) == {"kss_mv_per_ps": 33.2}
+
+
+# LOOP FILTER
+
+def test_filter_values_recover_a_known_filter():
+    from krasp.model.fit import FILTER_POINTS, filter_impedance, filter_values
+    impedance = filter_impedance(4.4e3, 24e-12, 1.2e-12, FILTER_POINTS)
+    r1, c1, c2 = filter_values(FILTER_POINTS, impedance)
+    assert r1 == pytest.approx(4.4e3, rel=1e-6)
+    assert c1 == pytest.approx(24e-12, rel=1e-6)
+    assert c2 == pytest.approx(1.2e-12, rel=1e-6)
+
+
+def test_filter_values_tell_c1_from_c2():
+    from krasp.model.fit import FILTER_POINTS, filter_impedance, filter_values
+    impedance = filter_impedance(4.4e3, 2.4e-12, 12e-12, FILTER_POINTS)
+    r1, c1, c2 = filter_values(FILTER_POINTS, impedance)
+    assert c1 == pytest.approx(2.4e-12, rel=1e-6)
+    assert c2 == pytest.approx(12e-12, rel=1e-6)
+
+
+def test_filter_values_fail_on_another_network():
+    from krasp.model.fit import FILTER_POINTS, filter_values
+    frequencies = np.asarray(FILTER_POINTS)
+    resistor_alone = np.full(frequencies.size, 4.4e3 + 0j)
+    with pytest.raises(MeasurementError):
+        filter_values(FILTER_POINTS, resistor_alone)
+
+
+def test_filter_values_fail_on_missing_points():
+    from krasp.model.fit import filter_values
+    with pytest.raises(MeasurementError):
+        filter_values([1e5, 1e6], [1 - 1j, 1 - 1j])
+    with pytest.raises(MeasurementError):
+        filter_values([1e5, 1e6, 1e7], [1 - 1j, np.nan, 1 - 1j])

@@ -11,8 +11,7 @@ import numpy as np
 
 from krasp import lock, measure, ssd
 from krasp.measure import MeasurementError
-from krasp.model.params import (C1_NOMINAL, C2_NOMINAL, DZ_CODES, GUARD_CODE, R1_NOMINAL,
-                                LoopParams)
+from krasp.model.params import DZ_CODES, GUARD_CODE, LoopParams
 from krasp.spice import BENCHES, SimulationError, preamble, run as run_deck, wrdata_lines
 
 FIGURES = ["locked", "spur_dbc", "power_mw",
@@ -687,9 +686,9 @@ def band_table(measured):
     return [float(value) for value in table]
 
 
-def model_params(corner, ring, settled, sub_sampling):
-    """LoopParams from this bench's own ring, divider and path, the sampler fit, and the
-    plan's helper path."""
+def model_params(corner, ring, settled, sub_sampling, loop_filter):
+    """LoopParams from this bench's own ring, divider and path, the sampler and filter
+    fits, and the plan's helper path."""
     points = sorted(dict(ring.points).items())
     vdd = corner.vdd
     return LoopParams(
@@ -705,16 +704,20 @@ def model_params(corner, ring, settled, sub_sampling):
         reset_delay=PLAN_RESET_DELAY, div_delay=float(ring.div_delay),
         path_offset=float((settled.path_pfd + T_OUT / 2) % T_OUT - T_OUT / 2),
         bias_settle=PLAN_BIAS_SETTLE,
-        r1=R1_NOMINAL * corner.res_scale, c1=C1_NOMINAL * corner.cap_scale,
-        c2=C2_NOMINAL * corner.cap_scale,
+        r1=loop_filter[0], c1=loop_filter[1], c2=loop_filter[2],
         sources={"oscillator": "loop bench ring-alone trim", "sub_sampling": "fit_sub_sampling",
+                 "filter": "fit_filter",
                  "helper": "plan values, silent inside the guard zone in lock",
                  "path_offset": "settling run"}).check()
 
 
 def model_error(corner, ring, settled, sub_sampling, response_ps, log=log):
     from krasp.model import edges
-    params = model_params(corner, ring, settled, sub_sampling)
+    from krasp.model.fit import fit_filter
+    loop_filter = fit_filter(corner)
+    log("loop filter (fit_filter): R1 {:.3f} kOhm, C1 {:.3f} pF, C2 {:.4f} pF".format(
+        loop_filter[0] * 1e-3, loop_filter[1] * 1e12, loop_filter[2] * 1e12))
+    params = model_params(corner, ring, settled, sub_sampling, loop_filter)
     model = edges.step_response(params, step=REFERENCE_STEP, cycles=STEP_CYCLES)
     log("model step response (ps): " + " ".join(f"{value * 1e12:.2f}" for value in model))
     return lock.model_error_pct(response_ps, model, REFERENCE_STEP)

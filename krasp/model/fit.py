@@ -9,8 +9,8 @@ from krasp import helpermeas, ringfit, spice, ssd
 from krasp.benches import bias, charge_pump, divider, pfd, ring, sampler
 from krasp.divmeas import RATIO, temperature_change_pct
 from krasp.measure import MeasurementError, crossings
-from krasp.model.params import (BANDS, C1_NOMINAL, C2_NOMINAL, DZ_CODES, F_OUT, GUARD_CODE,
-                                PULL_IN_CODE, R1_NOMINAL, T_OUT, LoopParams, ParamsError)
+from krasp.model.params import (BANDS, DZ_CODES, F_OUT, GUARD_CODE,
+                                PULL_IN_CODE, T_OUT, LoopParams, ParamsError)
 
 CONTROL_MARGIN = 0.2
 
@@ -454,6 +454,80 @@ def _bias_settling(corner, wire_scale):
     return settle, values["i_nominal"], drift
 
 
+# LOOP FILTER
+
+# The filter's impedance from vctrl is read at points below and above its zero
+# (about 1.5 MHz) and pole (about 32 MHz), so that R1, C1 and C2 are all set.
+FILTER_POINTS = (1e5, 1e6, 1e7, 1e8, 1e9)
+FILTER_FIT_ERROR = 0.02       # of |Z|, worst point, or the filter is not R1 + C1 parallel C2
+
+
+def filter_deck(corner, wire_scale=1.0):
+    lines = [spice.preamble(corner, wire_scale),
+             f"vdd vdd 0 {corner.vdd:g}",
+             "vpreset preset_en 0 0",
+             "xfilter vctrl preset_en vdd 0 loop_filter",
+             "* DC path for the operating point alone",
+             "rdc vctrl mid 1e15",
+             f"vmid mid 0 {corner.vdd / 2:g}",
+             "iprobe 0 vctrl dc 0 ac 1",
+             ".control",
+             "ac dec 20 10k 10g"]
+    for index, frequency in enumerate(FILTER_POINTS):
+        lines += [f"meas ac zr_{index} find vr(vctrl) at={frequency:g}",
+                  f"meas ac zi_{index} find vi(vctrl) at={frequency:g}"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def filter_impedance(r1, c1, c2, frequencies):
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def filter_values(frequencies, impedance):
+    """R1, C1 and C2 of R1 + C1 in parallel with C2, from its impedance."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.size < 3 or frequencies.size != impedance.size:
+        raise MeasurementError("the filter fit needs three or more impedance points")
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise MeasurementError("the filter's impedance holds a zero or a non-finite point")
+    # Y - s C2 = s C1 / (1 + s R1 C1): C2 from the top point, then C1 and R1
+    # from the admittance that is left, refined by least squares in log space
+    s = 2j * np.pi * frequencies
+    admittance = 1 / impedance
+    c2 = admittance[-1].imag / s[-1].imag
+    branch = admittance - s * c2
+    c1 = branch[0].imag / s[0].imag
+    r1 = (1 / branch[-1]).real
+    if min(r1, c1, c2) <= 0:
+        raise MeasurementError(f"the filter reads R1 {r1:g}, C1 {c1:g}, C2 {c2:g}")
+
+    from scipy.optimize import least_squares
+
+    def residual(logs):
+        model = filter_impedance(*np.exp(logs), frequencies)
+        error = (model - impedance) / np.abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residual, np.log([r1, c1, c2]), xtol=1e-12, ftol=1e-12)
+    r1, c1, c2 = np.exp(solution.x)
+    worst = np.max(np.abs(filter_impedance(r1, c1, c2, frequencies) - impedance) / np.abs(impedance))
+    if worst > FILTER_FIT_ERROR:
+        raise MeasurementError(f"the filter is {worst * 100:.1f} % off R1 + C1 parallel C2")
+    return float(r1), float(c1), float(c2)
+
+
+def fit_filter(corner, wire_scale=1.0):
+    """R1, C1 and C2 of the loop filter netlist at the corner, from one ac run."""
+    expect = [f"{part}_{index}" for index in range(len(FILTER_POINTS)) for part in ("zr", "zi")]
+    result = spice.run(corner, "fit_filter", filter_deck(corner, wire_scale), expect=expect)
+    impedance = [result.values[f"zr_{index}"] + 1j * result.values[f"zi_{index}"]
+                 for index in range(len(FILTER_POINTS))]
+    return filter_values(FILTER_POINTS, impedance)
+
+
 # FITS
 
 def fit_sub_sampling(corner, wire_scale=1.0, log=None):
@@ -484,6 +558,7 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         schedules, pfd_runs, points, currents = _submit_helper(runs, corner, wire_scale)
         divider_run = _submit_divider(runs, corner, wire_scale)
         settling = runs.call("bias", _bias_settling, wire_scale)
+        filter_run = runs.call("filter", fit_filter, wire_scale)
 
         oscillator = _ring_fit(runs, corner, table, wire_scale)
         log(f"{corner.name} ring: band {oscillator['lock_band']}, "
@@ -497,6 +572,7 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         div_delay, divider_extra = _measured("divider", divider_figures, divider_run.result(),
                                              corner.vdd)
         bias_settle, bias_current, bias_drift = settling.result()
+        r1, c1, c2 = filter_run.result()
     except BaseException:
         runs.close(cancel=True)
         raise
@@ -508,8 +584,7 @@ def fit_corner(corner, wire_scale=1.0, log=None):
                         res_scale=corner.res_scale, cap_scale=corner.cap_scale,
                         wire_scale=wire_scale, **oscillator, **sub_sampling, **helper,
                         div_delay=div_delay, path_offset=offset, bias_settle=bias_settle,
-                        r1=R1_NOMINAL * corner.res_scale, c1=C1_NOMINAL * corner.cap_scale,
-                        c2=C2_NOMINAL * corner.cap_scale)
+                        r1=r1, c1=c1, c2=c2)
 
     figures = {
         "band_4ghz": oscillator["lock_band"],
@@ -529,6 +604,9 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         "bias_current_ua": bias_current * 1e6,
         "bias_settle_ns": bias_settle * 1e9,
         "bias_tc_pct": bias_drift,
+        "filter_r1_kohm": r1 * 1e-3,
+        "filter_c1_pf": c1 * 1e12,
+        "filter_c2_pf": c2 * 1e12,
         "fit_cpu_s": _children_cpu() - cpu_start,
     }
     params.sources = dict(runs.sources, figures={name: float(value)
