@@ -13,10 +13,13 @@ The runs are lean versions of the block benches. They reuse the benches' decks a
 | helper | two PFD runs with the charge pump and its bias on up and dn, one DC sweep of the pump | dead zone of every code, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
 | divider | one run of 20 input cycles at 4.0 GHz | delay from the ring node p3 to div |
 | bias | the bias bench's operating points at -40, 125 °C and the corner's own temperature, then a 6 ns settling run | bias current, its temperature change, settling from en |
+| filter | one ac run of the loop filter netlist from vctrl, preset off, read at 100 kHz to 1 GHz | R1, C1 and C2, fitted to R1 + C1 in parallel with C2, which fails beyond 2 % of the impedance |
 
 The ring deck is the loop's: ring, bias, ten tap buffers and ten phase buffers into lane loads with their four inputs merged. It steps through (band, vctrl) pairs inside one run. Each step holds 0.5 ns for a band and 0.55 ns for a vctrl level, and the frequency is fitted to the rising edges of all ten phases from 0.2 ns (band) or 0.25 ns (vctrl) after the step to its end. A run covers eight bands that share their two high bits. The search is then run on the table as the sequencer runs it: a binary search at mid-supply, then the result and the band above, keeping the nearer to 4.0 GHz. The kept band gets a run at five vctrl levels, 30 mV apart, centred on the level that the table and a 3 GHz/V guess give for 4.0 GHz.
 
 Every figure is taken at the corner's own temperature, because the corners are the temperature ends (-40 °C at ff, 125 °C at ss). The bias run also reports the change of its current from -40 to 125 °C.
+
+The filter values first came from the plan's R1, C1 and C2 times the corner's passive spread, not from the netlist. A loop filter with C1 mistyped by a decade then left every model figure unchanged (model bench at tt on a patched copy), so the model could not see a slip in the filter's netlist. The filter group now reads them from the netlist at the corner, and the loop bench's model of the step takes the same run.
 
 ## Definitions
 
