@@ -21,7 +21,7 @@ Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1
 Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2
 Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2
 * sets gm near 7.5 uS, and tracks the loop filter resistor; 160k met the jitter at
-* ss with doubled wires but took the loop at ff 36 % off its model (wire notes)
+* ss with doubled wires but put the loop gain at ff at twice the plan's (wire notes)
 rdeg src_a src_b {240k*res_scale}
 
 * SINK PATH

@@ -214,6 +214,19 @@ Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), agains
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
+### Planted faults
+
+`signoff run` plants each fault of `signoff/krasp.toml` in a copy of the project, reruns the row it names at every corner, and requires that row to fail. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug.
+
+| Fault | What it plants | Row that catches it | Clean, with the fault (tt) |
+|---|---|---|---|
+| filter_c1_decade | the loop filter's C1 typed as 2.4 pF for 24 pF | pm_ss (model, which reads the filter from an ac run of its netlist) | 62.3, 19.9 deg |
+| cp_mirror_fins | the charge pump's down mirror device at 59 fins for 95 | cp_mismatch (charge_pump bench, transistors) | 2.3, 44.1 % |
+| handover_limit | the HANDOVER time-out compared one cycle late in krasp_ctrl | logic_bench (cocotb case handover_timeout) | 0, 1 failed case |
+| output_delay | the SDC's output budget typed as the whole period, 4000 ps | flow_setup_slow (flow bench, routed) | +0.588, -0.513 ns |
+
+The tt figures come from single-corner runs of each bench on a patched copy (schematic, model and routed logic); the sign-off run's own fault check reruns them at every corner.
+
 ### Run time
 
 The clean-clone `.ci/run` of this README (commit 4fecd04, empty HOME, 8 cores) took 2344 s of wall time (39 minutes) and 16544 CPU seconds (276 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 2323 s for its spec check. An OpenROAD run at low priority (about 370 CPU seconds) shared the machine for part of it. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 517 to 634 s, ring_wire2x 642 to 756 s, phases 1499 to 1633 s, model 514 to 549 s, model_wire2x 305 to 542 s, loop 1738 to 2053 s (1419 to 1568 CPU seconds in ngspice), logic 333 s. The loop bench at ss is the longest run and sets the wall time. The phases bench reads each seed's spacings after 3 ns of settling in place of 0.8 ns, which took it from about 1050 s to about 1600 s a corner.
