@@ -309,7 +309,7 @@ Other open items of the design stand beside these rows.
 - At ff the model's pull-in from 5 ps beside the sampler's wrong-slope point, with +0.25 fC of net charge per cycle, slips a ring cycle and holds against the guard PFD. The gm_pump saturates near 0.5 fC per cycle at ff. None of the model's 120 handover starts reaches that point.
 - The ring's fine span is 13.8 % at ss against the plan's 18 %, because a device of the ring control runs in triode at the top of the control range at ss, 125 °C.
 - At the crossings of the specification's ranges outside the three corners (`make crossings`, doc/crossings.md), the PFD's code 0 gives no dead zone at ss and ff, 125 °C, with the passives at 0.8, codes 1 and 2 give none at ss either, and the charge pump mismatch reaches 8.2 % at ss, 125 °C. The sequencer uses codes 3 and 15, whose zones hold there. The model bench stops in its noise part at ss, -40 °C and at ff, -40 °C with the passives at 1.2, so no jitter or cold start is given at those two crossings.
-- At tt, ss and ff the ring's two single-ended halves take up to a few nanoseconds to reach their offset after a start. The benches start or settle past that, and the cold crossings' noise check stops on it (`signoff/pending`).
+- At ff the ring's two single-ended halves take about 3 ns after a start to reach their offset under mismatch, and at tt and ss well under 1 ns. The benches start or settle past that. Our reading of the cold crossings' stopped noise check is the same slow offset (`signoff/pending`).
 - In the model's cold start vctrl dips to 0.163 V for a few cycles when PULL_IN begins, below the control range, which has not been analysed on transistors.
 
 Plots
