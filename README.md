@@ -28,13 +28,13 @@ Block diagram
 Results
 -------
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Two rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.05 ps against at most 4, doubled wires, model estimate) and phase_spacing at ff (6.28 ps against at most 4, 30 seeds). Each stands in `signoff/pending` with its analysis and three recorded attempts. The stretch row jitter_ss_stretch is missed at ss (3.25 ps against 3).
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/krasp.toml` through `make test`), on schematics: nothing is laid out, and no figure comes from an extracted layout. Each table names the bench that made its figures. Figures marked model come from the loop model of `krasp/model/`, which the model bench fits at each corner from its own schematic block runs; every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, never from a noiseless transient. Figures marked transistors come from ngspice runs of the transistor netlists. What is not met or not built yet stands in `signoff/pending`, which CI prints. Two rows of the specification are missed in this run: jitter_ss_wire2x at ss (4.05 ps against at most 4, doubled wires, model estimate) and phase_spacing at ff (6.28 ps against at most 4, 30 seeds). Each stands in `signoff/pending` with its analysis and three recorded attempts. The stretch row jitter_ss_stretch is missed at ss (3.26 ps against 3).
 
 ### Jitter and spur
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter, sub-sampling, 100 kHz to 100 MHz (ps rms, model estimate) | at most 4 (stretch 3) | 2.33 | 3.25 | 2.31 |
+| jitter, sub-sampling, 100 kHz to 100 MHz (ps rms, model estimate) | at most 4 (stretch 3) | 2.33 | 3.26 | 2.31 |
 | jitter, fallback, 100 kHz to 100 MHz (ps rms, model estimate) | at most 6 | 2.28 | 2.35 | 2.60 |
 | reference spur, sub-sampling (dBc, transistor run of the loop bench) | at most -35 | -96.4 | -73.0 | -67.9 |
 | reference spur, sub-sampling (dBc, model from the pump charges) |  | -76.5 | -80.7 | -72.1 |
@@ -54,7 +54,7 @@ Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring
 | loop gain against the plan's typical, sub-sampling | 0.5 to 1.6 (plan) | 1.40 | 0.72 | 1.64 |
 | loop gain against the plan's typical, fallback | 0.5 to 1.6 (plan) | 1.44 | 1.29 | 1.36 |
 | handover margin: guard zone less the largest PFD phase after handover (ps) | at least 50 (plan) | 301.1 | 463.4 | 91.0 |
-| sub-sampling pull-in from the worst handover (cycles) |  | 60 | 107 | 153 |
+| sub-sampling pull-in from the worst handover (cycles) |  | 60 | 108 | 153 |
 | pull-in from beside the wrong-slope point locks (1 = yes) |  | 1 | 1 | 0 |
 | cold start, bias enable to lock and settled phase, worst of 8 starts (us) | at most 10 | 7.336 | 7.328 | 7.328 |
 | cold starts that failed | 0 | 0 | 0 | 0 |
@@ -77,8 +77,8 @@ Largest shares of the jitter variance (model estimate): sub-sampling at tt: ring
 | response to the step (step run less run without it): correction of the right sign | 1 | 1 | 1 | 1 |
 | ring off 4.0 GHz in the open-loop run (%) |  | +0.0000 | +0.0000 | -0.0002 |
 | band kept by the bench's own search |  | 15 | 21 | 10 |
-| wall time of the bench (s) |  | 1753 | 2053 | 1738 |
-| CPU time in ngspice (s) |  | 1419 | 1568 | 1463 |
+| wall time of the bench (s) |  | 1661 | 1983 | 1741 |
+| CPU time in ngspice (s) |  | 1449 | 1601 | 1492 |
 
 The loop's figures come from the loop bench (transistors, with a behavioural ring and divider fitted at the corner in the settling run only). The settling run starts 6 ps off the sampler's lock point by placement (first measured errors in the table); the transistor runs start from its end state, which is within the linear range but not exactly the transistor loop's own lock. The step's response is the step run less the same ten cycles without the step. Larger starting errors (up to T/2 plus the pull-in zone after a handover) are covered by the edge-by-edge model's handover runs above.
 
@@ -135,6 +135,7 @@ The logic through the stock OpenROAD flow on asap7 (flow bench, routed logic): s
 | gm_pump net charge per cycle at the lock point (fC, model fit) | 0.25 with the charge pump | +0.015 | -0.014 | +0.028 |
 | charge pump up at mid-supply (uA, model fit) | 64 (plan) | 66.2 | 71.1 | 67.3 |
 | charge pump mismatch over the control range (%, model fit) | 5 (plan) | 2.3 | 4.4 | 1.7 |
+| charge pump mismatch over the control range (%, charge_pump bench, transistors; project row cp_mismatch) | at most 5 | 2.28 | 4.36 | 1.67 |
 | pull-in dead zone, code 3 (ps, model fit) | about 90 (plan) | 95.8 | 127.1 | 50.8 |
 | guard dead zone, code 15 (ps, model fit) | about 450 (plan) | 500.3 | 684.6 | 325.0 |
 | PFD reset delay (ps, model fit) | about 40 (plan) | 85.2 | 120.1 | 61.5 |
@@ -160,7 +161,7 @@ The phases bench runs the bias cell, the ring, all ten tap buffers and phase buf
 | vctrl of the seeds, lowest (V) |  | 0.305 | 0.318 | 0.316 |
 | vctrl of the seeds, highest (V) |  | 0.376 | 0.351 | 0.392 |
 | ring against 4.0 GHz, worst seed (ppm) |  | 1892 | 1861 | 1557 |
-| phases wall time of the bench (s) |  | 1499 | 1633 | 1582 |
+| phases wall time of the bench (s) |  | 1420 | 1620 | 1526 |
 
 ### Doubled wire loads
 
@@ -180,30 +181,30 @@ Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), agains
 | ring_drift | at least 5 % | tt | 32.78 | 19.45 | -13.3 | +27.8 | +14.4 | schematic, ring and ring_wire2x |
 | ring_drift | at least 5 % | ss | 38.86 | 34.4 | -4.46 | +33.9 | +29.4 | schematic, ring and ring_wire2x |
 | ring_drift | at least 5 % | ff | 19.32 | 20.24 | +0.922 | +14.3 | +15.2 | schematic, ring and ring_wire2x |
-| jitter_ss | at most 4 ps rms | tt | 2.326 | 2.734 | +0.409 | +1.67 | +1.27 | model, model and model_wire2x |
-| jitter_ss | at most 4 ps rms | ss | 3.254 | 4.046 | +0.792 | +0.746 | -0.0463 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | tt | 2.326 | 2.735 | +0.409 | +1.67 | +1.27 | model, model and model_wire2x |
+| jitter_ss | at most 4 ps rms | ss | 3.255 | 4.048 | +0.792 | +0.745 | -0.0477 | model, model and model_wire2x |
 | jitter_ss | at most 4 ps rms | ff | 2.309 | 2.676 | +0.367 | +1.69 | +1.32 | model, model and model_wire2x |
-| jitter_ss_stretch (stretch) | at most 3 ps rms | tt | 2.326 | 2.734 | +0.409 | +0.674 | +0.266 | model, model and model_wire2x |
-| jitter_ss_stretch (stretch) | at most 3 ps rms | ss | 3.254 | 4.046 | +0.792 | -0.254 | -1.05 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | tt | 2.326 | 2.735 | +0.409 | +0.674 | +0.265 | model, model and model_wire2x |
+| jitter_ss_stretch (stretch) | at most 3 ps rms | ss | 3.255 | 4.048 | +0.792 | -0.255 | -1.05 | model, model and model_wire2x |
 | jitter_ss_stretch (stretch) | at most 3 ps rms | ff | 2.309 | 2.676 | +0.367 | +0.691 | +0.324 | model, model and model_wire2x |
-| jitter_fb | at most 6 ps rms | tt | 2.277 | 2.282 | +0.00537 | +3.72 | +3.72 | model, model and model_wire2x |
-| jitter_fb | at most 6 ps rms | ss | 2.348 | 2.368 | +0.0198 | +3.65 | +3.63 | model, model and model_wire2x |
-| jitter_fb | at most 6 ps rms | ff | 2.602 | 2.671 | +0.0699 | +3.4 | +3.33 | model, model and model_wire2x |
-| spur_fb (stretch) | at most -35 dBc | tt | -50.52 | -48.69 | +1.83 | +15.5 | +13.7 | model, model and model_wire2x |
-| spur_fb (stretch) | at most -35 dBc | ss | -55.26 | -53.34 | +1.92 | +20.3 | +18.3 | model, model and model_wire2x |
-| spur_fb (stretch) | at most -35 dBc | ff | -47.04 | -45.05 | +1.99 | +12 | +10 | model, model and model_wire2x |
-| pm_ss | at least 45 deg | tt | 62.29 | 63.53 | +1.25 | +17.3 | +18.5 | model, model and model_wire2x |
-| pm_ss | at least 45 deg | ss | 63.59 | 62.94 | -0.651 | +18.6 | +17.9 | model, model and model_wire2x |
-| pm_ss | at least 45 deg | ff | 63.12 | 63.2 | +0.0825 | +18.1 | +18.2 | model, model and model_wire2x |
-| pm_fb | at least 45 deg | tt | 63.31 | 63.41 | +0.106 | +18.3 | +18.4 | model, model and model_wire2x |
-| pm_fb | at least 45 deg | ss | 61.48 | 61.71 | +0.233 | +16.5 | +16.7 | model, model and model_wire2x |
-| pm_fb | at least 45 deg | ff | 63.82 | 63.81 | -0.0166 | +18.8 | +18.8 | model, model and model_wire2x |
-| bw_ss | at most 25 MHz | tt | 14.7 | 11.03 | -3.66 | +10.3 | +14 | model, model and model_wire2x |
-| bw_ss | at most 25 MHz | ss | 7.452 | 5.236 | -2.22 | +17.5 | +19.8 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | tt | 2.277 | 2.283 | +0.00548 | +3.72 | +3.72 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | ss | 2.348 | 2.368 | +0.02 | +3.65 | +3.63 | model, model and model_wire2x |
+| jitter_fb | at most 6 ps rms | ff | 2.602 | 2.672 | +0.07 | +3.4 | +3.33 | model, model and model_wire2x |
+| spur_fb (stretch) | at most -35 dBc | tt | -50.53 | -48.7 | +1.83 | +15.5 | +13.7 | model, model and model_wire2x |
+| spur_fb (stretch) | at most -35 dBc | ss | -55.27 | -53.35 | +1.92 | +20.3 | +18.3 | model, model and model_wire2x |
+| spur_fb (stretch) | at most -35 dBc | ff | -47.04 | -45.06 | +1.99 | +12 | +10.1 | model, model and model_wire2x |
+| pm_ss | at least 45 deg | tt | 62.28 | 63.52 | +1.24 | +17.3 | +18.5 | model, model and model_wire2x |
+| pm_ss | at least 45 deg | ss | 63.6 | 62.95 | -0.648 | +18.6 | +18 | model, model and model_wire2x |
+| pm_ss | at least 45 deg | ff | 63.11 | 63.19 | +0.0799 | +18.1 | +18.2 | model, model and model_wire2x |
+| pm_fb | at least 45 deg | tt | 63.3 | 63.4 | +0.101 | +18.3 | +18.4 | model, model and model_wire2x |
+| pm_fb | at least 45 deg | ss | 61.48 | 61.71 | +0.228 | +16.5 | +16.7 | model, model and model_wire2x |
+| pm_fb | at least 45 deg | ff | 63.82 | 63.8 | -0.0198 | +18.8 | +18.8 | model, model and model_wire2x |
+| bw_ss | at most 25 MHz | tt | 14.7 | 11.04 | -3.66 | +10.3 | +14 | model, model and model_wire2x |
+| bw_ss | at most 25 MHz | ss | 7.449 | 5.234 | -2.22 | +17.6 | +19.8 | model, model and model_wire2x |
 | bw_ss | at most 25 MHz | ff | 17.3 | 14.13 | -3.18 | +7.7 | +10.9 | model, model and model_wire2x |
 | bw_fb | at most 25 MHz | tt | 14.89 | 14.63 | -0.256 | +10.1 | +10.4 | model, model and model_wire2x |
-| bw_fb | at most 25 MHz | ss | 13.25 | 12.95 | -0.302 | +11.8 | +12.1 | model, model and model_wire2x |
-| bw_fb | at most 25 MHz | ff | 14.12 | 14 | -0.114 | +10.9 | +11 | model, model and model_wire2x |
+| bw_fb | at most 25 MHz | ss | 13.25 | 12.94 | -0.301 | +11.8 | +12.1 | model, model and model_wire2x |
+| bw_fb | at most 25 MHz | ff | 14.12 | 14.01 | -0.113 | +10.9 | +11 | model, model and model_wire2x |
 | cold_start | at most 10 us | tt | 7.336 | 7.336 | +0 | +2.66 | +2.66 | model, model and model_wire2x |
 | cold_start | at most 10 us | ss | 7.328 | 7.336 | +0.008 | +2.67 | +2.66 | model, model and model_wire2x |
 | cold_start | at most 10 us | ff | 7.328 | 7.332 | +0.004 | +2.67 | +2.67 | model, model and model_wire2x |
@@ -220,7 +221,7 @@ Every wire capacitor of the cells doubled (ring_wire2x and model_wire2x), agains
 
 | Fault | What it plants | Row that catches it | Clean, with the fault (tt) |
 |---|---|---|---|
-| filter_c1_decade | the loop filter's C1 typed as 2.4 pF for 24 pF | pm_ss (model, which reads the filter from an ac run of its netlist) | 62.3, 19.9 deg |
+| gm_degeneration_decade | the gm_pump's degeneration resistor typed as 24k for 240k | bw_ss (model) | 14.7, 38.0 MHz |
 | cp_mirror_fins | the charge pump's down mirror device at 59 fins for 95 | cp_mismatch (charge_pump bench, transistors) | 2.3, 44.1 % |
 | handover_limit | the HANDOVER time-out compared one cycle late in krasp_ctrl | logic_bench (cocotb case handover_timeout) | 0, 1 failed case |
 | output_delay | the SDC's output budget typed as the whole period, 4000 ps | flow_setup_slow (flow bench, routed) | +0.588, -0.513 ns |
