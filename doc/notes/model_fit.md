@@ -19,7 +19,7 @@ The ring deck is the loop's: ring, bias, ten tap buffers and ten phase buffers i
 
 Every figure is taken at the corner's own temperature, because the corners are the temperature ends (-40 °C at ff, 125 °C at ss). The bias run also reports the change of its current from -40 to 125 °C.
 
-The filter values first came from the plan's R1, C1 and C2 times the corner's passive spread, not from the netlist. A loop filter with C1 mistyped by a decade then left every model figure unchanged (model bench at tt on a patched copy), so the model could not see a slip in the filter's netlist. The filter group now reads them from the netlist at the corner, and the loop bench's model of the step takes the same run. With C1 at 2.4 pF the model at tt then gave 19.9° of sub-sampling margin against 62.3° (model bench at tt on a patched copy). At ss the same copy stopped the filter fit, 6.1 % off R1 + C1 parallel C2, because at 125 °C the preset network's off devices shunt vctrl with about 5.5 MOhm (real part of the impedance at 100 kHz, clean-clone CI run of 41381f4's predecessor, fault folder). Beside the design's 24 pF that shunt stays inside the fit's 2 % bound, so the planted model fault is the gm_pump's degeneration instead.
+The filter values first came from the plan's R1, C1 and C2 times the corner's passive spread, not from the netlist. A loop filter with C1 mistyped by a decade then left every model figure unchanged (model bench at tt on a patched copy), so the model could not see a slip in the filter's netlist. The filter group now reads them from the netlist at the corner, and the loop bench's model of the step takes the same run. With C1 at 2.4 pF the model at tt then gave 19.9° of sub-sampling margin against 62.3° (model bench at tt on a patched copy). At ss the same copy stopped the filter fit, 6.1 % off R1 + C1 parallel C2, because at 125 °C the preset network's off devices shunt vctrl with about 5.5 MOhm (real part of the impedance at 100 kHz, the fault run in the clean-clone CI run of efc1743). Beside the design's 24 pF that shunt stays inside the fit's 2 % bound, so the planted model fault is the gm_pump's degeneration instead.
 
 ## Definitions
 
