@@ -27,7 +27,7 @@ Block diagram
 
 The IP is two parts. The analog top `krasp_analog` holds every analog block, and `krasp_logic` holds the sequencer, the band-search counter, the lock monitor and the registers. The integrator connects them pin to pin with the names below, with `dz[3:0]` on `dz3..dz0` and `band[4:0]` on `band4..band0`.
 
-The loop filter is R1 = 4.4 kΩ in series with C1 = 24 pF, with C2 = 1.2 pF across, all on chip and shared by both modes. The model bench reads them from an ac run of the filter netlist at each corner: 4.40 kΩ, 24.0 pF and 1.20 pF at tt, 5.28 kΩ, 28.9 pF and 1.44 pF at ss, 3.52 kΩ, 19.2 pF and 0.96 pF at ff (CI run of commit efc1743).
+The loop filter is R1 = 4.4 kΩ in series with C1 = 24 pF, with C2 = 1.2 pF across, all on chip and shared by both modes. The model bench reads them from an ac run of the filter netlist at each corner: 4.40 kΩ, 24.0 pF and 1.20 pF at tt, 5.28 kΩ, 28.9 pF and 1.44 pF at ss, 3.52 kΩ, 19.2 pF and 0.96 pF at ff (CI run of commit 41381f4).
 
 Pins
 ----
@@ -126,7 +126,7 @@ The logic starts the IP from reset without a register write, because CTRL.enable
 
 The search starts from band 16 with vctrl held at mid-supply. It decides the five bits from the top down, each in about 88 cycles (16 to settle, a 64-cycle count of div edges and the counter's handshake), and then counts the result and the band above and keeps the one nearer 64. The counter times out after 96 cycles and reads 0, so a stopped ring or divider ends the search in CAL_FAIL.
 
-The durations of SEARCH and HANDOVER come from the model bench's eight cold starts at each corner (RTL in Icarus around the edge-by-edge model, clean-clone CI run of commit efc1743). Every start took 1831 to 1834 cycles from bias enable to lock, so the cold start is 7.3 µs against the specification's 10 µs. A start whose HANDOVER runs its full 1024 cycles reaches FALLBACK after about 2540 cycles (10.2 µs), past that limit. That path is a fault path, and the limit is held on the normal starts.
+The durations of SEARCH and HANDOVER come from the model bench's eight cold starts at each corner (RTL in Icarus around the edge-by-edge model, clean-clone CI run of commit 41381f4). Every start took 1831 to 1834 cycles from bias enable to lock, so the cold start is 7.3 µs against the specification's 10 µs. A start whose HANDOVER runs its full 1024 cycles reaches FALLBACK after about 2540 cycles (10.2 µs), past that limit. That path is a fault path, and the limit is held on the normal starts.
 
 ![Cold start at tt](cold_start_tt.png)
 
@@ -135,7 +135,7 @@ The plot shows the slowest of the eight starts at tt. The phase error before PUL
 Results
 -------
 
-One run gives every figure below, the clean-clone CI run of commit efc1743 (`make test`, which runs pytest and then `signoff run signoff/krasp.toml` in a fresh clone). The analog and model figures come from its ring, ring_wire2x, phases, model, model_wire2x, loop and charge_pump benches at tt, ss and ff, the logic's figures from its logic bench, and the flow figures from its flow bench (krasp_logic through the stock OpenROAD flow, routed and timed at the kit's slow and fast Liberty with a 5 % derate). Each table gives the source of its figures in three kinds.
+One run gives every figure below, the clean-clone CI run of commit 41381f4 (`make test`, which runs pytest and then `signoff run signoff/krasp.toml` in a fresh clone). The analog and model figures come from its ring, ring_wire2x, phases, model, model_wire2x, loop and charge_pump benches at tt, ss and ff, the logic's figures from its logic bench, and the flow figures from its flow bench (krasp_logic through the stock OpenROAD flow, routed and timed at the kit's slow and fast Liberty with a 5 % derate). Each table gives the source of its figures in three kinds.
 
 - Model estimate: the loop model, fitted at each corner from its own schematic block runs in the same bench. Every jitter, phase-noise and fallback-spur figure is of this kind.
 - Schematic: ngspice runs of the transistor netlists.
@@ -147,7 +147,7 @@ The corners are tt (0.70 V, 25 °C, nominal passives), ss (0.665 V, 125 °C, pas
 
 The external reference is ideal in every jitter figure. The contribution of a real reference has not been computed by any bench, so none is given. No transistor run is made in fallback mode, so the fallback spur is a model estimate only.
 
-| Figure | Mode | Wires | Limit | tt | ss | ff | Source (run: CI efc1743) | Status |
+| Figure | Mode | Wires | Limit | tt | ss | ff | Source (run: CI 41381f4) | Status |
 |---|---|---|---|---|---|---|---|---|
 | integrated jitter, 100 kHz to 100 MHz (ps rms) | sub-sampling | 1x | at most 4 (stretch 3) | 2.33 | 3.26 | 2.31 | model estimate, model bench | met, stretch missed at ss |
 | integrated jitter, 100 kHz to 100 MHz (ps rms) | fallback | 1x | at most 6 | 2.28 | 2.35 | 2.60 | model estimate, model bench | met |
@@ -160,7 +160,7 @@ The external reference is ideal in every jitter figure. The contribution of a re
 | reference spur (dBc) | fallback | 2x | none | -48.7 | -53.3 | -45.1 | model estimate from the pump fit and K_VCO, model_wire2x bench | reported |
 | free-running ring with its bias, at 1 MHz (dBc/Hz) | either | 1x | none | -72.7 | -75.9 | -70.8 | model estimate, model bench | reported |
 
-The ring's own noise sets the jitter in both modes. Share of the jitter variance in percent (model estimate, model bench, CI run of efc1743):
+The ring's own noise sets the jitter in both modes. Share of the jitter variance in percent (model estimate, model bench, CI run of 41381f4):
 
 | Source | sub-sampling tt | sub-sampling ss | sub-sampling ff | fallback tt | fallback ss | fallback ff |
 |---|---|---|---|---|---|---|
@@ -181,7 +181,7 @@ The ring's own noise sets the jitter in both modes. Share of the jitter variance
 
 ### Frequency range
 
-Schematic, ring bench (1x) and ring_wire2x bench (2x), CI run of efc1743. The control range is 0.2 V to VDD - 0.2 V at every corner.
+Schematic, ring bench (1x) and ring_wire2x bench (2x), CI run of 41381f4. The control range is 0.2 V to VDD - 0.2 V at every corner.
 
 | Figure | Wires | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -206,9 +206,9 @@ Schematic, ring bench (1x) and ring_wire2x bench (2x), CI run of efc1743. The co
 
 ### Lock
 
-The transistor loop is judged by the specification's two runs at every corner, because the whole loop in one run takes over 30 minutes a corner. The settling run closes the loop around a ring and divider fitted at the corner, with every other block on transistors, and starts about 6 ps off the sampler's lock point. The transistor run is the whole analog top, started in lock, with the reference stepped by 6 ps for ten reference cycles. Both are schematic runs of the loop bench in the CI run of efc1743. The whole loop in one run (`make loop-whole`) was last run on an earlier netlist and is not quoted here.
+The transistor loop is judged by the specification's two runs at every corner, because the whole loop in one run takes over 30 minutes a corner. The settling run closes the loop around a ring and divider fitted at the corner, with every other block on transistors, and starts about 6 ps off the sampler's lock point. The transistor run is the whole analog top, started in lock, with the reference stepped by 6 ps for ten reference cycles. Both are schematic runs of the loop bench in the CI run of 41381f4. The whole loop in one run (`make loop-whole`) was last run on an earlier netlist and is not quoted here.
 
-| Figure | Limit | tt | ss | ff | Source (run: CI efc1743) | Status |
+| Figure | Limit | tt | ss | ff | Source (run: CI 41381f4) | Status |
 |---|---|---|---|---|---|---|
 | locked, settling run and transistor run | 1 | 1 | 1 | 1 | schematic, loop bench | met |
 | settling run, first phase error (ps) | | 5.50 | 6.54 | 4.32 | schematic, loop bench | |
@@ -227,19 +227,19 @@ The logic's own bench runs at tt alone, because RTL simulation has no process co
 
 | Figure | Limit | Value | Source | Status |
 |---|---|---|---|---|
-| failed cases of the cocotb bench, of 19 | 0 | 0 | RTL around the model, logic bench, CI run of efc1743 | met |
-| outputs unknown after reset (Icarus) | 0 | 0 | RTL, logic bench, CI run of efc1743 | met |
-| violations after detailed routing | 0 | 0 | routed logic, flow bench, CI run of efc1743 | met |
-| worst setup slack, slow Liberty, 5 % derate (ns) | at least 0 | 0.588 | routed logic, flow bench, CI run of efc1743 | met |
-| worst hold slack, slow Liberty, 5 % derate (ns) | at least 0 | 0.049 | routed logic, flow bench, CI run of efc1743 | met |
-| worst setup slack, fast Liberty, 5 % derate (ns) | at least 0 | 0.548 | routed logic, flow bench, CI run of efc1743 | met |
-| worst hold slack, fast Liberty, 5 % derate (ns) | at least 0 | 0.021 | routed logic, flow bench, CI run of efc1743 | met |
-| cells | | 1580 | routed logic, flow bench, CI run of efc1743 | |
-| area (µm²) | | 195.0 | routed logic, flow bench, CI run of efc1743 | |
+| failed cases of the cocotb bench, of 19 | 0 | 0 | RTL around the model, logic bench, CI run of 41381f4 | met |
+| outputs unknown after reset (Icarus) | 0 | 0 | RTL, logic bench, CI run of 41381f4 | met |
+| violations after detailed routing | 0 | 0 | routed logic, flow bench, CI run of 41381f4 | met |
+| worst setup slack, slow Liberty, 5 % derate (ns) | at least 0 | 0.588 | routed logic, flow bench, CI run of 41381f4 | met |
+| worst hold slack, slow Liberty, 5 % derate (ns) | at least 0 | 0.049 | routed logic, flow bench, CI run of 41381f4 | met |
+| worst setup slack, fast Liberty, 5 % derate (ns) | at least 0 | 0.548 | routed logic, flow bench, CI run of 41381f4 | met |
+| worst hold slack, fast Liberty, 5 % derate (ns) | at least 0 | 0.021 | routed logic, flow bench, CI run of 41381f4 | met |
+| cells | | 1580 | routed logic, flow bench, CI run of 41381f4 | |
+| area (µm²) | | 195.0 | routed logic, flow bench, CI run of 41381f4 | |
 
 ### Loop dynamics
 
-Model estimates from the fitted gains, model bench (1x) and model_wire2x bench (2x), CI run of efc1743, except the charge pump mismatch row, a schematic figure of the charge_pump bench in the same run. Each figure is the worse of the continuous and the sampled form of the loop.
+Model estimates from the fitted gains, model bench (1x) and model_wire2x bench (2x), CI run of 41381f4, except the charge pump mismatch row, a schematic figure of the charge_pump bench in the same run. Each figure is the worse of the continuous and the sampled form of the loop.
 
 | Figure | Mode | Wires | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -267,7 +267,7 @@ Model estimates from the fitted gains, model bench (1x) and model_wire2x bench (
 
 ### Phase spacing under mismatch
 
-Schematic, phases bench, CI run of efc1743. The bench runs the bias cell, the ring, all ten tap buffers and phase buffers, and ten full lane loads over 30 fixed seeds. Every transistor gets its own threshold offset, drawn at σ = 25 mV/√nfin. Each seed's ring runs at 4.0 GHz in the band the search would keep, with no trim, and the spacings are read over four cycles after 3 ns of settling.
+Schematic, phases bench, CI run of 41381f4. The bench runs the bias cell, the ring, all ten tap buffers and phase buffers, and ten full lane loads over 30 fixed seeds. Every transistor gets its own threshold offset, drawn at σ = 25 mV/√nfin. Each seed's ring runs at 4.0 GHz in the band the search would keep, with no trim, and the spacings are read over four cycles after 3 ns of settling.
 
 | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -288,16 +288,16 @@ The count of seeds beyond 4 ps is read from the run's spacing waves by the plot 
 
 | Figure | Limit | tt | ss | ff | Source (run) | Status |
 |---|---|---|---|---|---|---|
-| ring and bias cell at 4.0 GHz (mW) | | 2.25 | 1.90 | 2.76 | schematic, ring bench (CI efc1743) | |
-| analog supply power in lock (mW) | at most 20 at tt (stretch 10) | 3.29 | 2.94 | 3.76 | schematic, loop bench, transistor cycles 4 to 9 (CI efc1743) | met |
-| logic in lock, inputs toggling 0.1 a period (mW) | | 0.174 | | | routed logic, typical Liberty, flow bench (CI efc1743) | |
+| ring and bias cell at 4.0 GHz (mW) | | 2.25 | 1.90 | 2.76 | schematic, ring bench (CI 41381f4) | |
+| analog supply power in lock (mW) | at most 20 at tt (stretch 10) | 3.29 | 2.94 | 3.76 | schematic, loop bench, transistor cycles 4 to 9 (CI 41381f4) | met |
+| logic in lock, inputs toggling 0.1 a period (mW) | | 0.174 | | | routed logic, typical Liberty, flow bench (CI 41381f4) | |
 
 The analog supply power is that of the whole analog top on vdd, the phase buffers driving their lane routes included. The lanes' interpolator inputs are on their own supply and are not counted. With the logic the IP takes about 3.46 mW at tt.
 
 Rows not met
 ------------
 
-Three rows of the specification are missed in the CI run of efc1743, and CI prints each of them as unmet. The two binding rows each have three recorded attempts behind them (doc/notes/wire2x.md and doc/notes/phases.md). The third is a stretch row and gates nothing.
+Three rows of the specification are missed in the CI run of 41381f4, and CI prints each of them as unmet. The two binding rows each have three recorded attempts behind them (doc/notes/wire2x.md and doc/notes/phases.md). The third is a stretch row and gates nothing.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
@@ -311,10 +311,10 @@ Other open items of the design stand beside these rows.
 - The ring's fine span is 13.8 % at ss against the plan's 18 %, because a device of the ring control runs in triode at the top of the control range at ss, 125 °C.
 - At the crossings of the specification's ranges outside the three corners (`make crossings`, doc/crossings.md), the PFD's code 0 gives no dead zone at ss and ff, 125 °C, with the passives at 0.8, codes 1 and 2 give none at ss either, and the charge pump mismatch reaches 8.2 % at ss, 125 °C, against the 5 % of cp_mismatch. The sequencer uses codes 3 and 15, whose zones hold there. The model bench stops in its noise part at ss, -40 °C and at ff, -40 °C with the passives at 1.2, so no jitter or cold start is given at those two crossings.
 - At ff the ring's two single-ended halves take about 3 ns after a start to reach their offset under mismatch, and at tt and ss well under 1 ns (12 ns runs of seed 24 at ff and seed 29 at tt and ss, doc/notes/phases.md). The benches start or settle past that. Our reading of the cold crossings' stopped noise check is the same slow offset (`signoff/pending`).
-- In the model's cold starts vctrl dips below the 0.2 V control range when PULL_IN begins, to 0.163 V for up to 3 cycles at tt, 0.086 V for up to 7 cycles at ss and 0.172 V for up to 2 cycles at ff (model bench, cold-start waves, CI run of efc1743). This has not been analysed on transistors.
+- In the model's cold starts vctrl dips below the 0.2 V control range when PULL_IN begins, to 0.163 V for up to 3 cycles at tt, 0.086 V for up to 7 cycles at ss and 0.172 V for up to 2 cycles at ff (model bench, cold-start waves, CI run of 41381f4). This has not been analysed on transistors.
 - At ss, 125 °C the loop filter's preset network, switched off, shunts vctrl with about 5.5 MΩ (an ac run of the filter with a planted 2.4 pF C1). Its net DC leak, which the net-charge budget of 0.25 fC a cycle must cover, has not been measured.
 
 Plots
 -----
 
-Every plot in this datasheet is generated by `make plots` (`krasp/plots.py`) from the CI run's folders, the run folders that `make test` leaves under `build/signoff/krasp/spec`. The plots here were made from the clean-clone CI run of commit efc1743 with `make plots RUNS=<spec folder of that run>`. A plot whose input run is missing fails and is not drawn.
+Every plot in this datasheet is generated by `make plots` (`krasp/plots.py`) from the CI run's folders, the run folders that `make test` leaves under `build/signoff/krasp/spec`. The plots here were made from the clean-clone CI run of commit 41381f4 with `make plots RUNS=<spec folder of that run>`. A plot whose input run is missing fails and is not drawn.
