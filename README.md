@@ -230,7 +230,7 @@ The tt figures come from single-corner runs of each bench on a patched copy (sch
 
 ### Run time
 
-The clean-clone `.ci/run` of this README (commit 4fecd04, empty HOME, 8 cores) took 2344 s of wall time (39 minutes) and 16544 CPU seconds (276 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 2323 s for its spec check. An OpenROAD run at low priority (about 370 CPU seconds) shared the machine for part of it. In this run signoff kept eight bench corners running at a time. Wall time per bench corner: ring 517 to 634 s, ring_wire2x 642 to 756 s, phases 1499 to 1633 s, model 514 to 549 s, model_wire2x 305 to 542 s, loop 1738 to 2053 s (1419 to 1568 CPU seconds in ngspice), logic 333 s. The loop bench at ss is the longest run and sets the wall time. The phases bench reads each seed's spacings after 3 ns of settling in place of 0.8 ns, which took it from about 1050 s to about 1600 s a corner.
+The clean-clone `.ci/run` of this README (commit 41381f4, empty HOME, 8 cores) took 3550 s of wall time (59 minutes) and 24600 CPU seconds (410 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 2815 s for its spec check, and its fault check then reran the four faults' rows (4 of 4 items passed, 708 s). In this run signoff kept eight bench corners running at a time. The loop bench at ss is the longest bench corner (about 2000 s), and the phases bench reads each seed's spacings after 3 ns of settling, about 1500 s a corner. The flow bench takes about 360 s on one thread, and the faults add about 10 minutes of wall time.
 
 Running it
 ----------
