@@ -230,7 +230,7 @@ The tt figures come from single-corner runs of each bench on a patched copy (sch
 
 ### Run time
 
-The clean-clone `.ci/run` of this README (commit 41381f4, empty HOME, 8 cores) took 3550 s of wall time (59 minutes) and 24600 CPU seconds (410 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 2815 s for its spec check, and its fault check then reran the four faults' rows (4 of 4 items passed, 708 s). In this run signoff kept eight bench corners running at a time. The loop bench at ss is the longest bench corner (2402 s), and the phases bench, which reads each seed's spacings after 3 ns of settling, took 1812 to 2074 s a corner. The same commit's figures came out of the clean-clone run of efc1743 in 2924 s of wall time and 20634 CPU seconds, so this run's machine was more loaded. The flow bench takes about 360 s on one thread, and the faults add about 10 minutes of wall time.
+The clean-clone `.ci/run` of this README (commit 41381f4, empty HOME, 8 cores) took 3550 s of wall time (59 minutes) and 24600 CPU seconds (410 CPU-minutes, user and system, from `/usr/bin/time`) against the 30 minutes aimed at; `signoff run` printed 2815 s for its spec check, and its fault check then reran the four faults' rows (4 of 4 items passed, 708 s). In this run signoff kept eight bench corners running at a time. The loop bench at ss is the longest bench corner (2402 s), and the phases bench, which reads each seed's spacings after 3 ns of settling, took 1812 to 2074 s a corner. The same figures came out of the clean-clone run of efc1743 in 2924 s of wall time and 20634 CPU seconds, so this run's machine was more loaded. The flow bench takes about 360 s on one thread, and the faults add about 10 minutes of wall time.
 
 Running it
 ----------
