@@ -1,40 +1,40 @@
 .subckt bias en nbias pbias vdd vss
 * ENABLE
 * minimum inverter
-Nienb enb en vss vss nmos_rvt l=20n nfin=1
-Npenb enb en vdd vdd pmos_rvt l=20n nfin=1
+Nienb enb en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npenb enb en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * BETA MULTIPLIER
 * slvt core keeps both branches in saturation at 0.665 V
-Npmir ngate pgate vdd vdd pmos_slvt l=40n nfin=2
-Npdio pgate pgate vdd vdd pmos_slvt l=40n nfin=2
-Nndio ngate ngate vss vss nmos_slvt l=40n nfin=2
-Nnwide pgate ngate source vss nmos_slvt l=40n nfin=8 ; ratio 4 to the diode
+Npmir ngate pgate vdd vdd pmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Npdio pgate pgate vdd vdd pmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nndio ngate ngate vss vss nmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nnwide pgate ngate source vss nmos_slvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07 ; ratio 4 to the diode
 Rset source vss {13.1k*res_scale} ; sets 10 uA at typical
 
 * START-UP
 * A skewed inverter on ngate lets the kick device pull pgate only while the core is off.
 * weak pull-up, strong sense
-Npstart1 sense enb vdd vdd pmos_rvt l=40n nfin=1
-Npstart2 kick ngate sense vdd pmos_rvt l=40n nfin=1
-Nnsense kick ngate vss vss nmos_slvt l=40n nfin=4
-Nnkick pgate kick vss vss nmos_rvt l=20n nfin=1
+Npstart1 sense enb vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npstart2 kick ngate sense vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnsense kick ngate vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nnkick pgate kick vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * DISABLE CLAMPS
 * minimum switches
-Nnoff ngate enb vss vss nmos_rvt l=20n nfin=1
-Npoff pgate en vdd vdd pmos_rvt l=20n nfin=1
-Nnkoff kick enb vss vss nmos_rvt l=20n nfin=1
-Nnboff nbias enb vss vss nmos_rvt l=20n nfin=1
-Npboff pbias en vdd vdd pmos_rvt l=20n nfin=1
+Nnoff ngate enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npoff pgate en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnkoff kick enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnboff nbias enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npboff pbias en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * OUTPUT DIODES
 * kit-sized consumer references
 * Four times the core branch: this current also slews the 20 pF filter at start-up,
 * which at twice the branch took 3 us at ss, -40 C. The diode doubles with it, so
 * nbias keeps its voltage.
-Npout nbraw pgate vdd vdd pmos_slvt l=40n nfin=8
-Nnbias nbraw nbraw vss vss nmos_rvt l=40n nfin=10
+Npout nbraw pgate vdd vdd pmos_slvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nnbias nbraw nbraw vss vss nmos_rvt l=40n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=3.24e-07 pdej=3.24e-07
 
 * NBIAS FILTER
 * The core's white noise on nbias (about 31 nV/rtHz) set the ring's phase
@@ -47,8 +47,8 @@ Nnbias nbraw nbraw vss vss nmos_rvt l=40n nfin=10
 * only gate current, so R drops no DC.
 Rfilt nbraw nbias {8k*res_scale}
 Cfilt nbias vss {20p*cap_scale} ; a MOS capacitor in layout
-Nnout pbias ngate vss vss nmos_slvt l=40n nfin=4 ; twice the core branch
-Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=5
+Nnout pbias ngate vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 ; twice the core branch
+Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=1.89e-07 pdej=1.89e-07
 
 * WIRE LOAD
 cw_enb enb vss {0.15f*cap_scale*wire_scale}

@@ -1,44 +1,44 @@
 .subckt gm_pump hold_p hold_n pulse ss_en vctrl nbias vdd vss
 * ENABLE
 * minimum gates, pulse AND ss_en
-Nnnand_a enb pulse nand_mid vss nmos_rvt l=20n nfin=1
-Nnnand_b nand_mid ss_en vss vss nmos_rvt l=20n nfin=1
-Npnand_a enb pulse vdd vdd pmos_rvt l=20n nfin=1
-Npnand_b enb ss_en vdd vdd pmos_rvt l=20n nfin=1
-Nninv en enb vss vss nmos_rvt l=20n nfin=1
-Npinv en enb vdd vdd pmos_rvt l=20n nfin=1
+Nnnand_a enb pulse nand_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnnand_b nand_mid ss_en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npnand_a enb pulse vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npnand_b enb ss_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nninv en enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npinv en enb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * TAIL BIAS
 * 4 uA from nbias, turned into a pmos gate for the tails
-Nnref pgate nbias vss vss nmos_rvt l=40n nfin=2
-Nppdiode pgate pgate vdd vdd pmos_rvt l=40n nfin=2
-Nptail_a src_a pgate vdd vdd pmos_rvt l=40n nfin=1
-Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1
+Nnref pgate nbias vss vss nmos_rvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nppdiode pgate pgate vdd vdd pmos_rvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nptail_a src_a pgate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * DEGENERATED PAIR
 * pmos pair because the held common mode sits below mid-supply
 * lvt at 2 fins leaves the tails in saturation at ss
-Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2
-Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2
+Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * sets gm near 7.5 uS, and tracks the loop filter resistor; 160k met the jitter at
 * ss with doubled wires but put the loop gain at ff at twice the plan's (wire notes)
 rdeg src_a src_b {240k*res_scale}
 
 * SINK PATH
 * l=40n mirrors for output resistance, minimum switches for a small drain dump
-Nndn_diode dn_gate dn_gate vss vss nmos_rvt l=40n nfin=1
-Nndn_out dn_drain dn_gate vss vss nmos_rvt l=40n nfin=1
-Nndn_switch vctrl en dn_drain vss nmos_rvt l=20n nfin=1
+Nndn_diode dn_gate dn_gate vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nndn_out dn_drain dn_gate vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nndn_switch vctrl en dn_drain vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * drain rests at vss while off, so the node never floats
-Nndn_rest dn_drain enb vss vss nmos_rvt l=20n nfin=1
+Nndn_rest dn_drain enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * SOURCE PATH
-Nnup_diode up_mirror up_mirror vss vss nmos_rvt l=40n nfin=1
-Nnup_mirror up_gate up_mirror vss vss nmos_rvt l=40n nfin=1
-Npup_diode up_gate up_gate vdd vdd pmos_rvt l=40n nfin=1
-Npup_out up_drain up_gate vdd vdd pmos_rvt l=40n nfin=1
-Npup_switch vctrl enb up_drain vdd pmos_rvt l=20n nfin=1
-Npup_rest up_drain en vdd vdd pmos_rvt l=20n nfin=1
+Nnup_diode up_mirror up_mirror vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnup_mirror up_gate up_mirror vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npup_diode up_gate up_gate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npup_out up_drain up_gate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npup_switch vctrl enb up_drain vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npup_rest up_drain en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 cw_enb enb vss {0.15f*cap_scale*wire_scale}
 cw_en en vss {0.15f*cap_scale*wire_scale}

@@ -42,4 +42,9 @@ xdiv tap3 div vdd vss divider
 xpfd ref div dz0 dz1 dz2 dz3 dz_en up dn up_dz dn_dz vdd vss pfd
 xcp up dn cp_en vctrl nbias vdd vss charge_pump
 xfilter vctrl preset_en vdd vss loop_filter
+* ROUTES
+cr_vctrl vctrl vss {route_vctrl*cap_scale*wire_scale}
+cr_nbias nbias vss {route_nbias*cap_scale*wire_scale}
+cr_ref ref vss {route_ref*cap_scale*wire_scale}
+cr_div div vss {route_div*cap_scale*wire_scale}
 .ends

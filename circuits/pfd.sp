@@ -6,34 +6,34 @@ xflop_dn vss vdd div vdd rstn vdd qnd DFFASRHQNx1_ASAP7_75t_R
 
 * RESET PATH
 * NOR and one inverter, because the kit flop's own reset takes about 65 ps
-Nrn1 both qnu vss vss nmos_rvt l=20n nfin=2
-Nrn2 both qnd vss vss nmos_rvt l=20n nfin=2
-Nrp1 rs1 qnu vdd vdd pmos_rvt l=20n nfin=2
-Nrp2 both qnd rs1 vdd pmos_rvt l=20n nfin=2
-Nri1n rstn both vss vss nmos_rvt l=20n nfin=4
-Nri1p rstn both vdd vdd pmos_rvt l=20n nfin=4
+Nrn1 both qnu vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nrn2 both qnd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nrp1 rs1 qnu vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nrp2 both qnd rs1 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nri1n rstn both vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nri1p rstn both vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 
 * CODE BIT INVERTERS
 * minimum size, static
-Ncb0n dzb0 dz0 vss vss nmos_rvt l=20n nfin=1
-Ncb0p dzb0 dz0 vdd vdd pmos_rvt l=20n nfin=1
-Ncb1n dzb1 dz1 vss vss nmos_rvt l=20n nfin=1
-Ncb1p dzb1 dz1 vdd vdd pmos_rvt l=20n nfin=1
-Ncb2n dzb2 dz2 vss vss nmos_rvt l=20n nfin=1
-Ncb2p dzb2 dz2 vdd vdd pmos_rvt l=20n nfin=1
-Ncb3n dzb3 dz3 vss vss nmos_rvt l=20n nfin=1
-Ncb3p dzb3 dz3 vdd vdd pmos_rvt l=20n nfin=1
+Ncb0n dzb0 dz0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb0p dzb0 dz0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb1n dzb1 dz1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb1p dzb1 dz1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb2n dzb2 dz2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb2p dzb2 dz2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb3n dzb3 dz3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ncb3p dzb3 dz3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * UP DEAD-ZONE LINE
-Nua1 rawu qnu vss vss nmos_rvt l=20n nfin=1
-Nua2 rawu qnu vdd vdd pmos_rvt l=20n nfin=1
+Nua1 rawu qnu vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nua2 rawu qnu vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * strong pull-up resets the ramp, a resistor sets its slope
 * The zone was set by device current before and spread 3.5 times from ff to
 * ss. An RC ramp spreads with the passives instead, which keeps the guard
 * zone wide enough at ff for the handover.
-Nup1 xu rawu vdd vdd pmos_rvt l=20n nfin=2
+Nup1 xu rawu vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 rud xu su {39k*res_scale}
-Nun1 su rawu vss vss nmos_rvt l=20n nfin=2
+Nun1 su rawu vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * weights trimmed on the pfd bench, switched at their bottom plate
 cub xu vss {0.2f*cap_scale}
 cu0 xu bu0 {1.0f*cap_scale}
@@ -41,80 +41,80 @@ cu1 xu bu1 {1.55f*cap_scale}
 cu2 xu bu2 {3.6f*cap_scale}
 cu3 xu bu3 {9.6f*cap_scale} ; widens the guard code for the handover at ff
 * switch fins scale with their capacitor
-Nus0 bu0 dz0 vss vss nmos_rvt l=20n nfin=1
-Nus1 bu1 dz1 vss vss nmos_rvt l=20n nfin=1
-Nus2 bu2 dz2 vss vss nmos_rvt l=20n nfin=2
-Nus3 bu3 dz3 vss vss nmos_rvt l=20n nfin=4
+Nus0 bu0 dz0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nus1 bu1 dz1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nus2 bu2 dz2 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nus3 bu3 dz3 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * an unused capacitor is shorted so that it keeps no charge between events
-Nuh0n bu0 dzb0 xu vss nmos_rvt l=20n nfin=1
-Nuh0p bu0 dz0 xu vdd pmos_rvt l=20n nfin=1
-Nuh1n bu1 dzb1 xu vss nmos_rvt l=20n nfin=1
-Nuh1p bu1 dz1 xu vdd pmos_rvt l=20n nfin=1
-Nuh2n bu2 dzb2 xu vss nmos_rvt l=20n nfin=1
-Nuh2p bu2 dz2 xu vdd pmos_rvt l=20n nfin=1
-Nuh3n bu3 dzb3 xu vss nmos_rvt l=20n nfin=1
-Nuh3p bu3 dz3 xu vdd pmos_rvt l=20n nfin=1
+Nuh0n bu0 dzb0 xu vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh0p bu0 dz0 xu vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh1n bu1 dzb1 xu vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh1p bu1 dz1 xu vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh2n bu2 dzb2 xu vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh2p bu2 dz2 xu vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh3n bu3 dzb3 xu vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nuh3p bu3 dz3 xu vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * squaring inverters
-Nub1 yu xu vss vss nmos_rvt l=20n nfin=1
-Nub2 yu xu vdd vdd pmos_rvt l=20n nfin=1
-Nub3 xsu yu vss vss nmos_rvt l=20n nfin=1
-Nub4 xsu yu vdd vdd pmos_rvt l=20n nfin=1
+Nub1 yu xu vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nub2 yu xu vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nub3 xsu yu vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nub4 xsu yu vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * UP OUTPUTS
 * up_dz is NOR(qnu, xsu), up is AOI21 with xsu gated by dz_en
 * sized for the pump switch gates
-Nuzn1 up_dz qnu vss vss nmos_rvt l=20n nfin=2
-Nuzn2 up_dz xsu vss vss nmos_rvt l=20n nfin=2
-Nuzp1 uz1 qnu vdd vdd pmos_rvt l=20n nfin=3
-Nuzp2 up_dz xsu uz1 vdd pmos_rvt l=20n nfin=3
-Nuon1 up qnu vss vss nmos_rvt l=20n nfin=2
-Nuon2 up xsu uo1 vss nmos_rvt l=20n nfin=3
-Nuon3 uo1 dz_en vss vss nmos_rvt l=20n nfin=3
-Nuop1 uo2 qnu vdd vdd pmos_rvt l=20n nfin=3
-Nuop2 up xsu uo2 vdd pmos_rvt l=20n nfin=3
-Nuop3 up dz_en uo2 vdd pmos_rvt l=20n nfin=3
+Nuzn1 up_dz qnu vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nuzn2 up_dz xsu vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nuzp1 uz1 qnu vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nuzp2 up_dz xsu uz1 vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nuon1 up qnu vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nuon2 up xsu uo1 vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nuon3 uo1 dz_en vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nuop1 uo2 qnu vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nuop2 up xsu uo2 vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nuop3 up dz_en uo2 vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
 
 * DN DEAD-ZONE LINE
 * same sizes as the up line
-Nda1 rawd qnd vss vss nmos_rvt l=20n nfin=1
-Nda2 rawd qnd vdd vdd pmos_rvt l=20n nfin=1
-Ndp1 xd rawd vdd vdd pmos_rvt l=20n nfin=2
+Nda1 rawd qnd vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nda2 rawd qnd vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndp1 xd rawd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 rdd xd sd {39k*res_scale}
-Ndn1 sd rawd vss vss nmos_rvt l=20n nfin=2
+Ndn1 sd rawd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 cdb xd vss {0.2f*cap_scale}
 cd0 xd bd0 {1.0f*cap_scale}
 cd1 xd bd1 {1.55f*cap_scale}
 cd2 xd bd2 {3.6f*cap_scale}
 cd3 xd bd3 {9.6f*cap_scale}
-Nds0 bd0 dz0 vss vss nmos_rvt l=20n nfin=1
-Nds1 bd1 dz1 vss vss nmos_rvt l=20n nfin=1
-Nds2 bd2 dz2 vss vss nmos_rvt l=20n nfin=2
-Nds3 bd3 dz3 vss vss nmos_rvt l=20n nfin=4
+Nds0 bd0 dz0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nds1 bd1 dz1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nds2 bd2 dz2 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nds3 bd3 dz3 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * an unused capacitor is shorted so that it keeps no charge between events
-Ndh0n bd0 dzb0 xd vss nmos_rvt l=20n nfin=1
-Ndh0p bd0 dz0 xd vdd pmos_rvt l=20n nfin=1
-Ndh1n bd1 dzb1 xd vss nmos_rvt l=20n nfin=1
-Ndh1p bd1 dz1 xd vdd pmos_rvt l=20n nfin=1
-Ndh2n bd2 dzb2 xd vss nmos_rvt l=20n nfin=1
-Ndh2p bd2 dz2 xd vdd pmos_rvt l=20n nfin=1
-Ndh3n bd3 dzb3 xd vss nmos_rvt l=20n nfin=1
-Ndh3p bd3 dz3 xd vdd pmos_rvt l=20n nfin=1
-Ndb1 yd xd vss vss nmos_rvt l=20n nfin=1
-Ndb2 yd xd vdd vdd pmos_rvt l=20n nfin=1
-Ndb3 xsd yd vss vss nmos_rvt l=20n nfin=1
-Ndb4 xsd yd vdd vdd pmos_rvt l=20n nfin=1
+Ndh0n bd0 dzb0 xd vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh0p bd0 dz0 xd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh1n bd1 dzb1 xd vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh1p bd1 dz1 xd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh2n bd2 dzb2 xd vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh2p bd2 dz2 xd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh3n bd3 dzb3 xd vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndh3p bd3 dz3 xd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndb1 yd xd vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndb2 yd xd vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndb3 xsd yd vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ndb4 xsd yd vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * DN OUTPUTS
-Ndzn1 dn_dz qnd vss vss nmos_rvt l=20n nfin=2
-Ndzn2 dn_dz xsd vss vss nmos_rvt l=20n nfin=2
-Ndzp1 dz1n qnd vdd vdd pmos_rvt l=20n nfin=3
-Ndzp2 dn_dz xsd dz1n vdd pmos_rvt l=20n nfin=3
-Ndon1 dn qnd vss vss nmos_rvt l=20n nfin=2
-Ndon2 dn xsd do1 vss nmos_rvt l=20n nfin=3
-Ndon3 do1 dz_en vss vss nmos_rvt l=20n nfin=3
-Ndop1 do2 qnd vdd vdd pmos_rvt l=20n nfin=3
-Ndop2 dn xsd do2 vdd pmos_rvt l=20n nfin=3
-Ndop3 dn dz_en do2 vdd pmos_rvt l=20n nfin=3
+Ndzn1 dn_dz qnd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndzn2 dn_dz xsd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndzp1 dz1n qnd vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ndzp2 dn_dz xsd dz1n vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ndon1 dn qnd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndon2 dn xsd do1 vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ndon3 do1 dz_en vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ndop1 do2 qnd vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ndop2 dn xsd do2 vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ndop3 dn dz_en do2 vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
 
 * WIRE LOADS
 cw_dzb0 dzb0 vss {0.15f*cap_scale*wire_scale}

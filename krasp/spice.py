@@ -18,6 +18,18 @@ OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # not oversubscribe the machine.
 WORKERS = 2
 
+# Wire estimates of the nets that span cells, from their lengths on the
+# floorplan sketch at 0.2 fF/um (doc/notes/schematic_rules.md). Cells use them
+# as {route_NAME*cap_scale*wire_scale}.
+ROUTES = {
+    "route_phase": 3e-15,   # p0..p9 with their taps and phase buffers, 15 um
+    "route_ring": 6e-15,    # the ring's shared control nodes, 30 um
+    "route_vctrl": 8e-15,   # filter, pumps and ring control, 40 um
+    "route_nbias": 12e-15,  # bias to ring control and both pumps, 60 um
+    "route_ref": 8e-15,     # ref buffer to sampler, pulse_gen and pfd, 40 um
+    "route_div": 6e-15,     # divider to pfd and logic, 30 um
+}
+
 
 class SimulationError(RuntimeError):
     pass
@@ -72,6 +84,7 @@ def preamble(corner, wire_scale=1.0, temp=None, includes=()):
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines.append(f".param wire_scale={wire_scale:g}")
+    lines.append(".param " + " ".join(f"{name}={value:g}" for name, value in ROUTES.items()))
     lines.append(f".include {corner.netlist}")
     for name in includes:
         path = Path(name)
