@@ -99,7 +99,9 @@ class Mismatch:
             raise SimulationError(f"{where}: already has delvtrand")
         shift = float(self.rng.standard_normal()) * self.sigma / np.sqrt(nfin)
         self.shifts[where] = shift
-        return f"{line} delvtrand={shift:.6e}"
+        # ngspice reads ';' as the start of a comment, so the draw goes before it
+        body, sep, comment = line.partition(";")
+        return f"{body.rstrip()} delvtrand={shift:.6e}" + (f" {sep}{comment}" if sep else "")
 
     def text(self):
         return "\n".join(self.definitions)

@@ -61,3 +61,13 @@ def test_bad_fins_fail(tmp_path):
         mismatch.Mismatch(subckts, 1).copy("nothing", "x")
     with pytest.raises(SimulationError, match="no .ends"):
         cells(tmp_path, ".subckt open a\nNn a a 0 0 nmos_rvt nfin=1\n")
+
+
+def test_draw_lands_before_an_inline_comment(tmp_path):
+    text = CELLS.replace("nfin=4", "nfin=4 ; input device")
+    draw = mismatch.Mismatch(cells(tmp_path, text), seed=3)
+    draw.copy("inv", "xdut")
+    line = next(l for l in draw.text().splitlines() if l.startswith("Nn"))
+    body = line.split(";")[0]
+    assert "delvtrand=" in body
+    assert line.endswith("; input device")
