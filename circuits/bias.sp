@@ -1,4 +1,4 @@
-.subckt bias en nbias pbias vdd vss
+.subckt bias en preset_en nbias pbias vdd vss
 * ENABLE
 * minimum inverter
 Nienb enb en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08

@@ -2,7 +2,7 @@
 + ss_en cp_en preset_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div up_dz dn_dz vctrl vdd vss
 
 * BIAS AND RING
-xbias en nbias pbias vdd vss bias
+xbias en preset_en nbias pbias vdd vss bias
 xring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vctrl band0 band1 band2 band3 band4 nbias vdd vss ring
 
 * TAPS

@@ -26,7 +26,7 @@ def circuit(corner, en_source, wire_scale=1.0):
         "vdd_probe vdd_probe 0 {vdd}",
         en_source,
         "ren en_drive en 1k",
-        "xbias en nbias pbias vdd vss bias",
+        "xbias en 0 nbias pbias vdd vss bias",
         "Nprobe_n drain_n nbias vss vss nmos_rvt l=40n nfin=5",
         "vprobe_n drain_n vss 0.35",
         "Nprobe_p drain_p pbias vdd_probe vdd_probe pmos_rvt l=40n nfin=5",

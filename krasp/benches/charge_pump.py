@@ -58,7 +58,7 @@ def deck(corner, vctrl, up, dn, cp_en=True, pulses=False, wire_scale=1.0):
              *drive("dn", dn),
              "",
              "* BIAS AND DUT",
-             "xbias en nbias pbias vdd_bias vss bias",
+             "xbias en 0 nbias pbias vdd_bias vss bias",
              "xdut up dn cp_en vctrl nbias vdd vss charge_pump",
              "",
              ".control",

@@ -36,7 +36,7 @@ def ring_deck(corner, band, vctrl):
         "vdd_lane vdd_lane 0 {vdd}",
         f"vctrl vctrl 0 {vctrl:g}",
         *[f"vband{bit} band{bit} 0 {level * vdd:g}" for bit, level in enumerate(bits)],
-        "xbias vdd_ring nbias pbias vdd_ring 0 bias",
+        "xbias vdd_ring 0 nbias pbias vdd_ring 0 bias",
         f"xring {nodes} vctrl {' '.join(f'band{bit}' for bit in range(BANDS))} "
         "nbias vdd_ring 0 ring",
     ]

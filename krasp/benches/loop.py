@@ -170,7 +170,7 @@ def bias_power_up_deck(corner, start):
     return "\n".join([
         "* bias power-up", preamble(corner),
         f"vdd vdd 0 {ramp(vdd)}", f"ven en 0 {ramp(vdd)}",
-        "xbias en nbias pbias vdd 0 bias",
+        "xbias en 0 nbias pbias vdd 0 bias",
         f".ic v(nbias)={start:.7f}",
         f".tran 1p {POWER_UP_STOP * 1e9 + 0.02:g}n 0 {MAX_STEP * 1e12:g}p uic",
         f".meas tran nbias_end find v(nbias) at={POWER_UP_STOP * 1e9:g}n",
@@ -185,7 +185,7 @@ def nbias_start(corner, log=log):
     vdd = corner.vdd
     op = run_deck(corner, "nbias_op", "\n".join([
         "* bias operating point", preamble(corner), f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-        "xbias en nbias pbias vdd 0 bias", ".control", "op", "let nbias_op = v(nbias)",
+        "xbias en 0 nbias pbias vdd 0 bias", ".control", "op", "let nbias_op = v(nbias)",
         "print nbias_op", ".endc", ".end"]), expect=["nbias_op"])
     wanted = op.values["nbias_op"]
     start = wanted
@@ -258,7 +258,7 @@ def ring_deck(corner, band, vctrl, stop):
              f"vdd vdd 0 {ramp(vdd)}", f"vlane vdd_lane 0 {ramp(vdd)}", f"ven en 0 {ramp(vdd)}",
              f"vctrl vctrl 0 {vctrl:.6f}",
              *(f"v_band{k} band{k} 0 {ramp(vdd) if (band >> k) & 1 else 0}" for k in range(5)),
-             "xbias en nbias pbias vdd 0 bias",
+             "xbias en 0 nbias pbias vdd 0 bias",
              f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
     for k in range(10):
         lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer", f"xphase{k} p{k} ph{k} vdd 0 phase_buffer",
@@ -409,7 +409,7 @@ def settling_deck(corner, ring, vctrl, ref_edges, div_cycle, stop, record):
              f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd, REF_FALL)}}}",
              f"rref ref_src ref_in {REF_SOURCE_OHMS}",
              f"xring vctrl p0 p5 div vdd 0 ring_fitted {params}",
-             "xbias en nbias pbias vdd 0 bias",
+             "xbias en 0 nbias pbias vdd 0 bias",
              "xtap0 p0 tap0 vdd 0 tap_buffer",
              "xtap5 p5 tap5 vdd 0 tap_buffer",
              "xrefbuf ref_in ref refb vdd 0 ref_buffer",

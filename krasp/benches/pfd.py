@@ -133,7 +133,7 @@ def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
     if pump is not None:
         stand_ins = stand_ins[2:]
         lines += ["vbias vdd_bias 0 {vdd}",
-                  "xbias vdd_bias nbias pbias vdd_bias 0 bias",
+                  "xbias vdd_bias 0 nbias pbias vdd_bias 0 bias",
                   "xcp up dn vdd_bias vctrl nbias vdd_bias 0 charge_pump",
                   f"vctl vctrl 0 {pump:.6g}"]
         vectors.append("i(vctl)")

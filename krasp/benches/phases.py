@@ -114,7 +114,7 @@ def deck(corner, cells, seed, bands, vctrl, stop, record, guess=ring.BIAS_GUESSE
               "* SUPPLIES", f"vring vdd_ring 0 {vdd:g}", f"vbuf vdd_buf 0 {vdd:g}",
               f"vlane vdd_lane 0 {vdd:g}", "",
               "* RING AND BIAS",
-              f"xbias vdd_ring nbias pbias vdd_ring 0 {instances['xbias']}",
+              f"xbias vdd_ring 0 nbias pbias vdd_ring 0 {instances['xbias']}",
               "xring " + " ".join(PHASE_NODES)
               + f" vctrl band0 band1 band2 band3 band4 nbias vdd_ring 0 {instances['xring']}"]
     if isinstance(vctrl, (list, tuple)):

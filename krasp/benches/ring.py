@@ -64,7 +64,7 @@ def deck(corner, band, vctrl_source, stop, wire_scale, temp=None, guess=BIAS_GUE
              "vlane vdd_lane 0 {vdd}",
              "",
              "* RING AND BIAS",
-             "xbias vdd_ring nbias pbias vdd_ring 0 bias",
+             "xbias vdd_ring 0 nbias pbias vdd_ring 0 bias",
              "xring " + " ".join(PHASE_NODES)
              + " vctrl band0 band1 band2 band3 band4 nbias vdd_ring 0 ring",
              f"vctrl vctrl 0 {vctrl_source}"]

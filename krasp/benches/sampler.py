@@ -69,7 +69,7 @@ def detector_deck(corner, delays, pump=None, wire_scale=1.0):
     else:
         lines += [
             "vdd_bias vdd_bias 0 {vdd}",
-            "xbias vdd_bias nbias pbias vdd_bias 0 bias",
+            "xbias vdd_bias 0 nbias pbias vdd_bias 0 bias",
             "xpump hold_p hold_n pulse vdd_det vctrl nbias vdd_det 0 gm_pump",
             f"vctrl vctrl 0 {pump:.4g}",
         ]

@@ -121,7 +121,7 @@ def ring_deck(corner, steps, hold, wire_scale, guess):
         lines.append(f"vband{bit} band{bit} 0 " + _staircase(levels, hold))
     lines += ["",
               "* RING, TAPS AND PHASE BUFFERS",
-              "xbias en nbias pbias vdd 0 bias",
+              "xbias en 0 nbias pbias vdd 0 bias",
               "xring " + " ".join(nodes) + " vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
     for k in range(10):
         lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer",

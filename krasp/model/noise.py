@@ -66,7 +66,7 @@ def ring_lines(corner, params, wire_scale, vctrl_line, nbias_node="nbias"):
              f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}", f"ven en 0 {vdd:g}",
              vctrl_line]
     lines += [f"v_band{k} band{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(5)]
-    lines += ["", "* RING AND LOADS", f"xbias en {nbias_node} pbias vdd 0 bias",
+    lines += ["", "* RING AND LOADS", f"xbias en 0 {nbias_node} pbias vdd 0 bias",
               f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring"]
     for k in range(PHASES):
         lines += [f"xtap{k} p{k} tap{k} vdd 0 tap_buffer",
@@ -579,7 +579,7 @@ def pump_deck(corner, params, devices, wire_scale=1.0):
     lines = ["* pump noise in the on state",
              preamble(corner, wire_scale=wire_scale),
              f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-             "xbias en nbias pbias vdd 0 bias",
+             "xbias en 0 nbias pbias vdd 0 bias",
              "",
              "* GM_PUMP DURING ITS PULSE, HELD DIFFERENCE AT ZERO",
              f"vhp hold_p 0 {middle:g}", f"vhn hold_n 0 {middle:g}",
