@@ -108,7 +108,11 @@ def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
              "",
              "* SUPPLIES",
              "vvdd vdd 0 {vdd}",
-             "vdrv vdrv 0 {vdd}",
+             # The drivers' supply goes through a package-like 1 Ohm and 2 pF, since a
+             # stiff source let the buffers' edges stall the ff run's time step.
+             "vdrv vdrv_source 0 {vdd}",
+             "rdrv vdrv_source vdrv 1",
+             "cdrv vdrv 0 2p",
              "",
              "* STIMULUS",
              *schedule.sources(),

@@ -272,9 +272,13 @@ async def fallback_slip(dut, check, benches):
     await hold_slow_band(bench, check, band, FORCE_FALLBACK)
 
 
+# Guard code 0 still holds a zone of some 40 ps, so a leak well beyond the
+# gm_pump's saturated charge walks the phase out of it and keeps the PFD reporting.
+HANDOVER_LEAK = 3e-15         # C per reference cycle
+
+
 async def handover_timeout(dut, check, benches):
-    # guard code 0 lets the PFD report every cycle, so HANDOVER never goes quiet
-    bench = await bench_for(dut, benches)
+    bench = await bench_for(dut, benches, leakage=HANDOVER_LEAK)
     await bench.write(DEADZONE, 0x03)
     left = await bench.run(TIMEOUT_LIMIT, until=state_is("FALLBACK"))
     check.expect(left, "HANDOVER never timed out into FALLBACK")

@@ -28,7 +28,7 @@ OTHER_CASES = [
     "forced_sub_sampling",   # locks, then a ring held slow goes to SEARCH, never FALLBACK
     "forced_fallback",
     "loss_of_lock",          # quarter-period reference step while locked
-    "handover_timeout",      # guard code 0, so HANDOVER never goes quiet
+    "handover_timeout",      # guard code 0 and a large leak, so HANDOVER never goes quiet
     "fallback_slip",         # ring held 0.3 % slow at its top in FALLBACK
     "band_hold",
     "registers",
