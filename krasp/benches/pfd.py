@@ -108,8 +108,8 @@ def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
              "",
              "* SUPPLIES",
              "vvdd vdd 0 {vdd}",
-             # The drivers' supply goes through a package-like 1 Ohm and 2 pF, since a
-             # stiff source let the buffers' edges stall the ff run's time step.
+             # drivers on 1 Ohm and 2 pF; with a stiff source here the ff run of
+             # the junction-area netlist stopped
              "vdrv vdrv_source 0 {vdd}",
              "rdrv vdrv_source vdrv 1",
              "cdrv vdrv 0 2p",
