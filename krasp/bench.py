@@ -3,6 +3,7 @@
 import argparse
 import importlib
 import math
+import os
 import sys
 import time
 
@@ -34,6 +35,12 @@ def format_figure(name, value):
     return f"{name} = {value:.6g}"
 
 
+def cpu_seconds():
+    """User and system time of this process and its finished children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -54,6 +61,7 @@ def main(argv=None):
         if name not in bad:
             print(format_figure(name, value))
     print(format_figure("bench_seconds", time.time() - started))
+    print(format_figure("bench_cpu_seconds", cpu_seconds()))
     if missing or bad:
         print(f"{args.bench}: missing {missing}, not finite {bad}", file=sys.stderr)
         return 1
