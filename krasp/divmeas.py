@@ -29,6 +29,17 @@ def settling_time(time, value, start, final, tolerance=0.01):
     return time[after][last + 1] - start
 
 
+def level_step(time, value, edge, after, before=1e-9):
+    """Change of value from before an edge to a time after it, by linear interpolation."""
+    time, value = _check(time, value)
+    if not (after > 0 and before > 0):
+        raise MeasurementError(f"offsets {before!r} before and {after!r} after must be positive")
+    if not time[0] <= edge - before < edge + after <= time[-1]:
+        raise MeasurementError(f"{edge - before:g} to {edge + after:g} lies outside the run "
+                               f"{time[0]:g} to {time[-1]:g}")
+    return float(np.interp(edge + after, time, value) - np.interp(edge - before, time, value))
+
+
 def temperature_change_pct(current_cold, current_hot, current_nominal):
     """Change of current from the cold to the hot end, in percent of nominal."""
     values = np.array([current_cold, current_hot, current_nominal], dtype=float)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from krasp.divmeas import (MeasurementError, divider_ic, divider_nodes, division_ok,
-                           edge_delay, settling_time, stage_bits,
+                           edge_delay, level_step, settling_time, stage_bits,
                            temperature_change_pct)
 
 
@@ -55,6 +55,51 @@ def test_settling_rejects_bad_input():
     value[100] = np.nan
     with pytest.raises(MeasurementError):
         settling_time(time, value, 20e-9, 10e-6)
+
+
+# STEP AT AN EDGE
+
+def stepped(edge=1.3e-6, size=0.4e-3, level=0.38):
+    time = np.linspace(0, 1.5e-6, 15001)
+    return time, np.where(time < edge, level, level + size)
+
+
+def test_step_size_and_sign():
+    time, value = stepped()
+    assert level_step(time, value, 1.3e-6, 50e-9) == pytest.approx(0.4e-3, rel=1e-6)
+    time, value = stepped(size=-0.9e-3)
+    assert level_step(time, value, 1.3e-6, 50e-9) == pytest.approx(-0.9e-3, rel=1e-6)
+
+
+def test_step_reads_at_its_own_edge():
+    # two steps of unequal size, read at each edge in turn
+    time = np.linspace(0, 1.5e-6, 15001)
+    value = 0.38 + np.where(time >= 0.5e-6, 1e-3, 0.0) + np.where(time >= 1.0e-6, -3e-3, 0.0)
+    assert level_step(time, value, 0.5e-6, 50e-9) == pytest.approx(1e-3, rel=1e-6)
+    assert level_step(time, value, 1.0e-6, 50e-9) == pytest.approx(-3e-3, rel=1e-6)
+
+
+def test_step_reads_50ns_after():
+    # a ramp after the edge: the reading grows with the delay
+    time = np.linspace(0, 1.5e-6, 15001)
+    value = np.where(time < 1e-6, 0.0, (time - 1e-6) * 1e4)
+    assert level_step(time, value, 1e-6, 50e-9) == pytest.approx(0.5e-3, rel=1e-3)
+    assert level_step(time, value, 1e-6, 100e-9) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_step_outside_run_or_garbled_fails():
+    time, value = stepped()
+    with pytest.raises(MeasurementError):
+        level_step(time, value, 1.48e-6, 50e-9)
+    with pytest.raises(MeasurementError):
+        level_step(time, value, 0.5e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        level_step(time, value, 1.3e-6, -50e-9)
+    with pytest.raises(MeasurementError):
+        level_step(time[:-1], value, 1.3e-6, 50e-9)
+    value[10] = np.nan
+    with pytest.raises(MeasurementError):
+        level_step(time, value, 1.3e-6, 50e-9)
 
 
 def test_temperature_change_sign_and_scale():

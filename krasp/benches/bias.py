@@ -1,22 +1,27 @@
 from krasp import spice
-from krasp.divmeas import settling_time, temperature_change_pct
+from krasp.divmeas import level_step, settling_time, temperature_change_pct
 from krasp.measure import MeasurementError, average, crossings
 
-FIGURES = ["bias_current_ua", "bias_settle_ns", "bias_tc_pct", "bias_power_uw"]
+FIGURES = ["bias_current_ua", "bias_settle_ns", "bias_tc_pct", "bias_power_uw",
+           "bias_preset_step_mv"]
 
 COLD = -40.0
 HOT = 125.0
 EN_RISE = 20e-9
-# the nbias filter (tau about 220 ns) sets the settling, so the run is long and
-# its step is coarse; the start-up itself is over in under 0.5 ns
-STOP = 3.0e-6
-TAIL = 0.5e-6
-MAX_STEP = 10e-12           # 20 ps stalls in the start-up at ff
+# preset_en falls after the sequencer's BIAS state of 320 reference cycles
+PRESET = 1.28e-6
+STEP_AFTER = 50e-9
+# The fast charge settles nbias well inside the preset, so the run ends 200 ns
+# after preset_en falls, and the final current is averaged over its last 100 ns.
+AFTER_PRESET = 0.2e-6
+TAIL = 0.1e-6
+STOP = EN_RISE + PRESET + AFTER_PRESET
+MAX_STEP = 20e-12           # 50 ps stalls at the en edge at ff
 
-EN_EDGE = 100e-12          # en rises in about this time
+EDGE = 100e-12             # en and preset_en switch in about this time
 
 
-def circuit(corner, en_source, wire_scale=1.0):
+def circuit(corner, en_source, wire_scale=1.0, preset_source="vpreset preset_drive 0 0"):
     # Probe mirrors copy both diodes onto their own supply, with the drain held
     # at the diode voltage so that the copy carries the diode current exactly.
     return "\n".join([
@@ -25,8 +30,10 @@ def circuit(corner, en_source, wire_scale=1.0):
         "vdd vdd 0 {vdd}",
         "vdd_probe vdd_probe 0 {vdd}",
         en_source,
+        preset_source,
         "ren en_drive en 1k",
-        "xbias en 0 nbias pbias vdd vss bias",
+        "rpreset preset_drive preset_en 1k",
+        "xbias en preset_en nbias pbias vdd vss bias",
         "Nprobe_n drain_n nbias vss vss nmos_rvt l=40n nfin=5",
         "vprobe_n drain_n vss 0.35",
         "Nprobe_p drain_p pbias vdd_probe vdd_probe pmos_rvt l=40n nfin=5",
@@ -63,36 +70,59 @@ def static_deck(corner, wire_scale=1.0):
     return "\n".join(lines)
 
 
-def settle_deck(corner, level_n, level_p, en_rise=EN_RISE, stop=STOP, wire_scale=1.0):
+def rising_edge(vdd, time):
     # a tanh edge has no breakpoint for the coarse step to stall on
-    source = (f"ben en_drive 0 v={{{corner.vdd:g}*(1+tanh((time-{en_rise + EN_EDGE / 2:g})"
-              f"/{EN_EDGE / 4:g}))/2}}")
+    return f"{vdd:g}*(1+tanh((time-{time:g})/{EDGE / 4:g}))/2"
+
+
+def settle_deck(corner, level_n, level_p, en_rise=EN_RISE, stop=STOP, wire_scale=1.0):
+    # en and preset_en rise together, and preset_en falls after the BIAS state
+    preset_fall = en_rise + PRESET
+    if stop < preset_fall + STEP_AFTER + TAIL:
+        raise spice.SimulationError(f"the settling run stops at {stop:g} s, before the preset "
+                                    f"falls at {preset_fall:g} s and settles")
+    middle = en_rise + EDGE / 2
+    en = f"ben en_drive 0 v={{{rising_edge(corner.vdd, middle)}}}"
+    preset = (f"bpreset preset_drive 0 v={{{rising_edge(corner.vdd, middle)}"
+              f"-{rising_edge(corner.vdd, preset_fall + EDGE / 2)}}}")
     return "\n".join([
-        circuit(corner, source, wire_scale),
+        circuit(corner, en, wire_scale, preset),
         ".control",
         f"alter vprobe_n dc = {level_n:.6g}",
         f"alter vprobe_p dc = {level_p:.6g}",
         f"tran 1n {stop:g} 0 {MAX_STEP:g}",
-        *spice.wrdata_lines("settle.txt", ["v(en)", "i(vprobe_n)"]),
+        *spice.wrdata_lines("settle.txt", ["v(en)", "v(preset_en)", "v(nbias)",
+                                           "i(vprobe_n)"]),
         ".endc",
     ])
 
 
 def settling(corner, result, operating_current, stop=STOP, tail=TAIL):
-    """Settling time from the en edge, with the end of the run checked against the operating point."""
+    """Settling time from the en edge and the nbias step when preset_en falls.
+
+    The end of the run, after the preset, is checked against the operating point.
+    """
     wave = result.wave("settle.txt")
     time = wave["time"]
     current = -wave["i(vprobe_n)"]
     try:
         start = crossings(time, wave["v(en)"], corner.vdd / 2, "rise")[0]
+        preset_rise = crossings(time, wave["v(preset_en)"], corner.vdd / 2, "rise")
+        preset_fall = crossings(time, wave["v(preset_en)"], corner.vdd / 2, "fall")
+        if preset_rise.size != 1 or preset_fall.size != 1:
+            raise MeasurementError(f"preset_en rose {preset_rise.size} and fell "
+                                   f"{preset_fall.size} times")
+        if stop - tail < preset_fall[0] + STEP_AFTER:
+            raise MeasurementError("the final average starts before the preset step is over")
         final = average(time, current, stop - tail, stop)
         settle_time = settling_time(time, current, start, final)
+        step = level_step(time, wave["v(nbias)"], preset_fall[0], STEP_AFTER)
     except (MeasurementError, IndexError) as exc:
         raise spice.SimulationError(f"bias settling: {exc}") from exc
     if abs(final - operating_current) > 0.01 * operating_current:
         raise spice.SimulationError(f"settled current {final:g} A disagrees with the "
                                     f"operating point {operating_current:g} A")
-    return settle_time
+    return settle_time, step
 
 
 def run(corner, **options):
@@ -105,7 +135,7 @@ def run(corner, **options):
 
     settle = spice.run(corner, "bias_settle",
                        settle_deck(corner, values["level_n"], values["level_p"]))
-    settle_time = settling(corner, settle, values["i_nominal"])
+    settle_time, step = settling(corner, settle, values["i_nominal"])
 
     return {
         "bias_current_ua": values["i_nominal"] * 1e6,
@@ -113,4 +143,5 @@ def run(corner, **options):
         "bias_tc_pct": temperature_change_pct(values["i_cold"], values["i_hot"],
                                               values["i_nominal"]),
         "bias_power_uw": values["p_bias"] * 1e6,
+        "bias_preset_step_mv": abs(step) * 1e3,
     }

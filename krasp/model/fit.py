@@ -52,8 +52,8 @@ SAMPLER_OVERSHOOT = 20e-12   # estimate, for the margin from the codes alone
 # DIVIDER AND BIAS
 DIVIDER_CYCLES = RATIO + 4
 BIAS_EN = 1e-9
-BIAS_STOP = 3.0e-6         # the nbias filter settles in 1.2 (ff) to 2.1 us (ss)
-BIAS_TAIL = 0.5e-6
+BIAS_STOP = BIAS_EN + bias.PRESET + bias.AFTER_PRESET   # the preset ends the BIAS state
+BIAS_TAIL = bias.TAIL
 
 
 def _quiet(message):
@@ -449,7 +449,8 @@ def _bias_settling(corner, wire_scale):
     result = spice.run(corner, "bias_settle",
                        bias.settle_deck(corner, values["level_n"], values["level_p"],
                                         en_rise=BIAS_EN, stop=BIAS_STOP, wire_scale=wire_scale))
-    settle = bias.settling(corner, result, values["i_nominal"], stop=BIAS_STOP, tail=BIAS_TAIL)
+    settle, _ = bias.settling(corner, result, values["i_nominal"], stop=BIAS_STOP,
+                              tail=BIAS_TAIL)
     drift = temperature_change_pct(values["i_cold"], values["i_hot"], values["i_nominal"])
     return settle, values["i_nominal"], drift
 

@@ -2,38 +2,78 @@
 
 ## Bias
 
-The bias is a beta multiplier. Two slvt diodes (2 fins each, l=40n) and a 4:1 nmos pair with a source resistor set the core current to about 5 uA per branch. The core uses slvt devices because a stacked pair of rvt diodes needs close to 0.78 V at 10 uA (schematic probe at tt), above the 0.665 V supply. Two output legs copy the core current into the diodes that define the consumer nodes, four times a branch into the nbias diode and twice into the pbias diode:
+The bias is a beta multiplier with a start-up leg, two output diodes and a low-pass filter on nbias with a fast-charge switch. The core sets about 20 uA per branch at typical. Its current rises with temperature, as a constant-gm reference does, which the ring's drift at fixed codes relies on.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | en | in | high turns the bias on |
-| nbias | out | gate-drain of a diode nmos_rvt l=40n nfin=10 carrying 20 uA at tt (about 0.38 V), through an 8 kOhm and 20 pF low-pass |
+| preset_en | in | high shorts the filter resistor, so that nbias charges quickly |
+| nbias | out | gate-drain of a diode nmos_rvt l=40n nfin=40 carrying about 80 uA at tt (about 0.38 V), through a 1.6 MOhm and 20 pF low-pass |
 | pbias | out | gate-drain of a diode pmos_rvt l=40n nfin=5 to vdd carrying 10 uA at tt (about vdd - 0.40 V) |
 | vdd, vss | supply | |
 
 A consumer mirror of nmos_rvt l=40n gets about 2 uA per fin from nbias, and pmos_rvt l=40n from pbias does the same.
 
-The gm-setting resistor (13.1 kOhm) is ideal and scales with res_scale. The current is set by the resistor and the device transconductance, so it follows the passives' corner spread, and the ring, charge pump and gm_pump currents move with res_scale as well. The current also rises with temperature, as a constant-gm reference does. We did not trim this slope, so the ring and the pumps see the full figure below.
+### Sizes
 
-A start-up leg watches ngate. While the core is off, a skewed inverter (weak rvt pull-up, slvt pull-down) drives a kick device that pulls pgate low. Once ngate reaches its operating level the pull-down wins and the kick device turns off. With en low, clamps pull ngate and nbias to vss and pgate and pbias to vdd, the start-up leg is cut off, and only leakage flows. In a schematic probe with en tied high and vdd ramped from 0 V over 100 ns, the bias started and reached its operating current at ss and at ff.
+| Device | Size | Reason |
+|---|---|---|
+| Npmir, Npdio | pmos_slvt l=160n nfin=128 | Mismatch of the mirror moves the core current. slvt keeps both branches in saturation at 0.665 V |
+| Nndio, Nnwide | nmos_lvt l=40n nfin=64 and 1024 | Ratio 16 sets the core's gm. Their offset divides by the 80 mV across Rset at typical |
+| Rset | 4.13 kOhm | about 20 uA a branch at typical |
+| Npout | pmos_slvt l=160n nfin=512 | four times a branch, the same length as the core pmos |
+| Nnbias | nmos_rvt l=40n nfin=40 | keeps about 2 uA a fin, so nbias holds its voltage for the consumers |
+| Nnout, Npbias | nmos_lvt nfin=32, pmos_rvt nfin=5 | half a branch into pbias, 10 uA |
+| Rfilt, Cfilt | 1.6 MOhm, 20 pF | corner near 5 kHz at typical, 7.8 kHz at ff with the passives at 0.8 |
+| Nnfast, Npfast | slvt l=20n nfin=8 each | transmission gate across Rfilt while preset_en is high |
+
+The core is sized for mismatch, not area, because the ring takes its leg currents from nbias, so the cell's own offset moves every ring's frequency alike. The gm-setting resistor and the filter are ideal and scale with res_scale and cap_scale. The core current follows the passives' spread, and the ring, charge pump and gm_pump currents move with res_scale as well.
+
+The filter keeps the diode's white and flicker noise out of the ring above 20 kHz at every corner. With preset_en low its time constant is 32 us, far too slow for the sequencer's BIAS state of 320 reference cycles (1.28 us). The sequencer raises preset_en with en, and the transmission gate then shorts the resistor, so the output leg slews the capacitor through the diode's own 1/gm and nbias settles in a few hundred ns. When preset_en falls the gate's channel charge lands on 20 pF, so nbias moves by microvolts. nbias carries only gate current, so the resistor drops at most 47 uV with 300 fins of nmos load at 125 °C (schematic probe at ss and at ff with 0.665 V).
+
+A start-up leg watches ngate. While the core is off, a skewed inverter (weak rvt pull-up, slvt pull-down) drives a kick device that pulls pgate low. Once ngate reaches its operating level the pull-down wins and the kick node sits at 8 to 43 mV, so the kick device is off. With en low, clamps pull ngate and nbraw to vss and pgate and pbias to vdd, a switch gated by enb shorts the filter resistor so that nbias follows nbraw down, the start-up leg is cut off, and only leakage flows. At 125 °C the leakage of the wide output pmos holds nbias near 40 mV with en low, which leaves every consumer off. In a schematic probe with en and preset_en tied to vdd and vdd ramped from 0 V over 100 ns, the bias started and reached its operating point at tt, ss, ff, ss at -40 °C and ff at 125 °C with 0.665 V.
 
 ### Results
 
-Schematic, bias testbench (`signoff sim signoff/krasp.toml bias --corner tt,ss,ff`, run folder `build/work/bias_std2`, with the nbias filter and the doubled output leg):
+Schematic, bias testbench. en and preset_en rise together, preset_en falls 1.28 us later as the sequencer does it, and the run ends 200 ns after that. bias_settle_ns counts from the en edge to the last time the probe current is outside 1 % of its final value, which is averaged over the last 100 ns and checked against the operating point. bias_preset_step_mv is the change of nbias from 1 ns before the fall of preset_en to 50 ns after it. The corners come from `signoff sim signoff/krasp.toml bias --corner C` and the crossings from `signoff sim signoff/crossings.toml bias --corner C`. CPU is the user and system time of the whole command.
 
-| Corner | bias_current_ua | bias_settle_ns | bias_tc_pct | bias_power_uw |
-|---|---|---|---|---|
-| tt | 10.02 | 1455 | 61.1 | 30.2 |
-| ss | 11.03 | 1932 | 42.6 | 31.1 |
-| ff | 10.05 | 988 | 80.9 | 33.2 |
+| Corner | Run | bias_current_ua | bias_settle_ns | bias_preset_step_mv | bias_tc_pct | bias_power_uw | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | `build/bias_tt_2` | 10.03 | 215 | 0.0002 | 63.2 | 93.7 | 25 |
+| ss | `build/bias_ss_2` | 11.53 | 297 | 0.0005 | 44.9 | 101.5 | 24 |
+| ff | `build/bias_ff_2` | 9.85 | 145 | 0.0012 | 81.3 | 97.9 | 22 |
+| ss_cold (ss, -40 °C, passives 1.2) | `build/bias_x1_2` | 6.35 | 373 | 0.0001 | 81.5 | 55.8 | 23 |
+| ff_hot_low (ff, 125 °C, 0.665 V, passives 0.8) | `build/bias_x2_2` | 17.40 | 125 | 0.0005 | 45.0 | 153.7 | 23 |
+| ss_rc_low (ss, 125 °C, passives 0.8) | `build/bias_x3_2` | 17.29 | 176 | 0.0013 | 43.7 | 151.8 | 22 |
+| ff_rc_high (ff, -40 °C, passives 1.2) | `build/bias_x4_2` | 6.51 | 283 | 0.0012 | 107.3 | 66.2 | 23 |
 
-The crossings are in `doc/crossings.md`.
+The settling stays inside the BIAS state of 1.28 us at every corner and crossing, with the slowest at ss_cold (373 ns). The step at the fall of preset_en is at most 1.3 uV. The current is read from a probe copy of the nbias diode (same device, drain held at the nbias voltage by a source on its own supply), so it equals the diode current. The testbench also hangs 48 fins of nmos_rvt and 16 fins of pmos_rvt on the outputs to stand for the consumers. bias_tc_pct is the change from -40 °C to 125 °C at the corner's process and supply, in percent of the current at the corner's temperature. The model's fit reads the same settling deck with en at 1 ns. A direct call of its bias fit gave 215 ns at tt, 373 ns at ss_cold with doubled wires and 145 ns at ff with doubled wires.
 
-The current is read from a probe copy of the nbias diode (same device, drain held at the nbias voltage by a source on its own supply), so it equals the diode current. The testbench also hangs 48 fins of nmos_rvt and 16 fins of pmos_rvt on the outputs to stand for the consumers. Settling counts from the en edge to the last time the probe current is outside 1% of its final value. bias_tc_pct is the change from -40 °C to 125 °C at the corner's process and supply, in percent of the current at the corner's temperature.
+Noise of nbias at tt, from .noise of the testbench circuit with its loads (schematic):
+
+| Cell | 100 kHz (nV/rtHz) | 1 MHz (nV/rtHz) |
+|---|---|---|
+| 8 kOhm and 20 pF filter, small core | 51.8 | 21.0 |
+| 1.6 MOhm and 20 pF filter, this cell | 8.1 | 0.81 |
+
+Above the corner the filter resistor's own noise sets the figure, which falls as 1/f. The ring's bias line in the model was not run again with this cell.
+
+Mismatch of nbias at ff, from operating points of the testbench circuit over seeds 1 to 30 with delvtrand on every transistor at 25 mV/sqrt(nfin), drawn in the same order as the phases bench draws the bias (schematic):
+
+| Cell | sigma of nbias (mV) | range (mV) |
+|---|---|---|
+| small core (2-fin slvt diodes, 10-fin nbias diode) | 24.8 | 99.6 |
+| this cell | 4.4 | 17.8 |
+| this cell, sum of squares of each device's sensitivity | 6.1 | |
+
+Thirty seeds leave the sample's sigma about 13 % uncertain, so the linear sum is the better figure. The nbias diode (3.9 mV per sigma) and the core pmos diode (3.9 mV per sigma) dominate it, then the nmos diode (2.1 mV). The same seeds gave 4.3 mV at tt and 4.1 mV at ss.
 
 ### Design notes
 
 - The first start-up leg had an always-on rvt pull-up gated by the enable. It overpowered the sense device, so the kick device stayed on and the current barely depended on the resistor (35 uA at 5 kOhm and 16 uA at 40 kOhm in a schematic probe at tt). We gated the pull-up with ngate as well, which turns it into a skewed inverter that is off in operation.
+- **Slow start of the small core.** The cell before this one slewed an 8 kOhm and 20 pF filter from an output leg of four core branches, and settled in 1.46 us at tt and 2.2 us at ss, -40 °C, with no fast charge. That left it outside a BIAS state of 320 cycles. The fast-charge switch now sets the settling and the filter resistor is free to rise for noise.
+- **Clamp leakage through the filter resistor.** With the disable clamp on nbias itself the bench failed at ff_hot_low (`build/bias_x2`): the current after the preset was 17.40 uA against an operating point of 17.20 uA. The clamp's off current, 0.63 nA at ff and 125 °C, dropped 0.8 mV across the 1.6 MOhm resistor, so nbias sagged slowly once preset_en opened the short. The clamp now sits on nbraw, and a switch gated by enb shorts the resistor with no voltage across it in operation. The drop fell to 14 uV and every corner and crossing settles to its operating point (runs with the suffix `_2`).
+- A maximum step of 50 ps stopped the settling run at the en edge at ff with "timestep too small". 20 ps runs at every corner and crossing, in about half the CPU of 10 ps.
 
 ## Toggle flop
 
