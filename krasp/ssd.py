@@ -13,7 +13,7 @@ VCO_RADIAN = RING_PERIOD / (2 * math.pi)
 
 # STIMULUS
 
-def pwl_text(points):
+def pwl_text(points, digits=5):
     """PWL source arguments from (time, value) pairs, dropping repeated times."""
     kept = []
     for time, value in points:
@@ -22,7 +22,7 @@ def pwl_text(points):
         kept.append((time, value))
     if len(kept) < 2:
         raise MeasurementError("a PWL source needs at least two points")
-    return " ".join(f"{time * 1e12:.4f}p {value:.5g}" for time, value in kept)
+    return " ".join(f"{time * 1e12:.4f}p {value:.{digits}g}" for time, value in kept)
 
 
 def ring_rises(ref_times, delays, before=6, after=10):
@@ -43,15 +43,104 @@ def ring_rises(ref_times, delays, before=6, after=10):
     return rises
 
 
-def trapezoid(rises, edge, high, invert=False):
-    """Points of a 50% duty trapezoid with 0-100% edges of the given width."""
-    low_level, high_level = (high, 0.0) if invert else (0.0, high)
-    points = [(0.0, low_level)]
-    for rise in rises:
-        fall = rise + RING_PERIOD / 2
-        points += [(rise - edge / 2, low_level), (rise + edge / 2, high_level),
-                   (fall - edge / 2, high_level), (fall + edge / 2, low_level)]
-    return points
+def mean_cycle(time, value, rises, points):
+    """value over one cycle, averaged over every whole cycle between rises.
+
+    Each cycle is read at points equal fractions of its own length from its
+    rise, so the result is a function of phase that starts at a rise.
+    """
+    time, value = paired(time, value, 2, "a waveform's time and value")
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 3 or np.any(np.diff(rises) <= 0):
+        raise MeasurementError("a mean cycle needs three or more increasing rises")
+    if rises[0] < time[0] or rises[-1] > time[-1]:
+        raise MeasurementError("rises lie outside the waveform")
+    phase = np.arange(points) / points
+    starts, lengths = rises[:-1], np.diff(rises)
+    instants = starts[:, None] + phase[None, :] * lengths[:, None]
+    return phase, np.interp(instants, time, value).mean(axis=0)
+
+
+def cycle_edges(phase, value):
+    """10-90 % rise and fall of a periodic cycle, in fractions of the cycle.
+
+    The levels are those of the cycle's own swing, from its lowest to its
+    highest sample.
+    """
+    phase, value = paired(phase, value, 8, "a cycle's phase and value")
+    low, high = value.min(), value.max()
+    if not high > low:
+        raise MeasurementError("the cycle does not swing")
+    # two periods, so that an edge across the cycle's end is whole
+    time = np.concatenate([phase, phase + 1, [2 + phase[0]]])
+    wave = np.concatenate([value, value, value[:1]])
+    edges = []
+    for direction, first, second in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        starts = crossings(time, wave, low + first * (high - low), direction)
+        stops = crossings(time, wave, low + second * (high - low), direction)
+        starts = starts[starts < 1 + phase[0]]
+        if starts.size != 1:
+            raise MeasurementError(f"the cycle has {starts.size} {direction} edges")
+        later = stops[stops > starts[0]]
+        if not later.size:
+            raise MeasurementError(f"the cycle's {direction} edge never ends")
+        edges.append(later[0] - starts[0])
+    return edges[0], edges[1]
+
+
+def simplified(phase, value, tolerance):
+    """Indices of the samples that a line through them follows within tolerance.
+
+    The first and last sample are always kept; between two kept samples the
+    one farthest from their chord is kept until every sample lies within
+    tolerance of a chord.
+    """
+    phase, value = paired(phase, value, 2, "a cycle's phase and value")
+    if not tolerance > 0:
+        raise MeasurementError("the tolerance must be positive")
+    kept = {0, phase.size - 1}
+    spans = [(0, phase.size - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        chord = np.interp(phase[inner], phase[[first, last]], value[[first, last]])
+        error = np.abs(value[inner] - chord)
+        worst_index = int(np.argmax(error))
+        if error[worst_index] > tolerance:
+            middle = int(inner[worst_index])
+            kept.add(middle)
+            spans += [(first, middle), (middle, last)]
+    return np.array(sorted(kept))
+
+
+def cycle_count(rises, stop, period=RING_PERIOD):
+    """PWL points of the ring's cycle count against time, one whole count at each rise.
+
+    The count runs on at one a period before the first rise, from time zero,
+    and after the last, up to stop. A phase step between windows stretches
+    one cycle and leaves no jump.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not rises.size or np.any(np.diff(rises) <= 0) or rises[0] < 0:
+        raise MeasurementError("a cycle count needs increasing rises from time zero")
+    if not stop > rises[-1]:
+        raise MeasurementError("the run stops before the last rise")
+    times = np.concatenate([[0.0], rises, [stop]])
+    counts = np.concatenate([[-rises[0] / period], np.arange(rises.size),
+                             [rises.size - 1 + (stop - rises[-1]) / period]])
+    if rises[0] == 0:
+        times, counts = times[1:], counts[1:]
+    return list(zip(times, counts))
+
+
+def cycle_table(phase, value):
+    """(phase, value) pairs of one cycle from phase 0 to 1, closed on its first value."""
+    phase, value = paired(phase, value, 2, "a cycle's phase and value")
+    if phase[0] != 0 or np.any(np.diff(phase) <= 0) or phase[-1] >= 1:
+        raise MeasurementError("a cycle's phase must start at 0 and rise below 1")
+    return list(zip(np.append(phase, 1.0), np.append(value, value[0])))
 
 
 def reference(ref_times, edge, high):

@@ -1,11 +1,11 @@
 import numpy as np
 
 from krasp import spice, ssd
-from krasp.benches.sampler import detector_deck, read_cycles
+from krasp.benches.sampler import detector_deck, read_cycles, ring_edge
 from krasp.measure import MeasurementError, average
 
 FIGURES = ["kd_ua_per_rad", "pump_sign", "net_charge_fc", "returning_charge_fc",
-           "kd_spread_pct", "power_uw"]
+           "kd_spread_pct", "power_uw", "ring_edge_ps"]
 
 SWEEP = np.arange(-2.5e-12, 30.1e-12, 2.5e-12)
 SLOPE_HALF_WIDTH = 5e-12
@@ -50,7 +50,8 @@ def point_figures(result, vdd, delays):
 
 def run(corner, **options):
     points = control_points(corner.vdd)
-    jobs = [(f"gm_pump_{name}", detector_deck(corner, SWEEP, pump=level), [])
+    edge = ring_edge(corner)
+    jobs = [(f"gm_pump_{name}", detector_deck(corner, SWEEP, edge, pump=level), [])
             for name, level in points.items()]
     results = spice.run_many(corner, jobs)
     figures = {name: point_figures(result, corner.vdd, SWEEP)
@@ -69,4 +70,5 @@ def run(corner, **options):
         * 1e15,
         "kd_spread_pct": ssd.spread_pct(gains, mid),
         "power_uw": figures["mid"]["power"] * 1e6,
+        "ring_edge_ps": edge.figures()["ring_edge_ps"],
     }

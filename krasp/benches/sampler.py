@@ -1,13 +1,34 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from krasp import spice, ssd
+from krasp.benches import ring
 from krasp.measure import MeasurementError, crossings
 
 FIGURES = ["kss_mv_per_ps", "kss_v_per_rad", "linear_range_ps", "sample_offset_ps",
-           "droop_mv", "pulse_delay_ps", "pulse_width_ps", "ref_edge_ps"]
+           "droop_mv", "pulse_delay_ps", "pulse_width_ps", "ref_edge_ps", "ring_edge_ps",
+           "ring_fall_ps", "ring_swing_v", "ring_run_ghz"]
+
+# RING EDGE
+# The ring with its loads at mid-supply, band 16, and its measured cycle
+# stretched or shrunk to 4.0 GHz. A current-starved ring's edges follow its
+# period only roughly (about 1 % in 10 % of frequency), so a band more than
+# EDGE_NEAR off 4.0 GHz gets a second run 8 codes towards it, and the two
+# cycles are interpolated in frequency to 4.0 GHz.
+EDGE_BAND = 16
+EDGE_BAND_STEP = 8
+EDGE_NEAR = 0.1
+EDGE_REACH = 3.0             # largest extrapolation, in spans of the two runs
+EDGE_TARGET = 1 / ssd.RING_PERIOD
+EDGE_RUN = 2.0e-9
+EDGE_SETTLE = 0.8e-9         # the start from .ic is over by then
+EDGE_POINTS = 250            # 1 ps apart at 4.0 GHz
+EDGE_TOLERANCE = 1e-3        # V, largest departure of the source's table from the cycle
+SOURCE_RESISTANCE = 50
+RSHUNT = 1e10                # 100 pS on every node, a simulator aid
 
 FIRST_EDGE = 1e-9
-RING_EDGE = 30e-12
 REF_EDGE = 50e-12
 HELD_READ = 1.95e-9  # late in the hold phase, before ref falls
 SLOPE_HALF_WIDTH = 5e-12
@@ -20,16 +41,98 @@ SWEEP = np.concatenate([np.arange(-45e-12, -5.1e-12, 5e-12),
                         np.arange(35e-12, 75.1e-12, 5e-12)])
 
 
-def detector_deck(corner, delays, pump=None, wire_scale=1.0):
+@dataclass
+class RingEdge:
+    """One cycle of p0 and p5 from p0's rising mid-supply crossing, at 4.0 GHz."""
+    phase: np.ndarray
+    p0: np.ndarray
+    p5: np.ndarray
+    run_frequency: float
+
+    def figures(self):
+        rise, fall = ssd.cycle_edges(self.phase, self.p0)
+        return {"ring_edge_ps": rise * ssd.RING_PERIOD * 1e12,
+                "ring_fall_ps": fall * ssd.RING_PERIOD * 1e12,
+                "ring_swing_v": float(self.p0.max() - self.p0.min()),
+                "ring_run_ghz": self.run_frequency / 1e9}
+
+    def source(self, node, count):
+        """Source of p0 or p5 driven by the cycle count on node count.
+
+        A behavioural source reads the cycle from a table of its phase, so that
+        the table's corners are no breakpoints: as PWL points of time they
+        doubled the run's time points.
+        """
+        value = {"p0": self.p0, "p5": self.p5}[node]
+        kept = ssd.simplified(self.phase, value, EDGE_TOLERANCE)
+        table = ", ".join(f"{phase:.6g}, {level:.5g}" for phase, level
+                          in ssd.cycle_table(self.phase[kept], value[kept]))
+        return (f"b{node} {node}_drive 0 v = pwl(v({count}) - floor(v({count})), {table})")
+
+
+def edge_from(wave, vdd):
+    """The mean cycle of p0 and p5 after the start, aligned on p0's rises."""
+    time = wave["time"]
+    rises = crossings(time, wave["v(p0)"], vdd / 2, "rise")
+    rises = rises[rises >= EDGE_SETTLE]
+    if rises.size < 3:
+        raise MeasurementError(f"{rises.size} p0 rises after {EDGE_SETTLE:g} s, "
+                               "the ring is not oscillating")
+    phase, p0 = ssd.mean_cycle(time, wave["v(p0)"], rises, EDGE_POINTS)
+    _, p5 = ssd.mean_cycle(time, wave["v(p5)"], rises, EDGE_POINTS)
+    if not p0[-1] < vdd / 2 < p0[1]:
+        raise MeasurementError("p0's mean cycle does not start on its rise")
+    if not p5.max() - p5.min() > 0.5 * (p0.max() - p0.min()):
+        raise MeasurementError("p5 does not swing with p0")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    return RingEdge(phase, p0, p5, float(frequency))
+
+
+def edge_between(first, second, target=EDGE_TARGET):
+    """The cycle at target, linear in frequency between or beyond two runs."""
+    span = second.run_frequency - first.run_frequency
+    if abs(span) < 0.01 * first.run_frequency:
+        raise MeasurementError("the two bands run at one frequency")
+    weight = (target - first.run_frequency) / span
+    if not -EDGE_REACH <= weight <= 1 + EDGE_REACH:
+        raise MeasurementError(f"{target / 1e9:g} GHz lies far outside the bands' "
+                               f"{first.run_frequency / 1e9:.3f} and "
+                               f"{second.run_frequency / 1e9:.3f} GHz")
+    nearer = min((first, second), key=lambda edge: abs(edge.run_frequency - target))
+    return RingEdge(first.phase, first.p0 + weight * (second.p0 - first.p0),
+                    first.p5 + weight * (second.p5 - first.p5), nearer.run_frequency)
+
+
+def band_edge(corner, band, wire_scale):
+    def text(guess):
+        return ring.deck(corner, band, f"dc {corner.vdd / 2:.6g}", EDGE_RUN, wire_scale,
+                         guess=guess)
+    result = ring.run_guessed(corner, f"ring_edge_band{band:02d}", text)
+    return edge_from(result.wave("wave.txt"), corner.vdd)
+
+
+def ring_edge(corner, wire_scale=1.0):
+    """p0 and p5 of the ring bench's deck at the corner near 4.0 GHz, vctrl at mid-supply."""
+    first = band_edge(corner, EDGE_BAND, wire_scale)
+    if abs(first.run_frequency / EDGE_TARGET - 1) <= EDGE_NEAR:
+        return first
+    step = EDGE_BAND_STEP if first.run_frequency < EDGE_TARGET else -EDGE_BAND_STEP
+    second = band_edge(corner, EDGE_BAND + step, wire_scale)
+    return edge_between(first, second)
+
+
+def detector_deck(corner, delays, edge, pump=None, wire_scale=1.0):
     """The detector from ref_in and two ring phases, one reference edge per delay.
 
     The first edge only charges the bootstrap capacitors and is not read.
-    pump is None (the sampler bench loads hold and pulse with the pair and
-    enable gate they drive) or the vctrl level of a gm_pump with its bias.
+    edge is the ring's measured cycle. pump is None (the sampler bench loads
+    hold and pulse with the pair and enable gate they drive) or the vctrl
+    level of a gm_pump with its bias.
     """
     delays = [delays[0]] + list(delays)
     edges = [FIRST_EDGE + index * ssd.REF_PERIOD for index in range(len(delays))]
     rises = ssd.ring_rises(edges, delays)
+    stop = edges[-1] + ssd.REF_PERIOD - 0.1e-9
     vdd = corner.vdd
     lines = [
         spice.preamble(corner, wire_scale=wire_scale),
@@ -40,10 +143,14 @@ def detector_deck(corner, delays, pump=None, wire_scale=1.0):
         "* STIMULUS",
         f"vref ref_drive 0 pwl({ssd.pwl_text(ssd.reference(edges, REF_EDGE, vdd))})",
         "rref ref_drive ref_in 1k",
-        f"vp0 p0_drive 0 pwl({ssd.pwl_text(ssd.trapezoid(rises, RING_EDGE, vdd))})",
-        f"vp5 p5_drive 0 pwl({ssd.pwl_text(ssd.trapezoid(rises, RING_EDGE, vdd, invert=True))})",
-        "rp0 p0_drive p0 1k",
-        "rp5 p5_drive p5 1k",
+        "* p0 and p5 as measured on the ring, which already carries the tap",
+        "* buffers, routes and phase buffers, so the source is kept stiff",
+        "vcount count 0 pwl("
+        + ssd.pwl_text(ssd.cycle_count(rises, stop + ssd.RING_PERIOD), digits=10) + ")",
+        edge.source("p0", "count"),
+        edge.source("p5", "count"),
+        f"rp0 p0_drive p0 {SOURCE_RESISTANCE}",
+        f"rp5 p5_drive p5 {SOURCE_RESISTANCE}",
         "",
         "* DETECTOR",
         "xtap0 p0 tap0 vdd_det 0 tap_buffer",
@@ -73,11 +180,15 @@ def detector_deck(corner, delays, pump=None, wire_scale=1.0):
             "xpump hold_p hold_n pulse vdd_det vctrl nbias vdd_det 0 gm_pump",
             f"vctrl vctrl 0 {pump:.4g}",
         ]
-    stop = edges[-1] + ssd.REF_PERIOD - 0.1e-9
     vectors = ["v(ref_in)", "v(ref)", "v(hold_p)", "v(hold_n)", "v(pulse)", "i(vdd_det)",
                "i(vdd_ref)"]
     if pump is not None:
         vectors.append("i(vctrl)")
+        # The pump's ff operating point was not found at the header's 1 pS shunt
+        # with its degeneration a decade low, so pump decks add a larger one. The
+        # sampler deck keeps 1 pS, because 100 pS on the hold nodes made the droop six
+        # times larger.
+        lines.append(f".options rshunt={RSHUNT:g}" if RSHUNT else "")
     lines += [
         "",
         "* The boot capacitor floats while the switch tracks, and the operating",
@@ -105,8 +216,9 @@ def read_cycles(result, vdd, delays):
 
 
 def run(corner, **options):
+    edge = ring_edge(corner)
     runs = [SWEEP[0::2], SWEEP[1::2]]
-    jobs = [(f"sampler_{index}", detector_deck(corner, delays), [])
+    jobs = [(f"sampler_{index}", detector_deck(corner, delays, edge), [])
             for index, delays in enumerate(runs)]
     results = spice.run_many(corner, jobs)
 
@@ -152,4 +264,5 @@ def run(corner, **options):
         "pulse_delay_ps": float(np.mean(delays_after)) * 1e12,
         "pulse_width_ps": float(np.mean(widths)) * 1e12,
         "ref_edge_ps": ssd.worst(ref_edges) * 1e12,
+        **edge.figures(),
     }

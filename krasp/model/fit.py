@@ -1,6 +1,6 @@
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, InvalidStateError, ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
@@ -216,10 +216,48 @@ def detector_delays():
 
 
 def _submit_detector(runs, corner, wire_scale):
-    return [runs.deck("detector", f"detector{index}",
-                      sampler.detector_deck(corner, delays, pump=corner.vdd / 2,
-                                            wire_scale=wire_scale))
-            for index, delays in enumerate(detector_delays())]
+    """The ring's edge at the corner, then both detector runs driven by it.
+
+    The detector runs go into the pool when the edge is measured, so that no
+    worker waits for it.
+    """
+    delays = detector_delays()
+    results = [Future() for _ in delays]
+
+    # a failed run fails every result that is still open, from whichever worker ends first
+    def fail(exc):
+        for future in results:
+            try:
+                future.set_exception(exc)
+            except InvalidStateError:
+                pass
+
+    def relay(source, target):
+        def done(finished):
+            if finished.cancelled():
+                fail(RuntimeError(f"{source} was cancelled"))
+            elif finished.exception() is not None:
+                fail(finished.exception())
+            else:
+                try:
+                    target.set_result(finished.result())
+                except InvalidStateError:
+                    pass
+        return done
+
+    def launch(finished):
+        try:
+            edge = finished.result()
+            for index, (future, run_delays) in enumerate(zip(results, delays)):
+                deck = sampler.detector_deck(corner, run_delays, edge, pump=corner.vdd / 2,
+                                             wire_scale=wire_scale)
+                runs.deck("detector", f"detector{index}", deck).add_done_callback(
+                    relay(f"detector{index}", future))
+        except BaseException as exc:
+            fail(exc)
+
+    runs.call("detector", sampler.ring_edge, wire_scale).add_done_callback(launch)
+    return results
 
 
 def _first_after(marks, edges):

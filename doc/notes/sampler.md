@@ -17,7 +17,7 @@ The tap buffer's second stage was cut from 4 to 2 fins to slow the edge that the
 
 ## Gain over corners
 
-The held slope K_SS follows the tap edge rate, so it falls at ss and rises at ff. The pulse width comes from gate delays and moves the other way. Their product, which sets the pump's gain, stays within 8% of its tt value over the corners. The degeneration resistor scales with res_scale, as the loop filter resistor does, so gm times R1 does not move with the passive spread either.
+The held slope K_SS follows the tap edge rate, so it falls at ss and rises at ff. The pulse width comes from gate delays and moves the other way. Their product, which sets the pump's gain, stays within 8% of its tt value over the corners (0.92 at ss and 1.02 at ff with the ring's edges). The degeneration resistor scales with res_scale, as the loop filter resistor does, so gm times R1 does not move with the passive spread either.
 
 ## Loop interface
 
@@ -29,37 +29,52 @@ The held slope K_SS follows the tap edge rate, so it falls at ss and rises at ff
 
 ## Testbenches
 
-Both testbenches drive ref_in through 1 kOhm with a 50 ps PWL edge, and p0 and p5 through 1 kOhm into two tap buffers with 30 ps trapezoids at 4.0 GHz. Every reference edge in a run sees its own ring delay. The ring's phase steps between windows fall in the track phase, 1.5 ns before the next sampling edge, and the first edge of each run is discarded because it charges the boot capacitors.
+Both testbenches drive ref_in through 1 kOhm with a 50 ps PWL edge. Every reference edge in a run sees its own ring delay. The ring's phase steps between windows fall in the track phase, 1.5 ns before the next sampling edge, and the first edge of each run is discarded because it charges the boot capacitors.
+
+### Ring edges
+
+The taps are driven with the ring's own waveform at the corner, never with a fixed trapezoid, because K_SS, the linear range and the lock point all follow the edge that the tap buffers see.
+
+- Each testbench first runs the ring bench's deck (ring, bias, tap and phase buffers, lane loads) for 2 ns at band 16 with vctrl at mid-supply, one thread, 2 ps steps. The cycles of p0 and p5 after 0.8 ns are averaged on a grid of 250 phase points, aligned on p0's rising crossing of vdd/2.
+- The cycle is then stretched or shrunk to 4.0 GHz. A ring's edges do not follow its period exactly: at tt the 10-90 % rise, scaled to 4.0 GHz, read 60.4, 59.5 and 58.5 ps from bands 16, 24 and 31 (3.44, 4.07 and 4.55 GHz). When band 16 is more than 10 % off 4.0 GHz, a second run 8 codes towards it follows, and the two cycles are interpolated linearly in frequency to 4.0 GHz. Interpolating bands 16 and 24 gave 59.57 ps at tt and bands 24 and 31 gave 59.61 ps.
+- p0 and p5 are driven through 50 Ohm each, so the tap buffer sees the ring's edge. The measured waveform already carries the route and the ring's own loads. p5 is the ring's measured p5, so any difference between p0's rise and p5's fall is kept.
+- The sources are behavioural, reading a table of the cycle (kept within 1 mV of the measured one) against a cycle count. The count is a PWL source with one point per ring rise, so a delay step between windows stretches one cycle. The testbench prints the rise it used as ring_edge_ps, with ring_fall_ps, ring_swing_v and ring_run_ghz (the run nearest 4.0 GHz).
+- The model's detector fit measures the edge in the same way, once per corner, before its two detector runs.
+
+### Figures
 
 - sampler sweeps the ring delay from -45 to +75 ps (2.5 ps steps from -5 to +35 ps) in two runs. The held difference is read 1.95 ns after each ref_in edge. K_SS is the least-squares slope within 5 ps of the zero, and the linear range is the nearer distance from the zero at which the held value leaves that line by 20%. Droop is the change from 0.1 ns after the sampling instant to the late reading, for edges within 10 ps of the zero.
 - gm_pump runs the whole detector with the real bias cell into a vctrl source at 0.2 V, vdd/2 and vdd - 0.2 V. The charge into vctrl is integrated over one reference period starting 0.25 ns before each edge. K_d is the slope of that charge against ring delay near the held zero, and the net and returning charges are interpolated at the held zero.
+- Decks with the pump add `.options rshunt=1e10` (100 pS on every node) to the header's 1 pS. This only aids the operating point (see the design notes). At tt it moved K_d by 0.02 % and the net charge by 0.3 % (gm_pump testbench, schematic, band 16 edge alone). In the sampler deck it moved K_SS by 0.004 % but raised the droop from 0.008 to 0.053 mV, because the hold nodes then leak. The sampler bench therefore runs without it.
 
 ## Results
 
-Schematic, `signoff sim signoff/krasp.toml sampler --corner C` and `signoff sim signoff/krasp.toml gm_pump --corner C`:
+Schematic, with the taps driven by the ring's measured edge, `signoff sim signoff/krasp.toml sampler --corner C --out build/sampler_C` and `signoff sim signoff/krasp.toml gm_pump --corner tt --out build/gm_pump_tt`. The old columns are the same testbenches on the same netlist with the 30 ps trapezoid through 1 kOhm (runs sampler_old_C and gm_pump_old_tt).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| kss_mv_per_ps | 32.3 | 17.4 | 59.5 |
-| kss_v_per_rad | 1.28 | 0.69 | 2.37 |
-| linear_range_ps | 13.8 | 22.6 | 7.9 |
-| sample_offset_ps | 13.2 | 13.1 | 13.0 |
-| droop_mv | 0.009 | 0.056 | 0.024 |
-| pulse_delay_ps | 458 | 766 | 263 |
-| pulse_width_ps | 291 | 495 | 163 |
-| ref_edge_ps | 5.3 | 7.8 | 3.9 |
-| kd_ua_per_rad | 0.629 | 0.390 | 0.805 |
-| pump_sign | +1 | +1 | +1 |
-| net_charge_fc | +0.074 | -0.139 | +0.073 |
-| returning_charge_fc | 0.060 | 0.068 | 0.069 |
-| kd_spread_pct | 3.9 | 6.9 | 2.9 |
-| power_uw | 22.1 | 22.7 | 22.0 |
+| Figure | tt | ss | ff | tt, old | ss, old | ff, old |
+|---|---|---|---|---|---|---|
+| ring_edge_ps | 59.6 | 60.8 | 58.5 | | | |
+| ring_fall_ps | 60.7 | 57.7 | 64.6 | | | |
+| ring_swing_v | 0.737 | 0.692 | 0.778 | | | |
+| ring_run_ghz | 4.07 | 3.44 | 4.17 | | | |
+| kss_mv_per_ps | 28.4 | 15.4 | 51.8 | 27.4 | 15.3 | 50.0 |
+| kss_v_per_rad | 1.13 | 0.61 | 2.06 | 1.09 | 0.61 | 1.99 |
+| linear_range_ps | 16.0 | 26.6 | 9.3 | 17.5 | 26.5 | 10.0 |
+| sample_offset_ps | 13.3 | 14.1 | 13.4 | 15.0 | 16.9 | 14.1 |
+| droop_mv | 0.008 | 0.040 | 0.021 | 0.006 | 0.044 | 0.016 |
+| pulse_delay_ps | 480 | 799 | 277 | 479 | 796 | 276 |
+| pulse_width_ps | 297 | 504 | 166 | 297 | 504 | 166 |
+| ref_edge_ps | 6.2 | 9.2 | 4.4 | 6.2 | 9.2 | 4.4 |
+| kd_ua_per_rad | 0.580 | | | 0.564 | | |
+| pump_sign | +1 | | | +1 | | |
+| net_charge_fc | +0.092 | | | +0.092 | | |
+| returning_charge_fc | 0.078 | | | 0.080 | | |
+| kd_spread_pct | 3.7 | | | 3.9 | | |
+| power_uw | 25.1 | | | 24.9 | | |
 
-K_SS times the pulse width is 0.92 of its tt value at ss and 1.03 at ff. K_d times R1 (both scaled by res_scale) is 0.74 of tt at ss and 1.02 at ff, before the oscillator gain is taken into account. The resistor accounts for a factor of 0.83 at ss. We have not yet traced the rest of the loss.
+The ring's edge (10-90 %) is about two and a half times slower than the old trapezoid's 24 ps, but the tap buffer squares it up, so K_SS moved by only 1 to 4 % and K_d at tt by 2.9 %. The lock point moved earlier by 0.7 to 2.8 ps and the linear range at ff fell from 10.0 to 9.3 ps. The ring in these runs is the present one, whose band 16 ran at 3.44 GHz at tt and 2.96 GHz at ss, so the interpolation above was used at tt and ss. At ss no band reaches 4.0 GHz at mid-supply (band 31 ran at 3.81 GHz), and the edge there is extrapolated from bands 16 and 24.
 
-The net charge comes from the output mirrors' finite output resistance and from the charge that each drain carries from its rail onto vctrl when its switch closes. It is positive (sourcing) at vctrl = 0.2 V, negative at vdd - 0.2 V and near zero at mid-supply. The static phase error that cancels it is at most 3.5 ps (ss, top of the control range) and 1.2 ps at tt.
-
-The power covers the reference buffer, the two tap buffers of the testbench, the sampler, the pulse generator and the pump, and excludes the bias cell and the loads.
+The CPU time of a sampler run rose from 103 to 112 s to 128 to 132 s, and gm_pump at tt from 245 to 261 s (user and system, /usr/bin/time around signoff sim). Each ring run takes 8 to 11 s, and the behavioural sources cost about 15 % more than the PWL trapezoids did.
 
 ## Design notes
 
@@ -68,11 +83,15 @@ The power covers the reference buffer, the two tap buffers of the testbench, the
 - Even with no floating node in the pump, the ff operating point of the whole detector failed at some vctrl levels, because the boot capacitor floats while the switch tracks. Starting the run in the hold phase made it worse (the hold nodes float then). Raising the Newton limit (`.options itl1=1000`) solved every level we tried at all three corners, and the testbenches carry it.
 - Stacking two l=40n devices in the output mirrors, to cut the vctrl-dependent imbalance, starved the pmos side at vctrl = vdd - 0.2 V (gm_pump testbench, tt, schematic: K_d at that level fell 18% below mid and the net charge doubled). We kept single l=40n devices.
 - The sampler testbench's stand-in for the pump pair first had its drain and source both on the load supply. At ss the operating point then reported a singular matrix at that device's inner drain node. Its drain is now held at 0.2 V, as in the pump.
+- The ring's measured cycle was first written as PWL points of time, about 55 a cycle. Every point is a breakpoint, after which ngspice cuts its step, so the runs took twice the time points (148,000 against 76,500) and the sampler bench twice the CPU time. The cycle is now a table of phase in a behavioural source, driven by a cycle count with one PWL point a ring cycle. Both forms gave K_SS within 0.05 % of each other at tt.
+- With the degeneration resistor a decade low (the planted fault gm_degeneration_decade), the model's detector fit found no operating point at ff. Gmin and source stepping both failed, and the run stopped with "timestep too small" at ref_in. The header's shunt of 1 pS on every node was too weak, and `.options rshunt=1e10` in the decks with the pump found it. With it the faulted fit at ff gave K_d = 1.497 uA/rad against 0.749 uA/rad unfaulted (a factor of 2.00), and K_SS = 53.0 against 53.9 mV/ps (model fit at ff on the schematic, called directly from Python).
 
 ## Open items
 
 - The net charge at ss reaches -0.14 fC at the top of the control range, more than half of the 0.25 fC shared with the charge pump. A DC probe of the schematic with 4-fin output mirrors cut the imbalance at the top from 0.26 to 0.16 uA at ss, but the larger drains dump more charge, and we have not run it through the testbench.
 - K_d at ss is 0.62 of tt, so the loop gain there depends on K_VCO holding up at ss.
-- At ff the held curve is linear over 7.9 ps, below the 10 ps we aim for, because the tap edge is fastest there.
-- The sample-to-pulse delay follows gate speed (263 to 766 ps), and the model must take it from the sampler testbench at each corner.
+- The ring's edge is measured on the ring as it stands. When the ring changes, K_SS, the linear range and the lock point move with it, and the figures above must be rerun. At ss no band of the present ring reaches 4.0 GHz at mid-supply, so the edge there is extrapolated.
+- gm_pump has been rerun with the ring's edges at tt only. We have not run it at ss and ff since the change.
+- At ff the held curve is linear over 9.3 ps, below the 10 ps we aim for, because the tap edge is fastest there.
+- The sample-to-pulse delay follows gate speed (277 to 799 ps), and the model must take it from the sampler testbench at each corner.
 - tap3 drives the divider through the same tap buffer, so the divider sees the slower 2-fin edge.
