@@ -98,7 +98,31 @@ def test_fallback_gain_comes_from_the_pump_current():
     assert current == pytest.approx(65.95e-6, rel=0.01)
     assert loop.kd == pytest.approx(current / (2 * math.pi * 16))
     assert linear.gain_ratio(loop) == pytest.approx(
-        current / (2 * math.pi * 16) * params.kvco * params.r1 / linear.PLAN_LOOP_GAIN)
+        current * params.kvco * params.r1 / (64e-6 * 2.5e9 * 4.4e3))
+
+
+def test_plan_typical_loop_reads_one_in_both_modes():
+    params = typed()
+    plan = replace(params, kd=0.64e-6, kvco=2.5e9, r1=4.4e3, cp_up=[64e-6] * len(params.cp_up),
+                   cp_dn=[64e-6] * len(params.cp_dn))
+    for mode in linear.MODES:
+        assert linear.gain_ratio(linear.loop_of(plan, mode)) == pytest.approx(1.0, rel=1e-9)
+    # each quantity of the product moves the ratio by its own factor
+    for change, ss, fb in ((dict(kvco=5e9), 2.0, 2.0), (dict(r1=2.2e3), 0.5, 0.5),
+                           (dict(kd=0.32e-6), 0.5, 1.0),
+                           (dict(cp_up=[96e-6] * len(params.cp_up)), 1.0, 1.25)):
+        moved = replace(plan, **change)
+        assert linear.gain_ratio(linear.loop_of(moved, "ss")) == pytest.approx(ss, rel=1e-9)
+        assert linear.gain_ratio(linear.loop_of(moved, "fb")) == pytest.approx(fb, rel=1e-9)
+
+
+def test_bench_prints_both_gain_ratios():
+    params = typed()
+    figures = linear.figures(params)
+    for mode in linear.MODES:
+        loop = linear.loop_of(params, mode)
+        assert figures[f"gain_ratio_{mode}"] == pytest.approx(linear.gain_ratio(loop))
+    assert figures["gain_ratio_ss"] != pytest.approx(figures["gain_ratio_fb"], rel=1e-3)
 
 
 def test_worse_of_continuous_and_sampled_in_both_orders():

@@ -48,58 +48,119 @@ def test_integration_refuses_short_or_garbled_spectra():
 
 # IMPULSE SENSITIVITY
 
-def synthetic_edges(steps, kicks):
-    """Rising and falling edges of ten phases with a time step after every kick."""
+def true_sensitivity(phase):
+    return 0.01e15 * np.cos(phase) + 0.002e15       # rad per coulomb
+
+
+def synthetic_run(kicks, charge, even=0.0, creep=0.0, kinds_shift=0):
+    """Edges of ten phases; each kick moves the later edges by its step.
+
+    The sensitivity is read at the phase that the kick finds, even (s) is
+    added to every step whatever the sign, and creep (s per cycle squared) is
+    a slow drift of the period that the kicks do not cause.
+    """
     times, kinds, counts = [], [], []
     cycles = int((kicks[-1] + 4 * PERIOD) / PERIOD)
+    index = np.arange(cycles)
     for node in range(10):
         for offset, direction in enumerate((0.0, 0.5)):
-            base = (node / 10 + direction + 0.01 * node) * PERIOD + PERIOD * np.arange(cycles)
-            shifted = base + np.array([np.sum(steps[kicks < edge]) for edge in base])
-            times.append(shifted)
-            kinds.append(np.full(cycles, 2 * node + offset))
-            counts.append(np.arange(cycles))
-    return np.concatenate(times), np.concatenate(kinds), np.concatenate(counts)
-
-
-def test_sensitivity_recovers_kick_steps_and_phases():
-    kicks, _ = noise.kick_times(PERIOD)
-    phases, sensitivity, steps = [], [], []
+            base = (node / 10 + direction + 0.01 * node) * PERIOD + PERIOD * index
+            times.append(base + creep * index ** 2)
+            kinds.append(np.full(cycles, 2 * node + offset + kinds_shift))
+            counts.append(index)
+    rises = times[0]
+    times = np.concatenate(times)
+    steps = []
     for kick in kicks:
-        # each kick finds the ring already moved by the ones before
-        phase = 2 * np.pi * np.mod((kick - sum(steps)) / PERIOD, 1.0)
-        phases.append(phase)
-        sensitivity.append(0.01e15 * np.cos(phase))     # rad per coulomb
-        steps.append(-sensitivity[-1] * noise.KICK_CHARGE * PERIOD / (2 * np.pi))
-    phases, sensitivity, steps = np.array(phases), np.array(sensitivity), np.array(steps)
-    times, kinds, counts = synthetic_edges(steps, kicks)
-    found, scatter = noise.sensitivity_from_edges(times, kinds, counts, kicks, noise.KICK_CHARGE,
-                                                  PERIOD)
-    assert scatter < 1e-16
+        # the kick lands on the phase that the earlier kicks left
+        moved = kick - sum(steps)
+        before = np.searchsorted(rises, moved) - 1
+        phase = 2 * np.pi * (moved - rises[before]) / (rises[before + 1] - rises[before])
+        steps.append(-true_sensitivity(phase) * charge * PERIOD / (2 * np.pi) + even)
+    steps = np.array(steps)
+    times = times + np.array([np.sum(steps[kicks < edge]) for edge in times])
+    return times, np.concatenate(kinds), np.concatenate(counts)
+
+
+def paired_case(even=0.0, creep=0.0, charge=noise.KICK_CHARGE):
+    kicks, _ = noise.kick_times(PERIOD)
+    reference = synthetic_run(kicks, 0.0, creep=creep)
+    kicked = {sign: synthetic_run(kicks, sign * charge, even=even, creep=creep)
+              for sign in (1, -1)}
+    return kicks, reference, kicked
+
+
+def test_paired_kicks_recover_the_sensitivity_and_its_phases():
+    kicks, reference, kicked = paired_case()
+    found, scatter = noise.paired_sensitivity(reference, kicked, kicks, noise.KICK_CHARGE, PERIOD)
     assert found.period == pytest.approx(PERIOD, rel=1e-9)
-    assert np.allclose(found.shift, sensitivity, atol=1e-6 * 0.01e15)
-    assert np.allclose(np.cos(found.phase), np.cos(phases), atol=1e-6)
-    assert found.rms == pytest.approx(0.01e15 / math.sqrt(2), rel=0.05)
+    # phases from the run without kicks, where each kick lands on its own phase
+    assert np.allclose(np.cos(found.phase), np.cos(2 * np.pi * kicks / PERIOD), atol=2e-3)
+    # the kicks move the later kicks' phases by up to 0.12 rad in opposite
+    # directions for the two signs, which the pair cancels to second order
+    assert np.allclose(found.shift, true_sensitivity(found.phase), rtol=0, atol=0.01 * 0.01e15)
+    assert found.mean == pytest.approx(np.mean(true_sensitivity(found.phase)), rel=0.02)
+    assert scatter < 1e-15
+
+
+def test_pairing_cancels_the_even_part_that_one_sign_keeps():
+    even = 0.2e-12
+    kicks, reference, kicked = paired_case(even=even)
+    found, _ = noise.paired_sensitivity(reference, kicked, kicks, noise.KICK_CHARGE, PERIOD)
+    # the even steps move the kicks' phases, by 6 ps at the last kick
+    assert np.allclose(found.shift, true_sensitivity(found.phase), rtol=0, atol=0.01 * 0.01e15)
+    even_shift = 2 * np.pi * even / PERIOD / noise.KICK_CHARGE
+    assert found.even_rms == pytest.approx(even_shift, rel=0.05)
+    # one sign alone reads the mean off by the even part
+    steps, _ = noise.kick_steps(reference, kicked[1], kicks, PERIOD)
+    single = -2 * np.pi * steps / PERIOD / noise.KICK_CHARGE
+    assert np.mean(single) - found.mean == pytest.approx(-even_shift, rel=0.05)
+
+
+def test_reference_run_removes_the_rings_own_drift():
+    creep = 0.01e-12 / 50       # the period creeps 0.4 ps over the run
+    kicks, reference, kicked = paired_case(creep=creep)
+    found, scatter = noise.paired_sensitivity(reference, kicked, kicks, noise.KICK_CHARGE, PERIOD)
+    assert np.allclose(found.shift, true_sensitivity(found.phase), rtol=0, atol=0.01 * 0.01e15)
+    assert scatter < 1e-15
+    # a fit of the kicked run alone would take the drift for a kick
+    steps, _ = noise.kick_steps(reference, kicked[1], kicks, PERIOD)
 
 
 def test_sensitivity_sign_follows_the_edge_shift():
     kicks, _ = noise.kick_times(PERIOD)
-    early = np.full(kicks.size, -0.1e-12)
-    times, kinds, counts = synthetic_edges(early, kicks)
-    found, _ = noise.sensitivity_from_edges(times, kinds, counts, kicks, 1e-15, PERIOD)
+    reference = synthetic_run(kicks, 0.0)
+    times, kinds, counts = reference
+    late = {}
+    for sign in (1, -1):
+        # positive charge moves every later edge 0.1 ps early
+        step = np.array([-0.1e-12 * sign * np.count_nonzero(kicks < edge) for edge in times])
+        late[sign] = (times + step, kinds, counts)
+    found, _ = noise.paired_sensitivity(reference, late, kicks, 1e-15, PERIOD)
     assert np.all(found.shift > 0)
     assert found.mean == pytest.approx(2 * np.pi * 0.1e-12 / PERIOD / 1e-15, rel=1e-6)
 
 
-def test_sensitivity_needs_edges_before_the_first_kick():
-    kicks, _ = noise.kick_times(PERIOD)
-    times, kinds, counts = synthetic_edges(np.zeros(kicks.size), kicks)
+def test_paired_fit_refuses_missing_or_garbled_runs():
+    kicks, reference, kicked = paired_case()
+    with pytest.raises(noise.NoiseError, match="both signs"):
+        noise.paired_sensitivity(reference, {1: kicked[1]}, kicks, noise.KICK_CHARGE, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.paired_sensitivity(reference, kicked, kicks, 0.0, PERIOD)
+    times, kinds, counts = reference
     keep = times > kicks[0]
     with pytest.raises(noise.NoiseError):
-        noise.sensitivity_from_edges(times[keep], kinds[keep], counts[keep], kicks,
-                                     noise.KICK_CHARGE, PERIOD)
-    with pytest.raises(noise.NoiseError):
-        noise.sensitivity_from_edges(times, kinds, counts, kicks, 0.0, PERIOD)
+        noise.paired_sensitivity((times[keep], kinds[keep], counts[keep]), kicked, kicks,
+                                 noise.KICK_CHARGE, PERIOD)
+    # a kicked run whose edges were counted from another cycle
+    times, kinds, counts = kicked[-1]
+    slipped = {1: kicked[1], -1: (times, kinds, counts + 1)}
+    with pytest.raises(noise.NoiseError, match="quarter period"):
+        noise.paired_sensitivity(reference, slipped, kicks, noise.KICK_CHARGE, PERIOD)
+    # a kicked run that shares no edge kind with the reference
+    other = {1: synthetic_run(kicks, noise.KICK_CHARGE, kinds_shift=100), -1: kicked[-1]}
+    with pytest.raises(noise.NoiseError, match="share no edge"):
+        noise.paired_sensitivity(reference, other, kicks, noise.KICK_CHARGE, PERIOD)
 
 
 def test_periodic_interpolation_wraps():
@@ -136,48 +197,52 @@ def combine_case(flicker_signs, drives_output=False):
         for source in ("vctrl", "vnb"):
             for node in range(10):
                 transfers[(source, snapshot, node)] = 1.0
-    bias = (f, {"onoise_spectrum": np.full(f.size, 1e-12)})
+    bias = (f, {"bias_cell": np.full(f.size, 1e-12)})
     return f, noise.combine(weights, spectra, transfers, bias, devices)
 
 
 def test_combination_of_white_flicker_and_transfer():
-    f, (grid, parts, k_vctrl, k_nbias, bound, coverage) = combine_case([1, 1])
+    f, (grid, parts, k_vctrl, k_nbias, bound, coverage, detail) = combine_case([1, 1])
     omega2 = (2 * np.pi * grid) ** 2
-    assert np.allclose(parts["ring_white"] * omega2, noise.STAGES * 9.0)
+    assert np.allclose(detail["stage_white"] * omega2, noise.STAGES * 9.0)
     assert np.allclose(bound * omega2, noise.STAGES * 13.0)
-    assert np.allclose(parts["ring_flicker"] * omega2, noise.STAGES * 4.0)
+    assert np.allclose(detail["stage_flicker"] * omega2, noise.STAGES * 4.0)
+    assert np.allclose(parts["ring_stage"] * omega2, noise.STAGES * 13.0)
+    assert np.allclose(parts["ring_control"], 0.0)
     assert k_vctrl == pytest.approx(noise.STAGES * 2.0 / (2 * np.pi))
     assert np.allclose(parts["ring_bias"] * omega2, (2 * np.pi * k_nbias) ** 2 * 1e-12)
 
 
 def test_flicker_active_half_the_cycle_counts_a_quarter():
-    _, (grid, parts, _, _, bound, _) = combine_case([1, 0])
+    _, (grid, parts, _, _, bound, _, detail) = combine_case([1, 0])
     omega2 = (2 * np.pi * grid) ** 2
-    assert np.allclose(parts["ring_flicker"] * omega2, noise.STAGES * 4.0 / 4)
+    assert np.allclose(detail["stage_flicker"] * omega2, noise.STAGES * 4.0 / 4)
     assert np.allclose(bound * omega2, noise.STAGES * (9.0 + 4.0) / 2)
 
 
 def test_output_devices_count_white_noise_by_its_mean_square():
     half = [1, 0]
-    _, (grid, through_gates, *_) = combine_case(half)
-    _, (_, at_output, *_) = combine_case(half, drives_output=True)
+    _, (grid, *_, through_gates) = combine_case(half)
+    _, (_, *_, at_output) = combine_case(half, drives_output=True)
     omega2 = (2 * np.pi * grid) ** 2
-    assert np.allclose(through_gates["ring_white"] * omega2, noise.STAGES * 9.0 / 4)
-    assert np.allclose(at_output["ring_white"] * omega2, noise.STAGES * 9.0 / 2)
+    assert np.allclose(through_gates["stage_white"] * omega2, noise.STAGES * 9.0 / 4)
+    assert np.allclose(at_output["stage_white"] * omega2, noise.STAGES * 9.0 / 2)
 
 
-def shared_case(amplitudes):
-    """One control element whose all-stage density is amplitudes[snapshot] squared."""
+def shared_case(amplitudes, stage_white=0.0, bias=0.0):
+    """One control element whose all-stage density is amplitudes[snapshot] squared,
+    beside a stage element of white density stage_white and a bias cell of density bias."""
     f = np.geomspace(1e5, 1e9, 13)
     devices = {"ninv": True}
     weights = [[(1.0, 1.0)] * noise.STAGES for _ in amplitudes]
     spectra, transfers, shared_spectra = {}, {}, {}
     for snapshot, amplitude in enumerate(amplitudes):
         for stage in range(noise.STAGES):
-            f_, columns = weighted_run(f, np.zeros(f.size), np.zeros(f.size), devices)
+            f_, columns = weighted_run(f, np.full(f.size, stage_white), np.zeros(f.size),
+                                       devices)
             columns["onoise_n.xring.xctrl.nvc"] = np.full(f.size, 0.5)
             columns["onoise_n.xring.xctrl.nvc_1overf"] = np.zeros(f.size)
-            columns["onoise_spectrum"] = np.full(f.size, 0.5)
+            columns["onoise_spectrum"] = np.full(f.size, 0.5 + stage_white)
             spectra[(snapshot, stage)] = (f, columns)
         for source in ("vctrl", "vnb"):
             for node in range(10):
@@ -185,15 +250,17 @@ def shared_case(amplitudes):
         shared_spectra[snapshot] = (f, {"onoise_n.xring.xctrl.nvc": np.full(f.size, amplitude ** 2),
                                         "onoise_n.xring.xctrl.nvc_1overf": np.zeros(f.size),
                                         "onoise_spectrum": np.full(f.size, amplitude ** 2)})
-    bias = (f, {"onoise_spectrum": np.zeros(f.size)})
-    return noise.combine(weights, spectra, transfers, bias, devices, ["nvc"], shared_spectra)
+    spectrum = (f, {"bias_cell": np.full(f.size, bias)})
+    return noise.combine(weights, spectra, transfers, spectrum, devices, ["nvc"], shared_spectra)
 
 
 def test_shared_control_enters_once_by_its_mean_amplitude():
-    grid, parts, _, _, bound, coverage = shared_case([3.0, 1.0])
+    grid, parts, _, _, bound, coverage, detail = shared_case([3.0, 1.0])
     omega2 = (2 * np.pi * grid) ** 2
     # no factor of five: the all-stage sum already adds the stages
-    assert np.allclose(parts["ring_white"] * omega2, 2.0 ** 2)
+    assert np.allclose(detail["control_white"] * omega2, 2.0 ** 2)
+    assert np.allclose(parts["ring_control"] * omega2, 2.0 ** 2)
+    assert np.allclose(parts["ring_stage"], 0.0)
     assert np.allclose(bound * omega2, (9.0 + 1.0) / 2)
     # the stage runs hold the control element's share, so the coverage is whole
     assert coverage == pytest.approx(1.0)
@@ -208,8 +275,67 @@ def test_shared_control_needs_its_all_stage_runs():
         spectra[(0, stage)][1]["onoise_n.xring.xctrl.nvc"] = np.zeros(f.size)
     transfers = {(source, 0, node): 1.0 for source in ("vctrl", "vnb") for node in range(10)}
     with pytest.raises(noise.NoiseError, match="all-stage"):
-        noise.combine(weights, spectra, transfers, (f, {"onoise_spectrum": f}), {"ninv": True},
+        noise.combine(weights, spectra, transfers, (f, {"bias_cell": f}), {"ninv": True},
                       ["nvc"], {})
+
+
+def ring_of_groups(stage_white=9.0, amplitudes=(3.0, 1.0), bias=1e-12):
+    grid, parts, k_vctrl, k_nbias, bound, coverage, detail = shared_case(
+        list(amplitudes), stage_white=stage_white, bias=bias)
+    sensitivity = noise.Sensitivity(np.zeros(3), np.zeros(3), PERIOD, 0.0)
+    return noise.RingNoise(grid, parts, sensitivity, k_vctrl, k_nbias, bound, coverage,
+                           detail=detail)
+
+
+def test_element_groups_hold_stage_control_and_bias_apart():
+    ring = ring_of_groups()
+    omega2 = (2 * np.pi * ring.f) ** 2
+    assert np.allclose(ring.s_phi["ring_stage"] * omega2, noise.STAGES * 9.0)
+    assert np.allclose(ring.s_phi["ring_control"] * omega2, 2.0 ** 2)
+    assert np.allclose(ring.s_phi["ring_bias"] * omega2,
+                       (2 * np.pi * ring.k_nbias_isf) ** 2 * 1e-12)
+    stage = noise.group_dbc(ring, "stage", 1e6)
+    control = noise.group_dbc(ring, "control", 1e6)
+    assert stage - control == pytest.approx(10 * math.log10(noise.STAGES * 9.0 / 4.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("stage_white, bias", [(9.0, 1e-12), (0.1, 1.0), (40.0, 1e-3)])
+def test_element_groups_add_up_to_the_whole_ring(stage_white, bias):
+    ring = ring_of_groups(stage_white=stage_white, bias=bias)
+    power = sum(10 ** (noise.group_dbc(ring, group, 1e6) / 10) for group in noise.GROUPS)
+    assert 10 * math.log10(power) == pytest.approx(ring.dbc(1e6), abs=0.1)
+    assert abs(noise.check_groups(ring)) < 1e-9
+    # between grid points as well
+    power = sum(10 ** (noise.group_dbc(ring, group, 2.2e6) / 10) for group in noise.GROUPS)
+    assert 10 * math.log10(power) == pytest.approx(ring.dbc(2.2e6), abs=0.1)
+
+
+def test_a_lost_or_extra_group_fails():
+    ring = ring_of_groups()
+    ring.s_phi.pop("ring_control")
+    with pytest.raises(noise.NoiseError, match="element groups"):
+        noise.check_groups(ring)
+    ring = ring_of_groups()
+    ring.s_phi["ring_white"] = ring.s_phi["ring_stage"]
+    with pytest.raises(noise.NoiseError, match="element groups"):
+        noise.check_groups(ring)
+
+
+def test_low_sensitivity_raises_the_noise_by_its_square():
+    ring = ring_of_groups()
+    scaled = ring.scaled(0.9)
+    assert scaled.kvco_ratio == 0.9
+    assert scaled.dbc(1e6) - ring.dbc(1e6) == pytest.approx(-20 * math.log10(0.9), abs=1e-9)
+    for group in noise.GROUPS:
+        assert (noise.group_dbc(scaled, group, 1e6) - noise.group_dbc(ring, group, 1e6)
+                == pytest.approx(0.9151, abs=1e-3))
+    high = ring.scaled(1.1)
+    assert high.dbc(1e6) < ring.dbc(1e6)
+    # the unscaled estimate is left as it was
+    assert ring.kvco_ratio == 1.0
+    for ratio in (0.0, -1.0, math.nan):
+        with pytest.raises(noise.NoiseError):
+            ring.scaled(ratio)
 
 
 def test_control_elements_are_read(tmp_path):
@@ -224,18 +350,32 @@ def test_control_elements_are_read(tmp_path):
         noise.control_devices(netlist)
 
 
+def test_bias_group_takes_the_bias_cells_own_elements():
+    f = np.geomspace(1e5, 1e9, 13)
+    columns = {"onoise_spectrum": np.full(f.size, 10.0),
+               "onoise_n.xbias.nnwide": np.full(f.size, 3.0),
+               "onoise_r.xbias.rset": np.full(f.size, 4.0)}
+    grid, density = noise.bias_cell_density((f, columns), ["nnwide", "rset"])
+    # the rest of v(nbias), such as a control cell on nbias, stays out
+    assert np.allclose(density["bias_cell"], 7.0)
+    with pytest.raises(noise.NoiseError, match="lacks"):
+        noise.bias_cell_density((f, columns), ["nnwide", "nkick"])
+    with pytest.raises(noise.NoiseError):
+        noise.bias_cell_density((f, columns), [])
+
+
 def test_combination_refuses_a_missing_run():
     f = np.geomspace(1e5, 1e9, 13)
     weights = [[(1.0, 1.0)] * noise.STAGES]
     with pytest.raises(noise.NoiseError, match="missing"):
-        noise.combine(weights, {}, {}, (f, {"onoise_spectrum": f}), {"nleg": False})
+        noise.combine(weights, {}, {}, (f, {"bias_cell": f}), {"nleg": False})
 
 
 # LOOP SOURCES
 
 def ring_of(level):
     f = np.geomspace(1e5, 1e9, 41)
-    parts = {"ring_white": level / f ** 2, "ring_flicker": np.zeros(f.size),
+    parts = {"ring_stage": level / f ** 2, "ring_control": np.zeros(f.size),
              "ring_bias": np.zeros(f.size)}
     ring = noise.RingNoise(f, parts, noise.Sensitivity(np.zeros(3), np.zeros(3), PERIOD, 0.0))
     ring.blocks = blocks_of()
@@ -254,8 +394,8 @@ def test_ring_dominates_far_out_and_is_cut_in_band():
     ring = ring_of(1e-9 * 1e12)
     f, parts = noise.source_spectra(params, ring, "ss")
     free = 1e-9 * 1e12 / f ** 2
-    assert parts["ring_white"][0] < 0.01 * free[0]
-    assert parts["ring_white"][-1] == pytest.approx(free[-1], rel=0.2)
+    assert parts["ring_stage"][0] < 0.01 * free[0]
+    assert parts["ring_stage"][-1] == pytest.approx(free[-1], rel=0.2)
 
 
 def test_doubled_source_moves_its_share():
@@ -263,9 +403,9 @@ def test_doubled_source_moves_its_share():
     base_total, base = noise.jitter(params, ring_of(1e-9 * 1e12), "ss")
     more_total, more = noise.jitter(params, ring_of(2e-9 * 1e12), "ss")
     assert sum(base.values()) == pytest.approx(1.0, rel=1e-3)
-    assert more["ring_white"] > base["ring_white"]
+    assert more["ring_stage"] > base["ring_stage"]
     assert more["sampler_ktc"] < base["sampler_ktc"]
-    ring_variance = lambda total, shares: total ** 2 * shares["ring_white"]
+    ring_variance = lambda total, shares: total ** 2 * shares["ring_stage"]
     assert ring_variance(more_total, more) == pytest.approx(2 * ring_variance(base_total, base),
                                                             rel=1e-6)
 
@@ -336,6 +476,9 @@ def test_bench_figures_name_both_modes():
     figures = noise.figures(typed(), ring_of(1e-9 * 1e12))
     assert figures["jitter_ss_ps"] > 0 and figures["jitter_fb_ps"] > 0
     assert figures["ring_pn_1mhz_dbc"] == pytest.approx(10 * math.log10(1e-9 / 2), abs=0.01)
+    assert figures["ring_pn_stage_dbc"] == pytest.approx(figures["ring_pn_1mhz_dbc"])
+    assert figures["ring_pn_control_dbc"] < -200 and figures["ring_pn_bias_dbc"] < -200
+    assert figures["kvco_isf_ratio"] == 1.0
     ring = ring_of(1e-9 * 1e12)
     assert noise.part_dbc(ring, "total", 1e6) == pytest.approx(figures["ring_pn_1mhz_dbc"])
     shares = [value for name, value in figures.items() if name.startswith("jitter_ss_share")]
@@ -369,13 +512,15 @@ def test_noise_file_is_squared_and_checked(tmp_path):
         noise.read_spectra(tmp_path / "absent.txt")
 
 
-def test_ring_estimate_is_refused_when_it_disagrees_with_the_fit():
+def test_sensitivity_gain_is_returned_for_its_row_and_refused_when_broken():
     params = typed()
     ring = ring_of(1e-9 * 1e12)
     ring.coverage = 1.0
-    ring.k_vctrl_isf = 0.95 * params.kvco
-    noise.check_ring(ring, params)
-    for coverage, gain in ((0.5, 0.95), (1.0, 0.5), (1.0, 2.0)):
+    for gain in (0.95, 0.85, 1.15):
+        ring.k_vctrl_isf = gain * params.kvco
+        assert noise.check_ring(ring, params) == pytest.approx(gain)
+    assert noise.GAIN_AGREEMENT == (0.9, 1.1)
+    for coverage, gain in ((0.5, 0.95), (1.0, 0.4), (1.0, 2.5), (1.0, -1.0), (1.0, math.nan)):
         ring.coverage = coverage
         ring.k_vctrl_isf = gain * params.kvco
         with pytest.raises(noise.NoiseError):

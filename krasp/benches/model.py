@@ -10,8 +10,10 @@ from krasp.model import fit, handover, linear, noise, spur
 from krasp.model.params import PULL_IN_CODE, GUARD_CODE
 
 FIGURES = ["pm_ss_deg", "pm_fb_deg", "bw_ss_mhz", "bw_fb_mhz", "jitter_ss_ps", "jitter_fb_ps",
-           "spur_fb_dbc", "spur_ss_model_dbc", "handover_margin_ps", "cold_start_us",
-           "cold_start_failed_starts", "ring_pn_1mhz_dbc", "model_cpu_s"]
+           "gain_ratio_ss", "gain_ratio_fb", "spur_fb_dbc", "spur_ss_model_dbc",
+           "handover_margin_ps", "cold_start_us", "cold_start_failed_starts", "ring_pn_1mhz_dbc",
+           "ring_pn_stage_dbc", "ring_pn_control_dbc", "ring_pn_bias_dbc", "kvco_isf_ratio",
+           "model_cpu_s"]
 
 
 def log(message):
@@ -55,6 +57,10 @@ def run(corner, wire_scale=1.0):
         curves["offset_hz"] = offsets
     np.savez(corner.rundir / "phase_noise.npz", **curves)
     figures["ring_pn_1mhz_dbc"] = noise.part_dbc(ring, "total", 1e6)
+    for group in noise.GROUPS:
+        figures[f"ring_pn_{group}_dbc"] = noise.group_dbc(ring, group, 1e6)
+    figures["kvco_isf_ratio"] = ring.kvco_ratio
+    figures["ring_noise_cpu_s"] = ring.cpu_seconds
 
     # SPURS
     figures["spur_fb_dbc"] = spur.spur_fb_dbc(params)

@@ -14,9 +14,11 @@ MODES = ("ss", "fb")
 
 # typical loop gain of the plan, the reference of gain_ratio
 PLAN_KD = 0.64e-6       # A per VCO radian
+PLAN_I_CP = 64e-6       # A
 PLAN_KVCO = 2.5e9       # Hz/V
 PLAN_R1 = 4.4e3
-PLAN_LOOP_GAIN = PLAN_KD * PLAN_KVCO * PLAN_R1
+PLAN_LOOP_GAIN = {"ss": PLAN_KD * PLAN_KVCO * PLAN_R1,
+                  "fb": PLAN_I_CP / (2 * math.pi * N_DIV) * PLAN_KVCO * PLAN_R1}
 
 F_SCAN_LOW = 1e3
 SCAN_POINTS = 4000
@@ -100,7 +102,8 @@ def loop_of(params, mode):
 
 
 def gain_ratio(loop):
-    return loop.kd * loop.kvco * loop.r1 / PLAN_LOOP_GAIN
+    """K_d K_VCO R1 over the plan's typical, where K_d is I_CP/(2 pi N) in fallback."""
+    return loop.kd * loop.kvco * loop.r1 / PLAN_LOOP_GAIN[loop.mode]
 
 
 # CONTINUOUS TIME

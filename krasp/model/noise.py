@@ -28,10 +28,12 @@ NBIAS_GUESS = 0.38
 
 # KICK TRANSIENT
 KICKS = 30
-KICK_CHARGE = 2e-15           # C into p0
+KICK_CHARGE = 2e-15           # C into p0, one run of each sign
 KICK_SIGMA = 2e-12            # s, Gaussian current pulse
 KICK_SPACING = 1.5            # ring cycles between kicks, plus half of 1/KICKS
-WARM_CYCLES = 12              # ring settles before the first kick and the snapshots
+# The run without kicks takes out the ring's own settling, so a short warm-up
+# does: 3 cycles read K_VCO 0.7 % lower than 12 at tt, and cost 17 % less.
+WARM_CYCLES = 3
 STEPS_PER_CYCLE = 200
 SETTLE_AFTER_KICK = 0.75      # cycles of edges left out after each kick
 
@@ -42,7 +44,11 @@ NOISE_START = 1e5
 NOISE_STOP = 1e9
 TRANSFER_FREQUENCY = 1e3
 MIN_COVERAGE = 0.9            # of a held node's noise, bias path aside
-GAIN_AGREEMENT = (0.75, 1.25)  # K_VCO from the sensitivity against the fitted one
+GAIN_AGREEMENT = (0.9, 1.1)   # K_VCO from the sensitivity against the fitted one
+# Outside these bounds the sensitivity is taken as broken and no estimate is made.
+GAIN_USABLE = (0.5, 2.0)
+GROUPS = ("stage", "control", "bias")
+GROUP_TOLERANCE_DB = 0.1      # the groups' sum against the whole ring
 
 
 class NoiseError(MeasurementError):
@@ -82,27 +88,28 @@ def kick_times(period):
     return first + spacing * np.arange(KICKS), spacing
 
 
-def kick_deck(corner, params, wire_scale=1.0):
+def kick_deck(corner, params, sign, wire_scale=1.0):
+    """The ring with sign times KICK_CHARGE into p0 at every kick, or none for sign 0."""
     period = 1 / F_OUT
     times, spacing = kick_times(period)
     stop = times[-1] + spacing
-    amplitude = KICK_CHARGE / (KICK_SIGMA * math.sqrt(2 * math.pi))
+    amplitude = sign * KICK_CHARGE / (KICK_SIGMA * math.sqrt(2 * math.pi))
     first, last = times[0] - spacing / 2, times[-1] + spacing / 2
     # One Gaussian per kick period, folded with floor() so that the source
     # has no breakpoints near a ring edge.
     folded = f"(time-{times[0]:.6e}-{spacing:.6e}*floor((time-{times[0]:.6e})/{spacing:.6e}+0.5))"
     kick = (f"{amplitude:.6e}*exp(-0.5*({folded}/{KICK_SIGMA:.3e})^2)"
             f"*(time>{first:.6e})*(time<{last:.6e})")
-    lines = [f"* ring impulse sensitivity, band {params.lock_band}",
-             *ring_lines(corner, params, wire_scale, f"vctrl vctrl 0 {params.vctrl_lock:.6f}"),
-             "",
-             "* CHARGE KICKS INTO P0",
-             f"bkick 0 p0 i={{{kick}}}",
-             "",
-             ".option method=trap",
-             ".ic " + " ".join(f"v(p{k})={corner.vdd if k in (0, 1, 2, 8, 9) else 0:g}"
-                               for k in range(PHASES)),
-             f".nodeset v(nbias)={NBIAS_GUESS:g}"]
+    label = {1: "positive kicks", -1: "negative kicks", 0: "no kicks"}[sign]
+    lines = [f"* ring impulse sensitivity, band {params.lock_band}, {label}",
+             *ring_lines(corner, params, wire_scale, f"vctrl vctrl 0 {params.vctrl_lock:.6f}")]
+    if sign:
+        lines += ["", "* CHARGE KICKS INTO P0", f"bkick 0 p0 i={{{kick}}}"]
+    lines += ["",
+              ".option method=trap",
+              ".ic " + " ".join(f"v(p{k})={corner.vdd if k in (0, 1, 2, 8, 9) else 0:g}"
+                                for k in range(PHASES)),
+              f".nodeset v(nbias)={NBIAS_GUESS:g}"]
     step = period / STEPS_PER_CYCLE
     lines += [".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               *wrdata_lines("wave.txt", [f"v(p{k})" for k in range(PHASES)]), ".endc", ".end"]
@@ -117,6 +124,7 @@ class Sensitivity:
     shift: np.ndarray          # rad of phase gained per coulomb into p0
     period: float              # s
     reference_rise: float      # s, a p0 rise before the first kick
+    even: np.ndarray = None    # rad per coulomb, the part that both signs share
 
     def at(self, phase):
         """Periodic linear interpolation of the sensitivity."""
@@ -134,6 +142,10 @@ class Sensitivity:
     def mean(self):
         return float(np.mean(self.shift))
 
+    @property
+    def even_rms(self):
+        return math.nan if self.even is None else float(np.sqrt(np.mean(self.even ** 2)))
+
 
 def edge_table(time_axis, nodes, level):
     """Every rising and falling crossing of every node, with its kind and count."""
@@ -147,62 +159,110 @@ def edge_table(time_axis, nodes, level):
     return np.concatenate(times), np.concatenate(kinds), np.concatenate(counts)
 
 
-def sensitivity_from_edges(times, kinds, counts, kicks, charge, period_guess,
-                           settle=SETTLE_AFTER_KICK):
-    """Phase step of each kick from a least-squares fit of all edges.
+def reference_timing(reference, kicks, period_guess):
+    """Period, phase of every kick and the last p0 rise before the first kick, all taken
+    from the run without kicks, so that the kicks' own shifts do not move them."""
+    times, kinds, _ = (np.asarray(values) for values in reference)
+    rises = np.sort(times[kinds == 0])
+    index = np.searchsorted(rises, kicks)
+    if rises.size < 3 or index[0] < 1 or index[-1] >= rises.size:
+        raise NoiseError("the reference run has no p0 rise on both sides of every kick")
+    span = (rises >= rises[index[0] - 1]) & (rises <= rises[index[-1]])
+    period = float(np.median(np.diff(rises[span])))
+    if not 0.5 * period_guess < period < 2 * period_guess:
+        raise NoiseError(f"reference period {period:g} s is far from {period_guess:g} s")
+    before, after = rises[index - 1], rises[index]
+    phase = 2 * np.pi * (kicks - before) / (after - before)
+    return period, phase, float(before[0])
 
-    Every edge kind keeps its own offset, all share one period, and each kick
-    adds one step to every later edge. Edges within settle cycles after a kick
-    are left out, because the ring's amplitude is still recovering there.
+
+def kick_steps(reference, kicked, kicks, period, settle=SETTLE_AFTER_KICK):
+    """Time step of each kick, fitted to every edge of the kicked run less the same edge
+    of the run without kicks.
+
+    The difference holds only what the kicks did, so the ring's own slow drift
+    (its bias settling) drops out. Edges within settle cycles after a kick are
+    left out, because the ring's amplitude is still recovering there.
     """
-    times = np.asarray(times, dtype=float)
+    keys = []
+    for times, kinds, counts in (reference, kicked):
+        kinds, counts = np.asarray(kinds, dtype=np.int64), np.asarray(counts, dtype=np.int64)
+        if counts.size and counts.max() >= 1 << 20:
+            raise NoiseError("too many edges of one kind")
+        keys.append((kinds << 20) + counts)
+    _, in_reference, in_kicked = np.intersect1d(keys[0], keys[1], assume_unique=True,
+                                                return_indices=True)
+    edges = np.asarray(reference[0], dtype=float)[in_reference]
+    delta = np.asarray(kicked[0], dtype=float)[in_kicked] - edges
+    if edges.size == 0:
+        raise NoiseError("the kicked and the reference run share no edge")
+    if np.any(np.abs(delta) > period / 4):
+        raise NoiseError("a kicked edge lies more than a quarter period from its reference edge")
+
+    keep = np.ones(edges.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((edges > kick - 0.05 * period) & (edges < kick + settle * period))
+    keep &= edges < kicks[-1] + (KICK_SPACING + 1) * period
+    if np.count_nonzero(keep & (edges < kicks[0])) < 10:
+        raise NoiseError("too few edges before the first kick")
+    after = np.searchsorted(kicks, edges[keep])
+    if np.any(np.bincount(after, minlength=kicks.size + 1) < 4):
+        raise NoiseError("a kick interval holds fewer than four usable edges")
+    design = np.column_stack([(after > index).astype(float) for index in range(kicks.size)])
+    steps, *_ = np.linalg.lstsq(design, delta[keep], rcond=None)
+    residual = delta[keep] - design @ steps
+    return steps, residual
+
+
+def paired_sensitivity(reference, kicked, kicks, charge, period_guess,
+                       settle=SETTLE_AFTER_KICK):
+    """Impulse sensitivity from a run without kicks and runs with kicks of both signs.
+
+    reference and kicked[sign] are edge tables (times, kinds, counts) of the
+    same deck, for sign +1 and -1. Half the difference of the two signs'
+    steps is the sensitivity, and the part that both share (second order in
+    the charge, from the ring's nonlinearity) is kept aside as even.
+    """
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size < 3 or np.any(np.diff(kicks) <= 0):
         raise NoiseError("need at least three kicks in rising order")
     if charge == 0:
         raise NoiseError("kick charge must not be zero")
-    keep = np.ones(times.size, dtype=bool)
-    for kick in kicks:
-        keep &= ~((times > kick - 0.05 * period_guess) & (times < kick + settle * period_guess))
-    keep &= times < kicks[-1] + (KICK_SPACING + 1) * period_guess
-    keep &= times > 2 * period_guess
-    first = times < kicks[0]
-    if np.count_nonzero(first & keep) < 10:
-        raise NoiseError("too few edges before the first kick")
-    after = np.searchsorted(kicks, times[keep])
-    if np.any(np.bincount(after, minlength=kicks.size + 1) < 4):
-        raise NoiseError("a kick interval holds fewer than four usable edges")
-
-    kind_ids = np.unique(kinds)
-    columns = [np.asarray(kinds)[keep] == kind for kind in kind_ids]
-    columns.append(np.asarray(counts, dtype=float)[keep])
-    columns += [(after > index).astype(float) for index in range(kicks.size)]
-    design = np.column_stack(columns)
-    solution, *_ = np.linalg.lstsq(design, times[keep], rcond=None)
-    fitted = design @ solution
-    residual = times[keep] - fitted
-    period = solution[len(kind_ids)]
-    steps = solution[len(kind_ids) + 1:]
-    if not 0.5 * period_guess < period < 2 * period_guess:
-        raise NoiseError(f"fitted period {period:g} s is far from {period_guess:g} s")
-
-    # the p0 rise line (kind 0) before each kick gives the kick's phase
-    rise_offset = solution[list(kind_ids).index(0)]
-    shifted = kicks - rise_offset - np.concatenate([[0.0], np.cumsum(steps)[:-1]])
-    phase = 2 * np.pi * np.mod(shifted / period, 1.0)
-    shift = -2 * np.pi * steps / period / charge
-    return Sensitivity(phase, shift, period, rise_offset), float(np.std(residual))
+    if set(kicked) != {1, -1}:
+        raise NoiseError("kicks of both signs are needed")
+    period, phase, rise = reference_timing(reference, kicks, period_guess)
+    steps, residuals = {}, []
+    for sign in (1, -1):
+        steps[sign], residual = kick_steps(reference, kicked[sign], kicks, period, settle)
+        residuals.append(residual)
+    odd = (steps[1] - steps[-1]) / 2
+    even = (steps[1] + steps[-1]) / 2
+    # The even steps move both kicked runs alike, so each kick lands that much
+    # later in the cycle than in the run without kicks.
+    phase = np.mod(phase - 2 * np.pi / period * np.concatenate([[0.0], np.cumsum(even)[:-1]]),
+                   2 * np.pi)
+    scale = -2 * np.pi / period / charge
+    scatter = float(np.std(np.concatenate(residuals)))
+    return Sensitivity(phase, scale * odd, period, rise, scale * even), scatter
 
 
 def measure_sensitivity(corner, params, wire_scale=1.0, name="kicks"):
-    deck, kicks = kick_deck(corner, params, wire_scale)
-    result = spice.run(corner, name, deck)
-    wave = result.wave()
-    nodes = [wave[f"v(p{k})"] for k in range(PHASES)]
-    times, kinds, counts = edge_table(wave["time"], nodes, corner.vdd / 2)
-    sensitivity, scatter = sensitivity_from_edges(times, kinds, counts, kicks, KICK_CHARGE,
-                                                  1 / F_OUT)
-    return sensitivity, scatter, wave
+    """Sensitivity, edge fit scatter and the wave of the run without kicks."""
+    signs = (0, 1, -1)
+    decks = [kick_deck(corner, params, sign, wire_scale) for sign in signs]
+    kicks = decks[0][1]
+    labels = {0: "reference", 1: "plus", -1: "minus"}
+    results = spice.run_many(corner, [(f"{name}_{labels[sign]}", deck, [])
+                                      for sign, (deck, _) in zip(signs, decks)])
+    tables, waves = {}, {}
+    for sign, result in zip(signs, results):
+        wave = result.wave()
+        nodes = [wave[f"v(p{k})"] for k in range(PHASES)]
+        tables[sign] = edge_table(wave["time"], nodes, corner.vdd / 2)
+        waves[sign] = wave
+    sensitivity, scatter = paired_sensitivity(tables[0], {1: tables[1], -1: tables[-1]},
+                                              kicks, KICK_CHARGE, 1 / F_OUT)
+    return sensitivity, scatter, waves[0]
 
 
 # DEVICE NOISE DECK
@@ -263,7 +323,8 @@ def snapshot_levels(wave, times):
                      for when in times])
 
 
-def noise_deck(corner, params, levels, weights, devices, shared=(), wire_scale=1.0):
+def noise_deck(corner, params, levels, weights, devices, shared=(), wire_scale=1.0,
+               bias_devices=()):
     """Ring with every node held at each snapshot's levels.
 
     The noise current into each held node of a stage is weighted by the
@@ -272,7 +333,8 @@ def noise_deck(corner, params, levels, weights, devices, shared=(), wire_scale=1
     cell's elements reach every stage at once, so a second sum over all ten
     nodes gives their noise with the stages added coherently. nbias comes from the
     bias cell through a zero-volt source that carries the transfer from
-    nbias, and .noise of v(nbias) gives the bias cell's own noise.
+    nbias, and .noise of v(nbias) gives the bias cell's own noise, element
+    by element, so that a control cell on nbias itself stays out of it.
     """
     vctrl = f"vctrl vctrl 0 dc {params.vctrl_lock:.6f} ac 0"
     lines = [f"* ring device noise at bias points, band {params.lock_band}",
@@ -310,8 +372,22 @@ def noise_deck(corner, params, levels, weights, devices, shared=(), wire_scale=1
             lines += [f"print g_{source}_{snapshot}_{k}" for k in range(PHASES)]
             lines += [f"alter @{source}[acmag]=0", "destroy all"]
     lines += [f"noise v(nbias) vctrl {sweep}", "setplot noise1",
-              "wrdata bias_noise.txt onoise_spectrum", "destroy all", ".endc", ".end"]
+              "wrdata bias_noise.txt onoise_spectrum "
+              + " ".join(f"onoise_{device[0]}.xbias.{device}" for device in bias_devices),
+              "destroy all", ".endc", ".end"]
     return "\n".join(lines)
+
+
+def bias_cell_density(spectrum, devices):
+    """Density at nbias from the bias cell's own elements, as combine() takes it."""
+    grid, columns = spectrum
+    if not devices:
+        raise NoiseError("the bias cell holds no transistor or resistor")
+    try:
+        density = sum(columns[f"onoise_{device[0]}.xbias.{device}"] for device in devices)
+    except KeyError as exc:
+        raise NoiseError(f"the bias noise run lacks {exc}") from exc
+    return grid, {"bias_cell": density}
 
 
 def node_weights(sensitivity, snapshot_phase):
@@ -347,7 +423,7 @@ def read_spectra(path):
 @dataclass
 class RingNoise:
     f: np.ndarray                     # Hz offset
-    s_phi: dict                       # rad^2/Hz single-sided, by part of the free-running ring
+    s_phi: dict                       # rad^2/Hz single-sided, by element group of the ring
     sensitivity: Sensitivity
     k_vctrl_isf: float = math.nan     # Hz/V, from the sensitivity and the held transfers
     k_nbias_isf: float = math.nan     # Hz/V
@@ -357,6 +433,8 @@ class RingNoise:
     cpu_seconds: float = math.nan
     folder: str = ""
     blocks: "BlockNoise" = None       # pumps and reference buffer of the same corner
+    detail: dict = field(default_factory=dict)   # rad^2/Hz by group and kind (white, flicker)
+    kvco_ratio: float = 1.0           # K_VCO from the sensitivity over the fitted one
 
     def total(self, f=None):
         total = sum(self.s_phi.values())
@@ -366,6 +444,22 @@ class RingNoise:
 
     def dbc(self, offset):
         return 10 * math.log10(float(self.total(np.array([offset]))[0]) / 2)
+
+    def scaled(self, ratio):
+        """The same estimate with every density divided by ratio squared.
+
+        A sensitivity that reads the ring's gain low by ratio reads its noise
+        low by ratio squared, since both are linear in it.
+        """
+        if not ratio > 0:
+            raise NoiseError(f"cannot scale the ring's noise by a ratio of {ratio:g}")
+        factor = 1 / ratio ** 2
+        out = RingNoise(**{item: getattr(self, item) for item in self.__dataclass_fields__})
+        out.s_phi = {name: value * factor for name, value in self.s_phi.items()}
+        out.detail = {name: value * factor for name, value in self.detail.items()}
+        out.bound = None if self.bound is None else self.bound * factor
+        out.kvco_ratio = ratio
+        return out
 
 
 def log_interpolate(f, grid, values):
@@ -381,7 +475,8 @@ def combine(weights, spectra, transfers, bias_spectrum, devices, shared=(), shar
 
     spectra[(snapshot, stage)] = (f, {vector: density}) of a stage's
     sensitivity-weighted node currents, in (rad/s)^2/Hz; transfers[(source,
-    snapshot, node)] = injected current per volt; devices maps each element
+    snapshot, node)] = injected current per volt; bias_spectrum = (f,
+    {"bias_cell": density}) the bias cell's noise at nbias, V^2/Hz; devices maps each element
     to True when it drives an output node. The white noise of those enters
     through the weighted density's mean over the cycle. Every other element
     reaches the outputs through the rails or the leg gates, like vctrl, and
@@ -396,6 +491,9 @@ def combine(weights, spectra, transfers, bias_spectrum, devices, shared=(), shar
     their mean amplitude over the snapshots, with no factor for the stages,
     which that sum already holds; their share of each stage's own run counts
     towards the coverage.
+
+    The phase noise comes back by element group (ring_stage, ring_control,
+    ring_bias), which add up to the whole, and in detail by group and kind.
     """
     f = None
     direct, bound, coverage = [], [], []
@@ -432,7 +530,7 @@ def combine(weights, spectra, transfers, bias_spectrum, devices, shared=(), shar
             for source in gains:
                 gains[source].append(weight_a * transfers[(source, snapshot, stage)]
                                      + weight_b * transfers[(source, snapshot, stage + 5)])
-            through_bias = gains["vnb"][-1] ** 2 * bias_columns["onoise_spectrum"]
+            through_bias = gains["vnb"][-1] ** 2 * bias_columns["bias_cell"]
             others = columns["onoise_spectrum"] - through_bias
             coverage.append(np.median((sum_all + sum_shared) / np.maximum(others, 1e-300)))
             direct.append(sum_direct)
@@ -442,21 +540,26 @@ def combine(weights, spectra, transfers, bias_spectrum, devices, shared=(), shar
     if bias_grid.shape != f.shape or not np.allclose(bias_grid, f):
         raise NoiseError("bias noise uses another frequency grid")
     through_gates = sum(np.mean(values, axis=0) ** 2 for values in white_amplitude.values())
-    rate_white = STAGES * (np.mean(direct, axis=0) + through_gates)
-    rate_flicker = STAGES * sum(np.mean(values, axis=0) ** 2 for values in amplitude.values())
+    rates = {"stage_white": STAGES * (np.mean(direct, axis=0) + through_gates),
+             "stage_flicker": STAGES * sum(np.mean(values, axis=0) ** 2
+                                           for values in amplitude.values()),
+             "control_white": np.zeros_like(f), "control_flicker": np.zeros_like(f)}
     rate_bound = STAGES * np.mean(bound, axis=0)
     if shared:
         white, flicker, total = shared_rates(f, weights, shared, shared_spectra)
-        rate_white = rate_white + white
-        rate_flicker = rate_flicker + flicker
+        rates["control_white"] = white
+        rates["control_flicker"] = flicker
         rate_bound = rate_bound + total
     k_vctrl = STAGES * float(np.mean(gains["vctrl"])) / (2 * np.pi)
     k_nbias = STAGES * float(np.mean(gains["vnb"])) / (2 * np.pi)
     omega2 = (2 * np.pi * f) ** 2
-    rate_bias = (2 * np.pi * k_nbias) ** 2 * bias_columns["onoise_spectrum"]
-    s_phi = {"ring_white": rate_white / omega2, "ring_flicker": rate_flicker / omega2,
-             "ring_bias": rate_bias / omega2}
-    return f, s_phi, k_vctrl, k_nbias, rate_bound / omega2, float(np.median(coverage))
+    rates["bias"] = (2 * np.pi * k_nbias) ** 2 * bias_columns["bias_cell"]
+    detail = {name: rate / omega2 for name, rate in rates.items()}
+    s_phi = {f"ring_{group}": sum(value for name, value in detail.items()
+                                  if name.split("_")[0] == group)
+             for group in GROUPS}
+    return (f, s_phi, k_vctrl, k_nbias, rate_bound / omega2, float(np.median(coverage)),
+            detail)
 
 
 def shared_rates(f, weights, shared, shared_spectra):
@@ -492,16 +595,21 @@ def children_cpu():
 
 
 def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
-    """Phase noise of the free-running ring at the lock band and vctrl (an estimate)."""
+    """Phase noise of the free-running ring at the lock band and vctrl (an estimate),
+    scaled by the square of the fitted K_VCO over the one the sensitivity implies."""
     started = children_cpu()
     sensitivity, scatter, wave = measure_sensitivity(corner, params, wire_scale)
-    log(f"ring sensitivity: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, period "
-        f"{sensitivity.period * 1e12:.2f} ps, rms {sensitivity.rms * 1e-15:.4f} rad/fC, "
-        f"mean {sensitivity.mean * 1e-15:+.4f} rad/fC, edge fit scatter {scatter * 1e15:.1f} fs")
+    log(f"ring sensitivity: {KICKS} kicks of +-{KICK_CHARGE * 1e15:g} fC against a run "
+        f"without kicks, period {sensitivity.period * 1e12:.2f} ps, rms "
+        f"{sensitivity.rms * 1e-15:.4f} rad/fC, mean {sensitivity.mean * 1e-15:+.4f} rad/fC, "
+        f"even part rms {sensitivity.even_rms * 1e-15:.4f} rad/fC, edge fit scatter "
+        f"{scatter * 1e15:.1f} fs, {children_cpu() - started:.0f} CPU s")
 
+    # snapshots near the end of the run without kicks, where the ring has settled longest
     rises = crossings(wave["time"], wave["v(p0)"], corner.vdd / 2, "rise")
-    target = (WARM_CYCLES - 2) * sensitivity.period
-    anchor = rises[np.argmin(np.abs(rises - target))]
+    if rises.size < 3:
+        raise NoiseError("the run without kicks holds fewer than three p0 rises")
+    anchor = rises[-3]
     offsets = np.arange(SNAPSHOTS) * sensitivity.period / (PHASES * SNAPSHOTS)
     levels = snapshot_levels(wave, anchor + offsets)
     phases = 2 * np.pi * offsets / sensitivity.period
@@ -509,7 +617,8 @@ def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
     weights = node_weights(sensitivity, phases)
     devices = stage_devices(corner.netlist)
     shared = control_devices(corner.netlist)
-    deck = noise_deck(corner, params, levels, weights, devices, shared, wire_scale)
+    bias_devices = subckt_devices(corner.netlist, "bias")
+    deck = noise_deck(corner, params, levels, weights, devices, shared, wire_scale, bias_devices)
     expect = [f"g_{source}_{snapshot}_{k}" for source in ("vctrl", "vnb")
               for snapshot in range(SNAPSHOTS) for k in range(PHASES)]
     result = spice.run(corner, "ring_noise", deck, expect=expect)
@@ -520,34 +629,73 @@ def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
                  for k in range(PHASES)}
     shared_spectra = {snapshot: read_spectra(result.folder / f"noise_{snapshot}_all.txt")
                       for snapshot in range(SNAPSHOTS)}
-    bias = read_spectra(result.folder / "bias_noise.txt")
-    f, s_phi, k_vctrl, k_nbias, bound, coverage = combine(weights, spectra, transfers, bias,
-                                                          devices, shared, shared_spectra)
-    ring = RingNoise(f, s_phi, sensitivity, k_vctrl, k_nbias, bound, coverage, scatter,
-                     children_cpu() - started, str(result.folder.parent))
-    check_ring(ring, params)
-    parts = ", ".join(f"{name[5:]} {part_dbc(ring, name, 1e6):.1f}" for name in s_phi)
-    log(f"ring: {ring.dbc(1e6):.1f} dBc/Hz at 1 MHz ({parts}); K_VCO from the sensitivity "
-        f"{k_vctrl / 1e9:.2f} GHz/V against {params.kvco / 1e9:.2f} fitted; the stage holds "
-        f"{coverage * 100:.0f}% of a held node's noise besides the bias; "
+    bias = bias_cell_density(read_spectra(result.folder / "bias_noise.txt"), bias_devices)
+    f, s_phi, k_vctrl, k_nbias, bound, coverage, detail = combine(
+        weights, spectra, transfers, bias, devices, shared, shared_spectra)
+    raw = RingNoise(f, s_phi, sensitivity, k_vctrl, k_nbias, bound, coverage, scatter,
+                    math.nan, str(result.folder.parent), detail=detail)
+    ratio = check_ring(raw, params)
+    ring = raw.scaled(ratio)
+    ring.cpu_seconds = children_cpu() - started
+    check_groups(ring)
+
+    verdict = ("inside" if GAIN_AGREEMENT[0] <= ratio <= GAIN_AGREEMENT[1] else "OUTSIDE")
+    log(f"ring: K_VCO from the sensitivity {k_vctrl / 1e9:.3f} GHz/V against "
+        f"{params.kvco / 1e9:.3f} fitted, ratio {ratio:.3f}, {verdict} the window "
+        f"{GAIN_AGREEMENT[0]:g} to {GAIN_AGREEMENT[1]:g}; every density below is divided by "
+        f"{ratio ** 2:.3f}")
+    groups = ", ".join(f"{group} {group_dbc(ring, group, 1e6):.1f}" for group in GROUPS)
+    kinds = ", ".join(f"{name} {density_dbc(ring.f, value, 1e6):.1f}"
+                      for name, value in ring.detail.items())
+    log(f"ring: {ring.dbc(1e6):.1f} dBc/Hz at 1 MHz; by group {groups}; in detail {kinds}; "
+        f"the stage holds {coverage * 100:.0f}% of a held node's noise besides the bias; "
         f"{ring.cpu_seconds:.0f} CPU s")
     return ring
 
 
 def check_ring(ring, params):
-    """Refuse an estimate that misses noise or whose sensitivity disagrees with the fit."""
+    """K_VCO from the sensitivity over the fitted one, once the estimate is known to be whole.
+
+    A ratio outside GAIN_AGREEMENT is returned and printed for its row to
+    judge. One outside GAIN_USABLE, or missing noise, stops the estimate.
+    """
     if not MIN_COVERAGE <= ring.coverage <= 2 - MIN_COVERAGE:
         raise NoiseError(f"the stage's elements hold {ring.coverage * 100:.0f}% of a held node's "
                          "noise besides the bias path, so the estimate misses a source")
+    if not (math.isfinite(params.kvco) and params.kvco > 0):
+        raise NoiseError(f"the fitted K_VCO {params.kvco:g} Hz/V is unusable")
     ratio = ring.k_vctrl_isf / params.kvco
-    if not GAIN_AGREEMENT[0] <= ratio <= GAIN_AGREEMENT[1]:
-        raise NoiseError(f"K_VCO from the sensitivity is {ratio:.2f} of the fitted one")
+    if not GAIN_USABLE[0] <= ratio <= GAIN_USABLE[1]:
+        raise NoiseError(f"K_VCO from the sensitivity is {ratio:.2f} of the fitted one, "
+                         "so the sensitivity is unusable")
+    return float(ratio)
+
+
+def group_dbc(ring, group, offset):
+    """L(offset) of one element group of the free-running ring."""
+    return part_dbc(ring, f"ring_{group}", offset)
+
+
+def check_groups(ring, offset=1e6, tolerance_db=GROUP_TOLERANCE_DB):
+    """The groups must hold the whole ring, so that their shares mean what they say."""
+    if set(ring.s_phi) != {f"ring_{group}" for group in GROUPS}:
+        raise NoiseError(f"the ring's parts are {sorted(ring.s_phi)}, not its element groups")
+    power = sum(10 ** (group_dbc(ring, group, offset) / 10) for group in GROUPS)
+    gap = 10 * math.log10(power) - ring.dbc(offset)
+    if not abs(gap) <= tolerance_db:
+        raise NoiseError(f"the element groups add up to {gap:+.2f} dB of the whole ring")
+    return gap
+
+
+def density_dbc(f, values, offset):
+    """L(offset) in dBc/Hz of a single-sided phase density."""
+    return 10 * math.log10(float(log_interpolate([offset], f, values)[0]) / 2)
 
 
 def part_dbc(ring, part, offset):
     """L(offset) of one part of the free-running ring, or of all of it for 'total'."""
     values = ring.total() if part == "total" else ring.s_phi[part]
-    return 10 * math.log10(float(log_interpolate([offset], ring.f, values)[0]) / 2)
+    return density_dbc(ring.f, values, offset)
 
 
 # PUMPS AND REFERENCE BUFFER
@@ -861,7 +1009,8 @@ def measure(corner, params, wire_scale=1.0, log=log_nothing):
 def figures(params, ring, log=log_nothing):
     """Jitter estimates of both modes and the ring's phase noise, as the model bench prints them."""
     out = {"ring_pn_1mhz_dbc": ring.dbc(1e6), "ring_kvco_isf_ghz_per_v": ring.k_vctrl_isf / 1e9,
-           "ring_noise_cpu_s": ring.cpu_seconds}
+           "kvco_isf_ratio": ring.kvco_ratio, "ring_noise_cpu_s": ring.cpu_seconds}
+    out |= {f"ring_pn_{group}_dbc": group_dbc(ring, group, 1e6) for group in GROUPS}
     for mode in ("ss", "fb"):
         total, shares = jitter(params, ring, mode, log=log)
         out[f"jitter_{mode}_ps"] = total * 1e12

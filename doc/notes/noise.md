@@ -15,16 +15,34 @@ Phase margin and crossover are read where |L| = 1, and the bandwidth is the high
 
 The sampled check runs the same loop in discrete time at f_ref. Its states are the C1 voltage, vctrl and the VCO phase. The charge of one sampled error lands as a rectangular pulse (pulse_width wide around pulse_delay in sub-sampling mode, a short pulse at reset_delay in fallback), and the states are advanced exactly between pulses by the matrix exponential. The margin and bandwidth are read on the unit circle up to f_ref/2, and a closed loop with a pole outside the unit circle fails. The bench prints the worse of the two forms, the lower margin and the wider bandwidth.
 
-The loop gain is printed as a ratio to the plan's typical value, K_d K_VCO R1 with K_d = 0.64 µA/rad, K_VCO = 2.5 GHz/V and R1 = 4.4 kΩ. The fallback's equivalent uses I_cp/(2πN) in place of K_d. Note that the fitted tt K_VCO is 3.2 GHz/V, so tt itself sits near 1.3 on this scale.
+The loop gain is printed as a ratio to the plan's typical value from the same fitted quantities that form L(s). In sub-sampling mode it is K_d K_VCO R1 over 0.64 µA/rad × 2.5 GHz/V × 4.4 kΩ (`gain_ratio_ss`). In fallback it is I_cp K_VCO R1/(2πN) over the same product with I_cp = 64 µA (`gain_ratio_fb`). The plan holds both within 0.5 to 1.6 at every corner, and the rows model_gain_ss and model_gain_fb check it. Note that the fitted tt K_VCO is 3.2 GHz/V, so tt itself sits above 1 on this scale.
 
 ## Ring phase noise
 
 We follow the impulse sensitivity method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section IV).
 
-- One transient of the ring at the corner's lock band and vctrl_lock, with its bias cell, tap buffers, phase buffers and merged lane loads, takes 30 Gaussian charge kicks of 2 fC (σ = 2 ps) into p0. It uses trap with a step of T/200. The kicks are 1.5 cycles plus 1/60 of a cycle apart, so they land on 30 phases about T/30 apart. One least-squares fit of every rising and falling edge of all ten phases gives a common period, one offset per edge kind and one time step per kick. Edges within 0.75 cycles after a kick are left out while the amplitude recovers. The step of each kick, divided by its charge, is the sensitivity h(x) in radians per coulomb.
-- The same transient gives the node voltages at four instants T/40 apart. For each instant a .noise deck holds all ten ring nodes at those voltages through DC sources and leaves the rails and gate nodes to the operating point. Each stage's two held-node currents are weighted by h at their own phases and summed in a noiseless B source. Because stage k carries p(k) and p(k+5) and lags stage 0 by kT/10, the four instants give 20 points over half a cycle, and the weighted stage noise repeats every half cycle.
+- Three transients of the same deck give the sensitivity. Each holds the ring at the corner's lock band and vctrl_lock, with its bias cell, tap buffers, phase buffers and merged lane loads, started from a snapshot of a running ring (trap, step T/200). One run has no kicks. The other two take 30 Gaussian charge kicks (σ = 2 ps) into p0 after three warm-up cycles, +2 fC in one run and -2 fC in the other, at the same instants. The kicks are 1.5 cycles plus 1/60 of a cycle apart, so they land on 30 phases about T/30 apart.
+- Every rising and falling edge of all ten phases in a kicked run is taken less the same edge (same node, direction and count) of the run without kicks. What is left is only what the kicks did, so the ring's own slow settling drops out. A least-squares fit of these differences gives one time step per kick. Edges within 0.75 cycles after a kick are left out while the amplitude recovers.
+- Half the difference of the two signs' steps, divided by the charge, is the sensitivity h(x) in radians per coulomb. Half their sum is the even part, second order in the charge, which a single sign would count as sensitivity. The bench logs its rms beside that of h. The phase of each kick comes from the p0 rises of the run without kicks, moved by the even steps of the kicks before it, which shift both kicked runs alike.
+- The end of the run without kicks, where the ring has settled longest, gives the node voltages at four instants T/40 apart. For each instant a .noise deck holds all ten ring nodes at those voltages through DC sources and leaves the rails and gate nodes to the operating point. Each stage's two held-node currents are weighted by h at their own phases and summed in a noiseless B source. Because stage k carries p(k) and p(k+5) and lags stage 0 by kT/10, the four instants give 20 points over half a cycle, and the weighted stage noise repeats every half cycle.
 - Each element's density comes from the per-device output of .noise, split into flicker (the `_1overf` generator) and the rest. White noise of an element that drives outp or outn enters through the mean of its weighted density over the cycle. Every other element reaches the outputs through the rails or the leg gates, like vctrl does, and enters through the square of its mean weighted amplitude. Flicker enters the same way. The flicker and gate-path estimate assumes that an element pushes the phase one way wherever it conducts, which holds for the legs and mirrors. The bound, which takes every element like direct white noise, is also computed.
-- nbias reaches the ring from the bias cell through a zero-volt source. Its transfer into each held node (an ac run at 1 kHz), weighted by h and averaged, gives the ring's sensitivity to nbias, and .noise of v(nbias) gives the bias cell's noise. The same is done with vctrl, which checks the method against the fitted K_VCO.
+- nbias reaches the ring from the bias cell through a zero-volt source. Its transfer into each held node (an ac run at 1 kHz), weighted by h and averaged, gives the ring's sensitivity to nbias, and the bias cell's elements in .noise of v(nbias) give its noise. The same is done with vctrl, which checks the method against the fitted K_VCO.
+
+### Element groups
+
+The ring's phase noise is split by where its elements sit, and each group goes through the same weighting.
+
+| Group | Elements | How they enter |
+|---|---|---|
+| stage | every transistor and resistor of the five ring_stage instances | per stage run, white noise of output drivers by its mean weighted density, every other element and all flicker by its mean weighted amplitude, times five stages |
+| control | the elements of ring_control, whose noise reaches every stage through the shared control nodes | from the sum of all stages' weighted currents, by its mean amplitude over the snapshots, once |
+| bias | the bias cell, through nbias | the bias cell's elements in .noise of v(nbias), times the ring's nbias sensitivity |
+
+The groups are disjoint and add in power to the whole ring, which the bench checks to 0.1 dB at 1 MHz before it prints `ring_pn_1mhz_dbc`, `ring_pn_stage_dbc`, `ring_pn_control_dbc` and `ring_pn_bias_dbc`. The rows hold the whole ring at or under -88 dBc/Hz and the control and bias groups each at or under -95 dBc/Hz. The jitter shares carry the same three groups (ring_stage, ring_control, ring_bias), but after the loop's high-pass, so they answer another question than the free-running split.
+
+### Agreement with the fitted K_VCO
+
+The ring's gain to vctrl follows from the same sensitivity and the held nodes' transfers, and the bench prints it over the K_VCO fitted to the tuning curve as `kvco_isf_ratio`. The row model_kvco_isf holds it within 0.9 to 1.1. The gain is linear in h and the noise quadratic, so a sensitivity that reads the gain low by this ratio reads the noise low by its square, and every density of the ring (all three groups and the bound) is divided by the ratio squared. Outside 0.5 to 2 the sensitivity is taken as broken and the bench stops with no estimate.
 
 KLU breaks .noise, so the noise decks set `.option sparse`. A .noise input source needs an `ac` value even when it is only the reference of the input-referred noise, otherwise ngspice aborts the analysis with "ac input not found".
 
@@ -49,7 +67,40 @@ The charge that returns within a reference cycle (cp_returning_charge, ss_return
 
 ## Results
 
-The model bench at each corner (`signoff sim signoff/krasp.toml model --corner CORNER`), on the netlist with the nbias filter. Ring, pump and buffer noise come from schematic ngspice runs through the corner's header and netlist. Every jitter figure is an estimate.
+The model bench at tt (`signoff sim signoff/krasp.toml model --corner tt`, run `build/model_tt_final`) and at ss, on the netlist with junction areas and route estimates. The bench as it stands stops at ss in the ring fit (see the design notes), so the ss column comes from the same bench with the ring fit accepting five edges of band 0 in place of six. Ring, pump and buffer noise come from schematic ngspice runs through the corner's header and netlist. Every phase-noise and jitter figure is a model estimate. ff was not run.
+
+| Figure | tt | ss |
+|---|---|---|
+| free-running ring at 1 MHz (dBc/Hz, row at most -88) | -73.7 | -78.3 |
+| of which stage devices (dBc/Hz) | -87.4 | -88.2 |
+| of which ring_control (dBc/Hz, row at most -95) | -86.6 | -88.2 |
+| of which bias cell through nbias (dBc/Hz, row at most -95) | -74.1 | -79.3 |
+| K_VCO fitted (GHz/V) | 3.161 | 1.153 |
+| K_VCO from the sensitivity (GHz/V) | 3.018 | 1.157 |
+| kvco_isf_ratio (row 0.9 to 1.1) | 0.955 | 1.003 |
+| sensitivity rms, even part rms (rad/fC) | 0.0035, 0.0006 | 0.0037, 0.0003 |
+| kick fit scatter per edge (fs) | 72 | 33 |
+| loop gain / plan typical, sub-sampling (row 0.5 to 1.6) | 1.06 | 0.29 |
+| loop gain / plan typical, fallback (row 0.5 to 1.6) | 1.30 | 0.60 |
+| sub-sampling jitter estimate (ps rms) | 2.49 | 4.54 |
+| fallback jitter estimate (ps rms) | 2.19 | 2.71 |
+| phase margin, sub-sampling and fallback (deg) | 63.6, 63.9 | 57.8, 64.7 |
+| bandwidth, sub-sampling and fallback (MHz) | 10.98, 13.30 | 3.19, 6.02 |
+| ring noise runs (CPU s) | 237 | 295 |
+
+| Share of the variance (%) | tt ss | tt fb | ss ss | ss fb |
+|---|---|---|---|---|
+| ring_stage | 26.0 | 27.6 | 21.4 | 30.8 |
+| ring_control | 28.2 | 29.8 | 19.7 | 27.4 |
+| ring_bias | 41.5 | 35.9 | 57.9 | 39.4 |
+| filter_r1 | 4.0 | 4.1 | 0.9 | 1.2 |
+| gm_pump | 0.2 |  | 0.1 |  |
+| charge_pump |  | 2.5 |  | 1.0 |
+| sampler_ktc, ref_buffer | 0.06 | 0.08 | 0.02 | 0.07 |
+
+The bias cell holds about 91 % of the free-running ring's noise at 1 MHz at tt, but only 36 to 42 % of the jitter, because the nbias filter puts most of it below the loop's bandwidth, where the loop suppresses it. At ss the ring reaches 4.0 GHz only in its top band, where K_VCO is 1.15 GHz/V, so the sub-sampling gain falls to 0.29 of typical and the loop passes more of the bias noise.
+
+The earlier results below come from an earlier netlist and from the model before the group split, which counted ring_control in ring_white and ring_flicker.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -134,3 +185,10 @@ The sensitivity method reads the oscillator's gain 4 to 9% below the fitted K_VC
 - The kick run first warmed the ring for four cycles, and the noise snapshots came from its second cycle. At ss the ring's first four cycles were 247.3, 248.8, 249.2 and 249.6 ps long (the CI run's kick deck), so the snapshots caught the ring before it had settled. With twelve warm-up cycles the ring's white noise at ss read 1.3 dB lower (-83.1 against -81.8 dBc/Hz at 1 MHz) and the sub-sampling jitter 3.25 against 3.61 ps (`signoff sim signoff/krasp.toml model --corner ss`, run `build/work/model_ss`, model estimate). The figures above come from the runs named with them.
 - With kicks 1.5 cycles apart the sensitivity's rms reads about 5% lower and its mean about 10% lower than with kicks 4 cycles apart (tt, probe runs of the schematic ring), because the ring's amplitude has not fully recovered 0.75 cycles after a kick. The closer spacing halves the transient, which is most of the run time.
 - **nbias filter, first try.** 5 kOhm and 10 pF after the output diode (whose own 1/gm adds about 6 kOhm) gave 2.84 ps at tt, 4.41 ps at ss and 2.67 ps at ff in sub-sampling mode: still 10 % over the row at ss, where the loop's bandwidth is lowest (7.5 MHz) and the ring's own white noise alone gives about 3.2 ps. The filter's corner and its settling are tied (settling to 1 % takes about 7 time constants), so a lower corner needs a longer BIAS state. With 20 pF the corner is about 0.7 MHz, the estimate at ss is 3.71 ps, and the bias current settles to 1 % in 2.07 us at ss, so BIAS now lasts 640 cycles and the cold start grew by 1.5 us to about 7.3 us. Raising the sub-sampling gain at ss (0.73 of the plan's typical) would be the other way to gain margin; it was not tried.
+- **Control cell counted with the stages.** The first split put ring_control's elements into ring_white and ring_flicker beside the stage devices, so it could not show the control cell's own line, and its shares were jitter shares after the loop, where the bias cell read 14 to 44 %. The ring's noise now comes back by element group, each through the same weighting, and the groups add to the whole within 0.1 dB or the bench stops. At tt the free-running split gives the bias cell about 91 % of L(1 MHz), which agrees with the design review's .noise run of the bias and control cells alone (E1, about 90 %).
+- **Drift and nonlinearity in the kick fit.** A single kicked run fitted with one period takes the ring's slow creep (its bias settling) for part of the kicks' steps, and one sign of charge keeps the part of each step that is even in the charge. The fit now takes each kicked run's edges less the same edges of a run without kicks, and uses +2 fC and -2 fC at the same instants. At tt the single run read rms 0.0039 rad/fC, mean -0.0011 rad/fC and K_VCO 3.09 GHz/V (0.977 of the fit), and the paired runs read rms 0.0035, mean -0.0003, an even part of 0.0006 rad/fC and 3.02 GHz/V (0.955). Because the noise is divided by the ratio squared, the ring's total at 1 MHz moved by only 0.1 dB.
+- **Warm-up.** With the run without kicks, three warm-up cycles read K_VCO at 0.955 of the fit against 0.962 with twelve at tt (scratch runs of the ring noise part alone), and the scaled ring noise agreed within 0.01 dB in every group. Three cycles cost 17 % less in the three kick runs. The noise snapshots now come from the end of the run without kicks, so they no longer depend on the warm-up.
+- **Recovery after a kick.** At tt the edge differences still move 286 fs rms in the first quarter cycle after a kick, 99 fs at 0.75 to 1 cycle and 50 fs after 1.25 cycles, with opposite signs on rising and falling edges, so the fit's scatter is 72 fs per edge at tt and 33 fs at ss. The rising and falling residuals cancel in each step's mean. A ring whose halves settle within a cycle should bring this down.
+- **Bias group by its own elements.** The bias group takes the bias cell's elements from the per-element output of .noise of v(nbias), not the whole density there, so that a control cell that sits on nbias itself (a gate reservoir, say) is counted once, in the control group.
+- **ss stops in the ring fit.** On the netlist with junction areas, band 0 at ss gives five rising edges in the ring fit's 0.3 ns window, where the fit asks for six, so the model bench at ss stops before any noise figure ("bands00: 5 edges in 5e-10..8e-10"). The ss column above was taken with five accepted. This is not mended here.
+- **Run time.** The ring noise part costs 190 to 240 CPU s at tt and 295 at ss, against 129 for the single kick run, because the three kick runs take most of it. The model bench as a whole took 539 CPU s at tt before the change and 524 and 659 after it (two runs, the spread set by the machine's load, the fit alone moving from 312 to 397), and 676 at ss. Its largest runs besides the kicks are the fit's bias settling (3 µs, about 90 s) and its two detector runs (about 60 s each).
