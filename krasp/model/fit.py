@@ -29,7 +29,7 @@ RING_RAMP = 20e-12
 RING_STEP = "2p"
 KVCO_GUESS = 3e9
 TAP_DIVIDER = 3              # the divider runs from tap 3
-MIN_EDGES = 6                # band 0 at ss gives about seven in a 0.3 ns window
+MIN_EDGES = 5                # band 0 at ss with junction areas gives five in a 0.3 ns window
 
 # SUB-SAMPLING DETECTOR
 SAMPLE_OFFSET_GUESS = 13e-12
