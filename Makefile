@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
 
-.PHONY: setup test pytest loop loop-whole blocks crossings plots clean
+.PHONY: setup test pytest loop loop-whole blocks crossings plots cpu-table clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -47,6 +47,10 @@ RUNS ?= build/signoff/krasp/spec
 
 plots: setup
 	$(PYTHON) -m krasp.plots $(RUNS) doc
+
+# the README's CPU table from the run folders that make test leaves
+cpu-table: setup
+	$(PYTHON) -m krasp.cputable build/signoff/krasp
 
 clean:
 	rm -rf build
