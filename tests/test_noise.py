@@ -382,11 +382,12 @@ def ring_of(level):
     return ring
 
 
-def blocks_of(scale=1.0):
+def blocks_of(scale=1.0, divider=300e-15, pfd=400e-15):
     f = np.geomspace(1e5, 1e9, 13)
     white = np.full(f.size, 1e-24 * scale)
     flicker = 1e-24 * 1e6 / f * scale
-    return noise.BlockNoise(white, flicker, 4 * white, 4 * flicker, f, 50e-15 * scale)
+    return noise.BlockNoise(white, flicker, 4 * white, 4 * flicker, f, 50e-15 * scale,
+                            divider_jitter=divider * scale, pfd_jitter=pfd * scale)
 
 
 def test_ring_dominates_far_out_and_is_cut_in_band():
@@ -525,3 +526,235 @@ def test_sensitivity_gain_is_returned_for_its_row_and_refused_when_broken():
         ring.k_vctrl_isf = gain * params.kvco
         with pytest.raises(noise.NoiseError):
             noise.check_ring(ring, params)
+
+
+# DIVIDER AND PFD FLOP EDGES
+
+def test_edge_jitter_through_a_flat_loop_has_its_known_answer(monkeypatch):
+    # White jitter sampled once a reference cycle, N times larger in VCO radians,
+    # through a flat transfer: sigma_out = sigma_in sqrt(2 (F_HIGH - F_LOW) / F_REF).
+    monkeypatch.setattr(noise.linear, "closed_loop", lambda loop, f: np.ones(np.shape(f)))
+    params = typed()
+    ring = ring_of(1e-30)
+    ring.blocks = blocks_of(divider=1e-12, pfd=0.0)
+    f, parts = noise.source_spectra(params, ring, "fb")
+    expected = 1e-12 * math.sqrt(2 * (noise.F_HIGH - noise.F_LOW) / noise.F_REF)
+    assert noise.integrated_jitter(f, parts["divider"]) == pytest.approx(expected, rel=0.01)
+    assert noise.integrated_jitter(f, parts["pfd_flops"]) == 0.0
+
+
+def test_one_picosecond_at_the_pfd_gives_about_point_four_at_the_output():
+    params = typed()
+    ring = ring_of(1e-30)
+    ring.blocks = blocks_of(divider=1e-12, pfd=2e-12)
+    f, parts = noise.source_spectra(params, ring, "fb")
+    divider = noise.integrated_jitter(f, parts["divider"])
+    assert 0.3e-12 < divider < 0.5e-12
+    assert noise.integrated_jitter(f, parts["pfd_flops"]) == pytest.approx(2 * divider, rel=1e-6)
+    # the same scaling as the reference buffer's 50 fs
+    assert np.allclose(parts["divider"], parts["ref_buffer"] * (1e-12 / 50e-15) ** 2, rtol=1e-9)
+
+
+def test_flop_sources_act_in_fallback_only():
+    params = typed()
+    ring = ring_of(1e-9 * 1e12)
+    _, fallback = noise.jitter(params, ring, "fb")
+    _, subsampling = noise.jitter(params, ring, "ss")
+    assert {"divider", "pfd_flops"} <= set(fallback)
+    assert not {"divider", "pfd_flops"} & set(subsampling)
+    assert fallback["pfd_flops"] > fallback["divider"] > 0
+
+
+@pytest.mark.parametrize("value", [math.nan, -1e-15, None, "300e-15"])
+def test_missing_or_garbled_flop_jitter_fails_in_fallback(value):
+    params = typed()
+    ring = ring_of(1e-9 * 1e12)
+    for name in ("divider_jitter", "pfd_jitter"):
+        blocks = blocks_of()
+        setattr(blocks, name, value)
+        with pytest.raises(noise.NoiseError, match="edge jitter is missing"):
+            noise.jitter(params, ring, "fb", blocks)
+        assert noise.jitter(params, ring, "ss", blocks)[0] > 0
+
+
+EDGE_CELLS = """.subckt inverter a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=2
+Np y a vdd vdd pmos_rvt l=20n nfin=2
+.ends
+.subckt stacked a b y vdd vss
+Nn1 y a middle vss nmos_rvt l=20n nfin=2 ; series pair
+Nn2 middle b vss vss nmos_rvt l=20n nfin=2
+Np y a vdd vdd pmos_rvt l=20n nfin=1
+rload y vss {39k*res_scale}
+.ends
+.subckt PM_kit%Z vss 1 2 3
+r1 1 2 3.5 $w=1e-08
+r2 2 4 12.1
+r3 4 3 6.0
+c1 1 vss 0.01f
+.ends
+.subckt kit VSS VDD A Z
+M0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2 $X=0.071
+M1 VDD N_M1_g N_M1_s VDD pmos_rvt L=2e-08 W=5.4e-08 nfin=2
+M2 Z_inner A VSS VSS nmos_rvt L=2e-08 nfin=2
+x_PM_kit%Z vss Z N_M0_g N_M1_g
++ PM_kit%Z
+r0 A N_M0_s 10
+.ends
+"""
+
+
+def edge_cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EDGE_CELLS)
+    return noise.read_subckts([path])
+
+
+def test_flattened_nets_join_extracted_pieces_and_keep_top_names(tmp_path):
+    subckts = edge_cells(tmp_path)
+    transistors, resistors = noise.flatten(subckts, "kit", "xk", ["0", "vdd", "a", "z"])
+    assert ("xk.m0", "0", "xk.n_m0_g", "xk.n_m0_s") in transistors
+    nets = noise.Nets(transistors, resistors, rails=("vdd", "0"))
+    # z, its gate pieces and the 10 ohm piece of a are one net each, held by their top names
+    assert nets.find("xk.n_m0_g") == nets.find("z") == nets.find("xk.n_m1_g")
+    assert nets.find("xk.x_pm_kit%z.4") == nets.find("z")
+    assert nets.nodes == ["a", "z"]
+    with pytest.raises(noise.NoiseError, match="ports"):
+        noise.flatten(subckts, "kit", "xk", ["0", "vdd", "a"])
+    with pytest.raises(noise.NoiseError, match="no nowhere"):
+        noise.flatten(subckts, "nowhere", "xk", [])
+
+
+def test_drivers_reach_through_a_series_stack(tmp_path):
+    subckts = edge_cells(tmp_path)
+    parts = [noise.flatten(subckts, "inverter", "x1", ["in", "a", "vdd", "0"]),
+             noise.flatten(subckts, "inverter", "x2", ["in", "b", "vdd", "0"]),
+             noise.flatten(subckts, "stacked", "x3", ["a", "b", "out", "vdd", "0"])]
+    nets = noise.Nets([t for part in parts for t in part[0]],
+                      [r for part in parts for r in part[1]], rails=("vdd", "0"), outputs=["out"])
+    assert "x3.middle" not in nets.nodes
+    assert nets.drivers["out"] == ["a", "b"]
+    assert nets.drivers["a"] == ["in"]
+    assert noise.parse_ohms("{39k*res_scale}") is None
+    assert noise.parse_ohms("3.5") == 3.5 and noise.parse_ohms("2k") == 2000.0
+
+
+def chain_wave():
+    """in rises at 20 ps, a falls at 35, b rises at 50 and out at 65, and side, which a
+    drives beside b, falls at 70, after out."""
+    time = np.linspace(0, 100e-12, 1001)
+
+    def edge(at, rising):
+        value = 0.7 / (1 + np.exp(-(time - at) / 2e-12))
+        return value if rising else 0.7 - value
+    return {"time": time, "v(in)": edge(20e-12, True), "v(a)": edge(35e-12, False),
+            "v(b)": edge(50e-12, True), "v(out)": edge(65e-12, True),
+            "v(side)": edge(70e-12, False)}
+
+
+class ChainNets:
+    drivers = {"a": ["in"], "b": ["a"], "out": ["b", "side"], "side": ["a"]}
+    nodes = ["a", "b", "in", "out", "side"]
+
+
+def test_switching_path_follows_causes_only():
+    path = noise.switching_path(ChainNets(), chain_wave(), "in", "out", 0.35)
+    assert [net for net, _ in path] == ["a", "b", "out"]
+    assert [when * 1e12 for _, when in path] == pytest.approx([35, 50, 65], abs=0.01)
+
+
+def test_switching_path_refuses_a_broken_or_missing_chain():
+    wave = chain_wave()
+    broken = ChainNets()
+    broken.drivers = {"a": [], "b": ["a"], "out": ["b"]}
+    with pytest.raises(noise.NoiseError, match="broken"):
+        noise.switching_path(broken, wave, "in", "out", 0.35)
+    del wave["v(out)"]
+    with pytest.raises(noise.NoiseError, match="lacks out"):
+        noise.switching_path(ChainNets(), wave, "in", "out", 0.35)
+    flat = chain_wave()
+    flat["v(out)"] = np.zeros_like(flat["time"])
+    with pytest.raises(noise.NoiseError, match="did not rise"):
+        noise.switching_path(ChainNets(), flat, "in", "out", 0.35)
+
+
+def test_edge_points_hold_every_net_and_time_the_swing():
+    points = noise.edge_points(ChainNets(), chain_wave(), "in", "out", 0.35)
+    assert [point.net for point in points] == ["a", "b", "out"]
+    # a logistic edge of 2 ps goes from 10 % to 50 % in 2 ln 9 ps
+    for point in points:
+        assert point.duration == pytest.approx(noise.HOLD_SHARE * 2e-12 * math.log(9), rel=0.01)
+        assert point.slope == pytest.approx(0.7 / 4 / 2e-12, rel=0.01)
+        assert len(point.levels) == len(ChainNets.nodes)
+    assert points[1].levels[ChainNets.nodes.index("b")] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_edge_jitter_adds_the_stages_in_power():
+    f = np.geomspace(1e5, 1e9, 9)
+    points = [noise.EdgePoint("a", 1e-11, 3e10, 10e-12, []),
+              noise.EdgePoint("b", 2e-11, 3e10, 40e-12, [])]
+    spectra = [(f, {"onoise_spectrum": np.full(f.size, 1e-24)}),
+               (f, {"onoise_spectrum": 1e-24 * (1 + 1e6 / f)})]
+    jitter, stages = noise.edge_jitter(spectra, [20e-6, -40e-6], points)
+    first = math.sqrt(1e-24 / 2 * 10e-12) / 20e-6
+    second = math.sqrt(1e-24 * (1 + 1e-3) / 2 * 40e-12) / 40e-6
+    assert stages[0][3] == pytest.approx(first, rel=1e-9)
+    assert stages[1][3] == pytest.approx(second, rel=1e-9)
+    assert jitter == pytest.approx(math.hypot(first, second), rel=1e-9)
+    with pytest.raises(noise.NoiseError, match="current"):
+        noise.edge_jitter(spectra, [20e-6, 0.0], points)
+    with pytest.raises(noise.NoiseError, match="current"):
+        noise.edge_jitter(spectra, [20e-6, math.nan], points)
+    with pytest.raises(noise.NoiseError, match="match"):
+        noise.edge_jitter(spectra[:1], [20e-6, 40e-6], points)
+    points[1].duration = 0.0
+    with pytest.raises(noise.NoiseError, match="switching time"):
+        noise.edge_jitter(spectra, [20e-6, 40e-6], points)
+
+
+def test_edge_run_length_follows_the_fitted_divider_delay():
+    params = typed()
+    params.div_delay = 120e-12
+    assert noise.edge_stop(params) == pytest.approx(noise.EDGE_AT + noise.EDGE_RUN_DELAYS * 120e-12)
+    params.div_delay = math.nan
+    with pytest.raises(noise.NoiseError, match="divider delay"):
+        noise.edge_stop(params)
+
+
+def noise_corner(folder, netlist):
+    return noise.spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, folder / "header.spice", netlist,
+                              folder)
+
+
+def test_project_edge_nets_hold_the_paths(tmp_path):
+    # the project's cells with a stand-in for the kit flop, whose own netlist is not here
+    flop = (".subckt DFFASRHQNx1_ASAP7_75t_R VSS VDD CLK D RESETN SETN QN\n"
+            "Nclkn clkb CLK VSS VSS nmos_rvt l=20n nfin=2\n"
+            "Nclkp clkb CLK VDD VDD pmos_rvt l=20n nfin=2\n"
+            "Nqn QN clkb VSS VSS nmos_rvt l=20n nfin=2\n"
+            "Nqp QN RESETN VDD VDD pmos_rvt l=20n nfin=2\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((noise.spice.CIRCUITS / f"{name}.sp").read_text()
+                                 for name in ("tap_buffer", "tspc_tff", "pfd")) + "\n" + flop)
+    nets = noise.edge_nets(netlist)
+    assert {"clock", "in", "div", "ref", "up", "dn", "xdiv.x3.store"} <= set(nets.nodes)
+    assert not set(noise.EDGE_RAILS) & set(nets.nodes)
+    assert nets.drivers["div"] == ["xdiv.x3.store"]
+    assert "xpfd.qnu" in nets.drivers["up"] and "xpfd.xflop_up.clkb" in nets.drivers["xpfd.qnu"]
+    deck = noise.edge_transient_deck(noise_corner(tmp_path, netlist), typed(), nets)
+    assert ".ic v(xpfd.rstn)=0" in deck and "v(xdiv.x3.store)" in deck
+    assert "xdiv in div vdd 0 divider" in deck
+
+
+def test_fitted_set_is_logged_one_line_a_field():
+    from dataclasses import fields
+
+    from krasp.benches.model import parameter_lines
+    params = typed()
+    lines = parameter_lines(params)
+    assert len(lines) == len(fields(params))
+    assert all(" = " not in line and "\n" not in line for line in lines)
+    by_name = {line.split(":")[0].split()[-1]: line for line in lines}
+    assert set(by_name) == {item.name for item in fields(params)}
+    assert by_name["kvco"].endswith(f"kvco: {params.kvco:.6g}")
+    assert by_name["dead_zone"].count(",") == len(params.dead_zone) - 1

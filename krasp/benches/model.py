@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from dataclasses import fields
 
 import numpy as np
 
@@ -13,7 +14,7 @@ FIGURES = ["pm_ss_deg", "pm_fb_deg", "bw_ss_mhz", "bw_fb_mhz", "jitter_ss_ps", "
            "gain_ratio_ss", "gain_ratio_fb", "spur_fb_dbc", "spur_ss_model_dbc",
            "handover_margin_ps", "cold_start_us", "cold_start_failed_starts", "ring_pn_1mhz_dbc",
            "ring_pn_stage_dbc", "ring_pn_control_dbc", "ring_pn_bias_dbc", "kvco_isf_ratio",
-           "model_cpu_s"]
+           "divider_jitter_fs", "pfd_jitter_fs", "model_cpu_s"]
 
 
 def log(message):
@@ -30,6 +31,26 @@ def cpu():
     return times.user + times.system + times.children_user + times.children_system
 
 
+def value_text(value):
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    if isinstance(value, list):
+        return "[" + ", ".join(value_text(entry) for entry in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key}: {value_text(entry)}"
+                               for key, entry in sorted(value.items())) + "}"
+    return str(value)
+
+
+def parameter_lines(params):
+    """The fitted set, one line a field, so that a bench log alone shows what the model ran on.
+
+    The lines hold no " = ", which would read as a figure.
+    """
+    return [f"fitted {params.corner} {item.name}: {value_text(getattr(params, item.name))}"
+            for item in fields(params)]
+
+
 def share_figures(mode, shares):
     return {f"share_{mode}_{name}_pct": share * 100 for name, share in shares.items()}
 
@@ -39,6 +60,8 @@ def run(corner, wire_scale=1.0):
     params = fit.fit_corner(corner, wire_scale=wire_scale, log=log)
     params_path = corner.rundir / "params.json"
     params.to_json(params_path)
+    for line in parameter_lines(params):
+        log(line)
     figures = {f"fit_{name}": value for name, value in fit.block_figures(params).items()}
 
     # LINEAR LOOP
@@ -47,6 +70,8 @@ def run(corner, wire_scale=1.0):
     # NOISE
     ring = noise.ring_noise(corner, params, wire_scale=wire_scale, log=log)
     blocks = noise.block_noise(corner, params, wire_scale=wire_scale, log=log)
+    figures["divider_jitter_fs"] = blocks.divider_jitter * 1e15
+    figures["pfd_jitter_fs"] = blocks.pfd_jitter * 1e15
     curves = {}
     for mode in ("ss", "fb"):
         total, shares = noise.jitter(params, ring, mode, blocks, log=log)

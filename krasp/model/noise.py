@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from krasp import spice
+from krasp.divmeas import RATIO, divider_ic
 from krasp.measure import MeasurementError, crossings
 from krasp.mismatch import read_subckts
 from krasp.model import linear
-from krasp.model.params import F_OUT, F_REF, T_REF
+from krasp.model.params import F_OUT, F_REF, GUARD_CODE, T_REF
 from krasp.spice import SimulationError, preamble, wrdata_lines
 
 BOLTZMANN = 1.380649e-23
@@ -823,6 +824,341 @@ def ref_noise_deck(corner, snapshots, wire_scale=1.0):
     return "\n".join(lines)
 
 
+# DIVIDER AND PFD FLOP EDGES
+
+EDGE_AT = 50e-12              # s, tap and reference source edges, after rstn has settled
+# dn follows the tap edge by about 2.4 fitted divider delays at tt, since div
+# drives its route and the flop's clock pin
+EDGE_RUN_DELAYS = 3.5
+EDGE_STEP = 1e-12
+CLOCK_EDGE = 25e-12           # s, 10 to 90 % at the tap buffer's source, as on the divider bench
+CLOCK_SOURCE_OHMS = 1000
+PARASITIC_OHMS = 1e3          # kit cell resistors below this join the pieces of one net
+EDGE_INSTANCES = {"xtap": ("tap_buffer", ["clock", "in", "vdd", "0"]),
+                  "xdiv": ("divider", ["in", "div", "vdd", "0"]),
+                  "xpfd": ("pfd", ["ref", "div", "dz0", "dz1", "dz2", "dz3", "dz_en", "up", "dn",
+                                   "up_dz", "dn_dz", "vdd", "0"])}
+EDGE_RAILS = ("vdd", "0", "dz0", "dz1", "dz2", "dz3", "dz_en")
+# source: (start net, target net); the start's own jitter belongs to the block before
+EDGE_PATHS = {"divider": ("clock", "div"), "pfd_up": ("ref", "up"), "pfd_dn": ("div", "dn")}
+
+
+def parse_ohms(text):
+    """Value of a plain numeric resistor, or None for an expression such as {39k*res_scale}."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(k|meg|m)?", text.lower())
+    if not match:
+        return None
+    scale = {None: 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def flatten(subckts, cell, path, connections):
+    """Transistors (name, drain, gate, source) and resistors (a, b, ohms) of one instance,
+    with node names as ngspice flattens them."""
+    cell = cell.lower()
+    if cell not in subckts:
+        raise NoiseError(f"the netlist holds no {cell}")
+    ports, body = subckts[cell]
+    if len(ports) != len(connections):
+        raise NoiseError(f"{path}: {cell} has {len(ports)} ports, not {len(connections)}")
+    names = dict(zip((port.lower() for port in ports), connections))
+
+    def node(local):
+        local = local.lower()
+        if local in names:
+            return names[local]
+        return "0" if local in ("0", "gnd") else f"{path}.{local}"
+
+    transistors, resistors = [], []
+    for line in body:
+        words = line.split(";")[0].split(" $")[0].split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].lower()
+        name = f"{path}.{words[0].lower()}"
+        if kind in "nm":
+            if len(words) < 5:
+                raise NoiseError(f"{cell}: garbled transistor line {line!r}")
+            transistors.append((name, node(words[1]), node(words[2]), node(words[3])))
+        elif kind == "r":
+            resistors.append((node(words[1]), node(words[2]), parse_ohms(words[3])))
+        elif kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            more_transistors, more_resistors = flatten(subckts, plain[-1], name,
+                                                       [node(word) for word in plain[:-1]])
+            transistors += more_transistors
+            resistors += more_resistors
+    return transistors, resistors
+
+
+class Nets:
+    """Nets of flattened instances, the pieces of an extracted net joined, with the held
+    node of every net that reaches a gate and the gates of the devices that drive it."""
+
+    def __init__(self, transistors, resistors, rails=(), outputs=()):
+        self.parent = {}
+        for a, b, ohms in resistors:
+            if ohms is not None and ohms < PARASITIC_OHMS:
+                self.parent[self.find(a)] = self.find(b)
+        members = {}
+        nodes = [node for device in transistors for node in device[1:]]
+        nodes += [node for a, b, _ in resistors for node in (a, b)]
+        for node in nodes + list(outputs):
+            members.setdefault(self.find(node), set()).add(node)
+        rails = {self.find(rail) for rail in rails}
+        reached = {self.find(gate) for _, _, gate, _ in transistors}
+        reached |= {self.find(node) for node in outputs}
+        # a net is held at its shortest name, so that top-level nets keep theirs
+        self.held = {root: min(members[root], key=lambda item: (item.count("."), item))
+                     for root in reached if root not in rails}
+        channels = {}
+        for _, drain, gate, source in transistors:
+            for one, other in ((drain, source), (source, drain)):
+                channels.setdefault(self.find(one), []).append((self.find(other), self.find(gate)))
+        self.drivers = {}
+        for root in self.held:
+            found, seen, queue = set(), {root}, [root]
+            # through series devices, whose middle nets reach no gate
+            while queue:
+                for other, gate in channels.get(queue.pop(), []):
+                    if gate in self.held:
+                        found.add(self.held[gate])
+                    if other not in seen and other not in self.held and other not in rails:
+                        seen.add(other)
+                        queue.append(other)
+            self.drivers[self.held[root]] = sorted(found)
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    @property
+    def nodes(self):
+        return sorted(self.held.values())
+
+
+def edge_nets(netlist):
+    subckts = read_subckts([netlist, spice.CIRCUITS / "divider.sp"])
+    transistors, resistors = [], []
+    for instance, (cell, connections) in EDGE_INSTANCES.items():
+        more_transistors, more_resistors = flatten(subckts, cell, instance, connections)
+        transistors += more_transistors
+        resistors += more_resistors
+    outputs = [target for _, target in EDGE_PATHS.values()]
+    return Nets(transistors, resistors, EDGE_RAILS, outputs)
+
+
+def edge_lines(corner, params, wire_scale, loads=True):
+    """The divider from a tap buffer and the PFD in fallback, on the charge pump."""
+    vdd = corner.vdd
+    sharp = 2 * math.atanh(0.8) / CLOCK_EDGE
+    ramp = f"{vdd:g}*(1+tanh({sharp:.6e}*(time-{EDGE_AT:.4e})))/2"
+    lines = [preamble(corner, wire_scale=wire_scale, includes=["divider.sp"]),
+             # the TSPC and kit flops leave nodes floating, as on the divider and pfd benches
+             ".option rshunt=1e10",
+             f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", f"vcpen cp_en 0 {vdd:g}",
+             "",
+             "* DIVIDER FROM TAP 3",
+             f"bclock clock_source 0 v={{{ramp}}}",
+             f"rclock clock_source clock {CLOCK_SOURCE_OHMS}",
+             "xtap clock in vdd 0 tap_buffer",
+             "xdiv in div vdd 0 divider",
+             "cdiv div 0 {route_div*cap_scale*wire_scale}",
+             "",
+             "* REFERENCE BUFFER",
+             f"bref ref_source 0 v={{{ramp}}}",
+             f"rref ref_source ref_in {REF_SOURCE_OHMS}",
+             "xref ref_in ref refb vdd 0 ref_buffer",
+             "cref ref 0 {route_ref*cap_scale*wire_scale}"]
+    if loads:
+        lines += [f"vmid mid 0 {vdd / 2:g}",
+                  "xsampler ref refb mid mid hold_p hold_n vdd 0 sampler",
+                  "xpulse ref pulse vdd 0 pulse_gen"]
+    lines += ["",
+              "* PFD IN FALLBACK WITH THE GUARD CODE",
+              *[f"vdz{bit} dz{bit} 0 {vdd if (GUARD_CODE >> bit) & 1 else 0:g}"
+                for bit in range(4)],
+              "vdzen dz_en 0 0",
+              "xpfd ref div dz0 dz1 dz2 dz3 dz_en up dn up_dz dn_dz vdd 0 pfd",
+              "",
+              "* CHARGE PUMP AND EVENT FLOP LOADS",
+              "xbias en 0 nbias pbias vdd 0 bias",
+              "xcp up dn cp_en vctrl nbias vdd 0 charge_pump",
+              f"vctrl vctrl 0 {params.vctrl_lock:.6f}"]
+    for name in ("up_dz", "dn_dz"):
+        lines += [f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 "
+                  "adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08",
+                  f"Nl{name}p l{name} {name} vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 "
+                  "adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08",
+                  f"cw_l{name} l{name} 0 {{0.15f*cap_scale*wire_scale}}"]
+    return lines
+
+
+def edge_stop(params):
+    if not (math.isfinite(params.div_delay) and params.div_delay > 0):
+        raise NoiseError(f"the fitted divider delay {params.div_delay:g} s is unusable")
+    return EDGE_AT + EDGE_RUN_DELAYS * params.div_delay
+
+
+def edge_transient_deck(corner, params, nets, wire_scale=1.0):
+    lines = ["* divider and PFD flop edges", *edge_lines(corner, params, wire_scale),
+             "",
+             "* START STATE",
+             # div rises on the first input edge, and both flops start cleared
+             *divider_ic("xdiv", RATIO - 1, corner.vdd),
+             ".ic v(xpfd.rstn)=0",
+             ".option method=trap",
+             ".control", f"tran {EDGE_STEP:.3e} {edge_stop(params):.4e} 0 {EDGE_STEP:.3e}",
+             *wrdata_lines("wave.txt", [f"v({node})" for node in nets.nodes]), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+@dataclass
+class EdgePoint:
+    net: str
+    time: float                   # s, mid-swing crossing
+    slope: float                  # V/s
+    duration: float               # s, over which the node's noise acts
+    levels: list                  # V of every held net, in the order of Nets.nodes
+
+
+def switching_path(nets, wave, start, target, level):
+    """Held nets whose crossings lead from start to target's first rise after it.
+
+    Each net of the path is reached back from the target through the gates of
+    the devices that drive it, and must cross before the net it drives, so a
+    net that only follows the edge (a dead-zone line on qnu, say) stays out.
+    """
+    time = wave["time"]
+    missing = [net for net in (start, target) if f"v({net})" not in wave]
+    if missing:
+        raise NoiseError(f"the edge run lacks {', '.join(missing)}")
+    begins = crossings(time, wave[f"v({start})"], level, "both")
+    if begins.size == 0:
+        raise NoiseError(f"{start} never switched in the edge run")
+    begin = begins[0]
+    ends = crossings(time, wave[f"v({target})"], level, "rise")
+    ends = ends[ends > begin]
+    if ends.size == 0:
+        raise NoiseError(f"{target} did not rise after {start}")
+    path = {target: ends[0]}
+    queue = [target]
+    while queue:
+        net = queue.pop()
+        for gate in nets.drivers.get(net, []):
+            if gate == start or gate in path:
+                continue
+            times = crossings(time, wave[f"v({gate})"], level, "both")
+            times = times[(times > begin) & (times < path[net])]
+            if times.size:
+                path[gate] = times[-1]
+                queue.append(gate)
+    if not any(start in nets.drivers.get(net, []) for net in path):
+        raise NoiseError(f"the path from {start} to {target} is broken")
+    return sorted(path.items(), key=lambda item: item[1])
+
+
+def edge_points(nets, wave, start, target, level):
+    time = wave["time"]
+    points = []
+    for net, when in switching_path(nets, wave, start, target, level):
+        value = wave[f"v({net})"]
+        slope = float(np.interp(when, time[1:], np.diff(value) / np.diff(time)))
+        rising = slope > 0
+        low, high = value.min(), value.max()
+        tenth = crossings(time, value, low + (0.1 if rising else 0.9) * (high - low),
+                          "rise" if rising else "fall")
+        tenth = tenth[tenth < when]
+        if tenth.size == 0:
+            raise NoiseError(f"{net} has no start of its swing before {when:g} s")
+        levels = [float(np.interp(when, time, wave[f"v({node})"])) for node in nets.nodes]
+        points.append(EdgePoint(net, when, abs(slope), HOLD_SHARE * (when - tenth[-1]), levels))
+    return points
+
+
+def edge_noise_deck(corner, nets, points, wire_scale=1.0):
+    """Every net that reaches a gate held at its level at each switching instant.
+
+    Nets inside a series stack reach no gate and find their own level, so a
+    stacked device's noise still reaches the switching node. The sources, the
+    reference buffer and the loads hang on held nets only, so they are left out.
+    With the header's 1e12 shunt the operating point at ff and -40 C hung in
+    source stepping, so the 1e10 shunt of the transient stays. It sends most
+    instants into gmin stepping, and the header's 1000 Newton steps before it
+    cost about a second each, so the simulator's default of 100 is used here.
+    """
+    vdd = corner.vdd
+    nodes = nets.nodes
+    lines = ["* divider and PFD flop noise at their switching points",
+             preamble(corner, wire_scale=wire_scale, includes=["divider.sp"]),
+             f"vdd vdd 0 {vdd:g}",
+             *[f"vdz{bit} dz{bit} 0 {vdd if (GUARD_CODE >> bit) & 1 else 0:g}"
+               for bit in range(4)],
+             "vdzen dz_en 0 0",
+             *[f"{instance} {' '.join(connections)} {cell}"
+               for instance, (cell, connections) in EDGE_INSTANCES.items()],
+             "",
+             "* HELD NETS"]
+    lines += [f"vh{index} {node} 0 dc {points[0].levels[index]:.6f} ac 0"
+              for index, node in enumerate(nodes)]
+    lines += [f"bs{number} s{number} 0 v=i(vh{nodes.index(point.net)})"
+              for number, point in enumerate(points)]
+    lines += [".option sparse rshunt=1e10 itl1=100", ".control", "set wr_vecnames",
+              "set wr_singlescale"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1"
+    for number, point in enumerate(points):
+        lines += [f"alter vh{index} dc={level:.6f}" for index, level in enumerate(point.levels)]
+        lines += [f"noise v(s{number}) vh0 {sweep}", "setplot noise1",
+                  f"wrdata edge_noise_{number}.txt onoise_spectrum", "destroy all",
+                  "op", f"let current_{number} = i(vh{nodes.index(point.net)})",
+                  f"print current_{number}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def edge_jitter(spectra, currents, points):
+    """White jitter per edge (s rms) and its stages (net, slope V/s, current A, jitter s).
+
+    Each switching net's time error is its white noise charge over the time
+    that the noise acts, divided by the current that charges it,
+    sqrt(S/2 * tau) / I, as for the reference buffer, and the stages add in power.
+    """
+    if not points or len(spectra) != len(points) or len(currents) != len(points):
+        raise NoiseError("the edge noise runs and the switching points do not match")
+    variance, stages = 0.0, []
+    for (_, columns), current, point in zip(spectra, currents, points):
+        if not (math.isfinite(current) and current != 0):
+            raise NoiseError(f"{point.net} carries no current at its switching point")
+        if not (math.isfinite(point.duration) and point.duration > 0):
+            raise NoiseError(f"{point.net} has no usable switching time")
+        white = columns["onoise_spectrum"][-1]
+        jitter = math.sqrt(white / 2 * point.duration) / abs(current)
+        variance += jitter ** 2
+        stages.append((point.net, point.slope, abs(current), jitter))
+    return math.sqrt(variance), stages
+
+
+def all_edge_points(nets, wave, level):
+    return {name: edge_points(nets, wave, start, target, level)
+            for name, (start, target) in EDGE_PATHS.items()}
+
+
+def edge_results(points, noise):
+    """Jitter and stages of every path from the noise run of all their points in order."""
+    out, first = {}, 0
+    for name in EDGE_PATHS:
+        count = len(points[name])
+        numbers = range(first, first + count)
+        spectra = [read_spectra(noise.folder / f"edge_noise_{number}.txt") for number in numbers]
+        currents = [noise.values[f"current_{number}"] for number in numbers]
+        out[name] = edge_jitter(spectra, currents, points[name])
+        first += count
+    return out
+
+
 @dataclass
 class BlockNoise:
     gm_white: np.ndarray          # A^2/Hz single-sided, gm_pump output while pulsing
@@ -833,6 +1169,9 @@ class BlockNoise:
     ref_jitter: float             # s rms added by the reference buffer per edge
     ref_stages: list = field(default_factory=list)   # (node, slope V/s, current A, jitter s)
     cpu_seconds: float = math.nan
+    divider_jitter: float = math.nan   # s rms per div rise, tap 3 buffer and divider
+    pfd_jitter: float = math.nan       # s rms, both flops' clock to up and dn in power
+    edge_stages: dict = field(default_factory=dict)  # path: stages as in ref_stages
 
 
 def block_noise(corner, params, wire_scale=1.0, log=log_nothing):
@@ -840,10 +1179,12 @@ def block_noise(corner, params, wire_scale=1.0, log=log_nothing):
     devices = {name: subckt_devices(corner.netlist, name)
                for name in ("bias", "gm_pump", "charge_pump")}
     devices = {"bias": devices["bias"], "xgm": devices["gm_pump"], "xcp": devices["charge_pump"]}
-    pump, edge = spice.run_many(corner, [
+    nets = edge_nets(corner.netlist)
+    pump, edge, flops = spice.run_many(corner, [
         ("pump_noise", pump_deck(corner, params, devices, wire_scale),
          ["current_gm", "current_cp"]),
-        ("ref_edge", ref_transient_deck(corner, wire_scale), [])])
+        ("ref_edge", ref_transient_deck(corner, wire_scale), []),
+        ("edge_transient", edge_transient_deck(corner, params, nets, wire_scale), [])])
     f, gm = read_spectra(pump.folder / "gm_noise.txt")
     f_cp, cp = read_spectra(pump.folder / "cp_noise.txt")
     gm_white, gm_flicker = split_spectrum(gm)
@@ -866,8 +1207,13 @@ def block_noise(corner, params, wire_scale=1.0, log=log_nothing):
         snapshots.append((node, levels))
         slope = abs(np.interp(when, wave["time"][1:], np.diff(value) / np.diff(wave["time"])))
         stages.append([node, slope, math.nan, HOLD_SHARE * (when - tenth[0])])
-    noise = spice.run(corner, "ref_noise", ref_noise_deck(corner, snapshots, wire_scale),
-                      expect=[f"current_{k}" for k in range(len(snapshots))])
+    points = all_edge_points(nets, flops.wave(), corner.vdd / 2)
+    flat = [point for name in EDGE_PATHS for point in points[name]]
+    noise, edge_noise = spice.run_many(corner, [
+        ("ref_noise", ref_noise_deck(corner, snapshots, wire_scale),
+         [f"current_{k}" for k in range(len(snapshots))]),
+        ("edge_noise", edge_noise_deck(corner, nets, flat, wire_scale),
+         [f"current_{number}" for number in range(len(flat))])])
     total = 0.0
     ref_stages = []
     for snapshot, stage in enumerate(stages):
@@ -878,11 +1224,21 @@ def block_noise(corner, params, wire_scale=1.0, log=log_nothing):
         jitter = math.sqrt(white / 2 * duration) / current
         total += jitter ** 2
         ref_stages.append((node, slope, current, jitter))
+    paths = edge_results(points, edge_noise)
     blocks = BlockNoise(gm_white, gm_flicker, cp_white, cp_flicker, f, math.sqrt(total),
-                        ref_stages, children_cpu() - started)
+                        ref_stages, children_cpu() - started,
+                        divider_jitter=paths["divider"][0],
+                        pfd_jitter=math.hypot(paths["pfd_up"][0], paths["pfd_dn"][0]),
+                        edge_stages={name: stages for name, (_, stages) in paths.items()})
     log(f"gm_pump {math.sqrt(gm_white[-1]) * 1e12:.2f} pA/rtHz white; charge pump "
         f"{math.sqrt(cp_white[-1]) * 1e12:.2f} pA/rtHz white; reference buffer "
         f"{blocks.ref_jitter * 1e15:.1f} fs per edge; {blocks.cpu_seconds:.0f} CPU s")
+    for name, (start, target) in EDGE_PATHS.items():
+        jitter, stages = paths[name]
+        parts = ", ".join(f"{net} {value * 1e15:.1f}" for net, _, _, value in stages)
+        log(f"{name} edge {start} to {target}: {jitter * 1e15:.1f} fs per edge; by net (fs) {parts}")
+    log(f"divider {blocks.divider_jitter * 1e15:.1f} fs and PFD flops "
+        f"{blocks.pfd_jitter * 1e15:.1f} fs per edge at the PFD input (fallback sources)")
     return blocks
 
 
@@ -946,8 +1302,25 @@ def source_spectra(params, ring, mode, blocks=None, f=None):
         white = log_interpolate(f, blocks.f, blocks.cp_white)
         flicker = log_interpolate(f, blocks.f, np.maximum(blocks.cp_flicker, 1e-300))
         out["charge_pump"] = (duty * white + duty ** 2 * flicker) / loop.kd ** 2 * closed
-    out["ref_buffer"] = 2 * (blocks.ref_jitter / vco_radian) ** 2 / F_REF * closed
+        # The PFD is silent in lock in sub-sampling mode, so these act in fallback only.
+        for name, value in (("divider", blocks.divider_jitter), ("pfd_flops", blocks.pfd_jitter)):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise NoiseError(f"the {name} edge jitter is missing ({value!r})")
+            out[name] = edge_density(value, closed)
+    out["ref_buffer"] = edge_density(blocks.ref_jitter, closed)
     return f, out
+
+
+def edge_density(jitter, closed):
+    """Output phase density (rad^2/Hz in VCO radians) of white jitter (s rms) on each edge at
+    the PFD input, sampled once a reference cycle.
+
+    An edge time is a phase of 2 pi F_REF per second in reference radians, and
+    the loop passes it N times larger in band, 2 pi F_OUT per second in VCO
+    radians, which closed (|L/(1+L)|^2 in VCO radians) holds.
+    """
+    vco_radian = 1 / (2 * np.pi * F_OUT)
+    return 2 * (jitter / vco_radian) ** 2 / F_REF * closed
 
 
 def integrated_jitter(f, s_phi, f_carrier=F_OUT, low=F_LOW, high=F_HIGH):

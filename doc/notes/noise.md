@@ -56,10 +56,43 @@ KLU breaks .noise, so the noise decks set `.option sparse`. A .noise input sourc
 | gm_pump | .noise of the pump's output current while pulse and ss_en are high, held inputs at 0.25 V, output at vctrl_lock. White noise times the duty pulse_width/T_ref, flicker times its square, over K_d² | L/(1+L) |
 | charge pump and PFD (fallback) | .noise of the pump with up and dn both on, output at vctrl_lock, active for reset_delay each cycle, over (I_cp/2πN)². The N² of the fallback sits in this denominator | L/(1+L) |
 | reference buffer | white jitter per edge, see below | L/(1+L) |
+| divider and its tap buffer (fallback) | white jitter per div rise, see below | L/(1+L) |
+| PFD flops (fallback) | white jitter of ref to up and div to dn, added in power | L/(1+L) |
 
 The reference buffer's jitter is taken stage by stage on the sampling edge. A transient of the buffer driven through 100 Ω with a 20 ps edge, loaded by the sampler and the pulse generator, gives each switching node's mid-swing instant. There every buffer node is held at its transient voltage, and .noise gives the white current density S into the switching node while the operating point gives the current I that charges it. The node's time error is √(S/2 · τ)/I, with τ 1.25 times its time from 10% to 50% of the swing, and the stages add in power. The PFD's clock pin is left off this transient, because its two kit flops took 80 s of a 1 ns run against 2 s without them.
 
-The external reference is ideal in these figures. The divider's own jitter in fallback is not included.
+The external reference is ideal in these figures.
+
+### Divider and PFD flops
+
+In fallback the divider and the PFD's kit flops add their own jitter to the edges that the PFD compares. An edge time error x at the PFD input is a phase of 2π F_ref x in reference radians, which the loop passes N times larger in band, so white jitter of x rms on every edge enters exactly like the reference buffer's, as 2 (2π F_out x)² / F_ref in VCO radians through L/(1+L). A white jitter of 1 ps at the PFD input gives about 0.4 ps at the output with the typical loop. The sub-sampling mode leaves both out, because the PFD is silent in lock there.
+
+Both come from one short transient and one .noise deck, the same method as the reference buffer.
+
+- The transient holds tap 3's buffer driven through 1 kΩ with a 25 ps edge, the divider started in state 15 so that div rises on the first input edge, div's route estimate, and the PFD in fallback (dz_en low, guard code) on the charge pump, with ref from the reference buffer and its sampler and pulse generator loads. `.ic` holds the PFD's rstn low during the operating point, so both flops start cleared. The run lasts 3.5 fitted divider delays after the edges (dn follows the tap edge by about 2.4 of them), with a 1 ps step, which moved the result by under 1.5 % against 0.5 ps.
+- The netlists of the tap buffer, the divider and the PFD are flattened, the kit flop's included. The pieces of each extracted net (joined by resistors under 1 kΩ) count as one net. Every net that reaches a transistor gate is held in the noise deck, and the nets inside series stacks are left to find their own level, so that a stacked device's noise still reaches the switching node.
+- The switching path is found from the run. Starting at the target (div, up or dn), each net is traced back through the gates of the devices that drive it, and a gate net joins the path when it crossed mid-swing after the start and before the net it drives. A net that only follows the edge, such as the dead-zone line on qnu, stays out. The divider's path runs from the tap input (the ring's p3, whose noise the ring already holds) through the tap buffer, each stage's store node and output, to div. The flops' paths run from ref and from div, whose own jitter belongs to the reference buffer and the divider, through the flop's clock nets, its slave node and QN to up and dn.
+- At each path net's mid-swing instant all held nets take their transient levels, and .noise gives the white current density S into the switching net while the operating point gives the current I that charges it. As for the buffer, the net's time error is √(S/2 · τ)/I with τ 1.25 times its time from 10 % to 50 % of the swing, and the nets of a path add in power. The PFD's figure is the up and dn paths added in power, because the charge of a fallback cycle is the difference of the two pulses and the common reset cancels.
+
+The bench prints `divider_jitter_fs` and `pfd_jitter_fs` per edge, and the fallback shares `share_fb_divider_pct` and `share_fb_pfd_flops_pct`. Flicker is left out, as for the buffer. In scratch runs of these decks at tt the flicker part of the edge time at 100 kHz was a quarter of the white density or less and fell as 1/f, which is under 1 % of the white variance through the loop.
+
+Model bench at tt (`signoff sim signoff/krasp.toml model --corner tt`, run `build/model_tt`), schematic ngspice runs of the corner's header and netlist, every figure an estimate:
+
+| Figure | tt |
+|---|---|
+| divider and tap 3 buffer per div rise (fs rms) | 631 |
+| of which the four store nodes (fs each) | 255 to 293 |
+| of which div itself (fs) | 194 |
+| PFD flops, ref to up and div to dn in power (fs rms) | 633 (428 and 467) |
+| of which each flop's slave node (fs) | 340 and 344 |
+| fallback jitter without these two sources (ps rms) | 1.757 |
+| fallback jitter with them (ps rms, row at most 6) | 1.787 |
+| share of the fallback variance, divider and PFD flops (%) | 1.67 and 1.68 |
+| pump, buffer, divider and flop noise runs (CPU s) | 24 |
+
+The two sources add 0.23 ps each at the output, 0.37 times their input jitter, close to the design review's estimate of about 0.4 (E13). div rises slowly (6.9 V/ns at mid-swing), because the last toggle flop's 2-fin output drives div's route estimate and the dn flop's clock pin, and the slow edge also slows the dn flop's clock nets (210 fs against 114 fs on the up side, which ref's 8-fin driver feeds). In the same run div crossed 179 ps after the divider's input, against 128 ps on the fit's divider deck, which loads div with a 2-fin inverter only. Scratch runs of the same decks with the typed tt set at ss and ff gave 987 and 462 fs for the divider and 1141 and 373 fs for the flops (not the bench's fitted sets, so they are not in the table).
+
+Note that the noise deck keeps the transient's 1e10 shunt, because with the header's 1e12 alone the held operating point at ff and -40 °C hung in source stepping, and it uses the simulator's default of 100 Newton steps before gmin stepping, since the header's 1000 cost about a second at every held instant that needs it.
 
 ## Spur
 
