@@ -31,6 +31,13 @@ ROUTES = {
 }
 
 
+def junctions(nfin):
+    """Junction areas and perimeters of a transistor by the schematic rule."""
+    area = nfin * 27e-9 * 27e-9
+    perimeter = nfin * 27e-9 + 54e-9
+    return f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -80,3 +80,31 @@ def test_rule_line_passes():
 def test_missing_wrong_or_garbled_fails(line):
     with pytest.raises(ValueError):
         check_line(line)
+
+
+DECK_LINE = re.compile(r'"(N\w*\s[^"]*?\b[np]mos_\w+[^"]*)"')
+
+
+def test_every_bench_transistor_has_junctions():
+    files = sorted((ROOT / "krasp").rglob("*.py"))
+    bad, seen = [], 0
+    for path in files:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            for text in DECK_LINE.findall(line):
+                seen += 1
+                where = f"{path.name}:{number}"
+                if "{" in text:
+                    if "junctions(" not in text:
+                        bad.append(f"{where}: templated line without spice.junctions: {text}")
+                    continue
+                try:
+                    check_line(text)
+                except ValueError as error:
+                    bad.append(f"{where}: {error}")
+    assert seen > 5
+    assert not bad, "\n".join(bad)
+
+
+def test_junction_helper_follows_the_rule():
+    from krasp.spice import junctions
+    check_line(f"Nx d g s vss nmos_rvt l=20n nfin=12 {junctions(12)}")

@@ -35,10 +35,10 @@ def deck(corner, vctrl, up, dn, cp_en=True, pulses=False, wire_scale=1.0):
         # two inverters stand in for the PFD's output gate
         return [f"v{name} {name}_src vss {source}",
                 f"r{name} {name}_src {name}_in 1k",
-                f"N{name}1n {name}_b {name}_in vss vss nmos_rvt l=20n nfin=2",
-                f"N{name}1p {name}_b {name}_in vdrv vdrv pmos_rvt l=20n nfin=2",
-                f"N{name}2n {name} {name}_b vss vss nmos_rvt l=20n nfin=3",
-                f"N{name}2p {name} {name}_b vdrv vdrv pmos_rvt l=20n nfin=3"]
+                f"N{name}1n {name}_b {name}_in vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
+                f"N{name}1p {name}_b {name}_in vdrv vdrv pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
+                f"N{name}2n {name} {name}_b vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07",
+                f"N{name}2p {name} {name}_b vdrv vdrv pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07"]
 
     stop = CYCLES * PERIOD + START
     lines = [spice.preamble(corner, wire_scale=wire_scale),

@@ -92,8 +92,8 @@ def divider_deck(corner, input_frequency, cycles, extra=(), wire_scale=1.0):
         "xdiv in div vdd_div 0 divider",
 
         # PFD CLOCK INPUT
-        "Nload_n div_load div 0 0 nmos_rvt l=20n nfin=2",
-        "Nload_p div_load div vdd vdd pmos_rvt l=20n nfin=2",
+        "Nload_n div_load div 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
+        "Nload_p div_load div vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
 
         *divider_ic("xdiv", START_STATE, corner.vdd),
         ".control",

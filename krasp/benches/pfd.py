@@ -142,8 +142,8 @@ def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
                   f"vctl vctrl 0 {pump:.6g}"]
         vectors.append("i(vctl)")
     for name, fins in stand_ins:
-        lines += [f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin={fins}",
-                  f"Nl{name}p l{name} {name} vdrv vdrv pmos_rvt l=20n nfin={fins}",
+        lines += [f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin={fins} {spice.junctions(fins)}",
+                  f"Nl{name}p l{name} {name} vdrv vdrv pmos_rvt l=20n nfin={fins} {spice.junctions(fins)}",
                   f"cl{name} {name} 0 {{0.3f*cap_scale}}"]
     lines += ["",
               ".control",

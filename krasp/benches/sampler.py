@@ -161,17 +161,17 @@ def detector_deck(corner, delays, edge, pump=None, wire_scale=1.0):
         "",
         "* LOADS",
         "* stand-in for the PFD flip-flop clock pin",
-        "Nnclk clk_load ref 0 0 nmos_rvt l=20n nfin=2",
-        "Npclk clk_load ref vdd_load vdd_load pmos_rvt l=20n nfin=2",
+        "Nnclk clk_load ref 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
+        "Npclk clk_load ref vdd_load vdd_load pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
     ]
     if pump is None:
         lines += [
             "* pump input pair, drains held near their level in the pump",
-            "Nphold_p pair_drain hold_p vdd_load vdd_load pmos_lvt l=20n nfin=2",
-            "Nphold_n pair_drain hold_n vdd_load vdd_load pmos_lvt l=20n nfin=2",
+            "Nphold_p pair_drain hold_p vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
+            "Nphold_n pair_drain hold_n vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
             "vpair_drain pair_drain 0 0.2",
-            "Nnpulse pulse_load pulse 0 0 nmos_rvt l=20n nfin=1",
-            "Nppulse pulse_load pulse vdd_load vdd_load pmos_rvt l=20n nfin=1",
+            "Nnpulse pulse_load pulse 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08",
+            "Nppulse pulse_load pulse vdd_load vdd_load pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08",
         ]
     else:
         lines += [
