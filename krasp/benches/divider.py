@@ -91,7 +91,8 @@ def divider_deck(corner, input_frequency, cycles, extra=(), wire_scale=1.0):
         "xtap clock in vdd 0 tap_buffer",
         "xdiv in div vdd_div 0 divider",
 
-        # PFD CLOCK INPUT
+        # PFD CLOCK INPUT AND ROUTE
+        "cr_div div 0 {route_div*cap_scale*wire_scale}",
         "Nload_n div_load div 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
         "Nload_p div_load div vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07",
 
