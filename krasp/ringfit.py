@@ -175,3 +175,81 @@ def drift_margin_pct(vctrl, curves, target, middle_index=None):
             if worst is None or margin < worst[0]:
                 worst = (margin, start, end, band)
     return worst
+
+
+def half_offsets(time, phases, level, period):
+    """Offset of each complementary pair from antiphase, edge by edge.
+
+    For k = 0..4 and both edge directions, every crossing of p(k+5) is taken
+    against the crossing of p(k) half a period before it, and the offset is
+    their distance less period / 2. Returns the times of the p(k+5) crossings,
+    the offsets and a key (2k for rising, 2k + 1 for falling edges), in time order.
+    """
+    if len(phases) != PHASES:
+        raise MeasurementError(f"expected {PHASES} phases, got {len(phases)}")
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    times, offsets, keys = [], [], []
+    for pair in range(PHASES // 2):
+        for side, direction in enumerate(("rise", "fall")):
+            first = crossings(time, phases[pair], level, direction)
+            second = crossings(time, phases[pair + PHASES // 2], level, direction)
+            for edge in second:
+                before = first[(first < edge) & (first > edge - period)]
+                if before.size != 1:
+                    continue
+                times.append(edge)
+                offsets.append(edge - before[0] - period / 2)
+                keys.append(2 * pair + side)
+    if not times:
+        raise MeasurementError("no complementary pair of edges was found")
+    order = np.argsort(times)
+    return (np.asarray(times)[order], np.asarray(offsets)[order],
+            np.asarray(keys)[order])
+
+
+def half_settle_cycles(times, offsets, keys, kick_start, kick_end, period, floor=0.1e-12):
+    """Time constant, in cycles, with which the pairs return to antiphase after a kick.
+
+    Each key's offset before kick_start is its baseline. From kick_end, the excess over the baseline is fitted by one exponential
+    (a line through its logarithm) until a whole cycle of edges stays below
+    the noise threshold, which is five times the baseline scatter or floor. The
+    floor of 0.1 ps lies above the error of crossings interpolated on a 2 ps step.
+    """
+    times, offsets = paired(times, offsets, 4, "half offset times and values")
+    keys = np.asarray(keys)
+    if keys.shape != times.shape:
+        raise MeasurementError("half offsets and their keys differ in length")
+    if not (period > 0 and kick_end > kick_start):
+        raise MeasurementError("period and kick window must be positive")
+    before = times < kick_start
+    baseline = {}
+    residual = []
+    for key in np.unique(keys):
+        own = offsets[before & (keys == key)]
+        if own.size < 2:
+            raise MeasurementError(f"pair edge {key} has {own.size} offsets before the kick")
+        baseline[key] = float(np.mean(own))
+        residual.extend(own - baseline[key])
+    threshold = max(floor, 5 * float(np.std(residual)))
+    after = times > kick_end
+    if np.count_nonzero(after) < PHASES:
+        raise MeasurementError("too few edges after the kick")
+    excess = np.abs(offsets[after] - np.array([baseline[key] for key in keys[after]]))
+    when = times[after]
+    quiet = excess < threshold
+    stop = when.size
+    for index in range(when.size - PHASES + 1):
+        if np.all(quiet[index:index + PHASES]):
+            stop = index
+            break
+    else:
+        raise MeasurementError("the halves do not return to antiphase within the run")
+    use = ~quiet[:stop]
+    if np.count_nonzero(use) < 3:
+        raise MeasurementError(f"{np.count_nonzero(use)} offsets above {threshold:g} s "
+                               "after the kick, too few for a decay")
+    slope = np.polyfit(when[:stop][use], np.log(excess[:stop][use]), 1)[0]
+    if not slope < 0:
+        raise MeasurementError("the half offset does not decay after the kick")
+    return -1.0 / (slope * period)

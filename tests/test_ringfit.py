@@ -178,3 +178,67 @@ def test_staircase_windows_follow_the_steps():
     spans = ringfit.staircase_windows(3, 1e-9, 0.5e-9, 0.4e-9, 0.2e-9)
     flat = [edge for span in spans for edge in span]
     assert flat == pytest.approx([0.4e-9, 1e-9, 1.2e-9, 1.5e-9, 1.7e-9, 2e-9])
+
+
+# HALF SETTLING
+
+KICK = 1.2e-9
+PERIOD = 250e-12
+
+
+def kicked_waves(tau, amplitude=3e-12, stop=None, dt=0.5e-12):
+    """Ten phases at 4 GHz whose second half is shifted by a decaying offset after KICK."""
+    stop = KICK + 12 * tau * PERIOD + 1e-9 if stop is None else stop
+    time = np.arange(0.0, stop, dt)
+    excess = np.where(time > KICK, amplitude * np.exp(-(time - KICK) / (tau * PERIOD)), 0.0)
+    waves = []
+    for node in range(10):
+        shift = excess if node >= 5 else 0.0
+        waves.append(0.35 + 0.35 * np.sin(2 * np.pi * (time - shift) / PERIOD
+                                           - 2 * np.pi * node / 10))
+    return time, waves
+
+
+def settle_of(time, waves):
+    times, offsets, keys = ringfit.half_offsets(time, waves, 0.35, PERIOD)
+    return ringfit.half_settle_cycles(times, offsets, keys, KICK - 50e-12, KICK, PERIOD)
+
+
+@pytest.mark.parametrize("tau", [0.4, 1.5])
+def test_half_settle_known_time_constant(tau):
+    assert settle_of(*kicked_waves(tau)) == pytest.approx(tau, rel=0.02)
+
+
+def test_half_settle_tells_a_factor_of_two():
+    assert settle_of(*kicked_waves(1.0)) < 0.6 * settle_of(*kicked_waves(2.0))
+
+
+def test_half_offsets_are_zero_in_antiphase():
+    time, waves = ring_waves(4.0e9)
+    _, offsets, keys = ringfit.half_offsets(time, waves, 0.35, PERIOD)
+    assert np.max(np.abs(offsets)) < 0.05e-12
+    assert set(keys) == set(range(10))
+
+
+def test_half_settle_without_kick_fails():
+    time, waves = kicked_waves(1.0, amplitude=0.0)
+    with pytest.raises(MeasurementError):
+        settle_of(time, waves)
+
+
+def test_half_settle_that_never_ends_fails():
+    time, waves = kicked_waves(30.0, stop=KICK + 2e-9)
+    with pytest.raises(MeasurementError):
+        settle_of(time, waves)
+
+
+def test_half_settle_garbled_input_fails():
+    time, waves = kicked_waves(1.0)
+    with pytest.raises(MeasurementError):
+        ringfit.half_offsets(time, waves[:9], 0.35, PERIOD)
+    times, offsets, keys = ringfit.half_offsets(time, waves, 0.35, PERIOD)
+    offsets[3] = np.nan
+    with pytest.raises(MeasurementError):
+        ringfit.half_settle_cycles(times, offsets, keys, KICK - 50e-12, KICK, PERIOD)
+    with pytest.raises(MeasurementError):
+        ringfit.half_settle_cycles(times, offsets[:-1], keys, KICK - 50e-12, KICK, PERIOD)

@@ -1,4 +1,5 @@
-"""Ring bench: tuning curves of all bands, drift across temperature, power at 4 GHz."""
+"""Ring bench: tuning curves of all bands, drift across temperature, power and the
+return of the two halves to antiphase at 4 GHz."""
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,23 +10,29 @@ from krasp.measure import MeasurementError, crossings, supply_power
 from krasp.spice import WORKERS, SimulationError, preamble, wrdata_lines
 
 FIGURES = ["fmin_ghz", "fmax_ghz", "overlap_min_pct", "drift_margin_pct", "kvco_ghz_per_v",
-           "band_4ghz", "vctrl_4ghz_v", "ring_power_mw", "max_step_pct", "fine_span_min_pct"]
+           "band_4ghz", "vctrl_4ghz_v", "ring_power_mw", "max_step_pct", "fine_span_min_pct",
+           "half_settle_cycles"]
 
 TARGET_GHZ = 4.0
 BANDS = 32
 POINTS = 5
 TEMPS = (-40.0, 125.0)
 
-# vctrl staircase in one 3.5 ns run, the first step also holds the start
-FIRST_HOLD = 0.9e-9
-HOLD = 0.65e-9
-SETTLE = 0.25e-9
-START_SETTLE = 0.45e-9
+# vctrl staircase in one 2.15 ns run, the first step also holds the start. The
+# coupled halves settle within a cycle, so each step is held 0.4 ns.
+FIRST_HOLD = 0.55e-9
+HOLD = 0.4e-9
+SETTLE = 0.12e-9
+START_SETTLE = 0.25e-9
 RAMP = 20e-12
 STEP = "2p"  # agrees with 1 ps to 0.2 %
 
-POWER_RUN = 2.5e-9
-POWER_START = 1.0e-9
+# power over whole periods before the kick, then the kick into p0 alone
+POWER_RUN = 2.3e-9
+POWER_START = 0.6e-9
+KICK_START = 1.2e-9
+KICK_WIDTH = 125e-12
+KICK_CURRENT = 100e-6  # 12.5 fC, a few ps of half offset
 
 # The operating point of this deck fails now and then at ff, -40 C (NaN in
 # every node), in a band that moves with any change to the netlist. A failed
@@ -33,9 +40,9 @@ POWER_START = 1.0e-9
 BIAS_GUESSES = (0.38, 0.36, 0.40, 0.34)
 
 PHASE_NODES = [f"p{index}" for index in range(ringfit.PHASES)]
-# Band 0 at 0.2 V runs near 1.6 GHz at ss, -40 C and at ff, -40 C with the high passive
-# spread, which leaves 7 edges in the first 0.45 ns window; the edges are merged from all
-# phases and fitted by a line, so six are enough, as in the model's ring fit.
+# Band 0 at 0.2 V runs near 2.6 GHz at ss, which leaves about 7 edges in a 0.28 ns
+# window; the edges are merged from all phases and fitted by a line, so six are
+# enough, as in the model's ring fit.
 MIN_EDGES = 6
 
 
@@ -52,7 +59,8 @@ def staircase(levels):
     return ringfit.staircase(levels, FIRST_HOLD, HOLD, RAMP)
 
 
-def deck(corner, band, vctrl_source, stop, wire_scale, temp=None, guess=BIAS_GUESSES[0]):
+def deck(corner, band, vctrl_source, stop, wire_scale, temp=None, guess=BIAS_GUESSES[0],
+         kick=False):
     lines = [preamble(corner, wire_scale=wire_scale, temp=temp,
                       includes=["ring.sp", "benches/lane_load.sp"]),
              ".option method=trap",
@@ -71,6 +79,11 @@ def deck(corner, band, vctrl_source, stop, wire_scale, temp=None, guess=BIAS_GUE
     for bit in range(5):
         level = "{vdd}" if (band >> bit) & 1 else "0"
         lines.append(f"vband{bit} band{bit} 0 {level}")
+    if kick:
+        end = KICK_START + KICK_WIDTH
+        lines += ["", "* CHARGE KICK INTO ONE HALF",
+                  f"ikick 0 p0 pwl(0 0 {KICK_START:.6g} 0 {KICK_START + 5e-12:.6g} "
+                  f"{KICK_CURRENT:g} {end - 5e-12:.6g} {KICK_CURRENT:g} {end:.6g} 0)"]
     lines += ["", "* LOADS"]
     for node in PHASE_NODES:
         lines += [f"xtap_{node} {node} tap_{node} vdd_buf 0 tap_buffer",
@@ -160,23 +173,31 @@ def temperature_curves(corner, nominal, wire_scale):
     raise SimulationError("band set for the drift check did not settle")
 
 
-def power_at(corner, band, vctrl, wire_scale):
+def power_and_settle(corner, band, vctrl, wire_scale):
+    """Power over whole periods of p0, then the half settling after a kick into p0."""
     def text(guess):
-        return deck(corner, band, f"dc {vctrl:.6g}", POWER_RUN, wire_scale, guess=guess)
+        return deck(corner, band, f"dc {vctrl:.6g}", POWER_RUN, wire_scale, guess=guess,
+                    kick=True)
     result = run_guessed(corner, "power", text)
     wave = result.wave("wave.txt")
     phases = [wave[f"v({node})"] for node in PHASE_NODES]
     try:
         freq = ringfit.ring_frequency(wave["time"], phases, corner.vdd / 2, POWER_START,
-                                      POWER_RUN)
+                                      KICK_START)
         edges = crossings(wave["time"], wave["v(p0)"], corner.vdd / 2, "rise")
-        edges = edges[edges >= POWER_START]
+        edges = edges[(edges >= POWER_START) & (edges <= KICK_START)]
         if edges.size < 3:
             raise MeasurementError("too few periods for the power window")
         power = supply_power(wave["time"], wave["i(vring)"], corner.vdd, edges[0], edges[-1])
+        times, offsets, keys = ringfit.half_offsets(wave["time"], phases, corner.vdd / 2,
+                                                    1 / freq)
+        settled = times >= POWER_START
+        times, offsets, keys = times[settled], offsets[settled], keys[settled]
+        settle = ringfit.half_settle_cycles(times, offsets, keys, KICK_START,
+                                            KICK_START + KICK_WIDTH, 1 / freq)
     except MeasurementError as exc:
         raise SimulationError(f"power: {exc}") from exc
-    return freq / 1e9, power * 1e3
+    return freq / 1e9, power * 1e3, settle
 
 
 def run(corner, wire_scale=1.0):
@@ -210,7 +231,8 @@ def run(corner, wire_scale=1.0):
     figures["drift_margin_pct"] = float(drift[0])
     figures["drift_worst_band"] = float(drift[3])
 
-    power_freq, power = power_at(corner, band, vctrl_4ghz, wire_scale)
+    power_freq, power, settle = power_and_settle(corner, band, vctrl_4ghz, wire_scale)
     figures["ring_power_mw"] = power
     figures["power_run_ghz"] = power_freq
+    figures["half_settle_cycles"] = settle
     return figures

@@ -1,27 +1,35 @@
 # Ring oscillator
 
-The ring is five pseudo-differential stages connected straight, so each single-ended path passes five inverters and p(k+5) is the complement of p(k). A stage holds two inverters (inp to outp, inn to outn) and a pair of cross-coupled keepers, all on a shared pair of starved rails (nrail, prail). The rails are fed by drive legs of nmos_lvt and pmos_lvt at l=40n, so the legs set the stage current and the frequency, and their flicker noise stays low.
+The ring is five pseudo-differential stages connected straight, so each single-ended path passes five inverters and p(k+5) is the complement of p(k). A stage holds two inverters (inp to outp, inn to outn) and a pair of cross-coupled keepers of half their size, all on a shared pair of starved rails (nrail, prail). Pull-down legs set the stage current and the frequency. Fine legs, whose current vctrl sets across a resistor, pull down through a third pair of their own.
 
-## Control current
+## Stage
 
-One control cell, ring_control, builds the leg gate voltages of all five stages. Three currents are summed into a pmos diode (pgate) and mirrored once more into an nmos diode (ngate); both nodes run to every stage, where the band muxes pass them to the legs. A mirror in every stage, as in the first ring, put each stage's own mismatch into its delay and so into the phase spacing (see the phases notes).
+| Group | Devices (one stage) | Role |
+|---|---|---|
+| Inverters | nmos_lvt 208 fins, pmos_lvt 312 fins, l=20n | signal path, their own load sets the node capacitance |
+| Keepers | nmos_lvt 104 fins, pmos_lvt 156 fins, l=20n | hold the two halves in antiphase |
+| Fine pair | nmos_lvt 132 fins, l=20n, on node fine | carries the fine current into the falling output |
+| Biased legs | nmos_slvt l=40n on ngate, 10 fins in the base, 2 fins a unit, each band leg with an nmos_lvt switch in its source | current that follows the bias cell |
+| Direct legs | nmos_lvt l=40n, 18 fins in the base (gate at vdd), 1 fin a unit (gate on the band bit) | current that rises when cold |
+| Fine legs | nmos_lvt l=40n on vctrl, 10 fins and 8.5 kOhm a unit, 12 units in the base, each band's resistor to its biased leg's switched source | fine tuning, about a fifth of the frequency in every band |
+| Pull-up legs | pmos_lvt l=40n band switches, 4 fins a unit, 12 units in the base (always on) | pull-up strength that follows the band |
 
-| Share | Device | Typical current | Temperature slope |
-|---|---|---|---|
-| bias mirror | nmos_rvt on nbias | about 100 uA | that of the constant-gm bias, about +75 % from -40 to 125 °C |
-| bias follower | nmos_slvt on nbias over 2.46 kOhm | about 100 uA | small |
-| fine tuning | nmos_slvt on vctrl over 1.54 kOhm | 0 to 160 uA over the control range | small |
+Band legs are binary (1, 2, 4, 8 and 16 units) and switched in their sources, so every gate stays on its own node and no mux sits between a gate node and a leg. The fine legs are weighted and switched with the band legs, so the fine span stays near a fifth of the frequency in every band.
 
-The cell's devices are five stages' worth scaled by 1.3: with the gates shared, each stage's rails couple into the gates of the others, and the ring lost about 15 % of its frequency at a fixed code until the currents were raised.
+A rail of a starved inverter is tied to its low output through the on device most of the cycle, so a fine leg on nrail has almost no drain voltage and works as a triode conductance. On its own pair the fine node follows the falling output during each edge, and the fine legs work as degenerated current sources for most of the edge.
 
-Both diodes are rvt and run near 1.3 uA per fin, while the legs are lvt. The two bias shares set the frequency drift at fixed codes, and their split was chosen for a drift near zero at tt.
+## Control
 
-- Frequency rises with vctrl. vctrl only drives gates, so it draws no DC current from the loop filter.
-- We run the diodes at 30 uA and more because the rails couple into the leg gates. At 10 uA the leg gates rippled by 30 mV at the ring frequency and took several hundred picoseconds to follow a vctrl step.
+The biased legs' gates sit on nbias, the gate node of the constant-gm bias cell, which low-passes it. ring_control is one cell that holds a gate capacitor on this node (nmos_lvt l=200n, 2000 fins, 0.5 to 0.9 pF from ss to ff and about 1 nA of gate leakage), so that the charge that the five stages' rails couple into the leg gates stays inside the ring and off the route to the bias and the pumps. vctrl drives the fine legs' gates directly. No mirror or mux sits in either control path, so the control cell itself adds no noise (results below).
 
-## Bands
+- We considered a ring-local RC filter on the leg gates and rejected it. An RC low enough to help at 1 MHz settles in tens of microseconds, while the ring has no preset input and the sequencer starts the band search 320 reference cycles after the bias. An RC fast enough for that carries the resistor's own noise at 1 MHz.
+- The ring's sensitivity to nbias is 2.7 GHz/V at tt and 1.7 GHz/V at ss (against 12.5 GHz/V in the first ring), because the biased legs carry only part of the current.
+- The gate capacitor adds about 0.7 pF to the bias cell's filter node.
+- Frequency rises with vctrl. vctrl only drives gates, so it draws no DC current from the loop filter. The fine legs load it with about 2000 fins of gate (five stages).
 
-A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are switched by band[4:0] (5 nmos and 8 pmos fins a unit). Each switched leg has its gate muxed between the diode voltage and its own rail, so no switch sits in series with the legs. The frequency rises a little faster than the leg current in the low bands, so the base is larger than the 16.7 units of an equal-step plan. This kept every step under 6 % with a control mirror in every stage. With the shared control cell the largest step is 5.7 to 8.3 % (results below), while neighbouring bands still overlap by 67 % or more, and the bands span 2.2 times (ss) to 2.4 times (ff) at mid-supply (the phases bench's band tables at mid-supply in the CI run, schematic).
+## Bands and temperature
+
+The bias current rises by about 75 % from -40 to 125 °C. On legs biased from it alone the ring at ss ran 21 % slower at -40 °C than at 125 °C at a fixed code, while the fine legs lose current when cold as their threshold rises. A direct leg, whose gate is the band bit, gains current when cold. The base holds more direct share than the band units, because the bands near 4.0 GHz at tt sit low in the set and the drift at tt needed it.
 
 ## Ports and phases
 
@@ -29,10 +37,11 @@ A fixed base leg of 24 units and binary legs of 1, 2, 4, 8 and 16 units are swit
 |---|---|---|
 | inp, inn | in | previous stage's outp and outn |
 | outp, outn | out | this stage's outputs, outp driven from inp |
-| ngate, pgate | in | leg gate voltages from ring_control |
+| vctrl | in | fine tuning, 0.2 V to VDD - 0.2 V |
+| ngate | in | gate node of the biased legs, nbias in the ring |
 | band0..band4 | in | band code, static CMOS levels |
 
-The ring itself (ring.sp) takes vctrl (fine tuning, 0.2 V to VDD - 0.2 V), band0..band4 and nbias (bias gate node of the constant-gm reference), and holds ring_control and the five stages.
+The ring itself (ring.sp) takes vctrl, band0..band4 and nbias, and holds ring_control and the five stages. nbias and vctrl each span the five stages and carry route_ring.
 
 With a_k = outp and b_k = outn of stage k, the ring ports are named in the order of their rising edges, 25 ps apart at 4 GHz.
 
@@ -50,39 +59,65 @@ A deck that instantiates the ring should set `.ic v(p0)=VDD ... v(p4)=VDD v(p5)=
 
 Each ring node drives one tap_buffer and one phase_buffer, and every phase_buffer drives a lane_load. The ring and its bias have their own supply source, and the buffers and the lane loads have theirs.
 
-- One 3.5 ns transient per band steps vctrl through five points (0.9 ns for the first, which includes the start, and 0.65 ns for the others). The frequency is fitted to the rising edges of all ten phases from 0.25 ns after each step to its end (from 0.45 ns in the first). A band that does not oscillate fails the run.
+- One 2.15 ns transient per band steps vctrl through five points (0.55 ns for the first, which includes the start, and 0.4 ns for the others). The frequency is fitted to the rising edges of all ten phases from 0.12 ns after each step to its end (from 0.25 ns in the first). A band that does not oscillate fails the run.
 - The temperature check runs the bands near 4.0 GHz at -40 and 125 °C and widens the set until the bands that the search may keep at either end are bounded by bands it cannot keep.
-- The power is read in a separate run at the 4.0 GHz band and vctrl over whole periods of p0.
-- A 2 ps maximum step gave frequencies within 0.2 % of a 1 ps step.
-- A run takes 20 to 30 s, so a corner needs about 45 runs and 15 to 20 CPU minutes, well over the 5 minutes planned for it.
-- **Time-out.** The clean-clone run of the commit before the shared control failed its spec check after 3987 s; the part of its output that was kept does not name the row. In the run before it the ring bench took 20 to 23 minutes a corner against signoff's default time-out of 30 minutes, which is the likely cause, so ring and ring_wire2x now have `minutes = 60`. In the clean-clone runs of the README, where signoff ran eight bench corners at a time, a ring corner took 461 to 637 s.
+- One run at the 4.0 GHz band and its vctrl gives the power over whole periods of p0 from 0.6 to 1.2 ns. A current of 100 uA then flows into p0 alone for 125 ps (12.5 fC), which pushes the halves a few picoseconds out of antiphase.
+- half_settle_cycles is the time constant of that offset. For each pair (p(k), p(k+5)) and each edge direction, the offset is p(k+5)'s crossing less p(k)'s crossing half a period before and less T/2. Each pair's offset before the kick is its baseline. After the kick the excess over the baseline is fitted by one exponential until a whole cycle of edges stays under 0.1 ps, which lies above the error of crossings interpolated on the 2 ps step.
+- A 2 ps maximum step gave frequencies within 0.2 % of a 1 ps step. The windows of the first ring's bench (3.5 ns a band) and of this one gave the same curves to 0.0001 GHz on bands 14 and 31 at ss.
+- A corner takes about 42 runs and 480 to 550 CPU seconds (was 1000 to 1250).
 
 ## Results
 
-Schematic, ring bench, from the clean-clone CI run of the README (`signoff run signoff/krasp.toml`), with the shared control cell.
+Schematic, ring bench (`signoff sim signoff/krasp.toml ring --corner C --out build/ring_C`, and ring_wire2x with `--out build/ring2x_ss`).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| fmin_ghz | 1.97 | 1.95 | 2.17 |
-| fmax_ghz | 6.03 | 4.99 | 7.24 |
-| overlap_min_pct | 73.6 | 67.6 | 76.9 |
-| drift_margin_pct | 32.8 | 38.9 | 19.3 |
-| max_step_pct | 7.35 | 5.69 | 8.34 |
-| fine_span_min_pct | 21.3 | 13.8 | 25.3 |
-| band_4ghz | 15 | 21 | 10 |
-| vctrl_4ghz_v | 0.371 | 0.333 | 0.364 |
-| kvco_ghz_per_v | 3.36 | 2.30 | 4.26 |
-| ring_power_mw | 2.25 | 1.90 | 2.76 |
+| Figure | tt | ss | ff | ss, wires doubled |
+|---|---|---|---|---|
+| fmin_ghz | 2.70 | 2.23 | 3.32 | 2.13 |
+| fmax_ghz | 7.74 | 5.80 | 10.21 | 5.53 |
+| overlap_min_pct | 83.8 | 79.0 | 87.4 | 79.6 |
+| drift_margin_pct | 32.9 | 35.3 | 22.0 | 28.3 |
+| max_step_pct | 5.16 | 4.80 | 5.21 | 4.76 |
+| fine_span_min_pct | 22.5 | 18.05 | 27.1 | 17.94 |
+| band_4ghz | 6 | 14 | 1 | 16 |
+| vctrl_4ghz_v | 0.363 | 0.336 | 0.376 | 0.334 |
+| kvco_ghz_per_v | 5.19 | 3.79 | 6.58 | 3.70 |
+| ring_power_mw | 1.93 | 1.65 | 2.36 | 1.72 |
+| half_settle_cycles | 0.26 | 0.23 | 0.24 | 0.22 |
+| CPU seconds | 478 | 546 | 467 | 490 |
 
-The power includes the bias cell, which shares the ring's supply in the testbench.
+The power includes the bias cell, which shares the ring's supply in the testbench. CPU seconds are user and system time of the whole bench on an otherwise shared machine.
 
-With every wire load doubled (bench ring_wire2x in the same CI run, schematic) the ring still meets its rows at every corner: fmin 1.97, 1.95 and 2.17 GHz, fmax 5.99, 4.96 and 7.21 GHz, overlap 74.2, 68.3 and 77.3 %, drift margin 19.4, 34.4 and 20.2 % (tt, ss, ff), and 4.0 GHz stays in bands 15, 21 and 10. `doc/margins.md` sets them beside the 1x figures.
+With doubled wires the top band at ss reaches 5.53 GHz (row ring_top_wire2x, at least 4.8 GHz), and the smallest fine span drops to 17.94 %, under the 18 % that the ring bench holds at 1x wires.
+
+## Noise of the control path
+
+We estimated the control path at the 4.0 GHz band and its vctrl, schematic, with probe decks of the ring bench's circuit. df/dV of nbias and of vctrl comes from a 10 mV step of each node with everything else held. The noise of nbias comes from .noise of the ring with one half held high, and each stage's pull-down noise from .noise of one stage whose falling output is held at mid-supply, referred to vctrl through the fine legs' gain and taken as five independent stages. Each line is 10·log10((K·Vn)² / (2·fm²)) at fm = 1 MHz.
+
+| Line at 1 MHz (dBc/Hz) | tt | ss |
+|---|---|---|
+| K_nbias, K_vctrl (GHz/V) | 2.72, 4.96 | 1.74, 3.96 |
+| ring_control on nbias | -135.0 | -135.6 |
+| fine legs and their resistors | -105.6 | -106.6 |
+| biased legs and switches | -101.0 | -101.7 |
+| direct legs | -91.9 | -95.0 |
+| stage inverters and keepers (pull-down side) | -120.3 | -116.2 |
+| bias cell now in the tree, through K_nbias | -88.1 | -92.8 |
+
+The control cell's own line is far under -95 dBc/Hz. The direct legs, whose gates sit at the supply, are the largest of the stage's pull-down devices. The estimate leaves out the pull-up side and the cycle's other bias points, so the model bench's split is the figure to use. The bias cell in the tree today (8 kOhm and 20 pF) puts 19 to 21 nV/rtHz on nbias at 1 MHz, which the bias cell being rebuilt is to remove.
 
 ## Design notes
 
-- Inverters at l=40n limited the top bands. With legs that differed by 2.8 times the frequency moved only 1.4 times (probe decks at tt, schematic), because the inverters and not the legs set the delay. We moved the inverters and keepers to l=20n and let the legs starve the stage.
-- Decoupling capacitors on the starved rails made the span worse (1.75 times, probe decks at tt, schematic), because the stage then runs from a stiff rail whose voltage rises with current. We removed them.
-- With a 17-unit base the first band steps were 7.4 % at tt (ring bench, schematic). The ring is starved hardest in the low bands, where its frequency rises faster than the leg current. A 24-unit base brought the largest step to 4.8 % at tt and 5.1 % at ff.
-- The fine span shrinks when hot, because the vctrl share has almost no temperature slope while the bias mirror rises by about 75 % from -40 to 125 °C. With the whole bias share from the mirror, band 16 at tt spanned 24 % at -40 °C and 14.5 % at 125 °C, and the frequency rose 3.3 % from cold to hot (probe decks of the ring bench's circuit, schematic). A follower of nbias has a much smaller slope, so we moved half of the bias share into one. The hot span rose to 16.6 % and the drift became -1.5 %. A follower alone gave -7 % of drift, and lvt diodes gave +14 to +22 %.
-- The fine span is still short of 18 % at ss, where the ring runs at 125 °C with 20 % more resistance in the tuning follower (14.0 %, ring bench, ss, schematic). A larger vctrl share would raise K_VCO at ff above its present 3.8 GHz/V, so the span needs a vctrl share that follows the bias slope. This is open.
-- The operating point of the ring bench fails now and then at ff (-40 °C), with NaN in every node. It struck one band out of 32, and which band it was moved with every change of the netlist or of the nodeset. Neither gmin nor nodesets on the leg gates fixed it for every band. A different guess for nbias (`.nodeset v(nbias)=...`, 0.38 V first, then 0.36, 0.40 and 0.34 V) converged, so the bench repeats a failed run with the next guess. The loop deck may meet the same failure.
+- **Fine legs in triode.** With the fine legs on nrail, their drain sat at the low output's level (about 0.1 V) for most of the cycle, and the resistor did not set their current. The top band spanned 7 % at ss and 30 % at ff (probe decks, schematic). The fine legs now pull down through their own pair, whose node follows the falling output during each edge. A capacitor on that node tied it to the low output and the fine span did not grow, so there is none.
+- **Pull-up fine legs.** A V-to-I in ring_control feeding pmos fine legs moved the frequency by under 1 % over the control range, because the band switches make the pull-up strong and the pull-down sets the delay (probe decks, schematic).
+- **Drift.** With the pull-down legs biased from nbias alone, band 16 at ss ran 21 % slower at -40 °C than at 125 °C at mid-supply, and band 5 at tt 8 % slower, so drift_margin_pct was -1.5 % at tt (ring bench, schematic). slvt biased legs beside lvt direct legs, with the base weighted to the direct side, brought both within 2 % (probe decks) and the margin to 33 % at tt.
+- **Lowest band at ff.** The direct legs raised band 0 at 0.2 V at ff to 4.09 GHz against the 3.6 GHz row. Weaker pull-up switches (4 fins a unit for 6) and inverters 10 % wider brought it to 3.32 GHz in probe decks.
+- **Fine span at ss.** The top band's fine span is the smallest at ss, 17.3 % with 10 kOhm a unit (ring bench, schematic), and 18.05 % with 8.5 kOhm. The margin is thin, and a larger fine current raises K_VCO at the other corners.
+- **Half offset floor.** With the 2 ps step the crossings carry an interpolation error near 0.02 ps, which moves between pairs after a kick. A 0.02 ps threshold never saw the halves return, so the fit stops at 0.1 ps.
+
+## Open
+
+- At ff, 4.0 GHz falls in band 1, and the lowest band reaches 3.32 GHz against the 3.6 GHz row, so the band set has little room below 4.0 GHz at ff, -40 °C.
+- The top band's fine span at ss is 18.05 %, a thin margin over the plan's 18 %.
+
+- K_VCO at 4.0 GHz is 3.8 to 6.6 GHz/V, above the plan's 2 to 3 GHz/V, and the tuning curves are convex. A fine leg's current follows vctrl less its threshold, which moves by about 0.1 V from -40 to 125 °C against a control range of 0.27 to 0.34 V, and at ff, -40 °C the fine legs run weakly on until mid-supply. A level shift of vctrl or a pair of complementary fine legs would linearise the curve.
+- The fine legs' current is set by the resistor only while they have drain voltage during an edge, so K_VCO does not follow 1/R as closely as planned.
