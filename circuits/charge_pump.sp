@@ -16,8 +16,10 @@ Ngd1 cpb cp_en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.
 Ngd2 cpb cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * REFERENCE BRANCH
-* 17 fins from nbias give 32 uA after the mirror losses, off with cp_en
-Nref rs nbias vss vss nmos_rvt l=40n nfin=17 asej=1.239e-14 adej=1.239e-14 psej=5.13e-07 pdej=5.13e-07
+* 11 fins from nbias give about 22 uA, so the pump gives 43 uA at tt: the
+* second ring's K_VCO (4.5 GHz/V fitted at tt) would put the fallback gain at
+* 1.8 times the plan's with 64 uA. Off with cp_en.
+Nref rs nbias vss vss nmos_rvt l=40n nfin=11 asej=8.019e-15 adej=8.019e-15 psej=3.51e-07 pdej=3.51e-07
 Nren pr cp_en rs vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 Npo pr cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * lvt over rvt stacks hold the output current flat down to 0.2 V of headroom

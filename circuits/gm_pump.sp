@@ -20,9 +20,9 @@ Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 p
 * lvt at 2 fins leaves the tails in saturation at ss
 Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* sets gm near 7.5 uS, and tracks the loop filter resistor; 160k met the jitter at
-* ss with doubled wires but put the loop gain at ff at twice the plan's (wire notes)
-rdeg src_a src_b {240k*res_scale}
+* sets gm near 5 uS, and tracks the loop filter resistor; with the second ring's
+* K_VCO, 240k put the sub-sampling gain at ff at 1.8 times the plan's
+rdeg src_a src_b {360k*res_scale}
 
 * SINK PATH
 * l=40n mirrors for output resistance, minimum switches for a small drain dump
