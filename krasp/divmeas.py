@@ -143,3 +143,21 @@ def divider_ic(prefix, state, vdd, input_level=0):
         raise MeasurementError(f"instance prefix {prefix!r} is unusable")
     nodes = divider_nodes(state, vdd, input_level)
     return [f".ic v({prefix}.{name})={value:.4g}" for name, value in nodes.items()]
+
+
+def ripple_cause(input_rises, stage_rises, output_rise):
+    """The input rise that caused output_rise, walked back through the ripple chain.
+
+    Each stage toggles on a rise of the stage before it, so the latest rise of
+    that stage before the toggle is its cause. stage_rises lists every stage
+    before the output, the first stage first. The chain's delay may exceed an
+    input period, which the nearest input rise before the output would miss.
+    """
+    cause = output_rise
+    for rises in reversed([input_rises, *stage_rises]):
+        rises = np.asarray(rises, dtype=float)
+        earlier = rises[rises < cause]
+        if earlier.size == 0:
+            raise MeasurementError("a divider stage has no rise before the edge it causes")
+        cause = earlier[-1]
+    return cause

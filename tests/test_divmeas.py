@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from krasp import divmeas
 from krasp.divmeas import (MeasurementError, divider_ic, divider_nodes, division_ok,
                            edge_delay, level_step, settling_time, stage_bits,
                            temperature_change_pct)
@@ -243,3 +244,24 @@ def test_ic_lines():
         divider_ic("xdiv", 3, 0.0)
     with pytest.raises(MeasurementError):
         divider_ic("xdiv", 3, 0.7, input_level=2)
+
+
+def test_ripple_cause_reaches_past_one_input_period():
+    period = 250e-12
+    inputs = np.arange(40) * period
+    stage_delay = 70e-12
+    stages = []
+    rises = inputs
+    for _ in range(3):
+        rises = rises[::2] + stage_delay
+        stages.append(rises)
+    output = stages[-1][::2] + stage_delay
+    cause = divmeas.ripple_cause(inputs, stages, output[1])
+    assert cause == pytest.approx(inputs[16])
+    assert output[1] - cause == pytest.approx(4 * stage_delay)
+    assert output[1] - inputs[inputs < output[1]][-1] < period
+
+
+def test_ripple_cause_without_an_earlier_rise_fails():
+    with pytest.raises(MeasurementError):
+        divmeas.ripple_cause([5e-9], [[1e-9]], 2e-9)

@@ -224,11 +224,17 @@ def divider_wave(folder, ratio=16, tap=9.5e-12, divider=108e-12):
 
     clock = square(rises, period / 2)
     taps = square(rises + tap, period / 2)
+    stage = divider / 4
+    stage_rises, stages, width = rises + tap, [], period / 2
+    for _ in range(3):
+        stage_rises, width = stage_rises[::2] + stage, 2 * width
+        stages.append(square(stage_rises, width))
     div = square(rises[::ratio] + tap + divider, 8 * period)
     folder.mkdir(parents=True, exist_ok=True)
-    columns = [time, taps, div, 0 * time, clock]
+    columns = [time, taps, div, 0 * time, clock, *stages]
     np.savetxt(folder / "divider.txt", np.column_stack(columns),
-               header="time v(in) v(div) i(vdd_div) v(clock)", comments="")
+               header="time v(in) v(div) i(vdd_div) v(clock) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2)",
+               comments="")
     return Result("divider", folder, {}, "")
 
 
@@ -237,6 +243,12 @@ def test_divider_delay_from_the_ring_node(tmp_path):
     assert total == pytest.approx(117.5e-12, abs=0.5e-12)
     assert figures["div_only_delay_ps"] == pytest.approx(108, abs=0.5)
     assert figures["tap_buffer_delay_ps"] == pytest.approx(9.5, abs=0.5)
+
+
+def test_divider_slower_than_a_ring_period(tmp_path):
+    total, figures = fit.divider_figures(divider_wave(tmp_path, divider=300e-12), VDD)
+    assert total == pytest.approx(309.5e-12, abs=0.5e-12)
+    assert figures["div_only_delay_ps"] == pytest.approx(300, abs=0.5)
 
 
 def test_divider_that_miscounts_fails(tmp_path):

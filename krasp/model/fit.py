@@ -7,10 +7,10 @@ import numpy as np
 
 from krasp import helpermeas, ringfit, spice, ssd
 from krasp.benches import bias, charge_pump, divider, pfd, ring, sampler
-from krasp.divmeas import RATIO, temperature_change_pct
+from krasp.divmeas import RATIO, ripple_cause, temperature_change_pct
 from krasp.measure import MeasurementError, crossings
 from krasp.model.params import (BANDS, DZ_CODES, F_OUT, GUARD_CODE,
-                                PULL_IN_CODE, T_OUT, LoopParams, ParamsError)
+                                PULL_IN_CODE, T_OUT, T_REF, LoopParams, ParamsError)
 
 CONTROL_MARGIN = 0.2
 
@@ -440,9 +440,14 @@ def helper_figures(schedules, pfd_results, points, current_result, vdd):
 
 # DIVIDER
 
+# at ss with its route the chain takes more than a ring period, so the cause of
+# a div rise is found stage by stage
+DIVIDER_STAGES = ("v(xdiv.q0)", "v(xdiv.q1)", "v(xdiv.q2)")
+
 def _submit_divider(runs, corner, wire_scale):
     return runs.deck("divider", "divider_4ghz",
-                     divider.divider_deck(corner, F_OUT, DIVIDER_CYCLES, extra=["v(clock)"],
+                     divider.divider_deck(corner, F_OUT, DIVIDER_CYCLES,
+                                          extra=["v(clock)", *DIVIDER_STAGES],
                                           wire_scale=wire_scale))
 
 
@@ -459,11 +464,12 @@ def divider_figures(result, vdd):
     passed = np.searchsorted(tap_edges, div_edges[:2])
     if passed[1] - passed[0] != RATIO:
         raise MeasurementError(f"{passed[1] - passed[0]} input edges between div rises")
-    tap_edge = tap_edges[passed[1] - 1]
+    stages = [crossings(time, wave[name], level, "rise") for name in DIVIDER_STAGES]
+    tap_edge = ripple_cause(tap_edges, stages, div_edges[1])
     ring_edge = ring_edges[np.searchsorted(ring_edges, tap_edge) - 1]
     divider_only = div_edges[1] - tap_edge
     total = div_edges[1] - ring_edge
-    if not 0 < divider_only < total < T_OUT:
+    if not 0 < divider_only < total < T_REF / 2:
         raise MeasurementError(f"divider delays {divider_only:g} s and {total:g} s are unusable")
     return total, {"div_delay_ps": total * 1e12, "div_only_delay_ps": divider_only * 1e12,
                    "tap_buffer_delay_ps": (total - divider_only) * 1e12}
