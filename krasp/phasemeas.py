@@ -70,6 +70,54 @@ def duty_errors(time, waves, level, start, cycles):
     return np.array(errors)
 
 
+def ring_period(rises, start, stop, min_periods=3):
+    """Ring period from the rising edges of p0..p9 inside [start, stop].
+
+    The edges of all phases are merged, must come in the order p0, p1, ...,
+    p9, p0, and each edge is paired with the one ten later, which is the
+    same phase a period on. Unequal spacings therefore cancel exactly, in a
+    window of any length.
+    """
+    if len(rises) != PHASES:
+        raise MeasurementError(f"expected {PHASES} phases, got {len(rises)}")
+    times = []
+    names = []
+    for phase, edges in enumerate(rises):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        times.extend(edges)
+        names.extend([phase] * edges.size)
+    order = np.argsort(times, kind="stable")
+    times = np.asarray(times, dtype=float)[order]
+    names = np.asarray(names, dtype=int)[order]
+    if np.any(np.diff(names) % PHASES != 1):
+        raise MeasurementError(f"rising edges in {start:g}..{stop:g} do not follow the order p0..p9")
+    periods = times[PHASES:] - times[:-PHASES] if times.size > PHASES else np.empty(0)
+    if periods.size < min_periods:
+        raise MeasurementError(f"{periods.size} whole periods in {start:g}..{stop:g}, "
+                               f"{min_periods} needed")
+    if not np.all(periods > 0):
+        raise MeasurementError("edge times do not increase")
+    return float(np.mean(periods))
+
+
+def secant_vctrl(points, target, min_step):
+    """vctrl for target on the secant through the last point and the latest earlier one
+    at least min_step away from it. points: (vctrl, frequency) pairs in the order measured."""
+    points = [(float(v), float(f)) for v, f in points]
+    if not points or not np.all(np.isfinite(np.array(points))):
+        raise MeasurementError("no finite points to correct vctrl from")
+    last_v, last_f = points[-1]
+    for v, f in reversed(points[:-1]):
+        if abs(v - last_v) >= min_step:
+            slope = (last_f - f) / (last_v - v)
+            if not slope > 0:
+                raise MeasurementError(f"frequency does not rise with vctrl between {v:.4f} "
+                                       f"and {last_v:.4f} V")
+            return last_v + (target - last_f) / slope
+    raise MeasurementError(f"no two points {min_step:g} V apart to correct vctrl from")
+
+
 def worst_seed(results):
     """Seed whose worst deviation is largest in size. results maps seed to deviation."""
     if not results:

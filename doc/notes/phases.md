@@ -6,48 +6,84 @@ The ten phases reach the lanes through a tap buffer (to the sampler and divider)
 
 The phases bench (`krasp/benches/phases.py`) runs the bias cell, the ring, all ten tap and phase buffers and ten full lane loads (`benches/lane_load.sp`, four interpolator inputs each) over 30 seeds, 1 to 30. Every transistor of every instance gets its own `delvtrand`, drawn at sigma = 25 mV / sqrt(nfin) by numpy's default generator seeded by the seed number (`krasp/mismatch.py` makes a copy of each subcircuit per instance).
 
-- The bias cell's mismatch moves the ring by up to about 15 %, so each seed has its own band. The bench measures the seed's ring in the band that holds 4.0 GHz without mismatch, scales the band table of the ring without mismatch by that ratio, and keeps the band nearest 4.0 GHz at vctrl = VDD/2, as the sequencer's band search does.
-- A three-point tuning run (VDD/2 and 0.1 V either side) in that band gives vctrl for 4.0 GHz; the spacing run then holds vctrl fixed, and vctrl is corrected along the band's slope until the ring is within 0.2 % of 4.0 GHz (0.05 ps on a spacing), at most three runs.
-- The spacing run settles 3 ns and measures four cycles. The spacings are those of adjacent rising edges of the phase buffers' outputs at VDD/2, ph0 to ph1, ..., ph9 to the next ph0. A missing, extra or swapped edge fails the run (`krasp/phasemeas.py`).
-- spacing_error_ps is the largest deviation of any spacing from 25 ps over all seeds. The mean and sigma are those of the seeds' spacings, each averaged over its four cycles. The duty-cycle error is the largest of any buffered phase's high time over its period, less 50 %.
+spacing_error_ps is the largest deviation of any spacing from 25 ps over all seeds and cycles. The spacings are those of adjacent rising edges of the phase buffers' outputs at VDD/2, ph0 to ph1, ..., ph9 to the next ph0, over four cycles read after SETTLE. A missing, extra or swapped edge fails the run (`krasp/phasemeas.py`). The mean and sigma are those of the seeds' spacings, each averaged over its four cycles. The duty-cycle error is the largest of any buffered phase's high time over its period, less 50 %.
 
-## Design notes
+Each seed's ring runs at 4.0 GHz in the band that the sequencer's search would keep, at a fixed vctrl, as the loop would hold it. A seed costs one frequency run and one spacing run where its first guesses hold, and a short probe ahead of them.
 
-- The first ring built its leg gate voltages in every stage, from a mirror of nbias and the vctrl follower. One seed alone gave 4.3 ps of spacing error at tt (probe decks of the phases circuit at tt, schematic). Applying the mismatch to one group of devices at a time showed the stage's own control mirror at about 2.5 ps rms a spacing, the phase buffers' 8-fin input pair at about 1 ps, the drive legs at 0.7 ps, and the bias cell at nothing on the spacing (up to 10 % on the frequency). A stage's control mirror sets its current, and so its delay, directly. We moved the control into one cell, ring_control, whose mismatch moves all five stages alike.
-- With the gates shared, each stage's rail switching couples into the gates of the other four through the legs' gate capacitance. At a fixed code the ring lost about 15 % of its frequency (band 13 at 0.35 V at tt: 4.01 GHz before, 3.42 GHz after, probe decks, schematic). Raising the control currents 1.3 times won back most of it (3.90 GHz); the 32-fin phase buffers then took it to 3.75 GHz, and the band search moves 4.0 GHz up by two bands at tt.
-- The phase buffers' input and output pairs went from 8 and 16 fins to 32 fins each. With the shared control, seeds 1 to 4 at tt gave 2.63 ps worst and 1.07 ps sigma a spacing (probe decks, schematic). The drive legs then set most of it (seed 4: legs 1.9 ps, phase buffers 0.9 ps, stage inverters 0.6 ps).
-- A spacing run of a seed first drifted by up to 1 % against the tuning run's vctrl, because the three-point run was read while the control nodes were still settling. The bench reads the tuning points after 0.35 ns (0.45 ns for the first) and corrects vctrl by the measured miss, which brings every seed within 0.2 % in one or two runs.
+| Run | Band | vctrl | Length | Read |
+|---|---|---|---|---|
+| band table, 4 runs, no mismatch | 8 bands each, stepped every 0.45 ns | VDD/2 | 3.7 ns | line through the merged edges, 0.25 ns after each step |
+| probe | the band that holds 4.0 GHz without mismatch | VDD/2 | 0.35 ns | merged edges from 0.1 ns |
+| frequency run | the guessed band | VDD/2, then a second level from 0.55 ns | 1.2 ns | whole periods in 0.2 to 0.55 ns and 0.85 to 1.2 ns |
+| spacing run | the kept band | fixed | SETTLE and 5.2 periods | four cycles after SETTLE, frequency from whole periods |
 
-- **Spacing read before the ring had settled.** The spacing run first settled 0.8 ns. A 12 ns copy of seed 24's spacing deck at ff showed the ring still moving then: its period went from 249.6 ps in the first window to 252.4 ps from 3 ns on, and the worst spacing error from 4.7 to 6.5 ps. The settled spacings alternate, about 21 ps and 29 ps, so the two single-ended halves of the ring (p0, p6, p2, p8, p4 and p5, p1, p7, p3, p9) run about 4 ps out of their nominal offset, and at ff the keepers take about 3 ns to pull them there from the bench's start. Seed 29's decks at tt and ss moved by less than 0.1 ps over the same 12 ns. The spacing run now settles 3 ns, and the figure at ff went from 5.17 to 6.28 ps (`signoff sim signoff/krasp.toml phases --corner ff`, run `build/work/phases_ff3`, schematic).
+- The probe's frequency, over the same early read of the ring without mismatch, scales the band table and gives the guessed band.
+- The frequency run's VDD/2 level scales the table once more, and the band nearest 4.0 GHz is the search's band, as before. When that is not the guessed band, the frequency run is repeated in it. When two counted bands each point at the other, the one nearer 4.0 GHz at VDD/2 is kept, as the search's last step does.
+- The second level is the vctrl predicted for 4.0 GHz from the table and the slope of the ring without mismatch, at least 30 mV from VDD/2. The secant of the two levels gives vctrl for 4.0 GHz. A vctrl outside the control range, 0.2 V to VDD - 0.2 V, makes the neighbouring band the candidate (one step, once).
+- The frequency run reads the ring before it has quite settled, so it reads a little fast. The ring without mismatch runs first, and the ratio of its spacing run's frequency to its frequency run's read at the same vctrl (0.998 at tt and 1.000 at ff on the present circuits) corrects every seed's frequency run before the secant.
+- A spacing run more than 0.2 % off 4.0 GHz (0.05 ps on a spacing) is repeated at a vctrl from the secant of the last two runs, at most three spacing runs, inside the control range.
+- A seed whose band or vctrl cannot be found within these runs is out of reach. The bench names it and its reason in the log, prints seeds_out_of_reach, leaves out every figure over the seeds (spacing_error_ps among them, since the worst would be unknown) and fails. A simulation or measurement failure fails the bench as before.
+- Frequencies under mismatch are read from whole periods, each rising edge against the one ten edges later. A line through the merged edges is biased by unequal spacings in a short window.
 
-- **Operating point at ff.** At ff, -40 °C the operating point of two seeds' decks failed ("timestep too small" at the bias cell's enable node), seed 4 at the first nbias guess and seed 29 at all four. Held by `.ic`, the ten phases fight the inverters during the operating point; with p0 alone held, seed 29's deck converged and the ring started. A failed run is repeated with the next nbias guess, and last with p0 alone held.
+The bench prints the number of frequency and spacing runs over the seeds, and all its runs. Its CPU time is the `bench_cpu_seconds` of the command log (user and system time of the command and its ngspice processes).
 
-## Attempts on the spacing
+## Settling of the spacing run
 
-Row phase_spacing asks for at most 4 ps. The attempts so far, each on the schematic:
+The spacing run reads its four cycles from SETTLE = 0.3 ns. A spacing run holds its vctrl from the start, so a copy of its deck run to 3 ns plus the window gives the read from every start time on one waveform. On the second ring at ff (worst seed 10, and seed 29, of `build/phases_ff_ring2`, schematic):
+
+| Read from | seed 10, worst spacing (ps) | its move against 3 ns (ps) | largest move of a mean spacing, seeds 10 and 29 (ps) |
+|---|---|---|---|
+| 0.2 ns | -1.633 | 0.004 | 0.012 |
+| 0.3 ns | -1.633 | 0.004 | 0.012 |
+| 0.8 ns | -1.631 | 0.006 | 0.010 |
+| 3.0 ns | -1.637 | 0 | 0 |
+
+The first ring needed longer. On the present netlist at ff its worst seed (29 of `build/phases_ff`) moved by 0.176 ps when read from 0.3 ns, 0.068 ps from 0.5 ns and 0.022 ps from 0.8 ns, and the largest move of any seed's mean spacing from 0.8 ns was 0.088 ps (seed 6). The 3 ns settle of the earlier bench came from the netlist before junction areas and the bias sized for mismatch, where seed 24 at ff still moved by 1.8 ps after 0.8 ns.
+
+## Failures met and mended
+
+- **Operating point.** The header sets itl1 = 1000, and the direct operating-point iteration of these decks ran all 1000 iterations and failed before gmin stepping found the point in 85 more. That was 2.2 s of every run's 2.5 s at ff. The decks now set `noopiter`, which goes to gmin stepping at once and gives the same point (a seed without mismatch draws gave 3.90639 GHz either way).
+- **Frequency read from a short window.** With mismatch the two halves of the ring sit a few ps apart, and a line through the merged edges of a 0.2 ns window read seed 5 at ff between 3.485 and 3.518 GHz from one window to the next (probe decks on the first ring, schematic). Pairing each edge with the edge ten later reads whole periods, which the unequal spacings do not bias (`ring_period`, with tests).
+- **Every seed at tt needed a second spacing run.** At tt the first ring's frequency falls by about 0.65 % in the first nanosecond at a fixed vctrl, and the frequency run reads it within that time. Every first spacing run at tt landed 0.65 to 0.75 % slow, and the bench made 60 spacing runs for 30 seeds (`build/phases_tt_bias`, 1590 CPU-s). The ring without mismatch now measures the offset and the seeds' frequency runs are corrected by it. That only half mends it. The seeds drift more than the ring without mismatch (seed 2 at tt read 0.994 of its frequency run against 0.998), and 17 of 30 seeds at tt still need a second spacing run, as do the 8 seeds at ff that keep band 16, just above the step from band 15. On the second ring at ff every seed landed in its first spacing run (`build/phases_ff_ring2`). A later read in the frequency run, or a correction from the seeds themselves that keeps the bench repeatable, is the next step if the second ring shows the drift at tt.
+- **Operating point of seed 25 on the second ring at ff.** Its decks found no operating point with the ten phases held by `.ic` at any of the four nbias guesses, and converged with p0 alone held, as seed 29 did on the first ring. The fallback start covers it, at the cost of four failed operating points a run.
+- **Larger time step tried.** A 3 ps maximum step would have cut the iterations by a quarter, but it moved the worst spacing of seed 4 at ff by 0.22 ps against a 1 ps step, where 2 ps moved it by 0.04 ps. The step stays at 2 ps.
+- **Old bias, spread of the seeds.** With the first bias cell most seeds at ff ran about 16 % above the ring without mismatch in the same band (bands 7 to 19 against 15 without mismatch). No seed was out of reach. With the bias sized for mismatch the seeds keep bands 13 to 16.
+
+## Results
+
+Schematic figures, phases bench (`signoff sim signoff/krasp.toml phases --corner C --out build/NAME`). CPU is `bench_cpu_seconds`, on a machine shared with other benches, so it moves by about 20 % with the load.
+
+| Run | Ring and bias | SETTLE | Corner | spacing_error_ps | worst seed | sigma (ps) | out of reach | frequency and spacing runs | all runs | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| phases_ff_old | first, first | 3 ns | ff | 2.47 | 18 | 0.96 | 0 | 35, 37 | 108 | 926 |
+| phases_ff_bias | first, sized for mismatch | 3 ns | ff | 3.11 | 29 | 1.01 | 0 | 33, 38 | 107 | 1265 |
+| phases_tt_bias | first, sized for mismatch | 3 ns | tt | 2.91 | 21 | 0.91 | 0 | 38, 60 | 134 | 1590 |
+| phases_ff | first, sized for mismatch | 3 ns | ff | 3.11 | 29 | 1.01 | 0 | 33, 38 | 107 | 1066 |
+| phases_ff_settle | first, sized for mismatch | 0.8 ns | ff | 3.13 | 29 | 1.01 | 0 | 33, 38 | 107 | 813 |
+| phases_tt | first, sized for mismatch | 0.8 ns | tt | 2.91 | 21 | 0.91 | 0 | 38, 47 | 121 | 815 |
+| phases_ss2 | first, sized for mismatch | 0.8 ns | ss | none, the bench fails | | | 10 | 30, 27 | 93 | 425 |
+| phases_ff_ring2 | second, sized for mismatch | 0.8 ns | ff | 1.63 | 10 | 0.61 | 0 | 33, 30 | 99 | 663 |
+| phases_ff_ring2_settle | second, sized for mismatch | 0.3 ns | ff | 1.63 | 10 | 0.61 | 0 | 33, 30 | 99 | 774 |
+
+The runs before phases_ff had no correction from the ring without mismatch. The two runs on the second ring give the same figures, and the shorter settle saves about 0.5 ns on each of 31 spacing runs, but the machine's load rose between them and the second run's CPU is the higher. In phases_ff_ring2_settle the time splits into about 83 s for the band table, 92 s for the probes, 200 s for 33 frequency runs and 235 s for 31 spacing runs, and the rest went to the failed operating points of seed 25. The second ring has not yet run at tt or ss in this bench. At ff with a 0.8 ns settle the time splits into about 88 s for the band table, 75 s for the probes, 211 s for 33 frequency runs and 418 s for 38 spacing runs. The earlier bench took 1200 to 1600 CPU-s a corner with its 3 ns settle.
+
+- **Out of reach at ss.** At ss, 125 °C the first ring holds 4.0 GHz without mismatch only in its top band, 31, at 0.423 V, and 10 of the 30 seeds (1, 6, 8, 10, 11, 13, 17, 18, 21, 30) need 0.465 to 0.498 V in band 31, above the control range's 0.465 V. No band above 31 exists, so the bench names them and fails (`build/phases_ss` and `build/phases_ss2`, the same figures). This is the ring's range at ss on the present netlist, with junction areas, and it is not worked around in the bench.
+
+## The first ring
+
+These notes are the history of the first ring, whose keepers were a quarter of the drivers.
+
+- A control mirror in every stage gave 4.3 ps on one seed at tt. Moving the control into one cell, ring_control, whose mismatch moves all five stages alike, and raising the phase buffers' pairs from 8 and 16 fins to 32 brought seeds 1 to 4 at tt to 2.63 ps worst and 1.07 ps sigma (probe decks, schematic). The shared gates cost about 15 % of the ring's speed, which larger control currents won back.
+- The three-point tuning run was first read while the control nodes were still settling, and the spacing runs drifted by up to 1 % against its vctrl. The bench then corrected vctrl by the measured miss.
+- At ff, -40 °C the operating point of two seeds failed ("timestep too small" at the bias cell's enable node). A failed run is repeated with the next nbias guess, and last with p0 alone held by `.ic`.
+- The spacing run first settled 0.8 ns. A 12 ns copy of seed 24 at ff showed the halves still moving (worst spacing from 4.7 to 6.5 ps), because the quarter-size keepers took about 3 ns to pull them to their offset. The run then settled 3 ns, and the figure at ff went from 5.17 to 6.28 ps.
+- Taking seed 24 at ff apart, group by group, put 4.28 ps of its 5.18 ps on the stages' drive legs and under 1 ps on each of ring_control, the phase buffers, the tap buffers, the other stage devices, the bias and the lane loads.
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | one shared control cell in place of a mirror in every stage | one seed at tt from 4.3 to 2.6 ps (probe decks, seeds 1 to 4) |
 | 2 | phase buffers' pairs from 8 and 16 fins to 32 | seeds 1 to 4 at tt: 2.63 ps worst, 1.07 ps sigma (probe decks) |
-| design | both | 2.97 ps at tt, 3.20 ps at ss, 5.17 ps at ff (30 seeds; `build/work/phases_tt`, `build/work/phases_ssff`, `build/work/phases_ff2`) |
-| 3 | every drive leg and the control cell's three diodes at twice the fins, for the same leg current at half the density | 4.93 ps at tt (seed 8), sigma 1.98 ps, and 1.72 ps without mismatch (phases bench at tt on a copy of the netlist); not kept |
-| design, 3 ns settle | both, read after the ring has settled | 6.28 ps at ff (seed 24), sigma 2.21 ps (`build/work/phases_ff3`) |
+| 3 | every drive leg and the control cell's diodes at twice the fins | 4.93 ps at tt, 1.72 ps without mismatch; not kept |
+| design, 3 ns settle | attempts 1 and 2 | 3.07 ps at tt, 3.19 ps at ss, 6.28 ps at ff (seed 24), clean-clone CI run of commit 4fecd04 |
 
-At ff the sigma of the spacings is 1.62 ps against 1.06 ps at tt and 1.07 ps at ss, and three seeds exceed 4 ps (seed 24: 5.17 ps, seed 26: 4.43 ps, seed 5: 4.37 ps). These runs, and the ones below, read the spacings after 0.8 ns, before the ring's halves had settled at ff. At ff the worst seed was then taken apart (seed 24, band 8, vctrl 0.3825 V, one spacing run a group on the CI run's netlist, probe decks, schematic): the mismatch was kept on one group of devices at a time, with the same draws as the full seed, and each spacing measured against the run's own mean spacing.
-
-| Mismatch kept on | worst deviation (ps) | sigma of the ten spacings (ps) |
-|---|---|---|
-| every device | 5.18 | 2.66 |
-| the stages' drive legs (base and binary legs) | 4.28 | 2.43 |
-| ring_control | 0.92 | 0.79 |
-| phase buffers | 0.83 | 0.43 |
-| tap buffers | 0.65 | 0.62 |
-| the stages' other devices (inverters, keepers, band muxes) | 0.51 | 0.27 |
-| bias cell and lane loads | 0.47 | 0.44 |
-
-Without any mismatch the spacings alternate by about ±0.44 ps between the a and b sides of the stages, which the rows for the tap buffers and the bias show alone. The drive legs set the figure at ff, not a buffer, so sizing the buffers would not meet the row. The legs are 120 to 190 fins of lvt at l=40n per stage in these bands, so their threshold spread is only about 2 mV; our reading, not yet checked by an operating-point run, is that at ff, -40 °C they carry the stage current at low overdrive, where the current follows the threshold most steeply. The third attempt doubled the legs' fins (and the control diodes', so that the leg current stays) to cut their threshold spread by the square root of two. It made the spacing worse at tt: the ring ran 20 to 30 % faster at a given band, held 4.0 GHz in bands 2 to 12, and showed 1.72 ps of spacing error with no mismatch at all, which reads as the doubled gate capacitance on the shared ngate and pgate nodes coupling the stages more strongly. The row stands in `signoff/pending` after three recorded attempts, with 6.28 ps at ff read after the 3 ns settle, the best figure of the design as kept. In the README's CI run 8 of the 30 seeds exceed 4 ps at ff, and none at tt or ss. The settled spacings at ff alternate between the ring's two halves, so the offset between the halves, which only the keepers hold, sets most of the figure. Stronger coupling between the halves (larger keepers) is the next step to try, ahead of raising the legs' overdrive.
-
-## Results
-
-Schematic, phases bench in the clean-clone CI run of the README (`signoff run signoff/krasp.toml`, commit 4fecd04, 3 ns settle): spacing error 3.07 ps at tt (seed 29), 3.19 ps at ss (seed 29) and 6.28 ps at ff (seed 24), sigma 1.10, 1.06 and 2.21 ps, duty-cycle error at most 1.07, 3.30 and 2.75 %. The README holds the whole table. The range of bands over the seeds is wide: at ss one seed needed band 31, the top of the range, because the bias cell's mismatch moves the ring by up to about 15 %.
+The settled spacings at ff alternated about 21 and 29 ps, so the offset between the two halves, held only by the keepers, set most of the figure. Stronger keepers were the next step, which the second ring takes.
