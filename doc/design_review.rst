@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Cases D1 to D3 come from the same kind of review of three changes to the plan's blocks: one ring_control cell that sets the leg gates of all five stages in place of a mirror in each, phase buffers of 32-fin pairs, and the bias cell's output leg at 8 fins into a 10-fin diode. That review had the requirements, the plan and the changed netlists, ran DC, transient and noise decks of the ring and bias at the corners and crossings, and ran neither the loop nor the 30-seed phases bench. It found the bias cell's new leg settling in 2.10 us at ss, -40 °C with the passives at 1.2, inside the 2.56 us BIAS state, and no latch-off state in the shared control. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Cases D1 to D3 come from the same kind of review of three changes to the plan's blocks: one ring_control cell that sets the leg gates of all five stages in place of a mirror in each, phase buffers of 32-fin pairs, and the bias cell's output leg at 8 fins into a 10-fin diode. That review had the requirements, the plan and the changed netlists, ran DC, transient and noise decks of the ring and bias at the corners and crossings, and ran neither the loop nor the 30-seed phases bench. It found the bias cell's new leg settling in 2.10 us at ss, -40 °C with the passives at 1.2, inside the 2.56 us BIAS state, and no latch-off state in the shared control. Cases E1 to E21 come from a review of the complete first design, with small .noise, DC and transient runs of copies of its circuits, mutations of its RTL and one flow run, and G1 to G5 from a reading of the plan's second revision with small numpy scripts. The table holds those that the second ring answers. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - D1
      - Nvc has almost no drain headroom at the top of the control range. At ss, 0.665 V, 125 °C with vctrl at 0.465 V, pgate sits at 0.291 V and the tune node at 0.262 V, so Nvc is in triode, and the control current's slope falls from 404 uA/V at 0.30 V to 89 uA/V. Band 21 then spans 3.66 to 4.26 GHz over the control range, a fine span of about 15 % against the plan's 18 %, and K_VCO near the top is about 0.95 GHz/V.
      - serious
-     - None yet. Raising pgate (lvt diodes in ring_control, with the leg current rescaled) would give Nvc 0.1 V at the range top. The ring note already lists the span at ss as open.
-     - ``ring`` bench prints ``fine_span_min_pct`` (13.8 % at ss in the README's CI run, schematic). No row of the specification holds it, so ``review_d1`` stands in ``signoff/pending``. The rows that depend on it, ``ring_overlap`` and ``ring_drift``, are met at every corner.
+     - The second ring drops the follower stack. Its fine legs take vctrl on their gates and set their current across their own source resistors, and pull down through a pair of their own.
+     - ``ring`` bench, project row ``fine_span`` (at least 18 %): 22.5, 18.05 and 27.1 % at tt, ss and ff (single-corner ring bench runs of the second ring, schematic).
    * - D2
      - K_VCO at 4.0 GHz lies above the plan's 2 to 3 GHz/V: 3.43 GHz/V at tt and 4.36 GHz/V at ff, -40 °C. With pumps sized for 2.5 GHz/V the loop gain at ff would be 1.74 times typical, outside the 0.5 to 1.6 window.
      - minor
@@ -172,3 +172,63 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - No change while the jitter rows are met. The model carries this line: its ring noise includes the bias cell's noise through the ring's measured sensitivity to nbias. A source resistor on Nfix would cut the sensitivity about three times, but needs the headroom of D1.
      - ``model`` bench, ring bias line: -71.1 dBc/Hz at 1 MHz at ff, 1.43 ps of the 2.31 ps sub-sampling jitter there (``share_ss_ring_bias_pct`` 39 %, model estimate, README's CI run). ``jitter_ss`` is met at every corner. The stretch row's miss at ss is listed in ``signoff/pending``.
+   * - E1
+     - The ring's phase noise is -72.7 dBc/Hz at 1 MHz at tt against -88, set by the control path: the 10 µA bias core multiplied into the legs and low-passed only at 0.7 MHz, and ring_control's mirrors and 1-fin gate muxes.
+     - serious
+     - nbias low-passed near 5 kHz in the bias cell, with a fast charge on preset_en. The second ring's band legs are switched in their sources with their gates on nbias, and its fine legs take vctrl through their own resistors, so no mirror or mux remains in the control path. The model bench splits the ring's noise by element group.
+     - ``model`` bench, project rows ``model_ring_pn`` (-88), ``model_ring_pn_control`` and ``model_ring_pn_bias`` (-95 each): -89.7, -90.0 and -89.4 dBc/Hz in all at tt, ss and ff, control -130 to -133, bias -112 to -120 (single-corner model runs of the second ring, estimates from .noise and the impulse sensitivity).
+   * - E2
+     - Keepers at a quarter of the drivers let the two single-ended halves relax to antiphase in about 12 cycles, so a 2 mV leg offset became a 4 to 6 ps half offset, and phase_spacing was 6.28 ps at ff.
+     - serious
+     - Keepers at half the drivers in the second ring.
+     - ``ring`` bench, project row ``half_settle`` (at most 2 cycles): 0.26, 0.23 and 0.24 cycles at tt, ss and ff. ``phases`` bench, row ``phase_spacing``: 1.63 ps at ff (single-corner runs, schematic).
+   * - E3
+     - No transistor carried junction areas, and this kit's cards give no junction capacitance without them. Nets that span five stages carried 0.15 fF in all.
+     - serious
+     - One junction rule on every transistor of ``circuits/``, ``benches/`` and the bench decks, and route estimates by length on the spanning nets (``doc/notes/schematic_rules.md``).
+     - ``tests/test_junctions.py``; ``ring`` and ``ring_wire2x`` benches with the routes doubled, project row ``ring_top_wire2x`` (5.53 GHz at ss with doubled wires against 4.8).
+   * - E5
+     - At ss, 125 °C Nvc had 31 mV of drain voltage at the top of the control range (review D1).
+     - moderate
+     - Fine legs on vctrl without the follower stack (see D1).
+     - ``ring`` bench, project row ``fine_span``.
+   * - E9
+     - The sampler bench drove the taps with a fixed 30 ps trapezoid, while the ring's own edge is about 50 ps at tt.
+     - moderate
+     - The sampler and gm_pump benches and the model's detector fit measure one cycle of the ring's p0 and p5 at the corner and drive the taps with it.
+     - ``model`` bench's detector fit in CI (``ring_edge_ps`` 59.6, 60.8 and 58.5 ps at tt, ss and ff on the first ring with junctions, sampler bench, schematic).
+   * - E12
+     - The ring's noise was kept when the impulse sensitivity's K_VCO lay within 25 % of the fit, and it read 4 to 9 % low.
+     - moderate
+     - Paired kicks of both signs measured against an unkicked run, a window of 0.9 to 1.1, and the ring's noise divided by the ratio squared.
+     - ``model`` bench, project row ``model_kvco_isf``: 0.76 to 0.82 on the second ring, outside the window, listed in ``signoff/pending``. The noise carries the ratio squared as a penalty.
+   * - E13
+     - The fitted sets were kept only in the run folder, and the fallback jitter left out the divider's and the PFD flops' own jitter.
+     - moderate
+     - The model bench prints each fitted set in its log, and the fallback noise holds the divider and the PFD flops, each from .noise at the bias points of its switching path.
+     - ``model`` bench: ``divider_jitter_fs`` 631 fs and ``pfd_jitter_fs`` 633 fs at tt (single-corner run, estimate), 0.23 ps each at the output.
+   * - E21
+     - CI took 59 minutes and 24,600 CPU-seconds on 8 cores, and a machine with fewer cores would not land a submission.
+     - serious
+     - Each bench's cost cut at its cause: the ring bench's staircase from 3.5 to 2.15 ns a band, the phases bench's settle from 3 ns to 0.3 ns with one frequency run and one spacing run a seed, three warm-up cycles in the kick runs. The benches print ``bench_cpu_seconds``, and ``make cpu-table`` writes the README's table.
+     - README CPU table from the last clean-clone run.
+   * - G1
+     - A gain calibration from div counts resolves a 60 mV step only to one count in three.
+     - serious
+     - Calibration dropped.
+     - None needed.
+   * - G2
+     - A code shared by both pumps cannot hold both modes, whose gains spread 3.2 times apart.
+     - serious
+     - No shared code. The pumps are scaled once to the second ring's K_VCO (charge pump 43 µA, gm_pump degeneration 360 kOhm), and both modes' gains are held in the plan's window.
+     - ``model`` bench, project rows ``model_gain_ss`` and ``model_gain_fb`` (0.5 to 1.6): 0.78 and 1.40 at ss, 1.38 and 1.07 at ff (single-corner model runs, fitted gains). The crossings are not run on the second ring.
+   * - G4
+     - The ring's jitter line was a brick wall again.
+     - moderate
+     - Every source is taken through the loop's transfer at its fitted gain.
+     - ``model`` bench rows ``jitter_ss`` and ``jitter_fb``.
+   * - G5
+     - At the first design's rates the bench list costs 29,000 to 32,000 CPU-seconds with its faults.
+     - moderate
+     - As E21. Seeds, corners and rows stay.
+     - README CPU table.
