@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
 
-.PHONY: setup test pytest loop loop-whole blocks crossings plots cpu-table clean
+.PHONY: setup test pytest loop loop-whole blocks crossings plots cpu-table results clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -47,6 +47,10 @@ RUNS ?= build/signoff/krasp/spec
 
 plots: setup
 	$(PYTHON) -m krasp.plots $(RUNS) doc
+
+# the README's results tables from the same run
+results: setup
+	$(PYTHON) -m krasp.results $(RUNS)
 
 # the README's CPU table from the run folders that make test leaves
 cpu-table: setup
