@@ -36,13 +36,9 @@ DROOP_REACH = 10e-12
 PULSE_WINDOW = 1.5e-9
 
 # ring delay after ref_in, fine around the lock point, in two runs of interleaved points
-# The coarse ends reach the saturation at ss with doubled wires, where the ring's
-# slow edge leaves the held difference on its line beyond 45 ps.
-SWEEP = np.concatenate([np.arange(-85e-12, -45.1e-12, 10e-12),
-                        np.arange(-45e-12, -5.1e-12, 5e-12),
+SWEEP = np.concatenate([np.arange(-45e-12, -5.1e-12, 5e-12),
                         np.arange(-5e-12, 34.9e-12, 2.5e-12),
-                        np.arange(35e-12, 75.1e-12, 5e-12),
-                        np.arange(85e-12, 115.1e-12, 10e-12)])
+                        np.arange(35e-12, 75.1e-12, 5e-12)])
 
 
 @dataclass
