@@ -33,8 +33,10 @@ MIN_EDGES = 5                # band 0 at ss with junction areas gives five in a 
 
 # SUB-SAMPLING DETECTOR
 SAMPLE_OFFSET_GUESS = 13e-12
-DETECTOR_OFFSETS = 1e-12 * np.array([-60, -45, -35, -25, -18, -12, -8, -5, -2.5, 0, 2.5, 5, 8,
-                                     12, 18, 25, 35, 45, 60])
+# The outer points reach the saturation at ss with doubled wires, where the
+# lock point sits near 22 ps and the held difference stays on its line to 50 ps.
+DETECTOR_OFFSETS = 1e-12 * np.array([-80, -60, -45, -35, -25, -18, -12, -8, -5, -2.5, 0, 2.5, 5,
+                                     8, 12, 18, 25, 35, 45, 60, 80])
 SLOPE_HALF_WIDTH = 5e-12
 CHARGE_BEFORE = 0.25e-9
 PULSE_WINDOW = 1.5e-9
