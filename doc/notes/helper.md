@@ -105,3 +105,12 @@ The dead zone scales with the ideal capacitors and with the weak pull-down, so i
 - The reset width is 61 ps to 119 ps, set mostly by the kit flop's reset to QN, not 40 ps.
 - In fallback each cycle leaves -1.35 fC to -1.63 fC of net charge, from charge sharing at the switch-side nodes of the pump. The loop absorbs it as a static phase offset of about 20 ps. A dummy branch that holds these nodes at vctrl would remove it.
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
+
+## Pumps for the second ring
+
+The second ring's K_VCO at 4.0 GHz is 4.5 GHz/V at tt in the model's fit (3.8 at ss, 5.0 at ff), against the 2.5 GHz/V that the pumps were sized for. With the first ring's pumps the model gave loop gains of 1.52 and 1.84 times the plan's typical at tt (sub-sampling and fallback) and 1.78 and 1.64 at ff (single-corner model runs, fitted gains). We scaled both pumps once:
+
+- The charge pump's reference device went from 17 to 11 fins, so the pump gives 43.3 uA at tt against 66 (charge_pump bench at tt, schematic, 1.9 % mismatch).
+- The gm_pump's degeneration went from 240 to 360 kOhm, so K_d fell from 0.542 to 0.415 uA/rad at tt (gm_pump bench at tt, schematic).
+
+The model then gave 1.18 and 1.21 at tt, 0.78 and 1.40 at ss, and 1.38 and 1.07 at ff, all inside 0.5 to 1.6 (single-corner model runs, schematic fits). With doubled wires at ss the sub-sampling gain is 0.56.

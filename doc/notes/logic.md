@@ -49,3 +49,7 @@ The bench runs at tt only. The same cases were run outside it on two other param
 
 - ss, the set that the fit wrote to `build/fit/params_ss.json` (band 21, guard zone 603 ps): all 8 cold starts locked in sub-sampling mode, worst 5.796 µs, phase settled at cycle 1216 to 1301, run folder `build/logic/cold_ss`. Every other case passed (`build/logic/all_ss`).
 - ff, a set from `fit_corner` in the ff corner environment (band 7, guard zone 248 ps, `build/logic/fit_ff`): all 8 cold starts locked, worst 5.796 µs, phase settled at cycle 1224 to 1297 (`build/logic/cold_ff`). Every other case passed after the slow-band fix above (`build/logic/all_ff`, `build/logic/slow_ff`).
+
+## HANDOVER time-out case
+
+The case handover_timeout set the guard code to 0 and relied on that code's zone being near zero, so that the PFD reported every cycle and HANDOVER never went quiet. With junction areas on every transistor, code 0's zone is about 39 ps, the phase settles inside it, and HANDOVER went quiet and ended in LOCKED. The case now adds a net charge of 3 fC a reference cycle, far beyond what the gm_pump can return, so the phase walks out of the zone and the PFD keeps reporting. It passes on the typed tt set and in the logic bench at tt (19 cases, 0 failures, single run on the second ring's fitted set).
