@@ -3,6 +3,8 @@ Krasp datasheet
 
 Krasp is a 4.0 GHz ten-phase receive clock for a four-lane serial receiver on the ASAP7 predictive FinFET kit, at 0.7 V ±5 % from -40 to 125 °C. It is a sub-sampling PLL. The 250 MHz reference samples the ring oscillator directly through a bootstrapped sampler, and a transconductance pump turns the held voltage into charge on the loop filter. An integer-N helper loop (a PFD with a dead zone set by register, a charge pump and a TSPC divide-by-16) pulls the ring in at start-up and serves as the fallback mode. A five-stage pseudo-differential ring with 32 bands gives the lanes ten phases 25 ps apart, each through its own phase buffer. A sequencer on the reference clock powers the IP up without a register write. It enables the bias, searches the band, pulls in with the helper, hands over to the sampler, flags lock and drops to fallback on loss of lock.
 
+The figures and plots of this datasheet are those of the first design, from the clean-clone CI run of 41381f4: its first ring, without junction areas or route estimates. The second ring (keepers at half the drivers, band legs switched in their sources on nbias, fine legs on vctrl through their own resistors, nbias filtered near 5 kHz) replaces it, and the README's results tables give its figures from its own CI run. This datasheet is not yet regenerated from that run.
+
 Krasp is a pre-layout design on predictive models. Nothing is laid out, so no figure below comes from an extracted layout. Every analog block is a hand-written ngspice subcircuit with ideal resistors and capacitors (±20 % over the corners) and a 0.15 fF wire load on every net. The logic is synthesisable SystemVerilog, and it has been placed and routed by the kit's stock OpenROAD flow. Every jitter and phase-noise figure is an estimate from .noise and the ring's impulse sensitivity, made by the loop model, because ngspice devices are silent in a transient. Three rows of the specification are not met in the CI run behind this datasheet. They are listed under "Rows not met".
 
 Block diagram
