@@ -8,6 +8,7 @@ from krasp.measure import MeasurementError, edges_per_interval, nearest_offsets,
 
 PER_CYCLE = 16
 TOLERANCE_PS = 2.0
+MIN_SPREAD = 1e-12          # s of phase movement that a lock point fit needs
 SETTLED_CYCLES = 10
 # share of a reference step that the ten transistor cycles must have removed
 MIN_CORRECTION = 0.25
@@ -44,12 +45,26 @@ def lock_point(offsets, held, span=15e-12):
     """
     offsets, held = paired(offsets, held, 3, "offsets and held samples")
     use = np.abs(offsets - np.median(offsets)) <= span
-    if use.sum() < 3 or np.ptp(offsets[use]) < 1e-12:
+    if use.sum() < 3 or np.ptp(offsets[use]) < MIN_SPREAD:
         raise MeasurementError("too little spread of phase error to find the lock point")
     slope, intercept = np.polyfit(offsets[use], held[use], 1)
     if slope == 0:
         raise MeasurementError("held difference does not move with phase")
     return -intercept / slope
+
+
+def lock_point_or_gain(offsets, held, kss=None):
+    """Lock point from the run's own held samples, or from the sampler's gain kss
+    (V/s, held = -kss * (offset - lock point)) when the phase barely moved.
+
+    Without kss a run that did not move fails.
+    """
+    offsets, held = paired(offsets, held, 3, "offsets and held samples")
+    if kss is None or np.ptp(offsets) >= MIN_SPREAD:
+        return lock_point(offsets, held)
+    if not (np.isfinite(kss) and kss > 0):
+        raise MeasurementError(f"sampler gain {kss!r} V/s is unusable")
+    return float(np.mean(offsets + held / kss))
 
 
 def cycle_counts(ref_marks, tap_edges, zero):
@@ -64,7 +79,7 @@ def cycle_counts(ref_marks, tap_edges, zero):
 
 
 def judge(ref_marks, tap_edges, held, vctrl_low, vctrl_high, control_range,
-          window, linear_range_ps, step_index=None, after_step=0):
+          window, linear_range_ps, step_index=None, after_step=0, kss=None):
     """Lock verdict of a run.
 
     ref_marks are the reference edges, held the sampler's held difference
@@ -73,7 +88,8 @@ def judge(ref_marks, tap_edges, held, vctrl_low, vctrl_high, control_range,
     measured linear range at the corner. step_index is the first cycle with
     a moved reference, or None for a run without a step, and after_step the
     number of cycles run after it. vctrl_low and vctrl_high bound vctrl over
-    the window.
+    the window. With kss (V/s) a run whose phase barely moved takes its lock
+    point from the sampler's gain (lock_point_or_gain).
     """
     ref_marks = np.asarray(ref_marks, dtype=float)
     held = np.asarray(held, dtype=float)
@@ -87,7 +103,7 @@ def judge(ref_marks, tap_edges, held, vctrl_low, vctrl_high, control_range,
     if step_index is not None and step_index + after_step > ref_marks.size:
         raise MeasurementError("step does not fit the run")
     offsets = nearest_offsets(tap_edges, ref_marks)
-    zero = lock_point(offsets, held)
+    zero = lock_point_or_gain(offsets, held, kss)
     errors = (offsets - zero) * 1e12
 
     counts = cycle_counts(ref_marks[window.start:window.stop + 1], tap_edges, zero)
@@ -134,10 +150,7 @@ def judge_step(ref_marks, tap_edges, held, step, kss):
     if not (np.isfinite(kss) and kss > 0):
         raise MeasurementError(f"sampler gain {kss!r} V/s is unusable")
     offsets = nearest_offsets(tap_edges, ref_marks[:-1])
-    if np.ptp(offsets) >= 1e-12:
-        zero = lock_point(offsets, held)
-    else:
-        zero = float(np.mean(offsets + held / kss))
+    zero = lock_point_or_gain(offsets, held, kss)
     errors = (offsets - zero) * 1e12
     step_ps = step * 1e12
     response = errors - (errors[0] + step_ps)
@@ -196,3 +209,21 @@ def lock_point_linear(offsets, held, share=0.6):
     if slope == 0:
         raise MeasurementError("held difference does not move with phase")
     return -intercept / slope
+
+
+def lock_point_from_probe(offsets, held, kss, share=0.6):
+    """Lock point from a probe sweep, or from its sample nearest the lock point and
+    the sampler's gain kss (V/s) when the sweep stays on one side of it.
+
+    That sample must lie in the linear part, under share of the largest held
+    difference, or the sweep has missed the lock point by too much and fails.
+    """
+    offsets, held = paired(offsets, held, 3, "offsets and held samples")
+    if np.sign(held.min()) != np.sign(held.max()):
+        return lock_point_linear(offsets, held, share)
+    if not (np.isfinite(kss) and kss > 0):
+        raise MeasurementError(f"sampler gain {kss!r} V/s is unusable")
+    nearest = int(np.argmin(np.abs(held)))
+    if abs(held[nearest]) >= share * np.max(np.abs(held)):
+        raise MeasurementError("probe sweep ends too far from the lock point")
+    return float(offsets[nearest] + held[nearest] / kss)

@@ -117,6 +117,23 @@ def test_probe_that_misses_the_lock_point_fails():
         lock.lock_point_linear(offsets * 1e-12, saturating(offsets, 17.0)[:-1])
 
 
+def test_probe_past_the_lock_point_uses_the_gain():
+    offsets = np.arange(-20, 21, 10) + 13.0
+    # slope -32 mV/ps, so the gain is 3.2e10 V/s
+    held = saturating(offsets, 36.0)
+    found = lock.lock_point_from_probe(offsets * 1e-12, held, 3.2e10)
+    assert found == pytest.approx(36e-12, abs=0.01e-12)
+    assert lock.lock_point_from_probe(offsets[::-1] * 1e-12, held[::-1], 3.2e10) == pytest.approx(36e-12, abs=0.01e-12)
+    # half the gain puts the lock point twice as far from the nearest sample
+    assert lock.lock_point_from_probe(offsets * 1e-12, held, 1.6e10) == pytest.approx(39e-12, abs=0.01e-12)
+    crossing = saturating(offsets, 17.0)
+    assert lock.lock_point_from_probe(offsets * 1e-12, crossing, 3.2e10) == pytest.approx(17e-12, abs=0.01e-12)
+    with pytest.raises(MeasurementError):
+        lock.lock_point_from_probe(offsets * 1e-12, saturating(offsets, 80.0), 3.2e10)
+    with pytest.raises(MeasurementError):
+        lock.lock_point_from_probe(offsets * 1e-12, held, float("nan"))
+
+
 # LINEAR RANGE OF THE CORNER
 
 def test_mean_is_held_to_the_corners_linear_range():
@@ -141,6 +158,31 @@ def test_window_without_step():
     assert report.error_mean_ps == pytest.approx(0.4, abs=0.01)
     with pytest.raises(MeasurementError):
         lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(12, 33), 10.0)
+
+
+def test_still_run_takes_its_lock_point_from_the_gain():
+    errors = np.full(33, 0.8)
+    ref, edges, held = run(errors)
+    with pytest.raises(MeasurementError):
+        lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(12, 32), 10.0)
+    report = lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(12, 32), 10.0, kss=-SLOPE)
+    assert report.offset_ps == pytest.approx(20.0, abs=0.01)
+    assert report.error_mean_ps == pytest.approx(0.8, abs=0.01)
+    # half the gain doubles the distance read from the held samples
+    half = lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(12, 32), 10.0,
+                      kss=-SLOPE / 2)
+    assert half.error_mean_ps == pytest.approx(1.6, abs=0.01)
+    for kss in (0.0, -1.0, float("nan")):
+        with pytest.raises(MeasurementError):
+            lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(12, 32), 10.0, kss=kss)
+
+
+def test_moving_run_ignores_the_gain():
+    errors = np.concatenate([6 * np.exp(-np.arange(12) / 3), np.full(21, 0.4)])
+    ref, edges, held = run(errors)
+    report = lock.judge(ref, edges, held, 0.3, 0.4, (0.2, 0.5), slice(12, 32), 10.0,
+                        kss=-SLOPE * 3)
+    assert report.offset_ps == pytest.approx(20.0, abs=0.01)
 
 
 # STEP FROM LOCK

@@ -20,7 +20,7 @@ FIGURES = ["locked", "spur_dbc", "power_mw",
            "step_first_error_ps",
            "step_last_error_ps", "step_start_error_ps", "linear_range_ps", "band",
            "vctrl_lock_v", "kvco_ghz_per_v", "div_delay_ps", "path_offset_ps",
-           "ring_error_pct", "loop_seconds", "cpu_seconds"]
+           "settle_lock_point_ps", "ring_error_pct", "loop_seconds", "cpu_seconds"]
 
 F_OUT = 4.0e9
 N_DIV = 16
@@ -62,16 +62,26 @@ FIRST_EDGE_MIN = 2.5e-9
 SS_ENABLE_EARLY = T_REF / 4  # ss_en rises this long before the first counted edge
 CP_ENABLE_DELAY = T_REF / 4  # cp_en rises this long after it, once the PFD has reset
 POWER_UP_STOP = 0.6e-9       # supply and bias settled
+# A power-up run is read as the mean over its last ring period, because the
+# ring's own ripple on its control nodes beat the tolerance at ff.
+LANDING_WINDOW = T_OUT
 START_RUNS = 5
 START_TOLERANCE = 20e-6       # V, about 0.07 ps of drift per reference cycle
-OPEN_RUNS = 3
-OPEN_TOLERANCE = 5e-6         # ring against 4.0 GHz in the open-loop run, 0.02 ps per reference cycle
+OPEN_RUNS = 4
+# Ring against 4.0 GHz in the open-loop run, 0.04 ps per reference cycle. The
+# run without the step drifts by as much, so the response does not see it.
+OPEN_TOLERANCE = 1e-5
 NBIAS_RUNS = 5
 NBIAS_TOLERANCE = 20e-6       # V, about 0.25 MHz of ring frequency
 OPEN_STOP = 5.2e-9           # one div period after DIV_FROM at 4.0 GHz
 SETTLED_FROM = 1.5e-9        # ring and bias settled after power-up
 DIV_FROM = 1.0e-9            # div rises before this can be the power-up's own
-SAMPLE_DELAY_GUESS = 7.5e-12 # ref_in to the lock point of p0 (6.6 to 8.8 ps in the settling runs)
+# ref_in to the p0 rise at the sampler's lock point, with ref's route load
+# (about 27 ps at tt; 6.6 to 8.8 ps without that load)
+SAMPLE_DELAY_GUESS = 27e-12
+# Reference edges of the settling run's open probe, later than the guessed lock
+# point. The steps keep two samples inside the narrowest linear range (ff).
+SETTLE_PROBE = 1e-12 * np.array([-15.0, -7.5, 0.0, 7.5, 15.0])
 HOLD_READ = 1.5e-9           # held difference read this long after each edge
 
 # RING ALONE
@@ -157,11 +167,16 @@ def ramp(vdd):
 
 
 # NBIAS START
-# The bias cell's nbias filter (about 110 ns) would take a microsecond to
-# charge from a dead chip, so every power-up deck starts its capacitor charged.
-# Short power-up runs of the bias cell alone correct that charge until nbias
-# lands on its operating point, as the filter's charge is corrected below.
+# The bias cell's nbias filter (1.6 MOhm and 20 pF, tau about 32 us) would
+# take far longer than any run to charge from a dead chip, so every power-up
+# deck starts its capacitor charged. The operating point comes from the bias
+# cell alone, because nbias carries only gate current. The ring-alone deck
+# corrects the charge with power-up runs of the bias cell alone; the loop
+# decks correct it with their own power-up runs, since their loads' gates
+# couple into nbias as the supply ramps (55 uV more than the bias cell's
+# own coupling at tt).
 
+_NBIAS_OP = {}
 _NBIAS_START = {}
 
 
@@ -177,17 +192,23 @@ def bias_power_up_deck(corner, start):
         ".end"])
 
 
+def nbias_operating_point(corner):
+    if corner.name not in _NBIAS_OP:
+        vdd = corner.vdd
+        op = run_deck(corner, "nbias_op", "\n".join([
+            "* bias operating point", preamble(corner), f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
+            "xbias en 0 nbias pbias vdd 0 bias", ".control", "op", "let nbias_op = v(nbias)",
+            "print nbias_op", ".endc", ".end"]), expect=["nbias_op"])
+        _NBIAS_OP[corner.name] = op.values["nbias_op"]
+    return _NBIAS_OP[corner.name]
+
+
 def nbias_start(corner, log=log):
     """Charge on the nbias filter at t = 0 that leaves nbias on its operating point
-    once the supply is up."""
+    once the supply is up, with the bias cell alone."""
     if corner.name in _NBIAS_START:
         return _NBIAS_START[corner.name]
-    vdd = corner.vdd
-    op = run_deck(corner, "nbias_op", "\n".join([
-        "* bias operating point", preamble(corner), f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-        "xbias en 0 nbias pbias vdd 0 bias", ".control", "op", "let nbias_op = v(nbias)",
-        "print nbias_op", ".endc", ".end"]), expect=["nbias_op"])
-    wanted = op.values["nbias_op"]
+    wanted = nbias_operating_point(corner)
     start = wanted
     for attempt in range(NBIAS_RUNS):
         result = run_deck(corner, f"nbias_start{attempt}", bias_power_up_deck(corner, start),
@@ -390,22 +411,31 @@ class Settled:
     path: float                  # s, div rise less the reference, window mean
     path_pfd: float              # s, the same at the PFD's inputs
     vctrl_mean: float
+    lock_point: float = math.nan  # s, p0 rise less ref_in at zero held difference (probe)
 
 
-def settling_deck(corner, ring, vctrl, ref_edges, div_cycle, stop, record):
+SETTLING_NODES = ("v(vctrl)", "v(xfilter.vint)", "v(nbias)")
+
+
+def settling_deck(corner, ring, start, ref_edges, div_cycle, stop, record, enable=None):
+    """The loop on the fitted ring. start holds the charge of vctrl, the filter's
+    inner node and nbias at t = 0; enable is the first counted edge, around which
+    ss_en and cp_en rise, or None for a deck with both pumps off."""
     vdd = corner.vdd
     sharp = 2 * np.arctanh(0.8) * N_DIV / (2 * np.pi * F_OUT * ring.div_edge)
     params = (f"f0={F_OUT:g} kvco={ring.kvco:.6g} v0={ring.vctrl:.6f} "
               f"slope={ring.slope / (vdd / 2 * 2 * np.pi * F_OUT):.5g} "
               f"div_cycle={div_cycle:.6f} div_sharp={sharp:.5g}")
-    first = ref_edges[0]
+    ss_on = None if enable is None else enable - SS_ENABLE_EARLY
+    cp_on = None if enable is None else enable + CP_ENABLE_DELAY
+    vctrl, vint, nbias = start
     lines = [f"* krasp settling run band {ring.band}",
              preamble(corner, includes=[BENCHES / "behavioural.sp"]),
              f"vdd vdd 0 {ramp(vdd)}",
              *control_sources({"en": 1, "dz_en": 1, "dz": GUARD_CODE, "preset_en": 0}, None,
                               vdd, powered=True),
-             step_source("ss_en", first - SS_ENABLE_EARLY, vdd),
-             step_source("cp_en", first + CP_ENABLE_DELAY, vdd),
+             step_source("ss_en", ss_on, vdd),
+             step_source("cp_en", cp_on, vdd),
              f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd, REF_FALL)}}}",
              f"rref ref_src ref_in {REF_SOURCE_OHMS}",
              f"xring vctrl p0 p5 div vdd 0 ring_fitted {params}",
@@ -419,33 +449,92 @@ def settling_deck(corner, ring, vctrl, ref_edges, div_cycle, stop, record):
              "xpfd ref div dz0 dz1 dz2 dz3 dz_en up dn up_dz dn_dz vdd 0 pfd",
              "xcp up dn cp_en vctrl nbias vdd 0 charge_pump",
              "xfilter vctrl preset_en vdd 0 loop_filter",
-             f".ic v(vctrl)={vctrl:.6f} v(xfilter.vint)={vctrl:.6f} v(xring.phase)=0 "
-             f"v(nbias)={nbias_start(corner):.7f}",
+             # The route loads of krasp_analog: without the one on ref the sampler's
+             # lock point sat 18 ps earlier than in the transistor deck at tt. div is
+             # the fitted ring's own output and takes none.
+             *(f"cr_{net} {net} 0 {{route_{net}*cap_scale*wire_scale}}"
+               for net in ("vctrl", "nbias", "ref")),
+             f".ic v(vctrl)={vctrl:.7f} v(xfilter.vint)={vint:.7f} v(xring.phase)=0 "
+             f"v(nbias)={nbias:.7f}",
              f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic",
              ".control", "run", *wrdata_lines("wave.txt", record), ".endc", ".end"]
     return "\n".join(lines)
 
 
-def settling_run(corner, ring, linear_range, log=log):
+@dataclass
+class Probe:
+    lock_point: float            # s, p0 rise less ref_in at zero held difference
+    source_delay: float          # s, ref_in crossing less the source's edge
+    rise: float                  # s, the p0 rise that the first counted edge is placed on
+
+
+def settling_probe(corner, ring, start, first_rise, div_cycle, kss, log=log):
+    """The settling deck with both pumps off and its reference stepped across the
+    guessed lock point, from the same power-up as the settling run.
+
+    Its p0 rises before the first edge are those of the settling run, so the
+    run's first edge can be placed START_ERROR off the measured lock point on
+    a measured ring rise. A guessed delay missed that start by several ps, and
+    a start near zero left too little spread to fit the lock point. At ss the
+    lock point can lie past the sweep, and the sampler's gain kss then carries
+    it from the nearest sample.
+    """
+    level = corner.vdd / 2
+    rises = first_rise + N_DIV * np.arange(SETTLE_PROBE.size)
+    edges = rises * T_OUT - SAMPLE_DELAY_GUESS - SETTLE_PROBE
+    stop = edges[-1] + HOLD_READ + 0.1e-9
+    record = ["v(p0)", "v(ref_in)", "v(hold_p)", "v(hold_n)"]
+    deck = settling_deck(corner, ring, start, edges, div_cycle, stop, record)
+    wave = run_deck(corner, "settle_probe", deck).wave()
+    t = wave["time"]
+    marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")
+    if marks.size != edges.size:
+        raise MeasurementError(f"settling probe: {marks.size} reference edges seen, "
+                               f"{edges.size} placed")
+    p0_rises = measure.crossings(t, wave["v(p0)"], level, "rise")
+    held = held_after(wave, ("v(hold_p)", "v(hold_n)"), marks)
+    offsets = measure.nearest_offsets(p0_rises, marks)
+    zero = lock.lock_point_from_probe(offsets, held, kss)
+    near = p0_rises[np.argmin(np.abs(p0_rises - first_rise * T_OUT))]
+    if abs(near - first_rise * T_OUT) > T_OUT / 4:
+        raise MeasurementError("settling probe: the fitted ring is off its grid at the first edge")
+    log(f"settling probe (pumps off): held difference (mV) "
+        + " ".join(f"{value * 1e3:.1f}" for value in held) + " at offsets (ps) "
+        + " ".join(f"{value * 1e12:.2f}" for value in offsets)
+        + f"; lock point {zero * 1e12:.2f} ps after ref_in")
+    return Probe(float(zero), float(np.mean(marks - edges)), float(near))
+
+
+def settling_run(corner, ring, linear_range, kss, log=log):
     """The loop on the fitted ring and divider, from the preset vctrl with a phase error.
 
-    The fitted ring holds 4.0 GHz at the preset, so its p0 rises are known
-    before the run: the first counted reference edge comes START_ERROR early
-    on one of them, and the divider is set to rise on the ring edge nearest
-    that reference edge.
+    The fitted ring holds 4.0 GHz at the preset once the filter's charge has
+    been corrected for the power-up, and the probe gives its p0 rise and the
+    lock point, so the first counted reference edge comes START_ERROR early
+    on a known rise. The divider is set to rise on the ring edge nearest that
+    reference edge.
     """
     vdd = corner.vdd
     level = vdd / 2
-    first_rise = math.ceil((FIRST_EDGE_MIN + SAMPLE_DELAY_GUESS) * F_OUT)
-    count = SETTLE_CYCLES + WINDOW_CYCLES
-    ref_edges = (first_rise * T_OUT - SAMPLE_DELAY_GUESS - START_ERROR
-                 + T_REF * np.arange(count + 1))
+    wanted = (ring.vctrl, ring.vctrl, nbias_operating_point(corner))
+    start = land_charge(
+        corner, lambda charge, record: settling_deck(
+            corner, ring, charge, idle_edges(POWER_UP_STOP), 0.0, POWER_UP_STOP, record),
+        SETTLING_NODES, wanted, "settle_powerup", log=log)
+
+    first_rise = math.ceil((FIRST_EDGE_MIN + SAMPLE_DELAY_GUESS + SETTLE_PROBE.max()) * F_OUT)
     delay_cycles = ring.div_delay * F_OUT
     div_cycle = first_rise + delay_cycles - round(delay_cycles)
+    probe = settling_probe(corner, ring, start, first_rise, div_cycle, kss, log=log)
+
+    count = SETTLE_CYCLES + WINDOW_CYCLES
+    ref_edges = (probe.rise - probe.lock_point - START_ERROR - probe.source_delay
+                 + T_REF * np.arange(count + 1))
     stop = ref_edges[-1] + HOLD_READ + 0.1e-9
     record = ["v(p0)", "v(ref_in)", "v(ref)", "v(hold_p)", "v(hold_n)", "v(div)", "v(vctrl)",
               "v(xfilter.vint)"]
-    deck = settling_deck(corner, ring, ring.vctrl, ref_edges, div_cycle, stop, record)
+    deck = settling_deck(corner, ring, start, ref_edges, div_cycle, stop, record,
+                         enable=ref_edges[0])
     wave = run_deck(corner, "settle", deck).wave()
 
     t = wave["time"]
@@ -456,23 +545,24 @@ def settling_run(corner, ring, linear_range, log=log):
     tap_edges = measure.crossings(t, wave["v(p0)"], level, "rise")
     held = held_after(wave, ("v(hold_p)", "v(hold_n)"), ref_marks)
     window = slice(SETTLE_CYCLES, count)
-    start, end = ref_marks[window.start], ref_marks[window.stop]
-    inside = (t >= start) & (t <= end)
+    begin, end = ref_marks[window.start], ref_marks[window.stop]
+    inside = (t >= begin) & (t <= end)
     vctrl_wave = wave["v(vctrl)"][inside]
     report = lock.judge(ref_marks, tap_edges, held, vctrl_wave.min(), vctrl_wave.max(),
-                        control_range(vdd), window, linear_range * 1e12)
+                        control_range(vdd), window, linear_range * 1e12, kss=kss)
 
     div_edges = measure.crossings(t, wave["v(div)"], level, "rise")
     pfd_ref = measure.crossings(t, wave["v(ref)"], level, "rise")
     path = measure.nearest_offsets(div_edges, ref_marks[window])
-    pfd_marks = pfd_ref[(pfd_ref >= start) & (pfd_ref < end)]
+    pfd_marks = pfd_ref[(pfd_ref >= begin) & (pfd_ref < end)]
     path_pfd = measure.nearest_offsets(div_edges, pfd_marks)
     quiet = ref_marks[-1] - 0.2e-9
     state = Settled(report,
                     float(np.interp(quiet, t, wave["v(vctrl)"])),
                     float(np.interp(quiet, t, wave["v(xfilter.vint)"])),
                     float(measure.nearest_offsets(tap_edges, ref_marks[-1:])[0]),
-                    float(np.mean(path)), float(np.mean(path_pfd)), float(np.mean(vctrl_wave)))
+                    float(np.mean(path)), float(np.mean(path_pfd)), float(np.mean(vctrl_wave)),
+                    probe.lock_point)
     drift = np.polyfit(np.arange(5), report.errors_ps[-5:], 1)[0]
     log(f"settling run (fitted ring and divider, the rest on transistors): locked "
         f"{report.locked}, phase error (ps) " + " ".join(f"{value:.2f}" for value in report.errors_ps)
@@ -486,8 +576,14 @@ def settling_run(corner, ring, linear_range, log=log):
 
 # TRANSISTOR RUN
 
-def transistor_deck(corner, band, vctrl, vint, ref_edges, ss_on, cp_on, stop, record):
+TRANSISTOR_NODES = ("v(vctrl)", "v(xdut.xfilter.vint)", "v(xdut.nbias)")
+
+
+def transistor_deck(corner, band, start, ref_edges, ss_on, cp_on, stop, record):
+    """The whole analog deck with its lane loads. start holds the charge of vctrl,
+    the filter's inner node and nbias at t = 0."""
     vdd = corner.vdd
+    vctrl, vint, nbias = start
     lines = [f"* krasp loop band {band}",
              preamble(corner, includes=["ring.sp", "divider.sp", "krasp_analog.sp",
                                         BENCHES / "lane_load.sp"]),
@@ -502,9 +598,9 @@ def transistor_deck(corner, band, vctrl, vint, ref_edges, ss_on, cp_on, stop, re
                  f"ss_en cp_en preset_en {phases} div up_dz dn_dz vctrl vdd 0 krasp_analog")
     for k in range(10):
         lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
-    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vint)={vint:.6f} "
+    lines.append(f".ic v(vctrl)={vctrl:.7f} v(xdut.xfilter.vint)={vint:.7f} "
                  f"v(xdut.p0)={RING_KICK:g} v(xdut.p5)={-RING_KICK:g} "
-                 f"v(xdut.nbias)={nbias_start(corner):.7f}")
+                 f"v(xdut.nbias)={nbias:.7f}")
     lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic")
     lines += [".control", "run", *wrdata_lines("wave.txt", record), ".endc", ".end"]
     return "\n".join(lines)
@@ -515,28 +611,39 @@ def idle_edges(stop):
     return stop + 2 * T_REF + T_REF * np.arange(2)
 
 
-def power_up_start(corner, band, vctrl, vint, log=log, name="powerup"):
-    """Initial filter charge that leaves vctrl and vint at the wanted values after power-up.
+def landing(wave, nodes):
+    """Mean of each node over the last ring period of a run."""
+    t = wave["time"]
+    return np.array([measure.average(t, wave[node], t[-1] - LANDING_WINDOW, t[-1])
+                     for node in nodes])
+
+
+def landing_at(wave, nodes, at):
+    """Mean of each node over the ring period before at, as a power-up run ending there
+    would read it."""
+    t = wave["time"]
+    return np.array([measure.average(t, wave[node], at - LANDING_WINDOW, at) for node in nodes])
+
+
+def land_charge(corner, deck_for, nodes, wanted, name, log=log):
+    """Charge at t = 0 on the given nodes that leaves them at wanted after power-up.
 
     The ring's control gates and the pumps take charge from vctrl while the
-    supply ramps, and R1 moves it on to the inner node, so the charge given at
-    t = 0 is corrected by short power-up runs until both nodes land within
-    START_TOLERANCE of the settled state.
+    supply ramps, R1 moves it on to the inner node, and the loads' gates
+    couple into nbias, so the charge is corrected by short power-up runs
+    (deck_for(charge, nodes)) until every node lands within START_TOLERANCE.
     """
-    start = np.array([vctrl, vint])
-    wanted = start.copy()
-    gain = np.ones(2)
+    wanted = np.asarray(wanted, dtype=float)
+    start = wanted.copy()
+    gain = np.ones(wanted.size)
     previous = None
-    record = ["v(vctrl)", "v(xdut.xfilter.vint)"]
     for attempt in range(START_RUNS):
-        deck = transistor_deck(corner, band, start[0], start[1], idle_edges(POWER_UP_STOP),
-                               None, None, POWER_UP_STOP, record)
-        wave = run_deck(corner, f"{name}{attempt}", deck).wave()
-        miss = np.array([wave[name][-1] for name in record]) - wanted
-        log(f"power-up run {attempt}: filter charged to {start[0]:.6f} V and {start[1]:.6f} V "
-            f"lands {miss[0] * 1e6:+.1f} uV and {miss[1] * 1e6:+.1f} uV off")
+        wave = run_deck(corner, f"{name}{attempt}", deck_for(start, list(nodes))).wave()
+        miss = landing(wave, nodes) - wanted
+        log(f"power-up run {name}{attempt}: charge " + " ".join(f"{value:.6f}" for value in start)
+            + " V lands " + " ".join(f"{value * 1e6:+.1f}" for value in miss) + " uV off")
         if np.all(np.abs(miss) < START_TOLERANCE):
-            return float(start[0]), float(start[1])
+            return start
 
         # R1 passes part of each correction on to the other node, so the
         # step is scaled by the gain each node showed in the last two runs
@@ -546,8 +653,16 @@ def power_up_start(corner, band, vctrl, vint, log=log, name="powerup"):
             gain[usable] = np.clip((miss - previous[1])[usable] / moved[usable], 0.3, 1.5)
         previous = (start.copy(), miss)
         start = start - miss / gain
-    raise SimulationError(f"power-up leaves the filter off its settled state after "
+    raise SimulationError(f"power-up leaves {name} off its wanted state after "
                           f"{START_RUNS} runs")
+
+
+def power_up_start(corner, band, wanted, log=log, name="powerup"):
+    """Charge of vctrl, the inner node and nbias at t = 0 for the whole deck."""
+    return land_charge(
+        corner, lambda charge, record: transistor_deck(
+            corner, band, charge, idle_edges(POWER_UP_STOP), None, None, POWER_UP_STOP, record),
+        TRANSISTOR_NODES, wanted, name, log=log)
 
 
 def first_counted_edge(ring_rises, div_rises, ring_offset, path, earliest):
@@ -583,13 +698,15 @@ class OpenRun:
     div_rises: np.ndarray
     frequency: float
     vctrl: float
+    landing: np.ndarray          # TRANSISTOR_NODES as a power-up run would read them
 
 
-def open_run(corner, band, vctrl, vint, name="open"):
-    """The transistor deck open, up to where the counted edges will start."""
+def open_run(corner, band, start, name="open"):
+    """The transistor deck open, up to where the counted edges will start. Its
+    first POWER_UP_STOP is a power-up run, so it also shows where the charge lands."""
     stop = OPEN_STOP
-    deck = transistor_deck(corner, band, vctrl, vint, idle_edges(stop), None, None, stop,
-                           ["v(xdut.p0)", "v(div)", "v(vctrl)"])
+    deck = transistor_deck(corner, band, start, idle_edges(stop), None, None, stop,
+                           ["v(xdut.p0)", "v(div)", *TRANSISTOR_NODES])
     wave = run_deck(corner, name, deck).wave()
     t = wave["time"]
     level = corner.vdd / 2
@@ -597,7 +714,8 @@ def open_run(corner, band, vctrl, vint, name="open"):
     divs = measure.crossings(t, wave["v(div)"], level, "rise")
     rises = rises[rises >= SETTLED_FROM]
     divs = divs[divs >= DIV_FROM]
-    return OpenRun(rises, divs, measure.frequency(rises), float(wave["v(vctrl)"][-1]))
+    return OpenRun(rises, divs, measure.frequency(rises), float(wave["v(vctrl)"][-1]),
+                   landing_at(wave, TRANSISTOR_NODES, POWER_UP_STOP))
 
 
 @dataclass
@@ -611,7 +729,7 @@ class Stepped:
     drift_ps: np.ndarray          # the run without the step, against its first edge
 
 
-def transistor_run(corner, band, vctrl, vint, first_lock_edge, step, name):
+def transistor_run(corner, band, start, first_lock_edge, step, name):
     """Ten reference cycles on transistors from the settled state, the reference step
     late from the first counted edge. The enables come at the same times whatever the
     step, so that two runs differ by the reference alone."""
@@ -620,7 +738,7 @@ def transistor_run(corner, band, vctrl, vint, first_lock_edge, step, name):
     enable = first_lock_edge + REFERENCE_STEP
     record = ["v(xdut.p0)", "v(ref_in)", "v(xdut.hold_p)", "v(xdut.hold_n)", "v(div)",
               "v(vctrl)", "v(xdut.xfilter.vint)", "v(ph0)", "i(vdd)"]
-    deck = transistor_deck(corner, band, vctrl, vint, edges, enable - SS_ENABLE_EARLY,
+    deck = transistor_deck(corner, band, start, edges, enable - SS_ENABLE_EARLY,
                            enable + CP_ENABLE_DELAY, stop, record)
     wave = run_deck(corner, name, deck).wave()
     ref_marks = measure.crossings(wave["time"], wave["v(ref_in)"], corner.vdd / 2, "rise")
@@ -630,7 +748,7 @@ def transistor_run(corner, band, vctrl, vint, first_lock_edge, step, name):
     return wave, ref_marks
 
 
-def step_run(corner, band, vctrl, vint, first_lock_edge, kss, name="step"):
+def step_run(corner, band, start, first_lock_edge, kss, name="step"):
     """Ten reference cycles on transistors with the reference REFERENCE_STEP late from the
     first counted edge, and the same ten cycles without the step.
 
@@ -642,9 +760,9 @@ def step_run(corner, band, vctrl, vint, first_lock_edge, kss, name="step"):
     vdd = corner.vdd
     level = vdd / 2
     with ThreadPoolExecutor(max_workers=2) as pool:
-        stepped = pool.submit(transistor_run, corner, band, vctrl, vint, first_lock_edge,
+        stepped = pool.submit(transistor_run, corner, band, start, first_lock_edge,
                               REFERENCE_STEP, name)
-        still = pool.submit(transistor_run, corner, band, vctrl, vint, first_lock_edge, 0.0,
+        still = pool.submit(transistor_run, corner, band, start, first_lock_edge, 0.0,
                             f"{name}_none")
         wave, ref_marks = stepped.result()
         still_wave, still_marks = still.result()
@@ -729,41 +847,67 @@ def run(corner):
     from krasp.model.fit import fit_sub_sampling
     started = time.time()
     cpu_start = children_cpu()
+    phase_cpu = {}
+    lap_start = cpu_start
+
+    def lap(name):
+        nonlocal lap_start
+        now = children_cpu()
+        phase_cpu[name] = now - lap_start
+        lap_start = now
 
     # the sampler fit runs its two decks side by side, and everything after it one at a time
     sub_sampling = fit_sub_sampling(corner, log=log)
     linear_range = sub_sampling["linear_range"]
     log(f"sampler linear range {linear_range * 1e12:.2f} ps, K_SS "
         f"{sub_sampling['kss'] * 1e-9:.2f} mV/ps (fit_sub_sampling)")
+    lap("sampler fit")
     ring = choose_band(corner)
     log(f"band {ring.band}, ring alone at 4.0 GHz with vctrl {ring.vctrl:.5f} V, "
         f"{ring.kvco / 1e9:.3f} GHz/V, p0 slope {ring.slope / 1e9:.2f} V/ns, "
         f"divider delay {ring.div_delay * 1e12:.1f} ps")
+    lap("ring alone")
 
-    settled = settling_run(corner, ring, linear_range)
-    vctrl, vint = power_up_start(corner, ring.band, settled.vctrl, settled.vint)
+    settled = settling_run(corner, ring, linear_range, sub_sampling["kss"])
+    lap("settling run")
 
     # The transistor ring runs a little off the ring-alone trim in the whole
     # deck, so the settled filter charge is shifted until the open-loop run holds
-    # 4.0 GHz; otherwise the run would start with a drift of its own.
-    target = (settled.vctrl, settled.vint)
-    opened = open_run(corner, ring.band, vctrl, vint)
-    for attempt in range(1, OPEN_RUNS):
+    # 4.0 GHz; otherwise the run would start with a drift of its own. The shift
+    # moves the landing by as much, so the open-loop run itself checks the
+    # landing and no further power-up runs are needed.
+    target = np.array([settled.vctrl, settled.vint, nbias_operating_point(corner)])
+    start = power_up_start(corner, ring.band, target)
+    gain = ring.kvco
+    previous = None
+    for attempt in range(OPEN_RUNS):
+        opened = open_run(corner, ring.band, start, name=f"open{attempt}")
         miss = opened.frequency / F_OUT - 1
-        if abs(miss) < OPEN_TOLERANCE:
+        landed = opened.landing - target
+        if abs(miss) < OPEN_TOLERANCE and np.all(np.abs(landed) < START_TOLERANCE):
             break
-        shift = -(opened.frequency - F_OUT) / ring.kvco
-        log(f"open-loop run ring {miss * 100:+.4f} % off 4.0 GHz: filter target moved by "
-            f"{shift * 1e6:+.1f} uV")
-        target = (target[0] + shift, target[1] + shift)
-        vctrl, vint = power_up_start(corner, ring.band, *target, name=f"powerup_open{attempt}_")
-        opened = open_run(corner, ring.band, vctrl, vint, name=f"open{attempt}")
+        if attempt == OPEN_RUNS - 1:
+            raise SimulationError(f"open-loop runs leave the ring {miss * 100:+.4f} % off "
+                                  f"4.0 GHz after {OPEN_RUNS} runs")
+        # the whole deck's own gain, once two runs give it
+        if previous is not None and abs(opened.vctrl - previous.vctrl) > 20e-6:
+            measured = (opened.frequency - previous.frequency) / (opened.vctrl - previous.vctrl)
+            gain = float(np.clip(measured, 0.5 * ring.kvco, 2 * ring.kvco))
+        previous = opened
+        shift = -(opened.frequency - F_OUT) / gain
+        log(f"open-loop run {attempt}: ring {miss * 100:+.4f} % off 4.0 GHz, landing "
+            + " ".join(f"{value * 1e6:+.1f}" for value in landed)
+            + f" uV off: filter target moved by {shift * 1e6:+.1f} uV")
+        target = target + np.array([shift, shift, 0.0])
+        start = start - landed + np.array([shift, shift, 0.0])
     ring_error = (opened.frequency / F_OUT - 1) * 100
     log(f"open-loop run (transistors, open loop): ring {opened.frequency / 1e9:.6f} GHz "
         f"({ring_error:+.4f} %), vctrl {opened.vctrl:.6f} V at {OPEN_STOP * 1e9:g} ns")
+    lap("power-up and open loop")
     first = first_counted_edge(opened.ring_rises, opened.div_rises, settled.ring_offset,
                                settled.path, FIRST_EDGE_MIN)
-    stepped = step_run(corner, ring.band, vctrl, vint, first, sub_sampling["kss"])
+    stepped = step_run(corner, ring.band, start, first, sub_sampling["kss"])
+    lap("transistor runs")
     report = stepped.report
     log(f"transistor run (whole deck, started in lock, reference {REFERENCE_STEP * 1e12:g} ps "
         f"late from the first edge): ring cycles per reference cycle "
@@ -796,6 +940,7 @@ def run(corner):
         "kvco_ghz_per_v": ring.kvco / 1e9,
         "div_delay_ps": ring.div_delay * 1e12,
         "path_offset_ps": settled.path_pfd * 1e12,
+        "settle_lock_point_ps": settled.lock_point * 1e12,
         "ring_error_pct": ring_error,
     }
     try:
@@ -805,6 +950,8 @@ def run(corner):
         log(f"model_error_pct not given: {exc}")
     figures["loop_seconds"] = time.time() - started
     figures["cpu_seconds"] = children_cpu() - cpu_start
+    log("ngspice CPU seconds by part: " + ", ".join(f"{name} {seconds:.0f}"
+                                                    for name, seconds in phase_cpu.items()))
     log(f"{corner.name}: {figures['loop_seconds']:.0f} s wall, "
         f"{figures['cpu_seconds']:.0f} CPU seconds in ngspice")
     return figures

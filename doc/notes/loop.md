@@ -17,24 +17,34 @@ The trim runs use the 2 ps maximum step of the loop decks, because the ring's fr
 
 ## Settling run
 
-The settling run closes the loop around a behavioural ring and divider (`ring_fitted` in the behavioural stand-ins), with every other block on transistors: bias, tap buffers on p0 and p5, reference buffer, sampler, pulse generator, gm_pump, PFD, charge pump and loop filter. The ring keeps only its excess phase on a node, so its p0 rises are known before the run: 4.0 GHz at the trimmed vctrl and K_VCO around it, with the measured p0 slope and div edge. The divider rises the measured delay after a p0 rise, on the ring edge nearest the first counted reference edge.
+The settling run closes the loop around a behavioural ring and divider (`ring_fitted` in the behavioural stand-ins), with every other block on transistors: bias, tap buffers on p0 and p5, reference buffer, sampler, pulse generator, gm_pump, PFD, charge pump and loop filter. vctrl, nbias and ref carry the same route loads as in `krasp_analog` (div is the fitted ring's own output). The ring keeps only its excess phase on a node: 4.0 GHz at the trimmed vctrl and K_VCO around it, with the measured p0 slope and div edge. The divider rises the measured delay after a p0 rise, on the ring edge nearest the first counted reference edge.
 
-The run starts from the preset vctrl with the ring 6 ps behind the sampler's guessed lock point. After 8 cycles of settling the lock test runs over the next 12 cycles. The state at the end (vctrl and the filter's inner node 0.2 ns before the closing edge, the p0 rise against that edge, and the div rise against the reference) starts the transistor run.
+Three steps of the same deck lead up to it.
+
+- Short power-up runs (0.6 ns) correct the charge of vctrl, the filter's inner node and nbias until each lands within 20 uV of the trimmed vctrl and the bias operating point. Uncorrected, vctrl landed 0.23 mV low at tt, which is 1.1 MHz of fitted ring and about a picosecond of drift before the first edge.
+- An open probe run from that start, with both pumps off, sends five reference edges 7.5 ps apart across the guessed lock point (27 ps from ref_in to the p0 rise, ±15 ps). A straight line through the held samples in the sampler's linear part gives the lock point. When every sample lies on one side of it, the sample nearest the lock point and K_SS from the sampler fit give it instead, provided that sample holds under 0.6 of the largest held difference.
+- The probe's p0 rises before its first edge are the settling run's own, because the two decks are the same until ss_en rises. The settling run's first counted edge is therefore placed 6 ps ahead of the measured lock point on the probe's measured rise.
+
+The run starts with the ring 6 ps behind the lock point (5.77 ps at tt). After 12 cycles of settling the lock test runs over the next 12 cycles. The state at the end (vctrl and the filter's inner node 0.2 ns before the closing edge, the p0 rise against that edge, and the div rise against the reference) starts the transistor runs.
 
 ## Transistor run
 
-The transistor run is the whole `krasp_analog` deck with its lane loads. Its reference comes 6 ps late at the first of ten counted edges against the settled state, so that a dead pump or a wrong gain shows. Eleven reference edges close ten cycles. Spur and power are read over cycles 4 to 9. A second run of the same deck, from the same start and with the same enables, keeps the reference on the settled grid; the two run side by side.
+The transistor run is the whole `krasp_analog` deck with its lane loads. Its reference comes 6 ps late at the first of ten counted edges against the settled state, so that a dead pump or a wrong gain shows. Eleven reference edges close ten cycles. Spur and power are read over cycles 4 to 9. A second run of the same deck, from the same start and with the same enables, keeps the reference on the settled grid, and the two run side by side.
 
 The run repeats the settled state as follows:
 
-- vctrl and the inner node start from the settled values, less the shift that the power-up itself puts on them (a 0.5 ns run measures it).
-- A 5.2 ns open-loop run of the same deck with both pumps off gives the ring's rises and a div rise, and its frequency moves the filter's target until the ring holds 4.0 GHz within 0.0005 %.
+- Power-up runs of the whole deck correct the charge of vctrl, the inner node and nbias until each lands within 20 uV of the settled vctrl and inner node and of the bias operating point.
+- A 5.2 ns open-loop run of the same deck with both pumps off gives the ring's rises and a div rise. Its frequency moves the filter's target, by the ring-alone K_VCO first and then by the whole deck's own gain from the last two runs, until the ring holds 4.0 GHz within 0.001 %. The open-loop run's first 0.6 ns is a power-up run, so it also checks the landing, and the moved target needs no further power-up runs.
 - The first counted edge is placed on the earliest ring rise after 2.5 ns whose div rise repeats the settled divider state, at the settled offset from that ring rise.
 - ss_en rises a quarter period before the first counted edge and cp_en a quarter period after it, as the sequencer's outputs would. Before that the PFD may hold a stale div event, which the first reference edge clears.
 
 ## Power-up start
 
-Every transistor deck starts from a dead chip. The supply and the control inputs that are high ramp from zero over 200 ps, the transient starts with `uic`, and only the loop filter's charge, the nbias filter's charge and a kick of 50 mV up on p0 and down on p5 are given as initial conditions. The nbias filter (about 220 ns) would take microseconds to charge, so short power-up runs of the bias cell alone correct its starting charge until nbias lands within 20 uV of its operating point once the supply is up. The kick sets the ring's start phase, so every run of one deck starts the same way. The bias starts through its own start-up. The reference is high from t = 0 and falls at 1 ns, which charges the sampler's boot capacitors in a normal hold phase before the first sample.
+Every transistor deck starts from a dead chip. The supply and the control inputs that are high ramp from zero over 200 ps, the transient starts with `uic`, and only the loop filter's charge, the nbias filter's charge and a kick of 50 mV up on p0 and down on p5 are given as initial conditions. The kick sets the ring's start phase, so every run of one deck starts the same way. The bias core starts through its own start-up. The reference is high from t = 0 and falls at 1 ns, which charges the sampler's boot capacitors in a normal hold phase before the first sample.
+
+The nbias filter (1.6 MOhm and 20 pF, tau about 32 us) cannot charge within any run, and its capacitor is the port node nbias itself, behind the filter resistor from the diode's node. nbias carries only gate current, so we take its operating point from the bias cell alone. The ring-alone deck corrects the charge with power-up runs of the bias cell alone. In the loop decks the loads' gates couple into nbias while the supply ramps (+55 uV at tt against the bias cell alone), so the loop decks correct nbias with vctrl and the inner node in their own power-up runs. The second ring's control cell holds a gate capacitor on nbias that leaks about 1 nA at tt, which through 1.6 MOhm would hold nbias about 1.6 mV below the bias cell's own operating point once the filter has settled, microseconds later. A run of 50 ns sees a drift of about 2 uV from it, so the decks start nbias on the bias cell's operating point, and the open-loop trim takes up the ring's frequency. On the first ring the diode's node settled within about 3 ns after power-up (0.38066 V at 4 ns against 0.38065 V at tt), and the 32 us filter then moves nbias by well under a microvolt over a run.
+
+A power-up run is read as the mean of each node over its last ring period (0.35 to 0.6 ns), because the ring's ripple on its control nodes beat a 100 uV tolerance at ff when a single point was read.
 
 ## Lock test
 
@@ -43,7 +53,7 @@ Every transistor deck starts from a dead chip. The supply and the control inputs
 | settling run | exactly 16 ring cycles in every reference cycle of the window, phase error within 2 ps of its mean, the mean inside the sampler's linear range at the corner, vctrl inside the control range |
 | transistor runs | exactly 16 ring cycles in each of the ten reference cycles of the step run, and a correction of the right sign: the response (the difference of the two runs) at the last edge has moved back towards zero and is at most 0.75 of the step |
 
-`locked` is 1 only when both runs pass. The phase error of a cycle is the time from the reference edge to the nearest p0 rise, less the lock point, which is fitted to the run's own held samples. The linear range comes from the sampler fit of the model (`fit_sub_sampling`), which the bench runs beside the band search.
+`locked` is 1 only when both runs pass. The phase error of a cycle is the time from the reference edge to the nearest p0 rise, less the lock point, which is fitted to the run's own held samples. A run whose phase moves by less than 1 ps gives such a fit nothing to work with, so its lock point then comes from the sampler's gain K_SS and the held samples instead. The linear range and K_SS come from the sampler fit of the model (`fit_sub_sampling`), which the bench runs before the band search.
 
 The response of the transistors to the step at each edge is the step run's reference-to-p0 offset less that of the run without the step. The settled state is not exactly the transistor loop's own lock, so the run without the step still moves (1.9 ps in ten cycles at ff), and taking the difference keeps that out of the response. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
 
@@ -51,35 +61,48 @@ The response of the transistors to the step at each edge is the step run's refer
 
 The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. Its deck starts from a ring snapshot and an operating point, which is found at tt and ss but not at ff. The lock test bounds its mean phase error by the sampler fit's linear range as well.
 
-## Results of the single transistor run
+## Results
 
-Schematic, `signoff sim signoff/krasp.toml loop --corner CORNER` at each corner, on the netlist with the nbias filter, before the run without the step was added (each response below is the step run's error less the error its first edge would have shown without the step):
+Schematic (transistors, with the fitted ring and divider in the settling run only), on the second ring, `signoff sim signoff/krasp.toml loop --corner CORNER --out build/loop_ring2_CORNER`:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| locked (settling run and transistor cycles) | 1 | 1 | 1 |
-| settling run: first phase error (ps) | 5.66 | 6.88 | 4.54 |
-| settling run: window mean (ps) | -0.93 | -2.79 | -0.96 |
-| settling run: largest deviation from the window mean (ps) | 0.08 | 1.59 | 0.19 |
-| sampler linear range (ps) | 12.8 | 21.7 | 7.4 |
-| open-loop run: ring against 4.0 GHz after its trim (%) | -0.0001 | +0.0001 | -0.0001 |
-| transistor run: error the first edge would show without the step (ps) | -0.43 | -3.31 | -0.84 |
-| transistor run: phase error at the last of ten edges (ps) | 0.20 | -5.09 | 1.61 |
-| model error, largest per edge, share of the 6 ps step (%) | 9.5 | 4.0 | 32.9 |
-| reference spur, cycles 4 to 9 (dBc) | -80.3 | -73.5 | -84.8 |
-| supply power, cycles 4 to 9 (mW) | 2.99 | 2.54 | 3.45 |
-| wall time (s), with up to eight other runs beside it | 2487 | 3175 | 2556 |
-| CPU time in ngspice (s) | 2358 | 3028 | 2417 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| locked (settling run and transistor cycles) | 1 | 1 | SS_LOCKED | not run |
+| model error, largest per edge, share of the 6 ps step (%) | at most 20 | 3.35 | SS_MODEL | not run |
+| reference spur, cycles 4 to 9 (dBc) | at most -35 | -75.7 | SS_SPUR | not run |
+| supply power, cycles 4 to 9 (mW) | at most 20 at tt | 3.09 | SS_POWER | not run |
+| band, K_VCO (GHz/V) |  | 6, 4.86 | SS_BAND | not run |
+| sampler linear range (ps) |  | 16.2 | SS_RANGE | not run |
+| settling probe: lock point, ref_in to p0 rise (ps) |  | 27.63 | SS_PROBE | not run |
+| settling run: first phase error (ps) |  | 5.77 | SS_FIRST | not run |
+| settling run: window mean and largest deviation from it (ps) |  | -0.72, 0.23 | SS_MEAN | not run |
+| open-loop run: ring against 4.0 GHz after its trim (%) |  | -0.0001 | SS_RING | not run |
+| transistor run: error the first edge would show without the step (ps) |  | -1.51 | SS_START | not run |
+| run without the step: phase moved over ten edges (ps) |  | 0.70 | SS_DRIFT | not run |
+| bench_cpu_seconds | about 1500 aimed at | 1936 | SS_CPU | not run |
 
-The transistor response to the step, each edge less the error the first edge would have shown without the step (ps), against the model's response from its own lock:
+The response to the step (ps), the step run less the run without it, against the model's response from its own lock:
 
 | Corner | Transistors | Model |
 |---|---|---|
-| tt | -6.00 -5.47 -4.63 -3.66 -2.70 -1.82 -1.05 -0.38 0.18 0.63 | -6.00 -5.45 -4.60 -3.67 -2.78 -1.97 -1.29 -0.73 -0.29 0.06 |
-| ss | -6.00 -5.88 -5.55 -5.07 -4.53 -3.95 -3.38 -2.80 -2.26 -1.78 | -6.00 -5.77 -5.36 -4.84 -4.29 -3.73 -3.18 -2.67 -2.20 -1.76 |
-| ff | -6.00 -5.17 -3.96 -2.67 -1.43 -0.34 0.60 1.35 1.97 2.45 | -6.00 -5.20 -4.14 -3.08 -2.13 -1.33 -0.68 -0.18 0.20 0.47 |
+| tt | -6.00 -5.33 -4.28 -3.12 -2.00 -1.03 -0.25 0.27 0.61 0.77 | -6.31 -5.56 -4.43 -3.24 -2.16 -1.27 -0.60 -0.13 0.19 0.37 |
+SS_RESPONSE
 
-At ff the transistors ran ahead of the model from the third edge on. A gain error did not explain it: the model with 1.5 times the gm_pump charge, 1.5 times K_VCO or 1.5 times R1 levels off near +0.77 ps by the tenth edge (largest difference still 1.68 ps), while the transistor response still rises by 0.5 ps a cycle there. A run of the same deck without the step (a copy of the ff step deck with every reference edge 6 ps earlier, run by hand) moved by 0.05, 0.19, 0.42, 0.68, 0.94, 1.20, 1.44, 1.67 and 1.90 ps from its first edge: the settled state was not the transistor loop's own lock. The difference of the two runs, -6.00 -5.21 -4.14 -3.10 -2.11 -1.28 -0.60 -0.09 0.29 0.55 ps, follows the model within 0.1 ps. The bench now makes that second run itself.
+## Run time
+
+The bench prints the CPU seconds of its ngspice runs by part. On the second ring at tt (run `build/loop_ring2_tt`, with four other benches on the machine):
+
+| Part | CPU s |
+|---|---|
+| sampler fit (ring edge run and two detector decks) | 167 |
+| ring alone (five search runs of 3 ns, three trim runs of 6 ns) | 138 |
+| settling run (three power-up runs, the open probe, 24 cycles) | 754 |
+| whole-deck power-up runs and two open-loop runs | 122 |
+| two transistor runs side by side | 753 |
+| bench_cpu_seconds, Python included | 1936 |
+
+Against the 2559 to 2996 CPU seconds a corner of the bench before these changes, the repeated settling run, the repeated power-up runs inside every open-loop attempt and a third open-loop run are gone. The transistor runs are the specification's two runs, about 44 ns each, and cannot shrink much. The bench still misses the 1500 CPU seconds aimed at, because the route load on ref makes the settling run about three times slower (Failures, last item). Without that cost the same run would have come to about 1450.
+
 
 ## Failures met on the way
 
@@ -92,4 +115,12 @@ At ff the transistors ran ahead of the model from the third edge on. A gain erro
 - **Settling run off its intended start.** The reference of the settling run was placed 13 ps plus 6 ps before a p0 rise, on a guessed delay from ref_in to the sampler's lock point. The runs showed first errors of 11.2 ps (tt), 12.4 ps (ss) and 10.2 ps (ff), so the lock point lies 6.6 to 8.8 ps after ref_in, and the guess is now 7.5 ps. At ss the loop (7.5 MHz) then had not settled in 8 cycles: the window's spread was 4.1 ps and the error still moved 0.29 ps a cycle, so `locked` was 0 there (run `signoff sim signoff/krasp.toml loop --corner ss`, first two-run version). The edge-by-edge model follows that run best with about +0.08 fC of net charge per cycle, which at ss, with K_d = 0.395 uA/rad, moves the lock point by a few picoseconds. The settling part is now 12 cycles.
 - **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The open-loop run now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the open-loop run until the ring is within 0.0005 %.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
+- **Settled state not the transistor loop's own lock.** The first single transistor run at ff ran ahead of the model from its third edge on, and no gain error explained it (1.5 times the gm_pump charge, K_VCO or R1 left the model 1.68 ps away at the tenth edge). The same deck without the step moved by 1.90 ps over nine edges, so the settled state was not exactly the transistor loop's lock, and the difference of the two runs followed the model within 0.1 ps. The bench now makes the run without the step itself.
 - **Model agreement at ff with the shared ring control.** With the ring's control moved into one shared cell (ring and phases notes), the loop bench at ff gave 36.9 % of model error (transistors, schematic; `signoff sim signoff/krasp.toml loop --corner tt,ff`, run `build/work/loop_240`; tt 5.8 %, and ss 1.8 % in `build/work/loop_ss`). The transistor run without the step moved by -14.9 ps over ten cycles and the sampler's held difference climbed from +43 mV to +561 mV, so the run slewed far outside the sampler's 7.4 ps linear range. With the former per-stage control the figure was 1.4 %. Copies of the CI run's ff decks, with more nodes recorded, found the cause in the ring's start. With both pumps off and vctrl and every control node steady to 0.1 mV, the ring at ff ran at 3.9974 GHz 0.5 ns after power-up and 4.0031 GHz at 18.5 ns, 0.14 % faster, with a time constant of about 5 ns. At tt and ss it settled within 2 ns. The kick on p0 alone started the two single-ended halves of the ring (p0, p6, p2, p8, p4 and p5, p1, p7, p3, p9) nearly in step, and at ff their keepers pull them apart slowly. The 5.2 ns open-loop run therefore trimmed vctrl in that transient, and during the ten cycles the ring ran up to 2.7 MHz faster than its trim. A kick of 50 mV up on p0 and down on p5 starts the halves apart, and the ring's period then holds within 0.02 ps from the first nanosecond (5.2 ns copies of the open-loop deck). With that kick the loop bench at ff gives 5.9 % of model error, a drift of 3.3 ps over ten cycles without the step, and a spur of -67.9 dBc (`signoff sim signoff/krasp.toml loop --corner ff`, run `build/work/loop_kick_ff`, transistors, schematic). In the README's clean-clone CI run (commit 4fecd04) the model error is 4.9 % at tt, 0.9 % at ss and 5.9 % at ff. The former per-stage control gave 1.4 % with the p0 kick, so the shared control seems to slow the halves' alignment at ff. We have not measured that directly. The loop still counted 16 ring cycles in every reference cycle and corrected the step with the right sign throughout.
+- **Route loads missing from the settling deck.** The route estimates on vctrl, nbias, ref and div were added to `krasp_analog` but not to the settling deck. The 8 fF on ref delays the sampling instant, so the sampler's lock point in the settling deck sat at 9.7 ps from ref_in to the p0 rise against about 27 ps in the transistor deck at tt. The transistor runs then started about 24 ps off their own lock, with the held difference saturated at 430 mV, and drifted by 14.9 ps over ten cycles without the step. `locked` stayed 1 but `model_error_pct` was 51.8 % (run `build/loop_tt`, transistors, schematic). The settling deck now carries the route loads on vctrl, nbias and ref, and the guessed lock point became 27 ps. div in the settling deck is the fitted ring's own output and carries none. The first run on the new guess stopped because the four probe edges, ±7.5 ps around the old 7.5 ps guess, all lay on one side of the lock point (28.1 ps, run `build/loop_tt2`). The probe now spans ±15 ps in steps of 7.5 ps.
+- **Settling run off its intended start on the new bias cell.** On the new bias cell the settling run's first error could miss the intended 6 ps by several picoseconds. The run started from the preset charge, and vctrl landed 0.23 mV below it after power-up (tt), which runs the fitted ring 1.1 MHz slow. It also relied on a guessed lock point. A start near zero then left the lock point fit with too little spread ("too little spread of phase error to find the lock point" at tt). The settling deck now corrects its power-up charge and measures the lock point in an open probe run, and the first error came out at 5.98 ps at tt on the first ring and 5.77 ps on the second. The lock test also takes the lock point from K_SS when a run's phase moves by less than 1 ps.
+- **Ripple in the power-up reading.** A power-up run read its nodes at its last time point, and at ff the ring's ripple on its control node at the ring frequency beat the 100 uV tolerance of that check, so the power-up start stopped. Each node is now read as its mean over the last ring period of the run.
+- **nbias landing in the loop decks.** The new nbias filter is corrected with the bias cell alone, but in the whole deck the loads' gates put +55 uV more on nbias during the supply ramp at tt (0.38079 V against the operating point 0.38065 V in a 4 ns power-up run). The loop decks now correct nbias in their own power-up runs, together with vctrl and the inner node, and it lands within 0.1 uV.
+- **Open-loop trim at the ring-alone gain.** The whole deck ran 0.042 % slow at the ring-alone vctrl at tt, and a correction by the ring-alone K_VCO left it +0.0007 % off, so a 0.0005 % tolerance needed a third open-loop run (about 47 CPU seconds). The run without the step drifts by the same amount as the step run, so the tolerance is now 0.001 % (0.04 ps a reference cycle), and a further correction uses the gain measured between the last two runs.
+- **Route load on ref slows the settling run.** With the route load on ref the settling deck runs at about 9 CPU seconds per ns with both pumps on, against about 2.5 without it. 11 ns copies of the tt settling deck with both pumps on, run by hand, took 28 s without any route load and 109 s with all three. With the load on ref alone, and with all three loads and the fitted div 75 ps earlier, they had taken more than 75 s when they were stopped, so the divider's timing at the PFD is not the cause. The open probe of the same deck, with both pumps off, runs at 2.8 s per ns. The settling run therefore costs 754 CPU seconds at tt against 267 without the load, and the bench misses the CPU it aims at (Run time below). We keep the load, because without it the transistor runs start far off their own lock. The ring-alone deck keeps div without its route load, so the fitted divider reaches the PFD about 50 ps earlier than the transistor divider. The first counted edge is placed on the ring rise whose div rise lies within half a ring period of the settled path, so the transistor runs still start on the right divider state, and the helper is silent inside its guard zone either way.
+- **Lock point past the probe at ss.** With the route load on ref the lock point spreads far more over the corners than before. At ss on the second ring it lay near 44 ps, past the probe's last edge at 42 ps (held 52 mV there, falling about 14 mV a ps), and the bench stopped with "probe sweep does not cross the lock point" (run `build/loop_ring2_ss`). The probe now carries the lock point from its nearest sample with K_SS when the sweep does not cross it, and still fails when that sample is not in the linear part.
