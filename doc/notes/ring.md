@@ -121,3 +121,4 @@ The control cell's own line is far under -95 dBc/Hz. The direct legs, whose gate
 
 - K_VCO at 4.0 GHz is 3.8 to 6.6 GHz/V, above the plan's 2 to 3 GHz/V, and the tuning curves are convex. A fine leg's current follows vctrl less its threshold, which moves by about 0.1 V from -40 to 125 °C against a control range of 0.27 to 0.34 V, and at ff, -40 °C the fine legs run weakly on until mid-supply. A level shift of vctrl or a pair of complementary fine legs would linearise the curve.
 - The fine legs' current is set by the resistor only while they have drain voltage during an edge, so K_VCO does not follow 1/R as closely as planned.
+- ring_control's gate capacitor leaks about 1 nA, which flows through the bias cell's 1.6 MOhm filter resistor once the fast charge is off, so nbias settles about 1.6 mV under the bias cell's own operating point at tt (loop bench's power-up runs, schematic). With the ring's 2.7 GHz/V from nbias that is about 0.1 % of frequency, which the fine tuning takes up. The leak grows with temperature, and it has not been measured at 125 °C.
