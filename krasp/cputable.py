@@ -37,6 +37,8 @@ def collect(root):
         if len(parts) < 3:
             raise TableError(f"{log}: not BENCH/CORNER/command.log")
         part = "/".join(parts[:-3]) or "."
+        if parts[0] == "faults" and len(parts) > 4:
+            part = f"fault {parts[1]}"
         bench, corner = parts[-3], parts[-2]
         table.setdefault((part, bench), {})[corner] = cpu_seconds(log.read_text(), str(log))
     return table

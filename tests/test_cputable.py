@@ -12,10 +12,10 @@ def write(root, path, text):
 def test_table_sums_each_bench_and_part(tmp_path):
     write(tmp_path, "spec/ring/tt/command.log", "fmin_ghz = 3\nbench_cpu_seconds = 400.4\n")
     write(tmp_path, "spec/ring/ss/command.log", "bench_cpu_seconds = 300\n")
-    write(tmp_path, "faults/cp/charge_pump/ff/command.log", "bench_cpu_seconds = 50\n")
+    write(tmp_path, "faults/cp/run/spec/charge_pump/ff/command.log", "bench_cpu_seconds = 50\n")
     table = cputable.collect(tmp_path)
     assert table[("spec", "ring")] == {"tt": 400.4, "ss": 300.0}
-    assert table[("faults/cp", "charge_pump")] == {"ff": 50.0}
+    assert table[("fault cp", "charge_pump")] == {"ff": 50.0}
     text = cputable.markdown(table)
     assert "| spec | ring | 400 | 300 |  | 700 |" in text
     assert text.splitlines()[-1].endswith("750 |")
