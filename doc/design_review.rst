@@ -161,7 +161,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Nvc has almost no drain headroom at the top of the control range. At ss, 0.665 V, 125 °C with vctrl at 0.465 V, pgate sits at 0.291 V and the tune node at 0.262 V, so Nvc is in triode, and the control current's slope falls from 404 uA/V at 0.30 V to 89 uA/V. Band 21 then spans 3.66 to 4.26 GHz over the control range, a fine span of about 15 % against the plan's 18 %, and K_VCO near the top is about 0.95 GHz/V.
      - serious
      - The second ring drops the follower stack. Its fine legs take vctrl on their gates and set their current across their own source resistors, and pull down through a pair of their own.
-     - ``ring`` bench, project row ``fine_span`` (at least 18 %): 22.5, 18.05 and 27.1 % at tt, ss and ff (single-corner ring bench runs of the second ring, schematic).
+     - ``ring`` bench, project row ``fine_span`` (at least 18 %): 22.6, 18.06 and 27.2 % at tt, ss and ff (clean-clone CI run of 85d4e4d, schematic).
    * - D2
      - K_VCO at 4.0 GHz lies above the plan's 2 to 3 GHz/V: 3.43 GHz/V at tt and 4.36 GHz/V at ff, -40 °C. With pumps sized for 2.5 GHz/V the loop gain at ff would be 1.74 times typical, outside the 0.5 to 1.6 window.
      - minor
@@ -176,17 +176,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring's phase noise is -72.7 dBc/Hz at 1 MHz at tt against -88, set by the control path: the 10 µA bias core multiplied into the legs and low-passed only at 0.7 MHz, and ring_control's mirrors and 1-fin gate muxes.
      - serious
      - nbias low-passed near 5 kHz in the bias cell, with a fast charge on preset_en. The second ring's band legs are switched in their sources with their gates on nbias, and its fine legs take vctrl through their own resistors, so no mirror or mux remains in the control path. The model bench splits the ring's noise by element group.
-     - ``model`` bench, project rows ``model_ring_pn`` (-88), ``model_ring_pn_control`` and ``model_ring_pn_bias`` (-95 each): -89.7, -90.0 and -89.4 dBc/Hz in all at tt, ss and ff, control -130 to -133, bias -112 to -120 (single-corner model runs of the second ring, estimates from .noise and the impulse sensitivity).
+     - ``model`` bench, project rows ``model_ring_pn`` (-88), ``model_ring_pn_control`` and ``model_ring_pn_bias`` (-95 each): -89.7, -90.0 and -89.4 dBc/Hz in all at tt, ss and ff, control -130 to -133, bias -112 to -120 (clean-clone CI run of 85d4e4d, estimates from .noise and the impulse sensitivity).
    * - E2
      - Keepers at a quarter of the drivers let the two single-ended halves relax to antiphase in about 12 cycles, so a 2 mV leg offset became a 4 to 6 ps half offset, and phase_spacing was 6.28 ps at ff.
      - serious
      - Keepers at half the drivers in the second ring.
-     - ``ring`` bench, project row ``half_settle`` (at most 2 cycles): 0.26, 0.23 and 0.24 cycles at tt, ss and ff. ``phases`` bench, row ``phase_spacing``: 1.63 ps at ff (single-corner runs, schematic).
+     - ``ring`` bench, project row ``half_settle`` (at most 2 cycles): 0.19, 0.23 and 0.24 cycles at tt, ss and ff. ``phases`` bench, row ``phase_spacing``: 1.94, 2.35 and 1.63 ps (clean-clone CI run of 85d4e4d, schematic).
    * - E3
      - No transistor carried junction areas, and this kit's cards give no junction capacitance without them. Nets that span five stages carried 0.15 fF in all.
      - serious
      - One junction rule on every transistor of ``circuits/``, ``benches/`` and the bench decks, and route estimates by length on the spanning nets (``doc/notes/schematic_rules.md``).
-     - ``tests/test_junctions.py``; ``ring`` and ``ring_wire2x`` benches with the routes doubled, project row ``ring_top_wire2x`` (5.53 GHz at ss with doubled wires against 4.8).
+     - ``tests/test_junctions.py``; ``ring`` and ``ring_wire2x`` benches with the routes doubled, project row ``ring_top_wire2x`` (5.52 GHz at ss with doubled wires against 4.8, CI run of 85d4e4d). The smallest fine span with doubled wires is 17.95 % at ss, under the 18 % that row ``fine_span`` holds at 1x.
    * - E5
      - At ss, 125 °C Nvc had 31 mV of drain voltage at the top of the control range (review D1).
      - moderate
@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - CI took 59 minutes and 24,600 CPU-seconds on 8 cores, and a machine with fewer cores would not land a submission.
      - serious
      - Each bench's cost cut at its cause: the ring bench's staircase from 3.5 to 2.15 ns a band, the phases bench's settle from 3 ns to 0.3 ns with one frequency run and one spacing run a seed, three warm-up cycles in the kick runs. The benches print ``bench_cpu_seconds``, and ``make cpu-table`` writes the README's table.
-     - README CPU table from the last clean-clone run.
+     - README CPU table: the clean-clone run of 85d4e4d took 15,685 CPU seconds and 43 minutes on 8 cores. The CPU is 36 % under the first design's, and the wall time is still over the 30 minutes aimed at, set by the loop bench at tt.
    * - G1
      - A gain calibration from div counts resolves a 60 mV step only to one count in three.
      - serious
@@ -221,7 +221,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A code shared by both pumps cannot hold both modes, whose gains spread 3.2 times apart.
      - serious
      - No shared code. The pumps are scaled once to the second ring's K_VCO (charge pump 43 µA, gm_pump degeneration 360 kOhm), and both modes' gains are held in the plan's window.
-     - ``model`` bench, project rows ``model_gain_ss`` and ``model_gain_fb`` (0.5 to 1.6): 0.78 and 1.40 at ss, 1.38 and 1.07 at ff (single-corner model runs, fitted gains). The crossings are not run on the second ring.
+     - ``model`` bench, project rows ``model_gain_ss`` and ``model_gain_fb`` (0.5 to 1.6): 1.18 and 1.21 at tt, 0.78 and 1.40 at ss, 1.38 and 1.07 at ff (clean-clone CI run of 85d4e4d, fitted gains). The crossings are not run on the second ring.
    * - G4
      - The ring's jitter line was a brick wall again.
      - moderate
