@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from krasp import lock, measure, ssd
+from krasp.divmeas import ripple_cause
 from krasp.measure import MeasurementError
 from krasp.model.params import DZ_CODES, GUARD_CODE, LoopParams
 from krasp.spice import BENCHES, SimulationError, preamble, run as run_deck, wrdata_lines
@@ -313,13 +314,7 @@ def divider_delay(ring_rises, input_rises, stage_rises, output_rise):
     toggle is its cause. stage_rises lists the rises of every stage before the
     output, the first stage first.
     """
-    cause = output_rise
-    for rises in reversed([input_rises, *stage_rises]):
-        rises = np.asarray(rises, dtype=float)
-        earlier = rises[rises < cause]
-        if earlier.size == 0:
-            raise MeasurementError("a divider stage has no rise before the edge it causes")
-        cause = earlier[-1]
+    cause = ripple_cause(input_rises, stage_rises, output_rise)
     ring_rises = np.asarray(ring_rises, dtype=float)
     earlier = ring_rises[ring_rises < cause]
     if earlier.size == 0:
