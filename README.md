@@ -216,25 +216,26 @@ The figures with the fault come from the fault check of the same CI run.
 
 ### Run time
 
-The clean-clone `.ci/run` of commit 85d4e4d (empty HOME, 8 cores) took 2597 s of wall time and 15685 CPU seconds (user and system, from `/usr/bin/time`). `signoff run` printed 1904 s for its spec check (43 of 44 items passed, the one open item listed in `signoff/pending`), and its fault check then reran the four faults' rows at every corner (4 of 4 caught, 671 s). For its first 16 minutes a single-corner loop bench ran beside it on the same machine. The CPU is 36 % below the first design's 24,600 CPU seconds, but the wall time is over the 30 minutes aimed at: the loop bench at tt alone took 1863 s of the spec check's 1904 s (1671 CPU seconds, of which its settling run takes about 750). CI aims at 30 minutes on 8 cores, and its hard limit is 120. Each bench prints its own CPU seconds (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the run's folders (spec part, then each fault's reruns).
+The last clean-clone `.ci/run` (commit ce21e0a, empty HOME, 8 cores, nothing else running) took 2770 s of wall time (46 minutes) and 17,628 CPU seconds (user and system, from `/usr/bin/time`). `signoff run` printed 2080 s for its spec check (43 of 44 items passed, the one open item listed in `signoff/pending`), and its fault check then reran the four faults' rows at every corner (4 of 4 caught, 668 s). Every figure of the tables above came out the same as in the run of 85d4e4d. That earlier clean-clone run took 2597 s and 15,685 CPU seconds, with a single-corner loop bench beside it for its first 16 minutes, so the CPU count moves by about 12 % from run to run on this machine.
+
+Against the first design's 59 minutes and 24,600 CPU seconds, the CPU is 28 to 36 % lower, and the wall time is still over the 30 minutes aimed at. The loop bench at tt alone took 2079 s of the spec check's 2080 s (its settling run takes about 750 CPU seconds). CI's hard limit is 120 minutes. Each bench prints its own CPU seconds (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the run's folders (spec part, then each fault's reruns).
 
 | Part | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|---|
-| fault cp_mirror_fins | charge_pump | 195 | 197 | 193 | 584 |
-| fault gm_degeneration_decade | model | 504 | 488 | 534 | 1526 |
-| fault handover_limit | logic | 336 |  |  | 336 |
-| fault output_delay | flow | 350 |  |  | 350 |
-| spec | charge_pump | 187 | 193 | 199 | 579 |
-| spec | flow | 336 |  |  | 336 |
-| spec | logic | 325 |  |  | 325 |
-| spec | loop | 1671 | 1522 | 1496 | 4688 |
-| spec | model | 530 | 500 | 549 | 1578 |
-| spec | model_wire2x | 498 | 471 | 549 | 1517 |
-| spec | phases | 453 | 377 | 597 | 1427 |
-| spec | ring | 459 | 368 | 404 | 1231 |
-| spec | ring_wire2x | 434 | 338 | 383 | 1155 |
-| all |  |  |  |  | 15633 |
-
+| fault cp_mirror_fins | charge_pump | 192 | 194 | 195 | 582 |
+| fault gm_degeneration_decade | model | 512 | 491 | 528 | 1531 |
+| fault handover_limit | logic | 344 |  |  | 344 |
+| fault output_delay | flow | 357 |  |  | 357 |
+| spec | charge_pump | 201 | 202 | 207 | 609 |
+| spec | flow | 369 |  |  | 369 |
+| spec | logic | 377 |  |  | 377 |
+| spec | loop | 1928 | 1765 | 1727 | 5420 |
+| spec | model | 590 | 565 | 624 | 1779 |
+| spec | model_wire2x | 580 | 525 | 608 | 1714 |
+| spec | phases | 529 | 452 | 715 | 1695 |
+| spec | ring | 524 | 416 | 454 | 1393 |
+| spec | ring_wire2x | 537 | 407 | 459 | 1402 |
+| all |  |  |  |  | 17572 |
 
 Running it
 ----------
