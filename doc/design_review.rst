@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - CI took 59 minutes and 24,600 CPU-seconds on 8 cores, and a machine with fewer cores would not land a submission.
      - serious
      - Each bench's cost cut at its cause: the ring bench's staircase from 3.5 to 2.15 ns a band, the phases bench's settle from 3 ns to 0.3 ns with one frequency run and one spacing run a seed, three warm-up cycles in the kick runs. The benches print ``bench_cpu_seconds``, and ``make cpu-table`` writes the README's table.
-     - README CPU table: the clean-clone run of 85d4e4d took 15,685 CPU seconds and 43 minutes on 8 cores. The CPU is 36 % under the first design's, and the wall time is still over the 30 minutes aimed at, set by the loop bench at tt.
+     - README CPU table: the clean-clone runs of 85d4e4d and ce21e0a took 15,685 and 17,628 CPU seconds and 43 and 46 minutes on 8 cores. The CPU is 28 to 36 % under the first design's, short of a third in the later run, and the wall time is still over the 30 minutes aimed at, set by the loop bench at tt.
    * - G1
      - A gain calibration from div counts resolves a 60 mV step only to one count in three.
      - serious
