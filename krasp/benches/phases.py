@@ -144,15 +144,29 @@ def deck(corner, cells, seed, bands, vctrl, stop, record, guess=ring.BIAS_GUESSE
     return "\n".join(lines)
 
 
+# A seed whose start failed at every guess fails it again in its later runs (seed 25 at
+# ff: twelve failed operating points of about 11 s each), so each seed's later runs begin with
+# the start that last worked for it. A seed's runs follow one another, so the order is fixed;
+# the ring without mismatch (seed None), whose table runs go side by side, keeps STARTS.
+_WORKED = {}
+
+
 def run_guessed(corner, name, *args):
-    """Run deck(corner, *args) through the ring bench's bias guesses, for each start in turn."""
-    for start_mode in STARTS:
+    """Run deck(corner, *args) through the ring bench's bias guesses, for each start in turn,
+    the seed's last working start first. args[1] is the seed."""
+    seed = args[1]
+    first = _WORKED.get(seed, STARTS[0])
+    for start_mode in sorted(STARTS, key=lambda mode: mode != first):
         try:
-            return ring.run_guessed(corner, name, lambda guess: deck(
+            result = ring.run_guessed(corner, name, lambda guess: deck(
                 corner, *args, guess=guess, start_mode=start_mode))
         except SimulationError as exc:
             failure = exc
             log(f"{name}: run failed at every nbias guess, {start_mode} start")
+            continue
+        if seed is not None:
+            _WORKED[seed] = start_mode
+        return result
     raise failure
 
 

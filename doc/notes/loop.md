@@ -90,18 +90,18 @@ SS_RESPONSE
 
 ## Run time
 
-The bench prints the CPU seconds of its ngspice runs by part. On the second ring at tt (run `build/loop_ring2_tt`, with four other benches on the machine):
+The bench prints the CPU seconds of its ngspice runs by part. On the second ring with the fitted div through its 100 Ohm output (runs `build/lt1`, `build/l_ss` and `build/l_ff`, one corner each, with two to four other benches on the machine):
 
-| Part | CPU s |
-|---|---|
-| sampler fit (ring edge run and two detector decks) | 167 |
-| ring alone (five search runs of 3 ns, three trim runs of 6 ns) | 138 |
-| settling run (three power-up runs, the open probe, 24 cycles) | 754 |
-| whole-deck power-up runs and two open-loop runs | 122 |
-| two transistor runs side by side | 753 |
-| bench_cpu_seconds, Python included | 1936 |
+| Part | tt | ss | ff |
+|---|---|---|---|
+| sampler fit (ring edge run and two detector decks) | 159 | 132 | 140 |
+| ring alone (five search runs of 3 ns, three trim runs of 6 ns) | 136 | 107 | 160 |
+| settling run (three power-up runs, the open probe, 24 cycles) | 307 | 385 | 328 |
+| whole-deck power-up runs and two open-loop runs | 131 | 98 | 109 |
+| two transistor runs side by side | 705 | 593 | 701 |
+| bench_cpu_seconds, Python included | 1441 | 1318 | 1440 |
 
-Against the 2559 to 2996 CPU seconds a corner of the bench before these changes, the repeated settling run, the repeated power-up runs inside every open-loop attempt and a third open-loop run are gone. The transistor runs are the specification's two runs, about 44 ns each, and cannot shrink much. The bench still misses the 1500 CPU seconds aimed at, because the route load on ref makes the settling run about three times slower (Failures, last item). Without that cost the same run would have come to about 1450.
+In the clean-clone CI run of ce21e0a the settling run took 827 (tt), 792 (ss) and 638 (ff) CPU seconds and the bench 1928, 1765 and 1727 (Failures, last item). Against those runs every phase figure of the three corners moved by at most 0.04 ps, the spur by at most 0.05 dB, and model_error_pct by at most 0.15 (3.17 to 3.32 % at tt). The transistor runs are the specification's two runs, about 44 ns each, and cannot shrink much.
 
 
 ## Failures met on the way
@@ -122,5 +122,5 @@ Against the 2559 to 2996 CPU seconds a corner of the bench before these changes,
 - **Ripple in the power-up reading.** A power-up run read its nodes at its last time point, and at ff the ring's ripple on its control node at the ring frequency beat the 100 uV tolerance of that check, so the power-up start stopped. Each node is now read as its mean over the last ring period of the run.
 - **nbias landing in the loop decks.** The new nbias filter is corrected with the bias cell alone, but in the whole deck the loads' gates put +55 uV more on nbias during the supply ramp at tt (0.38079 V against the operating point 0.38065 V in a 4 ns power-up run). The loop decks now correct nbias in their own power-up runs, together with vctrl and the inner node, and it lands within 0.1 uV.
 - **Open-loop trim at the ring-alone gain.** The whole deck ran 0.042 % slow at the ring-alone vctrl at tt, and a correction by the ring-alone K_VCO left it +0.0007 % off, so a 0.0005 % tolerance needed a third open-loop run (about 47 CPU seconds). The run without the step drifts by the same amount as the step run, so the tolerance is now 0.001 % (0.04 ps a reference cycle), and a further correction uses the gain measured between the last two runs.
-- **Route load on ref slows the settling run.** With the route load on ref the settling deck runs at about 9 CPU seconds per ns with both pumps on, against about 2.5 without it. 11 ns copies of the tt settling deck with both pumps on, run by hand, took 28 s without any route load and 109 s with all three. With the load on ref alone, and with all three loads and the fitted div 75 ps earlier, they had taken more than 75 s when they were stopped, so the divider's timing at the PFD is not the cause. The open probe of the same deck, with both pumps off, runs at 2.8 s per ns. The settling run therefore costs 754 CPU seconds at tt against 267 without the load, and the bench misses the CPU it aims at (Run time below). We keep the load, because without it the transistor runs start far off their own lock. The ring-alone deck keeps div without its route load, so the fitted divider reaches the PFD about 50 ps earlier than the transistor divider. The first counted edge is placed on the ring rise whose div rise lies within half a ring period of the settled path, so the transistor runs still start on the right divider state, and the helper is silent inside its guard zone either way.
+- **Settling run slowed by the PFD's flop on the fitted divider's source.** The settling run took about 9 CPU seconds per ns with both pumps on, and 754 to 827 CPU seconds at tt. Hand copies of 11 ns had pointed at the route load on ref, but 20 ns copies of the tt settling deck of the clean-clone CI run of ce21e0a, run one at a time, do not bear that out: 124k Newton iterations for 13.2k time points with all three route loads (208 s), and 115k without the load on ref (181 s). The iterations fall to about 29k, 2.9 a step, when the PFD and charge pump are taken out (15 s), when the gm_pump is taken out (49 s), when the fitted ring runs from a fixed vctrl (65 s), or when the gm_pump drives a node of its own (55 s). Only with the gm_pump closing the loop through vctrl and the fitted ring's phase node, and the PFD's kit flop clocked straight from the fitted div source, does the solver need four times the iterations. The fitted div now leaves through 100 Ohm, as from a driver, which moves its edge by about 0.1 ps at the flop's clock pin: 29.6k iterations (56 s). A second reference buffer for the PFD's ref input did as well (68 s) and was not kept. The route loads stay. The settling run now costs 307 to 385 CPU seconds (Run time above).
 - **Lock point past the probe at ss.** With the route load on ref the lock point spreads far more over the corners than before. At ss on the second ring it lay near 44 ps, past the probe's last edge at 42 ps (held 52 mV there, falling about 14 mV a ps), and the bench stopped with "probe sweep does not cross the lock point" (run `build/loop_ring2_ss`). The probe now carries the lock point from its nearest sample with K_SS when the sweep does not cross it, and still fails when that sample is not in the linear part.

@@ -82,6 +82,7 @@ The guard code's largest capacitor (cu3 and cd3) was then widened from 7.6 to 9.
 - **Offset too close to the zone.** The first RC trial was measured with the old offsets, which put code 15 only 20 ps beyond its zone. The gated pulses were then too short to grow one for one with the offset, and the steps came out between 30 and 54 ps. The pfd bench's offset now assumes 10 ps plus 30 ps per code at tt, scaled by 1.45 at ss and 0.65 at ff, which keeps every code 110 to 215 ps beyond its zone.
 - **Offset stale after the guard capacitor grew.** The 30 ps a code of that rule counts code 8 as eight units, but cu3 has been 9.6 fF since the guard code was widened, so at ss code 9 (490 ps zone) was measured only 66 ps beyond its zone. With every wire load doubled the zone grew past that margin and the model_wire2x fit at ss stopped with no gated pulse in code 9's slot (`build/work/model_ss`, schematic). The expected zone is now 17 ps plus 28 ps per fF of switched ramp capacitor at tt, scaled as before, which puts every code of the 1x ss fit 115 to 180 ps beyond its zone.
 - **Lean detector run.** The detector runs at 1.4 CPU seconds per simulated nanosecond, and every point costs a whole 4 ns reference period. We fitted both the sampler and the pump from one sweep of 19 delays with the real pump on the hold nodes, instead of the 32-point sampler sweep and the three 14-point pump sweeps of the benches.
+- **Larger detector step tried.** A 2 ps maximum step in the detector decks, to cut their cost, stopped the tt detector run at 23.5 ns with "timestep too small" at the bias supply's branch (model bench at tt, run `build/m2p` of a copy). The decks keep the 1 ps step.
 - **Lowest band at ss with junction areas.** With junction areas on every drain, band 0 at ss gave five merged edges in the 0.3 ns window, and the fit stopped. Five edges of ten phases still span more than half a cycle, so the fit accepts five.
 - **Divider delay past a ring period.** With route_div on div (6 fF), the divider's delay from p3 at ss grew past one ring period (about 273 ps), and the fit, which took the nearest input rise before div, read 23 ps (single-corner model run at ss, schematic). The divider noise deck then ended before div rose. The fit now walks the ripple chain back through q0, q1 and q2 to the input rise that caused div, and accepts a delay up to half a reference period.
 - **Detector reach at ss with doubled wires.** The second ring's slower edge at ss with doubled wires put the sampler's lock point near 22 ps, and the held difference stayed near its line to the last point of the sweep (60 ps past the guess), so the model_wire2x fit found no linear range. The sweep now reaches 80 ps either side of the guess (21 points), which adds about 10 % to the detector runs.

@@ -45,7 +45,7 @@ The first ring needed longer. On the present netlist at ff its worst seed (29 of
 - **Operating point.** The header sets itl1 = 1000, and the direct operating-point iteration of these decks ran all 1000 iterations and failed before gmin stepping found the point in 85 more. That was 2.2 s of every run's 2.5 s at ff. The decks now set `noopiter`, which goes to gmin stepping at once and gives the same point (a seed without mismatch draws gave 3.90639 GHz either way).
 - **Frequency read from a short window.** With mismatch the two halves of the ring sit a few ps apart, and a line through the merged edges of a 0.2 ns window read seed 5 at ff between 3.485 and 3.518 GHz from one window to the next (probe decks on the first ring, schematic). Pairing each edge with the edge ten later reads whole periods, which the unequal spacings do not bias (`ring_period`, with tests).
 - **Every seed at tt needed a second spacing run.** At tt the first ring's frequency falls by about 0.65 % in the first nanosecond at a fixed vctrl, and the frequency run reads it within that time. Every first spacing run at tt landed 0.65 to 0.75 % slow, and the bench made 60 spacing runs for 30 seeds (`build/phases_tt_bias`, 1590 CPU-s). The ring without mismatch now measures the offset and the seeds' frequency runs are corrected by it. That only half mends it. The seeds drift more than the ring without mismatch (seed 2 at tt read 0.994 of its frequency run against 0.998), and 17 of 30 seeds at tt still need a second spacing run, as do the 8 seeds at ff that keep band 16, just above the step from band 15. On the second ring at ff every seed landed in its first spacing run (`build/phases_ff_ring2`). A later read in the frequency run, or a correction from the seeds themselves that keeps the bench repeatable, is the next step if the second ring shows the drift at tt.
-- **Operating point of seed 25 on the second ring at ff.** Its decks found no operating point with the ten phases held by `.ic` at any of the four nbias guesses, and converged with p0 alone held, as seed 29 did on the first ring. The fallback start covers it, at the cost of four failed operating points a run.
+- **Operating point of seed 25 on the second ring at ff.** Its decks found no operating point with the ten phases held by `.ic` at any of the four nbias guesses, and converged with p0 alone held, as seed 29 did on the first ring. The fallback start covers it. Each of its three runs first failed at all four guesses (twelve failed operating points, about 11 s each), and the bench took 715 CPU s at ff in the clean-clone CI run of ce21e0a. A seed's later runs now begin with the start that last worked for it, so only its probe pays the four failures: 570 CPU s at ff with the same figures (`signoff sim signoff/krasp.toml phases --corner ff`, run `build/pf1`, transistors, schematic, with a loop bench beside it).
 - **Larger time step tried.** A 3 ps maximum step would have cut the iterations by a quarter, but it moved the worst spacing of seed 4 at ff by 0.22 ps against a 1 ps step, where 2 ps moved it by 0.04 ps. The step stays at 2 ps.
 - **Old bias, spread of the seeds.** With the first bias cell most seeds at ff ran about 16 % above the ring without mismatch in the same band (bands 7 to 19 against 15 without mismatch). No seed was out of reach. With the bias sized for mismatch the seeds keep bands 13 to 16.
 
