@@ -101,7 +101,7 @@ The bench prints the CPU seconds of its ngspice runs by part. On the second ring
 | two transistor runs side by side | 705 | 593 | 701 |
 | bench_cpu_seconds, Python included | 1441 | 1318 | 1440 |
 
-In the clean-clone CI run of ce21e0a the settling run took 827 (tt), 792 (ss) and 638 (ff) CPU seconds and the bench 1928, 1765 and 1727 (Failures, last item). Against those runs every phase figure of the three corners moved by at most 0.04 ps, the spur by at most 0.05 dB, and model_error_pct by at most 0.15 (3.17 to 3.32 % at tt). The transistor runs are the specification's two runs, about 44 ns each, and cannot shrink much.
+In the clean-clone CI run of ce21e0a the settling run took 827 (tt), 792 (ss) and 638 (ff) CPU seconds and the bench 1928, 1765 and 1727 (Failures, last item). In the clean-clone CI run of a59cf0f, with the change, the settling run took 401, 413 and 407 and the bench 1747, 1621 and 1672, on a machine that ran the other benches 10 to 25 % slower than in the run of ce21e0a (README, Run time). Against those runs every phase figure of the three corners moved by at most 0.04 ps, the spur by at most 0.05 dB, and model_error_pct by at most 0.15 (3.17 to 3.32 % at tt). The transistor runs are the specification's two runs, about 44 ns each, and cannot shrink much.
 
 
 ## Failures met on the way
