@@ -224,5 +224,12 @@ The sensitivity method reads the oscillator's gain 4 to 9% below the fitted K_VC
 - **Recovery after a kick.** At tt the edge differences still move 286 fs rms in the first quarter cycle after a kick, 99 fs at 0.75 to 1 cycle and 50 fs after 1.25 cycles, with opposite signs on rising and falling edges, so the fit's scatter is 72 fs per edge at tt and 33 fs at ss. The rising and falling residuals cancel in each step's mean. A ring whose halves settle within a cycle should bring this down.
 - **Bias group by its own elements.** The bias group takes the bias cell's elements from the per-element output of .noise of v(nbias), not the whole density there, so that a control cell that sits on nbias itself (a gate reservoir, say) is counted once, in the control group.
 - **ss stops in the ring fit.** On the netlist with junction areas, band 0 at ss gives five rising edges in the ring fit's 0.3 ns window, where the fit asks for six, so the model bench at ss stops before any noise figure ("bands00: 5 edges in 5e-10..8e-10"). The ss column above was taken with five accepted. This is not mended here.
-- **Sensitivity gain low on the second ring.** On the second ring the K_VCO that the sensitivity implies is 0.76 to 0.82 of the fitted one (model_kvco_isf, pending). Two checks at tt, on copies of the decks of commit a59cf0f (schematic): twelve snapshots in place of four gave 0.761 against 0.759 (model bench at tt with `SNAPSHOTS = 12`, run `build/snap12` of a copy), so the sampling of the cycle is not the cause. A 3 ns copy of the run without kicks, with stage 0's rails recorded, shows its pull-down rail nrail swinging from 4 to 253 mV and its pull-up rail prail from 512 to 699 mV in every cycle. The band and fine legs charge these rails between edges and the inverters draw on them at each edge, so part of vctrl's effect reaches the output as charge stored on the rails. The snapshots hold only p0 to p9 and let the rails settle to their DC level, so they miss that part. The first ring read 0.955 at tt (Results above). The next step is a sensitivity for the rail nodes, from kicks into nrail and prail, with the rails held at their snapshot levels in the noise deck, so that the legs' noise and vctrl's transfer both reach the ring through the rails. That costs more kick runs, which the CPU aimed at must allow for.
+- **Sensitivity gain low on the second ring.** On the second ring the K_VCO that the sensitivity implies is 0.76 to 0.82 of the fitted one (model_kvco_isf, pending). Checks at tt, on copies of the decks of commit a59cf0f (schematic, model estimates):
+  - Twelve snapshots in place of four gave 0.761 against 0.759 (model bench at tt with `SNAPSHOTS = 12`, run `build/snap12` of a copy), so the sampling of the cycle is not the cause.
+  - A 3 ns copy of the run without kicks shows stage 0's pull-down rail nrail swinging from 4 to 253 mV and its pull-up rail prail from 512 to 699 mV in every cycle, while the snapshots hold only p0 to p9. A top-level current source reaches a rail by its hierarchical name (3 fC into `xring.x0.nrail` raised it by 26 mV and moved p0).
+  - With stage 0's nrail, prail and fine kicked (±1 fC, ten kicks each) and every stage's three rails held in the noise deck, the ratio read 0.748 (model bench at tt, run `build/rails_tt` of a copy), so the rails are not where the gain is lost. The ring then read -88.4 dBc/Hz at 1 MHz against -89.7, and the jitter estimates 1.21 ps (sub-sampling) and 1.29 ps (fallback) against 1.07 and 1.16, because the legs' noise then reaches the ring through the rails. The rail kicks cost about 110 CPU s at tt. This variant is not kept.
+  - Transient copies of the kick deck at tt (band 7, vctrl 0.334 V) show where the gain goes. A small current proportional to a node's own voltage, fed into stage 0's fine, nrail or p0, moves the frequency within 1 to 3 % of what the sensitivity predicts, so the sensitivities are right. vctrl moved by ±5 mV on stage 0 alone gives a fifth of 4.27 GHz/V, the slope of all stages together, but the held transfers from vctrl into fine and nrail, fed into stage 0 as currents, give 3.37 GHz/V, as the sensitivity method does. So the held transfer misses part of vctrl's effect.
+  - The legs' inner nodes (fbase, fsource0 to fsource4, nsource0 to nsource4) swing by 45 to 200 mV every cycle, and the held deck lets them settle. Held too, with sensitivities from their own kicks, they give 4.37 GHz/V with 1 fC kicks but 3.76 GHz/V with 0.25 fC. On these small nodes the even part reaches a third to a half of the odd part, so kicks cannot read their sensitivity linearly.
+  - The fitted K_VCO (4.47 GHz/V, the slope of a curve over ±60 mV) is 4.8 % above the slope at vctrl_lock (4.27 GHz/V from ±5 mV), so even an exact sensitivity would read about 0.955 against it.
+  - Two ways remain untried: vctrl's and nbias's transfers taken from a transient step on one stage in place of the held AC transfer, and fine legs without floating inner nodes.
 - **Run time.** The ring noise part costs 190 to 240 CPU s at tt and 295 at ss, against 129 for the single kick run, because the three kick runs take most of it. The model bench as a whole took 539 CPU s at tt before the change and 524 and 659 after it (two runs, the spread set by the machine's load, the fit alone moving from 312 to 397), and 676 at ss. Its largest runs besides the kicks are the fit's bias settling (3 µs, about 90 s) and its two detector runs (about 60 s each).
