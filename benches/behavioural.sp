@@ -24,7 +24,7 @@ bp0 p0 vss v={v(vdd,vss)/2*(1 + tanh(slope*sin(2*pi*(f0*time + v(phase)))))}
 bp5 p5 vss v={v(vdd,vss)/2*(1 - tanh(slope*sin(2*pi*(f0*time + v(phase)))))}
 bdiv divi vss v={v(vdd,vss)/2*(1 + tanh(div_sharp*sin(2*pi*(f0*time + v(phase) - div_cycle)/16)))}
 * 100 Ohm out, as a driver's: with the PFD's kit flop straight on the source, whose
-* value hangs on vctrl through the phase node, the loop deck took about three
+* value hangs on vctrl through the phase node, the loop deck took about four
 * times the Newton iterations (124k against 29.6k over 20 ns at tt, gm_pump
 * closing the loop). With the flop's clock pin it moves the div edge by about 0.1 ps.
 rdiv divi div 100
