@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - CI took 59 minutes and 24,600 CPU-seconds on 8 cores, and a machine with fewer cores would not land a submission.
      - serious
      - Each bench's cost cut at its cause: the ring bench's staircase from 3.5 to 2.15 ns a band, the phases bench's settle from 3 ns to 0.3 ns with one frequency run and one spacing run a seed, three warm-up cycles in the kick runs, the loop's settling run freed of a solver stall (the fitted div now leaves through 100 Ohm), and a phases seed's later runs begun with the start that worked. The benches print ``bench_cpu_seconds``, and ``make cpu-table`` writes the README's table.
-     - README CPU table: the clean-clone runs of 85d4e4d, ce21e0a and a59cf0f took 15,685, 17,628 and 19,149 CPU seconds and 43, 46 and 51 minutes on 8 cores, 36, 28 and 22 % under the first design's CPU. The loop's settling run fell from 640 to 830 CPU seconds a corner to about 400 in the last run, while every other bench took 10 to 25 % more than in the run before on the same decks; a fixed deck ran 55 to 95 CPU seconds on this machine within the same day (README, Run time). The third is missed in the last two runs, and the wall time is still over the 30 minutes aimed at.
+     - README CPU table: the clean-clone runs of 85d4e4d, ce21e0a, a59cf0f and e815425 took 15,685, 17,628, 19,149 and 18,917 CPU seconds and 43, 46, 51 and 50 minutes on 8 cores, 36, 28, 22 and 23 % under the first design's CPU. The loop's settling run fell from 640 to 830 CPU seconds a corner to about 400 in the last run, while every other bench took 10 to 25 % more than in the run before on the same decks; a fixed deck ran 55 to 95 CPU seconds on this machine within the same day (README, Run time). The third is missed in the last two runs, and the wall time is still over the 30 minutes aimed at.
    * - G1
      - A gain calibration from div counts resolves a 60 mV step only to one count in three.
      - serious

@@ -216,26 +216,26 @@ The figures with the fault come from the fault check of the same CI run.
 
 ### Run time
 
-The last clean-clone `.ci/run` (commit a59cf0f, empty HOME, 8 cores, nothing else running but two single-thread probe decks of 18 and 75 CPU seconds during its spec check) took 3073 s of wall time (51 minutes) and 19,149 CPU seconds (user 18,951 and system 198, from `/usr/bin/time`). `signoff run` printed 2181 s for its spec check (43 of 44 items passed, the one open item listed in `signoff/pending`), and its fault check then reran the four faults' rows at every corner (4 of 4 caught, 866 s).
+The last clean-clone `.ci/run` (commit e815425, empty HOME, 8 cores, nothing else running but the pytest of an earlier start of the same run, stopped at its beginning, whose output ends up in the same log) took 2993 s of wall time (50 minutes) and 18,917 CPU seconds (user 18,720 and system 197, from `/usr/bin/time`). `signoff run` printed 2054 s for its spec check (43 of 44 items passed, the one open item listed in `signoff/pending`), and its fault check then reran the four faults' rows at every corner (4 of 4 caught, 917 s). Every figure of the tables above came out the same as in the run of a59cf0f, whose code it shares (the commits between change docs, a comment and a pending reason). That run took 3073 s and 19,149 CPU seconds, with two single-thread probe decks beside it.
 
-Against the first design's 59 minutes and 24,600 CPU seconds this run's CPU is 22 % lower, short of the third aimed at, and the wall time is still over the 30 minutes aimed at. The loop bench's settling run now costs about 400 CPU seconds a corner in CI against 640 to 830 in the run of ce21e0a (loop note, Failures, the slow settling run), with the same figures to 0.04 ps. Every other bench took 10 to 25 % more CPU than in the run of ce21e0a, on the same decks. The machine's speed moves by that much and more within a day: one fixed deck (8 ns of the loop bench's transistor deck at tt on one thread) took 55 CPU seconds at about 02:35 UTC on the day of this run, with little else on the machine, 73 to 95 s alone between 04:20 and 04:35, after the run, and 95 to 106 s with seven or fifteen copies of itself beside it. CPU counts of different runs on this machine (15,685 for 85d4e4d, 17,628 for ce21e0a and 19,149 for a59cf0f) therefore do not compare to better than that spread. In this run the spec check's tail was the loop bench at ff (1730 s, started 450 s in). CI's hard limit is 120 minutes. Each bench prints its own CPU seconds (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the run's folders (spec part, then each fault's reruns).
+Against the first design's 59 minutes and 24,600 CPU seconds the CPU of these two runs is 22 to 23 % lower, short of the third aimed at, and the wall time is still over the 30 minutes aimed at. The loop bench's settling run now costs about 380 to 410 CPU seconds a corner in CI against 640 to 830 in the run of ce21e0a (loop note, Failures, the slow settling run), with the same figures to 0.04 ps. Every other bench took 10 to 25 % more CPU in the run of a59cf0f than in the run of ce21e0a, on the same decks. The machine's speed moves by that much and more within a day: one fixed deck (8 ns of the loop bench's transistor deck at tt on one thread) took 55 CPU seconds at about 02:35 UTC on the day of this run, with little else on the machine, 73 to 95 s alone between 04:20 and 04:35, after the run, and 95 to 106 s with seven or fifteen copies of itself beside it. CPU counts of different runs on this machine (15,685 for 85d4e4d, 17,628 for ce21e0a, 19,149 for a59cf0f and 18,917 for e815425) therefore do not compare to better than that spread. In the run of a59cf0f the spec check's tail was the loop bench at ff (1730 s, started 450 s in). CI's hard limit is 120 minutes. Each bench prints its own CPU seconds (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the run's folders (spec part, then each fault's reruns).
 
 | Part | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|---|
-| fault cp_mirror_fins | charge_pump | 210 | 214 | 221 | 645 |
-| fault gm_degeneration_decade | model | 606 | 568 | 768 | 1942 |
-| fault handover_limit | logic | 382 |  |  | 382 |
-| fault output_delay | flow | 412 |  |  | 412 |
-| spec | charge_pump | 222 | 247 | 253 | 722 |
-| spec | flow | 443 |  |  | 443 |
-| spec | logic | 452 |  |  | 452 |
-| spec | loop | 1747 | 1621 | 1672 | 5040 |
-| spec | model | 666 | 635 | 692 | 1993 |
-| spec | model_wire2x | 652 | 601 | 695 | 1949 |
-| spec | phases | 606 | 510 | 756 | 1873 |
-| spec | ring | 589 | 483 | 528 | 1599 |
-| spec | ring_wire2x | 609 | 494 | 528 | 1631 |
-| all |  |  |  |  | 19083 |
+| fault cp_mirror_fins | charge_pump | 250 | 249 | 266 | 764 |
+| fault gm_degeneration_decade | model | 707 | 679 | 734 | 2120 |
+| fault handover_limit | logic | 469 |  |  | 469 |
+| fault output_delay | flow | 488 |  |  | 488 |
+| spec | charge_pump | 225 | 225 | 232 | 682 |
+| spec | flow | 410 |  |  | 410 |
+| spec | logic | 441 |  |  | 441 |
+| spec | loop | 1662 | 1571 | 1594 | 4826 |
+| spec | model | 629 | 603 | 665 | 1896 |
+| spec | model_wire2x | 653 | 587 | 670 | 1911 |
+| spec | phases | 622 | 516 | 720 | 1858 |
+| spec | ring | 544 | 432 | 478 | 1454 |
+| spec | ring_wire2x | 578 | 453 | 504 | 1536 |
+| all |  |  |  |  | 18855 |
 
 Running it
 ----------
