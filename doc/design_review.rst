@@ -201,7 +201,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring's noise was kept when the impulse sensitivity's K_VCO lay within 25 % of the fit, and it read 4 to 9 % low.
      - moderate
      - Paired kicks of both signs measured against an unkicked run, a window of 0.9 to 1.1, and the ring's noise divided by the ratio squared.
-     - ``model`` bench, project row ``model_kvco_isf``: 0.76 to 0.82 on the second ring, outside the window, listed in ``signoff/pending``. The noise carries the ratio squared as a penalty.
+     - ``model`` bench, project row ``model_kvco_isf``: with the held transfers 0.76 to 0.82 on the second ring; with the periodic transfer of vctrl (outputs forced to a settled cycle) 0.952, 1.004 and 1.065 at tt, ss and ff (single-corner runs, schematic). The noise keeps the held deck's shortfall squared as margin (noise note).
    * - E13
      - The fitted sets were kept only in the run folder, and the fallback jitter left out the divider's and the PFD flops' own jitter.
      - moderate

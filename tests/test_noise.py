@@ -169,6 +169,119 @@ def test_periodic_interpolation_wraps():
     assert 1.0 < found.at(0.1) < 3.0
 
 
+# PERIODIC TRANSFER
+
+def forced_waves(period, injections, cycles=noise.FORCED_CYCLES, drift=0.0):
+    """Forced-run waves whose currents differ by injections[k](phase) per volt between
+    the two sides; drift adds a share per cycle, as a run that has not settled would."""
+    time = np.linspace(0.0, cycles * period, cycles * 800 + 1)
+    phase = 2 * np.pi * np.mod(time, period) / period
+    growth = 1 + drift * np.floor(time / period)
+    plus = {"time": time}
+    minus = {"time": time}
+    for k, shape in enumerate(injections):
+        base = 1e-4 * np.sin(phase + k)
+        plus[f"i(vf{k})"] = base + noise.FORCED_STEP * shape(phase) * growth
+        minus[f"i(vf{k})"] = base - noise.FORCED_STEP * shape(phase) * growth
+    return plus, minus
+
+
+def flat_sensitivity(value):
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    return noise.Sensitivity(grid, np.full(grid.size, value), PERIOD, 0.0)
+
+
+def test_periodic_gain_weights_each_output_by_its_own_phase():
+    # a flat sensitivity takes each output's mean injection
+    plus, minus = forced_waves(PERIOD, [lambda phase, k=k: np.full(phase.shape, 1e-6 * k)
+                                        for k in range(noise.PHASES)])
+    gain = noise.periodic_gain(flat_sensitivity(2e13), plus, minus, noise.FORCED_STEP, PERIOD, 2)
+    assert gain == pytest.approx(2e13 * 1e-6 * sum(range(10)) / (2 * np.pi), rel=1e-3)
+    # a sensitivity cos(phase) against injections that lag by the output's tenth of a
+    # cycle gives half of each output's amplitude
+    grid = np.linspace(0, 2 * np.pi, 721, endpoint=False)
+    cosine = noise.Sensitivity(grid, np.cos(grid), PERIOD, 0.0)
+    plus, minus = forced_waves(PERIOD, [lambda phase, k=k: np.cos(phase - 2 * np.pi * k / 10)
+                                        for k in range(noise.PHASES)])
+    gain = noise.periodic_gain(cosine, plus, minus, noise.FORCED_STEP, PERIOD, 2)
+    assert gain == pytest.approx(10 * 0.5 / (2 * np.pi), rel=1e-3)
+    # the same injections read against the wrong lag give nothing
+    plus, minus = forced_waves(PERIOD, [lambda phase, k=k: np.sin(phase - 2 * np.pi * k / 10)
+                                        for k in range(noise.PHASES)])
+    assert abs(noise.periodic_gain(cosine, plus, minus, noise.FORCED_STEP, PERIOD, 2)) < 1e-3
+    del plus["i(vf3)"]
+    with pytest.raises(noise.NoiseError, match="lacks"):
+        noise.periodic_gain(cosine, plus, minus, noise.FORCED_STEP, PERIOD, 2)
+
+
+class FakeResult:
+    def __init__(self, wave):
+        self._wave = wave
+
+    def wave(self):
+        return self._wave
+
+
+def test_periodic_transfer_reads_the_last_cycle_and_refuses_an_unsettled_one(monkeypatch,
+                                                                              tmp_path):
+    corner = noise.spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice",
+                                tmp_path / "cells.spice", tmp_path)
+    time = np.linspace(0, 20 * PERIOD, 4001)
+    wave = {"time": time, **{f"v(p{k})": 0.35 + 0.35 * np.sin(2 * np.pi * time / PERIOD - k)
+                             for k in range(10)}}
+    decks = []
+
+    def fake_run_many(corner, jobs, drift=0.0):
+        decks.extend(deck for _, deck, _ in jobs)
+        out = []
+        for name, _, _ in jobs:
+            scale = 1.0 if "vctrl" in name else 0.5
+            plus, minus = forced_waves(PERIOD, [lambda phase: np.full(phase.shape, 1e-6 * scale)]
+                                       * 10, drift=drift)
+            out.append(FakeResult(plus if name.endswith("plus") else minus))
+        return out
+
+    monkeypatch.setattr(noise.spice, "run_many", fake_run_many)
+    k_vctrl, k_nbias = noise.periodic_transfer(corner, typed(), flat_sensitivity(1e14), wave,
+                                               10 * PERIOD)
+    assert k_vctrl == pytest.approx(1e14 * 1e-5 / (2 * np.pi), rel=1e-3)
+    assert k_nbias == pytest.approx(k_vctrl / 2, rel=1e-3)
+    assert len(decks) == 4 and all(deck.count("\nvf") == 10 for deck in decks)
+    assert not any("xtap" in deck or "lane_load" in deck for deck in decks)
+    monkeypatch.setattr(noise.spice, "run_many",
+                        lambda corner, jobs: fake_run_many(corner, jobs, drift=0.05))
+    with pytest.raises(noise.NoiseError, match="not settled"):
+        noise.periodic_transfer(corner, typed(), flat_sensitivity(1e14), wave, 10 * PERIOD)
+    with pytest.raises(noise.NoiseError, match="ends within"):
+        noise.periodic_transfer(corner, typed(), flat_sensitivity(1e14), wave, 19.5 * PERIOD)
+
+
+def test_forced_deck_repeats_the_settled_cycle(tmp_path):
+    corner = noise.spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice",
+                                tmp_path / "cells.spice", tmp_path)
+    grid = np.linspace(0, PERIOD, noise.FORCED_POINTS + 1)
+    levels = {k: np.full(grid.size, 0.01 * k) for k in range(10)}
+    deck = noise.forced_deck(corner, typed(), (grid, levels), 0.3, -0.002)
+    line = next(text for text in deck.splitlines() if text.startswith("vf7 "))
+    values = line[line.index("(") + 1:line.index(")")].split()
+    assert len(values) == 2 * (noise.FORCED_CYCLES * noise.FORCED_POINTS + 1)
+    assert float(values[-2]) == pytest.approx(noise.FORCED_CYCLES * PERIOD)
+    assert set(values[1::2]) == {"0.070000"}
+    assert "vctrl vctrl 0 0.300000" in deck and "vnb nbias nbias_cell dc -0.002000" in deck
+
+
+def test_held_shortfall_is_taken_only_below_one():
+    ring = ring_of(1e-9)
+    ring.k_vctrl_isf, ring.k_vctrl_held = 4.0e9, 3.2e9
+    assert noise.held_shortfall(ring) == pytest.approx(0.8)
+    ring.k_vctrl_held = 4.4e9
+    assert noise.held_shortfall(ring) == 1.0
+    for held in (1.0e9, 9e9, math.nan, -3e9):
+        ring.k_vctrl_held = held
+        with pytest.raises(noise.NoiseError):
+            noise.held_shortfall(ring)
+
+
 # HAJIMIRI COMBINATION
 
 def weighted_run(f, white, flicker, devices):
@@ -293,7 +406,7 @@ def test_element_groups_hold_stage_control_and_bias_apart():
     assert np.allclose(ring.s_phi["ring_stage"] * omega2, noise.STAGES * 9.0)
     assert np.allclose(ring.s_phi["ring_control"] * omega2, 2.0 ** 2)
     assert np.allclose(ring.s_phi["ring_bias"] * omega2,
-                       (2 * np.pi * ring.k_nbias_isf) ** 2 * 1e-12)
+                       (2 * np.pi * ring.k_nbias_held) ** 2 * 1e-12)
     stage = noise.group_dbc(ring, "stage", 1e6)
     control = noise.group_dbc(ring, "control", 1e6)
     assert stage - control == pytest.approx(10 * math.log10(noise.STAGES * 9.0 / 4.0), abs=1e-6)
@@ -329,6 +442,12 @@ def test_low_sensitivity_raises_the_noise_by_its_square():
     for group in noise.GROUPS:
         assert (noise.group_dbc(scaled, group, 1e6) - noise.group_dbc(ring, group, 1e6)
                 == pytest.approx(0.9151, abs=1e-3))
+    both = ring.scaled(0.9, 0.8)
+    assert both.held_shortfall == 0.8 and both.kvco_ratio == 0.9
+    assert both.dbc(1e6) - ring.dbc(1e6) == pytest.approx(-20 * math.log10(0.72), abs=1e-9)
+    for shortfall in (0.0, 1.2, math.nan):
+        with pytest.raises(noise.NoiseError):
+            ring.scaled(0.9, shortfall)
     high = ring.scaled(1.1)
     assert high.dbc(1e6) < ring.dbc(1e6)
     # the unscaled estimate is left as it was

@@ -85,6 +85,9 @@ def run(corner, wire_scale=1.0):
     for group in noise.GROUPS:
         figures[f"ring_pn_{group}_dbc"] = noise.group_dbc(ring, group, 1e6)
     figures["kvco_isf_ratio"] = ring.kvco_ratio
+    figures["ring_kvco_isf_ghz_per_v"] = ring.k_vctrl_isf / 1e9
+    figures["ring_kvco_held_ghz_per_v"] = ring.k_vctrl_held / 1e9
+    figures["held_shortfall"] = ring.held_shortfall
     figures["ring_noise_cpu_s"] = ring.cpu_seconds
 
     # SPURS

@@ -49,6 +49,16 @@ GAIN_AGREEMENT = (0.9, 1.1)   # K_VCO from the sensitivity against the fitted on
 # Outside these bounds the sensitivity is taken as broken and no estimate is made.
 GAIN_USABLE = (0.5, 2.0)
 GROUPS = ("stage", "control", "bias")
+
+# PERIODIC TRANSFER OF THE CONTROLS (outputs forced to one settled cycle)
+# The legs' inner nodes settle within one forced cycle (4.237 GHz/V in the
+# first, 4.256 and 4.253 in the next two at tt), so the third is read and
+# checked against the second.
+FORCED_CYCLES = 3
+FORCED_POINTS = 100           # PWL points a cycle of each forced output
+FORCED_STEP = 2e-3            # V, each side of vctrl and of nbias
+FORCED_SAMPLES = 400          # a cycle's currents are read on this uniform grid
+FORCED_AGREEMENT = 0.01       # the last two cycles' gains, relative
 GROUP_TOLERANCE_DB = 0.1      # the groups' sum against the whole ring
 
 
@@ -266,6 +276,103 @@ def measure_sensitivity(corner, params, wire_scale=1.0, name="kicks"):
     return sensitivity, scatter, waves[0]
 
 
+# PERIODIC TRANSFER OF THE CONTROLS
+
+def settled_cycle(wave, anchor, period, points=FORCED_POINTS):
+    """Each output's levels over one cycle from a p0 rise of the run without kicks."""
+    grid = np.linspace(0.0, period, points + 1)
+    if anchor + period > wave["time"][-1]:
+        raise NoiseError("the run without kicks ends within the forced cycle")
+    return grid, {k: np.interp(anchor + grid, wave["time"], wave[f"v(p{k})"])
+                  for k in range(PHASES)}
+
+
+def forced_deck(corner, params, cycle, vctrl, vnb, wire_scale=1.0):
+    """The ring with p0 to p9 forced to the settled cycle, repeated FORCED_CYCLES times.
+
+    The sources' currents are what the ring drives into its outputs. Taps,
+    phase buffers and lanes hang on forced nodes, so their currents do not
+    depend on vctrl or nbias and they are left out. vnb sits in series
+    between the bias cell and the ring's nbias, as in the noise deck.
+    """
+    grid, levels = cycle
+    period = grid[-1]
+    vdd = corner.vdd
+    nodes = " ".join(f"p{k}" for k in range(PHASES))
+    band = params.lock_band
+    lines = [f"* ring outputs forced to one settled cycle, band {band}, "
+             f"vctrl {vctrl:.6f} V, nbias {vnb:+.4f} V from the bias cell",
+             preamble(corner, wire_scale=wire_scale, includes=["ring.sp"]),
+             "",
+             "* SUPPLIES AND CONTROLS",
+             f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", f"vctrl vctrl 0 {vctrl:.6f}"]
+    lines += [f"v_band{k} band{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(5)]
+    lines += ["", "* BIAS AND RING", "xbias en 0 nbias_cell pbias vdd 0 bias",
+              f"vnb nbias nbias_cell dc {vnb:.6f}",
+              f"xring {nodes} vctrl band0 band1 band2 band3 band4 nbias vdd 0 ring",
+              "", "* FORCED OUTPUTS"]
+    for k in range(PHASES):
+        points = [f"{cycle_index * period + time:.6e} {level:.6f}"
+                  for cycle_index in range(FORCED_CYCLES)
+                  for time, level in zip(grid[:-1], levels[k][:-1])]
+        points.append(f"{FORCED_CYCLES * period:.6e} {levels[k][-1]:.6f}")
+        lines.append(f"vf{k} p{k} 0 pwl(" + " ".join(points) + ")")
+    step = period / STEPS_PER_CYCLE
+    lines += ["", ".option method=trap", f".nodeset v(nbias_cell)={NBIAS_GUESS:g}",
+              ".control", f"tran {step:.4e} {FORCED_CYCLES * period:.6e} 0 {step:.4e}",
+              *wrdata_lines("wave.txt", [f"i(vf{k})" for k in range(PHASES)]),
+              ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def periodic_gain(sensitivity, plus, minus, step, period, cycle_index):
+    """Frequency gain in Hz/V of a control moved by +-step, from one forced cycle.
+
+    The difference of the output currents, per volt, is the control's
+    injection at every instant of the cycle, with the legs' inner nodes
+    following as they do in the running ring. Weighted by each output's
+    sensitivity and averaged over the cycle it is the phase rate; p(k) lags
+    p0 by k tenths of a cycle.
+    """
+    start = cycle_index * period
+    time = start + np.linspace(0.0, period, FORCED_SAMPLES, endpoint=False)
+    phase = 2 * np.pi * (time - start) / period
+    rate = 0.0
+    for k in range(PHASES):
+        name = f"i(vf{k})"
+        try:
+            injected = (np.interp(time, plus["time"], plus[name])
+                        - np.interp(time, minus["time"], minus[name])) / (2 * step)
+        except KeyError as exc:
+            raise NoiseError(f"the forced run lacks {exc}") from exc
+        rate += float(np.mean(sensitivity.at(phase - 2 * np.pi * k / PHASES) * injected))
+    return rate / (2 * np.pi)
+
+
+def periodic_transfer(corner, params, sensitivity, wave, anchor, wire_scale=1.0):
+    """K_VCO and K_nbias from the sensitivity and the forced runs, in Hz/V."""
+    period = sensitivity.period
+    cycle = settled_cycle(wave, anchor, period)
+    centre = params.vctrl_lock
+    cases = {"vctrl": ((centre + FORCED_STEP, 0.0), (centre - FORCED_STEP, 0.0)),
+             "vnb": ((centre, FORCED_STEP), (centre, -FORCED_STEP))}
+    jobs = [(f"forced_{source}_{label}", forced_deck(corner, params, cycle, *levels,
+                                                     wire_scale=wire_scale), [])
+            for source, pair in cases.items() for label, levels in zip(("plus", "minus"), pair)]
+    results = spice.run_many(corner, jobs)
+    waves = {name: result.wave() for (name, _, _), result in zip(jobs, results)}
+    gains = {}
+    for source in cases:
+        plus, minus = waves[f"forced_{source}_plus"], waves[f"forced_{source}_minus"]
+        last, before = (periodic_gain(sensitivity, plus, minus, FORCED_STEP, period, index)
+                        for index in (FORCED_CYCLES - 1, FORCED_CYCLES - 2))
+        if not (math.isfinite(last) and abs(last - before) <= FORCED_AGREEMENT * abs(last)):
+            raise NoiseError(f"the forced runs of {source} have not settled: {before:.4g} and "
+                             f"{last:.4g} Hz/V in the last two cycles")
+        gains[source] = last
+    return gains["vctrl"], gains["vnb"]
+
+
 # DEVICE NOISE DECK
 
 def subckt_elements(netlist, cell):
@@ -426,8 +533,8 @@ class RingNoise:
     f: np.ndarray                     # Hz offset
     s_phi: dict                       # rad^2/Hz single-sided, by element group of the ring
     sensitivity: Sensitivity
-    k_vctrl_isf: float = math.nan     # Hz/V, from the sensitivity and the held transfers
-    k_nbias_isf: float = math.nan     # Hz/V
+    k_vctrl_held: float = math.nan    # Hz/V, from the sensitivity and the held transfers
+    k_nbias_held: float = math.nan    # Hz/V, the same for nbias
     bound: np.ndarray = None          # rad^2/Hz, ring devices taken as direct white noise
     coverage: float = math.nan        # stage's share of a held node's noise, bias path aside
     edge_scatter: float = math.nan    # s rms of the kick fit
@@ -436,6 +543,9 @@ class RingNoise:
     blocks: "BlockNoise" = None       # pumps and reference buffer of the same corner
     detail: dict = field(default_factory=dict)   # rad^2/Hz by group and kind (white, flicker)
     kvco_ratio: float = 1.0           # K_VCO from the sensitivity over the fitted one
+    k_vctrl_isf: float = math.nan     # Hz/V, from the sensitivity and the periodic transfer
+    k_nbias_isf: float = math.nan     # Hz/V, the same for nbias
+    held_shortfall: float = 1.0       # held over periodic K_VCO, where it is under 1
 
     def total(self, f=None):
         total = sum(self.s_phi.values())
@@ -446,20 +556,27 @@ class RingNoise:
     def dbc(self, offset):
         return 10 * math.log10(float(self.total(np.array([offset]))[0]) / 2)
 
-    def scaled(self, ratio):
-        """The same estimate with every density divided by ratio squared.
+    def scaled(self, ratio, shortfall=1.0):
+        """The same estimate with every density divided by (ratio * shortfall) squared.
 
         A sensitivity that reads the ring's gain low by ratio reads its noise
-        low by ratio squared, since both are linear in it.
+        low by ratio squared, since both are linear in it. shortfall is the
+        held deck's reading of vctrl's gain over the periodic one: an element
+        that reaches the outputs through a leg, as vctrl does, is read low by
+        as much, and the output devices, which need no such factor, take it
+        too, as margin.
         """
         if not ratio > 0:
             raise NoiseError(f"cannot scale the ring's noise by a ratio of {ratio:g}")
-        factor = 1 / ratio ** 2
+        if not 0 < shortfall <= 1:
+            raise NoiseError(f"cannot scale the ring's noise by a held shortfall of {shortfall:g}")
+        factor = 1 / (ratio * shortfall) ** 2
         out = RingNoise(**{item: getattr(self, item) for item in self.__dataclass_fields__})
         out.s_phi = {name: value * factor for name, value in self.s_phi.items()}
         out.detail = {name: value * factor for name, value in self.detail.items()}
         out.bound = None if self.bound is None else self.bound * factor
         out.kvco_ratio = ratio
+        out.held_shortfall = shortfall
         return out
 
 
@@ -596,8 +713,13 @@ def children_cpu():
 
 
 def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
-    """Phase noise of the free-running ring at the lock band and vctrl (an estimate),
-    scaled by the square of the fitted K_VCO over the one the sensitivity implies."""
+    """Phase noise of the free-running ring at the lock band and vctrl (an estimate).
+
+    The K_VCO that the sensitivity implies comes from the periodic transfer of
+    vctrl (forced runs), and its ratio to the fitted one is the row's figure.
+    Every density is divided by the square of that ratio times the held
+    deck's shortfall against the periodic transfer (held_shortfall).
+    """
     started = children_cpu()
     sensitivity, scatter, wave = measure_sensitivity(corner, params, wire_scale)
     log(f"ring sensitivity: {KICKS} kicks of +-{KICK_CHARGE * 1e15:g} fC against a run "
@@ -633,18 +755,26 @@ def ring_noise(corner, params, wire_scale=1.0, log=log_nothing):
     bias = bias_cell_density(read_spectra(result.folder / "bias_noise.txt"), bias_devices)
     f, s_phi, k_vctrl, k_nbias, bound, coverage, detail = combine(
         weights, spectra, transfers, bias, devices, shared, shared_spectra)
+    k_vctrl_periodic, k_nbias_periodic = periodic_transfer(corner, params, sensitivity, wave,
+                                                           anchor, wire_scale)
     raw = RingNoise(f, s_phi, sensitivity, k_vctrl, k_nbias, bound, coverage, scatter,
-                    math.nan, str(result.folder.parent), detail=detail)
+                    math.nan, str(result.folder.parent), detail=detail,
+                    k_vctrl_isf=k_vctrl_periodic, k_nbias_isf=k_nbias_periodic)
     ratio = check_ring(raw, params)
-    ring = raw.scaled(ratio)
+    shortfall = held_shortfall(raw)
+    ring = raw.scaled(ratio, shortfall)
     ring.cpu_seconds = children_cpu() - started
     check_groups(ring)
 
     verdict = ("inside" if GAIN_AGREEMENT[0] <= ratio <= GAIN_AGREEMENT[1] else "OUTSIDE")
-    log(f"ring: K_VCO from the sensitivity {k_vctrl / 1e9:.3f} GHz/V against "
-        f"{params.kvco / 1e9:.3f} fitted, ratio {ratio:.3f}, {verdict} the window "
-        f"{GAIN_AGREEMENT[0]:g} to {GAIN_AGREEMENT[1]:g}; every density below is divided by "
-        f"{ratio ** 2:.3f}")
+    log(f"ring: K_VCO from the sensitivity and the periodic transfer "
+        f"{k_vctrl_periodic / 1e9:.3f} GHz/V against {params.kvco / 1e9:.3f} fitted, ratio "
+        f"{ratio:.3f}, {verdict} the window {GAIN_AGREEMENT[0]:g} to {GAIN_AGREEMENT[1]:g}; "
+        f"K_nbias {k_nbias_periodic / 1e9:.3f} GHz/V")
+    log(f"ring: the held transfers give {k_vctrl / 1e9:.3f} GHz/V for vctrl and "
+        f"{k_nbias / 1e9:.3f} for nbias, so the held deck reads vctrl's gain at "
+        f"{k_vctrl / k_vctrl_periodic:.3f} of the periodic one; every density below is "
+        f"divided by (ratio x {shortfall:.3f}) squared, {(ratio * shortfall) ** 2:.3f}")
     groups = ", ".join(f"{group} {group_dbc(ring, group, 1e6):.1f}" for group in GROUPS)
     kinds = ", ".join(f"{name} {density_dbc(ring.f, value, 1e6):.1f}"
                       for name, value in ring.detail.items())
@@ -670,6 +800,20 @@ def check_ring(ring, params):
         raise NoiseError(f"K_VCO from the sensitivity is {ratio:.2f} of the fitted one, "
                          "so the sensitivity is unusable")
     return float(ratio)
+
+
+def held_shortfall(ring):
+    """Held over periodic K_VCO, at most 1, for the noise that the held deck reads.
+
+    The held deck lets the legs' inner nodes settle, so it reads an element
+    behind a leg as it reads vctrl. A held gain above the periodic one is not
+    taken to lower the noise.
+    """
+    shortfall = ring.k_vctrl_held / ring.k_vctrl_isf
+    if not GAIN_USABLE[0] <= shortfall <= GAIN_USABLE[1]:
+        raise NoiseError(f"the held transfer reads {shortfall:.2f} of the periodic one, "
+                         "so one of them is broken")
+    return min(float(shortfall), 1.0)
 
 
 def group_dbc(ring, group, offset):
@@ -1382,7 +1526,9 @@ def measure(corner, params, wire_scale=1.0, log=log_nothing):
 def figures(params, ring, log=log_nothing):
     """Jitter estimates of both modes and the ring's phase noise, as the model bench prints them."""
     out = {"ring_pn_1mhz_dbc": ring.dbc(1e6), "ring_kvco_isf_ghz_per_v": ring.k_vctrl_isf / 1e9,
-           "kvco_isf_ratio": ring.kvco_ratio, "ring_noise_cpu_s": ring.cpu_seconds}
+           "ring_kvco_held_ghz_per_v": ring.k_vctrl_held / 1e9,
+           "kvco_isf_ratio": ring.kvco_ratio, "held_shortfall": ring.held_shortfall,
+           "ring_noise_cpu_s": ring.cpu_seconds}
     out |= {f"ring_pn_{group}_dbc": group_dbc(ring, group, 1e6) for group in GROUPS}
     for mode in ("ss", "fb"):
         total, shares = jitter(params, ring, mode, log=log)

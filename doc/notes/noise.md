@@ -26,7 +26,7 @@ We follow the impulse sensitivity method of Hajimiri and Lee (A General Theory o
 - Half the difference of the two signs' steps, divided by the charge, is the sensitivity h(x) in radians per coulomb. Half their sum is the even part, second order in the charge, which a single sign would count as sensitivity. The bench logs its rms beside that of h. The phase of each kick comes from the p0 rises of the run without kicks, moved by the even steps of the kicks before it, which shift both kicked runs alike.
 - The end of the run without kicks, where the ring has settled longest, gives the node voltages at four instants T/40 apart. For each instant a .noise deck holds all ten ring nodes at those voltages through DC sources and leaves the rails and gate nodes to the operating point. Each stage's two held-node currents are weighted by h at their own phases and summed in a noiseless B source. Because stage k carries p(k) and p(k+5) and lags stage 0 by kT/10, the four instants give 20 points over half a cycle, and the weighted stage noise repeats every half cycle.
 - Each element's density comes from the per-device output of .noise, split into flicker (the `_1overf` generator) and the rest. White noise of an element that drives outp or outn enters through the mean of its weighted density over the cycle. Every other element reaches the outputs through the rails or the leg gates, like vctrl does, and enters through the square of its mean weighted amplitude. Flicker enters the same way. The flicker and gate-path estimate assumes that an element pushes the phase one way wherever it conducts, which holds for the legs and mirrors. The bound, which takes every element like direct white noise, is also computed.
-- nbias reaches the ring from the bias cell through a zero-volt source. Its transfer into each held node (an ac run at 1 kHz), weighted by h and averaged, gives the ring's sensitivity to nbias, and the bias cell's elements in .noise of v(nbias) give its noise. The same is done with vctrl, which checks the method against the fitted K_VCO.
+- nbias reaches the ring from the bias cell through a zero-volt source. Its transfer into each held node (an ac run at 1 kHz), weighted by h and averaged, gives the held deck's sensitivity to nbias, and the bias cell's elements in .noise of v(nbias) give its noise. The same is done with vctrl. These held gains are kept beside the periodic ones below.
 
 ### Element groups
 
@@ -42,7 +42,11 @@ The groups are disjoint and add in power to the whole ring, which the bench chec
 
 ### Agreement with the fitted K_VCO
 
-The ring's gain to vctrl follows from the same sensitivity and the held nodes' transfers, and the bench prints it over the K_VCO fitted to the tuning curve as `kvco_isf_ratio`. The row model_kvco_isf holds it within 0.9 to 1.1. The gain is linear in h and the noise quadratic, so a sensitivity that reads the gain low by this ratio reads the noise low by its square, and every density of the ring (all three groups and the bound) is divided by the ratio squared. Outside 0.5 to 2 the sensitivity is taken as broken and the bench stops with no estimate.
+The ring's gain to vctrl follows from the same sensitivity and a periodic transfer. Four short runs hold the ring's ten outputs to one settled cycle of the run without kicks (PWL sources, 100 points a cycle, the cycle repeated three times), with vctrl moved 2 mV up and down, and then nbias through its series source. Taps, phase buffers and lanes hang on forced nodes, so their currents do not depend on the control and they are left out. The difference of the forcing sources' currents per volt is what the control injects into each output at each instant, with the rails and the legs' inner nodes following as they do in the running ring. Weighted by h at each output's phase and averaged over the third cycle, it gives the phase rate per volt. The bench requires the second and third cycles to agree within 1 % (at tt they read 4.256 and 4.253 GHz/V, the first 4.237).
+
+The bench prints this gain over the K_VCO fitted to the tuning curve as `kvco_isf_ratio`, and the row model_kvco_isf holds it within 0.9 to 1.1. Outside 0.5 to 2 the sensitivity is taken as broken and the bench stops with no estimate. The fitted K_VCO is the slope of a curve over ±60 mV, 4.8 % above the slope at vctrl_lock at tt, so an exact sensitivity reads about 0.955 there.
+
+The held decks read vctrl's gain lower than the periodic transfer, about 0.8 of it on the second ring, because they let the legs' inner nodes settle (design failure below). An element behind a leg reaches the outputs as vctrl does, so the held deck reads its noise low by that factor squared. The bench prints the factor as `held_shortfall` (taken at 1 where the held gain is higher) and divides every density of the ring (all three groups and the bound) by the square of kvco_isf_ratio times held_shortfall. That product is the held gain over the fitted one, so the noise figures are what they were when the held gain set the ratio. The output drivers' white noise enters the outputs directly and needs no such factor, so on it the factor is margin. A gain is linear in h and a noise density quadratic, which is why the squares.
 
 KLU breaks .noise, so the noise decks set `.option sparse`. A .noise input source needs an `ac` value even when it is only the reference of the input-referred noise, otherwise ngspice aborts the analysis with "ac input not found".
 
@@ -224,12 +228,13 @@ The sensitivity method reads the oscillator's gain 4 to 9% below the fitted K_VC
 - **Recovery after a kick.** At tt the edge differences still move 286 fs rms in the first quarter cycle after a kick, 99 fs at 0.75 to 1 cycle and 50 fs after 1.25 cycles, with opposite signs on rising and falling edges, so the fit's scatter is 72 fs per edge at tt and 33 fs at ss. The rising and falling residuals cancel in each step's mean. A ring whose halves settle within a cycle should bring this down.
 - **Bias group by its own elements.** The bias group takes the bias cell's elements from the per-element output of .noise of v(nbias), not the whole density there, so that a control cell that sits on nbias itself (a gate reservoir, say) is counted once, in the control group.
 - **ss stops in the ring fit.** On the netlist with junction areas, band 0 at ss gives five rising edges in the ring fit's 0.3 ns window, where the fit asks for six, so the model bench at ss stops before any noise figure ("bands00: 5 edges in 5e-10..8e-10"). The ss column above was taken with five accepted. This is not mended here.
-- **Sensitivity gain low on the second ring.** On the second ring the K_VCO that the sensitivity implies is 0.76 to 0.82 of the fitted one (model_kvco_isf, pending). Checks at tt, on copies of the decks of commit a59cf0f (schematic, model estimates):
+- **Sensitivity gain low on the second ring.** On the second ring the K_VCO that the sensitivity implied through the held transfers was 0.76 to 0.82 of the fitted one. Checks at tt, on copies of the decks of commit a59cf0f (schematic, model estimates):
   - Twelve snapshots in place of four gave 0.761 against 0.759 (model bench at tt with `SNAPSHOTS = 12`, run `build/snap12` of a copy), so the sampling of the cycle is not the cause.
   - A 3 ns copy of the run without kicks shows stage 0's pull-down rail nrail swinging from 4 to 253 mV and its pull-up rail prail from 512 to 699 mV in every cycle, while the snapshots hold only p0 to p9. A top-level current source reaches a rail by its hierarchical name (3 fC into `xring.x0.nrail` raised it by 26 mV and moved p0).
   - With stage 0's nrail, prail and fine kicked (±1 fC, ten kicks each) and every stage's three rails held in the noise deck, the ratio read 0.748 (model bench at tt, run `build/rails_tt` of a copy), so the rails are not where the gain is lost. The ring then read -88.4 dBc/Hz at 1 MHz against -89.7, and the jitter estimates 1.21 ps (sub-sampling) and 1.29 ps (fallback) against 1.07 and 1.16, because the legs' noise then reaches the ring through the rails. The rail kicks cost about 110 CPU s at tt. This variant is not kept.
   - Transient copies of the kick deck at tt (band 7, vctrl 0.334 V) show where the gain goes. A small current proportional to a node's own voltage, fed into stage 0's fine, nrail or p0, moves the frequency within 1 to 3 % of what the sensitivity predicts, so the sensitivities are right. vctrl moved by ±5 mV on stage 0 alone gives a fifth of 4.27 GHz/V, the slope of all stages together, but the held transfers from vctrl into fine and nrail, fed into stage 0 as currents, give 3.37 GHz/V, as the sensitivity method does. So the held transfer misses part of vctrl's effect.
   - The legs' inner nodes (fbase, fsource0 to fsource4, nsource0 to nsource4) swing by 45 to 200 mV every cycle, and the held deck lets them settle. Held too, with sensitivities from their own kicks, they give 4.37 GHz/V with 1 fC kicks but 3.76 GHz/V with 0.25 fC. On these small nodes the even part reaches a third to a half of the odd part, so kicks cannot read their sensitivity linearly.
   - The fitted K_VCO (4.47 GHz/V, the slope of a curve over ±60 mV) is 4.8 % above the slope at vctrl_lock (4.27 GHz/V from ±5 mV), so even an exact sensitivity would read about 0.955 against it.
-  - Two ways remain untried: vctrl's and nbias's transfers taken from a transient step on one stage in place of the held AC transfer, and fine legs without floating inner nodes.
+  - Cause and fix. The held transfer misses what the legs' inner nodes do in the running ring. With the outputs forced to a settled cycle and vctrl moved ±2 mV, the same sensitivity gives 4.257 GHz/V at tt, within 0.3 % of the slope at vctrl_lock, against 3.394 from the held transfers. The row now takes this periodic gain, and the noise keeps the held deck's shortfall as a factor (Agreement with the fitted K_VCO, above). Single-corner model benches (schematic, runs `build/iso_tt`, `build/iso_ss` and `build/iso_ff`) read 0.952, 1.004 and 1.065, with the ring's noise and the jitter estimates unchanged. The four forced runs cost about 30 CPU seconds a corner.
+  - With 20 kicks in place of 30 the ratio read 0.937 at tt against 0.952, and the kick runs took 119 CPU s against 177 (copy, run `build/k20_tt`). The coarser sampling of h reads its peaks low, so the 30 kicks stay.
 - **Run time.** The ring noise part costs 190 to 240 CPU s at tt and 295 at ss, against 129 for the single kick run, because the three kick runs take most of it. The model bench as a whole took 539 CPU s at tt before the change and 524 and 659 after it (two runs, the spread set by the machine's load, the fit alone moving from 312 to 397), and 676 at ss. Its largest runs besides the kicks are the fit's bias settling (3 µs, about 90 s) and its two detector runs (about 60 s each).
