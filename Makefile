@@ -11,9 +11,11 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# the README's test command: unit tests, then the whole sign-off
+# the README's test command: unit tests, then the whole sign-off, the crossings'
+# short benches first
 test: setup
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/crossings.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: setup
@@ -33,13 +35,13 @@ BLOCKS := bias sampler gm_pump charge_pump pfd divider
 blocks: setup
 	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner tt,ss,ff --out build/signoff/blocks
 
-# each block's shortest bench at the crossings of the specification's ranges
-# (signoff/crossings.toml), outside CI; doc/crossings.md records the results
+# each block's shortest bench and the model at the crossings of the specification's
+# ranges (sweeps/crossings.toml), outside CI; doc/crossings.md records the results
 CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias ring sampler gm_pump charge_pump pfd divider loop_behavioural
 
 crossings: setup
-	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--out build/crossings
 
 # the datasheet's plots, from the run folders that make test leaves or from RUNS

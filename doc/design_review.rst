@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With one dead zone for pull-in and hold, the sampler's nearest lock point lies outside the zone in about half of the starts, and HANDOVER never ends.
      - serious
      - Pull-in zone (code 3) in PULL_IN, guard zone (code 15) from HANDOVER on, guard wider than pull-in plus T/2 plus d plus 50 ps.
-     - ``model`` bench: every code's dead zone from its own PFD runs, and ``handover_margin_ps`` from the edge-by-edge model over 120 starts at every corner (C1 corrected the rule: d does not enter). ``logic`` bench: the cold starts end in LOCKED.
+     - ``model`` bench: every code's dead zone from its own PFD runs, and ``handover_margin_ps`` from the edge-by-edge model over its full start set (every divider state, ten or more start phases over the pull-in zone, five net charges; 1000 to 1640 runs a corner) at every corner (C1 corrected the rule: d does not enter). ``logic`` bench: the cold starts end in LOCKED.
    * - R3
      - A closed run started from the ring fit's vctrl slips a cycle at ss and settles late, and the divider starts in an arbitrary state.
      - serious
@@ -76,12 +76,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring's top at ff is above the divider's old target, and a divider that drops edges drives the helper the wrong way.
      - moderate
      - The divider toggles from the ring's bottom to 1.1 times its top at the same corner.
-     - ``divider`` bench runs the ring at its ends and the divider at both, at every corner in ``make test``.
+     - ``divider`` bench runs the ring at its ends and the divider at both; project rows ``divider_bottom`` and ``divider_top`` put it in ``signoff run`` at every corner.
    * - R14
      - The tuning sign was never fixed.
      - moderate
      - Frequency rises with vctrl, up sources current, the gm_pump sources when the ring lags.
-     - ``gm_pump`` bench prints ``pump_sign``; the ``loop`` trim fails when frequency does not rise with vctrl.
+     - ``gm_pump`` bench prints ``pump_sign``, a project row in ``signoff run`` at every corner; the ``loop`` trim fails when frequency does not rise with vctrl.
    * - R15
      - At ss the first count starts before the bias and the preset have settled.
      - moderate
@@ -232,3 +232,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - moderate
      - As E21. Seeds, corners and rows stay.
      - README CPU table.
+   * - E10
+     - ``model_error_pct`` moves by only about 14 % of the step for a ±30 % loop-gain error, inside its 20 % limit.
+     - moderate
+     - The loop bench fits the model's loop gain (the sampler's charge scale) and integral path (1/C1 scale) to the transistor step response and to the model's own, and prints the ratio of the gains.
+     - ``loop`` bench, project row ``model_gain_ratio`` (0.8 to 1.25): 0.906 at tt (single-corner run ``build/gainfit_tt``, schematic). A model loop scaled by 1.3 is recovered within 2 % from ten noisy edges (``tests/test_edges.py``).
+   * - E22
+     - ``signoff/crossings.toml`` sat in ``signoff/`` and CI did not run it.
+     - moderate
+     - ``signoff/crossings.toml`` holds the four crossings with the short benches its rows read (bias, pfd, charge_pump), and ``make test`` runs it before ``signoff/krasp.toml``. The sweep of every block and the model at the crossings is ``sweeps/crossings.toml`` (``make crossings``).
+     - ``.ci/run`` through ``make test``.
+   * - E23
+     - The table covered R13 and R14 with benches that no row read, so ``signoff run`` left them out.
+     - moderate
+     - Project rows on the divider at both ends of the ring and on the gm_pump's sign.
+     - ``divider`` and ``gm_pump`` benches in ``signoff run`` at every corner.

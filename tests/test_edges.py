@@ -218,6 +218,28 @@ def test_step_response_has_the_second_order_shape(params):
         assert np.max(np.abs(edges.step_response(changed, 6e-12, 40) - expected)) > 1.2e-12
 
 
+@pytest.mark.parametrize("gain, integral", [(1.0, 1.0), (1.3, 1.0), (0.75, 1.2)])
+def test_loop_gain_fit_recovers_a_scaled_loop(params, gain, integral):
+    response = edges.relative_response(edges.scaled_loop(params, gain, integral), 6e-12, 10)
+    noisy = response + np.random.default_rng(7).normal(0.0, 0.03, response.size)
+    found, found_integral, rms = edges.fit_loop_gain(params, noisy, 6e-12)
+    assert found == pytest.approx(gain, rel=0.02)
+    assert rms < 0.05
+    # the integral path shows little in ten cycles, so it is only roughly recovered
+    assert found_integral == pytest.approx(integral, rel=0.15)
+
+
+def test_loop_gain_fit_refuses_short_or_broken_responses(params):
+    with pytest.raises(ModelError):
+        edges.fit_loop_gain(params, [-6.0, -5.0, -4.0], 6e-12)
+    with pytest.raises(ModelError):
+        edges.fit_loop_gain(params, [-6.0, -5.0, math.nan, -3.0, -2.0], 6e-12)
+    # responses that no scale of the model reaches run to a bound
+    for slope in (3.0, -0.5):
+        with pytest.raises(ModelError, match="bound"):
+            edges.fit_loop_gain(params, np.full(10, -6.0) + np.arange(10) * slope, 6e-12)
+
+
 def test_reference_shift_moves_the_next_period_end(params):
     loop = free_ring(params)
     loop.cycle(quiet(params))

@@ -26,7 +26,7 @@ def with_guard(params, guard):
 
 def test_margin_is_guard_less_worst_phase(params):
     figures = handover.handover_margin(params, STARTS)
-    assert figures["starts"] == 4 and not figures["failed_starts"]
+    assert figures["starts"] == 2 * len(handover.LEAKAGES) and not figures["failed_starts"]
     worst = max(record["worst_phase"] for record in figures["records"])
     assert figures["margin"] == pytest.approx(params.dead_zone[GUARD_CODE] - worst)
     # the sampler moves the PFD phase by less than half a ring period
@@ -35,6 +35,24 @@ def test_margin_is_guard_less_worst_phase(params):
 
     swapped = handover.handover_margin(params, STARTS, leakages=handover.LEAKAGES[::-1])
     assert swapped["margin"] == pytest.approx(figures["margin"])
+
+
+def test_full_start_set_covers_every_divider_state_and_the_pull_in_zone(params):
+    starts = handover.full_starts(params)
+    centred = [start for start in starts if start.frequency == 0.0]
+    assert {start.divider_state for start in centred} == set(range(16))
+    phases = sorted({start.phase for start in centred})
+    spacing = np.diff(phases)
+    assert np.allclose(spacing, spacing[0])
+    assert phases[-1] - phases[0] + spacing[0] == pytest.approx(T_OUT)
+    assert spacing[0] <= 2 * params.dead_zone[PULL_IN_CODE] / handover.ZONE_PHASES + 1e-15
+    assert len(phases) >= handover.ZONE_PHASES
+    assert {start.frequency for start in starts} == {0.0, *handover.FREQUENCIES}
+    assert {0.0, 0.1e-15, -0.1e-15, 0.25e-15, -0.25e-15} == set(handover.LEAKAGES)
+    zones = list(params.dead_zone)
+    zones[PULL_IN_CODE] = 0.0
+    with pytest.raises(ModelError, match="pull-in zone"):
+        handover.full_starts(dataclasses.replace(params, dead_zone=zones))
 
 
 def test_guard_narrower_than_pull_in_and_half_period_gives_negative_margin(params):

@@ -7,8 +7,8 @@ FIGURES = ["div_bottom_ok", "div_top_ok", "ring_bottom_ghz", "ring_top_ghz",
 
 BANDS = 5
 CONTROL_MARGIN = 0.2
-RING_STOP = 8e-9
-RING_SETTLE = 3e-9
+RING_STOP = 4e-9
+RING_SETTLE = 1.5e-9
 TOP_FACTOR = 1.1
 DELAY_FREQUENCY = 4.0e9
 EDGE = 25e-12

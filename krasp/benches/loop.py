@@ -833,7 +833,19 @@ def model_error(corner, ring, settled, sub_sampling, response_ps, log=log):
     params = model_params(corner, ring, settled, sub_sampling, loop_filter)
     model = edges.step_response(params, step=REFERENCE_STEP, cycles=STEP_CYCLES)
     log("model step response (ps): " + " ".join(f"{value * 1e12:.2f}" for value in model))
-    return lock.model_error_pct(response_ps, model, REFERENCE_STEP)
+    figures = {"model_error_pct": lock.model_error_pct(response_ps, model, REFERENCE_STEP)}
+
+    # the model's loop gain and integral path fitted to each response
+    own = (model - (model[0] + REFERENCE_STEP)) * 1e12
+    fits = {name: edges.fit_loop_gain(params, values, REFERENCE_STEP)
+            for name, values in (("transistor", response_ps), ("model", own))}
+    for name, (gain, integral, rms) in fits.items():
+        log(f"loop gain fitted to the {name} response: {gain:.3f} times the model's, "
+            f"integral path {integral:.3f} times, residual {rms:.3f} ps rms")
+    figures["model_gain_ratio"] = fits["transistor"][0] / fits["model"][0]
+    figures["model_integral_ratio"] = fits["transistor"][1] / fits["model"][1]
+    figures["model_gain_fit_rms_ps"] = fits["transistor"][2]
+    return figures
 
 
 # TWO-RUN FLOW
@@ -939,10 +951,9 @@ def run(corner):
         "ring_error_pct": ring_error,
     }
     try:
-        figures["model_error_pct"] = model_error(corner, ring, settled, sub_sampling,
-                                                 stepped.response_ps)
+        figures.update(model_error(corner, ring, settled, sub_sampling, stepped.response_ps))
     except (MeasurementError, ValueError) as exc:
-        log(f"model_error_pct not given: {exc}")
+        log(f"model_error_pct and model_gain_ratio not given: {exc}")
     figures["loop_seconds"] = time.time() - started
     figures["cpu_seconds"] = children_cpu() - cpu_start
     log("ngspice CPU seconds by part: " + ", ".join(f"{name} {seconds:.0f}"

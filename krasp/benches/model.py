@@ -109,6 +109,7 @@ def run(corner, wire_scale=1.0):
         log("pull-in from beside the sampler's wrong-slope point: at least one start never "
             "locked (wrong_slope_locked = 0)")
     figures["handover_failed_starts"] = len(margin["failed_starts"])
+    figures["handover_starts"] = margin["starts"]
 
     # COLD START
     from krasp.logic import cold_start

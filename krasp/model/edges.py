@@ -1,10 +1,12 @@
 """Edge-by-edge loop: one reference period at a time, exact filter update between events."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from numba import njit
+from scipy import optimize
 
 from krasp.measure import MeasurementError
 from krasp.model.params import (BANDS, DZ_CODES, F_OUT, GUARD_CODE, N_DIV, T_OUT, T_REF,
@@ -668,3 +670,50 @@ def step_response(params, step=6e-12, cycles=30):
     loop.reference_shift = step
     loop.cycle(controls)
     return np.array([loop.cycle(controls).phase_error for _ in range(cycles)])
+
+
+def scaled_loop(params, gain, integral):
+    """The same loop with the sampler's charge times gain (both paths) and 1/C1 times
+    integral (the integral path alone)."""
+    return dataclasses.replace(params, gm_charge=[charge * gain for charge in params.gm_charge],
+                               c1=params.c1 / integral)
+
+
+def relative_response(params, step, cycles):
+    """Step response in ps, referred as the loop bench refers the transistor's: the
+    first edge's error less what it would have been without the step."""
+    errors = step_response(params, step, cycles)
+    return (errors - (errors[0] + step)) * 1e12
+
+
+GAIN_FIT_BOUNDS = (0.1, 10.0)
+GAIN_FIT_STEP = 0.01          # relative step of the fit's finite differences
+
+
+def fit_loop_gain(params, response_ps, step, start=(1.0, 1.0)):
+    """Gain and integral scale of the model that fit a step response best.
+
+    response_ps holds the phase error per edge in ps, referred like
+    relative_response. The returned gain multiplies the sampler's charge
+    (the loop gain of both paths), integral multiplies 1/C1; rms is the
+    fit's residual in ps.
+    """
+    response_ps = np.asarray(response_ps, dtype=float)
+    if response_ps.ndim != 1 or response_ps.size < 4 or not np.all(np.isfinite(response_ps)):
+        raise ModelError("a step response of four or more finite edges is needed")
+    cycles = response_ps.size
+
+    def residual(values):
+        return relative_response(scaled_loop(params, *values), step, cycles) - response_ps
+
+    found = optimize.least_squares(residual, np.array(start, dtype=float),
+                                   bounds=GAIN_FIT_BOUNDS, diff_step=GAIN_FIT_STEP,
+                                   x_scale=1.0, xtol=1e-6, ftol=1e-9)
+    if not found.success:
+        raise ModelError(f"the loop gain fit did not converge: {found.message}")
+    gain, integral = (float(value) for value in found.x)
+    low, high = GAIN_FIT_BOUNDS
+    if not all(low * 1.01 < value < high / 1.01 for value in (gain, integral)):
+        raise ModelError(f"the loop gain fit ran to its bound: gain {gain:.3g}, "
+                         f"integral {integral:.3g}")
+    return gain, integral, float(np.sqrt(np.mean(found.fun ** 2)))

@@ -6,14 +6,18 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from krasp.model.edges import Controls, EdgeLoop, ModelError, vctrl_for
-from krasp.model.params import F_OUT, GUARD_CODE, PULL_IN_CODE, T_OUT
+from krasp.model.params import F_OUT, GUARD_CODE, N_DIV, PULL_IN_CODE, T_OUT
 
 PULL_IN_CYCLES = 256
 HANDOVER_CYCLES = 512
 TAIL = 64                  # cycles that set the settled phase error
 SETTLED_BAND = 2e-12       # s, around the settled phase error
 SLIP_SHARE = 1e-4          # ring frequency error that counts as slipping
-LEAKAGES = (+0.25e-15, -0.25e-15)
+# net charge a cycle: none, and the plan's budget and its part either way, because
+# with no net charge the helper rests anywhere in its zone and the pull-in is slowest
+LEAKAGES = (0.0, +0.1e-15, -0.1e-15, +0.25e-15, -0.25e-15)
+ZONE_PHASES = 10           # start phases at least this dense over the pull-in zone
+FREQUENCIES = (-0.03, 0.03)   # the band search's worst error, two counts in 64
 
 
 @dataclass
@@ -29,6 +33,22 @@ def default_starts(phases=5, divider_states=(0, 4, 8, 12), frequencies=(-0.03, 0
     ring = [(index / phases - 0.5) * T_OUT for index in range(phases)]
     return [Start(phase, frequency, state)
             for frequency in frequencies for state in divider_states for phase in ring]
+
+
+def full_starts(params):
+    """Every divider state with ring phases so dense that ZONE_PHASES of the PFD
+    phases they give fall across the pull-in zone, at the right frequency, and the
+    first set's starts at the band search's worst frequency errors.
+
+    The divider state moves the PFD phase by whole ring periods, so the sixteen
+    states with phases over one ring period cover the reference period evenly.
+    """
+    zone = params.dead_zone[PULL_IN_CODE]
+    if not zone > 0:
+        raise ModelError(f"{params.corner}: pull-in zone {zone!r} is not above zero")
+    phases = max(ZONE_PHASES, math.ceil(ZONE_PHASES * T_OUT / (2 * zone)))
+    starts = default_starts(phases, range(N_DIV), (0.0,))
+    return starts + default_starts(frequencies=FREQUENCIES)
 
 
 def pull_in_controls(params):
@@ -103,7 +123,7 @@ def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HAND
                     log=None):
     """Guard dead zone less the largest PFD phase after handover, worst over every
     start and leakage, with the sub-sampling pull-in of each run."""
-    starts = default_starts() if starts is None else list(starts)
+    starts = full_starts(params) if starts is None else list(starts)
     if not starts or not leakages:
         raise ModelError("no starts to run")
     records = [run_start(params, start, leakage, handover_cycles)
@@ -125,6 +145,14 @@ def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HAND
         "records": records,
     }
     if log:
+        slowest = {}
+        for record in records:
+            if record["locked"]:
+                key = record["leakage"]
+                slowest[key] = max(slowest.get(key, 0), record["pull_in_cycles"])
+        log(f"{params.corner}: slowest sub-sampling pull-in by net charge a cycle: "
+            + ", ".join(f"{leakage * 1e15:+.2f} fC {cycles}"
+                        for leakage, cycles in sorted(slowest.items())))
         log(f"{params.corner}: handover margin {figures['margin'] * 1e12:.1f} ps "
             f"(guard {guard * 1e12:.1f} ps, worst PFD phase {worst['worst_phase'] * 1e12:.1f} ps "
             f"from start {worst['phase'] * 1e12:.0f} ps, {worst['frequency'] * 100:+.0f} %, "

@@ -11,6 +11,8 @@ The specification's ranges are 0.7 V ±5 %, -40 to 125 °C, and ±20 % on the pa
 
 Every figure below is from the schematic. The first run was `make crossings` (run folder `build/crossings`) on the netlist before the bias cell's start-up change; the benches that failed there, or whose circuit or measurement changed after it, were run again on the netlist of this document, and each table names its run. Only the ring has rows of the specification among these benches; the other figures are held against the plan's figures in the architecture. Two cases that failed here and were mended stand as rows of `signoff/crossings.toml` itself, so that `make crossings` judges them again: crossing_bias_settle (the bias settles inside the 2.56 us BIAS state) and crossing_pfd_zones (the PFD bench measures a zone for every code, rising with it). The ring's own rows already hold at these corners. Both were met at all four crossings (`signoff sim signoff/crossings.toml bias pfd`, run `build/crossings_rows`: settling 858 to 2218 ns, zones rising with the code at every crossing).
 
+The commands below name `signoff/crossings.toml`, which then included `signoff/krasp.toml` with every bench. That sweep configuration is now `sweeps/crossings.toml` (`make crossings`), and `signoff/crossings.toml` keeps the four crossings with the short benches whose rows CI judges there (bias, pfd, charge_pump).
+
 ## Ring
 
 `signoff sim signoff/crossings.toml ring`; rows ring_low (at most 3.6 GHz), ring_high (at least 4.4 GHz), ring_overlap (at least 10 %) and ring_drift (at least 5 %).

@@ -119,7 +119,7 @@ The lines assume in is low at time zero unless input_level=1 is given. div is a 
 
 ### Results
 
-Schematic, divider testbench (`signoff sim signoff/krasp.toml divider --corner CORNER`). The input comes from a PWL source with 25 ps edges through 1 kOhm and a tap_buffer, and div drives a 2-fin inverter. Each run covers 116 input cycles (six full div periods) from state 15.
+Schematic, divider testbench (`signoff sim signoff/krasp.toml divider --corner CORNER`). The table below predates the second ring. The two ring runs now last 4 ns and average the frequency after 1.5 ns, in place of 8 ns after 3 ns, because the coupled ring settles within a few cycles: at tt both ends read the same to five digits (2.69236 and 7.74382 GHz against 7.74383) and the bench took 133 CPU seconds against 175 (runs `build/div_tt` and `build/div_tt2`). Rows divider_bottom and divider_top put the bench in `signoff run`. The input comes from a PWL source with 25 ps edges through 1 kOhm and a tap_buffer, and div drives a 2-fin inverter. Each run covers 116 input cycles (six full div periods) from state 15.
 
 | Corner | ring_bottom_ghz | ring_top_ghz | div_bottom_ok | div_top_ok | div_delay_ps | div_power_uw |
 |---|---|---|---|---|---|---|

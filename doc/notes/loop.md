@@ -55,7 +55,7 @@ A power-up run is read as the mean of each node over its last ring period (0.35 
 
 `locked` is 1 only when both runs pass. The phase error of a cycle is the time from the reference edge to the nearest p0 rise, less the lock point, which is fitted to the run's own held samples. A run whose phase moves by less than 1 ps gives such a fit nothing to work with, so its lock point then comes from the sampler's gain K_SS and the held samples instead. The linear range and K_SS come from the sampler fit of the model (`fit_sub_sampling`), which the bench runs before the band search.
 
-The response of the transistors to the step at each edge is the step run's reference-to-p0 offset less that of the run without the step. The settled state is not exactly the transistor loop's own lock, so the run without the step still moves (1.9 ps in ten cycles at ff), and taking the difference keeps that out of the response. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
+The response of the transistors to the step at each edge is the step run's reference-to-p0 offset less that of the run without the step. The settled state is not exactly the transistor loop's own lock, so the run without the step still moves (1.9 ps in ten cycles at ff), and taking the difference keeps that out of the response. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. A 30 % error in the model's loop gain moves it by only about 14 % of the step, so the bench also fits the model's loop gain to the response: the edge-by-edge model with the sampler's charge scaled by g (both paths) and 1/C1 scaled by h (the integral path) is fitted to the ten transistor edges by least squares, and the same fit is run on the model's own response, which returns 1 and 1. `model_gain_ratio` is the ratio of the two gains, a row of our own at 0.8 to 1.25. Ten edges show the integral path only weakly, so h is printed (`model_integral_ratio`) but has no row. At tt the transistor response gave g = 0.906 and h = 1.876 with 0.014 ps rms left (single-corner run `build/gainfit_tt`, schematic), and `model_error_pct` stayed 3.32. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
 
 ## Whole loop at tt
 

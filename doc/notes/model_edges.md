@@ -43,12 +43,12 @@ A 2000-cycle cold start through `cycle` takes about 0.2 s once numba has compile
 
 ## Handover margin
 
-Each start runs PULL_IN (code 3, charge pump on, sampler pump off, preset off) for exactly 256 cycles and then HANDOVER (code 15, sampler pump on) for 512 cycles. The starts are five ring phases over a ring period, divider states 0, 4, 8 and 12, and the ring at 4.0 GHz and ±3 % from it (two counts in 64, the band search's worst), each with +0.25 fC and -0.25 fC of net charge per cycle. That makes 120 runs a corner, all in the lock band.
+Each start runs PULL_IN (code 3, charge pump on, sampler pump off, preset off) for exactly 256 cycles and then HANDOVER (code 15, sampler pump on) for 512 cycles. With no net charge the helper leaves the phase wherever it lies in its zone, and that start pulled in about three times slower than one at the budget's charge in the first set, so the full set covers the zone. It takes every divider state (16) with ring phases over one ring period so dense that at least ten of the PFD phases they give fall across the pull-in zone (ten phases where the zone spans a ring period, more where it is narrower), with the ring at 4.0 GHz. The first set's starts (five ring phases, divider states 0, 4, 8 and 12) run as well at ±3 % from 4.0 GHz (two counts in 64, the band search's worst). Every start runs with 0, ±0.1 and ±0.25 fC of net charge per cycle. That makes 1000 to 1640 runs a corner, all in the lock band, about 20 to 35 CPU seconds. The bench prints the slowest pull-in over them as `ss_pull_in_cycles` and the number of runs as `handover_starts`, and logs the slowest by net charge.
 
 - The margin is the guard dead zone less the largest PFD phase over the HANDOVER cycles of every run.
 - The settled phase error is the mean of the last 64 cycles. The pull-in is the number of HANDOVER cycles until the phase error enters and stays within 2 ps of it.
 - A run has locked when the last 64 cycles stay within 2 ps, hold 4.0 GHz within 1e-4 with no event, and settle within the sampler's linear range of zero (a correct-slope lock point). Every other run is a failed start.
-- A second check starts the sampler 5 ps beside its wrong-slope point on either side, in the HANDOVER mode, with both leakage signs, and reports its worst pull-in.
+- A second check starts the sampler 5 ps beside its wrong-slope point on either side, in the HANDOVER mode, with each of the five net charges, and reports its worst pull-in.
 
 With the net charge at the budget, PULL_IN does not park the phase at rest. It leaves it at the zone edge that opposes the leakage or still sliding across the zone, up to about 4 ps a cycle after a 3 % start. The sampler then stops that drift, and its overshoot is what sets the margin at tt, not the static offset.
 
@@ -109,3 +109,20 @@ The tests run on the typed tt set and check:
 - **Flat reference step response.** scipy's step response of the averaged loop came out constant when the polynomials were written in seconds, because their coefficients spanned about 60 decades. The reference now uses time in ns.
 - **Slip after handover at ff.** Started beside the wrong-slope point with +0.25 fC per cycle, the sampler's pull-in at ff slipped a ring cycle and then held against the guard PFD. The cause is the gm_pump's saturated charge at ff (about 0.5 fC per cycle beyond ±8 ps), only twice the net-charge budget, so the pull-in is slew-limited and overshoots by most of its starting error. The fix belongs in the gm_pump (more saturated charge or a wider linear range at ff). The wider guard code (325 ps at ff) did not cure it: the model bench still prints wrong_slope_locked = 0 at ff. The case stays open in the pending list.
 - **Band table of the typed set.** The typed tt set's band_f_mid puts band 13 at 3.85 GHz at vdd/2, while its curve gives 3.98 GHz there, so a band search on it keeps band 14 or 15. The fitted tt set agrees within 0.1 %.
+
+## Slowest pull-in over the full start set
+
+Model figures on the fitted sets of single-corner model benches of commit 145812e (runs `build/iso_tt`, `build/iso_ss` and `build/iso_ff`, schematic fits), `handover_margin` with the full set:
+
+| Net charge a cycle | tt | ss | ff |
+|---|---|---|---|
+| 0 | 94 | 124 | 102 |
+| +0.1 fC | 100 | 88 | 33 |
+| -0.1 fC | 84 | 93 | 114 |
+| +0.25 fC | 113 | 116 | 42 |
+| -0.25 fC | 71 | 130 | 185 |
+| slowest (cycles) | 113 | 130 | 185 |
+| runs | 1080 | 1000 | 1640 |
+| handover margin (ps) | 215.4 | 355.6 | 28.9 |
+
+Every run locked at a correct-slope point. The slowest run at ff starts beside the sampler's wrong-slope point (184 cycles from there with -0.25 fC), whose escape the design does not yet bound (pending row review_c6).
