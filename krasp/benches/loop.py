@@ -37,7 +37,8 @@ SPUR_FROM = 4                # transistor cycles 4 to 9 give spur and power
 WHOLE_SETTLE_CYCLES = 12      # whole loop: settling, window, and cycles after its step
 WHOLE_WINDOW_CYCLES = 20
 AFTER_STEP_CYCLES = 20
-FIRST_REF_AT = 2e-9          # whole loop: first reference edge no earlier than this
+FIRST_REF_AT = 2e-9          # decks started by .ic: first reference edge no earlier
+FIRST_REF_POWERED = 3e-9     # decks that power up, clear of the reference's high phase
 
 MAX_STEP = 2e-12
 EDGE = 20e-12                # reference rise and fall, 10 to 90 %
@@ -88,7 +89,6 @@ HOLD_READ = 1.5e-9           # held difference read this long after each edge
 # RING ALONE
 BAND_RUN = 3e-9
 TRIM_RUN = 6e-9              # holds one div rise after SETTLED_FROM at the slowest ring
-NBIAS_GUESS = 0.38
 RING_TRIM_RUNS = 5
 RING_TRIM_TOLERANCE = 5e-5   # 0.005 %, the transistor run starts from this fit
 KVCO_GUESS = 2.5e9
@@ -263,13 +263,6 @@ class RingFit:
     div_delay: float = math.nan  # s, p0 rise to the div rise that it causes
     div_edge: float = math.nan   # s, div rise 10 to 90 %
     runs: list = field(default_factory=list)
-
-
-def ring_ic(prefix, vdd):
-    """A snapshot of the running ring: p0 to p2 and p8, p9 high, the rest low."""
-    high = {0, 1, 2, 8, 9}
-    path = f"{prefix}." if prefix else ""
-    return [f"v({path}p{k})={vdd if k in high else 0:g}" for k in range(10)]
 
 
 def ring_deck(corner, band, vctrl, stop):
@@ -975,11 +968,16 @@ def held_after(wave, hold, marks):
 # WHOLE LOOP
 
 class LoopDeck:
-    """Probe names of a loop deck and the vectors that the measurements read."""
+    """Probe names of a loop deck and the vectors that the measurements read.
+
+    A deck that starts from initial conditions needs nothing before its
+    runs, and every run lands where it was asked to.
+    """
 
     tap = pfd_ref = output = None
     hold = ()
     supply = "i(vdd)"
+    first_edge = FIRST_REF_AT
 
     def __init__(self, corner):
         self.corner = corner
@@ -990,47 +988,66 @@ class LoopDeck:
             vectors += [self.pfd_ref, self.output, self.supply]
         return list(dict.fromkeys(vectors))
 
+    def prepare(self, band, vctrl, log):
+        pass
+
+    def landed(self, wave, vctrl, log):
+        return True
+
 
 class WholeLoop(LoopDeck):
-    """The whole transistor loop for one long run, started from a ring snapshot.
+    """The whole transistor loop for one long run, powered up from zero as the
+    two-run flow's transistor decks are.
 
-    Its operating point is found at the tt and ss corners only (see the
-    two-run flow for the power-up start that every corner takes).
+    prepare lands vctrl, the filter's inner node and nbias on their targets in
+    short power-up runs. A trim step moves the filter's charge with its
+    target, and each run's own first POWER_UP_STOP then shows where the
+    charge landed, which corrects it for the next run.
     """
 
-    includes = ["ring.sp", "divider.sp", "krasp_analog.sp", BENCHES / "lane_load.sp"]
     # the ring node itself: the sampler's kickback bends tap 0 near the
     # sampling instant, which can add a crossing there
     tap = "v(xdut.p0)"
     hold = ("v(xdut.hold_p)", "v(xdut.hold_n)")
     pfd_ref = "v(xdut.ref)"
     output = "v(ph0)"
+    first_edge = FIRST_REF_POWERED
+
+    def __init__(self, corner):
+        super().__init__(corner)
+        self.target = None       # TRANSISTOR_NODES after power-up
+        self.charge = None       # and their charge at t = 0
+
+    def vectors(self, closed):
+        return list(dict.fromkeys(super().vectors(closed) + list(TRANSISTOR_NODES)))
+
+    def prepare(self, band, vctrl, log):
+        self.target = np.array([vctrl, vctrl, nbias_operating_point(self.corner)])
+        self.charge = power_up_start(self.corner, band, self.target, log=log,
+                                     name="whole_powerup")
+
+    def moved(self, vctrl):
+        shift = np.array([1.0, 1.0, 0.0]) * (vctrl - self.target[0])
+        return self.target + shift, self.charge + shift
 
     def deck(self, band, vctrl, controls, ref_edges, stop, record):
-        from krasp import divmeas
-        vdd = self.corner.vdd
-        lines = [f"* krasp loop band {band}", preamble(self.corner, includes=self.includes),
-                 f"vdd vdd 0 {vdd:g}", f"vlane vdd_lane 0 {vdd:g}"]
-        lines += control_sources(controls, band, vdd)
-        lines.append(f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd)}}}")
-        lines.append(f"rref ref_src ref_in {REF_SOURCE_OHMS}")
-        phases = " ".join(f"ph{k}" for k in range(10))
-        lines.append(f"xdut ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en "
-                     f"ss_en cp_en preset_en {phases} div up_dz dn_dz vctrl vdd 0 krasp_analog")
-        for k in range(10):
-            lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
-        ic = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xfilter.vint)={vctrl:.6f}"]
-        ic += ring_ic("xdut", vdd)
-        # boot capacitors charged as after a hold phase, with tap 0 high and tap 5 low
-        ic += [f"v(xdut.xsampler.bot_p)={vdd:g}", f"v(xdut.xsampler.top_p)={2 * vdd:g}",
-               "v(xdut.xsampler.bot_n)=0", f"v(xdut.xsampler.top_n)={vdd:g}"]
-        lines.append(".ic " + " ".join(ic))
-        lines.append(f".nodeset v(xdut.nbias)={NBIAS_GUESS:g}")
-        # tap 3 starts low with this ring snapshot
-        lines += divmeas.divider_ic("xdut.xdiv", 0, vdd, input_level=0)
-        lines.append(f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p")
-        lines += [".control", "run"] + wrdata_lines("wave.txt", record) + [".endc", ".end"]
-        return "\n".join(lines)
+        if self.charge is None:
+            raise SimulationError("the whole loop's power-up start is not prepared")
+        charge = self.moved(vctrl)[1]
+        ss_on = cp_on = None
+        if controls["ss_en"]:
+            ss_on = ref_edges[0] - SS_ENABLE_EARLY
+            cp_on = ref_edges[0] + CP_ENABLE_DELAY
+        return transistor_deck(self.corner, band, charge, ref_edges, ss_on, cp_on, stop,
+                               record)
+
+    def landed(self, wave, vctrl, log):
+        target, charge = self.moved(vctrl)
+        miss = landing_at(wave, TRANSISTOR_NODES, POWER_UP_STOP) - target
+        log("power-up landing " + " ".join(f"{value * 1e6:+.1f}" for value in miss)
+            + " uV off")
+        self.target, self.charge = target, charge - miss
+        return bool(np.all(np.abs(miss) < START_TOLERANCE))
 
 
 def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
@@ -1047,12 +1064,13 @@ def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
     low, high = control_range(vdd)
     history = []
     previous = None
+    loop.prepare(band, vctrl, log)
     for attempt in range(TRIM_RUNS):
         if previous is None:
-            ref_edges = FIRST_REF_AT + T_REF * np.arange(2)
+            ref_edges = loop.first_edge + T_REF * np.arange(2)
             stop = FIRST_TRIM_TIME
         else:
-            ref_edges = probe_marks(previous, history[-1][1] / F_OUT)
+            ref_edges = probe_marks(previous, history[-1][1] / F_OUT, loop.first_edge)
             stop = ref_edges[-1] + 0.75 * T_REF
         deck = loop.deck(band, vctrl, OPEN_LOOP, ref_edges, stop, loop.vectors(False))
         wave = run_deck(corner, f"trim{attempt}", deck).wave()
@@ -1061,8 +1079,9 @@ def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
         f = measure.frequency(tap_edges, start=TRIM_FROM)
         history.append((vctrl, f))
         log(f"trim run {attempt}: vctrl {vctrl:.6f} V, {f / 1e9:.6f} GHz")
+        landed = loop.landed(wave, vctrl, log)
         converged = abs(f / F_OUT - 1) < TRIM_TOLERANCE
-        if converged and previous is not None:
+        if converged and landed and previous is not None:
             ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")[1:ref_edges.size]
             held = held_after(wave, loop.hold, ref_marks)
             zero = lock.lock_point_linear(measure.nearest_offsets(tap_edges, ref_marks), held)
@@ -1082,8 +1101,8 @@ def trim(loop, corner, band, vctrl, log, gain=KVCO_GUESS):
     raise SimulationError(f"preset trim did not converge in {TRIM_RUNS} runs: {history}")
 
 
-def probe_marks(previous, scale):
-    """Reference edges stepped across the guessed lock point."""
+def probe_marks(previous, scale, earliest):
+    """Reference edges stepped across the guessed lock point, none before earliest."""
     base = previous[0]
     stretched = base + (previous - base) * scale
     late = stretched[stretched.size // 2:]
@@ -1092,19 +1111,19 @@ def probe_marks(previous, scale):
     needed = PROBE_OFFSETS.size * N_DIV + 2 * N_DIV
     extended = np.concatenate([stretched, intercept + slope * np.arange(stretched.size,
                                                                           stretched.size + needed)])
-    first = np.searchsorted(extended, FIRST_REF_AT + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
+    first = np.searchsorted(extended, earliest + SAMPLE_DELAY_GUESS + PROBE_OFFSETS.max())
     picks = extended[first + N_DIV * np.arange(PROBE_OFFSETS.size)]
     return picks - SAMPLE_DELAY_GUESS - PROBE_OFFSETS
 
 
-def closed_edges(tap_edges, zero, div_edges, count):
+def closed_edges(tap_edges, zero, div_edges, count, earliest):
     """Reference edges START_ERROR ahead of the tap's lock point, nearest div.
 
     The ring lags the sampler's lock point by START_ERROR, and the chosen tap
     edge is the one nearest the first div edge, so the helper's PFD starts
     inside its guard zone.
     """
-    usable = tap_edges[tap_edges - zero - START_ERROR >= FIRST_REF_AT]
+    usable = tap_edges[tap_edges - zero - START_ERROR >= earliest]
     first_div = div_edges[div_edges >= usable[0]]
     if first_div.size == 0:
         raise SimulationError("div did not toggle in the trim run")
@@ -1117,7 +1136,7 @@ def close_loop(corner, loop, band, vctrl, gain, log, started, linear_range):
     """Trim, then the closed run with its window and reference step, judged."""
     vctrl, f, tap_edges, div_edges, zero, history = trim(loop, corner, band, vctrl, log, gain)
     cycles = WHOLE_SETTLE_CYCLES + WHOLE_WINDOW_CYCLES + AFTER_STEP_CYCLES
-    ref_edges = closed_edges(tap_edges, zero, div_edges, cycles)
+    ref_edges = closed_edges(tap_edges, zero, div_edges, cycles, loop.first_edge)
     step_index = WHOLE_SETTLE_CYCLES + WHOLE_WINDOW_CYCLES
     ref_edges[step_index:] += REFERENCE_STEP
     stop = ref_edges[-1] + 0.75 * T_REF
@@ -1154,6 +1173,10 @@ def judge_closed(corner, loop, result, ref_edges, step_index, band, vctrl, f, hi
     pfd_ref = measure.crossings(t, wave[loop.pfd_ref], level, "rise")
     div_edges = measure.crossings(t, wave["v(div)"], level, "rise")
     path = measure.nearest_offsets(div_edges, pfd_ref[(pfd_ref >= start) & (pfd_ref < stop)])
+    log("closed run: phase error (ps) " + " ".join(f"{value:.2f}" for value in report.errors_ps)
+        + f", reference {REFERENCE_STEP * 1e12:g} ps late from edge {step_index}; p0 rise "
+        f"at the lock point {report.offset_ps:.2f} ps after ref_in, window edges "
+        f"{window.start} to {window.stop - 1}")
 
     return {
         "locked": report.locked,

@@ -1,6 +1,6 @@
 # Closed loop
 
-The whole transistor loop took 39 minutes at tt on an idle machine and 46 under CI's load, past the 30 minutes a corner after which the specification's two runs take its place. The loop bench therefore runs those two runs at every corner it is given, and the whole loop stays a run outside CI at tt.
+The whole transistor loop took 37 minutes and 2297 CPU seconds at tt on its last run (with other runs beside it), past the 30 minutes a corner after which the specification's two runs take its place. The loop bench therefore runs those two runs at every corner it is given, and the whole loop stays a run outside CI at tt.
 
 ## Ring alone
 
@@ -59,7 +59,44 @@ The response of the transistors to the step at each edge is the step run's refer
 
 ## Whole loop at tt
 
-The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. Its deck starts from a ring snapshot and an operating point, which is found at tt and ss but not at ff. The lock test bounds its mean phase error by the sampler fit's linear range as well.
+The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. The lock test bounds its mean phase error by the sampler fit's linear range as well.
+
+Its decks are the transistor decks of the two runs and power up from zero in the same way (Power-up start above).
+
+- Short power-up runs land vctrl and the filter's inner node on the ring-alone vctrl, and nbias on the bias operating point, each within 20 uV.
+- Each trim run is an open-loop run of the whole deck. A trim step moves the charge of vctrl and the inner node with their target, and the run's first 0.6 ns shows where the charge landed, which corrects it for the next run.
+- From the second trim run on, the reference steps across the guessed lock point, and the converged run gives the lock point from its held samples.
+- The closed run starts from the converged run's charge and kick, so its ring follows that run's p0 rises until ss_en rises. The first counted edge is placed 6 ps ahead of the lock point on the p0 rise nearest the first div rise. ss_en rises a quarter period before that edge and cp_en a quarter period after it.
+
+The first reference edge comes no earlier than 3 ns. The reference's high phase falls at 1 ns and must end 0.5 ns before the edges' gate opens, a quarter period ahead of the first edge. The two runs' earliest edge of 2.5 ns lies exactly on that limit, and rounding put the first trim edge past it, so the reference source refused it.
+
+Schematic (transistors, the whole loop), `signoff sim signoff/krasp.toml loop_whole --corner tt --out build/loop_whole`, on the netlist of commit 9f37aa8 with this power-up start:
+
+| Figure | Value |
+|---|---|
+| locked | 1 |
+| 16 ring cycles in every reference cycle of the window | 1 |
+| phase error at the first edge (ps) | 5.54 |
+| window mean and largest deviation from it (ps) | -1.56, 0.16 |
+| settled again within 20 cycles after the 6 ps step | 1 |
+| reference spur in the window (dBc) | -77.7 |
+| supply power in the window (mW) | 3.07 |
+| ring against 4.0 GHz after the trim (%) | +0.0024 |
+| trim runs, power-up runs | 2, 3 |
+| band, vctrl preset and window mean (V) | 6, 0.36389, 0.36390 |
+| sampler linear range, lock point from ref_in to the p0 rise (ps) | 16.21, 28.74 |
+| div against ref at the PFD (ps) | -0.38 |
+| wall and CPU seconds (bench_cpu_seconds) | 2239, 2297 |
+
+The phase error fell from 5.54 ps to -1.72 ps at edge 13 and drifted back to -1.45 ps by edge 31. The step took it to -7.42 ps at edge 32, and it came back to -0.25 ps at edge 47 and was -0.40 ps at edge 51, turning towards the window mean. The two runs' response overshoots in the same way (+0.77 ps at its tenth edge). The window mean lies 0.6 ps below the settling run's (-0.98 ps at tt), well inside the linear range.
+
+div reaches the PFD with ref, because the first edge is placed on the p0 rise nearest a div rise, where the settling run holds it 53 ps ahead of ref. Both lie deep inside the guard zone, and the lock held.
+
+A shortened copy of the bench (6, 3 and 1 cycles) took 804 CPU seconds with the same trim and start, so the 42 further cycles cost about 1500 CPU seconds, 8.9 s per simulated ns.
+
+### Failures met
+
+- **No operating point for the snapshot deck.** The former deck found its operating point with `.ic` values (a ring snapshot, the filter, the sampler's boot capacitors and the divider's state). On the netlist of 9f37aa8 its first trim run at tt stopped as the ff runs did earlier: dynamic and true gmin stepping and source stepping failed, and then "Transient op failed, timestep too small" with trouble at node ref_in (the former bench, `signoff sim signoff/krasp.toml loop_whole --corner tt`, in a clone of 9f37aa8, folder `build/before`). The decks now power up from zero with `uic`, as above.
 
 ## Results
 
