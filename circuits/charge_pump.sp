@@ -1,7 +1,9 @@
 .subckt charge_pump up dn cp_en vctrl nbias vdd vss
 
 * SWITCH DRIVE
-* up through one NAND, dn through a NAND and an inverter
+* upb = NAND(up, cp_en) and up_dump = NAND(upb, cp_en) for the pmos pair,
+* dng = AND(dn, cp_en) and dn_dump = NOR(dng, cpb) for the nmos pair, so each
+* pair has one switch on while cp_en is high and both off while it is low
 Nga1 ga1 up vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nga2 upb cp_en ga1 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nga3 upb up vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
@@ -12,6 +14,14 @@ Ngb3 dnb dn vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.0
 Ngb4 dnb cp_en vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ngc1 dng dnb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ngc2 dng dnb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nge1 ge1 upb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nge2 up_dump cp_en ge1 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nge3 up_dump upb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nge4 up_dump cp_en vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ngf1 dn_dump dng vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ngf2 dn_dump cpb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ngf3 dn_dump dng gf_mid vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ngf4 gf_mid cpb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ngd1 cpb cp_en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 Ngd2 cpb cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
@@ -21,47 +31,89 @@ Ngd2 cpb cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.
 * 1.8 times the plan's with 64 uA. Off with cp_en.
 Nref rs nbias vss vss nmos_rvt l=40n nfin=11 asej=8.019e-15 adej=8.019e-15 psej=3.51e-07 pdej=3.51e-07
 Nren pr cp_en rs vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+* lvt over rvt stacks at half the first pump's density keep up flat to the top of
+* the control range at 105 uA (ss, 125 C, passives at 0.8)
+Npd1 pr pr ps1 vdd pmos_lvt l=40n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=5.238e-06 pdej=5.238e-06
+Npd2 ps1 pr vdd vdd pmos_rvt l=40n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=5.238e-06 pdej=5.238e-06
+Npr1 nr pr ps2 vdd pmos_lvt l=40n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=5.238e-06 pdej=5.238e-06
+Npr2 ps2 pr vdd vdd pmos_rvt l=40n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=5.238e-06 pdej=5.238e-06
+Nnr1 nr nr ns1 vss nmos_lvt l=40n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=2.646e-06 pdej=2.646e-06
+Nnr2 ns1 nr vss vss nmos_rvt l=40n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=2.646e-06 pdej=2.646e-06
+
+* OFF STATE
+* With cp_en low the source nodes are held at the far rail, so that each off
+* output switch has its gate reverse-biased by at least 0.2 V against vctrl.
+* The stack nodes of the drive gates and the pmos buffer's tail are held too,
+* because the operating point at -40 C failed on them.
 Npo pr cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-* lvt over rvt stacks hold the output current flat down to 0.2 V of headroom
-Npd1 pr pr ps1 vdd pmos_lvt l=40n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=2.646e-06 pdej=2.646e-06
-Npd2 ps1 pr vdd vdd pmos_rvt l=40n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=2.646e-06 pdej=2.646e-06
-Npr1 nr pr ps2 vdd pmos_lvt l=40n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=2.646e-06 pdej=2.646e-06
-Npr2 ps2 pr vdd vdd pmos_rvt l=40n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=2.646e-06 pdej=2.646e-06
-Nnr1 nr nr ns1 vss nmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06
-Nnr2 ns1 nr vss vss nmos_rvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06
-* every node held while cp_en is low, so none floats
 Nnz1 nr cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nnz2 nd cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Npz1 pu cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnz2 pu cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npz1 nd cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnz3 dump cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnz4 ga1 cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnz5 gb1 cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npz2 nbuf_mirror cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnz6 pbuf_mirror cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnz7 pbuf_tail cpb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * UP SOURCE
-* 1:2 from the pmos diode, wide rvt switch for headroom and low leakage
-Npm1 pu pr ps3 vdd pmos_lvt l=40n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=5.238e-06 pdej=5.238e-06
-Npm2 ps3 pr vdd vdd pmos_rvt l=40n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=5.238e-06 pdej=5.238e-06
-Npsw vctrl upb pu vdd pmos_rvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+* runs all the time, steered into vctrl or into dump
+Npm1 pu pr ps3 vdd pmos_lvt l=40n nfin=384 asej=2.799e-13 adej=2.799e-13 psej=1.042e-05 pdej=1.042e-05
+Npm2 ps3 pr vdd vdd pmos_rvt l=40n nfin=384 asej=2.799e-13 adej=2.799e-13 psej=1.042e-05 pdej=1.042e-05
+Npsw vctrl upb pu vdd pmos_rvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06 ; rvt for leakage, 48 fins for headroom at the top
+Npsd dump up_dump pu vdd pmos_rvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06 ; same as the output switch, so pu keeps its level
 
 * DOWN SOURCE
-* one fin short of 1:2 centres the up/down mismatch over the control range
-Nnm1 nd nr ns2 vss nmos_lvt l=40n nfin=95 asej=6.926e-14 adej=6.926e-14 psej=2.619e-06 pdej=2.619e-06
-Nnm2 ns2 nr vss vss nmos_rvt l=40n nfin=95 asej=6.926e-14 adej=6.926e-14 psej=2.619e-06 pdej=2.619e-06
-Nnsw vctrl dng nd vss nmos_rvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+* two fins short of 1:2 centres the up/down mismatch over the control range
+Nnm1 nd nr ns2 vss nmos_lvt l=40n nfin=190 asej=1.385e-13 adej=1.385e-13 psej=5.184e-06 pdej=5.184e-06
+Nnm2 ns2 nr vss vss nmos_rvt l=40n nfin=190 asej=1.385e-13 adej=1.385e-13 psej=5.184e-06 pdej=5.184e-06
+Nnsw vctrl dng nd vss nmos_rvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06
+Nnsd dump dn_dump nd vss nmos_rvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06
+
+* DUMP BUFFER
+* Two followers share dump: the nmos pair covers the top of the control range and
+* the pmos pair the bottom, where the other one's tail runs out of headroom.
+* About 5.5 uA each at tt from the pump's own diodes, so cp_en switches them too.
+Nbnt1 nbuf_tail nr nbuf_stack vss nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07
+Nbnt2 nbuf_stack nr vss vss nmos_rvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07
+Nbn1 nbuf_mirror vctrl nbuf_tail vss nmos_slvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07 ; slvt for input range at ss, -40 C
+Nbn2 dump dump nbuf_tail vss nmos_slvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nbnl1 nbuf_mirror nbuf_mirror vdd vdd pmos_rvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nbnl2 dump nbuf_mirror vdd vdd pmos_rvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nbpt1 pbuf_tail pr pbuf_stack vdd pmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06
+Nbpt2 pbuf_stack pr vdd vdd pmos_rvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=1.35e-06 pdej=1.35e-06
+Nbp1 pbuf_mirror vctrl pbuf_tail vdd pmos_slvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nbp2 dump dump pbuf_tail vdd pmos_slvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nbpl1 pbuf_mirror pbuf_mirror vss vss nmos_rvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nbpl2 dump pbuf_mirror vss vss nmos_rvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 
 * WIRE LOADS
 cw_ga1 ga1 vss {0.15f*cap_scale*wire_scale}
 cw_gb1 gb1 vss {0.15f*cap_scale*wire_scale}
+cw_ge1 ge1 vss {0.15f*cap_scale*wire_scale}
+cw_gf_mid gf_mid vss {0.15f*cap_scale*wire_scale}
 cw_upb upb vss {0.15f*cap_scale*wire_scale}
 cw_dnb dnb vss {0.15f*cap_scale*wire_scale}
 cw_dng dng vss {0.15f*cap_scale*wire_scale}
-cw_pr pr vss {0.15f*cap_scale*wire_scale}
+cw_up_dump up_dump vss {0.15f*cap_scale*wire_scale}
+cw_dn_dump dn_dump vss {0.15f*cap_scale*wire_scale}
 cw_cpb cpb vss {0.15f*cap_scale*wire_scale}
 cw_rs rs vss {0.15f*cap_scale*wire_scale}
-cw_nr nr vss {0.15f*cap_scale*wire_scale}
+cw_pr pr vss {0.15f*cap_scale*wire_scale}
 cw_ps1 ps1 vss {0.15f*cap_scale*wire_scale}
 cw_ps2 ps2 vss {0.15f*cap_scale*wire_scale}
-cw_ps3 ps3 vss {0.15f*cap_scale*wire_scale}
+cw_nr nr vss {0.15f*cap_scale*wire_scale}
 cw_ns1 ns1 vss {0.15f*cap_scale*wire_scale}
+cw_ps3 ps3 vss {0.15f*cap_scale*wire_scale}
 cw_ns2 ns2 vss {0.15f*cap_scale*wire_scale}
 cw_pu pu vss {0.15f*cap_scale*wire_scale}
 cw_nd nd vss {0.15f*cap_scale*wire_scale}
+cw_dump dump vss {0.15f*cap_scale*wire_scale}
+cw_nbuf_tail nbuf_tail vss {0.15f*cap_scale*wire_scale}
+cw_nbuf_stack nbuf_stack vss {0.15f*cap_scale*wire_scale}
+cw_nbuf_mirror nbuf_mirror vss {0.15f*cap_scale*wire_scale}
+cw_pbuf_tail pbuf_tail vss {0.15f*cap_scale*wire_scale}
+cw_pbuf_stack pbuf_stack vss {0.15f*cap_scale*wire_scale}
+cw_pbuf_mirror pbuf_mirror vss {0.15f*cap_scale*wire_scale}
 cw_vctrl vctrl vss {0.15f*cap_scale*wire_scale}
 .ends

@@ -75,7 +75,7 @@ TABLES = [
     ("Charge pump (charge_pump bench, transistors)", [
         ("up current at mid-supply (uA)", "", "charge_pump", "i_up_ua", ".1f"),
         ("up/down mismatch over the control range (%)", "at most 5", "charge_pump", "mismatch_max_pct", ".2f"),
-        ("leak into vctrl with every path off (nA)", "", "charge_pump", "cp_off_na", ".2f"),
+        ("leak into vctrl with every path off (nA)", "at most 2 (plan)", "charge_pump", "leak_na", ".2f"),
     ]),
 ]
 

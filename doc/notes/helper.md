@@ -32,21 +32,64 @@ The pfd bench drives ref and div through two copies of the ref_buffer, so that a
 
 ## Charge pump
 
-A 17-fin mirror of nbias gives a 32 µA reference into a 96-fin pmos diode. The pmos diode feeds the up source (1:2) and a second nmos diode of 48 fins, which in turn feeds the down source (1:2). Every mirror device is an lvt device stacked over an rvt device on the same gate. This self-cascode keeps the output current flat down to about 0.15 V of headroom at tt, which the plain l=40n mirrors did not, and the low current density (about 0.35 µA per fin at the pmos output) lowers the saturation voltage further. The switches are rvt with 32 fins, placed on the vctrl side of each source. lvt switches leaked 57 nA of net current at ss, so they were dropped.
+The pump steers two sources that run all the time. Each source feeds a pair of equal switches: one into vctrl, one into a dump node. A unity-gain buffer holds the dump node at vctrl, so a source that is switched off keeps its drain near vctrl instead of at a rail, and the switches see almost no voltage when they change over. The output nodes then never sit at a rail while cp_en is high.
 
-up goes through one NAND with cp_en to the pmos switch, and dn through a NAND and an inverter to the nmos switch. cp_en low also cuts the reference branch and holds every mirror node at its rail, so the pump draws no current when it is off and no node floats.
+An 11-fin mirror of nbias gives a 22 uA reference into a 192-fin pmos diode. The diode feeds the up source (384 fins, 1:2) and a 192-fin copy into a 96-fin nmos diode, which feeds the down source (190 fins, two fins short of 1:2). Every mirror device is an lvt device stacked over an rvt device on the same gate. The stacks run at half the current density of the first pump, so that up holds its current at the top of the control range at the 105 uA which the bias gives at ss, 125 C with the passives at 0.8 in the first design. With today's reference the pump gives 43.5 uA at tt and 72 uA at that crossing.
+
+The switches are rvt with 48 fins. Each pmos switch of the pair is driven from up through one NAND with cp_en (upb) and one more NAND (up_dump), and each nmos switch from dn through a NAND, an inverter (dng) and a NOR with cpb (dn_dump). One switch of each pair is on while cp_en is high.
+
+The buffer is two five-transistor followers on one output, an slvt nmos pair for the top of the control range and an slvt pmos pair for the bottom, each with about 5.5 uA at tt from the pump's own diodes. It supplies only the difference of the two sources while both are dumped. During a long single-sided pulse it cannot carry a whole source current, so dump and the idle source's node run towards a rail and recover within about 1.5 ns after the pulse (probe at ss, 125 C, passives 0.8, and at ff). Only pull-in gives such pulses.
+
+cp_en low cuts the reference branch, which turns off both sources and both buffers, and turns every switch off. The source node pu is then held at vss and nd at vdd, the far rail of each, so the off output switch has vctrl as its source and its gate reverse-biased by at least 0.2 V over the control range. A pump held at the near rail, as in the first design, leaks through a switch with no gate bias. The remaining leakage is drawn from the supply and does not reach vctrl (cp_off_supply_na below). When cp_en rises with up and dn low, pu, nd and dump come within 10 mV of their levels in 1.2 to 3.1 ns and put under 0.1 fC into vctrl (probes at tt, ss, ff and ss, -40 C). A PFD pulse inside that time shares their charge with vctrl.
 
 | Port | Direction | Function |
 |---|---|---|
-| up, dn | in | sources into, sinks from vctrl while high |
-| cp_en | in | low: no current at all |
-| vctrl | out | control voltage |
-| nbias | in | bias convention, 2 µA per fin of nmos_rvt l=40n |
+| up, dn | in | steer the up source into vctrl, the down source out of it, while high |
+| cp_en | in | low: no current at all, every node held |
+| vctrl | inout | control voltage |
+| nbias | in | bias convention, 2 uA per fin of nmos_rvt l=40n |
 | vdd, vss | supply | |
+
+The charge_pump bench measures the static currents in two DC sweeps over the control range and the net leak into vctrl in a third, in which every path that touches vctrl is switched off behind its own ammeter: the pump with cp_en low, the pump idle with cp_en high, the filter's preset network with preset_en low, and the gm_pump with ss_en low. leak_na is the worst net sum over the control range with the pump off either way, and row cp_leak holds it to 2 nA. Five transient runs, one a control point, pulse both switches for 85 ps a cycle as the PFD does in fallback. The bench took 65 to 86 CPU seconds a corner against 201 for the first pump at ss.
+
+Schematic figures (charge_pump bench, run folders `build/cp_CORNER`, the crossings from `signoff/crossings.toml`). Leaks are in nA, positive into vctrl.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| i_up_ua at mid-range | 43.5 | 49.4 | 43.1 | 27.0 | 75.3 | 71.9 | 28.8 |
+| i_dn_ua at mid-range | 43.2 | 49.2 | 42.8 | 26.7 | 75.1 | 71.5 | 28.6 |
+| mismatch_max_pct | 1.58 | 2.31 | 1.33 | 1.39 | 2.13 | 2.76 | 1.28 |
+| leak_na (net) | 0.23 | 0.72 | 0.35 | 0.15 | 1.13 | 0.72 | 0.35 |
+| leak_cp_off_na | -0.12 | -0.23 | -0.20 | -0.07 | -0.38 | -0.23 | -0.20 |
+| leak_cp_idle_na | -0.12 | -0.04 | -0.19 | -0.07 | -0.10 | -0.02 | -0.19 |
+| leak_filter_na | -0.09 | -0.12 | -0.13 | -0.07 | -0.18 | -0.12 | -0.13 |
+| leak_gm_na | -0.02 | 0.68 | -0.02 | -0.02 | 1.01 | 0.68 | -0.02 |
+| fb_net_charge_fc | -0.60 | -0.82 | -0.60 | -0.50 | -0.68 | -0.87 | -0.52 |
+| fb_returning_charge_fc | 1.06 | 0.48 | 1.25 | 0.81 | 1.16 | 0.66 | 1.00 |
+| cp_power_uw | 69.4 | 74.7 | 72.4 | 41.1 | 113.7 | 108.2 | 48.8 |
+| cp_off_supply_na | 12.9 | 323 | 4.0 | 1.7 | 582 | 323 | 4.0 |
+| dump_offset_mv | 9.6 | 20.2 | 6.3 | 6.6 | 16.8 | 23.5 | 5.9 |
+| bench_cpu_seconds | 76.7 | 86.0 | 83.1 | 64.8 | 64.9 | 68.1 | 72.7 |
+
+- The gm_pump, which is not changed here, is the largest leak at 125 C (1.01 nA at ff_hot_low). The pump's and the filter's own leaks stay at 0.07 to 0.2 nA at -40 C and do not follow the size of the buffer's input pairs, so we read them as gate tunnelling of the switches from vctrl, which this kit's cards include (igcmod = 1).
+- With a reference of 17 fins, which gives the first design's 105 uA at ss, 125 C with the passives at 0.8, up held 103.3 uA at the top of the control range against 107.8 uA at the bottom, and the mismatch was 3.6 % (scratch probe of the same stacks, schematic).
+- In fallback each cycle still leaves -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it comes from the switches' own charge and not from the buffer's offset. The 48-fin switches are the smallest that hold up at 105 uA.
+- The buffer's offset (dump_offset_mv) is largest at the ends of the control range at 125 C. Four times the buffer current cut it only from 31 to 25 mV at ss, 125 C with the passives at 0.8, so it is set by the followers' low gain at these lengths, and it costs no leak because the off switch is reverse-biased there.
+- cp_off_supply_na is leakage of the off stacks and followers into vss, 0.3 to 0.6 uA at 125 C. It does not reach vctrl.
+
+### Design failures
+
+**Output switches at the rails.** In the first pump an off switch had its source node held at the rail by the off current source, so it leaked with no gate bias. At ss, 125 C the pump put 14 to 22 nA into vctrl with every path off and 32 nA at ff_hot_low (DC probe, schematic). Steering the sources into a held dump node and, with cp_en low, holding each source node at the far rail brought the pump under 0.4 nA at every corner and crossing.
+
+**Up current at the top of the range.** At ss, 125 C with the passives at 0.8, the first pump at 105 uA lost up at the top of the control range (8.2 %). The same stacks at today's 72 uA still reached 4.3 %, from up at the top and down at the bottom. Halving the density in both stacks and 48-fin switches gave 2.8 %, and 3.6 % at 105 uA.
+
+**Operating point with cp_en low at -40 C.** The first steering pump found no operating point with cp_en low at ff and at ss, -40 C: the stack nodes of the two input NANDs and the pmos follower's tail were tied only by femtoamps. Holding them at vss while cp_en is low fixed the DC sweeps at every corner and crossing. The leak deck still needs `.option rshunt=1e11` instead of the header's 1e12 for the pump with cp_en low, and its gates tied to vss rather than to ground, so the bench carries both. A transient that starts with cp_en low at ss, -40 C also needs the 1e11 shunt for its operating point. The loop's transistor decks start with uic. The whole-loop deck, which finds an operating point, runs at tt and ss only, where the same start converged with the header's shunt in probes. A deck with self-cascode loads in the followers, or lvt input pairs, failed again at ss, -40 C, so the followers keep plain l=40n loads and slvt pairs.
 
 ## Loop filter
 
-R1 = 4.4 kΩ from vctrl to `vint`, C1 = 24 pF from `vint` to vss and C2 = 1.2 pF on vctrl, all ideal and scaled by res_scale and cap_scale. While preset_en is high, a 2 kΩ / 2 kΩ divider switched at both ends ties vctrl to mid-supply, and a transmission gate shorts R1, so that C1 charges without the R1·C1 time constant. With preset_en low the divider draws no current.
+R1 = 4.4 kOhm from vctrl to `vint`, C1 = 24 pF from `vint` to vss and C2 = 1.2 pF on vctrl, all ideal and scaled by res_scale and cap_scale. While preset_en is high, a 2 kOhm / 2 kOhm divider ties vctrl to mid-supply and a transmission gate shorts R1, so that C1 charges without the R1 C1 time constant. The divider is switched at both ends, so it draws nothing while preset_en is low.
+
+The divider's switches sit next to vctrl: an nmos towards the vdd resistor and a pmos towards the vss resistor, 16 rvt fins each. Switched off, each has vctrl as its source and its gate reverse-biased by at least 0.2 V over the control range.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -54,9 +97,15 @@ R1 = 4.4 kΩ from vctrl to `vint`, C1 = 24 pF from `vint` to vss and C2 = 1.2 pF
 | preset_en | in | high: vctrl and vint preset to mid-supply |
 | vdd, vss | supply | |
 
+The charge_pump bench measures the preset network's leak with preset_en low (leak_filter_na in the table above, at most 0.18 nA out of vctrl). A transient probe of the filter alone (schematic, not checked by signoff) brought vint from either rail to within 10 mV of its final value in 240 to 265 ns at tt, 360 to 420 ns at ss, 490 to 560 ns at ss, -40 C and 140 to 150 ns at ff, inside the sequencer's BIAS state. The preset settles at 0.353 V at tt, 0.327 V at ss and 0.377 V at ff.
+
+### Design failures
+
+**Preset leak.** With pmos and nmos switches at the rails, the off divider had a switch with no gate bias at each end, and the pmos side won: 6.5 to 9.2 nA into vctrl over the control range at ss, 125 C and 8.5 to 14.3 nA at ff_hot_low (DC probe, schematic). The 0.18 uS shunt of the ac fit had only estimated this leak. Moving the switches to the vctrl side with the type that is reverse-biased there cut it to under 0.2 nA at every corner and crossing.
+
 ## Results
 
-Schematic figures from the pfd and charge_pump benches (`signoff sim signoff/krasp.toml BENCH --corner CORNER`).
+Schematic figures from the pfd and charge_pump benches (`signoff sim signoff/krasp.toml BENCH --corner CORNER`). These are the first design's PFD and charge pump. The current-steering pump's figures stand in its own section above; the pump items of the design failures below also belong to the first pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -103,7 +152,7 @@ The dead zone scales with the ideal capacitors and with the weak pull-down, so i
 - The guard zone at ff (237 ps) leaves little handover margin. With the pull-in zone at 47 ps and T/2 = 125 ps, the divider-to-sampler offset d must stay under about 15 ps for 50 ps to spare. A zone that tracks the bias instead of plain device current would need an nbias port on the PFD.
 - At ss the sweep is not monotonic between codes 11 and 12 (631 ps and 623 ps), and the steps reach 100 ps. The same result came at two different offsets, so it is the circuit and not the measurement. Codes 3 and 15, which the sequencer uses, are in order at every corner. We have not yet found why bit 2 adds less delay with bit 3 set at ss.
 - The reset width is 61 ps to 119 ps, set mostly by the kit flop's reset to QN, not 40 ps.
-- In fallback each cycle leaves -1.35 fC to -1.63 fC of net charge, from charge sharing at the switch-side nodes of the pump. The loop absorbs it as a static phase offset of about 20 ps. A dummy branch that holds these nodes at vctrl would remove it.
+- In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, leaves -0.50 to -0.87 fC (charge_pump bench at the corners and crossings, schematic).
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
 
 ## Pumps for the second ring
