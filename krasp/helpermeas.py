@@ -40,9 +40,9 @@ def is_quiet(time, value, level, start, stop):
 def dead_zone(offset, gated_width):
     """Phase offset at which the gated pulse shrinks to zero width.
 
-    A raw pulse lasts offset + reset width and the gate removes a fixed
-    delay from its start, so the gated width grows one for one with the
-    offset and the zone is offset - gated_width.
+    The gated pulse opens when the ramp has run out after the leading edge
+    and closes at the lagging edge, so it grows one for one with the offset
+    and the zone is offset - gated_width.
     """
     if not (np.isfinite(offset) and np.isfinite(gated_width)) or gated_width <= 0:
         raise MeasurementError(f"no gated pulse to measure (width {gated_width!r})")

@@ -6,18 +6,19 @@ from krasp import helpermeas, spice
 from krasp.measure import MeasurementError, supply_power
 
 FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(16)]
-           + ["dz_step_max_ps", "up_dz_ok", "pfd_power_uw"])
+           + ["dz_step_max_ps", "dz_min_ps", "up_dz_ok", "pfd_power_uw"])
 
 PERIOD = 4e-9          # reference period, for the power slots
 GAP = 0.5e-9           # after the later clock falls
 INSIDE = 200e-12       # ref ahead by an offset well inside the guard zone
+NEAR = 20e-12          # inside code 0's zone, where a late reset once fired both sides
 EDGE = 20e-12
 HIGH = 0.8e-9
 FIRST = 0.2e-9         # earlier clock edge inside a slot
 LAG_CODES = (0, 3, 15) # dn side checked at both ends and the pull-in code
 SPEED = {"tt": 1.0, "ss": 1.45, "ff": 0.65}  # zone against tt, roughly
 STANDARD_RC = {"tt": 1.0, "ss": 1.44, "ff": 0.64}  # res_scale * cap_scale of tt, ss, ff
-ZONE_CAPS_FF = (1.0, 1.55, 3.6, 9.6)  # cu0 to cu3 of the dead-zone line in pfd.sp
+ZONE_CAPS_FF = (0.8, 1.25, 14.0, 29.0)  # cu0 to cu3 of the dead-zone line in pfd.sp
 
 OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
 
@@ -31,10 +32,10 @@ def zone_scale(corner):
 
 
 def expected_zone(code, scale=1.0):
-    """Zone of a code, roughly: 17 ps plus 28 ps for every fF of ramp capacitor
+    """Zone of a code, roughly: 60 ps plus 12.7 ps for every fF of ramp capacitor
     the code switches in at tt (a fit to the pfd bench's codes), times scale."""
     farads = sum(weight for bit, weight in enumerate(ZONE_CAPS_FF) if code >> bit & 1)
-    return (17e-12 + 28e-12 * farads) * scale
+    return (60e-12 + 12.7e-12 * farads) * scale
 
 
 def offset(code, scale=1.0):
@@ -161,6 +162,9 @@ def first_schedule(scale):
         schedule.add(None, offset(code, scale), code, True, "ahead")
         if code in LAG_CODES:
             schedule.add(None, -offset(code, scale), code, True, "behind")
+        if code == 0:
+            schedule.add(None, NEAR, 0, True, "inside ahead")
+            schedule.add(None, -NEAR, 0, True, "inside behind")
     return schedule
 
 
@@ -230,6 +234,7 @@ def run(corner, **options):
     figures = {"reset_delay_ps": float(np.mean(widths)) * 1e12}
     figures |= {f"dz_code{code}_ps": zone * 1e12 for code, zone in enumerate(up_zones)}
     figures["dz_step_max_ps"] = step * 1e12
+    figures["dz_min_ps"] = min(zones.values()) * 1e12
     figures["dz_monotonic"] = float(rising)
     figures["dz_updn_max_ps"] = max(abs(zones[(code, "up")] - zones[(code, "dn")])
                                     for code in LAG_CODES) * 1e12

@@ -4,14 +4,21 @@ The helper loop is a classic tri-state PFD with a programmable dead zone, a curr
 
 ## PFD
 
-Two kit flip-flops (DFFASRHQNx1_ASAP7_75t_R) clock on ref and div with D tied high. Their QN outputs go through a NOR and one inverter into both RESETN pins, so both flops clear once both raw pulses are high. The kit flop takes about 65 ps from RESETN to QN by itself, so no extra delay chain is placed in the reset path.
+Two kit flip-flops (DFFASRHQNx1_ASAP7_75t_R) clock on ref and div with D tied high. Their QN outputs go through a NOR and one inverter into both RESETN pins, so both flops clear once both have set. The kit flop takes about 65 ps from RESETN to QN by itself, so no extra delay chain is placed in the reset path. The raw pulse, and with it the reset delay, lasts 62 ps at ff, 86 ps at tt and 121 ps at ss.
 
-The dead-zone gate removes a fixed delay from the start of each raw pulse. An inverter with a strong pull-up and a weak stacked pull-down (two nmos_rvt l=40n nfin=1) ramps node `xu` (`xd` on the dn side) down when the raw pulse starts, and snaps it back when the pulse ends. Binary-weighted capacitors (1.33, 2.6, 4.75 and 9.6 fF, all scaled by cap_scale) are switched onto the ramp at their bottom plate by dz0..dz3. An unused capacitor is shorted by a transmission gate, so it carries no charge from one event to the next. The ramp is squared up by two inverters and then gates the raw pulse:
+Each side has its own dead-zone ramp. When its flop sets, an inverter turns off a 12-fin pull-up and discharges node `xu` (`xd` on the dn side) through 15 kΩ (scaled by res_scale) and a 4-fin nmos. Capacitors of 0.8, 1.25, 14 and 29 fF, scaled by cap_scale, are switched onto the ramp at their bottom plate by dz0..dz3, beside 0.2 fF that stays. An unused capacitor is shorted by a transmission gate, so it carries no charge from one event to the next. Two inverters square the ramp into `xsu`.
 
-- up_dz = NOR(QN, ramp), the raw pulse without its first dead-zone delay
-- up = AOI21(QN, ramp, dz_en), so dz_en high gives the gated pulse and dz_en low the raw pulse
+A dz output is high only while its own flop is set, the other flop is clear and its own ramp has run out:
 
-The base delay of the ramp is matched to the reset width, so that code 0 gives a zone just above zero.
+- holdu = OR(xsu, rawd), where rawd is high while the dn flop is set
+- up_dz = NOR(qnu, holdu)
+- up = AOI21(qnu, holdu, dz_en), so dz_en high gives the gated pulse and dz_en low the raw pulse
+
+The gated pulse therefore ends at the lagging edge rather than at the reset, and the zone is the ramp alone. It cannot fall below zero, and the lagging side never fires, because the leading flop is already set when its ramp could run out. holdu has its own NOR and inverter, so the raw path from qnu to up keeps the devices and loads it had, and the fallback pulses and the reset delay stay as they were.
+
+The code splits into a fine and a coarse pair. dz1 and dz0 add about 7.5 ps a step at tt, which places the pull-in zone of code 3 at 83 ps, and dz2 and dz3 add about 185 and 375 ps, which place the guard zone of code 15 at 622 ps. A switched capacitor adds less than its value, because the wire and junctions of its bottom plate load the ramp while it is off (0.45 fF on dz0 added under 1 ps at ff). The plan's 30 ps steps from zero cannot be met by a ramp whose shortest delay is 61 ps, so we kept its two codes in use, widened the guard for the handover at ff, and kept the pull-in zone at ff clear of the handover window described below. The zone follows res_scale times cap_scale, and the gates and the ramp's nmos add a part that follows the process, so it spreads from 0.66 times its tt value at ff to 1.40 times at ss.
+
+The sequencer changes the code on clk_ref, close to a reference edge. A bit switched on while a ramp runs pulls the ramp node down by charge sharing, so the cycle in which PULL_IN passes to HANDOVER can see a shorter zone and one early gated pulse. The first ramp had the same property. We have not simulated that cycle.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -25,10 +32,52 @@ The base delay of the ramp is matched to the reset width, so that code 0 gives a
 | Node | Meaning |
 |---|---|
 | qnu, qnd | flop outputs, high in the reset state |
+| rawu, rawd | inverted flop outputs, high while a flop is set |
 | rstn | flop reset, active low |
 | xu, xd | dead-zone ramps, at vdd between events |
+| holdu, holdd | low while a gated pulse may pass |
 
-The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. The dead zone of a code is taken from a single offset beyond the zone as the offset minus the gated width, because the gated pulse grows one for one with the offset. The gated width grows a little slower than that far beyond the zone (the ff sweep read 248 ps for code 15 at 750 ps of offset and 237 ps at 406 ps), so each code is measured at an offset about 150 ps beyond its expected zone at that corner.
+The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. The dead zone of a code is taken from a single offset beyond the zone as the offset minus the gated width, because the gated pulse grows one for one with the offset. Each code is measured at an offset about 150 ps beyond its expected zone at that corner, and the expected zone follows the switched capacitance. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. `dz_min_ps` is the narrowest zone measured on either side.
+
+### PFD results
+
+Schematic figures, pfd bench (`signoff sim signoff/krasp.toml pfd --corner CORNER`, and `signoff/crossings.toml` for the crossings, runs `build/pfd_CORNER`).
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| reset delay (ps) | 86.0 | 120.8 | 62.3 | 109.3 | 82.2 | 119.1 | 63.1 |
+| zone, code 0 (ps) | 60.9 | 79.1 | 45.0 | 86.7 | 46.3 | 54.7 | 68.6 |
+| pull-in zone, code 3 (ps) | 83.3 | 111.9 | 58.1 | 126.1 | 59.1 | 69.9 | 99.2 |
+| guard zone, code 15 (ps) | 622.0 | 869.6 | 407.9 | 947.9 | 403.8 | 437.8 | 844.8 |
+| narrowest zone, either side (ps) | 60.8 | 79.1 | 44.6 | 86.7 | 45.7 | 54.1 | 68.6 |
+| largest step between codes (ps) | 170.8 | 239.4 | 112.3 | 256.8 | 110.9 | 117.3 | 236.3 |
+| zones rise with the code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| outputs only on their own side (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| power (µW) | 4.09 | 3.88 | 4.53 | 3.62 | 4.10 | 4.07 | 4.38 |
+
+The raw pulses in fallback moved by 0.2 ps or less against the first PFD on the same stimulus (up and dn 85.99 and 86.30 ps before, 85.83 and 86.15 ps after at tt; 120.7 and 121.2 ps before, 120.5 and 121.0 ps after at ss; 62.3 and 62.5 ps before, 62.2 and 62.4 ps after at ff). The power rose by about 0.8 µW, because the larger ramp capacitors are partly discharged in every fallback cycle.
+
+Model figures, model bench at each corner (`signoff sim signoff/krasp.toml model --corner CORNER`, runs `build/model_CORNER`), with the first PFD at ff for comparison (`build/model_base_ff`). Every row of the bench was met in each run.
+
+| Figure | tt | ss | ff | ff, first PFD |
+|---|---|---|---|---|
+| pull-in zone, code 3 (ps) | 82.7 | 111.0 | 58.3 | 72.4 |
+| guard zone, code 15 (ps) | 622.0 | 869.0 | 408.0 | 341.1 |
+| largest PFD phase after handover (ps) | 90.5 | 228.1 | 64.1 | 312.1 |
+| handover margin (ps) | 531.6 | 640.9 | 343.8 | 28.9 |
+| slowest sub-sampling pull-in (cycles) | 75 | 134 | 80 | 185 |
+| pull-in from beside the wrong-slope point (cycles) | 98 | 124 | 226 | 184 |
+| cold start (µs), failed starts | 7.328, 0 | 7.336, 0 | 7.328, 0 | 7.328, 0 |
+
+### PFD design failures
+
+**Zone below zero.** The first outputs were NOR(qnu, xsu), high from the end of the ramp until the reset cleared the flop. The zone was then the ramp less the reset delay, and at the hot crossings with the passives at 0.8 the reset outran the ramp: code 0 gave -12 ps at ff_hot_low and -39 ps at ss_rc_low, where codes 1 and 2 also fell below zero and both gated outputs passed the lagging side's reset pulse. Gating each output with the other flop's state ends the pulse at the lagging edge, so the zone is the ramp alone (54.7 ps for code 0 at ss_rc_low now). The ramp lost its subtracted reset delay of 61 to 119 ps, so it was made faster (15 kΩ instead of 39 kΩ), its two lower capacitors smaller (0.8 and 1.25 fF instead of 1.0 and 1.55 fF) and its two upper ones larger (14 and 29 fF instead of 3.6 and 9.6 fF).
+
+**Raw pulses narrowed.** Our first version put rawd into the output gates themselves (a three-input NOR and a wider AOI). The extra devices on up and its inner node narrowed the fallback pulses by 0.5 ps at tt and 2.3 ps at ss. The term now has its own gate (holdu), and the raw path is the first design's.
+
+**Pull-in zone beside a handover window at ff.** With the first trim of the new ramp (1.0 and 1.55 fF on dz0 and dz1) code 3 gave 63 ps at ff, and the model bench there gave 335 ps of handover margin. Replacing only the pull-in zone in that fitted set showed a narrow window. With the zone at 64.5 to 69 ps, 60 of the 120 handover starts failed and the largest PFD phase reached 440 ps, beyond the guard. Below it the margin was about 340 ps, above it about 90 ps. The window lies just below the sampler's wrong-slope point, at the path offset plus half a ring period (-51 + 125 = 74 ps at ff), and the first PFD's pull-in zone of 72.4 ps sat just above it. dz0 and dz1 were cut to 0.8 and 1.25 fF, which puts code 3 at 58 ps at ff. The same replacement on the tt and ss sets gave no failed start for any zone from 70 to 140 ps and from 40 to 190 ps. The window moves with the path offset, which the PFD does not set, and the ff pull-in zone is only about 6 ps below it, so a change to the divider or the reference buffer can bring it back.
+
+**Slow refill after a code change.** With a 6-fin pull-up, code 12 read 51 ps short at ss when it followed code 11 on the bench, against two events in a row at code 12 (773 and 825 ps). Switching bit 2's plate to vss while bit 3 holds its capacitor on the ramp node pulls that node down by charge sharing, and the pull-up had not refilled it in the 0.2 ns before the next edge. A ramp whose time constant is near 1 ns turns a few tens of millivolts into tens of picoseconds. A 12-fin pull-up cuts the shortfall to 13 ps (814 against 827 ps), which the bench's code 12 at ss still carries. The dip between codes 11 and 12 that the first ramp showed at ss had the same order of slots, and may have had the same cause; we have not rerun that netlist to check.
 
 ## Charge pump
 
@@ -105,7 +154,7 @@ The charge_pump bench measures the preset network's leak with preset_en low (lea
 
 ## Results
 
-Schematic figures from the pfd and charge_pump benches (`signoff sim signoff/krasp.toml BENCH --corner CORNER`). These are the first design's PFD and charge pump. The current-steering pump's figures stand in its own section above; the pump items of the design failures below also belong to the first pump.
+Schematic figures from the pfd and charge_pump benches (`signoff sim signoff/krasp.toml BENCH --corner CORNER`). These are the first design's PFD and charge pump. The ramp-only PFD's and the current-steering pump's figures stand in their own sections above; the pump items of the design failures below also belong to the first pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -149,11 +198,10 @@ The dead zone scales with the ideal capacitors and with the weak pull-down, so i
 
 ## Open points
 
-- The guard zone at ff (237 ps) leaves little handover margin. With the pull-in zone at 47 ps and T/2 = 125 ps, the divider-to-sampler offset d must stay under about 15 ps for 50 ps to spare. A zone that tracks the bias instead of plain device current would need an nbias port on the PFD.
-- At ss the sweep is not monotonic between codes 11 and 12 (631 ps and 623 ps), and the steps reach 100 ps. The same result came at two different offsets, so it is the circuit and not the measurement. Codes 3 and 15, which the sequencer uses, are in order at every corner. We have not yet found why bit 2 adds less delay with bit 3 set at ss.
-- The reset width is 61 ps to 119 ps, set mostly by the kit flop's reset to QN, not 40 ps.
+- The first PFD's open points (a guard zone of 237 ps at ff, the dip between codes 11 and 12 at ss, a zone that the reset subtracted from) are answered by the ramp-only zone in the PFD section above.
 - In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, leaves -0.50 to -0.87 fC (charge_pump bench at the corners and crossings, schematic).
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
+
 
 ## Pumps for the second ring
 

@@ -126,3 +126,7 @@ Model figures on the fitted sets of single-corner model benches of commit 145812
 | handover margin (ps) | 215.4 | 355.6 | 28.9 |
 
 Every run locked at a correct-slope point. The slowest run at ff starts beside the sampler's wrong-slope point (184 cycles from there with -0.25 fC), whose escape the design does not yet bound (pending row review_c6).
+
+## The ramp-only PFD
+
+Since the PFD's gated pulse became the ramp alone, it opens when the zone has run out after the leading edge and closes at the lagging edge. The edge-by-edge model still opens it at the zone plus the reset delay and closes it at the reset. The width and charge are the same, and the pulse lies 62 to 121 ps later in the model than on transistors (the reset delay at ff and ss), a small part of the 4 ns reference period. We have not changed the model for it.
