@@ -20,23 +20,33 @@ Nptail_b src_b pgate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 p
 * lvt at 2 fins leaves the tails in saturation at ss
 Npin_a dn_gate hold_n src_a vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Npin_b up_mirror hold_p src_b vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* sets gm near 5 uS, and tracks the loop filter resistor; with the second ring's
-* K_VCO, 240k put the sub-sampling gain at ff at 1.8 times the plan's
-rdeg src_a src_b {360k*res_scale}
+* sets gm near 6 uS, and tracks the loop filter resistor; with the second ring's
+* K_VCO, 240k put the sub-sampling gain at ff at 1.8 times the plan's. The slvt
+* diodes below left the pair more headroom, and 415k rather than 360k keeps K_d
+rdeg src_a src_b {415k*res_scale}
+
+* SATURATION BOOST
+* Far from lock the tails alone held the pump near 2.5 uA, 0.4 fC a cycle at ff.
+* Each follower feeds the conducting side's source from vdd once the held
+* difference passes about half a volt. It is off near lock, so K_d is the pair's.
+Nnboost_a vdd hold_p src_a vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nnboost_b vdd hold_n src_b vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 
 * SINK PATH
 * l=40n mirrors for output resistance, minimum switches for a small drain dump
-Nndn_diode dn_gate dn_gate vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nndn_out dn_drain dn_gate vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+* slvt diodes leave the pair's drain room to pass the boost current
+Nndn_diode dn_gate dn_gate vss vss nmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nndn_out dn_drain dn_gate vss vss nmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nndn_switch vctrl en dn_drain vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * drain rests at vss while off, so the node never floats
 Nndn_rest dn_drain enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
 * SOURCE PATH
-Nnup_diode up_mirror up_mirror vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nnup_mirror up_gate up_mirror vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Npup_diode up_gate up_gate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Npup_out up_drain up_gate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnup_diode up_mirror up_mirror vss vss nmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nnup_mirror up_gate up_mirror vss vss nmos_slvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* 2 fins for the boosted current at the top of the control range
+Npup_diode up_gate up_gate vdd vdd pmos_rvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Npup_out up_drain up_gate vdd vdd pmos_rvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Npup_switch vctrl enb up_drain vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 Npup_rest up_drain en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 

@@ -11,7 +11,7 @@ In lock the reference edge sits on the rising crossing of p0, so the held differ
 | ref_buffer | ref_in ref refb vdd vss | Four inverters to ref (2, 4, 4 and 8 fins). refb branches off after the second stage through an always-on pass gate and one 8-fin inverter, so it lines up with ref within about 2.5 ps |
 | sampler | ref refb inp inn hold_p hold_n vdd vss | One bootstrapped nmos switch (4 fins) per side into 2 fF. An 8 fF boot capacitor is charged to vdd while ref is high and placed across the switch's gate and source while ref is low. A cascoded pull-down turns the gate off on the rising edge of ref |
 | pulse_gen | ref pulse vdd vss | Two weak pull-downs (nmos_rvt l=40n, 1 fin) into 12 fF each set the launch delay, a third into 18 fF sets the width, and a NOR forms start and not stop |
-| gm_pump | hold_p hold_n pulse ss_en vctrl nbias vdd vss | pmos_lvt pair with 2 uA tails and a 240 kOhm degeneration resistor. The two drain currents are mirrored to a pmos source and an nmos sink on vctrl. Series switches at the mirror drains pass them while pulse and ss_en are both high, and each drain rests at its rail while the pump is off |
+| gm_pump | hold_p hold_n pulse ss_en vctrl nbias vdd vss | pmos_lvt pair with 2 uA tails and a 415 kOhm degeneration resistor. A 2-fin nmos_slvt follower from vdd onto each source, gated by the opposite hold node, feeds the conducting side far from lock. The two drain currents are mirrored through 2-fin nmos_slvt diodes to a pmos source and an nmos sink on vctrl. Series switches at the mirror drains pass them while pulse and ss_en are both high, and each drain rests at its rail while the pump is off |
 
 The tap buffer's second stage was cut from 4 to 2 fins to slow the edge that the sampler sees. With 4 fins the tap difference crossed zero at 120 to 190 mV/ps in a tt probe of the schematic sampler testbench, far above the 40 mV/ps we aim for.
 
@@ -45,6 +45,7 @@ The taps are driven with the ring's own waveform at the corner, never with a fix
 
 - sampler sweeps the ring delay from -45 to +75 ps (2.5 ps steps from -5 to +35 ps) in two runs. The held difference is read 1.95 ns after each ref_in edge. K_SS is the least-squares slope within 5 ps of the zero, and the linear range is the nearer distance from the zero at which the held value leaves that line by 20%. Droop is the change from 0.1 ns after the sampling instant to the late reading, for edges within 10 ps of the zero.
 - gm_pump runs the whole detector with the real bias cell into a vctrl source at 0.2 V, vdd/2 and vdd - 0.2 V. The charge into vctrl is integrated over one reference period starting 0.25 ns before each edge. K_d is the slope of that charge against ring delay near the held zero, and the net and returning charges are interpolated at the held zero.
+- gm_pump adds one ring delay on each side, -50 and +75 ps, about a quarter ring period from the lock point, where the held difference is flattest. Each must lie at least 45 ps from the measured zero. sat_charge_fc is the smaller of the charge sourced with the ring late and the charge sunk with it early, the worst of the three vctrl levels. A side pumped the wrong way counts negative. The two points cost about 13 % more CPU time than the sweep alone.
 - Decks with the pump add `.options rshunt=1e10` (100 pS on every node) to the header's 1 pS. This only aids the operating point (see the design notes). At tt it moved K_d by 0.02 % and the net charge by 0.3 % (gm_pump testbench, schematic, band 16 edge alone). In the sampler deck it moved K_SS by 0.004 % but raised the droop from 0.008 to 0.053 mV, because the hold nodes then leak. The sampler bench therefore runs without it.
 
 ## Results
@@ -72,9 +73,52 @@ Schematic, with the taps driven by the ring's measured edge, `signoff sim signof
 | kd_spread_pct | 3.7 | | | 3.9 | | |
 | power_uw | 25.1 | | | 24.9 | | |
 
+The gm_pump rows above are those of the 240 kOhm pump. The present pump's figures are under Saturated charge below.
+
 The ring's edge (10-90 %) is about two and a half times slower than the old trapezoid's 24 ps, but the tap buffer squares it up, so K_SS moved by only 1 to 4 % and K_d at tt by 2.9 %. The lock point moved earlier by 0.7 to 2.8 ps and the linear range at ff fell from 10.0 to 9.3 ps. The ring in these runs is the present one, whose band 16 ran at 3.44 GHz at tt and 2.96 GHz at ss, so the interpolation above was used at tt and ss. At ss no band reaches 4.0 GHz at mid-supply (band 31 ran at 3.81 GHz), and the edge there is extrapolated from bands 16 and 24.
 
 The CPU time of a sampler run rose from 103 to 112 s to 128 to 132 s, and gm_pump at tt from 245 to 261 s (user and system, /usr/bin/time around signoff sim). Each ring run takes 8 to 11 s, and the behavioural sources cost about 15 % more than the PWL trapezoids did.
+
+## Saturated charge
+
+The plan asks the gm_pump for at least 1 fC a reference cycle when the held difference lies far beyond the linear range, at every corner and crossing, so that a pull-in from beside the sampler's wrong-slope point with 0.25 fC of leak cannot slip. The 360 kOhm pump gave -0.66 and +0.70 fC at tt, -1.05 and +1.07 fC at ss and -0.39 and +0.46 fC at ff (ends of the model's fitted charge curve), and the gm_pump testbench at tt gave 0.58 fC (sourced, vctrl at vdd - 0.2 V).
+
+Two limits held it there.
+
+- The pair ran out of room. Far from lock the held difference is about ±0.65 V at tt. The source of the side that turns off rises to vdd, so its tail leaves saturation, and the conducting device's drain sits on its rvt mirror diode (0.39 V at tt), so that device falls into triode. A DC probe of the pump alone gave 2.4 uA far from lock at tt and 2.8 uA at ff.
+- A linear pump would not reach 1 fC either. The charge per volt of held difference at lock, times the held plateau, is only about 0.95 fC at tt and 0.75 fC at ff, so the pump must give more per volt far from lock than near it without moving K_d.
+
+We added a 2-fin nmos_slvt follower from vdd onto each source of the pair, its gate on the opposite hold node. Near lock its gate sits about 0.2 V below its source, so it is off and K_d is the pair's. Once the held difference passes about half a volt (its own Vgs plus the pair's Vsg) it feeds the conducting side straight from vdd, beyond the tail current. The nmos mirror diodes and their copies became 2-fin nmos_slvt, which leaves the conducting pair device room to pass that current, and the source mirror's pmos went to 2 fins. The lower diodes also gave the pair more headroom near lock, which raised K_d by 4 % at tt, so the degeneration went from 360 to 415 kOhm. This puts K_d at tt back at 0.415 uA/rad.
+
+gm_pump testbench, schematic, `signoff sim signoff/krasp.toml gm_pump --corner C` (crossings from `signoff/crossings.toml`):
+
+| Corner | sat_charge_fc | kd_ua_per_rad | net_charge_fc | returning_charge_fc | kd_spread_pct | power_uw | bench_cpu_seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 1.715 | 0.415 | +0.106 | 0.075 | 2.4 | 28.1 | 285 |
+| ss | 1.688 | 0.352 | +0.132 | 0.090 | 5.5 | 26.8 | 274 |
+| ff | 1.490 | 0.517 | +0.104 | 0.086 | 2.5 | 32.7 | 275 |
+| ss, -40 °C, passives 1.2 | 1.459 | 0.416 | +0.076 | 0.082 | 1.2 | 22.9 | 263 |
+| ff, 125 °C, 0.665 V, passives 0.8 | 1.416 | 0.481 | +0.114 | 0.079 | 4.9 | 31.2 | 290 |
+| ss, passives 0.8 | 1.339 | 0.479 | -0.151 | 0.081 | 7.1 | 25.5 | 371 |
+| ff, passives 1.2 | 2.180 | 0.382 | +0.124 | 0.094 | 2.8 | 35.7 | 276 |
+
+The smaller side is the sourced charge at vctrl = vdd - 0.2 V at every corner, where the pmos output has the least room. The sunk charge there is 1.7 to 3.0 fC. The lock point moved 0.4 ps earlier at tt and K_SS 0.9 % lower, with the droop unchanged, because the followers add gate load on the hold nodes. The run at ss with the passives at 0.8 includes one repeated level (see the design notes).
+
+The model bench on the new pump, schematic fits, single-corner runs:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| gain_ratio_ss | 1.174 | 0.997 | 1.321 |
+| bw_ss_mhz | 12.21 | 10.50 | 13.79 |
+| pm_ss_deg | 63.2 | 61.9 | 63.2 |
+| jitter_ss_ps | 1.071 | 1.276 | 0.900 |
+| handover_margin_ps | 235.1 | 488.4 | 127.9 |
+| wrong_slope_pull_in_cycles | 87 | 111 | 75 |
+| fitted gm_charge, lowest and highest (fC) | -2.47, +2.19 | -2.74, +2.36 | -1.97, +1.82 |
+
+On the previous netlist the same bench read 1.176, 0.777 and 1.378 for gain_ratio_ss, 12.23, 8.05 and 14.41 MHz, 63.2, 63.3 and 63.2 degrees, 1.067, 1.412 and 0.880 ps, 215.4, 478.2 and 29.0 ps of handover margin, and 98, 124 and 184 cycles of pull-in from beside the wrong-slope point. K_d at ss rose from 0.64 to 0.83 of tt (model fits), so the sub-sampling gain there moved towards the plan's typical. At ff the pull-in after handover is no longer slew-limited near 0.5 fC a cycle, and the handover margin rose from 29.0 to 127.9 ps, above the plan's 50 ps. Every row the model bench prints was met at all three corners. The bench took 565, 534 and 696 CPU seconds at tt, ss and ff.
+
+The loop bench at ff on the new pump stayed locked (locked = 1), with spur_dbc at -73.8 dBc, power_mw at 3.47 mW and model_error_pct at 1.96 % (single-corner run, 1445 CPU seconds). We have not run the loop at tt or ss, the model at the crossings, or model_wire2x on this pump.
 
 ## Design notes
 
@@ -85,13 +129,13 @@ The CPU time of a sampler run rose from 103 to 112 s to 128 to 132 s, and gm_pum
 - The sampler testbench's stand-in for the pump pair first had its drain and source both on the load supply. At ss the operating point then reported a singular matrix at that device's inner drain node. Its drain is now held at 0.2 V, as in the pump.
 - The ring's measured cycle was first written as PWL points of time, about 55 a cycle. Every point is a breakpoint, after which ngspice cuts its step, so the runs took twice the time points (148,000 against 76,500) and the sampler bench twice the CPU time. The cycle is now a table of phase in a behavioural source, driven by a cycle count with one PWL point a ring cycle. Both forms gave K_SS within 0.05 % of each other at tt.
 - With the degeneration resistor a decade low (the planted fault gm_degeneration_decade), the model's detector fit found no operating point at ff. Gmin and source stepping both failed, and the run stopped with "timestep too small" at ref_in. The header's shunt of 1 pS on every node was too weak, and `.options rshunt=1e10` in the decks with the pump found it. With it the faulted fit at ff gave K_d = 1.497 uA/rad against 0.749 uA/rad unfaulted (a factor of 2.00), and K_SS = 53.0 against 53.9 mV/ps (model fit at ff on the schematic, called directly from Python).
+- With the two saturated points added, ngspice stopped the gm_pump testbench's run at vctrl = 0.2 V with "timestep too small" on a ring rise just after the third reference edge, at tt on the 360 kOhm pump and at ss with the passives at 0.8 on the present one. The same deck finished with a 0.5 ps maximum step, with vctrl 0.1 mV higher, or without the pump, so the stop comes and goes with small changes of the deck. The testbench now repeats a stopped level once at a 0.5 ps step, which cost about 100 CPU seconds in that run.
 
 ## Open items
 
-- The net charge at ss reaches -0.14 fC at the top of the control range, more than half of the 0.25 fC shared with the charge pump. A DC probe of the schematic with 4-fin output mirrors cut the imbalance at the top from 0.26 to 0.16 uA at ss, but the larger drains dump more charge, and we have not run it through the testbench.
-- K_d at ss is 0.62 of tt, so the loop gain there depends on K_VCO holding up at ss.
+- The net charge reaches +0.13 fC at ss at the bottom of the control range and -0.15 fC at ss with the passives at 0.8 at the top, more than half of the 0.25 fC shared with the charge pump. The new mirrors cut the DC imbalance at the top at ss from 0.26 to 0.18 uA (DC probe of the pump alone), but the larger pmos drain dumps more charge at the bottom.
 - The ring's edge is measured on the ring as it stands. When the ring changes, K_SS, the linear range and the lock point move with it, and the figures above must be rerun. At ss no band of the present ring reaches 4.0 GHz at mid-supply, so the edge there is extrapolated.
-- gm_pump has been rerun with the ring's edges at tt only. We have not run it at ss and ff since the change.
+- The sampler testbench loads the hold nodes with a stand-in for the pump's input pair only, without the gates of the boost followers. With the real pump the lock point at tt sits 0.4 ps earlier and K_SS is 0.9 % lower.
 - At ff the held curve is linear over 9.3 ps, below the 10 ps we aim for, because the tap edge is fastest there.
 - The sample-to-pulse delay follows gate speed (277 to 799 ps), and the model must take it from the sampler testbench at each corner.
 - tap3 drives the divider through the same tap buffer, so the divider sees the slower 2-fin edge.
