@@ -247,3 +247,24 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - moderate
      - Project rows on the divider at both ends of the ring and on the gm_pump's sign.
      - ``divider`` and ``gm_pump`` benches in ``signoff run`` at every corner.
+   * - E6
+     - The PFD's zone was the ramp less the reset, so it went negative where the reset outran the ramp (-39 ps for code 0 at ss, 125 °C, passives at 0.8) and could fire on both sides.
+     - moderate
+     - A dead-zone output is high only while its own flop is set, the other is not, and its ramp has run out, so the zone is the ramp alone. The fallback's raw pulses and the reset delay are unchanged (within 0.2 ps).
+     - ``pfd`` bench at the corners and crossings (code 0 at 45 to 87 ps, every code rising, gated outputs on their own side only; single-corner runs, schematic); project row ``crossing_pfd_zones`` in CI. The model at the crossings is not run yet.
+   * - E7
+     - With every path off, 26 to 34 nA leaked into vctrl at 125 °C, mostly through the charge pump's off switches, and the up source ran out of headroom at 105 µA (8.2 % mismatch at a crossing).
+     - moderate
+     - Current-steering pump whose dump node a follower pair holds at vctrl, mirror stacks at half the current density, and a preset network whose off switches face vctrl.
+     - ``charge_pump`` bench, project rows ``cp_leak`` (at most 2 nA) at the corners and ``crossing_cp_leak`` and ``crossing_cp_mismatch`` at the crossings: 0.15 to 1.13 nA and 1.28 to 2.76 % (single-corner runs, schematic); 3.6 % with a 105 µA pump at ss_rc_low (probe).
+   * - E11
+     - The handover starts had ±0.25 fC of net charge only, and with none the helper rests anywhere in its zone.
+     - serious
+     - Every divider state with ten or more start phases over the pull-in zone, and 0, ±0.1 and ±0.25 fC, in the model bench; the gm_pump's saturated charge raised to at least 1.3 fC. The escape from beside the wrong-slope point is not yet bounded by design.
+     - ``model`` bench ``ss_pull_in_cycles`` and ``handover_starts``; ``gm_pump`` row ``gm_sat_charge``. The escape stands in ``signoff/pending`` (wrong_slope_escape), and the HANDOVER dwell follows in the logic.
+   * - E24
+     - ``make loop-whole`` stopped in its trim runs on the present netlist, because its decks still found an operating point with ``.ic``.
+     - moderate
+     - The whole-loop decks power up from zero as the loop bench's do, with the filter and nbias charged to land on their targets.
+     - ``make loop-whole`` at tt on the circuits of 9f37aa8: locked, 5.54 ps first error, -1.56 ps window mean, settled again after the 6 ps step, 2297 CPU seconds (README, whole-loop table).
+

@@ -242,16 +242,16 @@ Running it
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, then `signoff run signoff/krasp.toml` (ring, ring_wire2x, phases, model, model_wire2x, loop and charge_pump at tt, ss and ff, logic and flow once, then the planted faults) |
+| `make test` | the test command: pytest, then `signoff run signoff/crossings.toml` (bias, pfd and charge_pump at the four crossings), then `signoff run signoff/krasp.toml` (ring, ring_wire2x, phases, gm_pump, charge_pump, divider, model, model_wire2x and loop at tt, ss and ff, logic and flow once, then the planted faults) |
 | `make loop` | the closed loop at the typical corner (settling run and ten transistor cycles), which prints `locked`, `spur_dbc`, `power_mw` and `model_error_pct` |
 | `make loop-whole` | the whole transistor loop in one run at tt (about 40 minutes on one thread, outside CI) |
 | `make blocks` | the block benches (bias, sampler, gm_pump, charge_pump, pfd, divider) at every corner, outside CI |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C and 0.665 V, each process with the opposite passive spread), outside CI; `doc/crossings.md` holds the results |
+| `make crossings` | each block's shortest bench and the model at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C and 0.665 V, each process with the opposite passive spread; `sweeps/crossings.toml`), outside CI; `doc/crossings.md` holds the results |
 | `make results` | the README's results tables from the run folders that `make test` leaves (`RUNS=` names another run's spec folder) |
 | `make cpu-table` | the README's CPU table from the same run |
 | `make plots` | the plots of the README and the datasheet, from the run folders that `make test` leaves (`RUNS=` names another run's spec folder) |
 
-`make setup` installs the Python packages (numpy, scipy, numba, cocotb, pytest, matplotlib). The machine must also have ngspice 45 with OSDI support, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad` and `yosys` (read_slang built in), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN, and `signoff/pending` lists every figure that is not met yet and every part that is not built.
+`make setup` installs the Python packages (numpy, scipy, numba, cocotb, pytest, matplotlib). The machine must also have ngspice 45 with OSDI support, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad` and `yosys` (read_slang built in), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. `make test` runs two configurations, the crossings first, and each ends with its own verdict line. While `signoff/pending` holds rows, a clean run ends in SIGNOFF OPEN, and `signoff/pending` lists every figure that is not met yet and every part that is not built.
 
 One bench at one corner runs with `signoff sim signoff/krasp.toml BENCH --corner tt`.
 
@@ -266,5 +266,6 @@ Repository
 | `benches/` | the lane load and the behavioural oscillator, sampler and pumps |
 | `krasp/` | the command benches (`python3 -m krasp.bench NAME`), their measurements, the loop model (`krasp/model/`) and the logic's cocotb bench (`krasp/logic/`) |
 | `tests/` | pytest tests, in `tests/cases/` the inputs that they read, and in `tests/faults/` the planted faults' patches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the specification's corners, and the crossings' short benches), the locked limits and the pending list |
+| `sweeps/` | the crossings sweep of every bench for `make crossings`, outside CI |
 | `doc/` | the design review table, the sequencer's rules and the design notes (`doc/notes/`) |

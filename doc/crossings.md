@@ -45,6 +45,21 @@ The commands below name `signoff/crossings.toml`, which then included `signoff/k
 - In the first run the bench stopped at ss_cold and ff_rc_high: at 3 us the current was still 1.3 % below its operating point. The filter capacitor was slewed by an output leg of 6 uA there; the leg and its diode are doubled now, and the filter resistor raised to keep its corner (bias notes). Settling at the two cold crossings is now 2.2 us, 13 % inside the BIAS state.
 - The current spans 5.9 to 17.3 uA over the crossings, because a constant-gm reference follows 1/R and rises with temperature. The ring's band search, the pumps' gains and the loop's figures all carry that spread; the model's fits take it from each corner's own runs.
 
+## Charge pump and gm_pump on the second design
+
+The current-steering charge pump (`signoff sim signoff/crossings.toml charge_pump`, runs `build/cp_CROSSING` of a copy, schematic) and the gm_pump with boost followers (`signoff sim sweeps/crossings.toml gm_pump`, runs `build/gm_CROSSING` of another copy, schematic). CI judges the charge pump's mismatch and leak at these crossings (rows crossing_cp_mismatch and crossing_cp_leak); the gm_pump's saturated charge is a row at the three corners, and these crossings were run by hand.
+
+| Figure | plan | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| charge pump up, down at mid-supply (uA) | | 27.0, 26.7 | 75.3, 75.1 | 71.9, 71.5 | 28.8, 28.6 |
+| charge pump mismatch over the control range (%) | 5 | 1.39 | 2.13 | 2.76 | 1.28 |
+| net leak into vctrl, every path off (nA) | 2 | 0.15 | 1.13 | 0.72 | 0.35 |
+| fallback net charge a cycle (fC) | | -0.50 | -0.68 | -0.87 | -0.52 |
+| gm_pump saturated charge a cycle (fC) | 1 | 1.459 | 1.416 | 1.339 | 2.180 |
+| gm_pump gain K_d (uA/rad) | 0.64 | 0.416 | 0.481 | 0.479 | 0.382 |
+
+The section below holds the first run on the first design's pumps.
+
 ## Sampler, gm_pump, charge pump and divider
 
 `make crossings` (run `build/crossings`). These cells did not change after it, except the bias, whose output keeps its voltage.
@@ -64,19 +79,19 @@ The commands below name `signoff/crossings.toml`, which then included `signoff/k
 
 ## PFD
 
-`signoff sim signoff/crossings.toml pfd`: ss_cold and ff_hot_low from `build/crossings`; ss_rc_low and ff_rc_high from `build/crossings_pfd`, after the bench's offsets were made to follow the corner's RC product.
+The ramp-only PFD (a dead-zone output high only while its own flop is set, the other is not, and its ramp has run out), `signoff sim signoff/crossings.toml pfd --corner CROSSING` on the netlist of commit 6140599 (runs `build/pfd_CROSSING` of a copy, schematic). CI judges the zones at these crossings with the row crossing_pfd_zones.
 
 | Figure | plan | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| reset delay (ps) | 40 | 106.8 | 80.9 | 116.9 | 61.9 |
-| zone, code 0 (ps) | just above 0 | 18.3 | -12.1 | -39.4 | 42.8 |
-| pull-in zone, code 3 (ps) | about 90 | 140.3 | 33.7 | 10.5 | 144.9 |
-| guard zone, code 15 (ps) | about 450 | 773.7 | 293.1 | 282.7 | 724.5 |
+| reset delay (ps) | 40 | 109.3 | 82.2 | 119.1 | 63.1 |
+| zone, code 0 (ps) | above 0 | 86.7 | 46.3 | 54.7 | 68.6 |
+| pull-in zone, code 3 (ps) | about 90 | 126.1 | 59.1 | 69.9 | 99.2 |
+| guard zone, code 15 (ps) | about 450 | 947.9 | 403.8 | 437.8 | 844.8 |
+| narrowest zone on either side (ps) | | 86.7 | 45.7 | 54.1 | 68.6 |
 | zones rise with the code (1 = yes) | 1 | 1 | 1 | 1 | 1 |
-| gated outputs only on their own side (1 = yes) | 1 | 1 | 1 | 0 | 1 |
+| gated outputs only on their own side (1 = yes) | 1 | 1 | 1 | 1 | 1 |
 
-- In the first run the bench stopped at ff_rc_high with no pulse in a code's slot: the offsets followed the process only, and ff with the high passive spread has 2.25 times the RC of the ff corner, so the slots' offsets lay inside the zones. The offsets now scale with the corner's RC product against its process's standard corner.
-- At the hot crossings with the low passive spread the zone of code 0 falls below zero (-12 ps at ff_hot_low, -39 ps at ss_rc_low, and codes 1 and 2 too at ss_rc_low): the ramp's RC shrinks while the reset path, set by devices at 125 °C, grows. Both gated outputs then pass the lagging side's reset pulse at code 0, like a plain PFD. The sequencer uses codes 3 and 15 only; their zones are 33.7 and 293 ps at ff_hot_low and 10.5 and 283 ps at ss_rc_low, which leave 134 and 147 ps of guard zone beyond the pull-in zone and half a ring period. The pull-in zone of 10.5 ps at ss_rc_low still lies inside the sampler's 16 ps linear range there. The model's fit needs every code's zone above zero, so the model does not run at these two crossings; this stands in `signoff/pending`.
+- The first PFD's zone was the ramp less the reset, so at the hot crossings with the low passive spread code 0 fell below zero (-12.1 ps at ff_hot_low, -39.4 ps at ss_rc_low, codes 1 and 2 too at ss_rc_low) and both gated outputs passed the lagging side's reset pulse. The zone is now the ramp alone. In the first run of the crossings configuration in CI's form, the first PFD's bench also stopped at ss_cold with no pulse in a code's slot; the new bench's slots follow the new capacitors.
 
 ## Loop
 
