@@ -38,7 +38,7 @@ blocks: setup
 # each block's shortest bench and the model at the crossings of the specification's
 # ranges (sweeps/crossings.toml), outside CI; doc/crossings.md records the results
 CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := bias ring sampler gm_pump charge_pump pfd divider loop_behavioural
+CROSSING_BENCHES := bias ring sampler gm_pump charge_pump pfd divider loop_behavioural model
 
 crossings: setup
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \

@@ -267,4 +267,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - moderate
      - The whole-loop decks power up from zero as the loop bench's do, with the filter and nbias charged to land on their targets.
      - ``make loop-whole`` at tt on the circuits of 9f37aa8: locked, 5.54 ps first error, -1.56 ps window mean, settled again after the 6 ps step, 2297 CPU seconds (README, whole-loop table).
-
+   * - E4
+     - The loop gain spread with K_VCO (2.44 to 4.09 GHz/V) and with I_CP·R1, and left the plan's window at two crossings (0.46 and 1.76, estimate from the first design's fits).
+     - serious
+     - The second ring's fine legs take their current from vctrl across a resistor, and the window 0.5 to 1.6 is a project row in both modes at every corner. At the crossings the sub-sampling gain holds 1.00 to 1.41. The fallback gain reaches 1.73 at ff, 125 °C with the passives at 0.8, because the constant-gm bias holds gm·R but not I_CP·R1; it stands in ``signoff/pending`` (crossings_gain_fb).
+     - ``model`` bench rows ``model_gain_ss`` and ``model_gain_fb`` at every corner; ``make crossings`` record in ``doc/crossings.md`` (run ``build/model_cross``).
+   * - E8
+     - The loop at ss, 125 °C with the passives at 0.8 was never run, because the model could not fit a negative PFD zone there, and its estimated bandwidth of 4.7 MHz gave about 4.1 ps of jitter.
+     - serious
+     - The ramp-only PFD (E6) lets the model fit every crossing. At ss, 125 °C with the passives at 0.8 the model gives 1.13 ps and 1.17 ps of jitter, 10.6 and 16.0 MHz of bandwidth and 61.3° and 63.7° of phase margin (sub-sampling and fallback), with every row of the specification met at the four crossings.
+     - ``make crossings`` record in ``doc/crossings.md`` (runs ``build/model_cross``, model on schematic fits).

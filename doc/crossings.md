@@ -104,15 +104,38 @@ The ramp-only PFD (a dead-zone output high only while its own flop is set, the o
 | largest deviation from it (ps) | 0.20 | 1.37 | 1.30 | 0.20 |
 | settled within 20 cycles of the 6 ps step | 1 | 0 | 0 | 1 |
 
-- At ff_hot_low and ss_rc_low the behavioural loop had not settled the step within 20 cycles. Its blocks keep the plan's gains at every corner while the filter's R and C are at 0.8, so the loop's zero moves up and its gain down. The same bench at the ff corner, whose passives are also at 0.8, fails the same way (`signoff sim signoff/krasp.toml loop_behavioural --corner tt,ss,ff`, `build/work/lb_std`: locked 1, 1, 0), while the transistor loop bench and the model lock there with the blocks' own gains. The failure belongs to the behavioural bench's fixed gains, not to these crossings. The loop with its fitted blocks is judged by the model bench, which could not run at these two crossings (PFD above).
-- The model bench at the cold crossings (`signoff sim signoff/crossings.toml model --corner ss_cold,ff_rc_high`, run `build/crossings_model2`, fits on the schematic) computed the loop's dynamics from its fits, and then stopped in its noise part, on its own check that K_VCO from the ring's impulse sensitivity agrees with the fitted one: 5.25 times the fitted K_VCO at ss_cold and 2.02 times at ff_rc_high (1.09 at the ff corner). So no jitter, spur or cold-start figure comes from these crossings; this stands in `signoff/pending`. The kick run's first cycles at ss_cold were 245 to 251 ps long, so its ring was still settling when the kicks began after four cycles. With twelve warm-up cycles the check still stopped the bench, at 2.15 times at ss_cold and -1.70 times at ff_rc_high, with an edge fit scatter of 0.70 and 1.18 ps against 0.12 to 0.24 ps at the corners (run `build/work/xmodel_cold`). Our reading, not yet checked, is that each kick into p0 alone also moves the offset between the ring's two single-ended halves, which at -40 °C with the high passives decays over many cycles, as the same offset does at ff in the loop and phases benches. The fit then takes that slow decay for phase steps. The dynamics it printed before stopping:
+- At ff_hot_low and ss_rc_low the behavioural loop had not settled the step within 20 cycles. Its blocks keep the plan's gains at every corner while the filter's R and C are at 0.8, so the loop's zero moves up and its gain down. The same bench at the ff corner, whose passives are also at 0.8, fails the same way (`signoff sim signoff/krasp.toml loop_behavioural --corner tt,ss,ff`, `build/work/lb_std`: locked 1, 1, 0), while the transistor loop bench and the model lock there with the blocks' own gains. The failure belongs to the behavioural bench's fixed gains, not to these crossings. The loop with its fitted blocks is judged by the model bench, which now runs at every crossing (section Model).
+- The model bench on the first ring stopped at the cold crossings in its noise part (K_VCO from the impulse sensitivity 5.25 and 2.02 times the fitted one). On the second ring it runs at every crossing; its record is the next section.
 
-| Figure (model) | Limit | ss_cold | ff_rc_high |
-|---|---|---|---|
-| ring band and vctrl at 4.0 GHz (model fit) |  | 21, 0.327 V | 16, 0.356 V |
-| K_VCO (GHz/V, model fit) |  | 3.01 | 3.83 |
-| phase margin, sub-sampling, sampled (deg) | at least 45 | 59.0 | 57.4 |
-| bandwidth, sub-sampling, sampled (MHz) | at most 25 | 14.12 | 16.93 |
-| phase margin, fallback, sampled (deg) | at least 45 | 64.3 | 62.8 |
-| bandwidth, fallback, sampled (MHz) | at most 25 | 9.31 | 11.71 |
+## Model
+
+`signoff sim sweeps/crossings.toml model --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/model_cross` and, for the corners, `signoff sim signoff/krasp.toml model --corner tt,ss,ff --out build/model_base`, both on the netlist of commit 7ad0556 (model estimates on fits of the schematic). The gains are against the plan's typical loop, whose window is 0.5 to 1.6.
+
+| Figure (model) | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| band, vctrl at 4.0 GHz (V) | | 7, 0.334 | 14, 0.336 | 1, 0.379 | 14, 0.326 | 3, 0.323 | 12, 0.333 | 2, 0.387 |
+| K_VCO (GHz/V, fit) | | 4.47 | 3.83 | 4.99 | 4.46 | 4.61 | 4.29 | 4.21 |
+| K_d (uA/rad) | | 0.420 | 0.347 | 0.530 | 0.421 | 0.451 | 0.469 | 0.390 |
+| charge pump up (uA) | | 43.5 | 49.4 | 43.1 | 27.0 | 75.3 | 71.9 | 28.8 |
+| loop gain, sub-sampling | 0.5 to 1.6 | 1.17 | 1.00 | 1.32 | 1.41 | 1.04 | 1.00 | 1.23 |
+| loop gain, fallback | 0.5 to 1.6 | 1.21 | 1.42 | 1.07 | 0.90 | **1.73** | 1.54 | 0.91 |
+| phase margin, sub-sampling (deg) | at least 45 | 63.2 | 61.9 | 63.2 | 58.1 | 62.0 | 61.3 | 61.1 |
+| phase margin, fallback (deg) | at least 45 | 64.3 | 60.5 | 62.9 | 64.4 | 63.6 | 63.7 | 64.4 |
+| bandwidth, sub-sampling (MHz) | at most 25 | 12.2 | 10.5 | 13.8 | 14.9 | 10.9 | 10.6 | 12.8 |
+| bandwidth, fallback (MHz) | at most 25 | 12.3 | 14.5 | 11.1 | 9.0 | 18.2 | 16.0 | 9.1 |
+| jitter, sub-sampling (ps rms) | at most 4 | 1.07 | 1.28 | 0.90 | 0.94 | 1.32 | 1.13 | 1.09 |
+| jitter, fallback (ps rms) | at most 6 | 1.17 | 1.30 | 1.08 | 1.28 | 1.19 | 1.17 | 1.32 |
+| ring phase noise at 1 MHz (dBc/Hz) | at most -88 | -89.7 | -90.0 | -89.4 | -90.5 | -88.2 | -90.5 | -88.2 |
+| K_VCO from the impulse sensitivity over the fit | 0.9 to 1.1 | 0.952 | 1.004 | 1.065 | 0.924 | 0.943 | 1.001 | 1.089 |
+| fallback spur (dBc) | at most -35 | -55.0 | -56.5 | -51.4 | -57.8 | -50.4 | -50.3 | -58.1 |
+| handover margin (ps) | at least 50 | 529 | 649 | 337 | 698 | 341 | 366 | 611 |
+| failed handover starts | 0 | 0 of 1480 | 0 of 1160 | 0 of 1960 | 0 of 1000 | 0 of 1960 | 0 of 1720 | 0 of 1240 |
+| slowest sub-sampling pull-in (cycles) | | 61 | 129 | 51 | 97 | 49 | 58 | 100 |
+| pull-in from 5 ps beside the wrong-slope point (cycles) | | 87 | 111 | 75 | 97 | 74 | 93 | 108 |
+| cold start (us), failed cases | at most 10 | 7.328, 0 | 7.336, 0 | 7.328, 0 | 7.336, 0 | 7.324, 0 | 7.332, 0 | 7.324, 0 |
+| model bench CPU (s) | | 896 | 858 | 921 | 863 | 894 | 866 | 900 |
+
+- Every row of the specification that the model bench reads is met at the four crossings.
+- The fallback loop gain leaves the plan's window at ff_hot_low (1.73) and comes to 1.54 at ss_rc_low. The charge pump takes its current from the constant-gm bias, which holds gm times R but not I_CP times R1: its current rises as the resistors fall and as the mobility falls with temperature, 27 uA at ss_cold against 75 uA at ff_hot_low, so I_CP R1 spreads 1.9 times while the sub-sampling gain, set by the gm_pump's gm times R1, spreads 1.4 times. The fallback phase margin there is still 63.6 deg and its bandwidth 18.2 MHz. It stands in `signoff/pending` (crossings_gain_fb) until the pump's current follows 1/R1 alone.
+- K_VCO from the ring's impulse sensitivity agrees with the fit within 10 % at every crossing. On the first ring the kick fit had stopped the bench at the cold crossings (section Loop above).
 
