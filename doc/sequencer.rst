@@ -86,7 +86,11 @@ States
    * - 2
      - SEARCH
      - preset on, band under search
-     - the kept band's count is within 4 of 64 (PULL_IN), or not (CAL_FAIL)
+     - the kept band's count is within 4 of 64 (ALIGN), or not (CAL_FAIL)
+   * - 8
+     - ALIGN
+     - preset on, charge pump off, guard code, the band below the kept one (band 1 when band 0 is kept, the held band with CTRL.band_hold)
+     - the first quiet cycle seen from its fourth cycle on, or after 128 cycles, to PULL_IN
    * - 3
      - PULL_IN
      - preset off, charge pump on, pull-in code
@@ -115,7 +119,12 @@ Band search
 
 SEARCH starts from band 16 with the preset holding vctrl at mid-supply. Each step waits 16 cycles for the ring to settle and then counts div rising edges over 64 cycles, so a ring at 4.0 GHz reads 64. The five bits are decided from the top down, and a bit is kept unless its count is above 64. Because the search can end one band low, the result and the band above are then both counted, and the band whose count is nearer 64 is kept (the lower one on a tie). That count must be within 4 of 64, or the sequencer enters CAL_FAIL. With band 31 as the result only band 31 is counted. When CTRL.band_hold is set, SEARCH counts the held band once and applies the same limit.
 
-Each step lasts about 88 cycles including the counter's handshake, so the search takes about 620 cycles. With the 640-cycle BIAS state, PULL_IN and HANDOVER the whole cold start takes about 1830 cycles (7.3 µs) from the bias enable to lock (the model bench's cold starts, 1831 to 1834 cycles at every corner).
+Each step lasts about 88 cycles including the counter's handshake, so the search takes about 620 cycles. With the 640-cycle BIAS state, ALIGN, PULL_IN and HANDOVER the whole cold start takes about 1850 cycles (7.4 µs) from the bias enable to lock (cold starts of the logic on the fitted sets of the model bench at tt, ss and ff, 1834 to 1862 cycles, with ALIGN lasting 4 to 30 cycles).
+
+Phase alignment
+---------------
+
+The divider runs free against the reference through SEARCH, so when the search ends the PFD can hold any phase up to a whole reference period, on the side where the last counted band left it. A charge pump switched on there gives pulses of several nanoseconds for several cycles, and their current across R1 pulls vctrl below the control range (0.17 V at ss in the model and 0.18 V on the helper's circuits). ALIGN keeps the pump off and the preset on, and runs the ring one band below the kept band. A ring a band off walks the PFD phase through zero, because the phase of a PFD fed by a slow ring grows on the up side until it passes a whole period and starts again near zero, and shrinks on the down side. A fast ring, as band 1 when band 0 is kept, walks the down side the same way. On the fitted band tables of tt, ss, ff and the four crossings the band below the kept one lies 1.7 to 6.7 % from 4.0 GHz, so a whole walk takes at most 58 cycles. The guard code makes a cycle quiet while the phase lies inside the guard zone. The lock monitor reports a quiet cycle four edges after it, so the phase has moved on by up to four cycles of the one-band walk when PULL_IN starts (up to 0.43 ns at ss in the model). These figures are model estimates on the fitted sets and schematic figures of the helper's circuits, from the runs listed in the helper note, section Start of pull-in.
 
 Frequency counter
 -----------------
@@ -135,6 +144,7 @@ Rules
 -----
 
 - BIAS lasts 640 cycles (2.56 us). A cold start then takes about 7.3 us to lock in sub-sampling mode (model). A start whose HANDOVER times out reaches FALLBACK after about 2550 cycles (10.2 us), past the plan's 10 us for the slowest path that still ends in lock; that path is a fault path, and the cold-start limit is held on the normal starts. The bias cell filters nbias with about 220 ns at tt, so that its own noise stays out of the ring's phase noise, and the bias current settles to 1 % in about 2.1 us at ss (review R15). The band search must count a ring whose bias has settled.
+- ALIGN waits at most 128 cycles. With CTRL.band_hold it keeps the held band, so the phase walks only at the held band's own error, and a start that reaches the limit pulls in from whatever phase it holds.
 - PULL_IN has a fixed length of 256 cycles and no quiet-cycle exit (reviews S1 and S3). With leakage pulling vctrl down, the helper rests a few picoseconds beyond its zone edge and fires every cycle, so a quiet exit would never come. A quiet exit can also come while the phase still drifts faster than the sampler can stop at its lowest gain. 256 cycles cover the helper's settling at the lowest loop gain, and HANDOVER judges the result behind the guard zone.
 - HANDOVER dwells 256 cycles before it looks for 64 quiet cycles (review C7). At ss no event can fire inside the guard (826 ps in the first pfd, about 690 ps now), while a pull-in from near the sampler's wrong-slope point takes about 120 cycles. Lock must never rise before the phase has settled.
 - In FALLBACK the charge pump takes the raw PFD pulses (dz_en low), while up_dz and dn_dz stay gated by the guard code (review S4). Lock is asserted after a good window, cleared at once by a slip or by a bad window, and 4 bad windows in a row start SEARCH. A ring held at a control-range limit and 0.3 % slow reads within one count of 256 but slips a whole period every 21 cycles, so the events are what clear lock.

@@ -183,6 +183,10 @@ def cold_start(cold_dir, corner, out):
     top.set_ylabel("band code")
     top.set_ylim(-1, 32)
     middle.plot(time, trace["vctrl"], lw=1)
+    if "vctrl_low" in trace:
+        middle.fill_between(time, trace["vctrl_low"], trace["vctrl_high"], step="post",
+                            color="tab:blue", alpha=0.3, lw=0, label="inside the cycle")
+        middle.legend(loc="lower right", fontsize=7, frameon=False)
     middle.set_ylabel("vctrl (V)")
     bottom.plot(time, trace["phase_error"] * 1e12, ".", ms=1.5)
     bottom.set_ylabel("phase error (ps)")
@@ -192,7 +196,10 @@ def cold_start(cold_dir, corner, out):
             continue
         for axis in (top, middle, bottom):
             axis.axvline(time[first], color="0.6", lw=0.6)
-        top.text((time[first] + time[last - 1]) / 2, 33, name, ha="center", fontsize=7)
+        # a short state's name goes inside the axes, clear of its neighbour's
+        narrow = last - first < 64
+        top.text((time[first] + time[last - 1]) / 2, 26 if narrow else 33, name,
+                 ha="right" if narrow else "center", fontsize=6 if narrow else 7)
     lock_time = time[start + figures["lock_cycle"]]
     for axis in (top, middle, bottom):
         axis.axvline(lock_time, color="tab:red", lw=0.8, ls="--")

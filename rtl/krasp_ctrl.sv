@@ -1,4 +1,4 @@
-// Power-up sequencer: bias, band search, pull-in, handover, lock and fallback.
+// Power-up sequencer: bias, band search, phase alignment, pull-in, handover, lock and fallback.
 module krasp_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -51,7 +51,8 @@ module krasp_ctrl (
         HANDOVER = 4'd4,
         LOCKED   = 4'd5,
         FALLBACK = 4'd6,
-        CAL_FAIL = 4'd7
+        CAL_FAIL = 4'd7,
+        ALIGN    = 4'd8
     } state_t;
 
     localparam logic [1:0] FORCE_SUB_SAMPLING = 2'd1;
@@ -59,6 +60,8 @@ module krasp_ctrl (
 
     localparam logic [15:0] BIAS_CYCLES = 16'd640;  // the nbias filter settles in 2.1 us at ss
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;
+    localparam logic [15:0] ALIGN_FIRST = 16'd3;    // quiet lags its cycle by four edges
+    localparam logic [15:0] ALIGN_LIMIT = 16'd128;
     localparam logic [15:0] PULL_IN_CYCLES = 16'd256;
     localparam logic [15:0] DWELL_CYCLES = 16'd256;
     localparam logic [6:0]  QUIET_CYCLES = 7'd64;
@@ -169,7 +172,7 @@ module krasp_ctrl (
                             if (error_count > TOLERANCE)
                                 enter(CAL_FAIL);
                             else
-                                enter(PULL_IN);
+                                enter(ALIGN);
                         end else if (step < STEP_RESULT) begin
                             result <= kept;
                             trial <= step == 3'd4 ? kept : kept | (5'd8 >> step);
@@ -184,10 +187,17 @@ module krasp_ctrl (
                             if ((above_nearer ? error_count : error_result) > TOLERANCE)
                                 enter(CAL_FAIL);
                             else
-                                enter(PULL_IN);
+                                enter(ALIGN);
                         end
                     end
                 end
+
+                // The pump waits until the PFD phase lies inside the guard zone, because
+                // the divider ran free through SEARCH and a phase near a whole reference
+                // period drives vctrl below its range through R1.
+                ALIGN:
+                    if (timer >= ALIGN_FIRST && quiet != '0 || timer == ALIGN_LIMIT - 1'b1)
+                        enter(PULL_IN);
 
                 PULL_IN:
                     if (timer == PULL_IN_CYCLES - 1'b1) begin
@@ -233,7 +243,7 @@ module krasp_ctrl (
     always_comb begin
         en = current != OFF;
         preset_en = current == OFF || current == BIAS || current == SEARCH
-                    || current == CAL_FAIL;
+                    || current == ALIGN || current == CAL_FAIL;
         cp_en = current == PULL_IN || current == HANDOVER || current == LOCKED
                 || current == FALLBACK;
         ss_en = current == HANDOVER || current == LOCKED;
@@ -246,6 +256,8 @@ module krasp_ctrl (
             band = band_reg;
         else if (current == SEARCH)
             band = trial;
+        else if (current == ALIGN)
+            band = search_band == 5'd0 ? 5'd1 : search_band - 1'b1;  // a band off sweeps the phase
         else
             band = search_band;
     end

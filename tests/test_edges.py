@@ -287,3 +287,21 @@ def test_swapped_sampler_sign_never_locks(params):
     swapped = dataclasses.replace(params, gm_charge=[-q for q in params.gm_charge])
     with pytest.raises(ModelError):
         edges.step_response(swapped)
+
+
+def test_period_extremes_hold_the_pulse_across_r1(params):
+    # an up pulse of most of a period lifts vctrl through R1 above its value
+    # at the period's end, while a quiet period keeps all three equal
+    loop = free_ring(params, start_phase=-0.2 * T_REF)
+    start = loop.vctrl
+    result = loop.cycle(quiet(params, cp_en=1, dz_code=3))
+    assert result.up_event and loop.last_pfd_phase > 0.7 * T_REF
+    assert result.vctrl_low == start
+    assert result.vctrl + 10e-3 < result.vctrl_high
+    loop = free_ring(params)
+    result = loop.cycle(quiet(params))
+    assert result.vctrl_low == pytest.approx(result.vctrl, abs=1e-12)
+    assert result.vctrl_high == pytest.approx(result.vctrl, abs=1e-12)
+    run = free_ring(params).run(quiet(params), 3)
+    assert np.allclose(run["vctrl_low"], run["vctrl"], rtol=0, atol=1e-12)
+    assert np.allclose(run["vctrl_high"], run["vctrl"], rtol=0, atol=1e-12)

@@ -203,3 +203,35 @@ def test_unknown_case_fails(tmp_path):
 def test_register_case_runs_through_cocotb(tmp_path):
     results = run_cases(CASES / "loop_params_tt_typed.json", tmp_path, ["registers"])
     assert results["registers"]["passed"], results["registers"]["misses"]
+
+
+# PULL-IN EXCURSION
+def test_pull_in_excursion_reads_from_the_first_pull_in_cycle():
+    state = [2, 2, 8, 3, 3, 4]
+    low = [0.10, 0.30, 0.35, 0.31, 0.28, 0.33]
+    high = [0.60, 0.35, 0.35, 0.36, 0.41, 0.34]
+    assert plan.pull_in_excursion(state, low, high, 3) == (0.28, 0.41)
+    # the same values in the other order
+    assert plan.pull_in_excursion(state, [0.10, 0.30, 0.35, 0.28, 0.31, 0.33],
+                                  [0.60, 0.35, 0.35, 0.41, 0.36, 0.34], 3) == (0.28, 0.41)
+
+
+def test_pull_in_excursion_refuses_broken_traces():
+    with pytest.raises(plan.CaseError):
+        plan.pull_in_excursion([2, 2], [0.3, 0.3], [0.3, 0.3], 3)
+    with pytest.raises(plan.CaseError):
+        plan.pull_in_excursion([2, 3], [0.3], [0.3, 0.3], 3)
+    with pytest.raises(plan.CaseError):
+        plan.pull_in_excursion([2, 3], [0.3, math.nan], [0.3, 0.3], 3)
+
+
+def test_cold_start_summary_keeps_the_lowest_and_highest_vctrl():
+    def start(low, high):
+        return {"passed": True, "misses": [],
+                "figures": {"cold_start_us": 7.4, "vctrl_low_v": low, "vctrl_high_v": high}}
+
+    for first, second in (((0.31, 0.36), (0.27, 0.41)), ((0.27, 0.41), (0.31, 0.36))):
+        summary = cold_start_summary({"a": start(*first), "b": start(*second)})
+        assert (summary["vctrl_low_v"], summary["vctrl_high_v"]) == (0.27, 0.41)
+    results = {"a": start(0.31, 0.36), "b": entry("b", 7.4)}
+    assert math.isnan(cold_start_summary(results)["vctrl_low_v"])

@@ -116,6 +116,8 @@ def run(corner, wire_scale=1.0):
     cold = cold_start(params_path, corner.rundir / "cold_start", log=log)
     figures["cold_start_us"] = cold["cold_start_us"]
     figures["cold_start_failed_starts"] = cold["failed_starts"]
+    figures["cold_start_vctrl_low_v"] = cold["vctrl_low_v"]
+    figures["cold_start_vctrl_high_v"] = cold["vctrl_high_v"]
     figures["cold_start_cases"] = cold["cases"]
 
     figures["model_cpu_s"] = cpu() - started

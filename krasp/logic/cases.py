@@ -106,6 +106,13 @@ def cold_start_case(phase, divider_state, leakage):
         check.expect(not figures["lock_first"],
                      f"lock rose at cycle {figures['lock_cycle']}, before the phase "
                      f"settled at cycle {figures['settle_cycle']}")
+        low, high = plan.pull_in_excursion(trace.array("state"), trace.array("vctrl_low"),
+                                           trace.array("vctrl_high"), STATE["PULL_IN"])
+        top = params().vdd - plan.CONTROL_MARGIN
+        check.expect(plan.CONTROL_MARGIN <= low and high <= top,
+                     f"vctrl runs from {low:.4f} to {high:.4f} V after PULL_IN begins, "
+                     f"outside {plan.CONTROL_MARGIN:g} to {top:.3f} V")
+        check.figures.update(vctrl_low_v=round(low, 4), vctrl_high_v=round(high, 4))
         check.figures.update(cold_start_us=round(figures["time"] * 1e6, 4),
                              lock_cycle=figures["lock_cycle"],
                              settle_cycle=figures["settle_cycle"],

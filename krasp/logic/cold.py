@@ -7,15 +7,21 @@ from krasp.logic.runner import run_cases
 
 
 def cold_start_summary(results):
-    """Worst time (us) over the starts, the number of starts and the failed ones.
+    """Worst time (us) over the starts, the number of starts and the failed ones,
+    and the lowest and highest vctrl after PULL_IN begins.
 
-    The worst is unknown (nan) when a start gave no time, because it never
-    locked.
+    A worst is unknown (nan) when a start gave no value, because it never
+    locked or never reached PULL_IN.
     """
-    times = [entry["figures"].get("cold_start_us", math.nan) for entry in results.values()]
-    known = [time for time in times if math.isfinite(time)]
+    def worst(name, pick):
+        values = [entry["figures"].get(name, math.nan) for entry in results.values()]
+        known = [value for value in values if math.isfinite(value)]
+        return pick(known) if len(known) == len(values) and known else math.nan
+
     return {
-        "cold_start_us": max(known) if len(known) == len(times) and known else math.nan,
+        "cold_start_us": worst("cold_start_us", max),
+        "vctrl_low_v": worst("vctrl_low_v", min),
+        "vctrl_high_v": worst("vctrl_high_v", max),
         "cases": len(results),
         "failed_starts": sum(not entry["passed"] for entry in results.values()),
     }
@@ -25,8 +31,9 @@ def cold_start(params_path, workdir, log=None):
     """Cold starts at the corner whose LoopParams JSON is params_path.
 
     Returns cold_start_us (worst, from bias enable to the later of the lock
-    flag and the settled phase), cases and failed_starts, plus every start's
-    record under "starts". Raises when the simulation cannot run.
+    flag and the settled phase), vctrl_low_v and vctrl_high_v (the extremes
+    after PULL_IN begins), cases and failed_starts, plus every start's record
+    under "starts". Raises when the simulation cannot run.
     """
     results = run_cases(params_path, workdir, list(COLD_STARTS), log=log)
     summary = cold_start_summary(results)

@@ -16,7 +16,8 @@ EVENT_AT_PS = PERIOD_PS // 4
 EVENT_WIDTH_PS = 40
 
 # state codes of krasp_ctrl, as STATUS[6:3] reads them
-STATES = ["OFF", "BIAS", "SEARCH", "PULL_IN", "HANDOVER", "LOCKED", "FALLBACK", "CAL_FAIL"]
+STATES = ["OFF", "BIAS", "SEARCH", "PULL_IN", "HANDOVER", "LOCKED", "FALLBACK", "CAL_FAIL",
+          "ALIGN"]
 STATE = {name: code for code, name in enumerate(STATES)}
 
 # register addresses
@@ -61,8 +62,8 @@ class Trace:
     """One row per reference cycle."""
 
     NAMES = ["state", "lock", "cal_fail", "en", "preset_en", "band", "ss_en", "cp_en",
-             "dz_en", "dz", "phase_error", "vctrl", "ring_hz", "up_event", "dn_event",
-             "div_rises"]
+             "dz_en", "dz", "phase_error", "vctrl", "vctrl_low", "vctrl_high", "ring_hz",
+             "up_event", "dn_event", "div_rises"]
 
     def __init__(self):
         self.rows = {name: [] for name in self.NAMES}
@@ -142,6 +143,7 @@ class Bench:
         self.values = values
         result = self.loop.cycle(controls_from_pins(values, self.controls_class))
         values.update(phase_error=float(result.phase_error), vctrl=float(result.vctrl),
+                      vctrl_low=float(result.vctrl_low), vctrl_high=float(result.vctrl_high),
                       ring_hz=float(result.ring_hz), up_event=bool(result.up_event),
                       dn_event=bool(result.dn_event), div_rises=len(result.div_rises))
         self.trace.add(values)

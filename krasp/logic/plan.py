@@ -6,6 +6,7 @@ from krasp.model.params import T_OUT, T_REF
 from krasp.spice import SimulationError
 
 LEAKAGE = 0.25e-15     # C per reference cycle, both signs
+CONTROL_MARGIN = 0.2   # V, the control range's distance from each rail
 SETTLED = 2e-12        # s, phase band around the final mean
 TAIL_CYCLES = 64       # cycles that give the final mean
 
@@ -40,6 +41,23 @@ CASES = list(COLD_STARTS) + OTHER_CASES
 
 class CaseError(SimulationError):
     pass
+
+
+def pull_in_excursion(state, vctrl_low, vctrl_high, pull_in_state):
+    """Lowest and highest vctrl inside the cycles from the first PULL_IN cycle on."""
+    state = np.asarray(state)
+    low = np.asarray(vctrl_low, dtype=float)
+    high = np.asarray(vctrl_high, dtype=float)
+    if not len(state) == len(low) == len(high):
+        raise CaseError("trace columns differ in length")
+    entered = np.flatnonzero(state == pull_in_state)
+    if not len(entered):
+        raise CaseError("the trace never enters PULL_IN")
+    low = low[entered[0]:]
+    high = high[entered[0]:]
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise CaseError("vctrl holds a value that is not finite")
+    return float(low.min()), float(high.max())
 
 
 def cold_start_figures(state, lock, enable, phase_error, locked_state):

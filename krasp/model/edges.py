@@ -37,8 +37,8 @@ N_STATE = 15
 TIMED_SLOTS = (S_UP, S_DN, S_RESET, S_PENDING_DIV, S_PENDING_REF, S_GM_START, S_GM_END)
 
 # RESULT SLOTS
-R_ERROR, R_VCTRL, R_CYCLES, R_UP, R_DN, R_PFD_PHASE, R_PAIRS, R_EDGES = range(8)
-N_RESULT = 8
+R_ERROR, R_VCTRL, R_CYCLES, R_UP, R_DN, R_PFD_PHASE, R_PAIRS, R_EDGES, R_LOW, R_HIGH = range(10)
+N_RESULT = 10
 
 # CONTROL SLOTS
 C_BIAS, C_PRESET, C_BAND, C_SS, C_CP, C_DZ_EN, C_CODE = range(7)
@@ -68,6 +68,8 @@ class CycleResult:
     phase_error: float
     vctrl: float
     ring_hz: float
+    vctrl_low: float = math.nan   # extremes inside the period, at the step ends
+    vctrl_high: float = math.nan
 
 
 # RING
@@ -247,6 +249,8 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
 
     up_event = False
     dn_event = False
+    low = state[S_VCTRL]
+    high = low
     worst = math.nan
     pairs = 0
     edges = 0
@@ -321,6 +325,8 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
         state[S_VCTRL] = vctrl_new
         state[S_VINT] = vint_new
         state[S_BIAS] = bias_new
+        low = min(low, vctrl_new)
+        high = max(high, vctrl_new)
         t += dt
 
         if crossed:
@@ -348,6 +354,8 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
     result[R_PFD_PHASE] = worst
     result[R_PAIRS] = pairs
     result[R_EDGES] = edges
+    result[R_LOW] = low
+    result[R_HIGH] = high
 
     # next period starts at zero, and whole divider cycles leave the phase
     for slot in TIMED_SLOTS:
@@ -603,11 +611,14 @@ class EdgeLoop:
             phase_error=float(result[R_ERROR]),
             vctrl=float(result[R_VCTRL]),
             ring_hz=float(result[R_CYCLES]) / period,
+            vctrl_low=float(result[R_LOW]),
+            vctrl_high=float(result[R_HIGH]),
         )
 
     def run(self, controls, count):
         """count periods under fixed controls, without div edges, as arrays per period:
-        phase_error, vctrl, ring_hz, up_event, dn_event, pfd_phase (nan without a pair)."""
+        phase_error, vctrl, ring_hz, up_event, dn_event, pfd_phase (nan without a pair),
+        vctrl_low and vctrl_high."""
         vector = control_vector(controls)
         record = np.empty((max(int(count), 0), N_RESULT))
         periods = np.full(record.shape[0], T_REF)
@@ -630,6 +641,8 @@ class EdgeLoop:
             "up_event": record[:, R_UP] > 0,
             "dn_event": record[:, R_DN] > 0,
             "pfd_phase": record[:, R_PFD_PHASE].copy(),
+            "vctrl_low": record[:, R_LOW].copy(),
+            "vctrl_high": record[:, R_HIGH].copy(),
         }
 
 

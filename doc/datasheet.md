@@ -45,7 +45,7 @@ Pins
 | dz_en | in | high, the charge pump takes the PFD pulses gated by the dead zone. Low, it takes the raw pulses (fallback) |
 | ss_en | in | sampler pump (gm_pump) enable |
 | cp_en | in | charge pump enable |
-| preset_en | in | holds the loop filter at mid-supply (search and bias states) |
+| preset_en | in | holds the loop filter at mid-supply (bias, search and align states) |
 | ph0..ph9 | out | the ten phases in time order, 25 ps apart at 4.0 GHz, ph(k+5) complementary to ph(k). Each drives one lane load, a 200 µm route (three RC sections, 400 Ω and 40 fF) and four interpolator inputs (a 4-fin inverter pair each) |
 | div | out | divider output, the ring divided by 16 from tap 3, to the logic |
 | up_dz, dn_dz | out | PFD pulses beyond the present dead zone, to the lock monitor |
@@ -119,20 +119,23 @@ The logic starts the IP from reset without a register write, because CTRL.enable
 |---|---|---|---|---|
 | 0 | OFF | bias off, preset on | one cycle after reset, or while CTRL.enable is low | BIAS |
 | 1 | BIAS | bias on, preset on | 640 cycles (2.56 µs) | SEARCH |
-| 2 | SEARCH | preset on, band under search | 615 to 618 cycles (2.46 to 2.47 µs) in the cold starts | PULL_IN, or CAL_FAIL when the kept band's count misses 64 by more than 4 |
+| 2 | SEARCH | preset on, band under search | 615 to 618 cycles (2.46 to 2.47 µs) in the cold starts | ALIGN, or CAL_FAIL when the kept band's count misses 64 by more than 4 |
+| 8 | ALIGN | preset on, charge pump off, guard code, the band below the kept one | until the first quiet cycle from its fourth cycle on, at most 128 cycles. 4 to 30 cycles in the cold starts | PULL_IN |
 | 3 | PULL_IN | preset off, charge pump on, pull-in code | exactly 256 cycles (1.02 µs) | HANDOVER, or FALLBACK when fallback is forced |
 | 4 | HANDOVER | sampler pump on, guard code | a 256-cycle dwell, then 64 quiet cycles. 320 cycles (1.28 µs) in every cold start, at most 1024 | LOCKED, or FALLBACK after 1024 cycles (SEARCH with sub-sampling forced) |
 | 5 | LOCKED | as HANDOVER, lock asserted | until a slip or a bad window | FALLBACK |
 | 6 | FALLBACK | sampler pump off, dz_en low, guard code | until 4 bad windows in a row | SEARCH |
 | 7 | CAL_FAIL | bias on, preset on, cal_fail asserted | 65536 cycles, or until a restart | SEARCH |
 
+ALIGN starts the charge pump only once the PFD's phase lies inside the guard zone. The divider runs free through SEARCH, and a pump switched on at a phase near a whole reference period drives vctrl below the control range through R1. The ring runs one band below the kept one in ALIGN, so the phase walks through zero within 58 cycles on the fitted band tables of every corner and crossing.
+
 The search starts from band 16 with vctrl held at mid-supply. It decides the five bits from the top down, each in about 88 cycles (16 to settle, a 64-cycle count of div edges and the counter's handshake), and then counts the result and the band above and keeps the one nearer 64. The counter times out after 96 cycles and reads 0, so a stopped ring or divider ends the search in CAL_FAIL.
 
-The durations of SEARCH and HANDOVER come from the model bench's eight cold starts at each corner (RTL in Icarus around the edge-by-edge model, clean-clone CI run of commit 41381f4). Every start took 1831 to 1834 cycles from bias enable to lock, so the cold start is 7.3 µs against the specification's 10 µs. A start whose HANDOVER runs its full 1024 cycles reaches FALLBACK after about 2540 cycles (10.2 µs), past that limit. That path is a fault path, and the limit is held on the normal starts.
+The durations of SEARCH and HANDOVER come from the model bench's eight cold starts at each corner (RTL in Icarus around the edge-by-edge model, clean-clone CI run of commit 41381f4). Every start took 1831 to 1834 cycles from bias enable to lock, so the cold start was 7.3 µs against the specification's 10 µs. ALIGN adds 4 to 30 cycles, and the cold starts of the logic on the fitted sets of the model bench lock after 1834 to 1862 cycles, and the worst start takes 7.39 to 7.45 µs at tt, ss and ff (cold starts alone on the parameter sets of one model bench run per corner). A start whose HANDOVER runs its full 1024 cycles reaches FALLBACK after about 2540 cycles (10.2 µs), past that limit. That path is a fault path, and the limit is held on the normal starts.
 
 ![Cold start at tt](cold_start_tt.png)
 
-The plot shows the slowest of the eight starts at tt. The phase error before PULL_IN is that of a free-running ring against the reference, wrapped to ±125 ps.
+The plot shows the slowest of the eight starts at tt (model estimate, the logic's cold starts alone on the tt parameter set that a model bench run fitted on the circuits of 7ad0556, run folder `build/cold_after/tt`). The shaded band holds the lowest and highest vctrl inside each cycle. The phase error before PULL_IN is that of a free-running ring against the reference, wrapped to ±125 ps.
 
 Results
 -------
@@ -313,7 +316,6 @@ Other open items of the design stand beside these rows.
 - The ring's fine span is 13.8 % at ss against the plan's 18 %, because a device of the ring control runs in triode at the top of the control range at ss, 125 °C.
 - At the crossings of the specification's ranges outside the three corners (`make crossings`, doc/crossings.md), the PFD's code 0 gives no dead zone at ss and ff, 125 °C, with the passives at 0.8, codes 1 and 2 give none at ss either, and the charge pump mismatch reaches 8.2 % at ss, 125 °C, against the 5 % of cp_mismatch. The sequencer uses codes 3 and 15, whose zones hold there. The model bench stops in its noise part at ss, -40 °C and at ff, -40 °C with the passives at 1.2, so no jitter or cold start is given at those two crossings.
 - At ff the ring's two single-ended halves take about 3 ns after a start to reach their offset under mismatch, and at tt and ss well under 1 ns (12 ns runs of seed 24 at ff and seed 29 at tt and ss, doc/notes/phases.md). The benches start or settle past that. Our reading of the cold crossings' stopped noise check is the same slow offset (`signoff/pending`).
-- In the model's cold starts vctrl dips below the 0.2 V control range when PULL_IN begins, to 0.163 V for up to 3 cycles at tt, 0.086 V for up to 7 cycles at ss and 0.172 V for up to 2 cycles at ff (model bench, cold-start waves, CI run of 41381f4). This has not been analysed on transistors.
 - At ss, 125 °C the loop filter's preset network, switched off, shunts vctrl with about 5.5 MΩ (an ac run of the filter with a planted 2.4 pF C1). Its net DC leak, which the net-charge budget of 0.25 fC a cycle must cover, has not been measured.
 
 Plots

@@ -196,6 +196,31 @@ The dead zone scales with the ideal capacitors and with the weak pull-down, so i
 
 **Slow preset.** The first filter preset only the vctrl side, so C1 charged through R1 and took 470 ns to reach 90% in a probe deck at tt (schematic). Shorting R1 during preset cut it to 170 ns, with vctrl settling at 0.355 V. The filter has no bench of its own, so these figures are not checked by signoff.
 
+## Start of pull-in
+
+The helper starts in PULL_IN from the preset, with the band that the search kept. The figures below are model estimates from the logic's cold starts around the edge-by-edge model (`cold_start` of `krasp.logic` on the parameter sets that model bench runs fitted at each corner and crossing on the circuits of 7ad0556, schematic fits, run folders `build/cold_after/CORNER`, and the same runs on the RTL of 7ad0556 in `build/cold_CORNER_before2` for the rows without ALIGN) and schematic figures from a deck of the helper's circuits (`python3 -m krasp.pullin build/pullin_ss LEAD_PS`, where `build/pullin_ss` holds the header, netlist and fitted set of the model bench run in `build/model_ss_before`, run folders `build/pullin_ss/pull_in/leadLEAD_PS`). That deck holds the pfd, charge_pump, loop_filter, bias and ref_buffer on the fitted ring of the loop bench, set to the lock band's frequency at the preset.
+
+| Figure | tt | ss | ff | ss_cold | ss_rc_low | ff_rc_high | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| lowest vctrl after PULL_IN begins, without ALIGN (V) | 0.248 | 0.168 | 0.235 | 0.223 | 0.120 | 0.248 | 0.105 |
+| lowest vctrl after PULL_IN begins (V) | 0.326 | 0.318 | 0.367 | 0.314 | 0.330 | 0.336 | 0.316 |
+| highest vctrl after PULL_IN begins (V) | 0.375 | 0.340 | 0.410 | 0.333 | 0.358 | 0.395 | 0.339 |
+| slowest cold start, without ALIGN (µs) | 7.328 | 7.336 | 7.328 | 7.336 | 7.332 | 7.324 | 7.324 |
+| slowest cold start (µs) | 7.420 | 7.448 | 7.388 | 7.484 | 7.472 | 7.480 | 7.468 |
+
+The model bench at ss gives the same figures (`signoff sim signoff/krasp.toml model --corner ss --out build/model_ss_after`, cold_start_vctrl_low_v and cold_start_us), and every other row it printed before ALIGN is unchanged (`build/model_ss_before`).
+
+### Design failures
+
+**vctrl below the control range when the pump starts.** Without ALIGN, vctrl fell to 0.168 V at ss and 0.105 V at ff_hot_low in the first cycles of PULL_IN. We had read it as the ripple of the first long pulses across R1, which is the mechanism but not the cause. The cause is the PFD's phase when the pump starts. The divider runs free through SEARCH and the PFD keeps pairing edges with the pump off, so PULL_IN can begin at any phase up to a whole reference period. The last counted band is the one above the result, 1.75 % fast at tt and ss, so the div edge walks ahead and the PFD usually sits on the down side. In the worst start at ss the PFD phase of the first PULL_IN cycles was -3.47, -3.53, -3.30, -2.77, -2.12, -1.49 and -0.95 ns (model). Each of these pulses takes the pump's 49 uA across R1 (5.28 kΩ at ss) through C2, with a time constant of 7.2 ns, so the proportional path answered a phase error of most of a period. vctrl fell to 0.170 V while vint fell only from 0.332 to 0.321 V.
+
+- The frequency error is not the cause. The lock point lies 3.9 mV above the preset at ss (0.3364 against 0.3325 V), 15.6 mV below or 15.4 mV above it at tt (bands 7 and 6) and 11.6 mV above it at ff. Moving vint by 3.9 mV at ss takes 0.12 pC, or 2.4 ns of pump current, less than the first pulse alone.
+- We found no start that ran 4 % fast. At tt bands 6 and 7 lie 1.7 % either side of 4.0 GHz at the preset, so their counts fall about one either side of 64, and the eight starts keep band 6 five times and band 7 three times (the fit's own search picks band 7 from the frequency table). At ss band 14 runs 0.4 % slow and at ff band 1 1.5 % slow. Without ALIGN the largest frequency error after PULL_IN began came from the dip itself, 3.82 GHz (4.5 % slow) in the first PULL_IN cycle of cold_start_0_pos at tt, the start that the cold-start plot showed, and 3.44 GHz at ss. The phase error in the cold-start plot is wrapped to ±125 ps, so its slopes alias and do not read as frequency.
+- The helper's circuits show the same. From a divider lead of 3466 ps at ss the down pulses were 3.42, 3.22, 2.72, 2.09, 1.47, 0.93 and 0.50 ns wide, vctrl fell to 0.176 V in the fourth cycle and vint to 0.326 V there (0.311 V at its lowest), against 0.168 V and 0.321 V in the model's start (schematic, 241 CPU seconds).
+- The trace of the cold starts kept vctrl at the end of each cycle, which hides part of a pulse's drop across R1 (0.170 V against 0.168 V inside the cycle at ss). The model now gives the lowest and highest vctrl inside each cycle, and a cold start fails when vctrl leaves 0.2 V to vdd - 0.2 V after PULL_IN begins.
+
+The fix is the sequencer's ALIGN state between SEARCH and PULL_IN (sequencer document, section Phase alignment). It keeps the preset on and the pump off, runs the ring one band below the kept band so that the PFD's phase walks through zero, and starts PULL_IN at the first quiet cycle under the guard code, at most 128 cycles later. The largest PFD phase at the start of PULL_IN is then 0.43 ns at ss (model). From that lead the helper's circuits give down pulses of 0.38, 0.34, 0.28 and 0.22 ns and a lowest vctrl of 0.317 V, against 0.318 V in the model (schematic, 236 CPU seconds). ALIGN lasts 4 to 30 cycles in the cold starts at tt, ss and ff and adds up to 0.16 µs to the slowest cold start. The pump current and R1 are unchanged, so the loop gain is too. We did not restart the divider on a reference edge, which would align the phase directly, because the divider has no reset and that would need a new control and a change of the divider.
+
 ## Open points
 
 - The first PFD's open points (a guard zone of 237 ps at ff, the dip between codes 11 and 12 at ss, a zone that the reset subtracted from) are answered by the ramp-only zone in the PFD section above.

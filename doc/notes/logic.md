@@ -41,6 +41,8 @@ The bench printed failures 0, reset_unknowns 0 (216 output bits read), cases 19 
 
 These runs were made with a BIAS state of 256 cycles. BIAS now lasts 640 cycles, because the bias cell's nbias filter settles in about 2.1 us at ss, and the model bench's cold starts take 7.336, 7.332 and 7.328 us at tt, ss and ff (RTL in Icarus around the model fitted at each corner, `signoff sim signoff/krasp.toml model --corner CORNER`).
 
+With the ALIGN state between SEARCH and PULL_IN (helper note, Start of pull-in) the bench passed all 19 cases at tt with reset_unknowns 0 (`signoff sim signoff/krasp.toml logic --out build/logic`, 528 CPU seconds). Its cold starts lock after 1834 to 1855 cycles, the slowest takes 7.42 µs, and vctrl stays within 0.326 to 0.375 V after PULL_IN begins. Each cold-start case now fails when vctrl leaves 0.2 V to vdd - 0.2 V after PULL_IN begins.
+
 The cold start took about 1450 cycles with the shorter BIAS state, against the plan's estimate of about 1150. The band search takes about 88 cycles a step instead of 80, because of the 16-cycle settle, the start and the counter's handshake, and HANDOVER cannot end before 320 cycles.
 
 ## Other corners
