@@ -30,6 +30,7 @@ module krasp_ctrl (
     output logic       preset_en,
     output logic [4:0] band,
     output logic       ss_en,
+    output logic       nudge,
     output logic       cp_en,
     output logic       dz_en,
     output logic [3:0] dz,
@@ -61,6 +62,7 @@ module krasp_ctrl (
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;
     localparam logic [15:0] PULL_IN_CYCLES = 16'd256;
     localparam logic [15:0] DWELL_CYCLES = 16'd256;
+    localparam logic [15:0] NUDGE_CYCLES = 16'd32;
     localparam logic [6:0]  QUIET_CYCLES = 7'd64;
     localparam logic [15:0] HANDOVER_LIMIT = 16'd1024;
     localparam logic [15:0] RETRY_LAST = 16'hffff;  // 65536 cycles in CAL_FAIL
@@ -110,6 +112,7 @@ module krasp_ctrl (
         trial <= band_hold ? band_reg : 5'd16;
         result <= '0;
         lock <= 1'b0;
+        nudge <= next == HANDOVER;
     endtask
 
     // Lock follows each window, and a slip clears it at once. Four bad windows
@@ -136,6 +139,7 @@ module krasp_ctrl (
             result_count <= '0;
             bad_windows <= '0;
             lock <= 1'b0;
+            nudge <= 1'b0;
             search_band <= 5'd16;
             search_count <= '0;
         end else if (!enable) begin
@@ -197,7 +201,10 @@ module krasp_ctrl (
                             enter(HANDOVER);
                     end
 
-                HANDOVER:
+                HANDOVER: begin
+                    // the gm_pump's nudge, first NUDGE_CYCLES cycles only
+                    if (timer == NUDGE_CYCLES - 1'b1)
+                        nudge <= 1'b0;
                     if (timer >= DWELL_CYCLES + 16'(QUIET_CYCLES) - 1'b1 && quiet >= QUIET_CYCLES) begin
                         enter(LOCKED);
                         lock <= 1'b1;
@@ -207,6 +214,7 @@ module krasp_ctrl (
                         else
                             enter(FALLBACK);
                     end
+                end
 
                 LOCKED:
                     if (force_mode == FORCE_SUB_SAMPLING)

@@ -159,8 +159,8 @@ def reset_text(flip=None):
 
 
 def test_count_unknowns_finds_one_x():
-    assert count_unknowns(reset_text()) == (0, 216)
-    assert count_unknowns(reset_text(("addr3", "band"))) == (1, 216)
+    assert count_unknowns(reset_text()) == (0, 225)
+    assert count_unknowns(reset_text(("addr3", "band"))) == (1, 225)
 
 
 def test_count_unknowns_rejects_missing_and_garbled_lines():
@@ -203,3 +203,20 @@ def test_unknown_case_fails(tmp_path):
 def test_register_case_runs_through_cocotb(tmp_path):
     results = run_cases(CASES / "loop_params_tt_typed.json", tmp_path, ["registers"])
     assert results["registers"]["passed"], results["registers"]["misses"]
+
+
+# NUDGE
+def test_nudge_is_high_in_exactly_the_first_cycles_of_each_handover():
+    handover = 4
+    state = np.array([3] * 5 + [handover] * 40 + [5] * 5 + [handover] * 10 + [6] * 3)
+    nudge = np.zeros(state.size, dtype=int)
+    nudge[5:37] = 1
+    nudge[50:60] = 1
+    assert plan.nudge_misplaced(state, nudge, handover) == 0
+    late = np.roll(nudge, 1)
+    assert plan.nudge_misplaced(state, late, handover) == 4
+    assert plan.nudge_misplaced(state, np.zeros_like(nudge), handover) == 42
+    with pytest.raises(plan.CaseError):
+        plan.nudge_misplaced(state, nudge[:-1], handover)
+    with pytest.raises(plan.CaseError):
+        plan.nudge_misplaced(state, nudge * 2, handover)

@@ -65,6 +65,10 @@ def register(name, body):
         folder = os.path.dirname(os.environ[RESULTS_ENV])
         for bench in benches:
             bench.trace.save(os.path.join(folder, f"{name}.npz"))
+            misplaced = plan.nudge_misplaced(bench.trace.array("state"),
+                                             bench.trace.array("nudge"), STATE["HANDOVER"])
+            check.expect(not misplaced, f"nudge misplaced in {misplaced} cycles, not high "
+                         f"in exactly the first {plan.NUDGE_CYCLES} of HANDOVER")
         record({"name": name, "passed": not check.misses, "misses": check.misses,
                 "figures": check.figures})
         assert not check.misses, "; ".join(check.misses)

@@ -54,13 +54,13 @@ def pin_events(result, period=T_REF):
 def controls_from_pins(values, controls_class):
     return controls_class(bias_en=values["en"], preset_en=values["preset_en"],
                           band=values["band"], ss_en=values["ss_en"], cp_en=values["cp_en"],
-                          dz_en=values["dz_en"], dz_code=values["dz"])
+                          dz_en=values["dz_en"], dz_code=values["dz"], nudge=values["nudge"])
 
 
 class Trace:
     """One row per reference cycle."""
 
-    NAMES = ["state", "lock", "cal_fail", "en", "preset_en", "band", "ss_en", "cp_en",
+    NAMES = ["state", "lock", "cal_fail", "en", "preset_en", "band", "ss_en", "nudge", "cp_en",
              "dz_en", "dz", "phase_error", "vctrl", "ring_hz", "up_event", "dn_event",
              "div_rises"]
 
@@ -84,7 +84,7 @@ class Trace:
 class Bench:
     """cocotb driver of krasp_logic around an EdgeLoop."""
 
-    OUTPUTS = ["en", "preset_en", "band", "ss_en", "cp_en", "dz_en", "dz", "lock",
+    OUTPUTS = ["en", "preset_en", "band", "ss_en", "nudge", "cp_en", "dz_en", "dz", "lock",
                "cal_fail", "rdata"]
 
     def __init__(self, dut, loop, controls_class):

@@ -8,6 +8,7 @@ from krasp.spice import SimulationError
 LEAKAGE = 0.25e-15     # C per reference cycle, both signs
 SETTLED = 2e-12        # s, phase band around the final mean
 TAIL_CYCLES = 64       # cycles that give the final mean
+NUDGE_CYCLES = 32      # first HANDOVER cycles with the gm_pump's nudge
 
 # start phase (s against the sampler's lock point) and divider state
 STARTS = [(0.0, 0), (0.3 * T_OUT, 5), (0.6 * T_OUT, 10), (0.9 * T_OUT, 15)]
@@ -83,3 +84,20 @@ def cold_start_figures(state, lock, enable, phase_error, locked_state):
         "lock_cycle": last_lock - start,
         "final_phase": float(final),
     }
+
+
+def nudge_misplaced(state, nudge, handover_state, cycles=NUDGE_CYCLES):
+    """Cycles in which nudge differs from high in exactly the first `cycles` cycles
+    of each stay in HANDOVER and low everywhere else."""
+    state = np.asarray(state)
+    nudge = np.asarray(nudge)
+    if state.shape != nudge.shape or state.ndim != 1:
+        raise CaseError("state and nudge columns differ in length")
+    if not np.all(np.isin(nudge, (0, 1))):
+        raise CaseError("nudge holds a value other than 0 and 1")
+    expected = np.zeros(state.size, dtype=int)
+    run = 0
+    for index, code in enumerate(state):
+        run = run + 1 if code == handover_state else 0
+        expected[index] = 0 < run <= cycles
+    return int(np.count_nonzero(nudge != expected))

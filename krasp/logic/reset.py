@@ -9,8 +9,8 @@ from krasp.logic.runner import RTL, SOURCES, LogicError
 TESTBENCH = Path(__file__).resolve().parent / "reset_tb.sv"
 
 # output widths of krasp_logic
-OUTPUTS = {"rdata": 8, "en": 1, "preset_en": 1, "band": 5, "ss_en": 1, "cp_en": 1,
-           "dz_en": 1, "dz": 4, "lock": 1, "cal_fail": 1}
+OUTPUTS = {"rdata": 8, "en": 1, "preset_en": 1, "band": 5, "ss_en": 1, "nudge": 1,
+           "cp_en": 1, "dz_en": 1, "dz": 4, "lock": 1, "cal_fail": 1}
 PHASES = ["held"] + [f"addr{index}" for index in range(8)]
 LINE = re.compile(r"RESET (\S+) (\S+) ([01xzXZ]+)")
 

@@ -12,15 +12,15 @@ module reset_tb;
     logic       we = 1'b0;
 
     logic [7:0] rdata;
-    logic       en, preset_en, ss_en, cp_en, dz_en, lock, cal_fail;
+    logic       en, preset_en, ss_en, nudge, cp_en, dz_en, lock, cal_fail;
     logic [4:0] band;
     logic [3:0] dz;
 
     krasp_logic dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .up_dz(up_dz), .dn_dz(dn_dz),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-        .en(en), .preset_en(preset_en), .band(band), .ss_en(ss_en), .cp_en(cp_en),
-        .dz_en(dz_en), .dz(dz), .lock(lock), .cal_fail(cal_fail)
+        .en(en), .preset_en(preset_en), .band(band), .ss_en(ss_en), .nudge(nudge),
+        .cp_en(cp_en), .dz_en(dz_en), .dz(dz), .lock(lock), .cal_fail(cal_fail)
     );
 
     // CLOCKS
@@ -37,6 +37,7 @@ module reset_tb;
         $display("RESET %s preset_en %b", phase, preset_en);
         $display("RESET %s band %b", phase, band);
         $display("RESET %s ss_en %b", phase, ss_en);
+        $display("RESET %s nudge %b", phase, nudge);
         $display("RESET %s cp_en %b", phase, cp_en);
         $display("RESET %s dz_en %b", phase, dz_en);
         $display("RESET %s dz %b", phase, dz);

@@ -13,6 +13,7 @@ module krasp_logic (
     output logic       preset_en,
     output logic [4:0] band,
     output logic       ss_en,
+    output logic       nudge,
     output logic       cp_en,
     output logic       dz_en,
     output logic [3:0] dz,
@@ -28,6 +29,7 @@ module krasp_logic (
     assign preset_en = 1'b1;
     assign band = 5'd16;
     assign ss_en = 1'b0;
+    assign nudge = 1'b0;
     assign cp_en = 1'b0;
     assign dz_en = 1'b1;
     assign dz = 4'd15;
