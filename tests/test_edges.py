@@ -175,6 +175,20 @@ def test_fallback_pump_takes_both_reset_pulses(params):
     assert stored == pytest.approx((up - dn) * params.reset_delay, rel=0.02)
 
 
+def test_nudge_adds_its_charge_only_with_the_sampler_pump_on(params):
+    params = dataclasses.replace(params, nudge_charge=0.45e-15)
+
+    def stored(ss_en, nudge):
+        loop = free_ring(params)
+        start = loop.vctrl
+        loop.cycle(quiet(params, ss_en=ss_en, nudge=nudge))
+        return (params.c2 * (loop.state[edges.S_VCTRL] - start)
+                + params.c1 * (loop.state[edges.S_VINT] - start))
+
+    assert stored(1, 1) - stored(1, 0) == pytest.approx(0.45e-15, rel=1e-6)
+    assert stored(0, 1) == pytest.approx(stored(0, 0), abs=1e-24)
+
+
 # CLOSED LOOP
 
 def test_sub_sampling_lock_from_inside_linear_range(params):
@@ -278,7 +292,7 @@ def test_missing_or_garbled_parameters_fail(params, tmp_path):
 def test_bad_controls_fail(params):
     loop = EdgeLoop(params)
     for controls in (Controls(band=32), Controls(dz_code=-1), Controls(ss_en=2),
-                     Controls(band=3.5)):
+                     Controls(band=3.5), Controls(nudge=2)):
         with pytest.raises(ValueError):
             loop.cycle(controls)
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from krasp.model import handover
-from krasp.model.edges import ModelError
+from krasp.model.edges import ModelError, sampler_charge
 from krasp.model.handover import Start
 from krasp.model.params import F_OUT, GUARD_CODE, PULL_IN_CODE, T_OUT, LoopParams
 
@@ -71,8 +71,8 @@ def test_swapped_pump_sign_never_locks(params):
 
 
 def test_wrong_slope_start_locks_later_than_a_near_start(params):
-    far = handover.wrong_slope_pull_in(params, offset=5e-12)
-    near = handover.wrong_slope_pull_in(params, offset=T_OUT / 2 - 10e-12)
+    far = handover.wrong_slope_pull_in(params, offsets=(5e-12,))
+    near = handover.wrong_slope_pull_in(params, offsets=(T_OUT / 2 - 10e-12,))
     assert far > near + 20
     swapped = dataclasses.replace(params, gm_charge=[-q for q in params.gm_charge])
     assert np.isnan(handover.wrong_slope_pull_in(swapped))
@@ -94,3 +94,36 @@ def test_settling_counts_cycles_to_stay_inside_two_ps():
         handover.settling(errors[:100], ring[:100], events[:100])
     with pytest.raises(ModelError):
         handover.settling(np.full(200, np.nan), ring[:200], events[:200])
+
+
+def test_nudge_moves_the_wrong_slope_point_by_its_charge_over_the_slope(params):
+    still = handover.wrong_slope_point(params, 0.0)
+    assert abs(abs(still) - T_OUT / 2) < 3e-12
+    small = 0.05e-15
+    moved = handover.wrong_slope_point(params, small)
+    slope = (sampler_charge(params, still - 1e-12) - sampler_charge(params, still + 1e-12)) / 2e-12
+    shift = (moved - still + T_OUT / 2) % T_OUT - T_OUT / 2
+    assert shift == pytest.approx(small / slope, rel=0.1)
+    with pytest.raises(ModelError):
+        handover.wrong_slope_point(params, 10e-15)
+
+
+def test_escape_from_the_wrong_slope_point_is_bounded_only_with_the_nudge(params):
+    nudged = dataclasses.replace(params, nudge_charge=0.45e-15)
+    bound, delta = handover.escape_bound(nudged, leakages=(0.0,))
+    assert delta > 5e-12
+    assert handover.NUDGE_CYCLES < bound < handover.HANDOVER_CYCLES - handover.TAIL
+    on_point = handover.wrong_slope_pull_in(nudged, offsets=(0.0,), leakages=(0.0,))
+    assert on_point <= bound
+    still = dataclasses.replace(params, nudge_charge=0.0)
+    bound, delta = handover.escape_bound(still, leakages=(0.0,))
+    assert delta == 0.0 and np.isnan(bound)
+
+
+def test_handover_runs_the_nudge_in_its_first_cycles(params):
+    nudged = dataclasses.replace(params, nudge_charge=0.45e-15)
+    start = Start(0.0, 0.0, 0)
+    plain = handover.run_start(dataclasses.replace(params, nudge_charge=0.0), start, 0.0)
+    pushed = handover.run_start(nudged, start, 0.0)
+    assert plain["locked"] and pushed["locked"]
+    assert pushed["final_error"] == pytest.approx(plain["final_error"], abs=0.05e-12)

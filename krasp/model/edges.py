@@ -27,8 +27,9 @@ LOCK_START = 3e-12         # s, first phase error of the lock before a step
 
 # CONSTANT SLOTS
 (K_VDD, K_KVCO, K_LOCK_BAND, K_SCALE, K_R1, K_C1, K_C2, K_PRESET_R, K_BIAS_TAU, K_LEAK,
- K_PULSE_DELAY, K_PULSE_WIDTH, K_RESET, K_REF_DELAY, K_DIV_PFD_DELAY, K_DIV_DELAY) = range(16)
-N_CONSTS = 16
+ K_PULSE_DELAY, K_PULSE_WIDTH, K_RESET, K_REF_DELAY, K_DIV_PFD_DELAY, K_DIV_DELAY,
+ K_NUDGE) = range(17)
+N_CONSTS = 17
 
 # STATE SLOTS
 (S_PHASE, S_VCTRL, S_VINT, S_BIAS, S_NEXT_DIV, S_NEXT_TOGGLE, S_DIV_LEVEL, S_UP, S_DN,
@@ -41,7 +42,7 @@ R_ERROR, R_VCTRL, R_CYCLES, R_UP, R_DN, R_PFD_PHASE, R_PAIRS, R_EDGES = range(8)
 N_RESULT = 8
 
 # CONTROL SLOTS
-C_BIAS, C_PRESET, C_BAND, C_SS, C_CP, C_DZ_EN, C_CODE = range(7)
+C_BIAS, C_PRESET, C_BAND, C_SS, C_CP, C_DZ_EN, C_CODE, C_NUDGE = range(8)
 
 
 class ModelError(MeasurementError):
@@ -57,6 +58,7 @@ class Controls:
     cp_en: int = 0
     dz_en: int = 1
     dz_code: int = 15
+    nudge: int = 0
 
 
 @dataclass
@@ -222,6 +224,7 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
     preset = controls[C_PRESET] != 0
     band = controls[C_BAND]
     pumps_on = controls[C_CP] != 0
+    nudged = controls[C_NUDGE] != 0 and controls[C_SS] != 0
     gated = controls[C_DZ_EN] != 0
     gate = dead_zone[controls[C_CODE]] + reset_delay
 
@@ -288,6 +291,8 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
 
         # CURRENT OVER THE STEP
         current = consts[K_LEAK]
+        if nudged:
+            current += state[S_BIAS] * consts[K_NUDGE]
         if state[S_GM_START] - EPS <= t < state[S_GM_END] - EPS:
             current += state[S_GM_CURRENT]
         up_open = state[S_UP] + gate <= t + EPS
@@ -449,16 +454,17 @@ def constants(params, leakage=0.0, ring_scale=1.0):
     consts[K_REF_DELAY] = max(0.0, -params.path_offset)
     consts[K_DIV_PFD_DELAY] = max(0.0, params.path_offset)
     consts[K_DIV_DELAY] = params.div_delay
+    consts[K_NUDGE] = params.nudge_charge / T_REF
     return consts
 
 
 def control_vector(controls):
     values = [controls.bias_en, controls.preset_en, controls.band, controls.ss_en,
-              controls.cp_en, controls.dz_en, controls.dz_code]
+              controls.cp_en, controls.dz_en, controls.dz_code, controls.nudge]
     if not all(isinstance(value, (int, np.integer, bool)) for value in values):
         raise ValueError(f"controls must be integers: {controls}")
     vector = np.array(values, dtype=np.int64)
-    flags = vector[[C_BIAS, C_PRESET, C_SS, C_CP, C_DZ_EN]]
+    flags = vector[[C_BIAS, C_PRESET, C_SS, C_CP, C_DZ_EN, C_NUDGE]]
     if np.any((flags != 0) & (flags != 1)):
         raise ValueError(f"enables must be 0 or 1: {controls}")
     if not 0 <= vector[C_BAND] < BANDS or not 0 <= vector[C_CODE] < DZ_CODES:

@@ -5,11 +5,12 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from krasp.model.edges import Controls, EdgeLoop, ModelError, vctrl_for
+from krasp.model.edges import Controls, EdgeLoop, ModelError, sampler_charge, vctrl_for
 from krasp.model.params import F_OUT, GUARD_CODE, N_DIV, PULL_IN_CODE, T_OUT
 
 PULL_IN_CYCLES = 256
 HANDOVER_CYCLES = 512
+NUDGE_CYCLES = 32          # first HANDOVER cycles with the gm_pump's nudge, as the sequencer drives it
 TAIL = 64                  # cycles that set the settled phase error
 SETTLED_BAND = 2e-12       # s, around the settled phase error
 SLIP_SHARE = 1e-4          # ring frequency error that counts as slipping
@@ -18,6 +19,8 @@ SLIP_SHARE = 1e-4          # ring frequency error that counts as slipping
 LEAKAGES = (0.0, +0.1e-15, -0.1e-15, +0.25e-15, -0.25e-15)
 ZONE_PHASES = 10           # start phases at least this dense over the pull-in zone
 FREQUENCIES = (-0.03, 0.03)   # the band search's worst error, two counts in 64
+WRONG_SLOPE_OFFSETS = (5e-12, 0.0)
+WRONG_SLOPE_REACH = 40e-12    # s, search span for the moved wrong-slope point
 
 
 @dataclass
@@ -56,9 +59,16 @@ def pull_in_controls(params):
                     dz_en=1, dz_code=PULL_IN_CODE)
 
 
-def handover_controls(params):
+def handover_controls(params, nudge=0):
     return Controls(bias_en=1, preset_en=0, band=params.lock_band, ss_en=1, cp_en=1,
-                    dz_en=1, dz_code=GUARD_CODE)
+                    dz_en=1, dz_code=GUARD_CODE, nudge=nudge)
+
+
+def run_handover(params, loop, cycles):
+    """HANDOVER as the sequencer drives it: the nudge in its first NUDGE_CYCLES."""
+    nudged = loop.run(handover_controls(params, nudge=1), min(cycles, NUDGE_CYCLES))
+    rest = loop.run(handover_controls(params), max(cycles - NUDGE_CYCLES, 0))
+    return {name: np.concatenate([nudged[name], rest[name]]) for name in nudged}
 
 
 def settling(errors, ring_hz, events):
@@ -82,7 +92,7 @@ def run_start(params, start, leakage, handover_cycles=HANDOVER_CYCLES):
                     divider_state=start.divider_state)
     loop.bias_level = 1.0
     pulled = loop.run(pull_in_controls(params), PULL_IN_CYCLES)
-    held = loop.run(handover_controls(params), handover_cycles)
+    held = run_handover(params, loop, handover_cycles)
 
     phases = held["pfd_phase"]
     paired = phases[np.isfinite(phases)]
@@ -101,22 +111,78 @@ def run_start(params, start, leakage, handover_cycles=HANDOVER_CYCLES):
                 locked=steady and abs(final) <= params.linear_range)
 
 
-def wrong_slope_pull_in(params, offset=5e-12, leakages=LEAKAGES, cycles=HANDOVER_CYCLES):
-    """Sampler pull-in started in the handover mode offset beside its wrong-slope
-    point, on either side: the worst cycles to settle, nan when a run never locks."""
+def _handover_from(params, phase, leakage, cycles):
+    """Cycles to settle from a ring phase in HANDOVER at 4.0 GHz, nan without a lock."""
+    loop = EdgeLoop(params, leakage=leakage, start_phase=phase,
+                    start_vctrl=vctrl_for(params, F_OUT))
+    loop.bias_level = 1.0
+    held = run_handover(params, loop, cycles)
+    events = held["up_event"] | held["dn_event"]
+    final, settled, steady = settling(held["phase_error"], held["ring_hz"], events)
+    if not steady or abs(final) > params.linear_range:
+        return math.nan
+    return settled
+
+
+def _wrapped(delay):
+    return (delay + T_OUT / 2) % T_OUT - T_OUT / 2
+
+
+def wrong_slope_point(params, charge, reach=WRONG_SLOPE_REACH):
+    """Ring delay of the unstable equilibrium near half a ring period with a constant
+    charge a cycle added to the sampler's: the zero of the falling characteristic."""
+    def net(shift):
+        return sampler_charge(params, _wrapped(T_OUT / 2 + shift)) + charge
+
+    low, high = -reach, reach
+    if not net(low) > 0 > net(high):
+        raise ModelError(f"{params.corner}: no wrong-slope point within {reach * 1e12:.0f} ps "
+                         f"of half a ring period with {charge * 1e15:+.2f} fC a cycle")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if net(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return _wrapped(T_OUT / 2 + 0.5 * (low + high))
+
+
+def wrong_slope_pull_in(params, offsets=WRONG_SLOPE_OFFSETS, leakages=LEAKAGES,
+                        cycles=HANDOVER_CYCLES):
+    """Sampler pull-in started in HANDOVER beside its wrong-slope point, offset on
+    either side and exactly on it: the worst cycles to settle, nan when a run never
+    locks. Only the nudge moves a start exactly on the point."""
     worst = 0
-    for side in (+1, -1):
-        for leakage in leakages:
-            loop = EdgeLoop(params, leakage=leakage, start_phase=side * (T_OUT / 2 - offset),
-                            start_vctrl=vctrl_for(params, F_OUT))
-            loop.bias_level = 1.0
-            held = loop.run(handover_controls(params), cycles)
-            events = held["up_event"] | held["dn_event"]
-            final, settled, steady = settling(held["phase_error"], held["ring_hz"], events)
-            if not steady or abs(final) > params.linear_range:
-                return math.nan
-            worst = max(worst, settled)
+    for offset in offsets:
+        for side in ((+1, -1) if offset else (+1,)):
+            for leakage in leakages:
+                settled = _handover_from(params, side * (T_OUT / 2 - offset), leakage, cycles)
+                if math.isnan(settled):
+                    return math.nan
+                worst = max(worst, settled)
     return worst
+
+
+def escape_bound(params, leakages=LEAKAGES, cycles=HANDOVER_CYCLES):
+    """The slowest escape the nudge leaves: a start on the wrong-slope point as the
+    nudge moves it, which stays there for NUDGE_CYCLES and is then delta from the
+    point without it. Returns the worst cycles to settle (nan without a lock) and
+    the smallest delta over the net charges, both nan without a falling zero near
+    half a ring period."""
+    worst, nearest = 0, math.inf
+    for leakage in leakages:
+        try:
+            still = wrong_slope_point(params, leakage)
+            nudged = wrong_slope_point(params, leakage + params.nudge_charge)
+        except ModelError:
+            # a sampler of the wrong sign has its falling zero at the lock point
+            return math.nan, math.nan
+        nearest = min(nearest, abs(_wrapped(nudged - still)))
+        settled = _handover_from(params, nudged, leakage, cycles)
+        if math.isnan(settled):
+            return math.nan, nearest
+        worst = max(worst, settled)
+    return worst, nearest
 
 
 def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HANDOVER_CYCLES,
@@ -132,6 +198,7 @@ def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HAND
     worst = max(records, key=lambda record: record["worst_phase"])
     failed = [record for record in records if not record["locked"]]
     settled = [record["pull_in_cycles"] for record in records if record["locked"]]
+    bound, delta = escape_bound(params, leakages=leakages, cycles=handover_cycles)
     figures = {
         "margin": guard - worst["worst_phase"],
         "worst_phase": worst["worst_phase"],
@@ -140,6 +207,8 @@ def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HAND
         "worst_pull_in_cycles": max(settled) if settled else math.nan,
         "wrong_slope_pull_in_cycles": wrong_slope_pull_in(params, leakages=leakages,
                                                           cycles=handover_cycles),
+        "escape_bound_cycles": bound,
+        "nudge_delta": delta,
         "starts": len(records),
         "failed_starts": failed,
         "records": records,
@@ -158,8 +227,11 @@ def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HAND
             f"from start {worst['phase'] * 1e12:.0f} ps, {worst['frequency'] * 100:+.0f} %, "
             f"divider state {worst['divider_state']}, leakage {worst['leakage'] * 1e15:+.2f} fC), "
             f"worst sub-sampling pull-in {figures['worst_pull_in_cycles']} cycles "
-            f"({figures['wrong_slope_pull_in_cycles']} from beside the wrong-slope point), "
+            f"({figures['wrong_slope_pull_in_cycles']} from beside or on the wrong-slope point), "
             f"{len(failed)} of {len(records)} runs failed")
+        log(f"{params.corner}: nudge of {params.nudge_charge * 1e15:.3f} fC a cycle for "
+            f"{NUDGE_CYCLES} cycles moves the wrong-slope point by {delta * 1e12:.1f} ps or more; "
+            f"escape bound {bound} cycles")
     return figures
 
 

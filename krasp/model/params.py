@@ -56,6 +56,7 @@ class LoopParams:
     pulse_width: float = math.nan                    # s
     ss_net_charge: float = math.nan                  # C per cycle at the held zero
     ss_returning_charge: float = math.nan            # C per cycle
+    nudge_charge: float = math.nan                   # C per cycle into vctrl while nudge is high
 
     # HELPER PATH
     cp_vctrl: list = field(default_factory=list)     # V
