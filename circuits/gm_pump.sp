@@ -1,4 +1,4 @@
-.subckt gm_pump hold_p hold_n pulse ss_en vctrl nbias vdd vss
+.subckt gm_pump hold_p hold_n pulse ss_en nudge vctrl nbias vdd vss
 * ENABLE
 * minimum gates, pulse AND ss_en
 Nnnand_a enb pulse nand_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
@@ -50,6 +50,27 @@ Npup_out up_drain up_gate vdd vdd pmos_rvt l=40n nfin=2 asej=1.458e-15 adej=1.45
 Npup_switch vctrl enb up_drain vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 Npup_rest up_drain en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 
+* NUDGE
+* A constant current over the whole reference period, not gated by pulse: the
+* pulse spans 166 to 504 ps over the corners, while the charge must stay near
+* 0.45 fC for a fixed shift of the wrong-slope point
+Nnnudge_nand_a nudge_onb nudge nudge_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnnudge_nand_b nudge_mid ss_en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npnudge_nand_a nudge_onb nudge vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npnudge_nand_b nudge_onb ss_en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnnudge_inv nudge_on nudge_onb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npnudge_inv nudge_on nudge_onb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+* the cut sits above the reference, whose drain then rests at vss
+Nnnudge_cut nudge_gate nudge_on nudge_ref vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnnudge_ref nudge_ref nbias vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 ; 2 uA from nbias
+Npnudge_diode nudge_gate nudge_gate vdd vdd pmos_rvt l=40n nfin=18 asej=1.3122e-14 adej=1.3122e-14 psej=5.4e-07 pdej=5.4e-07 ; 18:1 gives about 110 nA, 0.45 fC a cycle
+Npnudge_out nudge_drain nudge_gate vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npnudge_switch vctrl nudge_onb nudge_drain vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+* off: the mirror gate at vdd, and the drain at vss so that the switch faces
+* vctrl with its gate reverse-biased
+Npnudge_off nudge_gate nudge_on vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nnnudge_rest nudge_drain nudge_onb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+
 cw_enb enb vss {0.15f*cap_scale*wire_scale}
 cw_en en vss {0.15f*cap_scale*wire_scale}
 cw_nand_mid nand_mid vss {0.15f*cap_scale*wire_scale}
@@ -61,5 +82,11 @@ cw_dn_drain dn_drain vss {0.15f*cap_scale*wire_scale}
 cw_up_mirror up_mirror vss {0.15f*cap_scale*wire_scale}
 cw_up_gate up_gate vss {0.15f*cap_scale*wire_scale}
 cw_up_drain up_drain vss {0.15f*cap_scale*wire_scale}
+cw_nudge_onb nudge_onb vss {0.15f*cap_scale*wire_scale}
+cw_nudge_on nudge_on vss {0.15f*cap_scale*wire_scale}
+cw_nudge_mid nudge_mid vss {0.15f*cap_scale*wire_scale}
+cw_nudge_ref nudge_ref vss {0.15f*cap_scale*wire_scale}
+cw_nudge_gate nudge_gate vss {0.15f*cap_scale*wire_scale}
+cw_nudge_drain nudge_drain vss {0.15f*cap_scale*wire_scale}
 cw_vctrl vctrl vss {0.15f*cap_scale*wire_scale}
 .ends

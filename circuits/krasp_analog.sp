@@ -1,5 +1,5 @@
 .subckt krasp_analog ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en
-+ ss_en cp_en preset_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div up_dz dn_dz vctrl vdd vss
++ ss_en nudge cp_en preset_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div up_dz dn_dz vctrl vdd vss
 
 * BIAS AND RING
 xbias en preset_en nbias pbias vdd vss bias
@@ -35,7 +35,7 @@ xphase9 p9 ph9 vdd vss phase_buffer
 xrefbuf ref_in ref refb vdd vss ref_buffer
 xsampler ref refb tap0 tap5 hold_p hold_n vdd vss sampler
 xpulse ref pulse vdd vss pulse_gen
-xgm hold_p hold_n pulse ss_en vctrl nbias vdd vss gm_pump
+xgm hold_p hold_n pulse ss_en nudge vctrl nbias vdd vss gm_pump
 
 * HELPER PATH
 xdiv tap3 div vdd vss divider

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from krasp.measure import MeasurementError, _check, crossings
+from krasp.measure import MeasurementError, _check, crossings, paired
 
 
 def pulses(time, value, level, start, stop):
@@ -106,3 +106,31 @@ def charges(time, current, start, stop):
                 else:
                     negative -= area
     return positive - negative, min(positive, negative)
+
+
+def nudge_charge(delays, charges, nudged_delays, nudged_charges, zero):
+    """Charge per cycle that the nudge adds at the held zero.
+
+    Each nudged reading is compared with the reading at the same ring delay
+    with the nudge low, and the differences are interpolated to the zero,
+    which must lie within the nudged delays.
+    """
+    delays, charges = paired(delays, charges, 2, "the delays and charges")
+    nudged_delays, nudged_charges = paired(nudged_delays, nudged_charges, 2,
+                                           "the nudged delays and charges")
+    if not np.isfinite(zero):
+        raise MeasurementError(f"held zero {zero!r} is not finite")
+    differences = []
+    for delay, charge in zip(nudged_delays, nudged_charges):
+        index = np.flatnonzero(np.abs(delays - delay) < 1e-15)
+        if index.size != 1:
+            raise MeasurementError(f"{index.size} readings without the nudge at {delay:g} s")
+        differences.append(charge - charges[index[0]])
+    order = np.argsort(nudged_delays)
+    span = nudged_delays[order]
+    if np.any(np.diff(span) <= 0):
+        raise MeasurementError("a nudged delay is repeated")
+    if not span[0] <= zero <= span[-1]:
+        raise MeasurementError(f"the held zero at {zero:g} s lies outside the nudged delays "
+                               f"{span[0]:g} to {span[-1]:g} s")
+    return float(np.interp(zero, span, np.asarray(differences)[order]))

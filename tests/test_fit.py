@@ -50,6 +50,7 @@ KSS = 30e9                       # V/s at the zero
 AMPLITUDE = KSS * T_OUT / (2 * math.pi)
 CHARGE_PER_VOLT = 2e-15          # pump charge per cycle against held volts
 LEAK = 5e-9                      # A, always into vctrl
+NUDGE = 0.45e-15                 # C per cycle while the nudge is high
 PULSE_START = 450e-12            # after the sampling instant
 PULSE_WIDTH = 290e-12
 GRID = 2e-12
@@ -59,9 +60,11 @@ def held_at(delay):
     return -AMPLITUDE * np.sin(2 * math.pi * (delay - ZERO) / T_OUT)
 
 
-def detector_wave(folder, delays, swap=False):
+def detector_wave(folder, delays, swap=False, nudged=()):
     """A detector run as ngspice would write it, with a sine-shaped held difference."""
-    delays = [delays[0]] + list(delays)
+    from krasp.benches.sampler import NUDGE_RISE, with_nudge
+    swept = len(delays)
+    delays = [delays[0]] + with_nudge(delays, nudged)
     edges = sampler_first() + ssd.REF_PERIOD * np.arange(len(delays))
     time = np.arange(0.0, edges[-1] + ssd.REF_PERIOD - 0.1e-9, GRID)
     ref_in = np.zeros_like(time)
@@ -75,6 +78,8 @@ def detector_wave(folder, delays, swap=False):
         inside = (time >= start) & (time < start + PULSE_WIDTH)
         pulse = np.where(inside, VDD, pulse)
         current = current + inside * (-held_at(delay) * CHARGE_PER_VOLT / PULSE_WIDTH)
+    if nudged:
+        current = current + (time >= edges[1 + swept] + NUDGE_RISE) * NUDGE / ssd.REF_PERIOD
     ref = np.interp(time - 30e-12, time, ref_in * VDD)
     plus, minus = 0.35 + held / 2, 0.35 - held / 2
     if swap:
@@ -96,8 +101,9 @@ def sampler_first():
 @pytest.fixture(scope="module")
 def detector_runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("detector")
-    return [detector_wave(base / f"run{index}", delays)
-            for index, delays in enumerate(fit.detector_delays())]
+    return [detector_wave(base / f"run{index}", delays, nudged=nudged)
+            for index, (delays, nudged)
+            in enumerate(zip(fit.detector_delays(), fit.detector_nudged()))]
 
 
 def test_detector_reads_gain_range_and_pulse(detector_runs):
@@ -111,7 +117,15 @@ def test_detector_reads_gain_range_and_pulse(detector_runs):
     assert fields["pulse_width"] == pytest.approx(PULSE_WIDTH, abs=3e-12)
     assert fields["pulse_delay"] == pytest.approx(ZERO + PULSE_START + PULSE_WIDTH / 2, abs=3e-12)
     assert fields["ss_net_charge"] == pytest.approx(LEAK * ssd.REF_PERIOD, rel=0.05)
+    assert fields["nudge_charge"] == pytest.approx(NUDGE, rel=0.01)
     assert figures["ref_buffer_delay_ps"] == pytest.approx(30, abs=2)
+
+
+def test_detector_without_nudged_edges_fails(tmp_path):
+    runs = [detector_wave(tmp_path / f"run{index}", delays)
+            for index, delays in enumerate(fit.detector_delays())]
+    with pytest.raises(MeasurementError):
+        fit.detector_figures(runs, VDD)
 
 
 def test_detector_delays_are_relative_to_the_lock_point(detector_runs):
@@ -125,8 +139,9 @@ def test_detector_delays_are_relative_to_the_lock_point(detector_runs):
 
 
 def test_detector_with_swapped_hold_nodes_fails(tmp_path):
-    runs = [detector_wave(tmp_path / f"run{index}", delays, swap=True)
-            for index, delays in enumerate(fit.detector_delays())]
+    runs = [detector_wave(tmp_path / f"run{index}", delays, swap=True, nudged=nudged)
+            for index, (delays, nudged)
+            in enumerate(zip(fit.detector_delays(), fit.detector_nudged()))]
     with pytest.raises(MeasurementError):
         fit.detector_figures(runs, VDD)
 

@@ -104,3 +104,34 @@ def test_run_level_fails_when_the_finer_run_stops_too(monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         gm_pump.run_level(None, "gm_pump_low", DECK)
+
+
+# NUDGED DECK
+def flat_edge():
+    from krasp.benches.sampler import RingEdge
+    phase = np.linspace(0, 1, 250, endpoint=False)
+    p0 = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    return RingEdge(phase, p0, 0.7 - p0, 4.0e9)
+
+
+def nudge_rise(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("vnudge "))
+    points = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return points[2]
+
+
+def test_nudge_rises_in_the_spare_edge_after_the_sweep():
+    from types import SimpleNamespace
+    from krasp.benches import sampler
+    from krasp.ssd import REF_PERIOD
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+    deck = sampler.detector_deck(corner, gm_pump.SWEEP, flat_edge(), pump=0.35,
+                                 nudged=gm_pump.NUDGED)
+    spare = sampler.FIRST_EDGE + (1 + gm_pump.SWEEP.size) * REF_PERIOD
+    rise = nudge_rise(deck)
+    assert spare + gm_pump.WINDOW_BEFORE < rise < spare + REF_PERIOD - gm_pump.WINDOW_BEFORE
+    assert len(sampler.with_nudge(gm_pump.SWEEP, gm_pump.NUDGED)) == gm_pump.SWEEP.size + 4
+    plain = sampler.detector_deck(corner, gm_pump.SWEEP, flat_edge(), pump=0.35)
+    assert "vnudge nudge_drive 0 0" in plain
+    with pytest.raises(MeasurementError):
+        sampler.detector_deck(corner, gm_pump.SWEEP, flat_edge(), nudged=gm_pump.NUDGED)

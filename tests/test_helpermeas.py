@@ -127,3 +127,35 @@ def test_charges_window_outside_run_fails():
     time = np.linspace(0.0, 4e-9, 101)
     with pytest.raises(MeasurementError):
         helpermeas.charges(time, np.zeros_like(time), 1e-9, 5e-9)
+
+
+# NUDGE CHARGE
+NUDGE_DELAYS = np.arange(-2.5e-12, 30.1e-12, 2.5e-12)
+
+
+def test_nudge_charge_is_the_difference_at_the_held_zero():
+    charges = 0.04e-15 * (NUDGE_DELAYS - 13e-12) / 1e-12
+    nudged = np.array([7.5e-12, 15e-12, 22.5e-12])
+    added = np.array([0.40e-15, 0.44e-15, 0.48e-15])
+    base = np.interp(nudged, NUDGE_DELAYS, charges)
+    found = helpermeas.nudge_charge(NUDGE_DELAYS, charges, nudged, base + added, 13e-12)
+    assert found == pytest.approx(np.interp(13e-12, nudged, added), rel=1e-9)
+    # any order of the readings gives the same charge
+    order = np.arange(nudged.size)[::-1]
+    assert helpermeas.nudge_charge(NUDGE_DELAYS[::-1], charges[::-1], nudged[order],
+                                   (base + added)[order], 13e-12) == pytest.approx(found)
+
+
+def test_nudge_charge_needs_matching_readings_around_the_zero():
+    charges = np.zeros_like(NUDGE_DELAYS)
+    nudged = np.array([7.5e-12, 15e-12, 22.5e-12])
+    with pytest.raises(MeasurementError):
+        helpermeas.nudge_charge(NUDGE_DELAYS, charges, nudged + 1e-12, np.ones(3), 13e-12)
+    with pytest.raises(MeasurementError):
+        helpermeas.nudge_charge(NUDGE_DELAYS, charges, nudged, np.ones(3), 25e-12)
+    with pytest.raises(MeasurementError):
+        helpermeas.nudge_charge(NUDGE_DELAYS, charges, nudged, [1.0, np.nan, 1.0], 13e-12)
+    with pytest.raises(MeasurementError):
+        helpermeas.nudge_charge(NUDGE_DELAYS, charges, nudged[:1], [1.0], 13e-12)
+    with pytest.raises(MeasurementError):
+        helpermeas.nudge_charge(NUDGE_DELAYS, charges, [7.5e-12, 7.5e-12], [1.0, 1.0], 7.5e-12)

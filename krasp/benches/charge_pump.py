@@ -23,7 +23,7 @@ LEAK_PATHS = {
     "cp_off": "xoff vss vss vss leak_cp_off nbias vdd_off vss charge_pump",
     "cp_idle": "xidle vss vss cp_en leak_cp_idle nbias vdd vss charge_pump",
     "filter": "xfilter leak_filter vss vdd vss loop_filter",
-    "gm": "xgm hold hold vss vss leak_gm nbias vdd vss gm_pump",
+    "gm": "xgm hold hold vss vss vss leak_gm nbias vdd vss gm_pump",
 }
 
 

@@ -4,12 +4,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from krasp import spice, ssd
-from krasp.benches.sampler import detector_deck, read_cycles, ring_edge
+from krasp import helpermeas, spice, ssd
+from krasp.benches.sampler import detector_deck, read_cycles, ring_edge, with_nudge
 from krasp.measure import MeasurementError, average, paired
 
 FIGURES = ["kd_ua_per_rad", "pump_sign", "net_charge_fc", "returning_charge_fc",
-           "kd_spread_pct", "sat_charge_fc", "power_uw", "ring_edge_ps"]
+           "kd_spread_pct", "sat_charge_fc", "power_uw", "ring_edge_ps", "nudge_charge_fc",
+           "nudge_charge_min_fc", "nudge_charge_max_fc"]
 
 # One point on each side about a quarter ring period from the lock point (11 to
 # 20 ps at the corners and crossings), where the held difference is flattest. Each
@@ -19,6 +20,9 @@ SATURATED = (-50e-12, 75e-12)
 SATURATION_REACH = 45e-12
 SWEEP = np.concatenate([[SATURATED[0]], np.arange(-2.5e-12, 30.1e-12, 2.5e-12),
                         [SATURATED[1]]])
+# Delays of the sweep read again with the nudge high, around the held zero
+# (11 to 16 ps at the corners and crossings).
+NUDGED = (7.5e-12, 15e-12, 22.5e-12)
 SLOPE_HALF_WIDTH = 5e-12
 WINDOW_BEFORE = 0.25e-9
 CONTROL_MARGIN = 0.2
@@ -49,9 +53,10 @@ def saturated_charge(delays, charges, zero, lead=SATURATED[0], lag=SATURATED[1],
     return float(min(charges[found[1]], -charges[found[0]]))
 
 
-def point_figures(result, vdd, delays):
-    """Gain, charges at the held zero, and detector power at one vctrl level."""
-    wave, edges, held, late = read_cycles(result, vdd, delays)
+def point_figures(result, vdd, delays, nudged=NUDGED):
+    """Gain, charges at the held zero, nudge charge and detector power at one vctrl level."""
+    swept = len(delays)
+    wave, edges, held, late = read_cycles(result, vdd, with_nudge(delays, nudged))
     time = wave["time"]
 
     # current into vctrl is positive when the pump sources
@@ -63,13 +68,15 @@ def point_figures(result, vdd, delays):
         net.append(charge)
         returning.append(back)
     net, returning = np.array(net), np.array(returning)
+    nudge_net = net[swept + 1:]
+    net, returning, late = net[:swept], returning[:swept], late[:swept]
 
     delays = np.asarray(delays)
     zero = ssd.zero_crossing(delays, late)
     slope = ssd.slope_at(delays, net, zero, SLOPE_HALF_WIDTH)
     kd = slope * ssd.VCO_RADIAN / ssd.REF_PERIOD
 
-    start, stop = edges[0] - WINDOW_BEFORE, edges[-1] - WINDOW_BEFORE
+    start, stop = edges[0] - WINDOW_BEFORE, edges[swept - 1] - WINDOW_BEFORE
     supply = wave["i(vdd_det)"] + wave["i(vdd_ref)"]
     power = -vdd * average(time, supply, start, stop)
     return {
@@ -77,6 +84,7 @@ def point_figures(result, vdd, delays):
         "net": float(np.interp(zero, delays, net)),
         "returning": float(np.interp(zero, delays, returning)),
         "saturated": saturated_charge(delays, net, zero),
+        "nudge": helpermeas.nudge_charge(delays, net, nudged, nudge_net, zero),
         "power": power,
     }
 
@@ -107,7 +115,7 @@ def run(corner, **options):
     edge = ring_edge(corner)
     with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
         futures = [pool.submit(run_level, corner, f"gm_pump_{name}",
-                               detector_deck(corner, SWEEP, edge, pump=level))
+                               detector_deck(corner, SWEEP, edge, pump=level, nudged=NUDGED))
                    for name, level in points.items()]
         results = [future.result() for future in futures]
     figures = {name: point_figures(result, corner.vdd, SWEEP)
@@ -115,7 +123,8 @@ def run(corner, **options):
 
     for name, figure in figures.items():
         print(f"gm_pump {name}: K_d {figure['kd'] * 1e6:.4f} uA/rad, saturated charge "
-              f"{figure['saturated'] * 1e15:.4f} fC", file=sys.stderr, flush=True)
+              f"{figure['saturated'] * 1e15:.4f} fC, nudge {figure['nudge'] * 1e15:.4f} fC",
+              file=sys.stderr, flush=True)
 
     gains = np.array([figure["kd"] for figure in figures.values()])
     if np.any(np.sign(gains) != np.sign(gains[0])):
@@ -132,4 +141,7 @@ def run(corner, **options):
         "sat_charge_fc": min(figure["saturated"] for figure in figures.values()) * 1e15,
         "power_uw": figures["mid"]["power"] * 1e6,
         "ring_edge_ps": edge.figures()["ring_edge_ps"],
+        "nudge_charge_fc": figures["mid"]["nudge"] * 1e15,
+        "nudge_charge_min_fc": min(figure["nudge"] for figure in figures.values()) * 1e15,
+        "nudge_charge_max_fc": max(figure["nudge"] for figure in figures.values()) * 1e15,
     }

@@ -433,7 +433,7 @@ def settling_deck(corner, ring, start, ref_edges, div_cycle, stop, record, enabl
              "xrefbuf ref_in ref refb vdd 0 ref_buffer",
              "xsampler ref refb tap0 tap5 hold_p hold_n vdd 0 sampler",
              "xpulse ref pulse vdd 0 pulse_gen",
-             "xgm hold_p hold_n pulse ss_en vctrl nbias vdd 0 gm_pump",
+             "xgm hold_p hold_n pulse ss_en 0 vctrl nbias vdd 0 gm_pump",
              "xpfd ref div dz0 dz1 dz2 dz3 dz_en up dn up_dz dn_dz vdd 0 pfd",
              "xcp up dn cp_en vctrl nbias vdd 0 charge_pump",
              "xfilter vctrl preset_en vdd 0 loop_filter",
@@ -583,7 +583,7 @@ def transistor_deck(corner, band, start, ref_edges, ss_on, cp_on, stop, record):
     lines.append(f"rref ref_src ref_in {REF_SOURCE_OHMS}")
     phases = " ".join(f"ph{k}" for k in range(10))
     lines.append(f"xdut ref_in en band0 band1 band2 band3 band4 dz0 dz1 dz2 dz3 dz_en "
-                 f"ss_en cp_en preset_en {phases} div up_dz dn_dz vctrl vdd 0 krasp_analog")
+                 f"ss_en 0 cp_en preset_en {phases} div up_dz dn_dz vctrl vdd 0 krasp_analog")
     for k in range(10):
         lines.append(f"xlane{k} ph{k} vdd_lane 0 lane_load_merged")
     lines.append(f".ic v(vctrl)={vctrl:.7f} v(xdut.xfilter.vint)={vint:.7f} "

@@ -34,6 +34,7 @@ HELD_READ = 1.95e-9  # late in the hold phase, before ref falls
 SLOPE_HALF_WIDTH = 5e-12
 DROOP_REACH = 10e-12
 PULSE_WINDOW = 1.5e-9
+NUDGE_RISE = 2.0e-9  # after the spare edge, clear of its pulse and of the next ring step
 
 # ring delay after ref_in, fine around the lock point, in two runs of interleaved points
 SWEEP = np.concatenate([np.arange(-45e-12, -5.1e-12, 5e-12),
@@ -121,14 +122,26 @@ def ring_edge(corner, wire_scale=1.0):
     return edge_between(first, second)
 
 
-def detector_deck(corner, delays, edge, pump=None, wire_scale=1.0):
+def with_nudge(delays, nudged):
+    """Every read delay of a deck: the sweep, then a spare edge in which the nudge
+    rises, then the nudged delays."""
+    nudged = list(nudged)
+    return list(delays) + ([nudged[0]] + nudged if nudged else [])
+
+
+def detector_deck(corner, delays, edge, pump=None, wire_scale=1.0, nudged=()):
     """The detector from ref_in and two ring phases, one reference edge per delay.
 
     The first edge only charges the bootstrap capacitors and is not read.
     edge is the ring's measured cycle. pump is None (the sampler bench loads
     hold and pulse with the pair and enable gate they drive) or the vctrl
-    level of a gm_pump with its bias.
+    level of a gm_pump with its bias. nudged delays follow the sweep with the
+    gm_pump's nudge high (see with_nudge).
     """
+    if nudged and pump is None:
+        raise MeasurementError("a nudged deck needs the gm_pump")
+    swept = len(delays)
+    delays = with_nudge(delays, nudged)
     delays = [delays[0]] + list(delays)
     edges = [FIRST_EDGE + index * ssd.REF_PERIOD for index in range(len(delays))]
     rises = ssd.ring_rises(edges, delays)
@@ -177,9 +190,15 @@ def detector_deck(corner, delays, edge, pump=None, wire_scale=1.0):
         lines += [
             "vdd_bias vdd_bias 0 {vdd}",
             "xbias vdd_bias 0 nbias pbias vdd_bias 0 bias",
-            "xpump hold_p hold_n pulse vdd_det vctrl nbias vdd_det 0 gm_pump",
+            "xpump hold_p hold_n pulse vdd_det nudge vctrl nbias vdd_det 0 gm_pump",
             f"vctrl vctrl 0 {pump:.4g}",
         ]
+        # nudge comes through 1 kOhm, as from a logic driver: driven stiffly, the
+        # deck stopped with "timestep too small" at ss in two of three levels
+        rise = edges[1 + swept] + NUDGE_RISE if nudged else None
+        lines += ["rnudge nudge_drive nudge 1k",
+                  f"vnudge nudge_drive 0 pwl(0 0 {rise:.6g} 0 {rise + REF_EDGE:.6g} {vdd:g})"
+                  if nudged else "vnudge nudge_drive 0 0"]
     vectors = ["v(ref_in)", "v(ref)", "v(hold_p)", "v(hold_n)", "v(pulse)", "i(vdd_det)",
                "i(vdd_ref)"]
     if pump is not None:

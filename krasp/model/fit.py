@@ -37,6 +37,9 @@ SAMPLE_OFFSET_GUESS = 13e-12
 # lock point sits near 22 ps and the held difference stays on its line to 50 ps.
 DETECTOR_OFFSETS = 1e-12 * np.array([-80, -60, -45, -35, -25, -18, -12, -8, -5, -2.5, 0, 2.5, 5,
                                      8, 12, 18, 25, 35, 45, 60, 80])
+# The second run reads three delays of the first again with the gm_pump's nudge
+# high, around the lock point.
+NUDGE_OFFSETS = 1e-12 * np.array([-5, 5, 12])
 SLOPE_HALF_WIDTH = 5e-12
 CHARGE_BEFORE = 0.25e-9
 PULSE_WINDOW = 1.5e-9
@@ -217,6 +220,11 @@ def detector_delays():
     return [delays[0::2], delays[1::2]]
 
 
+def detector_nudged():
+    """Nudged delays of each detector run."""
+    return [(), tuple(SAMPLE_OFFSET_GUESS + NUDGE_OFFSETS)]
+
+
 def _submit_detector(runs, corner, wire_scale):
     """The ring's edge at the corner, then both detector runs driven by it.
 
@@ -250,9 +258,10 @@ def _submit_detector(runs, corner, wire_scale):
     def launch(finished):
         try:
             edge = finished.result()
-            for index, (future, run_delays) in enumerate(zip(results, delays)):
+            for index, (future, run_delays, nudged) in enumerate(
+                    zip(results, delays, detector_nudged())):
                 deck = sampler.detector_deck(corner, run_delays, edge, pump=corner.vdd / 2,
-                                             wire_scale=wire_scale)
+                                             wire_scale=wire_scale, nudged=nudged)
                 runs.deck("detector", f"detector{index}", deck).add_done_callback(
                     relay(f"detector{index}", future))
         except BaseException as exc:
@@ -272,17 +281,25 @@ def _first_after(marks, edges):
 def detector_figures(results, vdd):
     """Held difference, pump charge and pulse timing over the ring delays of both runs."""
     delays, late, net, returning, waves = [], [], [], [], []
+    nudged_delays, nudged_net = [], []
     buffer_delays = []
-    for result, run_delays in zip(results, detector_delays()):
-        wave, edges, held, late_values = sampler.read_cycles(result, vdd, run_delays)
+    for result, run_delays, nudged in zip(results, detector_delays(), detector_nudged()):
+        swept = len(run_delays)
+        wave, edges, held, late_values = sampler.read_cycles(
+            result, vdd, sampler.with_nudge(run_delays, nudged))
         time = wave["time"]
-        for edge in edges:
+        for index, edge in enumerate(edges):
             charge, back = ssd.cycle_charge(time, wave["i(vctrl)"], edge - CHARGE_BEFORE,
                                             edge - CHARGE_BEFORE + ssd.REF_PERIOD)
-            net.append(charge)
-            returning.append(back)
+            if index < swept:
+                net.append(charge)
+                returning.append(back)
+            elif index > swept:
+                nudged_net.append(charge)
+        edges = edges[:swept]
         delays += list(run_delays)
-        late += list(late_values)
+        nudged_delays += list(nudged)
+        late += list(late_values[:swept])
         waves.append((wave, edges))
         buffered = crossings(time, wave["v(ref)"], vdd / 2, "rise")
         buffer_delays += list(_first_after(edges, buffered))
@@ -311,6 +328,7 @@ def detector_figures(results, vdd):
         starts += list(start)
         widths += list(width)
     width = float(np.mean(widths))
+    nudge = helpermeas.nudge_charge(delays, net, nudged_delays, nudged_net, zero)
 
     fields = {
         "ss_delays": [float(value) for value in delays - zero],
@@ -324,6 +342,7 @@ def detector_figures(results, vdd):
         "pulse_width": width,
         "ss_net_charge": float(np.interp(zero, delays, net)),
         "ss_returning_charge": float(np.interp(zero, delays, returning)),
+        "nudge_charge": nudge,
     }
     figures = {
         "sample_offset_ps": zero * 1e12,
@@ -644,6 +663,7 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         "pulse_width_ps": sub_sampling["pulse_width"] * 1e12,
         "ss_net_charge_fc": sub_sampling["ss_net_charge"] * 1e15,
         "ss_returning_charge_fc": sub_sampling["ss_returning_charge"] * 1e15,
+        "nudge_charge_fc": sub_sampling["nudge_charge"] * 1e15,
         **detector_extra,
         **helper_extra,
         **divider_extra,

@@ -877,7 +877,7 @@ def pump_deck(corner, params, devices, wire_scale=1.0):
              "* GM_PUMP DURING ITS PULSE, HELD DIFFERENCE AT ZERO",
              f"vhp hold_p 0 {middle:g}", f"vhn hold_n 0 {middle:g}",
              f"vpulse pulse 0 {vdd:g}", f"vssen ss_en 0 {vdd:g}",
-             "xgm hold_p hold_n pulse ss_en out_gm nbias vdd 0 gm_pump",
+             "xgm hold_p hold_n pulse ss_en 0 out_gm nbias vdd 0 gm_pump",
              f"vgm out_gm 0 dc {params.vctrl_lock:.6f} ac 0",
              "bgm sense_gm 0 v=i(vgm)",
              "",
