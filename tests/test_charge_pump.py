@@ -104,5 +104,5 @@ def test_leak_deck_switches_every_path_off():
     assert "xoff vss vss vss leak_cp_off" in text
     assert "xidle vss vss cp_en leak_cp_idle" in text
     assert "xfilter leak_filter vss vdd vss loop_filter" in text
-    assert "xgm hold hold vss vss leak_gm" in text
+    assert "xgm hold hold vss vss vss leak_gm" in text
     assert "xdut" not in text
