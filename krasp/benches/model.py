@@ -108,6 +108,11 @@ def run(corner, wire_scale=1.0):
     else:
         log("pull-in from beside the sampler's wrong-slope point: at least one start never "
             "locked (wrong_slope_locked = 0)")
+    figures["wrong_slope_escape_bound_cycles"] = margin["escape_bound_cycles"]
+    figures["nudge_delta_ps"] = margin["nudge_delta"] * 1e12
+    if not math.isfinite(margin["escape_bound_cycles"]):
+        log("escape from the wrong-slope point as the nudge moves it: at least one start "
+            "never locked")
     figures["handover_failed_starts"] = len(margin["failed_starts"])
     figures["handover_starts"] = margin["starts"]
 
