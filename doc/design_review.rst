@@ -277,3 +277,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - The ramp-only PFD (E6) lets the model fit every crossing. At ss, 125 °C with the passives at 0.8 the model gives 1.13 ps and 1.17 ps of jitter, 10.6 and 16.0 MHz of bandwidth and 61.3° and 63.7° of phase margin (sub-sampling and fallback), with every row of the specification met at the four crossings.
      - ``make crossings`` record in ``doc/crossings.md`` (runs ``build/model_cross``, model on schematic fits).
+   * - G3
+     - A dwell of 1.25 times the slowest pull-in, with zero-charge starts about three times slower, would need 530 to 620 cycles at ss and ff, over the planned 512-cycle time-out (estimate).
+     - serious
+     - The full start set runs in the model bench at every corner, and the escape from beside the wrong-slope point is bounded by the gm_pump's nudge in the first 32 cycles of HANDOVER. The slowest pull-in is 51 to 129 cycles at the corners and 49 to 100 at the crossings, inside the present 256-cycle dwell. The time-out is still the fixed 1024 cycles, not yet taken from the dwell, and no cocotb case times the slowest path to lock yet.
+     - ``model`` bench ``ss_pull_in_cycles`` and the escape figures at every corner (runs ``build/model_base`` and ``build/model_cross`` before the nudge); the time-out and the timed case are not built.
