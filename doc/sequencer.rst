@@ -140,7 +140,7 @@ Rules
 - BIAS lasts 640 cycles (2.56 us). A cold start then takes about 7.3 us to lock in sub-sampling mode (model). A start whose HANDOVER times out reaches FALLBACK after about 2550 cycles (10.2 us), past the plan's 10 us for the slowest path that still ends in lock; that path is a fault path, and the cold-start limit is held on the normal starts. The bias cell filters nbias with about 220 ns at tt, so that its own noise stays out of the ring's phase noise, and the bias current settles to 1 % in about 2.1 us at ss (review R15). The band search must count a ring whose bias has settled.
 - PULL_IN has a fixed length of 256 cycles and no quiet-cycle exit (reviews S1 and S3). With leakage pulling vctrl down, the helper rests a few picoseconds beyond its zone edge and fires every cycle, so a quiet exit would never come. A quiet exit can also come while the phase still drifts faster than the sampler can stop at its lowest gain. 256 cycles cover the helper's settling at the lowest loop gain, and HANDOVER judges the result behind the guard zone.
 - HANDOVER dwells 256 cycles before it looks for 64 quiet cycles (review C7). At ss no event can fire inside the guard (826 ps in the first pfd, about 690 ps now), while a pull-in from near the sampler's wrong-slope point takes about 120 cycles. Lock must never rise before the phase has settled.
-- nudge is high in exactly the first 32 cycles of every stay in HANDOVER, including the one that forced sub-sampling passes through, and low in every other state. It is a flop of its own, set when the sequencer enters HANDOVER and cleared at the 32nd cycle or at any state change. While it is high the gm_pump adds about 0.45 fC a cycle into vctrl, which moves the sampler's unstable wrong-slope point by about 10 ps. A start that sits on that point is therefore at least that far from it when the nudge ends, and its escape is bounded (the helper path note, section gm_pump nudge).
+- nudge is high in exactly the first 32 cycles of every stay in HANDOVER, including the one that forced sub-sampling passes through, and low in every other state. It is a flop of its own, set when the sequencer enters HANDOVER and cleared at the 32nd cycle or at any state change. While it is high the gm_pump adds about 0.45 fC a cycle into vctrl, which moves the sampler's unstable wrong-slope point by about 10 ps. A start that sits on that point is therefore at least that far from it when the nudge ends, and its escape is bounded (Helper path note, section gm_pump nudge).
 - In FALLBACK the charge pump takes the raw PFD pulses (dz_en low), while up_dz and dn_dz stay gated by the guard code (review S4). Lock is asserted after a good window, cleared at once by a slip or by a bad window, and 4 bad windows in a row start SEARCH. A ring held at a control-range limit and 0.3 % slow reads within one count of 256 but slips a whole period every 21 cycles, so the events are what clear lock.
 - With sub-sampling forced, HANDOVER times out into SEARCH, and LOCKED judges its windows like FALLBACK instead of dropping to it. With fallback forced, PULL_IN goes straight to FALLBACK.
 - The force bits are read when PULL_IN, HANDOVER and LOCKED decide, so a change is best followed by a restart.

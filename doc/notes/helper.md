@@ -211,3 +211,68 @@ The second ring's K_VCO at 4.0 GHz is 4.5 GHz/V at tt in the model's fit (3.8 at
 - The gm_pump's degeneration went from 240 to 360 kOhm, so K_d fell from 0.542 to 0.415 uA/rad at tt (gm_pump bench at tt, schematic).
 
 The model then gave 1.18 and 1.21 at tt, 0.78 and 1.40 at ss, and 1.38 and 1.07 at ff, all inside 0.5 to 1.6 (single-corner model runs, schematic fits). With doubled wires at ss the sub-sampling gain is 0.56.
+
+## gm_pump nudge
+
+The sampler's characteristic is periodic in the ring period, so half a period from its lock point it has a wrong-slope point, an unstable equilibrium. A handover start beside it leaves only as fast as its distance grows, and a start exactly on it stays there in the noiseless model. With no nudge, such a start at tt left after 219 cycles, and only through the model's own ripple within a cycle (`krasp.model.handover` on the set fitted by the model bench at 7ad0556 at tt, run `build/model_base`, with the nudge charge at zero).
+
+The sequencer now raises `nudge` in the first 32 cycles of HANDOVER, and the gm_pump then adds a small known charge Q into vctrl each cycle. A constant charge moves the unstable equilibrium by delta, about Q over the slope of the detector's charge characteristic there. A start that sits on the moved point for the 32 cycles is delta away from the point when the nudge ends, and any other start near it leaves sooner. The escape is therefore bounded by the 32 cycles plus the escape from delta. The model bench prints that bound as `wrong_slope_escape_bound_cycles`, the pull-in of a start placed on the moved point with each of the five net charges, and the smallest delta as `nudge_delta_ps`.
+
+### Size
+
+- In the model the characteristic near the wrong-slope point is the mirror of the one near the lock point, so delta at that point equals the static error that the nudge leaves near lock. The plan's wish for delta of about 10 ps and for a nudged start near lock to stay inside the linear range pull against each other at ff, where the linear range is 9.3 ps.
+- We took Q near 0.45 fC at tt and ff. By the static error Q / (K_d T_ref) that is 10.7 ps at tt (linear range 16.3 ps), 14.8 ps at ss (25.8 ps) and 8.4 ps at ff (9.3 ps), with the model bench's fitted K_d and nudge charge.
+- A nudge that sinks moved the point less per femtocoulomb at ff, where the characteristic is steeper on that side, and at -0.85 fC it cut the ff handover margin from 337 to 156 ps. A sourcing nudge of 0.25 to 0.55 fC cost 0 to 17 ps of margin at the three corners and failed no start (`krasp.model.handover.handover_margin` on the sets fitted by the model bench at 7ad0556 at tt, ss and ff, run `build/model_base`, with the nudge charge replaced).
+- The current flows over the whole reference period rather than while `pulse` is high. The pulse lasts 166 ps at ff and 504 ps at ss, so a charge set by the pulse width would have been about 3.5 times larger at ss than at ff. For delta of 10 ps at ff that is about 1.6 fC at ss, a shift near 40 ps, beyond the 25.8 ps linear range.
+
+### Circuit
+
+| Device | Size | Function |
+|---|---|---|
+| NAND and inverter | rvt, 1 fin | nudge_on high while nudge and ss_en are high |
+| reference | nmos_rvt l=40n, 1 fin, gate nbias | 2 uA, cut by an nmos above it while off |
+| diode | pmos_rvt l=40n, 18 fins | sets the mirror gate, pulled to vdd while off |
+| output | pmos_rvt l=40n, 1 fin | about 110 nA, 0.45 fC a cycle at tt |
+| switch | pmos_rvt, 1 fin, gate nudge_onb | into vctrl; its drain rests at vss while off |
+
+While off, every node rests at a rail, and the off switch faces vctrl with its gate reverse-biased by vdd less vctrl, as the charge pump's switches do. The current follows nbias, as the pump's tails do, so it rises about 15 % from tt to ss, 125 °C.
+
+### Results
+
+Schematic, gm_pump bench (`signoff sim signoff/krasp.toml gm_pump --corner C --out build/gm_C`). `nudge_charge_fc` is the difference of the charge per cycle with nudge high and low at the same ring delays (7.5, 15 and 22.5 ps), interpolated to the held zero, at vctrl = vdd/2. The other figures of the bench did not move.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| nudge_charge_fc at vdd/2 | 0.450 | 0.516 | 0.445 |
+| lowest and highest over the three control levels (fC) | 0.425, 0.464 | 0.492, 0.531 | 0.411, 0.460 |
+| kd_ua_per_rad | 0.415 | 0.352 | 0.517 |
+| sat_charge_fc | 1.715 | 1.688 | 1.489 |
+| net_charge_fc, nudge low | 0.106 | 0.132 | 0.104 |
+| bench_cpu_seconds | 477 | 548 | 486 |
+
+Model, model bench (`signoff sim signoff/krasp.toml model --corner C --out build/model_C`), on the set it fitted from its own schematic runs, against the same bench at 7ad0556 before the nudge (runs `build/model_base`, schematic fits):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fitted nudge charge (fC) | 0.450 | 0.516 | 0.445 |
+| delta, smallest over the net charges (ps) | 10.5 | 14.8 | 8.6 |
+| escape bound (cycles) | 91 | 117 | 74 |
+| pull-in from 5 ps beside or on the wrong-slope point (cycles) | 86 | 97 | 72 |
+| the same before, from 5 ps beside only | 87 | 111 | 75 |
+| slowest sub-sampling pull-in (cycles), before | 68, 61 | 143, 129 | 47, 51 |
+| handover margin (ps), before | 528.6, 528.6 | 633.8, 649.3 | 328.7, 336.9 |
+| failed handover starts | 0 of 1480 | 0 of 1160 | 0 of 1960 |
+| bench_cpu_seconds | 817 | 905 | 939 |
+
+The logic bench fitted the tt set with 0.450 fC and passed all 19 cases, each of which checks that nudge is high in exactly the first 32 cycles of every stay in HANDOVER (`signoff sim signoff/krasp.toml logic --out build/logic`, 571 CPU seconds). The charge_pump bench at ss, whose leak deck ties nudge and ss_en low, gave leak_na 0.720 nA and leak_gm_na 0.683 nA, as before (`build/cp_ss`, 89 CPU seconds).
+
+- Every row that the model bench prints was met at the three corners, with 7.328 to 7.336 us of cold start and no failed start.
+- At ss the nudge cost 15.5 ps of handover margin and 14 cycles of the slowest pull-in, at ff 8.3 ps and none, at tt none and 7 cycles. That is the nudge's static shift, since the widest PFD phase comes within the first 32 cycles. The dwell of 256 cycles is still 1.8 times the slowest pull-in.
+- The handover window at ff of the PFD design failures above, a pull-in zone of 64.5 to 69 ps, no longer fails a start with the boosted gm_pump: 0 of 1720 to 1800 runs with the zone replaced, a margin of 194.5 ps without the nudge and 327 ps with 0.45 fC (`krasp.model.handover.handover_margin` on the ff set of `build/model_base` with the zone and the nudge charge replaced).
+- The gm_pump bench took 477 to 548 CPU seconds against 274 to 285 in the runs of the Saturated charge section of the sub-sampling detector note. A 10 ns probe of its deck at ss took 23.0 s against 19.7 s for the pump without the nudge, with the same 10,183 time points, so the 13 new devices add about 17 % and the four extra edges a quarter more. The rest we read as the machine's load, which the tool notes put at up to a factor of two on one deck.
+
+We have not run the gm_pump and model benches at the crossings, nor the loop benches on the new pump. The nudge current follows nbias as the charge pump's does, which spans 0.62 to 1.73 times its tt value over the crossings (charge_pump bench figures above). Scaled that way, and with the K_d of the crossings' model fits at 7ad0556 (`build/model_cross`), the nudge would give about 0.78 fC and a static error of 17 ps at ff_hot_low, beyond its 12.8 ps linear range, and about 0.28 fC and 6.6 ps at ss_cold. These are estimates, not runs. A nudge current that does not rise with temperature would keep delta nearer 10 ps there.
+
+### Design failure
+
+**Stiff nudge source.** With nudge driven straight from a voltage source, the gm_pump bench stopped with "timestep too small" at 9.25 ns in two of the three levels at ss, on the bench's supply branch or on the nudge source's, and the runs fell back to the 0.5 ps step. The same deck with nudge tied to ground ran, and so did the old pump. Driving nudge through 1 kOhm, as a logic driver would, cleared it at 1 ps. Moving the reference's cut from below the reference to above it, so that no node rests between two devices, had not.

@@ -10,7 +10,7 @@ The reference edge that starts a period is the sampler's lock point, so the phas
 |---|---|
 | ring | The lock band follows the fitted curve f(vctrl) near 4.0 GHz and continues with K_VCO beyond it. Every other band is its band_f_mid at vdd/2 with the slope K_VCO. vctrl is clamped to the rails, and ring_scale multiplies every band |
 | bias | With en low the ring stands still and both pumps are off. After en rises, the ring's frequency and both pump currents rise as 1 - exp(-t/tau), with bias_settle taken as the time to 1 % |
-| sampler and gm_pump | At each reference edge the wrapped phase error is mapped through the fitted charge curve (gm_delays, gm_charge), and that charge flows as a constant current over pulse_width, centred pulse_delay after the edge, when ss_en is high |
+| sampler and gm_pump | At each reference edge the wrapped phase error is mapped through the fitted charge curve (gm_delays, gm_charge), and that charge flows as a constant current over pulse_width, centred pulse_delay after the edge, when ss_en is high. While nudge is high as well, the fitted nudge charge flows as a constant current over the whole period |
 | divider | div toggles on every eighth rise of tap 3 (p0 plus 0.3 of a ring period), plus div_delay. divider_state sets the count at t = 0, so div rises on the p0 cycles n with (n + divider_state) % 16 = 0 |
 | PFD | Two flops with a reset after reset_delay. Edges that arrive during the reset are lost. The div edge reaches the PFD path_offset after the p0 rise that carries it, measured against the reference edge |
 | charge pump | cp_up and cp_dn at the present vctrl. With dz_en high each pulse drives the pump only beyond the code's dead zone, and with dz_en low the pump takes the raw pulses, both at least reset_delay wide. cp_en low stops it |
@@ -48,7 +48,8 @@ Each start runs PULL_IN (code 3, charge pump on, sampler pump off, preset off) f
 - The margin is the guard dead zone less the largest PFD phase over the HANDOVER cycles of every run.
 - The settled phase error is the mean of the last 64 cycles. The pull-in is the number of HANDOVER cycles until the phase error enters and stays within 2 ps of it.
 - A run has locked when the last 64 cycles stay within 2 ps, hold 4.0 GHz within 1e-4 with no event, and settle within the sampler's linear range of zero (a correct-slope lock point). Every other run is a failed start.
-- A second check starts the sampler 5 ps beside its wrong-slope point on either side, in the HANDOVER mode, with each of the five net charges, and reports its worst pull-in.
+- A second check starts the sampler 5 ps beside its wrong-slope point on either side and exactly on it, in the HANDOVER mode, with each of the five net charges, and reports its worst pull-in.
+- HANDOVER runs the gm_pump's nudge in its first 32 cycles, as the sequencer does: the fitted nudge charge flows as a constant current into vctrl while nudge and ss_en are high. The escape bound is the pull-in of a start placed on the wrong-slope point as the nudge and the net charge move it (the zero of the falling characteristic plus both charges). Such a start holds still for the 32 cycles and is then delta away from the point without the nudge, so no start near the point takes longer to escape. The bench prints it as `wrong_slope_escape_bound_cycles` and the smallest delta over the net charges as `nudge_delta_ps`.
 
 With the net charge at the budget, PULL_IN does not park the phase at rest. It leaves it at the zone edge that opposes the leakage or still sliding across the zone, up to about 4 ps a cycle after a 3 % start. The sampler then stops that drift, and its overshoot is what sets the margin at tt, not the static offset.
 
@@ -125,7 +126,7 @@ Model figures on the fitted sets of single-corner model benches of commit 145812
 | runs | 1080 | 1000 | 1640 |
 | handover margin (ps) | 215.4 | 355.6 | 28.9 |
 
-Every run locked at a correct-slope point. The slowest run at ff starts beside the sampler's wrong-slope point (184 cycles from there with -0.25 fC), whose escape the design does not yet bound (pending row review_c6).
+Every run locked at a correct-slope point. The slowest run at ff starts beside the sampler's wrong-slope point (184 cycles from there with -0.25 fC), whose escape the design did not bound then. The gm_pump's nudge in the first 32 cycles of HANDOVER now bounds it (Helper path note, section gm_pump nudge).
 
 ## The ramp-only PFD
 

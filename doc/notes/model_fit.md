@@ -9,7 +9,7 @@ The runs are lean versions of the block benches. They reuse the benches' decks a
 | Group | Runs | What is read |
 |---|---|---|
 | ring | four band runs of 8 bands each at mid-supply, then one vctrl run of the kept band | the band table, the band that the search keeps, f(vctrl) near 4.0 GHz, K_VCO and vctrl at 4.0 GHz |
-| detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 19 ring delays in all | held p0 - p5, K_SS, linear range, charge per cycle, K_d, pulse timing, net and returning charge at the held zero, reference buffer delay |
+| detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 21 ring delays in all, the second run then reading three of the first run's delays again with nudge high | held p0 - p5, K_SS, linear range, charge per cycle, K_d, pulse timing, net and returning charge at the held zero, the nudge's charge per cycle at the held zero, reference buffer delay |
 | helper | two PFD runs with the charge pump and its bias on up and dn, one DC sweep of the pump | dead zone of every code, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
 | divider | one run of 20 input cycles at 4.0 GHz | delay from the ring node p3 to div |
 | bias | the bias bench's operating points at -40, 125 °C and the corner's own temperature, then a 6 ns settling run | bias current, its temperature change, settling from en |

@@ -11,7 +11,7 @@ In lock the reference edge sits on the rising crossing of p0, so the held differ
 | ref_buffer | ref_in ref refb vdd vss | Four inverters to ref (2, 4, 4 and 8 fins). refb branches off after the second stage through an always-on pass gate and one 8-fin inverter, so it lines up with ref within about 2.5 ps |
 | sampler | ref refb inp inn hold_p hold_n vdd vss | One bootstrapped nmos switch (4 fins) per side into 2 fF. An 8 fF boot capacitor is charged to vdd while ref is high and placed across the switch's gate and source while ref is low. A cascoded pull-down turns the gate off on the rising edge of ref |
 | pulse_gen | ref pulse vdd vss | Two weak pull-downs (nmos_rvt l=40n, 1 fin) into 12 fF each set the launch delay, a third into 18 fF sets the width, and a NOR forms start and not stop |
-| gm_pump | hold_p hold_n pulse ss_en vctrl nbias vdd vss | pmos_lvt pair with 2 uA tails and a 415 kOhm degeneration resistor. A 2-fin nmos_slvt follower from vdd onto each source, gated by the opposite hold node, feeds the conducting side far from lock. The two drain currents are mirrored through 2-fin nmos_slvt diodes to a pmos source and an nmos sink on vctrl. Series switches at the mirror drains pass them while pulse and ss_en are both high, and each drain rests at its rail while the pump is off |
+| gm_pump | hold_p hold_n pulse ss_en nudge vctrl nbias vdd vss | pmos_lvt pair with 2 uA tails and a 415 kOhm degeneration resistor. A 2-fin nmos_slvt follower from vdd onto each source, gated by the opposite hold node, feeds the conducting side far from lock. The two drain currents are mirrored through 2-fin nmos_slvt diodes to a pmos source and an nmos sink on vctrl. Series switches at the mirror drains pass them while pulse and ss_en are both high, and each drain rests at its rail while the pump is off. While nudge and ss_en are high, a 1-fin pmos mirror of 2 uA from nbias sources about 110 nA into vctrl |
 
 The tap buffer's second stage was cut from 4 to 2 fins to slow the edge that the sampler sees. With 4 fins the tap difference crossed zero at 120 to 190 mV/ps in a tt probe of the schematic sampler testbench, far above the 40 mV/ps we aim for.
 
@@ -46,6 +46,7 @@ The taps are driven with the ring's own waveform at the corner, never with a fix
 - sampler sweeps the ring delay from -45 to +75 ps (2.5 ps steps from -5 to +35 ps) in two runs. The held difference is read 1.95 ns after each ref_in edge. K_SS is the least-squares slope within 5 ps of the zero, and the linear range is the nearer distance from the zero at which the held value leaves that line by 20%. Droop is the change from 0.1 ns after the sampling instant to the late reading, for edges within 10 ps of the zero.
 - gm_pump runs the whole detector with the real bias cell into a vctrl source at 0.2 V, vdd/2 and vdd - 0.2 V. The charge into vctrl is integrated over one reference period starting 0.25 ns before each edge. K_d is the slope of that charge against ring delay near the held zero, and the net and returning charges are interpolated at the held zero.
 - gm_pump adds one ring delay on each side, -50 and +75 ps, about a quarter ring period from the lock point, where the held difference is flattest. Each must lie at least 45 ps from the measured zero. sat_charge_fc is the smaller of the charge sourced with the ring late and the charge sunk with it early, the worst of the three vctrl levels. A side pumped the wrong way counts negative. The two points cost about 13 % more CPU time than the sweep alone.
+- gm_pump then reads the delays 7.5, 15 and 22.5 ps again with nudge high, after one spare edge in which nudge rises, and prints the added charge at the held zero as `nudge_charge_fc` (Helper path note, section gm_pump nudge). nudge comes through 1 kOhm.
 - Decks with the pump add `.options rshunt=1e10` (100 pS on every node) to the header's 1 pS. This only aids the operating point (see the design notes). At tt it moved K_d by 0.02 % and the net charge by 0.3 % (gm_pump testbench, schematic, band 16 edge alone). In the sampler deck it moved K_SS by 0.004 % but raised the droop from 0.008 to 0.053 mV, because the hold nodes then leak. The sampler bench therefore runs without it.
 
 ## Results
