@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The locked run started 6 ps off, inside the sampler's linear range, while a handover leaves up to T/2 plus the pull-in zone.
      - moderate
      - The edge-by-edge model runs the pull-in from every handover and from beside the sampler's wrong-slope point at every corner.
-     - ``model`` bench prints ``ss_pull_in_cycles`` (69, 142 and 165 cycles at tt, ss and ff) and the pull-in from beside the wrong-slope point (104 and 135 cycles at tt and ss). At ff that start does not lock (``wrong_slope_locked`` = 0): the gm_pump saturates near 0.5 fC per cycle, and the row ``review_c6`` stays in ``signoff/pending``. The README says how far off the transistor runs start.
+     - ``model`` bench ``ss_pull_in_cycles`` and ``wrong_slope_locked`` at every corner. With the boosted gm_pump (saturated charge 1.3 fC or more, row ``gm_sat_charge``) the start beside the wrong-slope point locks at tt, ss and ff in 87, 111 and 75 cycles (run ``build/model_base``, model on schematic fits), and the nudge bounds the escape from the point itself (E11). The README says how far off the transistor runs start.
    * - C7
      - Lock was flagged before the sampler settled: at ss HANDOVER left after 64 quiet cycles while a pull-in from near the wrong-slope point takes about 120.
      - serious
@@ -260,8 +260,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - E11
      - The handover starts had ±0.25 fC of net charge only, and with none the helper rests anywhere in its zone.
      - serious
-     - Every divider state with ten or more start phases over the pull-in zone, and 0, ±0.1 and ±0.25 fC, in the model bench; the gm_pump's saturated charge raised to at least 1.3 fC. The escape from beside the wrong-slope point is not yet bounded by design.
-     - ``model`` bench ``ss_pull_in_cycles`` and ``handover_starts``; ``gm_pump`` row ``gm_sat_charge``. The escape stands in ``signoff/pending`` (wrong_slope_escape), and the HANDOVER dwell follows in the logic.
+     - Every divider state with ten or more start phases over the pull-in zone, and 0, ±0.1 and ±0.25 fC, in the model bench; the gm_pump's saturated charge raised to at least 1.3 fC. The escape from beside the wrong-slope point is bounded by the gm_pump's nudge, a known charge of about 0.45 fC a cycle in the first 32 cycles of HANDOVER, which moves the point by 8.6 to 14.8 ps at the corners.
+     - ``model`` bench ``ss_pull_in_cycles`` and ``handover_starts``; ``gm_pump`` row ``gm_sat_charge``; the model bench's ``wrong_slope_escape_bound_cycles`` and ``nudge_delta_ps``. The nudge at the crossings stands in ``signoff/pending`` (nudge_crossings), and the HANDOVER dwell follows in the logic.
    * - E24
      - ``make loop-whole`` stopped in its trim runs on the present netlist, because its decks still found an operating point with ``.ic``.
      - moderate
