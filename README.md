@@ -22,7 +22,7 @@ Block diagram
 
  krasp_logic on clk_ref: krasp_ctrl (sequencer), freq_counter (div count),
  lock_monitor (up_dz, dn_dz events, 256-cycle windows), krasp_regs
- → en, band[4:0], dz[3:0], dz_en, ss_en, cp_en, preset_en, lock, cal_fail
+ → en, band[4:0], dz[3:0], dz_en, ss_en, nudge, cp_en, preset_en, lock, cal_fail
 ```
 
 Results

@@ -24,7 +24,7 @@ Block diagram
 
  krasp_logic on clk_ref: krasp_ctrl (sequencer), freq_counter (div count),
  lock_monitor (up_dz, dn_dz events, 256-cycle windows), krasp_regs
- → en, band[4:0], dz[3:0], dz_en, ss_en, cp_en, preset_en, lock, cal_fail
+ → en, band[4:0], dz[3:0], dz_en, ss_en, nudge, cp_en, preset_en, lock, cal_fail
 ```
 
 The IP is two parts. The analog top `krasp_analog` holds every analog block, and `krasp_logic` holds the sequencer, the band-search counter, the lock monitor and the registers. The integrator connects them pin to pin with the names below, with `dz[3:0]` on `dz3..dz0` and `band[4:0]` on `band4..band0`.
@@ -44,6 +44,7 @@ Pins
 | dz0..dz3 | in | PFD dead-zone code, dz3 the most significant bit |
 | dz_en | in | high, the charge pump takes the PFD pulses gated by the dead zone. Low, it takes the raw pulses (fallback) |
 | ss_en | in | sampler pump (gm_pump) enable |
+| nudge | in | with ss_en high, the gm_pump adds about 110 nA into vctrl (about 0.45 fC a reference cycle at tt), so that no handover can rest on the sampler's wrong-slope point |
 | cp_en | in | charge pump enable |
 | preset_en | in | holds the loop filter at mid-supply (bias, search and align states) |
 | ph0..ph9 | out | the ten phases in time order, 25 ps apart at 4.0 GHz, ph(k+5) complementary to ph(k). Each drives one lane load, a 200 µm route (three RC sections, 400 Ω and 40 fF) and four interpolator inputs (a 4-fin inverter pair each) |
@@ -69,6 +70,7 @@ Pins
 | preset_en | out | loop filter preset |
 | band[4:0] | out | ring band code |
 | ss_en | out | sampler pump enable |
+| nudge | out | high in exactly the first 32 cycles of HANDOVER |
 | cp_en | out | charge pump enable |
 | dz_en | out | gated (high) or raw (low) PFD pulses to the charge pump |
 | dz[3:0] | out | PFD dead-zone code |
@@ -122,7 +124,7 @@ The logic starts the IP from reset without a register write, because CTRL.enable
 | 2 | SEARCH | preset on, band under search | 615 to 618 cycles (2.46 to 2.47 µs) in the cold starts | ALIGN, or CAL_FAIL when the kept band's count misses 64 by more than 4 |
 | 8 | ALIGN | preset on, charge pump off, guard code, the band below the kept one | until the first quiet cycle from its fourth cycle on, at most 128 cycles. 4 to 30 cycles in the cold starts | PULL_IN |
 | 3 | PULL_IN | preset off, charge pump on, pull-in code | exactly 256 cycles (1.02 µs) | HANDOVER, or FALLBACK when fallback is forced |
-| 4 | HANDOVER | sampler pump on, guard code | a 256-cycle dwell, then 64 quiet cycles. 320 cycles (1.28 µs) in every cold start, at most 1024 | LOCKED, or FALLBACK after 1024 cycles (SEARCH with sub-sampling forced) |
+| 4 | HANDOVER | sampler pump on, guard code, nudge in the first 32 cycles | a 256-cycle dwell, then 64 quiet cycles. 320 cycles (1.28 µs) in every cold start, at most 1024 | LOCKED, or FALLBACK after 1024 cycles (SEARCH with sub-sampling forced) |
 | 5 | LOCKED | as HANDOVER, lock asserted | until a slip or a bad window | FALLBACK |
 | 6 | FALLBACK | sampler pump off, dz_en low, guard code | until 4 bad windows in a row | SEARCH |
 | 7 | CAL_FAIL | bias on, preset on, cal_fail asserted | 65536 cycles, or until a restart | SEARCH |
