@@ -137,5 +137,20 @@ The ramp-only PFD (a dead-zone output high only while its own flop is set, the o
 
 - Every row of the specification that the model bench reads is met at the four crossings.
 - The fallback loop gain leaves the plan's window at ff_hot_low (1.73) and comes to 1.54 at ss_rc_low. The charge pump takes its current from the constant-gm bias, which holds gm times R but not I_CP times R1: its current rises as the resistors fall and as the mobility falls with temperature, 27 uA at ss_cold against 75 uA at ff_hot_low, so I_CP R1 spreads 1.9 times while the sub-sampling gain, set by the gm_pump's gm times R1, spreads 1.4 times. The fallback phase margin there is still 63.6 deg and its bandwidth 18.2 MHz. It stands in `signoff/pending` (crossings_gain_fb) until the pump's current follows 1/R1 alone.
-- K_VCO from the ring's impulse sensitivity agrees with the fit within 10 % at every crossing. On the first ring the kick fit had stopped the bench at the cold crossings (section Loop above).
+- K_VCO from the ring's impulse sensitivity agrees with the fit within 10 % at every crossing.
+
+The model bench ran again at the crossings after the sequencer's ALIGN state and the gm_pump's nudge were added (`signoff sim sweeps/crossings.toml model --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/model_cross` on commit 4ac3c90, model on schematic fits). The loop's dynamics, noise and gains did not move. The handover and cold-start figures:
+
+| Figure (model) | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| nudge charge a cycle (fC, fit) | 0.274 | 0.789 | 0.753 | 0.298 |
+| wrong-slope point moved by the nudge (ps) | 6.1 | 14.3 | 16.9 | 7.6 |
+| escape bound from the wrong-slope point (cycles) | 109 | 70 | 77 | 107 |
+| pull-in from 5 ps beside the wrong-slope point (cycles) | 100 | 52 | 81 | 101 |
+| slowest sub-sampling pull-in (cycles) | 97 | 63 | 80 | 101 |
+| handover margin (ps), failed starts | 687, 0 of 1000 | 341, 0 of 1960 | 161, 0 of 1720 | 614, 0 of 1240 |
+| cold start (us), lowest and highest vctrl after PULL_IN begins (V) | 7.484, 0.314, 0.333 | 7.468, 0.316, 0.339 | 7.472, 0.331, 0.358 | 7.480, 0.336, 0.395 |
+
+- The nudge's current follows nbias, so its charge spreads 2.9 times over the crossings. At ss, 125 °C with the passives at 0.8 it costs 205 ps of handover margin (366 ps before), the largest cost at any corner or crossing, and leaves 161 ps.
+- At ff, 125 °C, 0.665 V the static error that 0.79 fC leaves near lock is about 17 ps, beyond the 12.8 ps linear range, for the 32 nudged cycles. Every start still locked. On the first ring the kick fit had stopped the bench at the cold crossings (section Loop above).
 
