@@ -296,7 +296,7 @@ The logic bench fitted the tt set with 0.450 fC and passed all 19 cases, each of
 - The handover window at ff of the PFD design failures above, a pull-in zone of 64.5 to 69 ps, no longer fails a start with the boosted gm_pump: 0 of 1720 to 1800 runs with the zone replaced, a margin of 194.5 ps without the nudge and 327 ps with 0.45 fC (`krasp.model.handover.handover_margin` on the ff set of `build/model_base` with the zone and the nudge charge replaced).
 - The gm_pump bench took 477 to 548 CPU seconds against 274 to 285 in the runs of the Saturated charge section of the sub-sampling detector note. A 10 ns probe of its deck at ss took 23.0 s against 19.7 s for the pump without the nudge, with the same 10,183 time points, so the 13 new devices add about 17 % and the four extra edges a quarter more. The rest we read as the machine's load, which the tool notes put at up to a factor of two on one deck.
 
-We have not run the gm_pump and model benches at the crossings, nor the loop benches on the new pump. The nudge current follows nbias as the charge pump's does, which spans 0.62 to 1.73 times its tt value over the crossings (charge_pump bench figures above). Scaled that way, and with the K_d of the crossings' model fits at 7ad0556 (`build/model_cross`), the nudge would give about 0.78 fC and a static error of 17 ps at ff_hot_low, beyond its 12.8 ps linear range, and about 0.28 fC and 6.6 ps at ss_cold. These are estimates, not runs. A nudge current that does not rise with temperature would keep delta nearer 10 ps there.
+The model bench at the four crossings (`signoff sim sweeps/crossings.toml model --out build/model_cross` on commit 4ac3c90, model on schematic fits, record in the crossings document) fitted 0.27 to 0.79 fC, moved the point by 6.1 to 16.9 ps and bounded the escape at 70 to 109 cycles, with no failed start. At ff_hot_low the static error near lock is about 17 ps, beyond its 12.8 ps linear range, for the 32 nudged cycles, and at ss_rc_low the nudge costs 205 ps of handover margin and leaves 161 ps. A nudge current that does not rise with temperature would keep delta nearer 10 ps. The gm_pump bench has not run at the crossings with the nudge. The loop benches run on the new pump with nudge held low.
 
 ### Design failure
 
