@@ -261,12 +261,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The handover starts had ±0.25 fC of net charge only, and with none the helper rests anywhere in its zone.
      - serious
      - Every divider state with ten or more start phases over the pull-in zone, and 0, ±0.1 and ±0.25 fC, in the model bench; the gm_pump's saturated charge raised to at least 1.3 fC. The escape from beside the wrong-slope point is bounded by the gm_pump's nudge, a known charge of about 0.45 fC a cycle in the first 32 cycles of HANDOVER, which moves the point by 8.6 to 14.8 ps at the corners.
-     - ``model`` bench ``ss_pull_in_cycles`` and ``handover_starts``; ``gm_pump`` row ``gm_sat_charge``; the model bench's ``wrong_slope_escape_bound_cycles`` and ``nudge_delta_ps``. The nudge at the crossings stands in ``signoff/pending`` (nudge_crossings), and the HANDOVER dwell follows in the logic.
+     - ``model`` bench ``ss_pull_in_cycles`` and ``handover_starts``; ``gm_pump`` row ``gm_sat_charge``; the model bench's ``wrong_slope_escape_bound_cycles`` and ``nudge_delta_ps``. The nudge at the crossings is in the crossings record (section Model: 0.27 to 0.79 fC, 6.1 to 16.9 ps, escape bound 70 to 109 cycles); the HANDOVER dwell follows in the logic.
    * - E24
      - ``make loop-whole`` stopped in its trim runs on the present netlist, because its decks still found an operating point with ``.ic``.
      - moderate
      - The whole-loop decks power up from zero as the loop bench's do, with the filter and nbias charged to land on their targets.
-     - ``make loop-whole`` at tt on the circuits of 9f37aa8: locked, 5.54 ps first error, -1.56 ps window mean, settled again after the 6 ps step, 2297 CPU seconds (README, whole-loop table).
+     - ``make loop-whole`` at tt on the circuits of e6e5469 (the present circuits): locked, 5.55 ps first error, -1.25 ps window mean, settled again after the 6 ps step, 3557 CPU seconds (README, whole-loop table); the earlier run on 9f37aa8 also locked.
    * - E4
      - The loop gain spread with K_VCO (2.44 to 4.09 GHz/V) and with I_CP·R1, and left the plan's window at two crossings (0.46 and 1.76, estimate from the first design's fits).
      - serious

@@ -114,18 +114,19 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit a59cf0f
 
 ### Whole transistor loop at tt (make loop-whole)
 
-The whole loop in one run (transistors, schematic) takes longer than the 30 minutes a corner after which the specification's two runs take its place, so it is a make target outside CI. Its decks power up from zero as the two runs' transistor decks do. Its last run, `signoff sim signoff/krasp.toml loop_whole --corner tt --out build/loop_whole`, ran on the circuits of commit 9f37aa8 with the whole loop's power-up start in `krasp/benches/loop.py` that the next commit adds, with other runs beside it on 8 cores (load average 1 to 6). The circuits are those of 9f37aa8. It gave:
+The whole loop in one run (transistors, schematic) takes longer than the 30 minutes a corner after which the specification's two runs take its place, so it is a make target outside CI. Its decks power up from zero as the two runs' transistor decks do. Its last run, `signoff sim signoff/krasp.toml loop_whole --corner tt --out build/loop_whole` (what `make loop-whole` runs), ran on commit e6e5469, whose circuits are those of this tree (the later commits change documents only), beside a clean-clone CI run on 8 cores (load average about 13). It gave (transistors, schematic):
 
 | Figure | Value |
 |---|---|
 | locked: 16 ring cycles a reference cycle, phase error within 2 ps of its mean, mean inside the 16.2 ps linear range | 1 |
 | settles again within 20 cycles after a 6 ps reference step | 1 |
-| phase error at the first reference edge (ps) | 5.54 |
-| mean phase error and largest deviation from it in the 20-cycle window (ps) | -1.56, 0.16 |
-| reference spur (dBc) and supply power (mW) in the window | -77.7, 3.07 |
-| preset residual after the trim runs (%) | +0.0024 |
-| band, vctrl at lock (V), div to PFD offset (ps) | 6, 0.36390, -0.38 |
-| wall and CPU time (s) | 2239, 2297 |
+| phase error at the first reference edge (ps) | 5.55 |
+| mean phase error and largest deviation from it in the 20-cycle window (ps) | -1.25, 0.33 |
+| reference spur (dBc) and supply power (mW) in the window | -83.7, 3.11 |
+| preset residual after the trim runs (%) | +0.0012 |
+| band, vctrl at lock (V), div to PFD offset (ps) | 6, 0.36390, -0.45 |
+| trim runs | 2 |
+| wall and CPU time (s) | 4757, 3557 |
 
 ### Logic
 

@@ -213,7 +213,7 @@ Schematic, ring bench (1x) and ring_wire2x bench (2x), CI run of 41381f4. The co
 
 ### Lock
 
-The transistor loop is judged by the specification's two runs at every corner, because the whole loop in one run takes over 30 minutes a corner. The settling run closes the loop around a ring and divider fitted at the corner, with every other block on transistors, and starts about 6 ps off the sampler's lock point. The transistor run is the whole analog top, started in lock, with the reference stepped by 6 ps for ten reference cycles. Both are schematic runs of the loop bench in the CI run of 41381f4. The whole loop in one run (`make loop-whole`) locked at tt on the circuits of commit 9f37aa8 (schematic, run `build/loop_whole`; README, whole-loop table), and is not quoted in this table.
+The transistor loop is judged by the specification's two runs at every corner, because the whole loop in one run takes over 30 minutes a corner. The settling run closes the loop around a ring and divider fitted at the corner, with every other block on transistors, and starts about 6 ps off the sampler's lock point. The transistor run is the whole analog top, started in lock, with the reference stepped by 6 ps for ten reference cycles. Both are schematic runs of the loop bench in the CI run of 41381f4. The whole loop in one run (`make loop-whole`) locked at tt on the circuits of commit e6e5469, the present circuits (schematic, run `build/loop_whole`; README, whole-loop table), and is not quoted in this table.
 
 | Figure | Limit | tt | ss | ff | Source (run: CI 41381f4) | Status |
 |---|---|---|---|---|---|---|

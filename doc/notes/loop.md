@@ -92,6 +92,8 @@ The phase error fell from 5.54 ps to -1.72 ps at edge 13 and drifted back to -1.
 
 div reaches the PFD with ref, because the first edge is placed on the p0 rise nearest a div rise, where the settling run holds it 53 ps ahead of ref. Both lie deep inside the guard zone, and the lock held.
 
+The same bench on the present circuits (commit e6e5469, with the boosted gm_pump, the steering charge pump, the ramp PFD and the nudge; run beside a clean-clone CI run, load average about 13), schematic: locked 1, settled again after the step 1, first error 5.55 ps, window mean -1.25 ps with largest deviation 0.33 ps, reference spur -83.7 dBc, supply power 3.11 mW, ring against 4.0 GHz after the trim +0.0012 %, trim runs 2, band 6, vctrl 0.36390 V, div against ref at the PFD -0.45 ps, wall 4757 s and CPU 3557 s.
+
 A shortened copy of the bench (6, 3 and 1 cycles) took 804 CPU seconds with the same trim and start, so the 42 further cycles cost about 1500 CPU seconds, 8.9 s per simulated ns.
 
 ### Failures met
