@@ -11,10 +11,12 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# the README's test command: unit tests, then the whole sign-off, the crossings'
-# short benches first
+# the README's test command: unit tests, the open items, then the whole sign-off,
+# the crossings' short benches first
 test: setup
 	$(PYTHON) -m pytest -q tests
+	@echo "Open items, signoff/pending (rows without a colon are the project's own):"
+	@cat signoff/pending
 	$(SIGNOFF) run signoff/crossings.toml
 	$(SIGNOFF) run $(CONFIG)
 

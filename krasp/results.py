@@ -45,6 +45,7 @@ TABLES = [
         ("locked: settling run and ten transistor cycles", "1", "loop", "locked", ".0f"),
         ("supply power, transistor cycles 4 to 9 (mW)", "at most 20 (stretch 10)", "loop", "power_mw", ".2f"),
         ("largest difference per edge from the model's response to the 6 ps step (% of the step)", "at most 20", "loop", "model_error_pct", ".1f"),
+        ("loop gain fitted to the transistor step, over the model's", "0.8 to 1.25 (plan)", "loop", "model_gain_ratio", ".3f"),
         ("settling run: first phase error (ps)", "", "loop", "settle_initial_error_ps", ".2f"),
         ("settling run: mean phase error in the window (ps)", "inside the linear range", "loop", "settle_error_mean_ps", ".2f"),
         ("settling run: largest deviation from the window mean (ps)", "within 2", "loop", "settle_error_spread_ps", ".2f"),
