@@ -236,7 +236,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``model_error_pct`` moves by only about 14 % of the step for a ±30 % loop-gain error, inside its 20 % limit.
      - moderate
      - The loop bench fits the model's loop gain (the sampler's charge scale) and integral path (1/C1 scale) to the transistor step response and to the model's own, and prints the ratio of the gains.
-     - ``loop`` bench, project row ``model_gain_ratio`` (0.8 to 1.25): 0.906 at tt (single-corner run ``build/gainfit_tt``, schematic). A model loop scaled by 1.3 is recovered within 2 % from ten noisy edges (``tests/test_edges.py``).
+     - ``loop`` bench, project row ``model_gain_ratio`` (0.8 to 1.25): 0.972, 0.955 and 0.946 at tt, ss and ff in the clean-clone CI run of 8810e2a (schematic; 0.906 at tt in the first single-corner run ``build/gainfit_tt``). A model loop scaled by 1.3 is recovered within 2 % from ten noisy edges (``tests/test_edges.py``).
    * - E22
      - ``signoff/crossings.toml`` sat in ``signoff/`` and CI did not run it.
      - moderate

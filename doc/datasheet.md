@@ -137,7 +137,7 @@ The durations of SEARCH and HANDOVER come from the model bench's eight cold star
 
 ![Cold start at tt](cold_start_tt.png)
 
-The plot shows the slowest of the eight starts at tt (model estimate, the logic's cold starts alone on the tt parameter set that a model bench run fitted on the circuits of 7ad0556, run folder `build/cold_after/tt`). The shaded band holds the lowest and highest vctrl inside each cycle. The phase error before PULL_IN is that of a free-running ring against the reference, wrapped to ±125 ps.
+The plot shows the slowest of the eight starts at tt (model estimate, the model bench at tt in the clean-clone CI run of commit 8810e2a, made by `make plots`). The shaded band holds the lowest and highest vctrl inside each cycle. The phase error before PULL_IN is that of a free-running ring against the reference, wrapped to ±125 ps.
 
 Results
 -------

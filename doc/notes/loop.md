@@ -102,30 +102,34 @@ A shortened copy of the bench (6, 3 and 1 cycles) took 804 CPU seconds with the 
 
 ## Results
 
-Schematic (transistors, with the fitted ring and divider in the settling run only), on the second ring, `signoff sim signoff/krasp.toml loop --corner CORNER --out build/loop_ring2_CORNER`:
+Schematic (transistors, with the fitted ring and divider in the settling run only), the loop bench in the clean-clone CI run of commit 8810e2a (`make test`; folders `build/signoff/krasp/spec/loop/CORNER` of that run):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked (settling run and transistor cycles) | 1 | 1 | SS_LOCKED | not run |
-| model error, largest per edge, share of the 6 ps step (%) | at most 20 | 3.35 | SS_MODEL | not run |
-| reference spur, cycles 4 to 9 (dBc) | at most -35 | -75.7 | SS_SPUR | not run |
-| supply power, cycles 4 to 9 (mW) | at most 20 at tt | 3.09 | SS_POWER | not run |
-| band, K_VCO (GHz/V) |  | 6, 4.86 | SS_BAND | not run |
-| sampler linear range (ps) |  | 16.2 | SS_RANGE | not run |
-| settling probe: lock point, ref_in to p0 rise (ps) |  | 27.63 | SS_PROBE | not run |
-| settling run: first phase error (ps) |  | 5.77 | SS_FIRST | not run |
-| settling run: window mean and largest deviation from it (ps) |  | -0.72, 0.23 | SS_MEAN | not run |
-| open-loop run: ring against 4.0 GHz after its trim (%) |  | -0.0001 | SS_RING | not run |
-| transistor run: error the first edge would show without the step (ps) |  | -1.51 | SS_START | not run |
-| run without the step: phase moved over ten edges (ps) |  | 0.70 | SS_DRIFT | not run |
-| bench_cpu_seconds | about 1500 aimed at | 1936 | SS_CPU | not run |
+| locked (settling run and transistor cycles) | 1 | 1 | 1 | 1 |
+| model error, largest per edge, share of the 6 ps step (%) | at most 20 | 1.11 | 1.42 | 2.38 |
+| loop gain and integral path fitted to the transistor step, over the model's | 0.8 to 1.25 (gain) | 0.972, 1.290 | 0.955, 1.539 | 0.946, 1.156 |
+| reference spur, cycles 4 to 9 (dBc) | at most -35 | -75.0 | -76.8 | -73.7 |
+| supply power, cycles 4 to 9 (mW) | at most 20 at tt | 3.11 | 2.83 | 3.51 |
+| band, K_VCO (GHz/V) |  | 6, 4.86 | 14, 3.93 | 1, 5.27 |
+| sampler linear range (ps) |  | 16.25 | 25.79 | 9.29 |
+| settling probe: lock point, ref_in to p0 rise (ps) |  | 27.27 | 43.47 | 19.24 |
+| settling run: first phase error (ps) |  | 5.78 | 6.09 | 5.60 |
+| settling run: window mean and largest deviation from it (ps) |  | -1.21, 0.15 | -1.10, 0.19 | -1.54, 0.24 |
+| open-loop run: ring against 4.0 GHz after its trim (%) |  | -0.0001 | 0.0001 | 0.0000 |
+| transistor run: error the first edge would show without the step (ps) |  | -2.06 | -2.10 | -1.79 |
+| run without the step: phase moved over ten edges (ps) |  | 1.18 | 0.47 | 0.76 |
+| bench_cpu_seconds |  | 1883 | 2218 | 1640 |
 
 The response to the step (ps), the step run less the run without it, against the model's response from its own lock:
 
 | Corner | Transistors | Model |
 |---|---|---|
-| tt | -6.00 -5.33 -4.28 -3.12 -2.00 -1.03 -0.25 0.27 0.61 0.77 | -6.31 -5.56 -4.43 -3.24 -2.16 -1.27 -0.60 -0.13 0.19 0.37 |
-SS_RESPONSE
+| tt | -6.00 -5.44 -4.56 -3.58 -2.64 -1.81 -1.11 -0.53 -0.09 0.25 | -6.65 -6.05 -5.14 -4.16 -3.24 -2.43 -1.76 -1.22 -0.79 -0.47 |
+| ss | -6.00 -5.69 -5.12 -4.40 -3.64 -2.89 -2.19 -1.56 -1.01 -0.55 | -6.36 -6.03 -5.43 -4.69 -3.92 -3.18 -2.49 -1.88 -1.35 -0.92 |
+| ff | -6.00 -5.25 -4.19 -3.19 -2.25 -1.48 -0.81 -0.31 0.09 0.41 | -6.70 -5.86 -4.78 -3.75 -2.84 -2.08 -1.46 -0.97 -0.58 -0.28 |
+
+ngspice CPU seconds by part in the same run: tt: sampler fit 183, ring alone 123, settling run 607, power-up and open loop 174, transistor runs 794; ss: sampler fit 177, ring alone 95, settling run 1252, power-up and open loop 89, transistor runs 602; ff: sampler fit 167, ring alone 126, settling run 419, power-up and open loop 132, transistor runs 793.
 
 ## Run time
 
