@@ -219,28 +219,28 @@ The figures with the fault come from the fault check of the same CI run.
 
 ### Run time
 
-The last clean-clone `.ci/run` (commit 8810e2a, empty HOME, 8 cores, nothing else running) took 3433 s of wall time (57 minutes) and 19,830 CPU seconds (user 19,628 and system 202, from `/usr/bin/time`). pytest passed 445 tests in 26 s, the crossings configuration passed 4 of 4 items in 190 s, and `signoff run signoff/krasp.toml` printed 2488 s for its spec check (50 of 50 items passed) and 715 s for its fault check (4 of 4 faults caught), ending SIGNOFF PASS. The spec check's tail was the loop bench at ss (2218 CPU seconds, 1252 of them in its settling run, against 607 at tt and 419 at ff).
+The last clean-clone `.ci/run` (commit 9a87b2d, empty HOME, 8 cores, nothing else running) took 3621 s of wall time (60 minutes) and 20,922 CPU seconds (user 20,723 and system 199, from `/usr/bin/time`). pytest passed 445 tests, the crossings configuration passed 4 of 4 items in 115 s, and `signoff run signoff/krasp.toml` printed 2722 s for its spec check (50 of 50 items passed) and 765 s for its fault check (4 of 4 faults caught), ending SIGNOFF PASS. Every results table above came out the same, to the printed digit, as in the clean-clone run of 8810e2a that they name (the commits between add the pending list's print to `make test`, a results row, and documents). That run took 3433 s and 19,830 CPU seconds. In both runs the spec check's tail was the loop bench at ss, whose settling run took 1252 and 1372 CPU seconds against 477 to 697 at tt and ff.
 
-Against the first design's 59 minutes and 24,600 CPU seconds this run is 19 % lower in CPU, short of the third aimed at, and its wall time is over the 30 minutes aimed at; `signoff/pending` keeps the item (ci_cpu). The machine's speed moves from run to run: one fixed deck (8 ns of the loop bench's transistor deck at tt on one thread) took 55 to 106 CPU seconds within one day, so CPU counts of different runs (15,685 for 85d4e4d, 17,628 for ce21e0a, 19,149 for a59cf0f, 18,917 for e815425, 23,852 for 7ad0556 and 19,830 for 8810e2a) do not compare to better than that spread. CI's hard limit is 120 minutes. Each bench prints its own CPU seconds (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the run's folders (spec part, then each fault's reruns); the benches' sum is 18,597 CPU seconds.
+Against the first design's 59 minutes and 24,600 CPU seconds these runs are 15 to 19 % lower in CPU, short of the third aimed at, and their wall time is over the 30 minutes aimed at; `signoff/pending` keeps the item (ci_cpu). The machine's speed moves from run to run: one fixed deck (8 ns of the loop bench's transistor deck at tt on one thread) took 55 to 106 CPU seconds within one day, so CPU counts of different runs (15,685 for 85d4e4d, 17,628 for ce21e0a, 19,149 for a59cf0f, 18,917 for e815425, 23,852 for 7ad0556, 19,830 for 8810e2a and 20,922 for 9a87b2d) do not compare to better than that spread. CI's hard limit is 120 minutes. Each bench prints its own CPU seconds (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the folders of the run of 9a87b2d (spec part, then each fault's reruns); the benches' sum is 20,004 CPU seconds.
 
 | Part | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|---|
-| fault cp_mirror_fins | charge_pump | 64 | 62 | 65 | 190 |
-| fault gm_degeneration_decade | model | 577 | 553 | 554 | 1684 |
-| fault handover_limit | logic | 359 |  |  | 359 |
-| fault output_delay | flow | 360 |  |  | 360 |
-| spec | charge_pump | 55 | 54 | 54 | 163 |
-| spec | divider | 114 | 121 | 113 | 347 |
-| spec | flow | 355 |  |  | 355 |
-| spec | gm_pump | 370 | 353 | 339 | 1062 |
-| spec | logic | 381 |  |  | 381 |
-| spec | loop | 1883 | 2218 | 1640 | 5742 |
-| spec | model | 672 | 642 | 692 | 2006 |
-| spec | model_wire2x | 635 | 611 | 667 | 1913 |
-| spec | phases | 483 | 406 | 570 | 1459 |
-| spec | ring | 495 | 399 | 435 | 1328 |
-| spec | ring_wire2x | 462 | 362 | 423 | 1248 |
-| all |  |  |  |  | 18597 |
+| fault cp_mirror_fins | charge_pump | 67 | 65 | 67 | 199 |
+| fault gm_degeneration_decade | model | 625 | 591 | 542 | 1758 |
+| fault handover_limit | logic | 404 |  |  | 404 |
+| fault output_delay | flow | 385 |  |  | 385 |
+| spec | charge_pump | 65 | 66 | 67 | 197 |
+| spec | divider | 140 | 146 | 134 | 420 |
+| spec | flow | 375 |  |  | 375 |
+| spec | gm_pump | 378 | 375 | 384 | 1137 |
+| spec | logic | 430 |  |  | 430 |
+| spec | loop | 1946 | 2404 | 1757 | 6108 |
+| spec | model | 707 | 672 | 736 | 2115 |
+| spec | model_wire2x | 688 | 654 | 726 | 2068 |
+| spec | phases | 559 | 471 | 642 | 1672 |
+| spec | ring | 514 | 396 | 444 | 1354 |
+| spec | ring_wire2x | 527 | 399 | 454 | 1381 |
+| all |  |  |  |  | 20004 |
 
 Running it
 ----------
