@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The locked run started 6 ps off, inside the sampler's linear range, while a handover leaves up to T/2 plus the pull-in zone.
      - moderate
      - The edge-by-edge model runs the pull-in from every handover and from beside the sampler's wrong-slope point at every corner.
-     - ``model`` bench ``ss_pull_in_cycles`` and ``wrong_slope_locked`` at every corner. With the boosted gm_pump (saturated charge 1.3 fC or more, row ``gm_sat_charge``) the start beside the wrong-slope point locks at tt, ss and ff in 87, 111 and 75 cycles (run ``build/model_base``, model on schematic fits), and the nudge bounds the escape from the point itself (E11). The README says how far off the transistor runs start.
+     - ``model`` bench ``ss_pull_in_cycles`` and ``wrong_slope_locked`` at every corner. With the boosted gm_pump (saturated charge 1.3 fC or more, row ``gm_sat_charge``) the start beside the wrong-slope point locks at tt, ss and ff in 86, 97 and 72 cycles with the nudge (clean-clone CI run of 9a87b2d, model on schematic fits; 87, 111 and 75 before the nudge in run ``build/model_base``), and the nudge bounds the escape from the point itself (E11). The README says how far off the transistor runs start.
    * - C7
      - Lock was flagged before the sampler settled: at ss HANDOVER left after 64 quiet cycles while a pull-in from near the wrong-slope point takes about 120.
      - serious
@@ -201,12 +201,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring's noise was kept when the impulse sensitivity's K_VCO lay within 25 % of the fit, and it read 4 to 9 % low.
      - moderate
      - Paired kicks of both signs measured against an unkicked run, a window of 0.9 to 1.1, and the ring's noise divided by the ratio squared.
-     - ``model`` bench, project row ``model_kvco_isf``: with the held transfers 0.76 to 0.82 on the second ring; with the periodic transfer of vctrl (outputs forced to a settled cycle) 0.952, 1.004 and 1.065 at tt, ss and ff (single-corner runs, schematic). The noise keeps the held deck's shortfall squared as margin (noise note).
+     - ``model`` bench, project row ``model_kvco_isf``: with the held transfers 0.76 to 0.82 on the second ring; with the periodic transfer of vctrl (outputs forced to a settled cycle) 0.952, 1.004 and 1.065 at tt, ss and ff (single-corner runs, and the same in the clean-clone CI runs of 8810e2a and 9a87b2d; model on schematic fits). The noise keeps the held deck's shortfall squared as margin (noise note).
    * - E13
      - The fitted sets were kept only in the run folder, and the fallback jitter left out the divider's and the PFD flops' own jitter.
      - moderate
      - The model bench prints each fitted set in its log, and the fallback noise holds the divider and the PFD flops, each from .noise at the bias points of its switching path.
-     - ``model`` bench: ``divider_jitter_fs`` 631 fs and ``pfd_jitter_fs`` 633 fs at tt (single-corner run, estimate), 0.23 ps each at the output.
+     - ``model`` bench: ``divider_jitter_fs`` 631 fs and ``pfd_jitter_fs`` 633 fs at tt (single-corner run, and the same in the clean-clone CI run of 9a87b2d; estimate), 0.23 ps each at the output.
    * - E21
      - CI took 59 minutes and 24,600 CPU-seconds on 8 cores, and a machine with fewer cores would not land a submission.
      - serious
@@ -221,7 +221,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A code shared by both pumps cannot hold both modes, whose gains spread 3.2 times apart.
      - serious
      - No shared code. The pumps are scaled once to the second ring's K_VCO (charge pump 43 µA, gm_pump degeneration 360 kOhm), and both modes' gains are held in the plan's window.
-     - ``model`` bench, project rows ``model_gain_ss`` and ``model_gain_fb`` (0.5 to 1.6): 1.18 and 1.21 at tt, 0.78 and 1.40 at ss, 1.38 and 1.07 at ff (clean-clone CI run of 85d4e4d, fitted gains). The crossings are not run on the second ring.
+     - ``model`` bench, project rows ``model_gain_ss`` and ``model_gain_fb`` (0.5 to 1.6): 1.17 and 1.21 at tt, 1.00 and 1.42 at ss, 1.32 and 1.07 at ff (clean-clone CI run of 9a87b2d, fitted gains; 1.18 and 1.21, 0.78 and 1.40, 1.38 and 1.07 in the run of 85d4e4d). The crossings of the second ring are in the ``make crossings`` record of ``doc/crossings.md`` (outside CI), where the fallback gain leaves the window at one crossing (E4).
    * - G4
      - The ring's jitter line was a brick wall again.
      - moderate
@@ -251,7 +251,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The PFD's zone was the ramp less the reset, so it went negative where the reset outran the ramp (-39 ps for code 0 at ss, 125 °C, passives at 0.8) and could fire on both sides.
      - moderate
      - A dead-zone output is high only while its own flop is set, the other is not, and its ramp has run out, so the zone is the ramp alone. The fallback's raw pulses and the reset delay are unchanged (within 0.2 ps).
-     - ``pfd`` bench at the corners and crossings (code 0 at 45 to 87 ps, every code rising, gated outputs on their own side only; single-corner runs, schematic); project row ``crossing_pfd_zones`` in CI. The model at the crossings is not run yet.
+     - ``pfd`` bench at the corners and crossings (code 0 at 45 to 87 ps, every code rising, gated outputs on their own side only; single-corner runs, schematic); project row ``crossing_pfd_zones`` in CI. The model at the crossings fits every code there (``make crossings`` record of ``doc/crossings.md``, outside CI).
    * - E7
      - With every path off, 26 to 34 nA leaked into vctrl at 125 °C, mostly through the charge pump's off switches, and the up source ran out of headroom at 105 µA (8.2 % mismatch at a crossing).
      - moderate
@@ -271,14 +271,14 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The loop gain spread with K_VCO (2.44 to 4.09 GHz/V) and with I_CP·R1, and left the plan's window at two crossings (0.46 and 1.76, estimate from the first design's fits).
      - serious
      - The second ring's fine legs take their current from vctrl across a resistor, and the window 0.5 to 1.6 is a project row in both modes at every corner. At the crossings the sub-sampling gain holds 1.00 to 1.41. The fallback gain reaches 1.73 at ff, 125 °C with the passives at 0.8, because the constant-gm bias holds gm·R but not I_CP·R1; it stands in ``signoff/pending`` (crossings_gain_fb).
-     - ``model`` bench rows ``model_gain_ss`` and ``model_gain_fb`` at every corner; ``make crossings`` record in ``doc/crossings.md`` (run ``build/model_cross``).
+     - ``model`` bench rows ``model_gain_ss`` and ``model_gain_fb`` at every corner; ``make crossings`` record in ``doc/crossings.md`` (run ``build/model_cross``, outside CI).
    * - E8
      - The loop at ss, 125 °C with the passives at 0.8 was never run, because the model could not fit a negative PFD zone there, and its estimated bandwidth of 4.7 MHz gave about 4.1 ps of jitter.
      - serious
      - The ramp-only PFD (E6) lets the model fit every crossing. At ss, 125 °C with the passives at 0.8 the model gives 1.13 ps and 1.17 ps of jitter, 10.6 and 16.0 MHz of bandwidth and 61.3° and 63.7° of phase margin (sub-sampling and fallback), with every row of the specification met at the four crossings.
-     - ``make crossings`` record in ``doc/crossings.md`` (runs ``build/model_cross``, model on schematic fits).
+     - ``make crossings`` record in ``doc/crossings.md`` (runs ``build/model_cross``, model on schematic fits; a make target outside CI, as the crossings' full sweep does not fit CI).
    * - G3
      - A dwell of 1.25 times the slowest pull-in, with zero-charge starts about three times slower, would need 530 to 620 cycles at ss and ff, over the planned 512-cycle time-out (estimate).
      - serious
-     - The full start set runs in the model bench at every corner, and the escape from beside the wrong-slope point is bounded by the gm_pump's nudge in the first 32 cycles of HANDOVER. The slowest pull-in is 51 to 129 cycles at the corners and 49 to 100 at the crossings, inside the present 256-cycle dwell. The time-out is still the fixed 1024 cycles, not yet taken from the dwell, and no cocotb case times the slowest path to lock yet.
-     - ``model`` bench ``ss_pull_in_cycles`` and the escape figures at every corner (runs ``build/model_base`` and ``build/model_cross`` before the nudge); the time-out and the timed case are not built.
+     - The full start set runs in the model bench at every corner, and the escape from beside the wrong-slope point is bounded by the gm_pump's nudge in the first 32 cycles of HANDOVER. With the nudge and the ALIGN state the slowest pull-in is 68, 143 and 47 cycles at tt, ss and ff (clean-clone CI run of 8810e2a) and 63 to 101 at the crossings (``make crossings`` on 4ac3c90, outside CI), inside the present 256-cycle dwell. The time-out is still the fixed 1024 cycles, not yet taken from the dwell, and no cocotb case times the slowest path to lock yet.
+     - ``model`` bench ``ss_pull_in_cycles``, ``wrong_slope_escape_bound_cycles`` and ``nudge_delta_ps`` at every corner in CI; the crossings in the ``make crossings`` record of ``doc/crossings.md`` (outside CI); the time-out and the timed case are not built.
