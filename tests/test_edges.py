@@ -151,6 +151,17 @@ def test_pfd_event_only_beyond_dead_zone(params, pfd_phase, up, dn):
         assert abs(moved) < 1e-9
 
 
+def test_each_side_gates_with_its_own_zone(params):
+    # dn zone widened past the offset: the same phase fires up one way and nothing the other
+    zones = list(params.dead_zone_dn)
+    zones[3] = 150e-12
+    wide_dn = dataclasses.replace(params, dead_zone_dn=zones)
+    for pfd_phase, up in ((120e-12, True), (-120e-12, False)):
+        loop = free_ring(wide_dn, start_phase=pfd_phase - params.path_offset)
+        result = loop.cycle(quiet(params, cp_en=1, dz_code=3))
+        assert result.up_event == up and not result.dn_event
+
+
 @pytest.mark.parametrize("path_offset", [-75e-12, 50e-12])
 def test_pfd_phase_follows_path_offset_and_events_ignore_dz_en(params, path_offset):
     shifted = dataclasses.replace(params, path_offset=path_offset)

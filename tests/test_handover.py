@@ -18,10 +18,13 @@ def params():
     return LoopParams.from_json(TYPED)
 
 
-def with_guard(params, guard):
-    zones = list(params.dead_zone)
-    zones[GUARD_CODE] = guard
-    return dataclasses.replace(params, dead_zone=zones)
+def with_guard(params, guard, sides=("dead_zone", "dead_zone_dn")):
+    changed = {}
+    for side in sides:
+        zones = list(getattr(params, side))
+        zones[GUARD_CODE] = guard
+        changed[side] = zones
+    return dataclasses.replace(params, **changed)
 
 
 def test_margin_is_guard_less_worst_phase(params):
@@ -35,6 +38,22 @@ def test_margin_is_guard_less_worst_phase(params):
 
     swapped = handover.handover_margin(params, STARTS, leakages=handover.LEAKAGES[::-1])
     assert swapped["margin"] == pytest.approx(figures["margin"])
+
+
+def test_margin_takes_each_side_against_its_own_guard(params):
+    figures = handover.handover_margin(params, STARTS)
+    records = figures["records"]
+    worst_up = max(record["worst_up_phase"] for record in records)
+    worst_dn = max(record["worst_dn_phase"] for record in records)
+    assert max(worst_up, worst_dn) == pytest.approx(max(r["worst_phase"] for r in records))
+    # narrowing one side's guard moves only that side's margin
+    for side, name in (("up", "dead_zone"), ("dn", "dead_zone_dn")):
+        guard = getattr(params, name)[GUARD_CODE] - 100e-12
+        narrow = handover.handover_margin(with_guard(params, guard, (name,)), STARTS)
+        other = "dn" if side == "up" else "up"
+        assert narrow[f"margin_{side}"] == pytest.approx(figures[f"margin_{side}"] - 100e-12)
+        assert narrow[f"margin_{other}"] == pytest.approx(figures[f"margin_{other}"])
+        assert narrow["margin"] == pytest.approx(min(narrow["margin_up"], narrow["margin_dn"]))
 
 
 def test_full_start_set_covers_every_divider_state_and_the_pull_in_zone(params):

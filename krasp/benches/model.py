@@ -98,8 +98,12 @@ def run(corner, wire_scale=1.0):
     margin = handover.handover_margin(params, log=log)
     figures["handover_margin_ps"] = margin["margin"] * 1e12
     figures["handover_worst_phase_ps"] = margin["worst_phase"] * 1e12
+    figures["handover_margin_up_ps"] = margin["margin_up"] * 1e12
+    figures["handover_margin_dn_ps"] = margin["margin_dn"] * 1e12
     figures["pull_in_zone_ps"] = params.dead_zone[PULL_IN_CODE] * 1e12
+    figures["pull_in_zone_dn_ps"] = params.dead_zone_dn[PULL_IN_CODE] * 1e12
     figures["guard_zone_ps"] = params.dead_zone[GUARD_CODE] * 1e12
+    figures["guard_zone_dn_ps"] = params.dead_zone_dn[GUARD_CODE] * 1e12
     figures["ss_pull_in_cycles"] = margin["worst_pull_in_cycles"]
     wrong_slope = margin["wrong_slope_pull_in_cycles"]
     figures["wrong_slope_locked"] = int(math.isfinite(wrong_slope))

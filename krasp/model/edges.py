@@ -228,7 +228,9 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
     pumps_on = controls[C_CP] != 0
     nudged = controls[C_NUDGE] != 0 and controls[C_SS] != 0
     gated = controls[C_DZ_EN] != 0
-    gate = dead_zone[controls[C_CODE]] + reset_delay
+    # dead_zone holds the up side's codes, then the dn side's
+    gate_up = dead_zone[controls[C_CODE]] + reset_delay
+    gate_dn = dead_zone[DZ_CODES + controls[C_CODE]] + reset_delay
 
     if not bias_on:
         state[S_BIAS] = 0.0
@@ -287,7 +289,7 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
             when = state[slot]
             if t + EPS < when < stop:
                 stop = when
-        for slot in (S_UP, S_DN):
+        for slot, gate in ((S_UP, gate_up), (S_DN, gate_dn)):
             when = state[slot] + gate
             if t + EPS < when < stop:
                 stop = when
@@ -299,8 +301,8 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
             current += state[S_BIAS] * consts[K_NUDGE]
         if state[S_GM_START] - EPS <= t < state[S_GM_END] - EPS:
             current += state[S_GM_CURRENT]
-        up_open = state[S_UP] + gate <= t + EPS
-        dn_open = state[S_DN] + gate <= t + EPS
+        up_open = state[S_UP] + gate_up <= t + EPS
+        dn_open = state[S_DN] + gate_dn <= t + EPS
         up_event |= up_open
         dn_event |= dn_open
         if pumps_on:
@@ -347,9 +349,9 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
                         worst = pair
 
     # an open pulse that outlasts the period still counts as an event in it
-    if state[S_UP] + gate <= period + EPS:
+    if state[S_UP] + gate_up <= period + EPS:
         up_event = True
-    if state[S_DN] + gate <= period + EPS:
+    if state[S_DN] + gate_dn <= period + EPS:
         dn_event = True
 
     result[R_VCTRL] = state[S_VCTRL]
@@ -414,9 +416,11 @@ class Tables:
         self.cp_v = _rising(params.cp_vctrl, "cp_vctrl")
         self.cp_up = _array(params.cp_up, "cp_up")
         self.cp_dn = _array(params.cp_dn, "cp_dn")
-        self.dead_zone = _array(params.dead_zone, "dead_zone")
-        if self.band_mid.size != BANDS or self.dead_zone.size != DZ_CODES:
-            raise ParamsError("band_f_mid needs 32 bands and dead_zone 16 codes")
+        up = _array(params.dead_zone, "dead_zone")
+        down = _array(params.dead_zone_dn, "dead_zone_dn")
+        if self.band_mid.size != BANDS or up.size != DZ_CODES or down.size != DZ_CODES:
+            raise ParamsError("band_f_mid needs 32 bands, dead_zone and dead_zone_dn 16 codes")
+        self.dead_zone = np.concatenate([up, down])
         if np.any(self.band_mid <= 0) or np.any(self.curve_f <= 0):
             raise ParamsError("a ring frequency is not positive")
         if np.any(self.cp_up < 0) or np.any(self.cp_dn < 0) or np.any(self.dead_zone < 0):

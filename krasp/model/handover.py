@@ -46,7 +46,7 @@ def full_starts(params):
     The divider state moves the PFD phase by whole ring periods, so the sixteen
     states with phases over one ring period cover the reference period evenly.
     """
-    zone = params.dead_zone[PULL_IN_CODE]
+    zone = min(params.dead_zone[PULL_IN_CODE], params.dead_zone_dn[PULL_IN_CODE])
     if not zone > 0:
         raise ModelError(f"{params.corner}: pull-in zone {zone!r} is not above zero")
     phases = max(ZONE_PHASES, math.ceil(ZONE_PHASES * T_OUT / (2 * zone)))
@@ -106,6 +106,8 @@ def run_start(params, start, leakage, handover_cycles=HANDOVER_CYCLES):
                 parked_phase=float(parked[-1]) if parked.size else math.nan,
                 handover_phase=float(paired[0]),
                 worst_phase=float(np.max(np.abs(paired))),
+                worst_up_phase=float(max(np.max(paired), 0.0)),
+                worst_dn_phase=float(max(-np.min(paired), 0.0)),
                 events=int(np.count_nonzero(events)),
                 final_error=final, pull_in_cycles=cycles,
                 locked=steady and abs(final) <= params.linear_range)
@@ -187,23 +189,33 @@ def escape_bound(params, leakages=LEAKAGES, cycles=HANDOVER_CYCLES):
 
 def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HANDOVER_CYCLES,
                     log=None):
-    """Guard dead zone less the largest PFD phase after handover, worst over every
-    start and leakage, with the sub-sampling pull-in of each run."""
+    """Guard dead zone less the largest PFD phase after handover, each side against
+    its own zone (a positive phase is ref ahead, which the up side guards), worst over
+    every start and leakage, with the sub-sampling pull-in of each run."""
     starts = full_starts(params) if starts is None else list(starts)
     if not starts or not leakages:
         raise ModelError("no starts to run")
     records = [run_start(params, start, leakage, handover_cycles)
                for start in starts for leakage in leakages]
-    guard = params.dead_zone[GUARD_CODE]
-    worst = max(records, key=lambda record: record["worst_phase"])
+    guards = {"up": params.dead_zone[GUARD_CODE], "dn": params.dead_zone_dn[GUARD_CODE]}
+    sides = {side: max(records, key=lambda record, side=side: record[f"worst_{side}_phase"])
+             for side in guards}
+    margins = {side: guards[side] - sides[side][f"worst_{side}_phase"] for side in guards}
+    side = min(margins, key=margins.get)
+    guard = guards[side]
+    worst = sides[side]
     failed = [record for record in records if not record["locked"]]
     settled = [record["pull_in_cycles"] for record in records if record["locked"]]
     bound, delta = escape_bound(params, leakages=leakages, cycles=handover_cycles)
     figures = {
-        "margin": guard - worst["worst_phase"],
-        "worst_phase": worst["worst_phase"],
+        "margin": margins[side],
+        "margin_up": margins["up"],
+        "margin_dn": margins["dn"],
+        "worst_phase": worst[f"worst_{side}_phase"],
+        "worst_side": side,
         "guard_zone": guard,
         "pull_in_zone": params.dead_zone[PULL_IN_CODE],
+        "pull_in_zone_dn": params.dead_zone_dn[PULL_IN_CODE],
         "worst_pull_in_cycles": max(settled) if settled else math.nan,
         "wrong_slope_pull_in_cycles": wrong_slope_pull_in(params, leakages=leakages,
                                                           cycles=handover_cycles),
@@ -222,8 +234,9 @@ def handover_margin(params, starts=None, leakages=LEAKAGES, handover_cycles=HAND
         log(f"{params.corner}: slowest sub-sampling pull-in by net charge a cycle: "
             + ", ".join(f"{leakage * 1e15:+.2f} fC {cycles}"
                         for leakage, cycles in sorted(slowest.items())))
-        log(f"{params.corner}: handover margin {figures['margin'] * 1e12:.1f} ps "
-            f"(guard {guard * 1e12:.1f} ps, worst PFD phase {worst['worst_phase'] * 1e12:.1f} ps "
+        log(f"{params.corner}: handover margin {figures['margin'] * 1e12:.1f} ps on the {side} "
+            f"side (up {margins['up'] * 1e12:.1f} ps, dn {margins['dn'] * 1e12:.1f} ps; "
+            f"guard {guard * 1e12:.1f} ps, worst PFD phase {figures['worst_phase'] * 1e12:.1f} ps "
             f"from start {worst['phase'] * 1e12:.0f} ps, {worst['frequency'] * 100:+.0f} %, "
             f"divider state {worst['divider_state']}, leakage {worst['leakage'] * 1e15:+.2f} fC), "
             f"worst sub-sampling pull-in {figures['worst_pull_in_cycles']} cycles "

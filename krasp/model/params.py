@@ -64,7 +64,8 @@ class LoopParams:
     cp_dn: list = field(default_factory=list)        # A sunk from vctrl
     cp_net_charge: float = math.nan                  # C per cycle, both pulses of one reset
     cp_returning_charge: float = math.nan            # C per cycle
-    dead_zone: list = field(default_factory=list)    # s per code 0..15
+    dead_zone: list = field(default_factory=list)    # s per code 0..15, up side by charge
+    dead_zone_dn: list = field(default_factory=list) # s per code 0..15, dn side by charge
     reset_delay: float = math.nan                    # s, PFD reset pulse
     div_delay: float = math.nan                      # s, tap 3 edge to div edge
     path_offset: float = math.nan                    # s, div edge at the PFD less the sampler's lock point
@@ -89,8 +90,9 @@ class LoopParams:
                 problems.append(item.name)
         if len(self.band_f_mid) != BANDS:
             problems.append(f"band_f_mid holds {len(self.band_f_mid)} bands")
-        if len(self.dead_zone) != DZ_CODES:
-            problems.append(f"dead_zone holds {len(self.dead_zone)} codes")
+        for name in ("dead_zone", "dead_zone_dn"):
+            if len(getattr(self, name)) != DZ_CODES:
+                problems.append(f"{name} holds {len(getattr(self, name))} codes")
         if not 0 <= self.lock_band < BANDS:
             problems.append("lock_band")
         for first, second in (("curve_vctrl", "curve_f"), ("ss_delays", "ss_held"),
