@@ -51,6 +51,36 @@ def dead_zone(offset, gated_width):
     return offset - gated_width
 
 
+def charge_zone(offsets, charges):
+    """Offset at which the charge a side delivers falls to zero, and the current
+    it grows with there, from three slots beyond the zone.
+
+    A parabola through the three slots, because the charge of a long
+    single-sided pulse grows more slowly than its first part: the idle source
+    drives the dump node towards a rail and moves the shared mirror gates. Its
+    root nearest the slots is the zone. Each slot must deliver charge of its
+    own side, growing with the offset, or the slots do not lie beyond the zone.
+    """
+    offsets, charges = paired(offsets, charges, 3, "the offsets and charges")
+    if offsets.size != 3 or np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("need three rising offsets")
+    if np.any(charges <= 0) or np.any(np.diff(charges) <= 0):
+        raise MeasurementError(f"the charges beyond the zone do not rise from zero "
+                               f"({charges.tolist()})")
+    # in ps and fC from the nearest slot, so that the fit is well conditioned
+    x, y = (offsets - offsets[0]) * 1e12, charges * 1e15
+    curve, line, charge = np.polyfit(x, y, 2)
+    discriminant = line * line - 4.0 * curve * charge
+    if line <= 0 or discriminant < 0:
+        raise MeasurementError("the charge has no zero below the slots")
+    # the root nearer the slots, in a form that holds as the curvature vanishes
+    root = -2.0 * charge / (line + np.sqrt(discriminant))
+    slope = line + 2.0 * curve * root
+    if root >= 0 or slope <= 0:
+        raise MeasurementError("the charge has no zero below the slots")
+    return float(offsets[0] + root * 1e-12), float(slope * 1e-3)
+
+
 def step_max(values):
     """Largest step between neighbouring codes, and whether the codes rise monotonically."""
     values = np.asarray(values, dtype=float)

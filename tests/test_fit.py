@@ -184,13 +184,24 @@ def test_dead_zone_with_a_missing_code_fails():
         fit.dead_zone_codes(zones)
 
 
-def test_margin_takes_the_narrower_guard_and_the_wider_pull_in():
+def test_dn_side_is_read_on_its_own():
+    up = [10 + 30 * code for code in range(16)]
+    zones = zones_from(up, {code: 12 + 30 * code for code in range(16)})
+    zone, _ = fit.dead_zone_codes(zones, "dn")
+    assert zone[3] == pytest.approx(102e-12)
+    del zones[(5, "dn")]
+    with pytest.raises(MeasurementError, match="dn"):
+        fit.dead_zone_codes(zones, "dn")
+
+
+def test_margin_takes_each_side_from_its_own_zones():
     up = [10 + 30 * code for code in range(16)]
     up[3], up[15] = 47.5, 237.3
     zones = zones_from(up, {3: 45.0, 15: 240.0})
+    # up 237.3 - 47.5 against dn 240.0 - 45.0, less 125 and 20
     assert fit.handover_margin(zones) == pytest.approx(44.8e-12, abs=1e-15)
-    zones = zones_from(up, {3: 50.0, 15: 230.0})
-    assert fit.handover_margin(zones) == pytest.approx(35.0e-12, abs=1e-15)
+    zones = zones_from(up, {3: 60.0, 15: 230.0})
+    assert fit.handover_margin(zones) == pytest.approx(25.0e-12, abs=1e-15)
 
 
 # CHARGE PUMP CURRENTS

@@ -1,12 +1,22 @@
-"""PFD bench: reset delay, dead zone of every code, event outputs and power."""
+"""PFD bench: reset delay, dead zone of every code on both sides by the charge into vctrl
+and by the gated width, event outputs and power."""
+
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from krasp import helpermeas, spice
 from krasp.measure import MeasurementError, supply_power
 
-FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(16)]
-           + ["dz_step_max_ps", "dz_min_ps", "up_dz_ok", "pfd_power_uw"])
+CODES = 16
+SIDES = ("up", "dn")
+FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(CODES)]
+           + [f"dz_code{code}_dn_ps" for code in range(CODES)]
+           + [f"dz_gated{code}_ps" for code in range(CODES)]
+           + [f"dz_gated{code}_dn_ps" for code in range(CODES)]
+           + ["dz_charge_gap_max_ps", "dz_step_max_ps", "dz_min_ps", "dz_monotonic",
+              "dz_updn_max_ps", "pump_up_ua", "pump_dn_ua", "fb_net_charge_fc",
+              "fb_returning_charge_fc", "up_dz_ok", "pfd_power_uw"])
 
 PERIOD = 4e-9          # reference period, for the power slots
 GAP = 0.5e-9           # after the later clock falls
@@ -15,10 +25,18 @@ NEAR = 20e-12          # inside code 0's zone, where a late reset once fired bot
 EDGE = 20e-12
 HIGH = 0.8e-9
 FIRST = 0.2e-9         # earlier clock edge inside a slot
-LAG_CODES = (0, 3, 15) # dn side checked at both ends and the pull-in code
+# The first event after a code change waits longer: switching a lower bit off
+# while a higher one holds its capacitor pulls the ramp node down, and the
+# pull-up needs about 0.5 ns more to refill it (code 12 after code 11 at ss).
+REFILL = 0.7e-9
 SPEED = {"tt": 1.0, "ss": 1.45, "ff": 0.65}  # zone against tt, roughly
 STANDARD_RC = {"tt": 1.0, "ss": 1.44, "ff": 0.64}  # res_scale * cap_scale of tt, ss, ff
 ZONE_CAPS_FF = (0.8, 1.25, 14.0, 29.0)  # cu0 to cu3 of the dead-zone line in pfd.sp
+# Three offsets beyond the expected zone for each code and side. The nearest
+# must clear the zone by the expected zone's error (about 30 ps on code 15 at
+# ss_cold and ss_rc_low) and still give a pulse that opens the pump's switch.
+BEYOND = (50e-12, 100e-12, 150e-12)
+SPLIT = 8              # codes below this go into the first run
 
 OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
 
@@ -38,11 +56,21 @@ def expected_zone(code, scale=1.0):
     return (60e-12 + 12.7e-12 * farads) * scale
 
 
-def offset(code, scale=1.0):
-    """An offset 150 ps beyond the expected zone at this corner. The gated width
-    grows a little slower than the offset far beyond the zone, so every code
-    is measured at about the same distance from its edge."""
-    return 150e-12 + expected_zone(code, scale)
+def offsets(code, scale=1.0):
+    """Offsets beyond the expected zone at this corner, so that every code is
+    measured at about the same distance from its edge."""
+    return tuple(beyond + expected_zone(code, scale) for beyond in BEYOND)
+
+
+def add_code(schedule, code, scale):
+    """Both sides of one code at the offsets beyond its zone."""
+    lead = REFILL
+    for side in SIDES:
+        sign = 1.0 if side == "up" else -1.0
+        for offset in offsets(code, scale):
+            schedule.add(None, sign * offset, code, True, "ahead" if side == "up" else "behind",
+                         lead)
+            lead = FIRST
 
 
 class Schedule:
@@ -57,19 +85,19 @@ class Schedule:
         self.bits = {name: [] for name in ["dz0", "dz1", "dz2", "dz3", "dz_en"]}
         self.slots = []
 
-    def add(self, length, offset, code, enable, note):
+    def add(self, length, offset, code, enable, note, lead=FIRST):
         start = self.time
-        length = length or FIRST + abs(offset) + self.high + self.gap
+        length = length or lead + abs(offset) + self.high + self.gap
         levels = {f"dz{bit}": (code >> bit) & 1 for bit in range(4)}
         levels["dz_en"] = int(enable)
         for name, level in levels.items():
             self.bits[name].append((start, level))
-        ref_edge = start + FIRST + max(0.0, -offset)
-        div_edge = start + FIRST + max(0.0, offset)
+        ref_edge = start + lead + max(0.0, -offset)
+        div_edge = start + lead + max(0.0, offset)
         self.ref.append(ref_edge)
         self.div.append(div_edge)
         self.slots.append(dict(start=start, stop=start + length, offset=offset,
-                               code=code, enable=enable, note=note))
+                               code=code, enable=enable, note=note, lead=lead))
         self.time += length
 
     def clock(self, edges):
@@ -154,14 +182,27 @@ def deck(corner, schedule, pump=None, step="1p", wire_scale=1.0):
     return "\n".join(lines)
 
 
+# Zones at a 2 ps step agree with 1 ps to 0.05 ps, but at ff the kit flops can
+# stop a 2 ps run with "timestep too small", so a failed run is repeated at 1 ps.
+STEPS = ("2p", "1p")
+
+
+def run_deck(corner, name, schedule, pump, wire_scale=1.0):
+    for step in STEPS:
+        try:
+            return spice.run(corner, name, deck(corner, schedule, pump=pump, step=step,
+                                                wire_scale=wire_scale))
+        except spice.SimulationError as exc:
+            failure = exc
+    raise failure
+
+
 def first_schedule(scale):
     schedule = Schedule()
-    for index in range(3):
-        schedule.add(PERIOD, 0.0, 15, False, "fallback" if index else "warm")
-    for code in range(8):
-        schedule.add(None, offset(code, scale), code, True, "ahead")
-        if code in LAG_CODES:
-            schedule.add(None, -offset(code, scale), code, True, "behind")
+    schedule.add(PERIOD, 0.0, 15, False, "warm")
+    schedule.add(PERIOD, 0.0, 15, False, "fallback")
+    for code in range(SPLIT):
+        add_code(schedule, code, scale)
         if code == 0:
             schedule.add(None, NEAR, 0, True, "inside ahead")
             schedule.add(None, -NEAR, 0, True, "inside behind")
@@ -170,20 +211,22 @@ def first_schedule(scale):
 
 def second_schedule(scale):
     schedule = Schedule()
-    schedule.add(PERIOD, 0.0, 8, False, "warm")
-    for code in range(8, 16):
-        schedule.add(None, offset(code, scale), code, True, "ahead")
-        if code in LAG_CODES:
-            schedule.add(None, -offset(code, scale), code, True, "behind")
+    schedule.add(PERIOD, 0.0, SPLIT, False, "warm")
+    for code in range(SPLIT, CODES):
+        add_code(schedule, code, scale)
     schedule.add(None, INSIDE, 15, True, "inside ahead")
     schedule.add(None, -INSIDE, 15, True, "inside behind")
     return schedule
 
 
 def evaluate(wave, schedule, level):
+    """Raw widths of the fallback slots, one (offset, gated width, charge) record a
+    slot beyond the zone by code and side, the charge of each fallback slot, and
+    whether every output fired only where it should."""
     time = wave["time"]
     signal = {name: wave[f"v({name})"] for name in OUTPUTS}
-    widths, zones, ok = [], {}, True
+    current = wave["i(vctl)"]
+    widths, records, fallback, ok = [], {}, [], True
     for slot in schedule.slots:
         start, stop = slot["start"], slot["stop"]
 
@@ -195,49 +238,98 @@ def evaluate(wave, schedule, level):
 
         if slot["note"] == "fallback":
             widths += [width("up"), width("dn")]
+            fallback.append(helpermeas.charges(time, current, start, stop))
         elif slot["note"] in ("ahead", "behind"):
             ahead = slot["note"] == "ahead"
             fire, silent = ("up", "dn") if ahead else ("dn", "up")
             gated = width(f"{fire}_dz")
             ok &= abs(width(fire) - gated) < 10e-12
             ok &= quiet(f"{silent}_dz") and quiet(silent)
-            zones[(slot["code"], fire)] = helpermeas.dead_zone(abs(slot["offset"]), gated)
+            net, _ = helpermeas.charges(time, current, start, stop)
+            charge = net if ahead else -net
+            records.setdefault((slot["code"], fire), []).append(
+                (abs(slot["offset"]), gated, charge))
         elif slot["note"].startswith("inside"):
             ok &= all(quiet(name) for name in OUTPUTS)
-    return widths, zones, bool(ok)
+    return widths, records, fallback, bool(ok)
+
+
+def side_zones(records, codes=range(CODES)):
+    """Zones by gated width and by charge of every code and side, and the pump
+    current that the charge grows with on each side."""
+    gated, charged, slopes = {}, {}, {side: [] for side in SIDES}
+    for code in codes:
+        for side in SIDES:
+            found = sorted(records.get((code, side), []))
+            if len(found) != len(BEYOND):
+                raise MeasurementError(f"code {code} {side}: {len(found)} slots beyond the zone, "
+                                       f"expected {len(BEYOND)}")
+            gated[(code, side)] = float(np.mean(
+                [helpermeas.dead_zone(offset, width) for offset, width, _ in found]))
+            offsets = [offset for offset, _, _ in found]
+            charges = [charge for _, _, charge in found]
+            charged[(code, side)], slope = helpermeas.charge_zone(offsets, charges)
+            slopes[side].append(slope)
+    return gated, charged, {side: float(np.mean(values)) for side, values in slopes.items()}
+
+
+def zone_figures(gated, charged, slopes, codes=range(CODES)):
+    """Figures of the zones of both sides, by charge under the plain names."""
+    figures = {}
+    for code in codes:
+        figures[f"dz_code{code}_ps"] = charged[(code, "up")] * 1e12
+        figures[f"dz_code{code}_dn_ps"] = charged[(code, "dn")] * 1e12
+        figures[f"dz_gated{code}_ps"] = gated[(code, "up")] * 1e12
+        figures[f"dz_gated{code}_dn_ps"] = gated[(code, "dn")] * 1e12
+    steps, rising = [], True
+    for side in SIDES:
+        step, side_rising = helpermeas.step_max([charged[(code, side)] for code in codes])
+        steps.append(step)
+        rising &= side_rising
+    figures["dz_charge_gap_max_ps"] = max(abs(charged[key] - gated[key])
+                                          for key in charged) * 1e12
+    figures["dz_step_max_ps"] = max(steps) * 1e12
+    figures["dz_min_ps"] = min(charged.values()) * 1e12
+    figures["dz_monotonic"] = float(rising)
+    figures["dz_updn_max_ps"] = max(abs(charged[(code, "up")] - charged[(code, "dn")])
+                                    for code in codes) * 1e12
+    figures["pump_up_ua"] = slopes["up"] * 1e6
+    figures["pump_dn_ua"] = slopes["dn"] * 1e6
+    return figures
 
 
 def run(corner, **options):
     scale = zone_scale(corner)
     schedules = [first_schedule(scale), second_schedule(scale)]
-    jobs = [(f"pfd_{index}", deck(corner, schedule), [])
-            for index, schedule in enumerate(schedules)]
-    results = spice.run_many(corner, jobs)
+    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+        futures = [pool.submit(run_deck, corner, f"pfd_{index}", schedule, corner.vdd / 2)
+                   for index, schedule in enumerate(schedules)]
+        results = [future.result() for future in futures]
 
     level = corner.vdd / 2
-    widths, zones, ok = [], {}, True
+    widths, records, fallback, ok = [], {}, [], True
     try:
         for result, schedule in zip(results, schedules):
-            more_widths, more_zones, more_ok = evaluate(result.wave("wave.txt"), schedule, level)
+            more_widths, more_records, more_fallback, more_ok = evaluate(
+                result.wave("wave.txt"), schedule, level)
             widths += more_widths
-            zones |= more_zones
+            records |= more_records
+            fallback += more_fallback
             ok &= more_ok
+        gated, charged, slopes = side_zones(records)
         first = results[0].wave("wave.txt")
         power_slots = [slot for slot in schedules[0].slots if slot["note"] == "fallback"]
         power = supply_power(first["time"], first["i(vvdd)"], corner.vdd,
                              power_slots[0]["start"], power_slots[-1]["stop"])
     except MeasurementError as exc:
         raise spice.SimulationError(f"pfd: {exc}") from exc
+    if not fallback:
+        raise spice.SimulationError("pfd: no fallback slot")
 
-    up_zones = [zones[(code, "up")] for code in range(16)]
-    step, rising = helpermeas.step_max(up_zones)
     figures = {"reset_delay_ps": float(np.mean(widths)) * 1e12}
-    figures |= {f"dz_code{code}_ps": zone * 1e12 for code, zone in enumerate(up_zones)}
-    figures["dz_step_max_ps"] = step * 1e12
-    figures["dz_min_ps"] = min(zones.values()) * 1e12
-    figures["dz_monotonic"] = float(rising)
-    figures["dz_updn_max_ps"] = max(abs(zones[(code, "up")] - zones[(code, "dn")])
-                                    for code in LAG_CODES) * 1e12
+    figures |= zone_figures(gated, charged, slopes)
+    figures["fb_net_charge_fc"] = fallback[-1][0] * 1e15
+    figures["fb_returning_charge_fc"] = fallback[-1][1] * 1e15
     figures["reset_delay_spread_ps"] = (max(widths) - min(widths)) * 1e12
     figures["up_dz_ok"] = float(ok)
     figures["pfd_power_uw"] = power * 1e6

@@ -46,12 +46,10 @@ PULSE_WINDOW = 1.5e-9
 
 # HELPER PATH
 PFD_HIGH = 0.3e-9
-PFD_GAP = 0.3e-9
-# Dead zones at a 2 ps step agree with 1 ps to 0.05 ps, but at ff the kit flops
-# stop a 2 ps run with "timestep too small", so a failed run is repeated at 1 ps.
-PFD_STEPS = ("2p", "1p")
+# the dump node returns to vctrl within about 0.5 ns of a single-sided pulse at
+# tt and ff, and its tail belongs to the slot's charge
+PFD_GAP = 0.8e-9
 PFD_SPLIT = 9                # codes below this go into the first run
-LAG_CODES = (PULL_IN_CODE, GUARD_CODE)
 SAMPLER_OVERSHOOT = 20e-12   # estimate, for the margin from the codes alone
 
 # DIVIDER AND BIAS
@@ -355,34 +353,22 @@ def detector_figures(results, vdd):
 # HELPER PATH
 
 def pfd_schedules(scale):
-    """Two runs: fallback cycles and the low codes, then the high codes."""
+    """Two runs: fallback cycles and the low codes, then the high codes, each code
+    on both sides at the offsets beyond its zone."""
     first = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
     first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "warm")
     first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "fallback")
     second = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
     second.add(None, 0.0, PFD_SPLIT, False, "warm")
     for code in range(DZ_CODES):
-        schedule = first if code < PFD_SPLIT else second
-        schedule.add(None, pfd.offset(code, scale), code, True, "ahead")
-        if code in LAG_CODES:
-            schedule.add(None, -pfd.offset(code, scale), code, True, "behind")
+        pfd.add_code(first if code < PFD_SPLIT else second, code, scale)
     return [first, second]
-
-
-def _pfd_run(corner, name, schedule, pump_level, wire_scale):
-    for step in PFD_STEPS:
-        try:
-            return spice.run(corner, name, pfd.deck(corner, schedule, pump=pump_level, step=step,
-                                                    wire_scale=wire_scale))
-        except spice.SimulationError as exc:
-            failure = exc
-    raise failure
 
 
 def _submit_helper(runs, corner, wire_scale):
     pump_level = corner.vdd / 2
     schedules = pfd_schedules(pfd.zone_scale(corner))
-    pfd_runs = [runs.call("helper", _pfd_run, f"pfd{index}", schedule, pump_level, wire_scale)
+    pfd_runs = [runs.call("helper", pfd.run_deck, f"pfd{index}", schedule, pump_level, wire_scale)
                 for index, schedule in enumerate(schedules)]
     points = charge_pump.control_points(corner.vdd)
     currents = runs.deck("helper", "pump_currents",
@@ -390,71 +376,67 @@ def _submit_helper(runs, corner, wire_scale):
     return schedules, pfd_runs, points, currents
 
 
-def dead_zone_codes(zones):
-    """Up-side zone of every code, which must rise with the code, and the largest step."""
-    missing = [code for code in range(DZ_CODES) if (code, "up") not in zones]
+def dead_zone_codes(zones, side="up"):
+    """One side's zone of every code, which must rise with the code, and the largest step."""
+    missing = [code for code in range(DZ_CODES) if (code, side) not in zones]
     if missing:
-        raise MeasurementError(f"no dead zone for codes {missing}")
-    dead_zone = [zones[(code, "up")] for code in range(DZ_CODES)]
+        raise MeasurementError(f"no {side} dead zone for codes {missing}")
+    dead_zone = [zones[(code, side)] for code in range(DZ_CODES)]
     step, rising = helpermeas.step_max(dead_zone)
     if not rising:
         listed = ", ".join(f"{zone * 1e12:.1f}" for zone in dead_zone)
-        raise MeasurementError(f"dead zone is not monotonic in its code: {listed} ps")
+        raise MeasurementError(f"{side} dead zone is not monotonic in its code: {listed} ps")
     return dead_zone, step
 
 
 def handover_margin(zones, overshoot=SAMPLER_OVERSHOOT):
     """Guard zone less the pull-in zone, half a ring period and the sampler's overshoot,
-    taking the narrower guard and the wider pull-in zone of the two sides."""
-    guard = min(zones[(GUARD_CODE, side)] for side in ("up", "dn"))
-    pull_in = max(zones[(PULL_IN_CODE, side)] for side in ("up", "dn"))
-    return guard - pull_in - T_OUT / 2 - overshoot
+    each side from its own zones, the smaller of the two sides."""
+    return min(zones[(GUARD_CODE, side)] - zones[(PULL_IN_CODE, side)]
+               for side in pfd.SIDES) - T_OUT / 2 - overshoot
 
 
 def helper_figures(schedules, pfd_results, points, current_result, vdd):
     level = vdd / 2
-    widths, zones, events_ok = [], {}, True
-    fallback = None
+    widths, records, fallback, events_ok = [], {}, [], True
     for result, schedule in zip(pfd_results, schedules):
-        wave = result.wave("wave.txt")
-        more_widths, more_zones, more_ok = pfd.evaluate(wave, schedule, level)
+        more_widths, more_records, more_fallback, more_ok = pfd.evaluate(
+            result.wave("wave.txt"), schedule, level)
         widths += more_widths
-        zones |= more_zones
+        records |= more_records
+        fallback += more_fallback
         events_ok &= more_ok
-        for slot in schedule.slots:
-            if slot["note"] == "fallback":
-                fallback = helpermeas.charges(wave["time"], wave["i(vctl)"], slot["start"],
-                                              slot["start"] + ssd.REF_PERIOD)
     if not events_ok:
         raise MeasurementError("a gated pulse fired on the wrong side or inside the zone")
-    if fallback is None or not widths:
-        raise MeasurementError("no fallback cycle in the PFD runs")
+    if len(fallback) != 1 or not widths:
+        raise MeasurementError(f"{len(fallback)} fallback cycles in the PFD runs, expected one")
 
-    dead_zone, step = dead_zone_codes(zones)
+    gated, zones, slopes = pfd.side_zones(records, range(DZ_CODES))
+    dead_zone, step = dead_zone_codes(zones, "up")
+    dead_zone_dn, step_dn = dead_zone_codes(zones, "dn")
     up, down = charge_pump.static_currents(current_result, points)
 
     fields = {
         "cp_vctrl": [float(value) for value in points],
         "cp_up": [float(value) for value in up],
         "cp_dn": [float(value) for value in down],
-        "cp_net_charge": float(fallback[0]),
-        "cp_returning_charge": float(fallback[1]),
+        "cp_net_charge": float(fallback[0][0]),
+        "cp_returning_charge": float(fallback[0][1]),
         "dead_zone": [float(value) for value in dead_zone],
+        "dead_zone_dn": [float(value) for value in dead_zone_dn],
         "reset_delay": float(np.mean(widths)),
     }
     middle = len(points) // 2
-    figures = {f"dz_code{code}_ps": zone * 1e12 for code, zone in enumerate(dead_zone)}
+    figures = pfd.zone_figures(gated, zones, slopes, range(DZ_CODES))
     figures |= {
-        f"dz_code{code}_dn_ps": zones[(code, "dn")] * 1e12 for code in LAG_CODES}
-    figures |= {
-        "dz_step_max_ps": step * 1e12,
+        "dz_step_max_ps": max(step, step_dn) * 1e12,
         "dz_margin_ps": handover_margin(zones) * 1e12,
         "reset_delay_ps": float(np.mean(widths)) * 1e12,
         "i_up_ua": float(up[middle]) * 1e6,
         "i_dn_ua": float(down[middle]) * 1e6,
         "cp_mismatch_max_pct": helpermeas.mismatch_pct(up, down),
-        "cp_net_charge_fc": fallback[0] * 1e15,
-        "cp_returning_charge_fc": fallback[1] * 1e15,
+        "cp_net_charge_fc": fallback[0][0] * 1e15,
+        "cp_returning_charge_fc": fallback[0][1] * 1e15,
     }
     return fields, figures
 

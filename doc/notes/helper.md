@@ -37,7 +37,12 @@ The sequencer changes the code on clk_ref, close to a reference edge. A bit swit
 | xu, xd | dead-zone ramps, at vdd between events |
 | holdu, holdd | low while a gated pulse may pass |
 
-The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. The dead zone of a code is taken from a single offset beyond the zone as the offset minus the gated width, because the gated pulse grows one for one with the offset. Each code is measured at an offset about 150 ps beyond its expected zone at that corner, and the expected zone follows the switched capacitance. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. `dz_min_ps` is the narrowest zone measured on either side.
+The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. up and dn drive the charge pump with its bias and cp_en high, into vctrl held at vdd/2, so the bench reads the zone that the pump delivers. Each code is measured on both sides at three offsets, 50, 100 and 150 ps beyond the zone that the switched capacitance gives at that corner. Each side gets two zones:
+
+- by gated width, the offset less the gated width, the mean of the three slots (`dz_gated{N}_ps` for up, `dz_gated{N}_dn_ps` for dn), because the gated pulse grows one for one with the offset
+- by charge, the offset at which the charge into vctrl falls to zero, the root of a parabola through the three slots' charges (`dz_code{N}_ps` for up, `dz_code{N}_dn_ps` for dn)
+
+The charge of a single-sided pulse grows more slowly the longer it lasts (see the charge pump's design failures), and a line through the three slots would read that as a narrower zone. The parabola follows it, but its root still moves by a few picoseconds with the distance of the slots from the zone. `dz_charge_gap_max_ps` is the largest difference between the two zones over every code and both sides, and rows dz_charge_gap and crossing_dz_charge_gap hold it to 5 ps. `dz_min_ps` is the narrowest zone by charge on either side. The first event after a code change comes 0.7 ns into its slot rather than 0.2 ns, because of the slow refill described below. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. A fallback cycle gives `fb_net_charge_fc` at vdd/2. The runs take a 2 ps step and are repeated at 1 ps when the kit flops stop one, as the model's fit does.
 
 ### PFD results
 
@@ -85,7 +90,17 @@ The pump steers two sources that run all the time. Each source feeds a pair of e
 
 An 11-fin mirror of nbias gives a 22 uA reference into a 192-fin pmos diode. The diode feeds the up source (384 fins, 1:2) and a 192-fin copy into a 96-fin nmos diode, which feeds the down source (190 fins, two fins short of 1:2). Every mirror device is an lvt device stacked over an rvt device on the same gate. The stacks run at half the current density of the first pump, so that up holds its current at the top of the control range at the 105 uA which the bias gives at ss, 125 C with the passives at 0.8 in the first design. With today's reference the pump gives 43.5 uA at tt and 72 uA at that crossing.
 
-The switches are rvt with 48 fins. Each pmos switch of the pair is driven from up through one NAND with cp_en (upb) and one more NAND (up_dump), and each nmos switch from dn through a NAND, an inverter (dng) and a NOR with cpb (dn_dump). One switch of each pair is on while cp_en is high.
+The switches are rvt with 48 fins. The pmos output switch is driven from up through a NAND with cp_en and two inverters (upb), its dump switch through a NOR with cpb and an inverter from the middle of that chain (up_dump). The nmos output switch is driven from dn through a NAND with cp_en and three inverters (dng), its dump switch through a NAND with cp_en and an inverter from the middle of that chain (dn_dump). One switch of each pair is on while cp_en is high, and each dump switch opens one stage after its output switch closes.
+
+| Stage | up side (pmos switches) | dn side (nmos switches) |
+|---|---|---|
+| input NAND with cp_en | nmos 5 + 5 stacked, pmos 3 | nmos 4 + 4 stacked, pmos 4 |
+| first inverter | nmos 6, pmos 11 | nmos 4, pmos 9 |
+| second inverter | nmos 19, pmos 11 (upb) | nmos 14, pmos 8 |
+| third inverter | | nmos 13, pmos 23 (dng) |
+| dump gate | NOR nmos 6, pmos 12 + 12 stacked, then inverter 16/16 | NAND nmos 8 + 8 stacked, pmos 6, then inverter 16/16 |
+
+Each chain tapers by about three a stage, and each stage is skewed towards the edge that closes its switch: a 48-fin switch conducts only near the end of its gate's swing (vctrl plus a threshold on the nmos side, vctrl less one on the pmos side), so the closing edge must be fast and the opening edge may be a little late. A 150 fF capacitor (scaled by cap_scale) on the down mirror's gate nr holds it while the up source runs alone into dump (design failures below).
 
 The buffer is two five-transistor followers on one output, an slvt nmos pair for the top of the control range and an slvt pmos pair for the bottom, each with about 5.5 uA at tt from the pump's own diodes. It supplies only the difference of the two sources while both are dumped. During a long single-sided pulse it cannot carry a whole source current, so dump and the idle source's node run towards a rail and recover within about 1.5 ns after the pulse (probe at ss, 125 C, passives 0.8, and at ff). Only pull-in gives such pulses.
 
@@ -127,6 +142,10 @@ Schematic figures (charge_pump bench, run folders `build/cp_CORNER`, the crossin
 - cp_off_supply_na is leakage of the off stacks and followers into vss, 0.3 to 0.6 uA at 125 C. It does not reach vctrl.
 
 ### Design failures
+
+**Zone by charge wider than the gated pulse.** The PFD's gated pulses were right, but the pump turned them into less charge than their width promised. Its switch drivers were 2-fin gates on 48-fin switches: upb came from a NAND of two stacked 2-fin nmos, dng from a 2-fin inverter, and up_dump and dn_dump from 2-fin gates as well. A switch conducts only near the end of its gate's swing, so each slow edge took the first part of every pulse. In a probe of the pfd deck with the pump at ff, code 3 (run `build/probe/base_ff`, schematic), slots 86, 116, 156 and 256 ps ahead delivered 0.02, 1.77, 3.59 and 8.08 fC on the up side and 0.58, 2.08, 3.68 and 7.18 fC on the dn side. The zone by charge (root of the parabola through the 86, 156 and 256 ps slots) was 85.6 ps up and 74.0 ps dn against gated widths of 58.1 and 57.6 ps, which put the up side past the sampler's wrong-slope point at ff. We replaced the drivers with chains that taper by about three a stage and are skewed towards the edge that closes each switch (table in the Charge pump section). The pfd bench now reads code 3 at ff at 53.8 ps up and 54.9 ps dn by charge against 58.0 and 57.5 ps gated, and at ss at 114.4 and 115.3 ps against 112.3 and 111.4 ps (runs `build/pfd_ff`, `build/pfd_ss`, schematic). Symmetric chains of the same taper still lost about 7 ps on the up side at ff (run `build/probe/v1_ff`). Skew enough to bring the shortest codes at ss within 5 ps pushes ff beyond -5 ps, and the present skew leaves ff and tt 1 to 5 ps narrow and codes 0 to 2 at ss 5 to 7 ps wide, so row dz_charge_gap is not met at ss (results table above).
+
+**Down current falling during a dn pulse alone.** During a dn pulse with no up pulse the up source runs into dump, which the followers cannot sink, and pu rises towards vdd. The drain capacitance of the 384-fin Npm1 lifts pr, and through the 192-fin copy nr falls. In a probe at ss, code 3 (run `build/probe/v4_ss/nodes`, schematic), a 220 ps dn pulse began at 55 uA and ended at 39 uA while pu rose from 0.37 to 0.62 V, pr by 14 mV and nr fell by 11 mV. The up side does not see it, since the up source hangs on pr directly. A capacitor of 200 fF on nr raised the charge that the code 3 dn slots at ss gained per 50 ps from 2.34 and 2.10 fC to 2.50 and 2.40 fC (runs `build/pfd_ss_v4` and `build/probe/v5_ss`, schematic); we kept 150 fF, scaled by cap_scale.
 
 **Output switches at the rails.** In the first pump an off switch had its source node held at the rail by the off current source, so it leaked with no gate bias. At ss, 125 C the pump put 14 to 22 nA into vctrl with every path off and 32 nA at ff_hot_low (DC probe, schematic). Steering the sources into a held dump node and, with cp_en low, holding each source node at the far rail brought the pump under 0.4 nA at every corner and crossing.
 
@@ -224,7 +243,10 @@ The fix is the sequencer's ALIGN state between SEARCH and PULL_IN (sequencer doc
 ## Open points
 
 - The first PFD's open points (a guard zone of 237 ps at ff, the dip between codes 11 and 12 at ss, a zone that the reset subtracted from) are answered by the ramp-only zone in the PFD section above.
-- In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, leaves -0.50 to -0.87 fC (charge_pump bench at the corners and crossings, schematic).
+- In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, left -0.50 to -0.87 fC with its 2-fin drivers and leaves FBAFTER with the tapered drivers (charge_pump bench at the corners and crossings, schematic).
+- The zone by charge is read from three slots 50 to 150 ps beyond the expected zone, and at ss its root moves by up to 6 ps with the slots' distance from the zone (codes 0 to 3 against 12 to 15). The charge of the first 50 ps of a pulse is what differs, so slots nearer the zone would need an expected zone better than the present ±50 ps.
+- A dn pulse alone still loses a few percent of its current over 200 ps, because the dump buffer cannot carry a whole source and pu runs towards vdd. The capacitor on nr slows the pump's start after cp_en rises, which we have not probed again (1.2 to 3.1 ns before).
+- The pfd bench now runs the charge pump and three slots a code on each side, and took CPUNOTE against 130 CPU seconds at ff before.
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
 
 
