@@ -243,6 +243,38 @@ def test_loop_gain_fit_recovers_a_scaled_loop(params, gain, integral):
     assert found_integral == pytest.approx(integral, rel=0.15)
 
 
+def test_step_response_gives_the_charge_on_c1(params):
+    errors, inner = edges.step_response(params, 6e-12, 10, vint=True)
+    assert np.array_equal(errors, edges.step_response(params, 6e-12, 10))
+    assert inner[0] == 0.0
+    # the ring lags after the step, so the pumps take charge off the filter
+    assert np.all(np.diff(inner[:6]) < 0)
+    halved = edges.step_response(dataclasses.replace(params, c1=params.c1 * 2), 6e-12, 10,
+                                 vint=True)[1]
+    assert halved[-1] == pytest.approx(inner[-1] / 2, rel=0.1)
+
+
+@pytest.mark.parametrize("gain, integral", [(1.0, 1.0), (1.1, 0.8), (0.9, 1.3)])
+def test_loop_gain_fit_with_the_inner_node_pins_the_integral_path(params, gain, integral):
+    scaled = edges.scaled_loop(params, gain, integral)
+    errors, inner = edges.step_response(scaled, 6e-12, 10, vint=True)
+    rng = np.random.default_rng(11)
+    response = (errors - (errors[0] + 6e-12)) * 1e12 + rng.normal(0.0, 0.03, 10)
+    charge = inner * 1e6 + rng.normal(0.0, 0.3, 10)
+    found, found_integral, rms = edges.fit_loop_gain(params, response, 6e-12, vint_uv=charge)
+    assert found == pytest.approx(gain, rel=0.03)
+    assert found_integral == pytest.approx(integral, rel=0.03)
+    assert rms < 0.05
+
+
+def test_loop_gain_fit_refuses_a_still_inner_node(params):
+    response = edges.relative_response(params, 6e-12, 10)
+    with pytest.raises(ModelError):
+        edges.fit_loop_gain(params, response, 6e-12, vint_uv=np.zeros(10))
+    with pytest.raises(ModelError):
+        edges.fit_loop_gain(params, response, 6e-12, vint_uv=np.ones(9))
+
+
 def test_loop_gain_fit_refuses_short_or_broken_responses(params):
     with pytest.raises(ModelError):
         edges.fit_loop_gain(params, [-6.0, -5.0, -4.0], 6e-12)

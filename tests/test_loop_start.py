@@ -105,3 +105,42 @@ def test_band_table_interpolates_and_extends():
     assert np.all(np.diff(table) > 0)
     with pytest.raises(MeasurementError):
         loop.band_table({8: 3.0e9})
+
+
+# FILTER LOAD
+
+def filter_runs(tau=5.7e-9, cycles=10, delay=0.64e-9, width=0.3e-9):
+    """Two transistor runs whose difference across R1 jumps at each pump pulse and
+    decays with tau in between, with the ring's ripple on vctrl."""
+    t = np.arange(0.0, 4e-9 * (cycles + 1), 1e-12)
+    marks = 1e-9 + 4e-9 * np.arange(cycles + 1)
+    across = np.zeros_like(t)
+    for mark in marks[:-1]:
+        after = t >= mark + delay
+        across[after] += -150e-6 * np.exp(-(t[after] - mark - delay) / tau)
+    ripple = 2e-3 * np.sin(2 * np.pi * t / T_OUT)
+    p0 = 0.35 + 0.35 * np.sin(2 * np.pi * t / T_OUT - np.pi / 2)
+    wave = {"time": t, "v(xdut.p0)": p0, "v(vctrl)": 0.36 + across + ripple,
+            "v(xdut.xfilter.vint)": np.full_like(t, 0.36)}
+    still = dict(wave, **{"v(vctrl)": 0.36 + ripple})
+    return wave, still, marks, (delay, width)
+
+
+def test_filter_time_constant_from_the_decay_between_pulses():
+    wave, still, marks, pulse = filter_runs()
+    assert loop.filter_time_constant(wave, still, marks, 0.35, pulse) == pytest.approx(5.7e-9,
+                                                                                        rel=0.02)
+
+
+def test_filter_time_constant_needs_a_decay():
+    wave, still, marks, pulse = filter_runs()
+    with pytest.raises(MeasurementError):
+        loop.filter_time_constant(still, still, marks, 0.35, pulse)
+
+
+def test_loaded_c2_gives_back_the_time_constant():
+    r1, c1 = 4.4e3, 24e-12
+    c2 = loop.loaded_c2(5.7e-9, r1, c1)
+    assert r1 * c1 * c2 / (c1 + c2) == pytest.approx(5.7e-9)
+    with pytest.raises(MeasurementError):
+        loop.loaded_c2(r1 * c1, r1, c1)

@@ -46,6 +46,7 @@ EDGE = 20e-12                # reference rise and fall, 10 to 90 %
 EDGE_SHARPNESS = 2 * np.arctanh(0.8) * T_REF / (2 * np.pi * EDGE)
 SWITCH = 100e-12             # time constant of the shift and gate steps
 REF_SOURCE_OHMS = 100
+DIV_DRIVE_OHMS = 900          # in series with the fitted ring's own 100 Ohm
 
 # POWER-UP
 
@@ -85,6 +86,10 @@ SAMPLE_DELAY_GUESS = 27e-12
 # point. The steps keep two samples inside the narrowest linear range (ff).
 SETTLE_PROBE = 1e-12 * np.array([-15.0, -7.5, 0.0, 7.5, 15.0])
 HOLD_READ = 1.5e-9           # held difference read this long after each edge
+# Windows between gm_pump pulses in which vctrl's decay onto the inner node is read
+QUIET_MARGIN = T_OUT
+QUIET_LEVEL = 20e-6          # V, the two runs' difference across R1, well above the solver's
+QUIET_WINDOWS = 4
 
 # RING ALONE
 BAND_RUN = 3e-9
@@ -426,7 +431,12 @@ def settling_deck(corner, ring, start, ref_edges, div_cycle, stop, record, enabl
              step_source("cp_en", cp_on, vdd),
              f"bref ref_src 0 v={{{reference_expression(ref_edges, vdd, REF_FALL)}}}",
              f"rref ref_src ref_in {REF_SOURCE_OHMS}",
-             f"xring vctrl p0 p5 div vdd 0 ring_fitted {params}",
+             f"xring vctrl p0 p5 div_fitted vdd 0 ring_fitted {params}",
+             # The PFD's flop clocked through the fitted ring's own 100 Ohm took three to
+             # four times the Newton iterations a time point in some decks (the ss
+             # settling run, the tt probe). 1 kOhm in all, still stronger than a real
+             # driver, keeps them at three and delays the div edge by 0.3 ps.
+             f"rdiv_drive div_fitted div {DIV_DRIVE_OHMS:g}",
              "xbias en 0 nbias pbias vdd 0 bias",
              "xtap0 p0 tap0 vdd 0 tap_buffer",
              "xtap5 p5 tap5 vdd 0 tap_buffer",
@@ -715,6 +725,8 @@ class Stepped:
     response_ps: np.ndarray       # step run less the run without the step, per edge
     corrected: int                # judged on response_ps
     drift_ps: np.ndarray          # the run without the step, against its first edge
+    vint_uv: np.ndarray           # inner node, step run less the run without, per edge
+    filter_tau: float             # s, vctrl's decay onto the inner node between pulses
 
 
 def transistor_run(corner, band, start, first_lock_edge, step, name):
@@ -736,7 +748,57 @@ def transistor_run(corner, band, start, first_lock_edge, step, name):
     return wave, ref_marks
 
 
-def step_run(corner, band, start, first_lock_edge, kss, name="step"):
+def ring_period_means(wave, level, nodes):
+    """Mean of each node over every p0 period, and the periods' middles. The means
+    take out the ring's ripple on the control nodes."""
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(xdut.p0)"], level, "rise")
+    means = []
+    for node in nodes:
+        value = wave[node]
+        area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(t))])
+        means.append(np.diff(np.interp(rises, t, area)) / np.diff(rises))
+    return 0.5 * (rises[1:] + rises[:-1]), means
+
+
+def filter_time_constant(wave, still_wave, marks, level, pulse):
+    """Time constant of vctrl's decay onto the filter's inner node, as the whole deck
+    loads vctrl, read from the two transistor runs between gm_pump pulses.
+
+    Between pulses the difference of the two runs across R1 decays with
+    R1 C1 C2 / (C1 + C2), with C2 everything that vctrl carries. One decay
+    rate is fitted to the logarithm of that difference in every quiet window,
+    each window with its own level. pulse holds the pulse's delay after the
+    reference edge and its width.
+    """
+    nodes = ("v(vctrl)", "v(xdut.xfilter.vint)")
+    middles, (vctrl, vint) = ring_period_means(wave, level, nodes)
+    still_middles, (still_vctrl, still_vint) = ring_period_means(still_wave, level, nodes)
+    count = min(middles.size, still_middles.size)
+    across = (vctrl - vint)[:count] - (still_vctrl - still_vint)[:count]
+    middles = middles[:count]
+    delay, width = pulse
+    spread = moved = 0.0
+    windows = 0
+    for begin, end in zip(marks[:-1], marks[1:]):
+        inside = ((middles - T_OUT / 2 >= begin + delay + width / 2 + QUIET_MARGIN)
+                  & (middles + T_OUT / 2 <= end + delay - width / 2 - QUIET_MARGIN))
+        values = across[inside]
+        if values.size < 3 or np.any(np.abs(values) < QUIET_LEVEL) \
+                or np.any(np.sign(values) != np.sign(values[0])):
+            continue
+        times = middles[inside] - np.mean(middles[inside])
+        logs = np.log(np.abs(values))
+        spread += np.sum(times ** 2)
+        moved += np.sum(times * (logs - np.mean(logs)))
+        windows += 1
+    if windows < QUIET_WINDOWS or not moved < 0:
+        raise MeasurementError(f"vctrl's decay onto the inner node shows in {windows} quiet "
+                               "windows of the transistor runs")
+    return -spread / moved
+
+
+def step_run(corner, band, start, first_lock_edge, kss, pulse, name="step"):
     """Ten reference cycles on transistors with the reference REFERENCE_STEP late from the
     first counted edge, and the same ten cycles without the step.
 
@@ -772,8 +834,19 @@ def step_run(corner, band, start, first_lock_edge, kss, name="step"):
     power = measure.supply_power(t, wave["i(vdd)"], vdd, start, end)
     quiet = ref_marks - 0.2e-9
     vint_at = np.interp(quiet, t, wave["v(xdut.xfilter.vint)"])
+
+    # the charge on C1, as the model reads it at each counted edge
+    inner = np.interp(ref_marks[:-1], t, wave["v(xdut.xfilter.vint)"])
+    still_inner = np.interp(still_marks[:-1], still_wave["time"],
+                            still_wave["v(xdut.xfilter.vint)"])
+    vint_uv = ((inner - inner[0]) - (still_inner - still_inner[0])) * 1e6
+    try:
+        tau = filter_time_constant(wave, still_wave, ref_marks, level, pulse)
+    except MeasurementError as exc:
+        log(f"no filter time constant from the transistor runs: {exc}")
+        tau = math.nan
     return Stepped(report, spur, power, float(vint_at[-1] - vint_at[0]), response,
-                   lock.correction(response, REFERENCE_STEP * 1e12), drift)
+                   lock.correction(response, REFERENCE_STEP * 1e12), drift, vint_uv, tau)
 
 
 # MODEL
@@ -817,24 +890,43 @@ def model_params(corner, ring, settled, sub_sampling, loop_filter):
                  "path_offset": "settling run"}).check()
 
 
-def model_error(corner, ring, settled, sub_sampling, response_ps, log=log):
+def loaded_c2(tau, r1, c1):
+    """C2 that gives the filter the time constant tau with R1 and C1."""
+    if not 0 < tau < r1 * c1:
+        raise MeasurementError(f"filter time constant {tau:g} s is unusable")
+    return tau * c1 / (r1 * c1 - tau)
+
+
+def model_error(corner, ring, settled, sub_sampling, stepped, log=log):
     from krasp.model import edges
     from krasp.model.fit import fit_filter
-    loop_filter = fit_filter(corner)
+    r1, c1, c2 = fit_filter(corner)
     log("loop filter (fit_filter): R1 {:.3f} kOhm, C1 {:.3f} pF, C2 {:.4f} pF".format(
-        loop_filter[0] * 1e-3, loop_filter[1] * 1e12, loop_filter[2] * 1e12))
-    params = model_params(corner, ring, settled, sub_sampling, loop_filter)
-    model = edges.step_response(params, step=REFERENCE_STEP, cycles=STEP_CYCLES)
+        r1 * 1e-3, c1 * 1e12, c2 * 1e12))
+    # The ring's control gates, the routes and the pump drains sit on vctrl beside C2.
+    loaded = loaded_c2(stepped.filter_tau, r1, c1)
+    log(f"vctrl's decay between pulses in the transistor runs: {stepped.filter_tau * 1e9:.3f} ns, "
+        f"so vctrl carries {loaded * 1e12:.4f} pF, {(loaded - c2) * 1e15:+.0f} fF on the "
+        "filter's C2; the model takes it")
+    params = model_params(corner, ring, settled, sub_sampling, (r1, c1, loaded))
+    params.sources["filter"] = "fit_filter, with C2 from vctrl's decay in the transistor runs"
+    model, inner = edges.step_response(params, step=REFERENCE_STEP, cycles=STEP_CYCLES, vint=True)
     log("model step response (ps): " + " ".join(f"{value * 1e12:.2f}" for value in model))
-    figures = {"model_error_pct": lock.model_error_pct(response_ps, model, REFERENCE_STEP)}
+    log("model inner node from the first edge (uV): "
+        + " ".join(f"{value * 1e6:.1f}" for value in inner))
+    figures = {"model_error_pct": lock.model_error_pct(stepped.response_ps, model,
+                                                       REFERENCE_STEP)}
 
-    # the model's loop gain and integral path fitted to each response
+    # The model's loop gain and integral path fitted to each response, the phase
+    # together with the charge on C1. Ten edges are a tenth of R1 C1, and the
+    # phase alone took a slower proportional path for integral gain.
     own = (model - (model[0] + REFERENCE_STEP)) * 1e12
-    fits = {name: edges.fit_loop_gain(params, values, REFERENCE_STEP)
-            for name, values in (("transistor", response_ps), ("model", own))}
+    responses = {"transistor": (stepped.response_ps, stepped.vint_uv), "model": (own, inner * 1e6)}
+    fits = {name: edges.fit_loop_gain(params, phase, REFERENCE_STEP, vint_uv=charge)
+            for name, (phase, charge) in responses.items()}
     for name, (gain, integral, rms) in fits.items():
-        log(f"loop gain fitted to the {name} response: {gain:.3f} times the model's, "
-            f"integral path {integral:.3f} times, residual {rms:.3f} ps rms")
+        log(f"loop gain fitted to the {name} response and inner node: {gain:.3f} times the "
+            f"model's, integral path {integral:.3f} times, phase residual {rms:.3f} ps rms")
     figures["model_gain_ratio"] = fits["transistor"][0] / fits["model"][0]
     figures["model_integral_ratio"] = fits["transistor"][1] / fits["model"][1]
     figures["model_gain_fit_rms_ps"] = fits["transistor"][2]
@@ -906,7 +998,8 @@ def run(corner):
     lap("power-up and open loop")
     first = first_counted_edge(opened.ring_rises, opened.div_rises, settled.ring_offset,
                                settled.path, FIRST_EDGE_MIN)
-    stepped = step_run(corner, ring.band, start, first, sub_sampling["kss"])
+    stepped = step_run(corner, ring.band, start, first, sub_sampling["kss"],
+                       (sub_sampling["pulse_delay"], sub_sampling["pulse_width"]))
     lap("transistor runs")
     report = stepped.report
     log(f"transistor run (whole deck, started in lock, reference {REFERENCE_STEP * 1e12:g} ps "
@@ -919,6 +1012,8 @@ def run(corner):
         + " ".join(f"{value:.2f}" for value in stepped.drift_ps))
     log("response to the step, the two runs' difference (ps): "
         + " ".join(f"{value:.2f}" for value in stepped.response_ps))
+    log("inner node of the filter, the two runs' difference from the first edge (uV): "
+        + " ".join(f"{value:.1f}" for value in stepped.vint_uv))
 
     figures = {
         "locked": int(settled.report.locked and report.counts_ok and stepped.corrected),
@@ -944,9 +1039,9 @@ def run(corner):
         "ring_error_pct": ring_error,
     }
     try:
-        figures.update(model_error(corner, ring, settled, sub_sampling, stepped.response_ps))
+        figures.update(model_error(corner, ring, settled, sub_sampling, stepped))
     except (MeasurementError, ValueError) as exc:
-        log(f"model_error_pct and model_gain_ratio not given: {exc}")
+        log(f"model_error_pct, model_gain_ratio and model_integral_ratio not given: {exc}")
     figures["loop_seconds"] = time.time() - started
     figures["cpu_seconds"] = children_cpu() - cpu_start
     log("ngspice CPU seconds by part: " + ", ".join(f"{name} {seconds:.0f}"

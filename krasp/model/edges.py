@@ -681,14 +681,24 @@ def locked_loop(params, leakage=0.0):
                      f"cycles (last phase error {errors[-1] * 1e12:.2f} ps)")
 
 
-def step_response(params, step=6e-12, cycles=30):
+def step_response(params, step=6e-12, cycles=30, vint=False):
+    """Phase error at each edge after the reference comes step late, from the model's
+    own lock; with vint, also the change of the filter's inner node from the first
+    edge on (V), the charge that the integral path holds."""
     if not (math.isfinite(step) and abs(step) < T_OUT / 2 and cycles > 0):
         raise ValueError(f"step {step!r} or cycles {cycles!r}")
     loop = locked_loop(params)
     controls = sub_sampling_controls(params)
     loop.reference_shift = step
     loop.cycle(controls)
-    return np.array([loop.cycle(controls).phase_error for _ in range(cycles)])
+    errors = np.empty(cycles)
+    inner = np.empty(cycles)
+    for index in range(cycles):
+        inner[index] = loop.state[S_VINT]
+        errors[index] = loop.cycle(controls).phase_error
+    if vint:
+        return errors, inner - inner[0]
+    return errors
 
 
 def scaled_loop(params, gain, integral):
@@ -709,21 +719,39 @@ GAIN_FIT_BOUNDS = (0.1, 10.0)
 GAIN_FIT_STEP = 0.01          # relative step of the fit's finite differences
 
 
-def fit_loop_gain(params, response_ps, step, start=(1.0, 1.0)):
+def fit_loop_gain(params, response_ps, step, start=(1.0, 1.0), vint_uv=None):
     """Gain and integral scale of the model that fit a step response best.
 
     response_ps holds the phase error per edge in ps, referred like
     relative_response. The returned gain multiplies the sampler's charge
     (the loop gain of both paths), integral multiplies 1/C1; rms is the
     fit's residual in ps.
+
+    Ten edges are a tenth of R1 C1, so the phase alone shows the integral
+    path only in its last tenths of a picosecond, and anything that reshapes
+    the proportional path is read as integral. vint_uv, the inner node's
+    change per edge from the first (uV), shows the charge on C1 directly;
+    given, it is fitted together with the phase, each as a share of its own
+    swing (the step, and the largest change of vint).
     """
     response_ps = np.asarray(response_ps, dtype=float)
     if response_ps.ndim != 1 or response_ps.size < 4 or not np.all(np.isfinite(response_ps)):
         raise ModelError("a step response of four or more finite edges is needed")
     cycles = response_ps.size
+    if vint_uv is not None:
+        vint_uv = np.asarray(vint_uv, dtype=float)
+        if vint_uv.shape != response_ps.shape or not np.all(np.isfinite(vint_uv)):
+            raise ModelError("vint needs one finite value per edge of the response")
+        swing = np.max(np.abs(vint_uv))
+        if not swing > 0:
+            raise ModelError("vint does not move, so the integral path is not seen")
 
     def residual(values):
-        return relative_response(scaled_loop(params, *values), step, cycles) - response_ps
+        errors, inner = step_response(scaled_loop(params, *values), step, cycles, vint=True)
+        phase = (errors - (errors[0] + step)) * 1e12 - response_ps
+        if vint_uv is None:
+            return phase
+        return np.concatenate([phase / (abs(step) * 1e12), (inner * 1e6 - vint_uv) / swing])
 
     found = optimize.least_squares(residual, np.array(start, dtype=float),
                                    bounds=GAIN_FIT_BOUNDS, diff_step=GAIN_FIT_STEP,
@@ -735,4 +763,5 @@ def fit_loop_gain(params, response_ps, step, start=(1.0, 1.0)):
     if not all(low * 1.01 < value < high / 1.01 for value in (gain, integral)):
         raise ModelError(f"the loop gain fit ran to its bound: gain {gain:.3g}, "
                          f"integral {integral:.3g}")
-    return gain, integral, float(np.sqrt(np.mean(found.fun ** 2)))
+    phase = found.fun[:cycles] * (1.0 if vint_uv is None else abs(step) * 1e12)
+    return gain, integral, float(np.sqrt(np.mean(phase ** 2)))

@@ -55,7 +55,27 @@ A power-up run is read as the mean of each node over its last ring period (0.35 
 
 `locked` is 1 only when both runs pass. The phase error of a cycle is the time from the reference edge to the nearest p0 rise, less the lock point, which is fitted to the run's own held samples. A run whose phase moves by less than 1 ps gives such a fit nothing to work with, so its lock point then comes from the sampler's gain K_SS and the held samples instead. The linear range and K_SS come from the sampler fit of the model (`fit_sub_sampling`), which the bench runs before the band search.
 
-The response of the transistors to the step at each edge is the step run's reference-to-p0 offset less that of the run without the step. The settled state is not exactly the transistor loop's own lock, so the run without the step still moves (1.9 ps in ten cycles at ff), and taking the difference keeps that out of the response. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. A 30 % error in the model's loop gain moves it by only about 14 % of the step, so the bench also fits the model's loop gain to the response: the edge-by-edge model with the sampler's charge scaled by g (both paths) and 1/C1 scaled by h (the integral path) is fitted to the ten transistor edges by least squares, and the same fit is run on the model's own response, which returns 1 and 1. `model_gain_ratio` is the ratio of the two gains, a row of our own at 0.8 to 1.25. Ten edges show the integral path only weakly, so h is printed (`model_integral_ratio`) but has no row. At tt the transistor response gave g = 0.906 and h = 1.876 with 0.014 ps rms left (single-corner run `build/gainfit_tt`, schematic), and `model_error_pct` stayed 3.32. The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's filter, and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
+The response of the transistors to the step at each edge is the step run's reference-to-p0 offset less that of the run without the step. The settled state is not exactly the transistor loop's own lock, so the run without the step still moves (1.9 ps in ten cycles at ff), and taking the difference keeps that out of the response. `model_error_pct` is the largest difference per edge between that response and the model's (`step_response` from the model's own lock, referred the same way), in percent of the step. A 30 % error in the model's loop gain moves it by only about 14 % of the step, so the bench also fits the model's loop gain to the response: the edge-by-edge model with the sampler's charge scaled by g (both paths) and 1/C1 scaled by h (the integral path) is fitted to the ten transistor edges by least squares, and the same fit is run on the model's own response, which returns 1 and 1. `model_gain_ratio` is the ratio of the two gains, a row of our own at 0.8 to 1.25. Ten edges are a tenth of R1 C1 and show the integral path in the phase only weakly, so the fit also takes the change of the filter's inner node at each edge (the step run less the run without it), which is the charge on C1 itself. Phase and inner node enter the fit each as a share of its own swing (the 6 ps step, and the largest change of vint). `model_integral_ratio` is the ratio of the two h, a row of our own at 0.67 to 1.25 (Integral path below). The model takes the sampler and gm_pump fit, the ring-alone curve, K_VCO and divider delay, the settling run's path offset, the corner's R1 and C1 from `fit_filter`, C2 as the transistor runs load vctrl (Integral path below), and the plan's charge pump, dead zone and reset delay, because the helper is silent inside the guard zone in lock.
+
+## Integral path
+
+In the clean-clone CI run of 9a87b2d the fit of g and h to the ten phase edges alone gave h = 1.290 (tt), 1.539 (ss) and 1.156 (ff). The cause is the load on vctrl. The ring's fine-leg gates, the routes and the pump drains put 117 to 169 fF on vctrl beside the filter's C2, which `fit_filter` measures on the filter cell alone. That lengthens the proportional path's time constant R1 C1 C2/(C1 + C2) by 8 to 14 %, and a phase fit over ten edges, a tenth of R1 C1 of 106 ns, reads the slower proportional response as extra integral gain. The integral path itself was right all along. We showed it from the stored waves of that run (transistors, schematic, folders `build/signoff/krasp/spec/loop/CORNER` of the run), with the model recomputed in Python:
+
+- **The charge on C1.** The inner node v(xdut.xfilter.vint) is in the waves. Its change over the ten edges, step run less the run without the step, was -40.3 uV (tt), -32.6 uV (ss) and -53.6 uV (ff), against -39.7, -32.6 and -52.6 uV in the model with the filter's C2. The charge into C1 for the phase errors seen agrees within 2 %, while h = 1.29 would have moved it by 29 %. This rules out every charge path that the model leaves out: the sampler's hold capacitors carrying charge to the next sample, the gm_pump's output conductance, the helper pump's leak and dump, and the returning charge.
+- **No lag between vctrl and the ring.** The ring's frequency in each p0 period, step run less the run without, follows vctrl averaged over the same period (169 periods) with no delay. A first-order lag of more than 100 ps fits worse, and the gain is 4.875, 3.922 and 5.232 GHz/V against the ring-alone K_VCO of 4.864, 3.925 and 5.269.
+- **Not the operating point on the sampler curve.** Started from the transistor run's own first error (-2.06, -2.10 and -1.79 ps) instead of its lock, and referred the same way, the model gives h = 1.27, 1.47 and 1.12.
+- **The load on vctrl.** Between gm_pump pulses the two runs' difference across R1 decays with 5.70 ns (tt), 7.81 ns (ss) and 3.68 ns (ff), against the 5.03, 7.25 and 3.22 ns of the filter cell. Read per reference cycle it lies within 5.53 to 5.80 ns at tt (6.33 ns in the last window), 7.47 to 8.02 ns at ss and 3.63 to 3.70 ns at ff. That is C2 of 1.370, 1.558 and 1.104 pF against 1.201, 1.441 and 0.961 pF. The ring alone carries 122 fF on vctrl at tt (ring-alone deck with vctrl ramped by 10 mV/ns, mean current over whole ring periods, `build/t2/ringcap_tt`).
+- **The fit's reach.** At tt the tenth edge moves by 0.55 ps per unit of h, and g and h correlate at -0.84. Moving h from 1.0 to 1.29 with g refitted lowers the phase residual only from 0.046 to 0.016 ps rms. With C2 as loaded, the phase-only fit moves to h = 0.93, 1.13 and 0.99, with residuals of 0.004, 0.003 and 0.009 ps.
+
+The bench now reads the load from the two transistor runs and gives the model that C2. One decay rate is fitted to the logarithm of the difference across R1, averaged over each p0 period, in every window at least one ring period clear of the gm_pump pulse. The fit of g and h also takes the inner node's change. On the same stored runs that gives:
+
+| Corner | h, phase alone, filter's C2 | C2 as loaded (pF) | g | h | phase residual (ps rms) | inner node residual (uV rms) | model_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 1.290 | 1.370 | 1.025 | 0.998 | 0.011 | 0.09 | 1.29 (was 1.11) |
+| ss | 1.539 | 1.558 | 1.004 | 0.998 | 0.009 | 0.05 | 0.47 (was 1.42) |
+| ff | 1.156 | 1.104 | 0.984 | 1.016 | 0.011 | 0.03 | 0.75 (was 2.38) |
+
+The model bench's own parameters take C2 from `fit_filter` as well and so leave out the same 117 to 169 fF.
 
 ## Whole loop at tt
 
@@ -157,6 +177,8 @@ In the clean-clone CI run of ce21e0a the settling run took 827 (tt), 792 (ss) an
 - **Time step of the settling run.** A 4 ps maximum step ran the settling run five times faster than 2 ps, but it moved the held samples by 10 % and the phase after five cycles by 0.65 ps (`build/loop/speed2`, `build/loop/speed4`). The settling run keeps the 2 ps step of the transistor decks and was cut to 8 cycles of settling and a 12-cycle window instead.
 - **Settling run off its intended start.** The reference of the settling run was placed 13 ps plus 6 ps before a p0 rise, on a guessed delay from ref_in to the sampler's lock point. The runs showed first errors of 11.2 ps (tt), 12.4 ps (ss) and 10.2 ps (ff), so the lock point lies 6.6 to 8.8 ps after ref_in, and the guess is now 7.5 ps. At ss the loop (7.5 MHz) then had not settled in 8 cycles: the window's spread was 4.1 ps and the error still moved 0.29 ps a cycle, so `locked` was 0 there (run `signoff sim signoff/krasp.toml loop --corner ss`, first two-run version). The edge-by-edge model follows that run best with about +0.08 fC of net charge per cycle, which at ss, with K_d = 0.395 uA/rad, moves the lock point by a few picoseconds. The settling part is now 12 cycles.
 - **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The open-loop run now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the open-loop run until the ring is within 0.0005 %.
+- **Model's filter without the load on vctrl.** The model took C2 from `fit_filter`, which measures the filter cell alone, while in the loop vctrl also carries the ring's fine-leg gates, the routes and the pump drains, 117 to 169 fF more. The fit of g and h to ten phase edges turned the slower proportional path into an integral path 1.16 to 1.54 times the model's (clean-clone CI run of 9a87b2d), although the charge on C1 agreed within 2 % (Integral path above). The bench now reads C2 from vctrl's decay between pulses in its two transistor runs, and fits h to the inner node's change as well as to the phase.
+- **Settling run slowed again at one corner.** In the clean-clone CI run of 9a87b2d the settling part took 1372 CPU seconds at ss against 697 at tt and 477 at ff. The "Reference value" lines of a run.log are ngspice's progress line, printed every quarter second of CPU time, so their count measures CPU time and not breakpoints. They showed the ss settling run slow from its first nanoseconds on, and at tt the open probe slow instead (942 lines for 20 ns against 346 and 352). With `rusage all` in 8 ns copies of the settling deck, ss took 45.7k Newton iterations for 4737 accepted points (9.6 a point, 303 points rejected) against 12.1k for 4020 at tt (3.0). In 3 ns copies at ss the iterations fell back to three a point when the PFD was taken out (2.9), its div input grounded (2.9), the gm_pump taken out (3.1) or the fitted ring run from a fixed vctrl (3.1). Without the charge pump they stayed at 11.9, and with the PFD's ref input grounded at 7.5. They rose after the reference's power-up high phase ended at 1 ns (3.5 a point up to 1 ns, 15 between 1 and 2 ns). This is the coupling through the PFD's kit flop clocked from the fitted div that the 100 Ohm output cured at tt (Settling run slowed by the PFD's flop, above), and 100 Ohm does not cure it at every corner and deck. With 300 Ohm in all the ss copies and the tt probe copies ran at three iterations a point, and so they did with 1 kOhm, which the settling deck now puts between the fitted ring and the PFD (`build/t2`, copies of the CI run's decks). The div edge at the flop's clock pin comes 0.33 ps after the source's, against 0.10 ps with 300 Ohm. In the loop bench at ss (`signoff sim signoff/krasp.toml loop --corner ss`, run `build/runs/ss1`, schematic) the settling part took 326 CPU seconds, and every figure stayed with the CI run's: the settling run's first error 6.09 ps, window mean -1.10 ps and spread 0.19 ps as before, the response within 0.01 ps, the spur within 0.01 dB, and path_offset_ps -11.44 against -11.72 ps, the 0.3 ps of the new resistor.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
 - **Settled state not the transistor loop's own lock.** The first single transistor run at ff ran ahead of the model from its third edge on, and no gain error explained it (1.5 times the gm_pump charge, K_VCO or R1 left the model 1.68 ps away at the tenth edge). The same deck without the step moved by 1.90 ps over nine edges, so the settled state was not exactly the transistor loop's lock, and the difference of the two runs followed the model within 0.1 ps. The bench now makes the run without the step itself.
 - **Model agreement at ff with the shared ring control.** With the ring's control moved into one shared cell (ring and phases notes), the loop bench at ff gave 36.9 % of model error (transistors, schematic; `signoff sim signoff/krasp.toml loop --corner tt,ff`, run `build/work/loop_240`; tt 5.8 %, and ss 1.8 % in `build/work/loop_ss`). The transistor run without the step moved by -14.9 ps over ten cycles and the sampler's held difference climbed from +43 mV to +561 mV, so the run slewed far outside the sampler's 7.4 ps linear range. With the former per-stage control the figure was 1.4 %. Copies of the CI run's ff decks, with more nodes recorded, found the cause in the ring's start. With both pumps off and vctrl and every control node steady to 0.1 mV, the ring at ff ran at 3.9974 GHz 0.5 ns after power-up and 4.0031 GHz at 18.5 ns, 0.14 % faster, with a time constant of about 5 ns. At tt and ss it settled within 2 ns. The kick on p0 alone started the two single-ended halves of the ring (p0, p6, p2, p8, p4 and p5, p1, p7, p3, p9) nearly in step, and at ff their keepers pull them apart slowly. The 5.2 ns open-loop run therefore trimmed vctrl in that transient, and during the ten cycles the ring ran up to 2.7 MHz faster than its trim. A kick of 50 mV up on p0 and down on p5 starts the halves apart, and the ring's period then holds within 0.02 ps from the first nanosecond (5.2 ns copies of the open-loop deck). With that kick the loop bench at ff gives 5.9 % of model error, a drift of 3.3 ps over ten cycles without the step, and a spur of -67.9 dBc (`signoff sim signoff/krasp.toml loop --corner ff`, run `build/work/loop_kick_ff`, transistors, schematic). In the README's clean-clone CI run (commit 4fecd04) the model error is 4.9 % at tt, 0.9 % at ss and 5.9 % at ff. The former per-stage control gave 1.4 % with the p0 kick, so the shared control seems to slow the halves' alignment at ff. We have not measured that directly. The loop still counted 16 ring cycles in every reference cycle and corrected the step with the right sign throughout.
