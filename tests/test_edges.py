@@ -129,6 +129,44 @@ def test_sampler_curve_continues_as_the_ring_waveform(params):
     assert charge(-T_OUT / 4) == pytest.approx(params.gm_charge[0])
 
 
+def test_sampler_curve_is_periodic_and_joins_its_ends_across_the_wrap(params):
+    # a curve with no symmetry about a quarter period: its wrong-slope zero at 100 ps
+    delays = np.arange(-125, 125, 5) * 1e-12
+    charges = np.interp(delays, [-125e-12, -25e-12, 0.0, 40e-12, 100e-12, 125e-12],
+                        [-0.2e-15, -0.8e-15, 0.0, 0.9e-15, 0.0, -0.2e-15])
+    charges[-1] = -0.1e-15
+    skewed = dataclasses.replace(params, gm_delays=list(delays), gm_charge=list(charges))
+    charge = lambda delay: edges.sampler_charge(skewed, delay)
+    for delay in (-125e-12, -37e-12, 0.0, 52e-12, 100e-12, 118e-12):
+        expected = np.interp(delay, delays, charges)
+        assert charge(delay) == pytest.approx(expected, abs=1e-22)
+        assert charge(delay + T_OUT) == pytest.approx(expected, abs=1e-22)
+        assert charge(delay - 3 * T_OUT) == pytest.approx(expected, abs=1e-22)
+    assert charge(100e-12) == pytest.approx(0.0, abs=1e-22)
+    assert abs(charge(T_OUT / 2 - 10e-12) - charge(10e-12)) > 0.3e-15
+    # between the last point (120 ps) and the first one a period on (-125 ps)
+    joined = 0.5 * (charges[-1] + charges[0])
+    assert charge(122.5e-12) == pytest.approx(joined, abs=1e-22)
+    assert charge(-127.5e-12) == pytest.approx(joined, abs=1e-22)
+
+
+def test_detector_curves_short_of_a_ring_period_fail(params):
+    inner = [index for index, delay in enumerate(params.gm_delays) if abs(delay) <= 40e-12]
+    short = {name: [getattr(params, name)[index] for index in inner]
+             for name in ("gm_delays", "gm_charge", "ss_delays", "ss_held")}
+    with pytest.raises(ParamsError, match="one ring period"):
+        dataclasses.replace(params, **short).check()
+    gapped = [delay for delay in params.gm_delays if not 50e-12 < delay < 80e-12]
+    kept = [charge for delay, charge in zip(params.gm_delays, params.gm_charge)
+            if not 50e-12 < delay < 80e-12]
+    with pytest.raises(ParamsError, match="gm_delays do not cover"):
+        dataclasses.replace(params, gm_delays=gapped, gm_charge=kept).check()
+    doubled = list(params.gm_delays) + [T_OUT / 2]
+    with pytest.raises(ParamsError, match="gm_delays do not cover"):
+        dataclasses.replace(params, gm_delays=doubled,
+                            gm_charge=list(params.gm_charge) + [params.gm_charge[0]]).check()
+
+
 # PFD
 
 @pytest.mark.parametrize("pfd_phase, up, dn", [(60e-12, False, False), (-60e-12, False, False),

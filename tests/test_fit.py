@@ -1,5 +1,6 @@
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -136,6 +137,47 @@ def test_detector_delays_are_relative_to_the_lock_point(detector_runs):
     # a ring that lags holds a negative p0 - p5 and the pump sources
     assert np.all(held[delays > 3e-12] < 0)
     assert np.all(np.array(fields["gm_charge"])[delays > 3e-12] > 0)
+
+
+def test_detector_delays_reach_round_the_ring_period_in_balanced_runs():
+    from types import SimpleNamespace
+    from krasp.benches import sampler
+    runs = fit.detector_delays()
+    offsets = np.sort(np.concatenate(runs)) - fit.SAMPLE_OFFSET_GUESS
+    steps = np.diff(np.append(offsets, offsets[0] + T_OUT))
+    assert np.all(steps > 0) and steps.max() <= 20.001e-12
+    assert np.all(steps[(offsets >= 110e-12) | (offsets < -110.001e-12)] <= 5.001e-12)
+    beyond = (offsets >= 80e-12) | (offsets < -80.001e-12)
+    assert np.all(steps[beyond] <= 10.001e-12)
+    edges = [len(sampler.with_nudge(delays, nudged)) + 1
+             for delays, nudged in zip(runs, fit.detector_nudged())]
+    assert abs(edges[0] - edges[1]) <= 1
+    # every step between reference edges, the nudged ones too, fits the deck's ring windows
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=VDD)
+    phase = np.linspace(0, 1, 250, endpoint=False)
+    p0 = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    edge = sampler.RingEdge(phase, p0, 0.7 - p0, 4.0e9)
+    for delays, nudged in zip(runs, fit.detector_nudged()):
+        assert "tran" in sampler.detector_deck(corner, delays, edge, pump=0.35, nudged=nudged)
+
+
+@pytest.mark.parametrize("zero", [ZERO, 22e-12, 9e-12])
+def test_detector_curves_wrap_into_one_ring_period(tmp_path, zero, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "ZERO", zero)
+    runs = [detector_wave(tmp_path / f"run{index}", delays, nudged=nudged)
+            for index, (delays, nudged)
+            in enumerate(zip(fit.detector_delays(), fit.detector_nudged()))]
+    fields, figures = fit.detector_figures(runs, VDD)
+    assert figures["sample_offset_ps"] == pytest.approx(zero * 1e12, abs=0.1)
+    delays = np.array(fields["gm_delays"])
+    assert delays[0] >= -T_OUT / 2 and delays[-1] < T_OUT / 2
+    assert fields["ss_delays"] == fields["gm_delays"]
+    params = json.loads((CASES / "loop_params_tt_typed.json").read_text())
+    params.update({name: fields[name] for name in ("ss_delays", "ss_held", "gm_delays",
+                                                    "gm_charge")})
+    LoopParams(**params).check()
+    # the held difference follows the sine about the lock point, both sides of the wrap
+    assert np.allclose(fields["ss_held"], held_at(delays + zero), atol=2e-3)
 
 
 def test_detector_with_swapped_hold_nodes_fails(tmp_path):

@@ -140,21 +140,16 @@ def filter_step(vctrl, vint, current, dt, r1, c1, c2, preset, vmid, preset_r):
 
 @njit(cache=True)
 def sampler_charge_kernel(delay, gm_d, gm_q, t_out):
-    # Beyond the fitted range the held sample follows the ring's sine-like
-    # waveform, so the curve is mirrored about a quarter period and saturates
-    # in between. That makes it odd and periodic in T_OUT, with the
-    # wrong-slope zero at half a period.
-    first = gm_d[0]
-    last = gm_d[gm_d.size - 1]
-    if delay < first or delay > last:
-        mirrored = (0.5 * t_out if delay > 0 else -0.5 * t_out) - delay
-        if first <= mirrored <= last:
-            delay = mirrored
-        elif delay > 0:
-            return gm_q[gm_q.size - 1]
-        else:
-            return gm_q[0]
-    return np.interp(delay, gm_d, gm_q)
+    # The fitted curve covers one ring period from -t_out/2. The delay is wrapped
+    # into it, and its two ends are joined across the wrap.
+    wrapped = delay - math.floor(delay / t_out + 0.5) * t_out
+    last = gm_d.size - 1
+    if gm_d[0] <= wrapped <= gm_d[last]:
+        return np.interp(wrapped, gm_d, gm_q)
+    if wrapped > gm_d[last]:
+        wrapped -= t_out
+    share = (wrapped - (gm_d[last] - t_out)) / (gm_d[0] + t_out - gm_d[last])
+    return gm_q[last] + share * (gm_q[0] - gm_q[last])
 
 
 # ONE STEP

@@ -37,6 +37,15 @@ SAMPLE_OFFSET_GUESS = 13e-12
 # lock point sits near 22 ps and the held difference stays on its line to 50 ps.
 DETECTOR_OFFSETS = 1e-12 * np.array([-80, -60, -45, -35, -25, -18, -12, -8, -5, -2.5, 0, 2.5, 5,
                                      8, 12, 18, 25, 35, 45, 60, 80])
+DETECTOR_REACH = 80e-12      # K_SS, K_d and the linear range come from these points alone
+# The model wraps the ring delay, so the curves go round the whole ring period.
+# Any period about the guess is a whole period about the lock point once wrapped.
+# From 110 ps across the wrap to -110 ps the points lie 5 ps apart, because the
+# wrong-slope zero there is as steep as the lock point. The second run reads four
+# more edges for the nudge, and its last delay steps back to the nudged ones by
+# 120 ps, inside the half period that the deck's ring windows allow.
+PERIOD_OFFSETS = (1e-12 * np.array([-120, -110, -90, 90, 110, 120, 125]),
+                  1e-12 * np.array([-115, -100, 100, 115]))
 # The second run reads three delays of the first again with the gm_pump's nudge
 # high, around the lock point.
 NUDGE_OFFSETS = 1e-12 * np.array([-5, 5, 12])
@@ -214,8 +223,15 @@ def _ring_fit(runs, corner, table_futures, wire_scale):
 # SUB-SAMPLING DETECTOR
 
 def detector_delays():
-    delays = SAMPLE_OFFSET_GUESS + DETECTOR_OFFSETS
-    return [delays[0::2], delays[1::2]]
+    """Ring delays of each detector run, rising, so that no step between reference
+    edges moves the ring back by more than the deck allows."""
+    return [np.sort(SAMPLE_OFFSET_GUESS + np.concatenate([DETECTOR_OFFSETS[index::2], outer]))
+            for index, outer in enumerate(PERIOD_OFFSETS)]
+
+
+def wrapped(delays):
+    """Delays folded into one ring period, from -T/2 up to but not including +T/2."""
+    return (np.asarray(delays, dtype=float) + T_OUT / 2) % T_OUT - T_OUT / 2
 
 
 def detector_nudged():
@@ -309,14 +325,17 @@ def detector_figures(results, vdd):
     returning = np.asarray(returning)[order]
 
     # SAMPLER
-    zero = ssd.zero_crossing(delays, late)
-    kss = -ssd.slope_at(delays, late, zero, SLOPE_HALF_WIDTH)
+    # the outer points hold the wrong-slope zero, so the lock point is read nearer
+    near = np.abs(delays - SAMPLE_OFFSET_GUESS) <= DETECTOR_REACH + 1e-15
+    zero = ssd.zero_crossing(delays[near], late[near])
+    kss = -ssd.slope_at(delays[near], late[near], zero, SLOPE_HALF_WIDTH)
     if not kss > 0:
         raise MeasurementError(f"held difference rises with ring delay ({kss:g} V/s)")
-    reach = ssd.linear_range(delays, late, zero, -kss)
+    reach = ssd.linear_range(delays[near], late[near], zero, -kss)
 
     # PUMP
-    kd = ssd.slope_at(delays, net, zero, SLOPE_HALF_WIDTH) * ssd.VCO_RADIAN / ssd.REF_PERIOD
+    kd = (ssd.slope_at(delays[near], net[near], zero, SLOPE_HALF_WIDTH)
+          * ssd.VCO_RADIAN / ssd.REF_PERIOD)
     if not kd > 0:
         raise MeasurementError(f"gm_pump sinks when the ring lags (K_d {kd:g} A/rad)")
     starts, widths = [], []
@@ -328,13 +347,19 @@ def detector_figures(results, vdd):
     width = float(np.mean(widths))
     nudge = helpermeas.nudge_charge(delays, net, nudged_delays, nudged_net, zero)
 
+    # WHOLE PERIOD
+    # params.check holds the curves to one ring period without a wide gap
+    relative = wrapped(delays - zero)
+    around = np.argsort(relative)
+    relative = relative[around]
+
     fields = {
-        "ss_delays": [float(value) for value in delays - zero],
-        "ss_held": [float(value) for value in late],
+        "ss_delays": [float(value) for value in relative],
+        "ss_held": [float(value) for value in late[around]],
         "kss": float(kss),
         "linear_range": float(reach),
-        "gm_delays": [float(value) for value in delays - zero],
-        "gm_charge": [float(value) for value in net],
+        "gm_delays": [float(value) for value in relative],
+        "gm_charge": [float(value) for value in net[around]],
         "kd": float(kd),
         "pulse_delay": float(zero + np.mean(starts) + width / 2),
         "pulse_width": width,

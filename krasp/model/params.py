@@ -14,6 +14,7 @@ BANDS = 32
 DZ_CODES = 16
 PULL_IN_CODE = 3
 GUARD_CODE = 15
+PERIOD_GAP = T_OUT / 10      # widest step of the detector curves, across the wrap too
 
 # filter as drawn, before the corner's passive scale
 R1_NOMINAL = 4.4e3
@@ -23,6 +24,22 @@ C2_NOMINAL = 1.2e-12
 
 class ParamsError(ValueError):
     pass
+
+
+def _one_period(delays):
+    """Rising delays from -T/2 up to below +T/2, with no step between neighbours
+    or across the wrap wider than PERIOD_GAP."""
+    try:
+        values = [float(value) for value in delays]
+    except (TypeError, ValueError):
+        return False
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        return False
+    if not (-T_OUT / 2 <= values[0] and values[-1] < T_OUT / 2):
+        return False
+    steps = [after - before for before, after in zip(values, values[1:])]
+    steps.append(values[0] + T_OUT - values[-1])
+    return min(steps) > 0 and max(steps) <= PERIOD_GAP
 
 
 @dataclass
@@ -100,6 +117,10 @@ class LoopParams:
                               ("cp_vctrl", "cp_dn")):
             if len(getattr(self, first)) != len(getattr(self, second)):
                 problems.append(f"{first} and {second} differ in length")
+        # the model wraps the ring delay, so the detector curves cover one ring period
+        for name in ("ss_delays", "gm_delays"):
+            if not _one_period(getattr(self, name)):
+                problems.append(f"{name} do not cover one ring period")
         if problems:
             raise ParamsError(f"{self.corner}: unusable parameters: {', '.join(problems)}")
         return self

@@ -114,30 +114,33 @@ cp_en low cuts the reference branch, which turns off both sources and both buffe
 | nbias | in | bias convention, 2 uA per fin of nmos_rvt l=40n |
 | vdd, vss | supply | |
 
-The charge_pump bench measures the static currents in two DC sweeps over the control range and the net leak into vctrl in a third, in which every path that touches vctrl is switched off behind its own ammeter: the pump with cp_en low, the pump idle with cp_en high, the filter's preset network with preset_en low, and the gm_pump with ss_en low. leak_na is the worst net sum over the control range with the pump off either way, and row cp_leak holds it to 2 nA. Five transient runs, one a control point, pulse both switches for 85 ps a cycle as the PFD does in fallback. The bench took 65 to 86 CPU seconds a corner against 201 for the first pump at ss.
+The charge_pump bench measures the static currents in two DC sweeps over the control range and the net leak into vctrl in a third, in which every path that touches vctrl is switched off behind its own ammeter: the pump with cp_en low, the pump idle with cp_en high, the filter's preset network with preset_en low, and the gm_pump with ss_en low. leak_na is the worst net sum over the control range with the pump off either way, and row cp_leak holds it to 2 nA. Five transient runs, one a control point, pulse both switches for 85 ps a cycle as the PFD does in fallback. The bench took 72 to 78 CPU seconds a corner against 201 for the first pump at ss.
 
-Schematic figures (charge_pump bench, run folders `build/cp_CORNER`, the crossings from `signoff/crossings.toml`). Leaks are in nA, positive into vctrl.
+Schematic figures (charge_pump bench with the tapered drivers, run folders `build/cp_CORNER`, the crossings from `signoff/crossings.toml`), with the fallback rows of the 2-fin drivers from the runs before them. Leaks are in nA, positive into vctrl.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
 | i_up_ua at mid-range | 43.5 | 49.4 | 43.1 | 27.0 | 75.3 | 71.9 | 28.8 |
 | i_dn_ua at mid-range | 43.2 | 49.2 | 42.8 | 26.7 | 75.1 | 71.5 | 28.6 |
 | mismatch_max_pct | 1.58 | 2.31 | 1.33 | 1.39 | 2.13 | 2.76 | 1.28 |
-| leak_na (net) | 0.23 | 0.72 | 0.35 | 0.15 | 1.13 | 0.72 | 0.35 |
+| leak_na (net) | 0.23 | 0.72 | 0.35 | 0.16 | 1.13 | 0.72 | 0.35 |
 | leak_cp_off_na | -0.12 | -0.23 | -0.20 | -0.07 | -0.38 | -0.23 | -0.20 |
 | leak_cp_idle_na | -0.12 | -0.04 | -0.19 | -0.07 | -0.10 | -0.02 | -0.19 |
 | leak_filter_na | -0.09 | -0.12 | -0.13 | -0.07 | -0.18 | -0.12 | -0.13 |
-| leak_gm_na | -0.02 | 0.68 | -0.02 | -0.02 | 1.01 | 0.68 | -0.02 |
-| fb_net_charge_fc | -0.60 | -0.82 | -0.60 | -0.50 | -0.68 | -0.87 | -0.52 |
-| fb_returning_charge_fc | 1.06 | 0.48 | 1.25 | 0.81 | 1.16 | 0.66 | 1.00 |
-| cp_power_uw | 69.4 | 74.7 | 72.4 | 41.1 | 113.7 | 108.2 | 48.8 |
-| cp_off_supply_na | 12.9 | 323 | 4.0 | 1.7 | 582 | 323 | 4.0 |
+| leak_gm_na | -0.02 | 0.68 | -0.03 | -0.02 | 1.00 | 0.68 | -0.03 |
+| fb_net_charge_fc | 0.15 | 0.28 | 0.16 | 0.20 | 0.23 | 0.31 | 0.17 |
+| fb_returning_charge_fc | 3.82 | 1.14 | 17.21 | 3.71 | 4.63 | 1.32 | 8.65 |
+| fb_net_charge_fc, 2-fin drivers | -0.60 | -0.82 | -0.60 | -0.50 | -0.68 | -0.87 | -0.52 |
+| fb_returning_charge_fc, 2-fin drivers | 1.06 | 0.48 | 1.25 | 0.81 | 1.16 | 0.66 | 1.00 |
+| cp_power_uw | 71.8 | 76.9 | 75.3 | 43.1 | 116.3 | 110.4 | 51.7 |
+| cp_off_supply_na | 15.2 | 415 | 4.71 | 2.07 | 757 | 415 | 4.71 |
 | dump_offset_mv | 9.6 | 20.2 | 6.3 | 6.6 | 16.8 | 23.5 | 5.9 |
-| bench_cpu_seconds | 76.7 | 86.0 | 83.1 | 64.8 | 64.9 | 68.1 | 72.7 |
+| bench_cpu_seconds | 73.1 | 72.0 | 74.8 | 77.6 | 72.7 | 77.8 | 75.1 |
 
 - The gm_pump, which is not changed here, is the largest leak at 125 C (1.01 nA at ff_hot_low). The pump's and the filter's own leaks stay at 0.07 to 0.2 nA at -40 C and do not follow the size of the buffer's input pairs, so we read them as gate tunnelling of the switches from vctrl, which this kit's cards include (igcmod = 1).
 - With a reference of 17 fins, which gives the first design's 105 uA at ss, 125 C with the passives at 0.8, up held 103.3 uA at the top of the control range against 107.8 uA at the bottom, and the mismatch was 3.6 % (scratch probe of the same stacks, schematic).
-- In fallback each cycle still leaves -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it comes from the switches' own charge and not from the buffer's offset. The 48-fin switches are the smallest that hold up at 105 uA.
+- With the 2-fin drivers each fallback cycle left -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it came from the switches and not from the buffer's offset. The tapered drivers leave 0.15 to 0.31 fC, the largest at ss_rc_low, and the pfd bench, whose own PFD drives the pump, gives FBPFD at vdd/2.
+- fb_returning_charge_fc rose to 1.1 to 17 fC. After the pulses i(vctl) changes sign at every time step, ±7.5 to ±17 uA at ff, which we read as the trapezoidal rule ringing on the current of the ideal vctrl source rather than a current of the pump. Net charges are not moved by it (one step is under 0.02 fC), but the returning charge of these runs overstates the ripple.
 - The buffer's offset (dump_offset_mv) is largest at the ends of the control range at 125 C. Four times the buffer current cut it only from 31 to 25 mV at ss, 125 C with the passives at 0.8, so it is set by the followers' low gain at these lengths, and it costs no leak because the off switch is reverse-biased there.
 - cp_off_supply_na is leakage of the off stacks and followers into vss, 0.3 to 0.6 uA at 125 C. It does not reach vctrl.
 
@@ -243,7 +246,7 @@ The fix is the sequencer's ALIGN state between SEARCH and PULL_IN (sequencer doc
 ## Open points
 
 - The first PFD's open points (a guard zone of 237 ps at ff, the dip between codes 11 and 12 at ss, a zone that the reset subtracted from) are answered by the ramp-only zone in the PFD section above.
-- In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, left -0.50 to -0.87 fC with its 2-fin drivers and leaves FBAFTER with the tapered drivers (charge_pump bench at the corners and crossings, schematic).
+- In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, left -0.50 to -0.87 fC with its 2-fin drivers and leaves 0.15 to 0.31 fC with the tapered drivers (charge_pump bench at the corners and crossings, schematic).
 - The zone by charge is read from three slots 50 to 150 ps beyond the expected zone, and at ss its root moves by up to 6 ps with the slots' distance from the zone (codes 0 to 3 against 12 to 15). The charge of the first 50 ps of a pulse is what differs, so slots nearer the zone would need an expected zone better than the present ±50 ps.
 - A dn pulse alone still loses a few percent of its current over 200 ps, because the dump buffer cannot carry a whole source and pu runs towards vdd. The capacitor on nr slows the pump's start after cp_en rises, which we have not probed again (1.2 to 3.1 ns before).
 - The pfd bench now runs the charge pump and three slots a code on each side, and took CPUNOTE against 130 CPU seconds at ff before.

@@ -9,7 +9,7 @@ The runs are lean versions of the block benches. They reuse the benches' decks a
 | Group | Runs | What is read |
 |---|---|---|
 | ring | four band runs of 8 bands each at mid-supply, then one vctrl run of the kept band | the band table, the band that the search keeps, f(vctrl) near 4.0 GHz, K_VCO and vctrl at 4.0 GHz |
-| detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 21 ring delays in all, the second run then reading three of the first run's delays again with nudge high | held p0 - p5, K_SS, linear range, charge per cycle, K_d, pulse timing, net and returning charge at the held zero, the nudge's charge per cycle at the held zero, reference buffer delay |
+| detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 32 ring delays in all round one ring period, the second run then reading three of the first run's delays again with nudge high | held p0 - p5 and charge per cycle over the whole ring period, K_SS, linear range and K_d from the 21 delays within 80 ps of the guess, pulse timing, net and returning charge at the held zero, the nudge's charge per cycle at the held zero, reference buffer delay |
 | helper | two PFD runs with the charge pump and its bias on up and dn, one DC sweep of the pump | dead zone of every code, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
 | divider | one run of 20 input cycles at 4.0 GHz | delay from the ring node p3 to div |
 | bias | the bias bench's operating points at -40, 125 °C and the corner's own temperature, then a 6 ns settling run | bias current, its temperature change, settling from en |
@@ -62,6 +62,58 @@ The first transistor loop measured a div to PFD offset of -74 ps at tt, against 
 
 The bias settling is set by the nbias filter (5 kOhm and 20 pF with the output diode's own 1/gm), so the settling run lasts 3 us at a 10 ps maximum step. A 20 ps step stalled in the start-up at ff with "timestep too small", which is also why en rises on a tanh edge rather than a PWL corner. Before the filter the bias settled in under 0.3 ns.
 
+## Detector curves over the ring period
+
+The edge-by-edge model reads the gm_pump's charge at the wrapped phase error of every reference edge, so it needs the curve at every ring phase. Handover starts, the escape from beside the wrong-slope point and large phase errors all lie 60 to 125 ps from the lock point.
+
+- The fit used to stop 80 ps either side of its guess of the lock point (13 ps), and the model continued the curve by mirroring it about a quarter period (62.5 ps), holding its end values in between. That assumed a held waveform symmetric about its peak.
+- The detector runs now add eleven ring delays beyond 80 ps from the guess, 10 ps apart out to 110 ps and then 5 ps apart up to the wrap (-120 to -110 ps and 110 to 125 ps), where the curves cross their wrong-slope zero as steeply as they cross the lock point. The lock point is not known before the runs, but any one period about the guess is a whole period about it once wrapped. K_SS, K_d and the linear range still come from the 21 delays within 80 ps of the guess, because the outer ones hold the second zero.
+- The fields keep the delays less the lock point, folded into -125 ps up to but not including +125 ps and sorted, each value moved with its delay. `LoopParams.check` rejects ss_delays or gm_delays that do not rise through that interval, or that leave a step wider than a tenth of a period (25 ps), the step across the wrap included.
+- `sampler_charge_kernel` wraps the delay into the same interval and interpolates linearly, joining the last point to the first across the wrap. The curve is periodic in T_OUT by construction and odd only as far as the circuit is.
+- The delays of each run rise, and the deck's ring windows take any step forward. The second run steps back 120 ps, from its last delay (115 ps past the guess) to the first nudged one (5 ps before it), inside the half period that the windows allow. The first run reads 18 delays and the second 14 with the spare and the three nudged edges, 19 edges each.
+- The unit tests' typed parameter set had curves over ±40 ps. We extended them to one period on a 5 ps grid by the earlier mirror rule, so the tests that read it see the curve the earlier model saw, and its `sources` entry says so.
+
+The held difference is anti-periodic. Half a period on it repeats with its sign changed, to within 1 mV at tt, because p5 is p0 half a period later. It is not odd about the lock point. With the ring late it reaches its plateau within 24 ps (-668 mV at tt), while with the ring early it creeps to 612 mV at 46 ps and reaches 668 mV only near 100 ps. The mirror about a quarter period stands for oddness, so it gave the late side the early side's slow shape and the other way round. The wrong-slope zero itself lies opposite the lock point in both curves, within 0.7 ps of half a period.
+
+Mirrored against fitted, from the whole-period runs' own points: the mirror takes the 21 delays within 80 ps of the guess, as the earlier fit did, which match the clean-clone CI run of 9a87b2d to 0.01 fC. Schematic fits, model bench at each corner (`signoff sim signoff/krasp.toml model --corner C --out build/model_C`, runs `build/model_tt`, `build/model_ss` and `build/model_ff`). Delays count from the lock point, positive when the ring lags.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock point after ref_in (ps) | 14.4 | 15.7 | 14.0 |
+| largest gap, mirrored less fitted charge (fC), at (ps) | +1.60 at -101 | +1.29 at -83 | +1.40 at -111 |
+| charge there, mirrored and fitted (fC) | -0.90, -2.50 | -1.46, -2.74 | -0.57, -1.97 |
+| charge at +100 ps, mirrored and fitted (fC) | +2.19, +1.00 | +1.34, +0.80 | +1.80, +1.33 |
+| rms gap beyond 60 ps (fC) | 0.66 | 0.57 | 0.47 |
+| step of the mirrored curve at the fitted ends (fC), at (ps) | 0.60 at -81, 0.33 at +79 | 1.29 at -83, 0.67 at +77 | 0.10 at -81, 0.05 at +79 |
+| wrong-slope zero of the charge, mirrored and fitted (ps) | -124.35, -124.43 | -124.64, -124.66 | -124.30, -124.47 |
+| slope of the charge there, mirrored and fitted (fC/ps) | 0.041, 0.043 | 0.035, 0.035 | 0.050, 0.055 |
+| largest gap of the held difference (mV), at (ps) | 211 at +101 | 168 at +93 | 204 at -111 |
+
+The fitted curve carries more charge than the mirror on the early side beyond 80 ps and less on the late side, by over half the saturated charge at its worst. A start that lags the wrong-slope point (phase error just below +125 ps) therefore escapes on less charge than the model used to give it, and one that leads it on more.
+
+### Model bench before and after
+
+Before is the clean-clone CI run of 9a87b2d (the code before this change). After is the runs above, made while other benches shared the machine, so their CPU seconds read high (the ring noise runs at ff took 438 CPU seconds against 261).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| handover_margin_ps | 528.6 | 528.6 | 633.8 | 634.4 | 328.6 | 328.8 |
+| handover_failed_starts | 0 | 0 | 0 | 0 | 0 | 0 |
+| wrong_slope_locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| wrong_slope_pull_in_cycles | 86 | 82 | 97 | 100 | 72 | 63 |
+| wrong_slope_escape_bound_cycles | 91 | 84 | 117 | 111 | 74 | 66 |
+| nudge_delta_ps | 10.5 | 7.6 | 14.8 | 10.1 | 8.6 | 4.8 |
+| ss_pull_in_cycles | 68 | 68 | 143 | 120 | 47 | 48 |
+| cold_start_us | 7.42 | 7.42 | 7.448 | 7.448 | 7.388 | 7.388 |
+| pm_ss_deg | 63.24 | 63.24 | 61.88 | 61.88 | 63.16 | 63.16 |
+| bw_ss_mhz | 12.21 | 12.21 | 10.50 | 10.50 | 13.79 | 13.79 |
+| jitter_ss_ps | 1.071 | 1.071 | 1.276 | 1.276 | 0.900 | 0.900 |
+| model_cpu_s | 706 | 551 | 671 | 560 | 735 | 1003 |
+
+The linear figures and the cold start do not read the curve beyond the linear range and stay as they were. The nudge now moves the wrong-slope point by less (4.8 ps at ff), because the fitted curve beside that point is as steep as the lock side's, where the pump's followers take over (at ff the charge falls from -0.56 fC at -116 ps to -1.97 fC at -111 ps). The escape bound still comes out shorter than before at every corner. A first version with 29 delays, 10 ps apart all the way to the wrap, read 2.5 ps of nudge delta and 62 cycles of escape bound at ff (`build/signoff/krasp.sim.model`, schematic), because only two points 10 ps apart bracketed the zero there. The 5 ps points near the wrap replaced it.
+
+The detector runs now read 38 edges, 19 a run. Their own CPU time was not split out of model_cpu_s in these runs; the README's CPU table gives the whole model bench from the clean-clone CI run.
+
 ## Dead zone against corner (review cases C1 and C4)
 
 The dead-zone ramp of the PFD used to be set by a weak stacked nmos, so the zone followed device current and cap_scale together and spread 3.5 times from ff to ss. At ff the guard code gave 237 ps and the pull-in code 47 ps, which left about 45 ps of handover margin. At ss the codes were not monotonic (code 11 at 630.7 ps, code 12 at 623.4 ps).
@@ -86,3 +138,4 @@ The guard code's largest capacitor (cu3 and cd3) was then widened from 7.6 to 9.
 - **Lowest band at ss with junction areas.** With junction areas on every drain, band 0 at ss gave five merged edges in the 0.3 ns window, and the fit stopped. Five edges of ten phases still span more than half a cycle, so the fit accepts five.
 - **Divider delay past a ring period.** With route_div on div (6 fF), the divider's delay from p3 at ss grew past one ring period (about 273 ps), and the fit, which took the nearest input rise before div, read 23 ps (single-corner model run at ss, schematic). The divider noise deck then ended before div rose. The fit now walks the ripple chain back through q0, q1 and q2 to the input rise that caused div, and accepts a delay up to half a reference period.
 - **Detector reach at ss with doubled wires.** The second ring's slower edge at ss with doubled wires put the sampler's lock point near 22 ps, and the held difference stayed near its line to the last point of the sweep (60 ps past the guess), so the model_wire2x fit found no linear range. The sweep now reaches 80 ps either side of the guess (21 points), which adds about 10 % to the detector runs.
+- **Mirrored detector curve.** The model continued the detector's charge curve past the fitted range by mirroring it about a quarter period, which assumes a held waveform symmetric about its peak. The held p0 - p5 is anti-periodic but not symmetric: it saturates within 24 ps with the ring late and creeps for about 100 ps with it early. Between 60 and 125 ps from the lock point the mirrored charge was off by up to 1.6 fC at tt, 1.3 fC at ss and 1.4 fC at ff, over half the saturated charge. Once the sweep reached 80 ps past the guess, the mirror also overlapped the fitted points, so the curve stepped by up to 1.3 fC (ss) at the ends of the fitted range. No test or run checked the continuation against the circuit. The detector runs now cover the whole ring period, the model interpolates the fit periodically, and the parameter check rejects curves that do not cover the period (section Detector curves over the ring period). The pull-in from beside the wrong-slope point moved from 86, 97 and 72 cycles to 82, 100 and 63 at tt, ss and ff, and every start still locks.

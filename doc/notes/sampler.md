@@ -47,6 +47,7 @@ The taps are driven with the ring's own waveform at the corner, never with a fix
 - gm_pump runs the whole detector with the real bias cell into a vctrl source at 0.2 V, vdd/2 and vdd - 0.2 V. The charge into vctrl is integrated over one reference period starting 0.25 ns before each edge. K_d is the slope of that charge against ring delay near the held zero, and the net and returning charges are interpolated at the held zero.
 - gm_pump adds one ring delay on each side, -50 and +75 ps, about a quarter ring period from the lock point, where the held difference is flattest. Each must lie at least 45 ps from the measured zero. sat_charge_fc is the smaller of the charge sourced with the ring late and the charge sunk with it early, the worst of the three vctrl levels. A side pumped the wrong way counts negative. The two points cost about 13 % more CPU time than the sweep alone.
 - gm_pump then reads the delays 7.5, 15 and 22.5 ps again with nudge high, after one spare edge in which nudge rises, and prints the added charge at the held zero as `nudge_charge_fc` (Helper path note, section gm_pump nudge). nudge comes through 1 kOhm.
+- The model's detector fit reads the held difference and the pump's charge round the whole ring period, 32 delays in two runs, with K_SS and K_d from the 21 within 80 ps of the guess. The held difference repeats with its sign changed half a period on, but it is not symmetric about its peak: with the ring late it saturates within 24 ps of the lock point, with the ring early it creeps for about 100 ps (model bench at tt, `build/model_tt`, schematic). The model therefore interpolates the fitted curve over the period instead of mirroring it (Model fit note, section Detector curves over the ring period).
 - Decks with the pump add `.options rshunt=1e10` (100 pS on every node) to the header's 1 pS. This only aids the operating point (see the design notes). At tt it moved K_d by 0.02 % and the net charge by 0.3 % (gm_pump testbench, schematic, band 16 edge alone). In the sampler deck it moved K_SS by 0.004 % but raised the droop from 0.008 to 0.053 mV, because the hold nodes then leak. The sampler bench therefore runs without it.
 
 ## Results
