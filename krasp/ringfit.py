@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from krasp.measure import MeasurementError, crossings, paired
+from krasp.measure import MeasurementError, average, crossings, paired
 
 PHASES = 10
 SEARCH_CYCLES = 64  # reference cycles of one band count
@@ -253,3 +253,32 @@ def half_settle_cycles(times, offsets, keys, kick_start, kick_end, period, floor
     if not slope < 0:
         raise MeasurementError("the half offset does not decay after the kick")
     return -1.0 / (slope * period)
+
+
+def control_load(time, current, p0, level, levels, first, hold, settle):
+    """Capacitance that vctrl carries, from the charge of each step of a staircase.
+
+    current is the source's branch current (into its + node), so the charge into the
+    circuit is its negative integral. The charge is averaged over the last whole p0
+    period before each step and the first whole one after settle, so that the ring's
+    own coupling into vctrl, which repeats with each period, drops out. Returns one
+    capacitance per step.
+    """
+    time = np.asarray(time)
+    charge = -np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5
+                                               * (current[1:] + current[:-1]))])
+    edges = crossings(time, p0, level, "rise")
+    loads = []
+    for index in range(1, len(levels)):
+        start = first + (index - 1) * hold
+        before = edges[edges <= start]
+        after = edges[edges >= start + settle]
+        if len(before) < 2 or len(after) < 2 or after[1] > start + hold:
+            raise MeasurementError(f"step {index} of the staircase at {start:g} s holds no "
+                                   "whole ring period before and after it")
+        change = levels[index] - levels[index - 1]
+        if change == 0:
+            raise MeasurementError(f"step {index} of the staircase does not move vctrl")
+        loads.append((average(time, charge, after[0], after[1])
+                      - average(time, charge, before[-2], before[-1])) / change)
+    return np.array(loads)

@@ -242,3 +242,29 @@ def test_half_settle_garbled_input_fails():
         ringfit.half_settle_cycles(times, offsets, keys, KICK - 50e-12, KICK, PERIOD)
     with pytest.raises(MeasurementError):
         ringfit.half_settle_cycles(times, offsets[:-1], keys, KICK - 50e-12, KICK, PERIOD)
+
+
+def _loaded_staircase(load, coupling, levels, first, hold, ramp, period=250e-12):
+    """A ring period of 250 ps, vctrl stepped by a staircase, and the source's current
+    for a load plus a coupling that repeats with each ring period."""
+    time = np.arange(0.0, first + hold * (len(levels) - 1), 0.5e-12)
+    vctrl = np.interp(time, *zip(*[(0.0, levels[0])] + [
+        point for index, (previous, level) in enumerate(zip(levels[:-1], levels[1:]))
+        for point in ((first + index * hold, previous), (first + index * hold + ramp, level))]))
+    p0 = 0.35 + 0.35 * np.sin(2 * np.pi * time / period)
+    into = load * np.gradient(vctrl, time) + coupling * np.cos(2 * np.pi * time / period)
+    return time, -into, p0
+
+
+def test_control_load_reads_the_step_charge():
+    levels = [0.30, 0.33, 0.36, 0.39]
+    time, current, p0 = _loaded_staircase(120e-15, 20e-6, levels, 0.85e-9, 0.55e-9, 20e-12)
+    loads = ringfit.control_load(time, current, p0, 0.35, levels, 0.85e-9, 0.55e-9, 50e-12)
+    assert loads == pytest.approx([120e-15] * 3, rel=0.01)
+
+
+def test_control_load_needs_a_whole_period_each_side():
+    levels = [0.30, 0.33]
+    time, current, p0 = _loaded_staircase(120e-15, 0.0, levels, 0.3e-9, 0.3e-9, 20e-12)
+    with pytest.raises(MeasurementError, match="whole ring period"):
+        ringfit.control_load(time, current, p0, 0.35, levels, 0.3e-9, 0.3e-9, 0.1e-9)

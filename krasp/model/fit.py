@@ -26,6 +26,7 @@ CURVE_SETTLE = 0.25e-9
 CURVE_OFFSETS = np.array([-0.06, -0.03, 0.0, 0.03, 0.06])
 RING_START = 0.3e-9          # extra time in the first step for the start from .ic
 RING_RAMP = 20e-12
+LOAD_SETTLE = 50e-12         # the vctrl load's charge is read from this long after a step
 RING_STEP = "2p"
 KVCO_GUESS = 3e9
 TAP_DIVIDER = 3              # the divider runs from tap 3
@@ -113,8 +114,9 @@ def _staircase(levels, hold):
     return ringfit.staircase(levels, RING_START + hold, hold, RING_RAMP)
 
 
-def ring_deck(corner, steps, hold, wire_scale, guess):
-    """The ring with its loads as in the loop, stepping through (band, vctrl) pairs."""
+def ring_deck(corner, steps, hold, wire_scale, guess, control_current=False):
+    """The ring with its loads as in the loop, stepping through (band, vctrl) pairs;
+    with control_current, the wave holds the current of the vctrl source as well."""
     vdd = corner.vdd
     nodes = [f"p{k}" for k in range(10)]
     stop = RING_START + hold * len(steps)
@@ -145,14 +147,17 @@ def ring_deck(corner, steps, hold, wire_scale, guess):
               ".ic " + " ".join(f"v(p{k})={vdd if k in high else 0:g}" for k in range(10)),
               ".control",
               f"tran {RING_STEP} {stop:.6g} 0 {RING_STEP}",
-              *spice.wrdata_lines("wave.txt", [f"v({node})" for node in nodes]),
+              *spice.wrdata_lines("wave.txt", [f"v({node})" for node in nodes]
+                                  + (["i(vctrl)"] if control_current else [])),
               ".endc"]
     return "\n".join(lines)
 
 
-def _ring_run(corner, name, steps, hold, settle, wire_scale):
+def _ring_run(corner, name, steps, hold, settle, wire_scale, control_load=False):
+    """Frequency of each step; with control_load, also the capacitance on vctrl
+    from the charge of each vctrl step."""
     def text(guess):
-        return ring_deck(corner, steps, hold, wire_scale, guess)
+        return ring_deck(corner, steps, hold, wire_scale, guess, control_current=control_load)
     result = ring.run_guessed(corner, name, text)
     wave = result.wave("wave.txt")
     phases = [wave[f"v(p{k})"] for k in range(10)]
@@ -162,7 +167,12 @@ def _ring_run(corner, name, steps, hold, settle, wire_scale):
         frequencies.append(_measured(name, ringfit.ring_frequency, wave["time"], phases,
                                      corner.vdd / 2, start + settle, start + hold,
                                      MIN_EDGES))
-    return np.array(frequencies)
+    if not control_load:
+        return np.array(frequencies)
+    loads = _measured(name, ringfit.control_load, wave["time"], wave["i(vctrl)"], phases[0],
+                      corner.vdd / 2, [level for _, level in steps], RING_START + hold,
+                      hold, LOAD_SETTLE)
+    return np.array(frequencies), loads
 
 
 def search_band(table):
@@ -203,14 +213,17 @@ def _ring_fit(runs, corner, table_futures, wire_scale):
         raise MeasurementError(f"band table is not monotonic: {np.round(table / 1e9, 4)} GHz")
     band = search_band(table)
     points = curve_points(corner.vdd, table[band])
-    curve = runs.call("ring", _ring_run, f"curve{band:02d}", [(band, level) for level in points],
-                      CURVE_HOLD, CURVE_SETTLE, wire_scale).result()
+    curve, loads = runs.call("ring", _ring_run, f"curve{band:02d}",
+                             [(band, level) for level in points], CURVE_HOLD, CURVE_SETTLE,
+                             wire_scale, True).result()
+    if not np.all(loads > 0):
+        raise MeasurementError(f"the ring's load on vctrl reads {np.round(loads * 1e15, 1)} fF")
     if not curve[0] <= F_OUT <= curve[-1]:
         raise MeasurementError(f"band {band} spans {curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz "
                                f"over {points[0]:.3f} to {points[-1]:.3f} V, without 4.0 GHz")
     vctrl_lock = _measured("curve", ringfit.vctrl_for, points, curve, F_OUT)
     kvco = _measured("curve", ringfit.slope_at, points, curve, F_OUT)
-    return {
+    return float(np.mean(loads)), {
         "band_f_mid": [float(value) for value in table],
         "lock_band": int(band),
         "curve_vctrl": [float(value) for value in points],
@@ -633,7 +646,7 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         settling = runs.call("bias", _bias_settling, wire_scale)
         filter_run = runs.call("filter", fit_filter, wire_scale)
 
-        oscillator = _ring_fit(runs, corner, table, wire_scale)
+        ring_load, oscillator = _ring_fit(runs, corner, table, wire_scale)
         log(f"{corner.name} ring: band {oscillator['lock_band']}, "
             f"{oscillator['vctrl_lock']:.4f} V, {oscillator['kvco'] / 1e9:.3f} GHz/V")
         sub_sampling, detector_extra = _measured(
@@ -651,13 +664,18 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         raise
     runs.close()
 
+    # C2 as vctrl is loaded in the loop: the filter cell's own, the ring's fine-leg
+    # gates with the ring's route (the curve run), and the top route. The pumps'
+    # drains are left out.
+    control_route = spice.ROUTES["route_vctrl"] * corner.cap_scale * wire_scale
+    c2_loaded = c2 + ring_load + control_route
     offset = path_offset(detector_extra["sample_offset_ps"] * 1e-12, div_delay,
                          detector_extra["ref_buffer_delay_ps"] * 1e-12)
     params = LoopParams(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                         res_scale=corner.res_scale, cap_scale=corner.cap_scale,
                         wire_scale=wire_scale, **oscillator, **sub_sampling, **helper,
                         div_delay=div_delay, path_offset=offset, bias_settle=bias_settle,
-                        r1=r1, c1=c1, c2=c2)
+                        r1=r1, c1=c1, c2=c2_loaded)
 
     figures = {
         "band_4ghz": oscillator["lock_band"],
@@ -681,6 +699,9 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         "filter_r1_kohm": r1 * 1e-3,
         "filter_c1_pf": c1 * 1e12,
         "filter_c2_pf": c2 * 1e12,
+        "ring_control_load_ff": ring_load * 1e15,
+        "control_route_ff": control_route * 1e15,
+        "c2_loaded_pf": c2_loaded * 1e12,
         "fit_cpu_s": _children_cpu() - cpu_start,
     }
     params.sources = dict(runs.sources, figures={name: float(value)

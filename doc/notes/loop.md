@@ -75,7 +75,7 @@ The bench now reads the load from the two transistor runs and gives the model th
 | ss | 1.539 | 1.558 | 1.004 | 0.998 | 0.009 | 0.05 | 0.47 (was 1.42) |
 | ff | 1.156 | 1.104 | 0.984 | 1.016 | 0.011 | 0.03 | 0.75 (was 2.38) |
 
-The model bench's own parameters take C2 from `fit_filter` as well and so leave out the same 117 to 169 fF.
+The model's own fit now gives C2 as loaded too: the filter cell's C2 from `fit_filter`, plus the ring's load on vctrl, read from the charge of each vctrl step of the fit's ring curve run (averaged over a whole ring period before and after each step, so that the ring's own coupling into vctrl drops out), plus the top route on vctrl. At ff that is 0.961 + 0.138 + 0.006 = 1.105 pF, against the 1.104 pF that the loop bench reads from vctrl's decay (model bench at ff, run `build/model_ff`, schematic fits). The pumps' drains are not in it. The larger C2 lowered the model's sampled phase margin at ff from 63.16° to 61.81°; on the typed tt set 117 and 169 fF more take it from 63.5° to 62.3° and 61.8°.
 
 ## Whole loop at tt
 
@@ -177,7 +177,7 @@ In the clean-clone CI run of ce21e0a the settling run took 827 (tt), 792 (ss) an
 - **Time step of the settling run.** A 4 ps maximum step ran the settling run five times faster than 2 ps, but it moved the held samples by 10 % and the phase after five cycles by 0.65 ps (`build/loop/speed2`, `build/loop/speed4`). The settling run keeps the 2 ps step of the transistor decks and was cut to 8 cycles of settling and a 12-cycle window instead.
 - **Settling run off its intended start.** The reference of the settling run was placed 13 ps plus 6 ps before a p0 rise, on a guessed delay from ref_in to the sampler's lock point. The runs showed first errors of 11.2 ps (tt), 12.4 ps (ss) and 10.2 ps (ff), so the lock point lies 6.6 to 8.8 ps after ref_in, and the guess is now 7.5 ps. At ss the loop (7.5 MHz) then had not settled in 8 cycles: the window's spread was 4.1 ps and the error still moved 0.29 ps a cycle, so `locked` was 0 there (run `signoff sim signoff/krasp.toml loop --corner ss`, first two-run version). The edge-by-edge model follows that run best with about +0.08 fC of net charge per cycle, which at ss, with K_d = 0.395 uA/rad, moves the lock point by a few picoseconds. The settling part is now 12 cycles.
 - **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The open-loop run now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the open-loop run until the ring is within 0.0005 %.
-- **Model's filter without the load on vctrl.** The model took C2 from `fit_filter`, which measures the filter cell alone, while in the loop vctrl also carries the ring's fine-leg gates, the routes and the pump drains, 117 to 169 fF more. The fit of g and h to ten phase edges turned the slower proportional path into an integral path 1.16 to 1.54 times the model's (clean-clone CI run of 9a87b2d), although the charge on C1 agreed within 2 % (Integral path above). The bench now reads C2 from vctrl's decay between pulses in its two transistor runs, and fits h to the inner node's change as well as to the phase.
+- **Model's filter without the load on vctrl.** The model took C2 from `fit_filter`, which measures the filter cell alone, while in the loop vctrl also carries the ring's fine-leg gates, the routes and the pump drains, 117 to 169 fF more. The fit of g and h to ten phase edges turned the slower proportional path into an integral path 1.16 to 1.54 times the model's (clean-clone CI run of 9a87b2d), although the charge on C1 agreed within 2 % (Integral path above). The bench now reads C2 from vctrl's decay between pulses in its two transistor runs, and fits h to the inner node's change as well as to the phase. The model's fit adds the ring's load, read in its ring curve run, and the top route to the filter's C2.
 - **Settling run slowed again at one corner.** In the clean-clone CI run of 9a87b2d the settling part took 1372 CPU seconds at ss against 697 at tt and 477 at ff. The "Reference value" lines of a run.log are ngspice's progress line, printed every quarter second of CPU time, so their count measures CPU time and not breakpoints. They showed the ss settling run slow from its first nanoseconds on, and at tt the open probe slow instead (942 lines for 20 ns against 346 and 352). With `rusage all` in 8 ns copies of the settling deck, ss took 45.7k Newton iterations for 4737 accepted points (9.6 a point, 303 points rejected) against 12.1k for 4020 at tt (3.0). In 3 ns copies at ss the iterations fell back to three a point when the PFD was taken out (2.9), its div input grounded (2.9), the gm_pump taken out (3.1) or the fitted ring run from a fixed vctrl (3.1). Without the charge pump they stayed at 11.9, and with the PFD's ref input grounded at 7.5. They rose after the reference's power-up high phase ended at 1 ns (3.5 a point up to 1 ns, 15 between 1 and 2 ns). This is the coupling through the PFD's kit flop clocked from the fitted div that the 100 Ohm output cured at tt (Settling run slowed by the PFD's flop, above), and 100 Ohm does not cure it at every corner and deck. With 300 Ohm in all the ss copies and the tt probe copies ran at three iterations a point, and so they did with 1 kOhm, which the settling deck now puts between the fitted ring and the PFD (`build/t2`, copies of the CI run's decks). The div edge at the flop's clock pin comes 0.33 ps after the source's, against 0.10 ps with 300 Ohm. In the loop bench at ss (`signoff sim signoff/krasp.toml loop --corner ss`, run `build/runs/ss1`, schematic) the settling part took 326 CPU seconds, and every figure stayed with the CI run's: the settling run's first error 6.09 ps, window mean -1.10 ps and spread 0.19 ps as before, the response within 0.01 ps, the spur within 0.01 dB, and path_offset_ps -11.44 against -11.72 ps, the 0.3 ps of the new resistor.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
 - **Settled state not the transistor loop's own lock.** The first single transistor run at ff ran ahead of the model from its third edge on, and no gain error explained it (1.5 times the gm_pump charge, K_VCO or R1 left the model 1.68 ps away at the tenth edge). The same deck without the step moved by 1.90 ps over nine edges, so the settled state was not exactly the transistor loop's lock, and the difference of the two runs followed the model within 0.1 ps. The bench now makes the run without the step itself.

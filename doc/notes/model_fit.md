@@ -8,7 +8,7 @@ The runs are lean versions of the block benches. They reuse the benches' decks a
 
 | Group | Runs | What is read |
 |---|---|---|
-| ring | four band runs of 8 bands each at mid-supply, then one vctrl run of the kept band | the band table, the band that the search keeps, f(vctrl) near 4.0 GHz, K_VCO and vctrl at 4.0 GHz |
+| ring | four band runs of 8 bands each at mid-supply, then one vctrl run of the kept band | the band table, the band that the search keeps, f(vctrl) near 4.0 GHz, K_VCO and vctrl at 4.0 GHz, and the ring's load on vctrl from the charge of each vctrl step, which with the top route joins the filter's C2 |
 | detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 32 ring delays in all round one ring period, the second run then reading three of the first run's delays again with nudge high | held p0 - p5 and charge per cycle over the whole ring period, K_SS, linear range and K_d from the 21 delays within 80 ps of the guess, pulse timing, net and returning charge at the held zero, the nudge's charge per cycle at the held zero, reference buffer delay |
 | helper | two PFD runs with the charge pump and its bias on up and dn, one DC sweep of the pump | dead zone of every code, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
 | divider | one run of 20 input cycles at 4.0 GHz | delay from the ring node p3 to div |
