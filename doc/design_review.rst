@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Cases D1 to D3 come from the same kind of review of three changes to the plan's blocks: one ring_control cell that sets the leg gates of all five stages in place of a mirror in each, phase buffers of 32-fin pairs, and the bias cell's output leg at 8 fins into a 10-fin diode. That review had the requirements, the plan and the changed netlists, ran DC, transient and noise decks of the ring and bias at the corners and crossings, and ran neither the loop nor the 30-seed phases bench. It found the bias cell's new leg settling in 2.10 us at ss, -40 °C with the passives at 1.2, inside the 2.56 us BIAS state, and no latch-off state in the shared control. Cases E1 to E21 come from a review of the complete first design, with small .noise, DC and transient runs of copies of its circuits, mutations of its RTL and one flow run, and G1 to G5 from a reading of the plan's second revision with small numpy scripts. The table holds those that the second ring answers. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases S1 to S4 (nothing was simulated for them when they were raised). Cases C1 to C8 come from a reading of the first transistor loop's netlists and bench logs. Cases D1 to D3 come from the same kind of review of three changes to the plan's blocks: one ring_control cell that sets the leg gates of all five stages in place of a mirror in each, phase buffers of 32-fin pairs, and the bias cell's output leg at 8 fins into a 10-fin diode. That review had the requirements, the plan and the changed netlists, ran DC, transient and noise decks of the ring and bias at the corners and crossings, and ran neither the loop nor the 30-seed phases bench. It found the bias cell's new leg settling in 2.10 us at ss, -40 °C with the passives at 1.2, inside the 2.56 us BIAS state, and no latch-off state in the shared control. Cases E1 to E21 come from a review of the complete first design, with small .noise, DC and transient runs of copies of its circuits, mutations of its RTL and one flow run, G1 to G5 from a reading of the plan's second revision with small numpy scripts, H1 to H10 from a review of the second design with short schematic decks of copies of its circuits and a clean-clone CI run, and J1 to J5 from a reading of the plan's third revision with small numpy models of the loop. The table holds those that the second ring answers. Each row says what covers the finding now. Where the part it concerns is not built, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,43 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - The full start set runs in the model bench at every corner, and the escape from beside the wrong-slope point is bounded by the gm_pump's nudge in the first 32 cycles of HANDOVER. With the nudge and the ALIGN state the slowest pull-in is 68, 143 and 47 cycles at tt, ss and ff (clean-clone CI run of 8810e2a) and 63 to 101 at the crossings (``make crossings`` on 4ac3c90, outside CI), inside the present 256-cycle dwell. The time-out is still the fixed 1024 cycles, not yet taken from the dwell, and no cocotb case times the slowest path to lock yet.
      - ``model`` bench ``ss_pull_in_cycles``, ``wrong_slope_escape_bound_cycles`` and ``nudge_delta_ps`` at every corner in CI; the crossings in the ``make crossings`` record of ``doc/crossings.md`` (outside CI); the time-out and the timed case are not built.
+   * - H1
+     - At ff, code 3, the charge pump's 2-fin switch drivers lost 18 to 24 ps of each up pulse and 8 to 10 ps of each dn pulse, so the zone by delivered charge was 82.3 ps (up) and 65.2 ps (dn) against 58.1 and 57.5 ps by gated width, the up side past the sampler's wrong-slope point (74 ps), while the model kept one width zone for both sides.
+     - serious
+     - Switch drivers tapered by about three a stage and skewed towards the closing edge; the pfd bench and the model's fit read each side's zone from the charge into vctrl, placed from a placement run's gated zones; the model keeps a zone per side, and since the charge does not start at the zone but a step later (the gate's end path is one stage longer than its start path), the narrowest delivering pulse of each side (``pulse_min``) too, which the edge model applies. Code 3 stays the pull-in code: with the delivered zone the plan's handover rule holds on both sides (helper note, Pulses near the zone do not reach vctrl).
+     - ``pfd`` bench row ``dz_charge_gap`` at the corners and ``crossing_dz_charge_gap`` at the crossings, with the onset figures; ``model`` bench rows ``handover_margin``, ``handover_failed_starts`` and ``wrong_slope_locked`` with ``pulse_min`` fitted. Not closed: the zone by charge lies up to 7.4 ps from the gated zone at the corners and 15.6 ps at ff_rc_high, at code 15 dn (``signoff/pending`` dz_charge_gap and crossing_dz_charge_gap), and the gate's onset is measured and modelled but not mended (helper_pulse_min).
+   * - H2
+     - No row read the model's handover margin, failed starts or wrong-slope lock; with the first ramp PFD's ff figures and half the gm_pump's charge the margin was -21.2 ps and 328 of 1640 starts failed while CI passed.
+     - serious
+     - Rows of the project's own at every corner for the model and model_wire2x benches: margin at least 50 ps, no failed start, the start beside the wrong-slope point locked.
+     - ``model`` and ``model_wire2x`` rows ``handover_margin``, ``handover_failed_starts``, ``wrong_slope_locked`` and their ``_wire2x`` twins.
+   * - H3
+     - The loop bench fitted the model's integral path to the transistor step at 1.29, 1.55 and 1.16 times the model's at tt, ss and ff, with no row.
+     - serious
+     - The cause is the load on vctrl (the ring's fine-leg gates, the routes and the pump drains, 117 to 169 fF beside the filter's C2), which a phase fit over ten edges read as extra integral gain; the integral path itself agreed (loop note, Integral path). The loop bench gives the model C2 as the transistor runs load vctrl and fits h to the filter's inner node as well as the phase; the model's own fit adds the ring's load and the top route to C2.
+     - ``loop`` bench row ``model_integral_ratio``, 0.67 to 1.25 at every corner (J2).
+   * - H8
+     - The loop bench's settling run at tt took 44 minutes of one thread in a clean-clone CI run and set CI's wall time.
+     - serious
+     - The PFD's kit flop clocked straight from the fitted divider's source made the solver take four times the Newton iterations at tt; at ss the same coupling stayed with 100 Ohm. The fitted div now leaves through 1 kOhm, as from a driver (loop note, Settling run slowed).
+     - README CPU table.
+   * - H9
+     - The crossing records described the first ring, the loop note held unfilled template fields, and the README's tables predated the last circuits.
+     - moderate
+     - README tables regenerated by ``make results`` from the last clean-clone run; the loop note's fields filled from runs it names. The crossings' short benches (bias, pfd with its charge-based zones, charge pump) run in CI at the four crossings on the present netlist; the model and ring at the crossings (``make crossings``) have not been rerun on it and stand in ``signoff/pending`` (crossings_rerun).
+     - README; ``signoff/crossings.toml`` in CI; ``signoff/pending`` crossings_rerun.
+   * - H10
+     - The model's detector characteristic was fitted over ±80 ps about the lock point and mirrored about a quarter period beyond, which assumed a held waveform symmetric about its peak.
+     - serious
+     - The fit reads the held difference and the pump's charge round the whole ring period (32 delays in two runs) and interpolates it periodically, with no mirrored part; the mirrored curve lay up to 1.29 to 1.60 fC from the fitted one between 80 and 125 ps (model fit note). A parameter check rejects a curve that does not cover the period.
+     - ``model`` bench fit at every corner in CI; ``tests/test_fit.py`` and ``tests/test_edges.py``.
+   * - J2
+     - At the worst point of the gain window (0.5 of typical, passives at 0.8, 53.5° sampled) an integral ratio of 1.5 gives 44.6°.
+     - serious
+     - Integral ratio within 0.67 to 1.25 (H3).
+     - ``loop`` bench row ``model_integral_ratio``.
+   * - J5
+     - Thirty minutes on 8 cores hold about 11,000 CPU-seconds at the last complete run's 6.3 busy cores, so halving the bench list would leave 38 to 42 minutes.
+     - moderate
+     - The README states the CPU that 30 minutes hold, and its CPU table gives each bench's CPU per corner from the last clean-clone run.
+     - README, Run time; ``signoff/pending`` ci_cpu.

@@ -200,6 +200,33 @@ def test_each_side_gates_with_its_own_zone(params):
         assert result.up_event == up and not result.dn_event
 
 
+def _pump_charge(params, pfd_phase):
+    """Charge the gated pump puts on the filter in one cycle from a PFD phase."""
+    loop = free_ring(params, start_phase=pfd_phase - params.path_offset)
+    before = params.c2 * loop.vctrl + params.c1 * loop.state[edges.S_VINT]
+    result = loop.cycle(quiet(params, cp_en=1, dz_code=3))
+    after = params.c2 * loop.vctrl + params.c1 * loop.state[edges.S_VINT]
+    return after - before, result
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_pulse_shorter_than_pulse_min_delivers_nothing(params, sign):
+    zone = params.dead_zone[3]
+    short = dataclasses.replace(params, pulse_min=25e-12, pulse_min_dn=25e-12)
+    # the free ring's own charge is the same in both runs, so compare with no pump pulse
+    base, _ = _pump_charge(short, sign * (zone - 20e-12))
+    for beyond, fires in ((15e-12, False), (35e-12, True)):
+        charge, result = _pump_charge(short, sign * (zone + beyond))
+        plain, _ = _pump_charge(params, sign * (zone + beyond))
+        assert (result.up_event if sign > 0 else result.dn_event) == fires
+        if fires:
+            # the whole width beyond the zone, as without pulse_min
+            assert charge == pytest.approx(plain, rel=0.02)
+            assert sign * (charge - base) > 0
+        else:
+            assert charge == pytest.approx(base, abs=1e-18)
+
+
 @pytest.mark.parametrize("path_offset", [-75e-12, 50e-12])
 def test_pfd_phase_follows_path_offset_and_events_ignore_dz_en(params, path_offset):
     shifted = dataclasses.replace(params, path_offset=path_offset)

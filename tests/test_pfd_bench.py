@@ -31,12 +31,12 @@ def plain_ps(code):
     return plain_zone(code, "up") * 1e12
 
 
-def synthetic_wave(schedule, zone=plain_zone, reset=RESET, stray=None, lost=None):
+def synthetic_wave(schedule, zone=plain_zone, reset=RESET, stray=None, lost=None, shortest=0.0):
     """The PFD as specified: raw pulses until the reset when dz_en is low, and
     with dz_en high only the leading side, from its edge plus the zone to the
     lagging edge. The pump delivers PUMP while up or dn is high, less the first
-    lost(code, side) seconds of each gated pulse. stray adds a high span
-    (name, start, stop)."""
+    lost(code, side) seconds of each gated pulse, and nothing for a gated pulse
+    shorter than shortest. stray adds a high span (name, start, stop)."""
     time = np.arange(0.0, schedule.time + 0.1e-9, STEP)
     waves = {name: np.zeros_like(time) for name in pfd.OUTPUTS}
     current = np.zeros_like(time)
@@ -62,7 +62,8 @@ def synthetic_wave(schedule, zone=plain_zone, reset=RESET, stray=None, lost=None
             high(f"{side}_dz", lag - width, lag)
             delay = lost(slot["code"], side) if lost else 0.0
             sign = 1.0 if side == "up" else -1.0
-            current[(time >= lag - width + delay) & (time < lag)] += sign * PUMP
+            if width >= shortest:
+                current[(time >= lag - width + delay) & (time < lag)] += sign * PUMP
     if stray:
         high(*stray)
     wave = {"time": time, "i(vvdd)": np.full_like(time, SUPPLY), "i(vctl)": current}
@@ -105,13 +106,46 @@ def test_offsets_clear_every_expected_zone():
     assert all(later > earlier for earlier, later in zip(zones, zones[1:]))
     assert pfd.expected_zone(3) == pytest.approx(60e-12 + 12.7e-12 * 2.05)
     assert pfd.expected_zone(15, 1.45) == pytest.approx(1.45 * pfd.expected_zone(15))
-    near, *_, far = pfd.offsets(7, 0.65)
+    near, *_, far = pfd.offsets(pfd.expected_zone(7, 0.65))
     assert near - pfd.expected_zone(7, 0.65) == pytest.approx(pfd.BEYOND[0])
     assert far - pfd.expected_zone(7, 0.65) == pytest.approx(pfd.BEYOND[-1])
 
 
+def test_placement_puts_one_slot_a_code_and_side_past_the_expected_zone():
+    slots = [slot for slot in pfd.placement_schedule(1.45).slots
+             if slot["note"].startswith("place")]
+    assert len(slots) == 2 * 16
+    for slot in slots:
+        expected = pfd.expected_zone(slot["code"], 1.45) + pfd.PLACE_BEYOND
+        assert abs(slot["offset"]) == pytest.approx(expected)
+        assert (slot["offset"] > 0) == (slot["note"] == "place up")
+
+
+def test_measuring_slots_follow_each_sides_placed_zone():
+    zones = {key: zone + (30e-12 if key[1] == "dn" else -40e-12)
+             for key, zone in pfd.expected_zones().items()}
+    slots = pfd.first_schedule(zones).slots + pfd.second_schedule(zones).slots
+    for slot in slots:
+        if slot["note"] in ("ahead", "behind"):
+            side = "up" if slot["note"] == "ahead" else "dn"
+            beyond = abs(slot["offset"]) - zones[(slot["code"], side)]
+            assert min(abs(beyond - value) for value in pfd.BEYOND) < 1e-15
+
+
+def test_placement_reads_the_zone_that_the_pfd_gives(monkeypatch):
+    """A PFD whose zones lie 40 ps beyond the expected ones, farther than the
+    nearest slot, is measured from the placement run's zones."""
+    def late_zone(code, side):
+        return pfd.expected_zone(code) + 40e-12
+
+    figures = run_on_waves(monkeypatch, lambda schedule: synthetic_wave(schedule, zone=late_zone))
+    assert figures["dz_gated0_ps"] == pytest.approx(late_zone(0, "up") * 1e12, abs=0.2)
+    assert figures["dz_gated15_dn_ps"] == pytest.approx(late_zone(15, "dn") * 1e12, abs=0.2)
+
+
 def test_every_code_and_side_gets_its_slots():
-    slots = pfd.first_schedule(1.0).slots + pfd.second_schedule(1.0).slots
+    slots = (pfd.first_schedule(pfd.expected_zones()).slots
+             + pfd.second_schedule(pfd.expected_zones()).slots)
     for code in range(16):
         for note in ("ahead", "behind"):
             found = [slot for slot in slots if slot["code"] == code and slot["note"] == note]
@@ -204,8 +238,33 @@ def test_missing_charge_fails(monkeypatch):
         run_on_waves(monkeypatch, silent)
 
 
+def test_shortest_delivered_pulse_moves_the_onset(monkeypatch):
+    figures = run_on_waves(monkeypatch, synthetic_wave)
+    assert figures["pulse_min_ps"] < SLACK and figures["pulse_min_dn_ps"] < SLACK
+    assert figures["dz_onset3_ps"] == pytest.approx(plain_ps(3) + 1.0, abs=SLACK)
+    shortest = 30e-12
+    figures = run_on_waves(monkeypatch, lambda schedule: synthetic_wave(schedule, shortest=shortest))
+    # the onset slots lie 7 ps apart, and the onset is read halfway between two
+    for name in ("pulse_min_ps", "pulse_min_dn_ps", "dz_onset_gap_max_ps"):
+        assert figures[name] == pytest.approx(shortest * 1e12, abs=3.5 + SLACK)
+    assert figures["dz_onset15_dn_ps"] == pytest.approx(plain_ps(15) + 30.0, abs=3.5 + SLACK)
+
+
+def test_no_charge_at_any_onset_slot_fails(monkeypatch):
+    def silent_onset(schedule):
+        wave = synthetic_wave(schedule)
+        for slot in schedule.slots:
+            if slot["note"].startswith("onset"):
+                inside = (wave["time"] >= slot["start"]) & (wave["time"] <= slot["stop"])
+                wave["i(vctl)"][inside] = 0.0
+        return wave
+
+    with pytest.raises(spice.SimulationError, match="no charge up to"):
+        run_on_waves(monkeypatch, silent_onset)
+
+
 def test_garbled_wave_fails():
-    schedule = pfd.first_schedule(1.0)
+    schedule = pfd.first_schedule(pfd.expected_zones())
     wave = synthetic_wave(schedule)
     wave["v(up)"][100] = np.nan
     with pytest.raises(MeasurementError):
@@ -213,7 +272,7 @@ def test_garbled_wave_fails():
 
 
 def test_wave_without_pump_current_fails():
-    schedule = pfd.first_schedule(1.0)
+    schedule = pfd.first_schedule(pfd.expected_zones())
     wave = synthetic_wave(schedule)
     del wave["i(vctl)"]
     with pytest.raises(KeyError):

@@ -881,6 +881,7 @@ def model_params(corner, ring, settled, sub_sampling, loop_filter):
         cp_net_charge=0.0, cp_returning_charge=0.0,
         dead_zone=[PLAN_DEAD_ZONE_STEP * code for code in range(DZ_CODES)],
         dead_zone_dn=[PLAN_DEAD_ZONE_STEP * code for code in range(DZ_CODES)],
+        pulse_min=0.0, pulse_min_dn=0.0,
         reset_delay=PLAN_RESET_DELAY, div_delay=float(ring.div_delay),
         path_offset=float((settled.path_pfd + T_OUT / 2) % T_OUT - T_OUT / 2),
         bias_settle=PLAN_BIAS_SETTLE,

@@ -104,6 +104,10 @@ def run(corner, wire_scale=1.0):
     figures["pull_in_zone_dn_ps"] = params.dead_zone_dn[PULL_IN_CODE] * 1e12
     figures["guard_zone_ps"] = params.dead_zone[GUARD_CODE] * 1e12
     figures["guard_zone_dn_ps"] = params.dead_zone_dn[GUARD_CODE] * 1e12
+    # where the pump's charge starts in pull-in, past the zone by the narrowest pulse
+    figures["pull_in_onset_ps"] = (params.dead_zone[PULL_IN_CODE] + params.pulse_min) * 1e12
+    figures["pull_in_onset_dn_ps"] = (params.dead_zone_dn[PULL_IN_CODE]
+                                      + params.pulse_min_dn) * 1e12
     figures["ss_pull_in_cycles"] = margin["worst_pull_in_cycles"]
     wrong_slope = margin["wrong_slope_pull_in_cycles"]
     figures["wrong_slope_locked"] = int(math.isfinite(wrong_slope))

@@ -16,7 +16,9 @@ FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(CODES)]
            + [f"dz_gated{code}_dn_ps" for code in range(CODES)]
            + ["dz_charge_gap_max_ps", "dz_step_max_ps", "dz_min_ps", "dz_monotonic",
               "dz_updn_max_ps", "pump_up_ua", "pump_dn_ua", "fb_net_charge_fc",
-              "fb_returning_charge_fc", "up_dz_ok", "pfd_power_uw"])
+              "fb_returning_charge_fc", "up_dz_ok", "pfd_power_uw"]
+           + [f"dz_onset{code}{suffix}_ps" for code in (3, 15) for suffix in ("", "_dn")]
+           + ["pulse_min_ps", "pulse_min_dn_ps", "dz_onset_gap_max_ps"])
 
 PERIOD = 4e-9          # reference period, for the power slots
 GAP = 0.5e-9           # after the later clock falls
@@ -32,11 +34,25 @@ REFILL = 0.7e-9
 SPEED = {"tt": 1.0, "ss": 1.45, "ff": 0.65}  # zone against tt, roughly
 STANDARD_RC = {"tt": 1.0, "ss": 1.44, "ff": 0.64}  # res_scale * cap_scale of tt, ss, ff
 ZONE_CAPS_FF = (0.8, 1.25, 14.0, 29.0)  # cu0 to cu3 of the dead-zone line in pfd.sp
-# Three offsets beyond the expected zone for each code and side. The nearest
-# must clear the zone by the expected zone's error (about 30 ps on code 15 at
-# ss_cold and ss_rc_low) and still give a pulse that opens the pump's switch.
-BEYOND = (50e-12, 100e-12, 150e-12)
+# Three offsets beyond each code's and side's gated zone, as the placement run
+# measures it. The charge starts up to 46 ps past the gated zone (ss) and rises
+# faster than the pulse for about 20 ps after that, so the nearest slot lies
+# 70 ps out, where the charge follows the pump current times the width again.
+BEYOND = (70e-12, 120e-12, 170e-12)
+# The placement run puts one slot a code and side this far past the expected
+# zone. The expected zone missed by -50 to +80 ps at the crossings (ss_cold short
+# on codes 4 to 15, ff_rc_high long), so the slot must lie well clear of it.
+PLACE_BEYOND = 150e-12
 SPLIT = 8              # codes below this go into the first run
+# A gated pulse just past the zone dies in the gate and the pump's drivers, so
+# the charge starts some tens of ps beyond the zone with a step. Each measuring
+# run ends with slots at these distances beyond each side's placed zone of one
+# code and reads where the charge starts (20 to 46 ps at tt, ss and ff in a
+# probe of this deck).
+ONSET_CODES = (3, 15)  # the pull-in and the guard code
+ONSET_BEYOND = (1e-12,) + tuple(step * 7e-12 + 8e-12 for step in range(9))  # 1, 8 to 64 ps
+ONSET_CHARGE = 0.01e-15  # C, less than this from a slot counts as none (0.25 ps of pump)
+ONSET_INSIDE = 8e-12     # an onset this far inside the zone by charge reads as none
 
 OUTPUTS = ["up", "dn", "up_dz", "dn_dz"]
 
@@ -56,20 +72,67 @@ def expected_zone(code, scale=1.0):
     return (60e-12 + 12.7e-12 * farads) * scale
 
 
-def offsets(code, scale=1.0):
-    """Offsets beyond the expected zone at this corner, so that every code is
-    measured at about the same distance from its edge."""
-    return tuple(beyond + expected_zone(code, scale) for beyond in BEYOND)
+def expected_zones(scale=1.0):
+    """The expected zone of every code on both sides, where no placement run is."""
+    return {(code, side): expected_zone(code, scale) for code in range(CODES) for side in SIDES}
 
 
-def add_code(schedule, code, scale):
-    """Both sides of one code at the offsets beyond its zone."""
+def offsets(zone):
+    """Offsets beyond a side's placed zone, so that every code and side is
+    measured at the same distance from its own edge."""
+    return tuple(beyond + zone for beyond in BEYOND)
+
+
+def add_code(schedule, code, zones):
+    """Both sides of one code at the offsets beyond each side's placed zone."""
     lead = REFILL
     for side in SIDES:
         sign = 1.0 if side == "up" else -1.0
-        for offset in offsets(code, scale):
+        for offset in offsets(zones[(code, side)]):
             schedule.add(None, sign * offset, code, True, "ahead" if side == "up" else "behind",
                          lead)
+            lead = FIRST
+
+
+def placement_schedule(scale, high=HIGH, gap=GAP, period=PERIOD):
+    """One slot a code and side PLACE_BEYOND past its expected zone, whose gated
+    width gives the zone that the measuring runs are placed from."""
+    schedule = Schedule(high=high, gap=gap)
+    schedule.add(period, 0.0, 0, False, "warm")
+    for code in range(CODES):
+        lead = REFILL
+        for side in SIDES:
+            sign = 1.0 if side == "up" else -1.0
+            schedule.add(None, sign * (expected_zone(code, scale) + PLACE_BEYOND), code, True,
+                         f"place {side}", lead)
+            lead = FIRST
+    return schedule
+
+
+def placed_zones(wave, schedule, level):
+    """Zone of every code and side from the placement run's gated widths."""
+    time = wave["time"]
+    zones = {}
+    for slot in schedule.slots:
+        if not slot["note"].startswith("place"):
+            continue
+        side = slot["note"].split()[1]
+        width = helpermeas.single_width(time, wave[f"v({side}_dz)"], level,
+                                        slot["start"], slot["stop"])
+        zones[(slot["code"], side)] = helpermeas.dead_zone(abs(slot["offset"]), width)
+    return zones
+
+
+def add_onset(schedule, code, zones, period=PERIOD):
+    """Slots ONSET_BEYOND past each side's placed zone of one code, after a
+    reference period at that code so that the ramp has refilled."""
+    schedule.add(period, 0.0, code, False, "warm")
+    lead = REFILL
+    for side in SIDES:
+        sign = 1.0 if side == "up" else -1.0
+        for beyond in ONSET_BEYOND:
+            schedule.add(None, sign * (zones[(code, side)] + beyond), code, True,
+                         f"onset {side}", lead)
             lead = FIRST
 
 
@@ -197,25 +260,29 @@ def run_deck(corner, name, schedule, pump, wire_scale=1.0):
     raise failure
 
 
-def first_schedule(scale):
+def first_schedule(zones):
+    """Fallback, the low codes and the pull-in code's onset, placed from zones."""
     schedule = Schedule()
     schedule.add(PERIOD, 0.0, 15, False, "warm")
     schedule.add(PERIOD, 0.0, 15, False, "fallback")
     for code in range(SPLIT):
-        add_code(schedule, code, scale)
+        add_code(schedule, code, zones)
         if code == 0:
             schedule.add(None, NEAR, 0, True, "inside ahead")
             schedule.add(None, -NEAR, 0, True, "inside behind")
+    add_onset(schedule, ONSET_CODES[0], zones)
     return schedule
 
 
-def second_schedule(scale):
+def second_schedule(zones):
+    """The high codes and the guard code's onset, placed from zones."""
     schedule = Schedule()
     schedule.add(PERIOD, 0.0, SPLIT, False, "warm")
     for code in range(SPLIT, CODES):
-        add_code(schedule, code, scale)
+        add_code(schedule, code, zones)
     schedule.add(None, INSIDE, 15, True, "inside ahead")
     schedule.add(None, -INSIDE, 15, True, "inside behind")
+    add_onset(schedule, ONSET_CODES[1], zones)
     return schedule
 
 
@@ -298,16 +365,90 @@ def zone_figures(gated, charged, slopes, codes=range(CODES)):
     return figures
 
 
+def onset_charges(wave, schedule, level):
+    """(offset, charge of its own side) of every onset slot by code and side, and
+    whether the other side's outputs stayed quiet."""
+    time, current = wave["time"], wave["i(vctl)"]
+    records, ok = {}, True
+    for slot in schedule.slots:
+        if not slot["note"].startswith("onset"):
+            continue
+        side = slot["note"].split()[1]
+        silent = "dn" if side == "up" else "up"
+        for name in (silent, f"{silent}_dz"):
+            ok &= helpermeas.is_quiet(time, wave[f"v({name})"], level, slot["start"], slot["stop"])
+        net, _ = helpermeas.charges(time, current, slot["start"], slot["stop"])
+        records.setdefault((slot["code"], side), []).append(
+            (abs(slot["offset"]), net if side == "up" else -net))
+    return records, bool(ok)
+
+
+def onsets(records, threshold=ONSET_CHARGE):
+    """Offset at which each side's charge starts: halfway between the last slot
+    that delivers none and the first that delivers, after which every slot must
+    deliver more. A side that delivers already at its first slot, 1 ps beyond the
+    gated zone, starts there; one that delivers at no slot fails."""
+    found = {}
+    for key, slots in records.items():
+        slots = sorted(slots)
+        offsets = [offset for offset, _ in slots]
+        delivered = [charge >= threshold for _, charge in slots]
+        if not any(delivered):
+            raise MeasurementError(f"code {key[0]} {key[1]}: no charge up to "
+                                   f"{offsets[-1] * 1e12:.1f} ps")
+        first = delivered.index(True)
+        later = [charge for _, charge in slots[first:]]
+        if not all(delivered[first:]) or np.any(np.diff(later) <= 0):
+            raise MeasurementError(f"code {key[0]} {key[1]}: the charge does not rise from its "
+                                   f"onset ({np.round(np.array(later) * 1e15, 3).tolist()} fC)")
+        found[key] = 0.5 * (offsets[first - 1] + offsets[first]) if first else offsets[0]
+    return found
+
+
+def pulse_min(onset, charged):
+    """Per side, the largest distance from the zone by charge to the onset over the
+    measured codes: the narrowest gated pulse that reaches vctrl. An onset up to
+    ONSET_INSIDE inside the zone by charge is within the slots' resolution and
+    counts as none; further inside, the two readings disagree and it fails."""
+    widths = {}
+    for side in SIDES:
+        values = [onset[key] - charged[key] for key in onset if key[1] == side]
+        if not values:
+            raise MeasurementError(f"no onset on the {side} side")
+        if max(values) < -ONSET_INSIDE:
+            raise MeasurementError(f"the {side} charge starts {-max(values) * 1e12:.1f} ps "
+                                   "inside its zone by charge")
+        widths[side] = max(0.0, max(values))
+    return widths
+
+
+def onset_figures(onset, gated, charged):
+    widths = pulse_min(onset, charged)
+    figures = {f"dz_onset{code}{'' if side == 'up' else '_dn'}_ps": onset[(code, side)] * 1e12
+               for code, side in onset}
+    figures["pulse_min_ps"] = widths["up"] * 1e12
+    figures["pulse_min_dn_ps"] = widths["dn"] * 1e12
+    figures["dz_onset_gap_max_ps"] = max(onset[key] - gated[key] for key in onset) * 1e12
+    return figures
+
+
 def run(corner, **options):
-    scale = zone_scale(corner)
-    schedules = [first_schedule(scale), second_schedule(scale)]
+    # the measuring runs are placed from the placement run's gated zones
+    level = corner.vdd / 2
+    place = placement_schedule(zone_scale(corner))
+    try:
+        placed = placed_zones(run_deck(corner, "pfd_place", place, level).wave("wave.txt"),
+                              place, level)
+    except MeasurementError as exc:
+        raise spice.SimulationError(f"pfd placement: {exc}") from exc
+    schedules = [first_schedule(placed), second_schedule(placed)]
     with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
         futures = [pool.submit(run_deck, corner, f"pfd_{index}", schedule, corner.vdd / 2)
                    for index, schedule in enumerate(schedules)]
         results = [future.result() for future in futures]
 
-    level = corner.vdd / 2
     widths, records, fallback, ok = [], {}, [], True
+    onset_records, onset_ok = {}, True
     try:
         for result, schedule in zip(results, schedules):
             more_widths, more_records, more_fallback, more_ok = evaluate(
@@ -316,6 +457,9 @@ def run(corner, **options):
             records |= more_records
             fallback += more_fallback
             ok &= more_ok
+            more_onset, more_onset_ok = onset_charges(result.wave("wave.txt"), schedule, level)
+            onset_records |= more_onset
+            onset_ok &= more_onset_ok
         gated, charged, slopes = side_zones(records)
         first = results[0].wave("wave.txt")
         power_slots = [slot for slot in schedules[0].slots if slot["note"] == "fallback"]
@@ -326,8 +470,16 @@ def run(corner, **options):
     if not fallback:
         raise spice.SimulationError("pfd: no fallback slot")
 
+    try:
+        onset = onsets(onset_records)
+        onset_found = onset_figures(onset, gated, charged)
+    except MeasurementError as exc:
+        raise spice.SimulationError(f"pfd onset: {exc}") from exc
+    ok &= onset_ok
+
     figures = {"reset_delay_ps": float(np.mean(widths)) * 1e12}
     figures |= zone_figures(gated, charged, slopes)
+    figures |= onset_found
     figures["fb_net_charge_fc"] = fallback[-1][0] * 1e15
     figures["fb_returning_charge_fc"] = fallback[-1][1] * 1e15
     figures["reset_delay_spread_ps"] = (max(widths) - min(widths)) * 1e12

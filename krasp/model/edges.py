@@ -28,13 +28,14 @@ LOCK_START = 3e-12         # s, first phase error of the lock before a step
 # CONSTANT SLOTS
 (K_VDD, K_KVCO, K_LOCK_BAND, K_SCALE, K_R1, K_C1, K_C2, K_PRESET_R, K_BIAS_TAU, K_LEAK,
  K_PULSE_DELAY, K_PULSE_WIDTH, K_RESET, K_REF_DELAY, K_DIV_PFD_DELAY, K_DIV_DELAY,
- K_NUDGE) = range(17)
-N_CONSTS = 17
+ K_NUDGE, K_PULSE_MIN_UP, K_PULSE_MIN_DN) = range(19)
+N_CONSTS = 19
 
 # STATE SLOTS
 (S_PHASE, S_VCTRL, S_VINT, S_BIAS, S_NEXT_DIV, S_NEXT_TOGGLE, S_DIV_LEVEL, S_UP, S_DN,
- S_RESET, S_PENDING_DIV, S_PENDING_REF, S_GM_START, S_GM_END, S_GM_CURRENT) = range(15)
-N_STATE = 15
+ S_RESET, S_PENDING_DIV, S_PENDING_REF, S_GM_START, S_GM_END, S_GM_CURRENT,
+ S_UP_STEPPED, S_DN_STEPPED) = range(17)
+N_STATE = 17
 TIMED_SLOTS = (S_UP, S_DN, S_RESET, S_PENDING_DIV, S_PENDING_REF, S_GM_START, S_GM_END)
 
 # RESULT SLOTS
@@ -223,9 +224,13 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
     pumps_on = controls[C_CP] != 0
     nudged = controls[C_NUDGE] != 0 and controls[C_SS] != 0
     gated = controls[C_DZ_EN] != 0
-    # dead_zone holds the up side's codes, then the dn side's
-    gate_up = dead_zone[controls[C_CODE]] + reset_delay
-    gate_dn = dead_zone[DZ_CODES + controls[C_CODE]] + reset_delay
+    # dead_zone holds the up side's codes, then the dn side's. A gated side opens
+    # only once its pulse has reached pulse_min, and then adds at once the charge
+    # of that first part (below).
+    step_up = consts[K_PULSE_MIN_UP] if gated else 0.0
+    step_dn = consts[K_PULSE_MIN_DN] if gated else 0.0
+    gate_up = dead_zone[controls[C_CODE]] + reset_delay + step_up
+    gate_dn = dead_zone[DZ_CODES + controls[C_CODE]] + reset_delay + step_dn
 
     if not bias_on:
         state[S_BIAS] = 0.0
@@ -275,6 +280,8 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
             state[S_RESET] = math.nan
             state[S_UP] = math.nan
             state[S_DN] = math.nan
+            state[S_UP_STEPPED] = 0.0
+            state[S_DN_STEPPED] = 0.0
         if t >= period - EPS:
             break
 
@@ -304,9 +311,17 @@ def run_period(state, consts, controls, period, band_mid, curve_v, curve_f, gm_d
             up_drive = up_open if gated else not math.isnan(state[S_UP])
             dn_drive = dn_open if gated else not math.isnan(state[S_DN])
             if up_drive:
-                current += state[S_BIAS] * np.interp(state[S_VCTRL], cp_v, cp_up)
+                source = state[S_BIAS] * np.interp(state[S_VCTRL], cp_v, cp_up)
+                current += source
+                if state[S_UP_STEPPED] == 0.0:
+                    state[S_UP_STEPPED] = 1.0
+                    state[S_VCTRL] += source * step_up / c2
             if dn_drive:
-                current -= state[S_BIAS] * np.interp(state[S_VCTRL], cp_v, cp_dn)
+                sink = state[S_BIAS] * np.interp(state[S_VCTRL], cp_v, cp_dn)
+                current -= sink
+                if state[S_DN_STEPPED] == 0.0:
+                    state[S_DN_STEPPED] = 1.0
+                    state[S_VCTRL] -= sink * step_dn / c2
 
         phase_old = state[S_PHASE]
         phase_new, vctrl_new, vint_new, bias_new = _advance(
@@ -420,6 +435,10 @@ class Tables:
             raise ParamsError("a ring frequency is not positive")
         if np.any(self.cp_up < 0) or np.any(self.cp_dn < 0) or np.any(self.dead_zone < 0):
             raise ParamsError("pump currents and dead zones must not be negative")
+        for name in ("pulse_min", "pulse_min_dn"):
+            value = getattr(params, name)
+            if not (isinstance(value, (int, float)) and 0 <= value < T_OUT):
+                raise ParamsError(f"{name} must lie in 0 up to a ring period, got {value!r}")
         if not self.gm_d[0] < 0 < self.gm_d[-1]:
             raise ParamsError("gm_delays must span the lock point")
         for name, value in (("vdd", params.vdd), ("kvco", params.kvco), ("r1", params.r1),
@@ -456,6 +475,8 @@ def constants(params, leakage=0.0, ring_scale=1.0):
     consts[K_PULSE_DELAY] = params.pulse_delay
     consts[K_PULSE_WIDTH] = params.pulse_width
     consts[K_RESET] = params.reset_delay
+    consts[K_PULSE_MIN_UP] = params.pulse_min
+    consts[K_PULSE_MIN_DN] = params.pulse_min_dn
     # Both PFD inputs are delayed so that neither lands before its source:
     # path_offset only sets their difference.
     consts[K_REF_DELAY] = max(0.0, -params.path_offset)
@@ -553,6 +574,8 @@ class EdgeLoop:
         state[S_BIAS] = 0.0
         state[S_GM_CURRENT] = 0.0
         state[S_DIV_LEVEL] = 0.0
+        state[S_UP_STEPPED] = 0.0
+        state[S_DN_STEPPED] = 0.0
         if stopped:
             return state
 

@@ -390,28 +390,43 @@ def detector_figures(results, vdd):
 
 # HELPER PATH
 
-def pfd_schedules(scale):
-    """Two runs: fallback cycles and the low codes, then the high codes, each code
-    on both sides at the offsets beyond its zone."""
+def pfd_placement(scale):
+    """One slot a code and side past its expected zone, to place the others from."""
+    return pfd.placement_schedule(scale, high=PFD_HIGH, gap=PFD_GAP, period=ssd.REF_PERIOD)
+
+
+def pfd_schedules(zones):
+    """Two runs placed from each code's and side's zone: fallback cycles, the low
+    codes and the pull-in code's onset, then the high codes and the guard code's
+    onset, each code on both sides at the offsets beyond its zone."""
     first = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
     first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "warm")
     first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "fallback")
     second = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
     second.add(None, 0.0, PFD_SPLIT, False, "warm")
     for code in range(DZ_CODES):
-        pfd.add_code(first if code < PFD_SPLIT else second, code, scale)
+        pfd.add_code(first if code < PFD_SPLIT else second, code, zones)
+    pfd.add_onset(first, PULL_IN_CODE, zones, ssd.REF_PERIOD)
+    pfd.add_onset(second, GUARD_CODE, zones, ssd.REF_PERIOD)
     return [first, second]
 
 
 def _submit_helper(runs, corner, wire_scale):
     pump_level = corner.vdd / 2
-    schedules = pfd_schedules(pfd.zone_scale(corner))
-    pfd_runs = [runs.call("helper", pfd.run_deck, f"pfd{index}", schedule, pump_level, wire_scale)
-                for index, schedule in enumerate(schedules)]
+    placement = pfd_placement(pfd.zone_scale(corner))
+    place_run = runs.call("helper", pfd.run_deck, "pfd_place", placement, pump_level, wire_scale)
     points = charge_pump.control_points(corner.vdd)
     currents = runs.deck("helper", "pump_currents",
                          charge_pump.current_deck(corner, points, wire_scale=wire_scale))
-    return schedules, pfd_runs, points, currents
+    return placement, place_run, points, currents
+
+
+def _submit_pfd(runs, corner, wire_scale, placement, place_result):
+    zones = pfd.placed_zones(place_result.wave("wave.txt"), placement, corner.vdd / 2)
+    schedules = pfd_schedules(zones)
+    return schedules, [runs.call("helper", pfd.run_deck, f"pfd{index}", schedule,
+                                 corner.vdd / 2, wire_scale)
+                       for index, schedule in enumerate(schedules)]
 
 
 def dead_zone_codes(zones, side="up"):
@@ -432,6 +447,20 @@ def handover_margin(zones, overshoot=SAMPLER_OVERSHOOT):
     each side from its own zones, the smaller of the two sides."""
     return min(zones[(GUARD_CODE, side)] - zones[(PULL_IN_CODE, side)]
                for side in pfd.SIDES) - T_OUT / 2 - overshoot
+
+
+def onset_fields(results, schedules, gated, zones, vdd):
+    """pulse_min of each side from the onset slots of the PFD runs, and its figures."""
+    records = {}
+    for result, schedule in zip(results, schedules):
+        more, ok = pfd.onset_charges(result.wave("wave.txt"), schedule, vdd / 2)
+        if not ok:
+            raise MeasurementError("an onset slot fired the other side")
+        records |= more
+    onset = pfd.onsets(records)
+    widths = pfd.pulse_min(onset, zones)
+    fields = {"pulse_min": float(widths["up"]), "pulse_min_dn": float(widths["dn"])}
+    return fields, pfd.onset_figures(onset, gated, zones)
 
 
 def helper_figures(schedules, pfd_results, points, current_result, vdd):
@@ -466,6 +495,7 @@ def helper_figures(schedules, pfd_results, points, current_result, vdd):
     }
     middle = len(points) // 2
     figures = pfd.zone_figures(gated, zones, slopes, range(DZ_CODES))
+    figures["_gated"], figures["_zones"] = gated, zones
     figures |= {
         "dz_step_max_ps": max(step, step_dn) * 1e12,
         "dz_margin_ps": handover_margin(zones) * 1e12,
@@ -641,7 +671,7 @@ def fit_corner(corner, wire_scale=1.0, log=None):
     try:
         table = _submit_table(runs, corner, wire_scale)
         detector = _submit_detector(runs, corner, wire_scale)
-        schedules, pfd_runs, points, currents = _submit_helper(runs, corner, wire_scale)
+        placement, place_run, points, currents = _submit_helper(runs, corner, wire_scale)
         divider_run = _submit_divider(runs, corner, wire_scale)
         settling = runs.call("bias", _bias_settling, wire_scale)
         filter_run = runs.call("filter", fit_filter, wire_scale)
@@ -652,11 +682,20 @@ def fit_corner(corner, wire_scale=1.0, log=None):
         sub_sampling, detector_extra = _measured(
             "detector", detector_figures, [future.result() for future in detector],
             corner.vdd)
+        # the PFD's measuring runs are placed from the placement run's gated zones
+        schedules, pfd_runs = _measured("helper placement", _submit_pfd, runs, corner,
+                                        wire_scale, placement, place_run.result())
+        pfd_results = [future.result() for future in pfd_runs]
         helper, helper_extra = _measured(
-            "helper", helper_figures, schedules, [future.result() for future in pfd_runs],
-            points, currents.result(), corner.vdd)
+            "helper", helper_figures, schedules, pfd_results, points, currents.result(),
+            corner.vdd)
+        gated, zones = helper_extra.pop("_gated"), helper_extra.pop("_zones")
         div_delay, divider_extra = _measured("divider", divider_figures, divider_run.result(),
                                              corner.vdd)
+        onset, onset_extra = _measured("helper onset", onset_fields, pfd_results, schedules,
+                                       gated, zones, corner.vdd)
+        helper |= onset
+        helper_extra |= onset_extra
         bias_settle, bias_current, bias_drift = settling.result()
         r1, c1, c2 = filter_run.result()
     except BaseException:

@@ -83,6 +83,10 @@ class LoopParams:
     cp_returning_charge: float = math.nan            # C per cycle
     dead_zone: list = field(default_factory=list)    # s per code 0..15, up side by charge
     dead_zone_dn: list = field(default_factory=list) # s per code 0..15, dn side by charge
+    # A gated pulse narrower than this delivers nothing; a wider one delivers the
+    # whole of its width beyond dead_zone, so the charge steps at the onset.
+    pulse_min: float = math.nan                      # s, up side
+    pulse_min_dn: float = math.nan                   # s, dn side
     reset_delay: float = math.nan                    # s, PFD reset pulse
     div_delay: float = math.nan                      # s, tap 3 edge to div edge
     path_offset: float = math.nan                    # s, div edge at the PFD less the sampler's lock point

@@ -75,7 +75,15 @@ The bench now reads the load from the two transistor runs and gives the model th
 | ss | 1.539 | 1.558 | 1.004 | 0.998 | 0.009 | 0.05 | 0.47 (was 1.42) |
 | ff | 1.156 | 1.104 | 0.984 | 1.016 | 0.011 | 0.03 | 0.75 (was 2.38) |
 
-The model's own fit now gives C2 as loaded too: the filter cell's C2 from `fit_filter`, plus the ring's load on vctrl, read from the charge of each vctrl step of the fit's ring curve run (averaged over a whole ring period before and after each step, so that the ring's own coupling into vctrl drops out), plus the top route on vctrl. At ff that is 0.961 + 0.138 + 0.006 = 1.105 pF, against the 1.104 pF that the loop bench reads from vctrl's decay (model bench at ff, run `build/model_ff`, schematic fits). The pumps' drains are not in it. The larger C2 lowered the model's sampled phase margin at ff from 63.16° to 61.81°; on the typed tt set 117 and 169 fF more take it from 63.5° to 62.3° and 61.8°.
+The model's own fit now gives C2 as loaded too: the filter cell's C2 from `fit_filter`, plus the ring's load on vctrl, read from the charge of each vctrl step of the fit's ring curve run (averaged over a whole ring period before and after each step, so that the ring's own coupling into vctrl drops out), plus the top route on vctrl. That gives the following, against the C2 that the loop bench reads from vctrl's decay in the CI run of 9a87b2d (model bench at each corner, runs `build/model_tt`, `build/model_ss` and `build/model_ff`, schematic fits):
+
+| Corner | filter's C2 (pF) | ring's load (fF) | top route (fF) | C2 as loaded, model (pF) | C2 as loaded, loop bench (pF) | pm_ss_deg, model |
+|---|---|---|---|---|---|---|
+| tt | 1.201 | 102.6 | 8.0 | 1.312 | 1.370 | 62.15 |
+| ss | 1.441 | 106.3 | 9.6 | 1.557 | 1.558 | 60.79 |
+| ff | 0.961 | 137.7 | 6.4 | 1.105 | 1.104 | 61.81 |
+
+The pumps' drains are not in it, and at tt 58 fF of what the loop bench reads is missing, which we have not traced. The sampled phase margin fell from 63.24°, 61.88° and 63.16° in the CI run of 9a87b2d; on the typed tt set 117 and 169 fF more take it from 63.5° to 62.3° and 61.8°.
 
 ## Whole loop at tt
 

@@ -17,9 +17,9 @@ The reference edge that starts a period is the sampler's lock point, so the phas
 | loop filter | R1 in series with C1, C2 across, vctrl on C2. preset_en shorts R1 and pulls both plates to vdd/2 through 1 kOhm times res_scale (2 kOhm to each rail) |
 | leakage | The net charge per cycle flows as a constant current into vctrl |
 
-The fitted charge curve covers about ±60 ps. Beyond it the held voltage follows the ring's sine-like p0 - p5, so we mirror the curve about a quarter period (62.5 ps) and hold its end values in between. The extended curve is odd and periodic in T_OUT, and its wrong-slope zero lies at half a period.
+The fitted charge curve covers one ring period, from half a period before the lock point to half a period after it (model fit note). A delay is wrapped into that period and the curve's two ends are joined across the wrap, so the curve is periodic in T_OUT with no mirrored part. Its wrong-slope zero lies where the fit puts it, about half a period from the lock point (-124.4 to -124.7 ps at the corners, model fit note).
 
-A pump driving vctrl past a rail is clamped there. The charge pump's injection and both pumps' returning charge are not modelled, and net charge of any origin enters through the `leakage` argument. One dead zone per code serves both sides of the PFD (the fit's dn zones of codes 3 and 15 lie within 6 ps of the up zones at every corner, and the widest PFD phases after handover fall on the up side).
+A pump driving vctrl past a rail is clamped there. The charge pump's injection and both pumps' returning charge are not modelled, and net charge of any origin enters through the `leakage` argument. Each side of the PFD has its own dead zone per code (`dead_zone` for up, `dead_zone_dn` for dn), read from the charge into vctrl. A gated pulse narrower than `pulse_min` (`pulse_min_dn`) delivers nothing, and a wider one delivers its whole width beyond the zone, so the charge steps where it starts, as the pump's does (helper note, Pulses near the zone do not reach vctrl).
 
 ## Integration
 

@@ -10,7 +10,7 @@ The runs are lean versions of the block benches. They reuse the benches' decks a
 |---|---|---|
 | ring | four band runs of 8 bands each at mid-supply, then one vctrl run of the kept band | the band table, the band that the search keeps, f(vctrl) near 4.0 GHz, K_VCO and vctrl at 4.0 GHz, and the ring's load on vctrl from the charge of each vctrl step, which with the top route joins the filter's C2 |
 | detector | two runs of the whole detector with the gm_pump and its bias into vctrl at mid-supply, 32 ring delays in all round one ring period, the second run then reading three of the first run's delays again with nudge high | held p0 - p5 and charge per cycle over the whole ring period, K_SS, linear range and K_d from the 21 delays within 80 ps of the guess, pulse timing, net and returning charge at the held zero, the nudge's charge per cycle at the held zero, reference buffer delay |
-| helper | two PFD runs with the charge pump and its bias on up and dn, one DC sweep of the pump | dead zone of every code, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
+| helper | two PFD runs with the charge pump and its bias on up and dn, a third at the onset of codes 3 and 15, one DC sweep of the pump | dead zone of every code on each side by charge, the narrowest pulse that delivers charge on each side, reset delay, fallback charge per cycle, up and down current at five vctrl levels |
 | divider | one run of 20 input cycles at 4.0 GHz | delay from the ring node p3 to div |
 | bias | the bias bench's operating points at -40, 125 °C and the corner's own temperature, then a 6 ns settling run | bias current, its temperature change, settling from en |
 | filter | one ac run of the loop filter netlist from vctrl, preset off, read at 100 kHz to 1 GHz | R1, C1 and C2, fitted to R1 + C1 in parallel with C2, which fails beyond 2 % of the impedance |
@@ -28,7 +28,8 @@ The filter values first came from the plan's R1, C1 and C2 times the corner's pa
 - `div_delay` runs from the ring node p3 to div and includes the tap buffer, so a div edge follows its p0 edge by 3 T/10 plus `div_delay`.
 - `path_offset` is the phase of div against ref at the PFD with the ring on the sampler's lock point: the lock point after ref_in, plus 75 ps to p3, plus `div_delay`, less the reference buffer's delay. It is wrapped into one ring period, because the loop can settle on any ring edge.
 - `cp_net_charge` and `cp_returning_charge` come from one reference period of the PFD in fallback (dz_en low, zero phase), so both pulses fire for the reset width.
-- The dead zone of a code is the up side's. The dn side is measured at codes 3 and 15. The handover margin from the codes is the narrower guard zone less the wider pull-in zone, half a ring period (125 ps) and 20 ps of sampler overshoot (an estimate).
+- Each code has a zone on each side, read from the charge into vctrl of three slots 50 to 150 ps beyond the expected zone (helper note, PFD). The handover margin from the codes is, on each side, the guard zone less the pull-in zone, half a ring period (125 ps) and 20 ps of sampler overshoot (an estimate), the smaller of the two sides.
+- `pulse_min` and `pulse_min_dn` come from a third PFD run with the pump, placed from the first two runs' gated zones of codes 3 and 15: the largest distance on each side from the zone by charge to the offset at which charge starts (helper note, Pulses near the zone do not reach vctrl).
 
 ## Results
 
