@@ -51,34 +51,52 @@ def dead_zone(offset, gated_width):
     return offset - gated_width
 
 
-def charge_zone(offsets, charges):
-    """Offset at which the charge a side delivers falls to zero, and the current
-    it grows with there, from three slots beyond the zone.
+def shared_charge_zones(slots):
+    """Zones by charge of several codes of one side whose slots lie at the same
+    distances beyond each code's gated zone, and the current at the zone.
 
-    A parabola through the three slots, because the charge of a long
-    single-sided pulse grows more slowly than its first part: the idle source
-    drives the dump node towards a rail and moves the shared mirror gates. Its
-    root nearest the slots is the zone. Each slot must deliver charge of its
-    own side, growing with the offset, or the slots do not lie beyond the zone.
+    slots maps a code to (gated zone, [(offset, charge), ...]). One parabola of
+    the charge against the distance beyond the gated zone is fitted to every
+    code's slots, because a pulse of the same width delivers the same charge
+    whatever the code; its root nearest the slots is the common zone beyond the
+    gated one. Each code's zone then moves from it by the mean of its own slots'
+    charge off that curve, over the curve's slope there. A parabola through one
+    code's three slots alone extrapolates their charge noise (about 1 %) some
+    70 ps back into picoseconds of zone, which the codes one step apart cannot
+    bear. Each code's charges must be positive and rise with the offset.
     """
-    offsets, charges = paired(offsets, charges, 3, "the offsets and charges")
-    if offsets.size != 3 or np.any(np.diff(offsets) <= 0):
-        raise MeasurementError("need three rising offsets")
-    if np.any(charges <= 0) or np.any(np.diff(charges) <= 0):
-        raise MeasurementError(f"the charges beyond the zone do not rise from zero "
-                               f"({charges.tolist()})")
-    # in ps and fC from the nearest slot, so that the fit is well conditioned
-    x, y = (offsets - offsets[0]) * 1e12, charges * 1e15
-    curve, line, charge = np.polyfit(x, y, 2)
+    distances, values = [], []
+    for code, (gated, found) in slots.items():
+        offsets, charges = paired([o for o, _ in found], [q for _, q in found], 3,
+                                  "the offsets and charges")
+        if np.any(np.diff(offsets) <= 0):
+            raise MeasurementError(f"code {code}: need three rising offsets")
+        if np.any(charges <= 0) or np.any(np.diff(charges) <= 0):
+            raise MeasurementError(f"code {code}: the charges beyond the zone do not rise from "
+                                   f"zero ({charges.tolist()})")
+        if not np.isfinite(gated):
+            raise MeasurementError(f"code {code}: no gated zone")
+        distances += list((offsets - gated) * 1e12)
+        values += list(charges * 1e15)
+    x, y = np.array(distances), np.array(values)
+    near = x.min()
+    curve, line, charge = np.polyfit(x - near, y, 2)
     discriminant = line * line - 4.0 * curve * charge
     if line <= 0 or discriminant < 0:
         raise MeasurementError("the charge has no zero below the slots")
-    # the root nearer the slots, in a form that holds as the curvature vanishes
     root = -2.0 * charge / (line + np.sqrt(discriminant))
     slope = line + 2.0 * curve * root
     if root >= 0 or slope <= 0:
         raise MeasurementError("the charge has no zero below the slots")
-    return float(offsets[0] + root * 1e-12), float(slope * 1e-3)
+    zones = {}
+    for code, (gated, found) in slots.items():
+        u = np.array([(offset - gated) * 1e12 - near for offset, _ in found])
+        q = np.array([charge_ * 1e15 for _, charge_ in found])
+        fitted = np.polyval([curve, line, charge], u)
+        gradient = line + 2.0 * curve * u
+        shift = float(np.mean((q - fitted) / gradient))
+        zones[code] = float(gated + (near + root - shift) * 1e-12)
+    return zones, float(slope * 1e-3)
 
 
 def step_max(values):

@@ -159,3 +159,50 @@ def test_nudge_charge_needs_matching_readings_around_the_zero():
         helpermeas.nudge_charge(NUDGE_DELAYS, charges, nudged[:1], [1.0], 13e-12)
     with pytest.raises(MeasurementError):
         helpermeas.nudge_charge(NUDGE_DELAYS, charges, [7.5e-12, 7.5e-12], [1.0, 1.0], 7.5e-12)
+
+
+def shared_slots(zones, current=40e-6, droop=0.0, noise=None):
+    """Three slots 70 to 170 ps beyond each code's gated zone; the charge is the
+    current times the width beyond the zone by charge, less droop times its square."""
+    slots = {}
+    for code, (gated, charged) in zones.items():
+        found = []
+        for index, beyond in enumerate((70e-12, 120e-12, 170e-12)):
+            width = gated + beyond - charged
+            charge = current * width - droop * width * width
+            if noise:
+                charge += noise(code, index)
+            found.append((gated + beyond, charge))
+        slots[code] = (gated, found)
+    return slots
+
+
+def test_shared_zones_return_each_codes_zone_by_charge():
+    zones = {code: (60e-12 + 3e-12 * code, 60e-12 + 3e-12 * code + 2e-12 * (code % 2))
+             for code in range(4)}
+    found, slope = helpermeas.shared_charge_zones(shared_slots(zones, droop=20.0))
+    for code, (_, charged) in zones.items():
+        assert found[code] == pytest.approx(charged, abs=0.3e-12)
+    assert slope == pytest.approx(40e-6, rel=0.01)
+
+
+def test_shared_zones_do_not_amplify_charge_noise():
+    """1 % of charge noise on single slots moves a code's zone by about a
+    picosecond, not by the several that a parabola through its own slots gives."""
+    zones = {code: (60e-12 + 2.5e-12 * code,) * 2 for code in range(8)}
+    signs = [1, -1, 0]
+    noisy = shared_slots(zones, noise=lambda code, index: 0.03e-15 * signs[(code + index) % 3])
+    found, _ = helpermeas.shared_charge_zones(noisy)
+    assert all(later > earlier for earlier, later in zip(
+        [found[code] for code in range(8)], [found[code] for code in range(1, 8)]))
+    for code, (_, charged) in zones.items():
+        assert abs(found[code] - charged) < 1.0e-12
+
+
+def test_shared_zones_reject_charge_that_does_not_rise():
+    zones = {0: (60e-12, 60e-12), 1: (63e-12, 63e-12)}
+    slots = shared_slots(zones)
+    gated, found = slots[1]
+    slots[1] = (gated, [found[0], found[2], found[1]])
+    with pytest.raises(MeasurementError, match="code 1"):
+        helpermeas.shared_charge_zones(slots)

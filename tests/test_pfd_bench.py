@@ -13,8 +13,8 @@ VDD = 0.7
 RESET = 86e-12
 SUPPLY = -5e-6
 PUMP = 40e-6
-# The parabola through three slots puts a rounding of the synthetic grid
-# into the zone by charge about four times over.
+# The parabola through every code's slots puts a rounding of the synthetic
+# grid into the zone by charge.
 SLACK = 2.5
 
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -466,6 +467,26 @@ class Probe:
     rise: float                  # s, the p0 rise that the first counted edge is placed on
 
 
+# ngspice can fail to land its last step on the stop time itself ("timestep too
+# small" at exactly the stop, on the tt settling probe at 20.308 ns); the same
+# deck stopped this much later ran through.
+END_NUDGE = 7e-12
+STOP_FAILURE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def run_to_stop(corner, name, build, stop):
+    """Run build(stop); a run that fails at its stop time and nowhere earlier is
+    run once more, as NAME_end, with the stop END_NUDGE later."""
+    try:
+        return run_deck(corner, name, build(stop))
+    except SimulationError:
+        log_path = corner.rundir / name / "run.log"
+        found = STOP_FAILURE.search(log_path.read_text()) if log_path.exists() else None
+        if not found or abs(float(found.group(1)) - stop) > 0.5e-12:
+            raise
+    return run_deck(corner, f"{name}_end", build(stop + END_NUDGE))
+
+
 def settling_probe(corner, ring, start, first_rise, div_cycle, kss, log=log):
     """The settling deck with both pumps off and its reference stepped across the
     guessed lock point, from the same power-up as the settling run.
@@ -482,8 +503,9 @@ def settling_probe(corner, ring, start, first_rise, div_cycle, kss, log=log):
     edges = rises * T_OUT - SAMPLE_DELAY_GUESS - SETTLE_PROBE
     stop = edges[-1] + HOLD_READ + 0.1e-9
     record = ["v(p0)", "v(ref_in)", "v(hold_p)", "v(hold_n)"]
-    deck = settling_deck(corner, ring, start, edges, div_cycle, stop, record)
-    wave = run_deck(corner, "settle_probe", deck).wave()
+    wave = run_to_stop(corner, "settle_probe",
+                       lambda end: settling_deck(corner, ring, start, edges, div_cycle, end,
+                                                 record), stop).wave()
     t = wave["time"]
     marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")
     if marks.size != edges.size:
@@ -531,9 +553,9 @@ def settling_run(corner, ring, linear_range, kss, log=log):
     stop = ref_edges[-1] + HOLD_READ + 0.1e-9
     record = ["v(p0)", "v(ref_in)", "v(ref)", "v(hold_p)", "v(hold_n)", "v(div)", "v(vctrl)",
               "v(xfilter.vint)"]
-    deck = settling_deck(corner, ring, start, ref_edges, div_cycle, stop, record,
-                         enable=ref_edges[0])
-    wave = run_deck(corner, "settle", deck).wave()
+    wave = run_to_stop(corner, "settle",
+                       lambda end: settling_deck(corner, ring, start, ref_edges, div_cycle, end,
+                                                 record, enable=ref_edges[0]), stop).wave()
 
     t = wave["time"]
     ref_marks = measure.crossings(t, wave["v(ref_in)"], level, "rise")

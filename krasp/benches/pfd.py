@@ -324,20 +324,23 @@ def evaluate(wave, schedule, level):
 def side_zones(records, codes=range(CODES)):
     """Zones by gated width and by charge of every code and side, and the pump
     current that the charge grows with on each side."""
-    gated, charged, slopes = {}, {}, {side: [] for side in SIDES}
-    for code in codes:
-        for side in SIDES:
+    gated, charged, slopes = {}, {}, {}
+    for side in SIDES:
+        slots = {}
+        for code in codes:
             found = sorted(records.get((code, side), []))
             if len(found) != len(BEYOND):
                 raise MeasurementError(f"code {code} {side}: {len(found)} slots beyond the zone, "
                                        f"expected {len(BEYOND)}")
             gated[(code, side)] = float(np.mean(
                 [helpermeas.dead_zone(offset, width) for offset, width, _ in found]))
-            offsets = [offset for offset, _, _ in found]
-            charges = [charge for _, _, charge in found]
-            charged[(code, side)], slope = helpermeas.charge_zone(offsets, charges)
-            slopes[side].append(slope)
-    return gated, charged, {side: float(np.mean(values)) for side, values in slopes.items()}
+            slots[code] = (gated[(code, side)], [(offset, charge) for offset, _, charge in found])
+        try:
+            zones, slopes[side] = helpermeas.shared_charge_zones(slots)
+        except MeasurementError as exc:
+            raise MeasurementError(f"{side}: {exc}") from exc
+        charged |= {(code, side): zone for code, zone in zones.items()}
+    return gated, charged, slopes
 
 
 def zone_figures(gated, charged, slopes, codes=range(CODES)):

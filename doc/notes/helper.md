@@ -149,7 +149,7 @@ Schematic figures (charge_pump bench with the tapered drivers, run folders `buil
 
 - The gm_pump, which is not changed here, is the largest leak at 125 C (1.01 nA at ff_hot_low). The pump's and the filter's own leaks stay at 0.07 to 0.2 nA at -40 C and do not follow the size of the buffer's input pairs, so we read them as gate tunnelling of the switches from vctrl, which this kit's cards include (igcmod = 1).
 - With a reference of 17 fins, which gives the first design's 105 uA at ss, 125 C with the passives at 0.8, up held 103.3 uA at the top of the control range against 107.8 uA at the bottom, and the mismatch was 3.6 % (scratch probe of the same stacks, schematic).
-- With the 2-fin drivers each fallback cycle left -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it came from the switches and not from the buffer's offset. The tapered drivers leave 0.15 to 0.31 fC, the largest at ss_rc_low, and the pfd bench, whose own PFD drives the pump, gives 0.11 fC at vdd/2 at ss (`build/pfd_ss`, the only corner run with the tapered drivers on the pfd bench so far).
+- With the 2-fin drivers each fallback cycle left -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it came from the switches and not from the buffer's offset. The tapered drivers leave 0.15 to 0.31 fC, the largest at ss_rc_low, and the pfd bench, whose own PFD drives the pump, gives 0.091, 0.106 and 0.082 fC at vdd/2 at tt, ss and ff, and 0.067 to 0.096 fC at ff_rc_high and ss_rc_low (`fb_net_charge_fc`, runs `build/pfd2_CORNER`).
 - fb_returning_charge_fc rose to 1.1 to 17 fC. After the pulses i(vctl) changes sign at every time step, ±7.5 to ±17 uA at ff, which we read as the trapezoidal rule ringing on the current of the ideal vctrl source rather than a current of the pump. Net charges are not moved by it (one step is under 0.02 fC), but the returning charge of these runs overstates the ripple.
 - The buffer's offset (dump_offset_mv) is largest at the ends of the control range at 125 C. Four times the buffer current cut it only from 31 to 25 mV at ss, 125 C with the passives at 0.8, so it is set by the followers' low gain at these lengths, and it costs no leak because the off switch is reverse-biased there.
 - cp_off_supply_na is leakage of the off stacks and followers into vss, 0.3 to 0.6 uA at 125 C. It does not reach vctrl.
@@ -259,7 +259,7 @@ The fix is the sequencer's ALIGN state between SEARCH and PULL_IN (sequencer doc
 - In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, left -0.50 to -0.87 fC with its 2-fin drivers and leaves 0.15 to 0.31 fC with the tapered drivers (charge_pump bench at the corners and crossings, schematic).
 - The zone by charge is read from three slots 50 to 150 ps beyond the expected zone, and at ss its root moves by up to 6 ps with the slots' distance from the zone (codes 0 to 3 against 12 to 15). The charge of the first 50 ps of a pulse is what differs (PFD design failures, Pulses near the zone do not reach vctrl), so slots nearer the zone would need an expected zone better than the present ±50 ps, or a second run placed from the first run's gated zones.
 - A dn pulse alone still loses a few percent of its current over 200 ps, because the dump buffer cannot carry a whole source and pu runs towards vdd. The capacitor on nr slows the pump's start after cp_en rises, which we have not probed again (1.2 to 3.1 ns before).
-- The pfd bench now runs the charge pump and three slots a code on each side, and took 961 CPU seconds at ss (661 s of wall time on two workers, `build/pfd_ss`) against 130 CPU seconds at ff before.
+- The pfd bench now runs the charge pump and three slots a code on each side, and took 961 CPU seconds at ss (661 s of wall time on two workers, `build/pfd_ss`) against 130 CPU seconds at ff before. With the placement run and the onset slots it takes 900 to 1010 CPU seconds a corner and 930 to 1000 at the crossings run (runs `build/pfd2_CORNER`, five runs side by side).
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
 
 
