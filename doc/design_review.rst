@@ -285,23 +285,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - H1
      - At ff, code 3, the charge pump's 2-fin switch drivers lost 18 to 24 ps of each up pulse and 8 to 10 ps of each dn pulse, so the zone by delivered charge was 82.3 ps (up) and 65.2 ps (dn) against 58.1 and 57.5 ps by gated width, the up side past the sampler's wrong-slope point (74 ps), while the model kept one width zone for both sides.
      - serious
-     - Switch drivers tapered by about three a stage and skewed towards the closing edge; the pfd bench and the model's fit read each side's zone from the charge into vctrl, placed from a placement run's gated zones; the model keeps a zone per side, and since the charge does not start at the zone but a step later (the gate's end path is one stage longer than its start path), the narrowest delivering pulse of each side (``pulse_min``) too, which the edge model applies. Code 3 stays the pull-in code: with the delivered zone the plan's handover rule holds on both sides (helper note, Pulses near the zone do not reach vctrl).
-     - ``pfd`` bench row ``dz_charge_gap`` at the corners and ``crossing_dz_charge_gap`` at the crossings, with the onset figures; ``model`` bench rows ``handover_margin``, ``handover_failed_starts`` and ``wrong_slope_locked`` with ``pulse_min`` fitted. Not closed: the zone by charge lies up to 7.4 ps from the gated zone at the corners and 15.6 ps at ff_rc_high, at code 15 dn (``signoff/pending`` dz_charge_gap and crossing_dz_charge_gap), and the gate's onset is measured and modelled but not mended (helper_pulse_min).
+     - Switch drivers tapered by about three a stage and skewed towards the closing edge; the pfd bench and the model's fit read each side's zone from the charge into vctrl, with the slots placed from a placement run's gated zones and one charge curve a side fitted to every code's slots; the model keeps a zone per side, and since the charge does not start at the zone but a step later (the gate's end path is one stage longer than its start path), the narrowest delivering pulse of each side (``pulse_min``) too, which the edge model applies. Code 3 stays the pull-in code: with the delivered zone the plan's handover rule holds on both sides (helper note, Pulses near the zone do not reach vctrl).
+     - ``pfd`` bench row ``dz_charge_gap`` at the corners and ``crossing_dz_charge_gap`` at the crossings, with the onset figures; ``model`` bench rows ``handover_margin``, ``handover_failed_starts`` and ``wrong_slope_locked`` with ``pulse_min`` fitted. Not closed: at ff_rc_high every zone by charge lies 5.5 to 6.2 ps inside its gated zone (``signoff/pending`` crossing_dz_charge_gap), and the gate's onset is measured and modelled but not mended (helper_pulse_min).
    * - H2
      - No row read the model's handover margin, failed starts or wrong-slope lock; with the first ramp PFD's ff figures and half the gm_pump's charge the margin was -21.2 ps and 328 of 1640 starts failed while CI passed.
      - serious
      - Rows of the project's own at every corner for the model and model_wire2x benches: margin at least 50 ps, no failed start, the start beside the wrong-slope point locked.
-     - ``model`` and ``model_wire2x`` rows ``handover_margin``, ``handover_failed_starts``, ``wrong_slope_locked`` and their ``_wire2x`` twins.
+     - ``model`` and ``model_wire2x`` rows ``handover_margin``, ``handover_failed_starts``, ``wrong_slope_locked`` and their ``_wire2x`` twins: margin 359.7, 636.8 and 193.5 ps at tt, ss and ff, no failed start, wrong-slope start locked (clean-clone CI run of 2212b94, model on schematic fits).
    * - H3
      - The loop bench fitted the model's integral path to the transistor step at 1.29, 1.55 and 1.16 times the model's at tt, ss and ff, with no row.
      - serious
      - The cause is the load on vctrl (the ring's fine-leg gates, the routes and the pump drains, 117 to 169 fF beside the filter's C2), which a phase fit over ten edges read as extra integral gain; the integral path itself agreed (loop note, Integral path). The loop bench gives the model C2 as the transistor runs load vctrl and fits h to the filter's inner node as well as the phase; the model's own fit adds the ring's load and the top route to C2.
-     - ``loop`` bench row ``model_integral_ratio``, 0.67 to 1.25 at every corner (J2).
+     - ``loop`` bench row ``model_integral_ratio``, 0.67 to 1.25 at every corner (J2): 0.999, 0.999 and 1.017 at tt, ss and ff in the clean-clone CI run of 2212b94 (transistors, schematic).
    * - H8
      - The loop bench's settling run at tt took 44 minutes of one thread in a clean-clone CI run and set CI's wall time.
      - serious
      - The PFD's kit flop clocked straight from the fitted divider's source made the solver take four times the Newton iterations at tt; at ss the same coupling stayed with 100 Ohm. The fitted div now leaves through 1 kOhm, as from a driver (loop note, Settling run slowed).
-     - README CPU table.
+     - README CPU table: in the clean-clone CI run of 2212b94 the loop bench took 2326 CPU seconds at tt against 1763 at ss and 2110 at ff (1.10 times the slower).
    * - H9
      - The crossing records described the first ring, the loop note held unfilled template fields, and the README's tables predated the last circuits.
      - moderate
@@ -316,7 +316,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At the worst point of the gain window (0.5 of typical, passives at 0.8, 53.5° sampled) an integral ratio of 1.5 gives 44.6°.
      - serious
      - Integral ratio within 0.67 to 1.25 (H3).
-     - ``loop`` bench row ``model_integral_ratio``.
+     - ``loop`` bench row ``model_integral_ratio`` (figures under H3).
    * - J5
      - Thirty minutes on 8 cores hold about 11,000 CPU-seconds at the last complete run's 6.3 busy cores, so halving the bench list would leave 38 to 42 minutes.
      - moderate

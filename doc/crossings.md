@@ -93,18 +93,18 @@ The ramp-only PFD (a dead-zone output high only while its own flop is set, the o
 
 - The first PFD's zone was the ramp less the reset, so at the hot crossings with the low passive spread code 0 fell below zero (-12.1 ps at ff_hot_low, -39.4 ps at ss_rc_low, codes 1 and 2 too at ss_rc_low) and both gated outputs passed the lagging side's reset pulse. The zone is now the ramp alone. In the first run of the crossings configuration in CI's form, the first PFD's bench also stopped at ss_cold with no pulse in a code's slot; the new bench's slots follow the new capacitors.
 
-With the charge pump's tapered drivers and each zone read from the charge into vctrl as well as from the gated width (a placement run, then slots 70, 120 and 170 ps beyond each side's placed zone, and the onset slots of codes 3 and 15), the pfd bench at the crossings gave the following in the clean-clone CI run of c235e2e (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run). With the slots placed from the expected zone instead, the bench stopped at ss_cold and ss_rc_low with no pulse in a code's nearest slot (helper note, PFD design failures). Row crossing_dz_charge_gap (5 ps) is not met at ss_cold and ff_rc_high and stands in `signoff/pending`.
+With the charge pump's tapered drivers and each zone read from the charge into vctrl as well as from the gated width (a placement run, then slots 70, 120 and 170 ps beyond each side's placed zone read with one charge curve a side, and the onset slots of codes 3 and 15), the pfd bench at the crossings gave the following in the clean-clone CI run of 2212b94 (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run). With the slots placed from the expected zone instead, the bench stopped at ss_cold and ss_rc_low with no pulse in a code's nearest slot (helper note, PFD design failures). Row crossing_dz_charge_gap (5 ps) is not met at ff_rc_high and stands in `signoff/pending`.
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| pull-in zone, code 3, up / dn by charge (ps) | 122.2 / 122.4 | 57.0 / 56.5 | 70.2 / 70.5 | 94.0 / 91.8 |
+| pull-in zone, code 3, up / dn by charge (ps) | 122.6 / 122.3 | 56.9 / 56.5 | 69.7 / 70.6 | 93.3 / 92.4 |
 | pull-in zone, code 3, up by gated width (ps) | 125.9 | 59.0 | 69.9 | 99.1 |
-| guard zone, code 15, up / dn by charge (ps) | 943.0 / 937.4 | 401.2 / 400.2 | 437.2 / 440.8 | 837.5 / 828.6 |
-| largest gap, charge against gated width (ps), at | 9.6, code 15 dn | 3.0, code 10 up | 3.9, code 15 dn | 15.6, code 15 dn |
+| guard zone, code 15, up / dn by charge (ps) | 944.6 / 944.3 | 401.6 / 401.0 | 437.5 / 438.6 | 838.9 / 838.3 |
+| largest gap, charge against gated width (ps), at | 3.3, code 15 up | 2.1, code 3 up | 1.6, code 15 dn | 6.2, code 0 dn |
 | onset of the charge, code 3, up / dn (ps) | 164.7 / 164.2 | 83.9 / 90.2 | 108.5 / 107.6 | 124.3 / 123.8 |
-| narrowest delivering pulse, up / dn (ps) | 43.6 / 48.6 | 27.5 / 33.8 | 39.1 / 37.1 | 30.3 / 40.7 |
+| narrowest delivering pulse, up / dn (ps) | 42.1 / 41.9 | 27.1 / 33.7 | 38.9 / 37.0 | 31.0 / 31.5 |
 | fallback net charge (fC) | 0.05 | 0.07 | 0.10 | 0.07 |
-| bench CPU (s) | 951 | 851 | 878 | 925 |
+| bench CPU (s) | 891 | 765 | 782 | 833 |
 
 ## Loop
 

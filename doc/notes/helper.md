@@ -40,9 +40,9 @@ The sequencer changes the code on clk_ref, close to a reference edge. A bit swit
 The pfd bench drives ref and div through two copies of the ref_buffer, so that a zero offset at the sources is a zero offset at the PFD. up and dn drive the charge pump with its bias and cp_en high, into vctrl held at vdd/2, so the bench reads the zone that the pump delivers. A placement run first puts one slot a code and side 150 ps beyond the zone that the switched capacitance gives at that corner, and reads each side's gated zone from it. Each code is then measured on both sides at three offsets, 70, 120 and 170 ps beyond that placed zone, clear of the onset of the charge and the 20 ps after it (Pulses near the zone do not reach vctrl, below). Each side gets two zones:
 
 - by gated width, the offset less the gated width, the mean of the three slots (`dz_gated{N}_ps` for up, `dz_gated{N}_dn_ps` for dn), because the gated pulse grows one for one with the offset
-- by charge, the offset at which the charge into vctrl falls to zero, the root of a parabola through the three slots' charges (`dz_code{N}_ps` for up, `dz_code{N}_dn_ps` for dn)
+- by charge, the offset at which the charge into vctrl falls to zero (`dz_code{N}_ps` for up, `dz_code{N}_dn_ps` for dn). Every code's slots lie at the same distances beyond its own gated zone, and a pulse of the same width delivers the same charge whatever the code, so one parabola of the charge against that distance is fitted to all sixteen codes' slots of a side. Its root is the side's common zone beyond the gated one, and each code's zone moves from it by the mean of its own three charges off the curve, over the curve's slope there
 
-The charge of a single-sided pulse grows more slowly the longer it lasts (see the charge pump's design failures), and a line through the three slots would read that as a narrower zone. The parabola follows it, but its root still moves by a few picoseconds with the distance of the slots from the zone. `dz_charge_gap_max_ps` is the largest difference between the two zones over every code and both sides, and rows dz_charge_gap and crossing_dz_charge_gap hold it to 5 ps. `dz_min_ps` is the narrowest zone by charge on either side. The first event after a code change comes 0.7 ns into its slot rather than 0.2 ns, because of the slow refill described below. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. A fallback cycle gives `fb_net_charge_fc` at vdd/2. The runs take a 2 ps step and are repeated at 1 ps when the kit flops stop one, as the model's fit does.
+The charge of a single-sided pulse grows more slowly the longer it lasts (see the charge pump's design failures), and a line through the three slots would read that as a narrower zone. The parabola follows it, but its root still moves by a few picoseconds with the distance of the slots from the zone (PFD design failures). `dz_charge_gap_max_ps` is the largest difference between the two zones over every code and both sides, and rows dz_charge_gap and crossing_dz_charge_gap hold it to 5 ps. `dz_min_ps` is the narrowest zone by charge on either side. The first event after a code change comes 0.7 ns into its slot rather than 0.2 ns, because of the slow refill described below. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. A fallback cycle gives `fb_net_charge_fc` at vdd/2. The runs take a 2 ps step and are repeated at 1 ps when the kit flops stop one, as the model's fit does.
 
 ### PFD results
 
@@ -88,11 +88,11 @@ Model figures, model bench at each corner (`signoff sim signoff/krasp.toml model
 
 The zone that the pump delivers therefore starts 20 to 46 ps beyond the gated zone, with a step of charge at its edge. For the guard code this widens the handover margin. For the pull-in code it moves the point where the helper lets go outwards by as much (code 3 at ff from 58 ps to about 76 ps, past the sampler's wrong-slope point at 74 ps).
 
-The pfd bench and the model's fit now measure it. Each of the two measuring PFD runs ends with ten slots 1 to 64 ps beyond each side's placed zone of one code (the pull-in code in the first, the guard code in the second), and reads the onset halfway between the last slot that delivers under 0.01 fC and the first that delivers more, after which every slot must deliver more than the one before. `pulse_min` of a side is the largest distance from the zone by charge to the onset over the two codes, and the model's edge loop gives a gated pulse narrower than it no charge and a wider one its whole width beyond the zone, so the charge steps at the onset as the pump's does. The slots lie 7 ps apart, so an onset is known to ±3.5 ps. At tt, ss and ff the onsets of code 3 lie at 115.3, 157.6 and 83.1 ps (up) and 114.6, 156.7 and 75.6 ps (dn), against 83.3, 112.1 and 58.0 ps (up) and 82.6, 111.1 and 57.5 ps (dn) gated; pulse_min is 36.7, 45.2 and 27.7 ps (up) and 39.5, 44.0 and 24.0 ps (dn), and the largest onset beyond the gated zone is 32.1, 45.7 and 25.1 ps (pfd bench, runs `build/pfd2_tt`, `build/pfd2_ss`, `build/pfd2_ff`, schematic). With the onset from a separate run of the same kind (18.5 ps beyond the gated zone at most) the model at ff (run `build/model_ff2`, schematic fits) gives a handover margin of 190.4 ps (324.8 ps without it), no failed start of 2120, the start beside the wrong-slope point locked, and a slowest pull-in of 103 cycles (47 without it): a start that the helper lets go past the wrong-slope point is pulled to the sampler's next lock point, one ring period from the nearest (about 199 ps of PFD phase with the path offset of -51 ps), and reaches 214 ps on its way, which the guard zone still covers as the plan's handover rule asks. Code 3 therefore stays the pull-in code. The gate's longer end path is not mended, and the onset stands in `signoff/pending` (helper_pulse_min).
+The pfd bench and the model's fit now measure it. Each of the two measuring PFD runs ends with ten slots 1 to 64 ps beyond each side's placed zone of one code (the pull-in code in the first, the guard code in the second), and reads the onset halfway between the last slot that delivers under 0.01 fC and the first that delivers more, after which every slot must deliver more than the one before. `pulse_min` of a side is the largest distance from the zone by charge to the onset over the two codes, and the model's edge loop gives a gated pulse narrower than it no charge and a wider one its whole width beyond the zone, so the charge steps at the onset as the pump's does. The slots lie 7 ps apart, so an onset is known to ±3.5 ps. At tt, ss and ff the onsets of code 3 lie at 115.3, 157.6 and 83.1 ps (up) and 114.6, 156.7 and 75.6 ps (dn), against 83.3, 112.1 and 58.0 ps (up) and 82.6, 111.1 and 57.5 ps (dn) gated; pulse_min is 36.3, 44.3 and 28.2 ps (up) and 35.2, 42.4 and 23.1 ps (dn), and the largest onset beyond the gated zone is 32.1, 45.7 and 25.1 ps (pfd bench in the clean-clone CI run of 2212b94, schematic). In that run the model bench gives a handover margin of 359.7, 636.8 and 193.5 ps at tt, ss and ff with pulse_min fitted, no failed start, and the start beside the wrong-slope point locked. With the onset from a separate run of the same kind (18.5 ps beyond the gated zone at most) the model at ff (run `build/model_ff2`, schematic fits) gives a handover margin of 190.4 ps (324.8 ps without it), no failed start of 2120, the start beside the wrong-slope point locked, and a slowest pull-in of 103 cycles (47 without it): a start that the helper lets go past the wrong-slope point is pulled to the sampler's next lock point, one ring period from the nearest (about 199 ps of PFD phase with the path offset of -51 ps), and reaches 214 ps on its way, which the guard zone still covers as the plan's handover rule asks. Code 3 therefore stays the pull-in code. The gate's longer end path is not mended, and the onset stands in `signoff/pending` (helper_pulse_min).
 
 **Slots placed from the expected zone.** The measuring slots lay 50, 100 and 150 ps beyond a zone estimated from the switched capacitance, the process and the RC product. At the crossings that estimate missed by -50 to +80 ps: at ss_cold codes 4 to 15 lay 31 to 38 ps beyond it, at ss_rc_low every code 16 to 36 ps, and at ff_rc_high every code 18 to 80 ps short of it (pfd bench at the four crossings, runs `build/pfd_ss_cold`, `build/pfd_ss_rc_low` and `build/pfd_ff_rc_high`, schematic). The nearest slot then fell inside the onset at ss_cold and ss_rc_low, where no gated pulse passed and the bench stopped, and at ff_rc_high the slots lay up to 230 ps out, so the zone by charge of code 15 came 22.3 ps short and below code 14's. A placement run now reads every code's gated zone from one slot 150 ps beyond the estimate, and the measuring slots are placed from it. With the slots 50 ps beyond the placed zone the charge zone lay 12.5 to 15.5 ps wide of the gated zone at ss and 7 to 10 ps wide at ss_rc_low, because the nearest slot sat within 10 ps of the onset, where the charge rises faster than the width (runs `build/pfd_ss`, `build/pfd_ss_rc_low`). At 70, 120 and 170 ps every slot lies 25 ps or more beyond the onset.
 
-**Zone by charge against the gated zone.** With the tapered drivers and the slots 70 to 170 ps beyond the placed zone, the zone by charge lies 2 to 6 ps inside the gated zone at tt and ff, and 0 to 5.5 ps outside it at ss, for every code but one (runs `build/pfd2_tt`, `build/pfd2_ss`, `build/pfd2_ff`, schematic). The exception is code 15 on the dn side, the longest single-sided pulses (up to 1.1 ns), where the down current falls during the pulse (charge pump design failures): -7.4 ps at tt, +6.7 ps at ss, -5.8 ps at ff and -15.6 ps at ff_rc_high (run `build/pfd2_ff_rc_high`). Rows dz_charge_gap (5 ps) and crossing_dz_charge_gap are not met, and stand in `signoff/pending` with these figures. The gap moves by up to 15 ps with the slots' distance from the zone, so the zone by charge is a property of the charge curve over the distances that the slots sample, not of the pump alone.
+**Zone by charge against the gated zone.** With the tapered drivers and the slots 70 to 170 ps beyond the placed zone, a parabola through each code's own three slots gave zones by charge 2 to 6 ps inside the gated zone at tt and ff and 0 to 5.5 ps outside it at ss, except code 15 on the dn side, the longest single-sided pulses: -7.4 ps at tt, +6.7 ps at ss, -5.8 ps at ff and -15.6 ps at ff_rc_high (runs `build/pfd2_CORNER`, schematic). In the model_wire2x bench at ff the same reading put code 5's up zone 0.1 ps below code 4's (177.7 against 177.8 ps, two codes 2.6 ps apart by gated width), and the model's fit stopped (clean-clone CI run of c235e2e). The charges of one slot distance agree between codes to about 1 % (3.17 to 3.20 fC, 5.38 to 5.43 fC and 7.62 to 7.65 fC there), and a parabola through three of them extrapolates that noise 70 ps back into 1 to 3 ps of zone. The charge curve is now fitted once a side to every code's slots, and a code moves from it only by its own charges' mean distance from the curve. Read that way from the same waves, the zones rise with the code there (gap at most 2.7 ps), and the largest gap is 4.3 ps at tt, 3.4 ps at ss and 4.9 ps at ff, and 3.3, 2.1, 1.6 and 6.2 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, where every code lies 5.5 to 6.2 ps inside its gated zone. Row crossing_dz_charge_gap stands in `signoff/pending` for ff_rc_high. The gap moves by up to 15 ps with the slots' distance from the zone, so the zone by charge is a property of the charge curve over the distances that the slots sample, not of the pump alone.
 
 ## Charge pump
 
@@ -149,14 +149,14 @@ Schematic figures (charge_pump bench with the tapered drivers, run folders `buil
 
 - The gm_pump, which is not changed here, is the largest leak at 125 C (1.01 nA at ff_hot_low). The pump's and the filter's own leaks stay at 0.07 to 0.2 nA at -40 C and do not follow the size of the buffer's input pairs, so we read them as gate tunnelling of the switches from vctrl, which this kit's cards include (igcmod = 1).
 - With a reference of 17 fins, which gives the first design's 105 uA at ss, 125 C with the passives at 0.8, up held 103.3 uA at the top of the control range against 107.8 uA at the bottom, and the mismatch was 3.6 % (scratch probe of the same stacks, schematic).
-- With the 2-fin drivers each fallback cycle left -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it came from the switches and not from the buffer's offset. The tapered drivers leave 0.15 to 0.31 fC, the largest at ss_rc_low, and the pfd bench, whose own PFD drives the pump, gives 0.091, 0.106 and 0.082 fC at vdd/2 at tt, ss and ff, and 0.067 to 0.096 fC at ff_rc_high and ss_rc_low (`fb_net_charge_fc`, runs `build/pfd2_CORNER`).
+- With the 2-fin drivers each fallback cycle left -0.5 to -0.9 fC. Forcing dump onto vctrl in a probe at tt (with 64-fin switches) moved it by under 0.12 fC, and 32-fin switches took the worst point from -0.85 to -0.36 fC, so it came from the switches and not from the buffer's offset. The tapered drivers leave 0.15 to 0.31 fC, the largest at ss_rc_low, and the pfd bench, whose own PFD drives the pump, gives 0.09, 0.11 and 0.08 fC at vdd/2 at tt, ss and ff, and 0.05 to 0.10 fC at the four crossings (`fb_net_charge_fc`, clean-clone CI run of 2212b94).
 - fb_returning_charge_fc rose to 1.1 to 17 fC. After the pulses i(vctl) changes sign at every time step, ±7.5 to ±17 uA at ff, which we read as the trapezoidal rule ringing on the current of the ideal vctrl source rather than a current of the pump. Net charges are not moved by it (one step is under 0.02 fC), but the returning charge of these runs overstates the ripple.
 - The buffer's offset (dump_offset_mv) is largest at the ends of the control range at 125 C. Four times the buffer current cut it only from 31 to 25 mV at ss, 125 C with the passives at 0.8, so it is set by the followers' low gain at these lengths, and it costs no leak because the off switch is reverse-biased there.
 - cp_off_supply_na is leakage of the off stacks and followers into vss, 0.3 to 0.6 uA at 125 C. It does not reach vctrl.
 
 ### Design failures
 
-**Zone by charge wider than the gated pulse.** The PFD's gated pulses were right, but the pump turned them into less charge than their width promised. Its switch drivers were 2-fin gates on 48-fin switches: upb came from a NAND of two stacked 2-fin nmos, dng from a 2-fin inverter, and up_dump and dn_dump from 2-fin gates as well. A switch conducts only near the end of its gate's swing, so each slow edge took the first part of every pulse. In a probe of the pfd deck with the pump at ff, code 3 (run `build/probe/base_ff`, schematic), slots 86, 116, 156 and 256 ps ahead delivered 0.02, 1.77, 3.59 and 8.08 fC on the up side and 0.58, 2.08, 3.68 and 7.18 fC on the dn side. The zone by charge (root of the parabola through the 86, 156 and 256 ps slots) was 85.6 ps up and 74.0 ps dn against gated widths of 58.1 and 57.6 ps, which put the up side past the sampler's wrong-slope point at ff. We replaced the drivers with chains that taper by about three a stage and are skewed towards the edge that closes each switch (table in the Charge pump section). The pfd bench now reads code 3 at ff at 55.4 ps up and 51.9 ps dn by charge against 58.0 and 57.5 ps gated, and at ss at 112.8 and 112.7 ps against 112.1 and 111.1 ps (slots placed from the placement run, runs `build/pfd2_ff`, `build/pfd2_ss`, schematic). Symmetric chains of the same taper still lost about 7 ps on the up side at ff (run `build/probe/v1_ff`). Skew enough to bring the shortest codes at ss within 5 ps pushes ff beyond -5 ps. With the slots placed from the expected zone the present skew left ff and tt 1 to 5 ps narrow and codes 0 to 2 at ss 5 to 7 ps wide (7.2 ps at ss, run `build/pfd_ss` of that placement); with the slots placed from the placement run it leaves every code but code 15 dn within 6 ps at tt, ss and ff (PFD design failures, Zone by charge against the gated zone), and row dz_charge_gap is not met.
+**Zone by charge wider than the gated pulse.** The PFD's gated pulses were right, but the pump turned them into less charge than their width promised. Its switch drivers were 2-fin gates on 48-fin switches: upb came from a NAND of two stacked 2-fin nmos, dng from a 2-fin inverter, and up_dump and dn_dump from 2-fin gates as well. A switch conducts only near the end of its gate's swing, so each slow edge took the first part of every pulse. In a probe of the pfd deck with the pump at ff, code 3 (run `build/probe/base_ff`, schematic), slots 86, 116, 156 and 256 ps ahead delivered 0.02, 1.77, 3.59 and 8.08 fC on the up side and 0.58, 2.08, 3.68 and 7.18 fC on the dn side. The zone by charge (root of the parabola through the 86, 156 and 256 ps slots) was 85.6 ps up and 74.0 ps dn against gated widths of 58.1 and 57.6 ps, which put the up side past the sampler's wrong-slope point at ff. We replaced the drivers with chains that taper by about three a stage and are skewed towards the edge that closes each switch (table in the Charge pump section). The pfd bench now reads code 3 at ff at 54.9 ps up and 52.8 ps dn by charge against 58.0 and 57.5 ps gated, and at ss at 113.4 and 114.3 ps against 112.1 and 111.1 ps (clean-clone CI run of 2212b94, schematic). Symmetric chains of the same taper still lost about 7 ps on the up side at ff (run `build/probe/v1_ff`). Skew enough to bring the shortest codes at ss within 5 ps pushes ff beyond -5 ps. With the slots placed from the expected zone the present skew left ff and tt 1 to 5 ps narrow and codes 0 to 2 at ss 5 to 7 ps wide (7.2 ps at ss, run `build/pfd_ss` of that placement); with the slots placed from the placement run and one charge curve a side it leaves every code within 4.9 ps at tt, ss and ff and within 6.2 ps at the crossings (PFD design failures, Zone by charge against the gated zone).
 
 **Down current falling during a dn pulse alone.** During a dn pulse with no up pulse the up source runs into dump, which the followers cannot sink, and pu rises towards vdd. The drain capacitance of the 384-fin Npm1 lifts pr, and through the 192-fin copy nr falls. In a probe at ss, code 3 (run `build/probe/v4_ss/nodes`, schematic), a 220 ps dn pulse began at 55 uA and ended at 39 uA while pu rose from 0.37 to 0.62 V, pr by 14 mV and nr fell by 11 mV. The up side does not see it, since the up source hangs on pr directly. A capacitor of 200 fF on nr raised the charge that the code 3 dn slots at ss gained per 50 ps from 2.34 and 2.10 fC to 2.50 and 2.40 fC (runs `build/pfd_ss_v4` and `build/probe/v5_ss`, schematic); we kept 150 fF, scaled by cap_scale.
 
@@ -259,7 +259,7 @@ The fix is the sequencer's ALIGN state between SEARCH and PULL_IN (sequencer doc
 - In fallback the first pump left -1.35 fC to -1.63 fC of net charge each cycle, from charge sharing at its switch-side nodes. The current-steering pump, whose dump node a follower holds at vctrl, left -0.50 to -0.87 fC with its 2-fin drivers and leaves 0.15 to 0.31 fC with the tapered drivers (charge_pump bench at the corners and crossings, schematic).
 - The zone by charge is read from three slots 50 to 150 ps beyond the expected zone, and at ss its root moves by up to 6 ps with the slots' distance from the zone (codes 0 to 3 against 12 to 15). The charge of the first 50 ps of a pulse is what differs (PFD design failures, Pulses near the zone do not reach vctrl), so slots nearer the zone would need an expected zone better than the present ±50 ps, or a second run placed from the first run's gated zones.
 - A dn pulse alone still loses a few percent of its current over 200 ps, because the dump buffer cannot carry a whole source and pu runs towards vdd. The capacitor on nr slows the pump's start after cp_en rises, which we have not probed again (1.2 to 3.1 ns before).
-- The pfd bench now runs the charge pump and three slots a code on each side, and took 961 CPU seconds at ss (661 s of wall time on two workers, `build/pfd_ss`) against 130 CPU seconds at ff before. With the placement run and the onset slots it takes 900 to 1010 CPU seconds a corner and 930 to 1000 at the crossings run (runs `build/pfd2_CORNER`, five runs side by side).
+- The pfd bench now runs the charge pump and three slots a code on each side, and took 961 CPU seconds at ss (661 s of wall time on two workers, `build/pfd_ss`) against 130 CPU seconds at ff before. With the placement run and the onset slots it takes 972 to 1075 CPU seconds a corner and 765 to 891 at the crossings (clean-clone CI run of 2212b94).
 - The pfd bench needs `.option rshunt=1e10` after the header. The closed loop at tt found its operating point with the header's 1e12 (its `.ic` values hold the flops), while the loop at ff did not start (see the loop note).
 
 

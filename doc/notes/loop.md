@@ -85,6 +85,8 @@ The model's own fit now gives C2 as loaded too: the filter cell's C2 from `fit_f
 
 The pumps' drains are not in it, and at tt 58 fF of what the loop bench reads is missing, which we have not traced. The sampled phase margin fell from 63.24°, 61.88° and 63.16° in the CI run of 9a87b2d; on the typed tt set 117 and 169 fF more take it from 63.5° to 62.3° and 61.8°.
 
+With C2 as loaded in both the bench's and the model's fit, the clean-clone CI run of 2212b94 gives an integral ratio of 0.999 (tt), 0.999 (ss) and 1.017 (ff) against the row's 0.67 to 1.25, and a gain ratio of 1.018, 0.990 and 0.979 (loop bench, schematic).
+
 ## Whole loop at tt
 
 The whole loop in one run stays outside CI, at tt, as `make loop-whole` (bench `loop_whole`, which no row reads). It trims the preset in the loop netlist, starts 6 ps off lock, settles for 12 cycles, runs the lock test over 20 cycles, steps the reference by 6 ps and must settle again within 20 cycles. The lock test bounds its mean phase error by the sampler fit's linear range as well.
@@ -130,24 +132,24 @@ A shortened copy of the bench (6, 3 and 1 cycles) took 804 CPU seconds with the 
 
 ## Results
 
-Schematic (transistors, with the fitted ring and divider in the settling run only), the loop bench in the clean-clone CI run of commit 8810e2a (`make test`; folders `build/signoff/krasp/spec/loop/CORNER` of that run):
+Schematic (transistors, with the fitted ring and divider in the settling run only), the loop bench in the clean-clone CI run of commit 2212b94 (`make test`; folders `build/signoff/krasp/spec/loop/CORNER` of that run). At tt the settling probe failed at its stop time ("timestep too small" at exactly 20.308 ns) and ran again 7 ps longer (Design failures).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked (settling run and transistor cycles) | 1 | 1 | 1 | 1 |
-| model error, largest per edge, share of the 6 ps step (%) | at most 20 | 1.11 | 1.42 | 2.38 |
-| loop gain and integral path fitted to the transistor step, over the model's | 0.8 to 1.25 (gain) | 0.972, 1.290 | 0.955, 1.539 | 0.946, 1.156 |
-| reference spur, cycles 4 to 9 (dBc) | at most -35 | -75.0 | -76.8 | -73.7 |
+| model error, largest per edge, share of the 6 ps step (%) | at most 20 | 0.92 | 0.60 | 0.96 |
+| loop gain and integral path fitted to the transistor step, over the model's | 0.8 to 1.25 (gain), 0.67 to 1.25 (integral) | 1.018, 0.999 | 0.990, 0.999 | 0.979, 1.017 |
+| reference spur, cycles 4 to 9 (dBc) | at most -35 | -74.5 | -76.3 | -73.7 |
 | supply power, cycles 4 to 9 (mW) | at most 20 at tt | 3.11 | 2.83 | 3.51 |
 | band, K_VCO (GHz/V) |  | 6, 4.86 | 14, 3.93 | 1, 5.27 |
 | sampler linear range (ps) |  | 16.25 | 25.79 | 9.29 |
 | settling probe: lock point, ref_in to p0 rise (ps) |  | 27.27 | 43.47 | 19.24 |
-| settling run: first phase error (ps) |  | 5.78 | 6.09 | 5.60 |
-| settling run: window mean and largest deviation from it (ps) |  | -1.21, 0.15 | -1.10, 0.19 | -1.54, 0.24 |
+| settling run: first phase error (ps) |  | 5.78 | 6.10 | 5.63 |
+| settling run: window mean and largest deviation from it (ps) |  | -1.21, 0.14 | -1.10, 0.16 | -1.52, 0.22 |
 | open-loop run: ring against 4.0 GHz after its trim (%) |  | -0.0001 | 0.0001 | 0.0000 |
-| transistor run: error the first edge would show without the step (ps) |  | -2.06 | -2.10 | -1.79 |
-| run without the step: phase moved over ten edges (ps) |  | 1.18 | 0.47 | 0.76 |
-| bench_cpu_seconds |  | 1883 | 2218 | 1640 |
+| transistor run: error the first edge would show without the step (ps) |  | -2.06 | -2.10 | -1.83 |
+| run without the step: phase moved over ten edges (ps) |  | 1.21 | 0.37 | 0.82 |
+| bench_cpu_seconds |  | 2326 | 1763 | 2110 |
 
 The response to the step (ps), the step run less the run without it, against the model's response from its own lock:
 
@@ -187,6 +189,7 @@ In the clean-clone CI run of ce21e0a the settling run took 827 (tt), 792 (ss) an
 - **Transistor ring off the ring-alone trim.** In the whole deck the ring ran +0.0030 % (tt), +0.0084 % (ss) and +0.0052 % (ff) off 4.0 GHz at the settled vctrl, because its loads differ from the ring-alone deck. That is 0.12 to 0.34 ps of drift per reference cycle, which the ten cycles count as part of the step's response: the first ff run gave `model_error_pct` 33.5 % and the first tt run 10.0 %. The open-loop run now moves the filter's target by the frequency error over K_VCO and repeats the power-up and the open-loop run until the ring is within 0.0005 %.
 - **Model's filter without the load on vctrl.** The model took C2 from `fit_filter`, which measures the filter cell alone, while in the loop vctrl also carries the ring's fine-leg gates, the routes and the pump drains, 117 to 169 fF more. The fit of g and h to ten phase edges turned the slower proportional path into an integral path 1.16 to 1.54 times the model's (clean-clone CI run of 9a87b2d), although the charge on C1 agreed within 2 % (Integral path above). The bench now reads C2 from vctrl's decay between pulses in its two transistor runs, and fits h to the inner node's change as well as to the phase. The model's fit adds the ring's load, read in its ring curve run, and the top route to the filter's C2.
 - **Settling run slowed again at one corner.** In the clean-clone CI run of 9a87b2d the settling part took 1372 CPU seconds at ss against 697 at tt and 477 at ff. The "Reference value" lines of a run.log are ngspice's progress line, printed every quarter second of CPU time, so their count measures CPU time and not breakpoints. They showed the ss settling run slow from its first nanoseconds on, and at tt the open probe slow instead (942 lines for 20 ns against 346 and 352). With `rusage all` in 8 ns copies of the settling deck, ss took 45.7k Newton iterations for 4737 accepted points (9.6 a point, 303 points rejected) against 12.1k for 4020 at tt (3.0). In 3 ns copies at ss the iterations fell back to three a point when the PFD was taken out (2.9), its div input grounded (2.9), the gm_pump taken out (3.1) or the fitted ring run from a fixed vctrl (3.1). Without the charge pump they stayed at 11.9, and with the PFD's ref input grounded at 7.5. They rose after the reference's power-up high phase ended at 1 ns (3.5 a point up to 1 ns, 15 between 1 and 2 ns). This is the coupling through the PFD's kit flop clocked from the fitted div that the 100 Ohm output cured at tt (Settling run slowed by the PFD's flop, above), and 100 Ohm does not cure it at every corner and deck. With 300 Ohm in all the ss copies and the tt probe copies ran at three iterations a point, and so they did with 1 kOhm, which the settling deck now puts between the fitted ring and the PFD (`build/t2`, copies of the CI run's decks). The div edge at the flop's clock pin comes 0.33 ps after the source's, against 0.10 ps with 300 Ohm. In the loop bench at ss (`signoff sim signoff/krasp.toml loop --corner ss`, run `build/runs/ss1`, schematic) the settling part took 326 CPU seconds, and every figure stayed with the CI run's: the settling run's first error 6.09 ps, window mean -1.10 ps and spread 0.19 ps as before, the response within 0.01 ps, the spur within 0.01 dB, and path_offset_ps -11.44 against -11.72 ps, the 0.3 ps of the new resistor.
+- **Settling probe stopped at its stop time.** In the clean-clone CI run of c235e2e the settling probe at tt stopped with "timestep too small" at 20.308 ns, its stop time itself (trouble reported at the constant cp_en source), after every edge it reads had passed. A copy of the deck run again failed the same way, and the same deck stopped at 20.315 ns ran through (150.7 CPU seconds, scratch copies of that run's folder outside the project). ngspice could not land its last step on that stop. The bench now runs the settling probe and the settling run once more, 7 ps longer, when they fail at their stop time and nowhere before it (`run_to_stop`); a failure before the stop still fails the bench.
 - **Run time.** The loop netlist holds about 670 devices. One Newton iteration takes about 6 ms, and a 2 ps maximum step gives about four iterations a step, so the run costs 12 to 18 s per ns on one thread. A 4 ps maximum step took as long, because each step needed more iterations. The whole loop took 2324 s at tt in `signoff run`, and 39 to 46 minutes in general, which is why the two runs now take its place at every corner.
 - **Settled state not the transistor loop's own lock.** The first single transistor run at ff ran ahead of the model from its third edge on, and no gain error explained it (1.5 times the gm_pump charge, K_VCO or R1 left the model 1.68 ps away at the tenth edge). The same deck without the step moved by 1.90 ps over nine edges, so the settled state was not exactly the transistor loop's lock, and the difference of the two runs followed the model within 0.1 ps. The bench now makes the run without the step itself.
 - **Model agreement at ff with the shared ring control.** With the ring's control moved into one shared cell (ring and phases notes), the loop bench at ff gave 36.9 % of model error (transistors, schematic; `signoff sim signoff/krasp.toml loop --corner tt,ff`, run `build/work/loop_240`; tt 5.8 %, and ss 1.8 % in `build/work/loop_ss`). The transistor run without the step moved by -14.9 ps over ten cycles and the sampler's held difference climbed from +43 mV to +561 mV, so the run slewed far outside the sampler's 7.4 ps linear range. With the former per-stage control the figure was 1.4 %. Copies of the CI run's ff decks, with more nodes recorded, found the cause in the ring's start. With both pumps off and vctrl and every control node steady to 0.1 mV, the ring at ff ran at 3.9974 GHz 0.5 ns after power-up and 4.0031 GHz at 18.5 ns, 0.14 % faster, with a time constant of about 5 ns. At tt and ss it settled within 2 ns. The kick on p0 alone started the two single-ended halves of the ring (p0, p6, p2, p8, p4 and p5, p1, p7, p3, p9) nearly in step, and at ff their keepers pull them apart slowly. The 5.2 ns open-loop run therefore trimmed vctrl in that transient, and during the ten cycles the ring ran up to 2.7 MHz faster than its trim. A kick of 50 mV up on p0 and down on p5 starts the halves apart, and the ring's period then holds within 0.02 ps from the first nanosecond (5.2 ns copies of the open-loop deck). With that kick the loop bench at ff gives 5.9 % of model error, a drift of 3.3 ps over ten cycles without the step, and a spur of -67.9 dBc (`signoff sim signoff/krasp.toml loop --corner ff`, run `build/work/loop_kick_ff`, transistors, schematic). In the README's clean-clone CI run (commit 4fecd04) the model error is 4.9 % at tt, 0.9 % at ss and 5.9 % at ff. The former per-stage control gave 1.4 % with the p0 kick, so the shared control seems to slow the halves' alignment at ff. We have not measured that directly. The loop still counted 16 ring cycles in every reference cycle and corrected the step with the right sign throughout.

@@ -33,7 +33,7 @@ The filter values first came from the plan's R1, C1 and C2 times the corner's pa
 
 ## Results
 
-Schematic, the model bench at each corner (`signoff sim signoff/krasp.toml model --corner CORNER`), on the netlist with the nbias filter and the widened guard code.
+Schematic, the model bench at each corner (`signoff sim signoff/krasp.toml model --corner CORNER`), on the netlist with the nbias filter and the widened guard code. These figures predate the second ring's pumps, the ramp-only PFD, the tapered pump drivers, the zones read from the charge and the detector fitted over the whole period; the README gives the model bench's figures of the last clean-clone CI run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
