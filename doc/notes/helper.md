@@ -88,7 +88,7 @@ Model figures, model bench at each corner (`signoff sim signoff/krasp.toml model
 
 The zone that the pump delivers therefore starts 20 to 46 ps beyond the gated zone, with a step of charge at its edge. For the guard code this widens the handover margin. For the pull-in code it moves the point where the helper lets go outwards by as much (code 3 at ff from 58 ps to about 76 ps, past the sampler's wrong-slope point at 74 ps).
 
-The pfd bench and the model's fit now measure it. Each of the two measuring PFD runs ends with ten slots 1 to 64 ps beyond each side's placed zone of one code (the pull-in code in the first, the guard code in the second), and reads the onset halfway between the last slot that delivers under 0.01 fC and the first that delivers more, after which every slot must deliver more than the one before. `pulse_min` of a side is the largest distance from the zone by charge to the onset over the two codes, and the model's edge loop gives a gated pulse narrower than it no charge and a wider one its whole width beyond the zone, so the charge steps at the onset as the pump's does. The slots lie 7 ps apart, so an onset is known to ±3.5 ps. At tt, ss and ff the onsets of code 3 lie at 115.3, 157.6 and 83.1 ps (up) and 114.6, 156.7 and 75.6 ps (dn), against 83.3, 112.1 and 58.0 ps (up) and 82.6, 111.1 and 57.5 ps (dn) gated; pulse_min is 36.3, 44.3 and 28.2 ps (up) and 35.2, 42.4 and 23.1 ps (dn), and the largest onset beyond the gated zone is 32.1, 45.7 and 25.1 ps (pfd bench in the clean-clone CI run of 2212b94, schematic). In that run the model bench gives a handover margin of 359.7, 636.8 and 193.5 ps at tt, ss and ff with pulse_min fitted, no failed start, and the start beside the wrong-slope point locked. With the onset from a separate run of the same kind (18.5 ps beyond the gated zone at most) the model at ff (run `build/model_ff2`, schematic fits) gives a handover margin of 190.4 ps (324.8 ps without it), no failed start of 2120, the start beside the wrong-slope point locked, and a slowest pull-in of 103 cycles (47 without it): a start that the helper lets go past the wrong-slope point is pulled to the sampler's next lock point, one ring period from the nearest (about 199 ps of PFD phase with the path offset of -51 ps), and reaches 214 ps on its way, which the guard zone still covers as the plan's handover rule asks. Code 3 therefore stays the pull-in code. The gate's longer end path is not mended, and the onset stands in `signoff/pending` (helper_pulse_min).
+The pfd bench and the model's fit now measure it. Each of the two measuring PFD runs ends with ten slots 1 to 64 ps beyond each side's placed zone of one code (the pull-in code in the first, the guard code in the second), and reads the onset halfway between the last slot that delivers under 0.01 fC and the first that delivers more, after which every slot must deliver more than the one before. `pulse_min` of a side is the largest distance from the zone by charge to the onset over the two codes, and the model's edge loop gives a gated pulse narrower than it no charge and a wider one its whole width beyond the zone, so the charge steps at the onset as the pump's does. The slots lie 7 ps apart, so an onset is known to ±3.5 ps. At tt, ss and ff the onsets of code 3 lie at 115.3, 157.6 and 83.1 ps (up) and 114.6, 156.7 and 75.6 ps (dn), against 83.3, 112.1 and 58.0 ps (up) and 82.6, 111.1 and 57.5 ps (dn) gated; pulse_min is 36.3, 44.3 and 28.2 ps (up) and 35.2, 42.4 and 23.1 ps (dn), and the largest onset beyond the gated zone is 32.1, 45.7 and 25.1 ps (pfd bench in the clean-clone CI run of 2212b94, schematic). In that run the model bench (model on schematic fits) gives a handover margin of 359.7, 636.8 and 193.5 ps at tt, ss and ff with pulse_min fitted, no failed start, and the start beside the wrong-slope point locked. With the onset from a separate run of the same kind (18.5 ps beyond the gated zone at most) the model at ff (run `build/model_ff2`, schematic fits) gives a handover margin of 190.4 ps (324.8 ps without it), no failed start of 2120, the start beside the wrong-slope point locked, and a slowest pull-in of 103 cycles (47 without it): a start that the helper lets go past the wrong-slope point is pulled to the sampler's next lock point, one ring period from the nearest (about 199 ps of PFD phase with the path offset of -51 ps), and reaches 214 ps on its way, which the guard zone still covers as the plan's handover rule asks. Code 3 therefore stays the pull-in code. The gate's longer end path is not mended, and the onset stands in `signoff/pending` (helper_pulse_min).
 
 **Slots placed from the expected zone.** The measuring slots lay 50, 100 and 150 ps beyond a zone estimated from the switched capacitance, the process and the RC product. At the crossings that estimate missed by -50 to +80 ps: at ss_cold codes 4 to 15 lay 31 to 38 ps beyond it, at ss_rc_low every code 16 to 36 ps, and at ff_rc_high every code 18 to 80 ps short of it (pfd bench at the four crossings, runs `build/pfd_ss_cold`, `build/pfd_ss_rc_low` and `build/pfd_ff_rc_high`, schematic). The nearest slot then fell inside the onset at ss_cold and ss_rc_low, where no gated pulse passed and the bench stopped, and at ff_rc_high the slots lay up to 230 ps out, so the zone by charge of code 15 came 22.3 ps short and below code 14's. A placement run now reads every code's gated zone from one slot 150 ps beyond the estimate, and the measuring slots are placed from it. With the slots 50 ps beyond the placed zone the charge zone lay 12.5 to 15.5 ps wide of the gated zone at ss and 7 to 10 ps wide at ss_rc_low, because the nearest slot sat within 10 ps of the onset, where the charge rises faster than the width (runs `build/pfd_ss`, `build/pfd_ss_rc_low`). At 70, 120 and 170 ps every slot lies 25 ps or more beyond the onset.
 

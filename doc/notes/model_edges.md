@@ -19,7 +19,7 @@ The reference edge that starts a period is the sampler's lock point, so the phas
 
 The fitted charge curve covers one ring period, from half a period before the lock point to half a period after it (model fit note). A delay is wrapped into that period and the curve's two ends are joined across the wrap, so the curve is periodic in T_OUT with no mirrored part. Its wrong-slope zero lies where the fit puts it, about half a period from the lock point (-124.4 to -124.7 ps at the corners, model fit note).
 
-A pump driving vctrl past a rail is clamped there. The charge pump's injection and both pumps' returning charge are not modelled, and net charge of any origin enters through the `leakage` argument. Each side of the PFD has its own dead zone per code (`dead_zone` for up, `dead_zone_dn` for dn), read from the charge into vctrl. A gated pulse narrower than `pulse_min` (`pulse_min_dn`) delivers nothing, and a wider one delivers its whole width beyond the zone, so the charge steps where it starts, as the pump's does (helper note, Pulses near the zone do not reach vctrl).
+A pump driving vctrl past a rail is clamped there. The charge pump's injection and both pumps' returning charge are not modelled, and net charge of any origin enters through the `leakage` argument. Each side of the PFD has its own dead zone per code (`dead_zone` for up, `dead_zone_dn` for dn), read from the charge into vctrl. A gated pulse narrower than `pulse_min` (`pulse_min_dn`) delivers nothing, and a wider one delivers its whole width beyond the zone, so the charge steps where it starts, as the pump's does (helper note, Pulses near the zone do not reach vctrl). The step's charge, the pump current times pulse_min, goes onto C2 at once; the filter then shares it with C1 through R1, as it would a short pulse.
 
 ## Integration
 
