@@ -2,6 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/krasp.toml
 STAMP := build/.setup
+# runs of the same deck on the same cells are simulated once and shared by the
+# benches, corners and faults of a sign-off (krasp/runcache.py)
+export KRASP_RUN_CACHE ?= $(CURDIR)/build/runs
 
 .PHONY: setup test pytest loop loop-whole blocks crossings plots cpu-table results clean
 

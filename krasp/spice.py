@@ -3,11 +3,14 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from krasp import runcache
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -129,6 +132,39 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
+def _ngspice(folder, name, timeout):
+    """ngspice -b deck.sp in folder: exit code, the child's CPU seconds from
+    wait4, and stdout followed by stderr."""
+    out_path, err_path = folder / "run.out", folder / "run.err"
+    with out_path.open("w") as out, err_path.open("w") as err:
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                    stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        except FileNotFoundError as exc:
+            raise SimulationError("ngspice is not on PATH") from exc
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            proc.kill()
+
+        timer = threading.Timer(timeout, expire) if timeout is not None else None
+        if timer is not None:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            if timer is not None:
+                timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s")
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return proc.returncode, usage.ru_utime + usage.ru_stime, log
+
+
 def run(corner, name, deck, expect=(), timeout=None):
     """Run one deck in its own folder and return the printed scalars.
 
@@ -145,17 +181,14 @@ def run(corner, name, deck, expect=(), timeout=None):
     if not deck.rstrip().endswith(".end"):
         deck = deck.rstrip() + "\n.end\n"
     path.write_text(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as exc:
-        raise SimulationError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice did not finish") from exc
-    log = proc.stdout + proc.stderr
+    returncode, cpu, log = runcache.simulate(folder, name, deck,
+                                             lambda: _ngspice(folder, name, timeout))
     (folder / "run.log").write_text(log)
-    if proc.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {folder}/run.log")
+    # the run's own CPU seconds, children of ngspice included, for the CPU table
+    # (0 for a run taken from the run store, krasp/runcache.py)
+    (folder / "cpu.txt").write_text(f"{cpu:.2f}\n")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {returncode}, see {folder}/run.log")
     bad = FATAL.search(log)
     if bad:
         raise SimulationError(f"{name}: '{bad.group(0)}' in {folder}/run.log")

@@ -21,11 +21,13 @@ FIGURES = (["reset_delay_ps"] + [f"dz_code{code}_ps" for code in range(CODES)]
            + ["pulse_min_ps", "pulse_min_dn_ps", "dz_onset_gap_max_ps"])
 
 PERIOD = 4e-9          # reference period, for the power slots
-GAP = 0.5e-9           # after the later clock falls
+# after the later clock falls: the dump node returns to vctrl within about 0.5 ns
+# of a single-sided pulse at tt and ff, and its tail belongs to the slot's charge
+GAP = 0.8e-9
 INSIDE = 200e-12       # ref ahead by an offset well inside the guard zone
 NEAR = 20e-12          # inside code 0's zone, where a late reset once fired both sides
 EDGE = 20e-12
-HIGH = 0.8e-9
+HIGH = 0.3e-9          # the flops take the rising edges; the fall only ends the slot
 FIRST = 0.2e-9         # earlier clock edge inside a slot
 # The first event after a code change waits longer: switching a lower bit off
 # while a higher one holds its capacitor pulls the ramp node down, and the
@@ -43,7 +45,7 @@ BEYOND = (70e-12, 120e-12, 170e-12)
 # zone. The expected zone missed by -50 to +80 ps at the crossings (ss_cold short
 # on codes 4 to 15, ff_rc_high long), so the slot must lie well clear of it.
 PLACE_BEYOND = 150e-12
-SPLIT = 8              # codes below this go into the first run
+SPLIT = 9              # codes below this go into the first run
 # A gated pulse just past the zone dies in the gate and the pump's drivers, so
 # the charge starts some tens of ps beyond the zone with a step. Each measuring
 # run ends with slots at these distances beyond each side's placed zone of one

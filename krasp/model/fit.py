@@ -55,11 +55,6 @@ CHARGE_BEFORE = 0.25e-9
 PULSE_WINDOW = 1.5e-9
 
 # HELPER PATH
-PFD_HIGH = 0.3e-9
-# the dump node returns to vctrl within about 0.5 ns of a single-sided pulse at
-# tt and ff, and its tail belongs to the slot's charge
-PFD_GAP = 0.8e-9
-PFD_SPLIT = 9                # codes below this go into the first run
 SAMPLER_OVERSHOOT = 20e-12   # estimate, for the margin from the codes alone
 
 # DIVIDER AND BIAS
@@ -390,30 +385,11 @@ def detector_figures(results, vdd):
 
 # HELPER PATH
 
-def pfd_placement(scale):
-    """One slot a code and side past its expected zone, to place the others from."""
-    return pfd.placement_schedule(scale, high=PFD_HIGH, gap=PFD_GAP, period=ssd.REF_PERIOD)
-
-
-def pfd_schedules(zones):
-    """Two runs placed from each code's and side's zone: fallback cycles, the low
-    codes and the pull-in code's onset, then the high codes and the guard code's
-    onset, each code on both sides at the offsets beyond its zone."""
-    first = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
-    first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "warm")
-    first.add(ssd.REF_PERIOD, 0.0, GUARD_CODE, False, "fallback")
-    second = pfd.Schedule(high=PFD_HIGH, gap=PFD_GAP)
-    second.add(None, 0.0, PFD_SPLIT, False, "warm")
-    for code in range(DZ_CODES):
-        pfd.add_code(first if code < PFD_SPLIT else second, code, zones)
-    pfd.add_onset(first, PULL_IN_CODE, zones, ssd.REF_PERIOD)
-    pfd.add_onset(second, GUARD_CODE, zones, ssd.REF_PERIOD)
-    return [first, second]
-
-
 def _submit_helper(runs, corner, wire_scale):
     pump_level = corner.vdd / 2
-    placement = pfd_placement(pfd.zone_scale(corner))
+    # the pfd bench's own placement and measuring runs, so that the two share them
+    # through the run store (krasp/runcache.py)
+    placement = pfd.placement_schedule(pfd.zone_scale(corner))
     place_run = runs.call("helper", pfd.run_deck, "pfd_place", placement, pump_level, wire_scale)
     points = charge_pump.control_points(corner.vdd)
     currents = runs.deck("helper", "pump_currents",
@@ -423,7 +399,7 @@ def _submit_helper(runs, corner, wire_scale):
 
 def _submit_pfd(runs, corner, wire_scale, placement, place_result):
     zones = pfd.placed_zones(place_result.wave("wave.txt"), placement, corner.vdd / 2)
-    schedules = pfd_schedules(zones)
+    schedules = [pfd.first_schedule(zones), pfd.second_schedule(zones)]
     return schedules, [runs.call("helper", pfd.run_deck, f"pfd{index}", schedule,
                                  corner.vdd / 2, wire_scale)
                        for index, schedule in enumerate(schedules)]
