@@ -264,6 +264,8 @@ Running it
 
 One bench at one corner runs with `signoff sim signoff/krasp.toml BENCH --corner tt`.
 
+The Makefile exports `KRASP_RUN_CACHE=build/runs`, the run store (`krasp/runcache.py`). Each ngspice run is keyed by everything that ngspice reads: the deck with its included files written out, the cells that its instances reach, the run folder's `.spiceinit`, the OSDI library and the ngspice version. A run whose key is stored is not simulated again; its outputs are copied into the run folder with `reused.txt` naming the folder that simulated it, and its `cpu.txt` reads 0. So the model bench and the logic bench fit the blocks once at tt, the loop bench takes its sampler fit from the model bench's at each corner, the pfd bench and the model's helper fit share their PFD runs, and a planted fault simulates again only the runs that reach the cells or decks its patch changes. `signoff sim` by hand, without the variable, simulates every run.
+
 Repository
 ----------
 

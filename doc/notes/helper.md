@@ -42,7 +42,7 @@ The pfd bench drives ref and div through two copies of the ref_buffer, so that a
 - by gated width, the offset less the gated width, the mean of the three slots (`dz_gated{N}_ps` for up, `dz_gated{N}_dn_ps` for dn), because the gated pulse grows one for one with the offset
 - by charge, the offset at which the charge into vctrl falls to zero (`dz_code{N}_ps` for up, `dz_code{N}_dn_ps` for dn). Every code's slots lie at the same distances beyond its own gated zone, and a pulse of the same width delivers the same charge whatever the code, so one parabola of the charge against that distance is fitted to all sixteen codes' slots of a side. Its root is the side's common zone beyond the gated one, and each code's zone moves from it by the mean of its own three charges off the curve, over the curve's slope there
 
-The charge of a single-sided pulse grows more slowly the longer it lasts (see the charge pump's design failures), and a line through the three slots would read that as a narrower zone. The parabola follows it, but its root still moves by a few picoseconds with the distance of the slots from the zone (PFD design failures). `dz_charge_gap_max_ps` is the largest difference between the two zones over every code and both sides, and rows dz_charge_gap and crossing_dz_charge_gap hold it to 5 ps. `dz_min_ps` is the narrowest zone by charge on either side. The first event after a code change comes 0.7 ns into its slot rather than 0.2 ns, because of the slow refill described below. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. A fallback cycle gives `fb_net_charge_fc` at vdd/2. The runs take a 2 ps step and are repeated at 1 ps when the kit flops stop one, as the model's fit does.
+The charge of a single-sided pulse grows more slowly the longer it lasts (see the charge pump's design failures), and a line through the three slots would read that as a narrower zone. The parabola follows it, but its root still moves by a few picoseconds with the distance of the slots from the zone (PFD design failures). `dz_charge_gap_max_ps` is the largest difference between the two zones over every code and both sides, and rows dz_charge_gap and crossing_dz_charge_gap hold it to 5 ps. `dz_min_ps` is the narrowest zone by charge on either side. The first event after a code change comes 0.7 ns into its slot rather than 0.2 ns, because of the slow refill described below. Two slots with code 0 and the edges 20 ps apart, one each way, check that no output fires inside the narrowest zone. A fallback cycle gives `fb_net_charge_fc` at vdd/2. The runs take a 2 ps step and are repeated at 1 ps when the kit flops stop one. The model's fit runs the same three decks (placement and the two measuring runs), and within one sign-off the two benches share them through the run store (`krasp/runcache.py`).
 
 ### PFD results
 
@@ -92,7 +92,9 @@ The pfd bench and the model's fit now measure it. Each of the two measuring PFD 
 
 **Slots placed from the expected zone.** The measuring slots lay 50, 100 and 150 ps beyond a zone estimated from the switched capacitance, the process and the RC product. At the crossings that estimate missed by -50 to +80 ps: at ss_cold codes 4 to 15 lay 31 to 38 ps beyond it, at ss_rc_low every code 16 to 36 ps, and at ff_rc_high every code 18 to 80 ps short of it (pfd bench at the four crossings, runs `build/pfd_ss_cold`, `build/pfd_ss_rc_low` and `build/pfd_ff_rc_high`, schematic). The nearest slot then fell inside the onset at ss_cold and ss_rc_low, where no gated pulse passed and the bench stopped, and at ff_rc_high the slots lay up to 230 ps out, so the zone by charge of code 15 came 22.3 ps short and below code 14's. A placement run now reads every code's gated zone from one slot 150 ps beyond the estimate, and the measuring slots are placed from it. With the slots 50 ps beyond the placed zone the charge zone lay 12.5 to 15.5 ps wide of the gated zone at ss and 7 to 10 ps wide at ss_rc_low, because the nearest slot sat within 10 ps of the onset, where the charge rises faster than the width (runs `build/pfd_ss`, `build/pfd_ss_rc_low`). At 70, 120 and 170 ps every slot lies 25 ps or more beyond the onset.
 
-**Zone by charge against the gated zone.** With the tapered drivers and the slots 70 to 170 ps beyond the placed zone, a parabola through each code's own three slots gave zones by charge 2 to 6 ps inside the gated zone at tt and ff and 0 to 5.5 ps outside it at ss, except code 15 on the dn side, the longest single-sided pulses: -7.4 ps at tt, +6.7 ps at ss, -5.8 ps at ff and -15.6 ps at ff_rc_high (runs `build/pfd2_CORNER`, schematic). In the model_wire2x bench at ff the same reading put code 5's up zone 0.1 ps below code 4's (177.7 against 177.8 ps, two codes 2.6 ps apart by gated width), and the model's fit stopped (clean-clone CI run of c235e2e). The charges of one slot distance agree between codes to about 1 % (3.17 to 3.20 fC, 5.38 to 5.43 fC and 7.62 to 7.65 fC there), and a parabola through three of them extrapolates that noise 70 ps back into 1 to 3 ps of zone. The charge curve is now fitted once a side to every code's slots, and a code moves from it only by its own charges' mean distance from the curve. Read that way from the same waves, the zones rise with the code there (gap at most 2.7 ps), and the largest gap is 4.3 ps at tt, 3.4 ps at ss and 4.9 ps at ff, and 3.3, 2.1, 1.6 and 6.2 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, where every code lies 5.5 to 6.2 ps inside its gated zone. Row crossing_dz_charge_gap stands in `signoff/pending` for ff_rc_high. The gap moves by up to 15 ps with the slots' distance from the zone, so the zone by charge is a property of the charge curve over the distances that the slots sample, not of the pump alone.
+**Zone by charge against the gated zone.** With the tapered drivers and the slots 70 to 170 ps beyond the placed zone, a parabola through each code's own three slots gave zones by charge 2 to 6 ps inside the gated zone at tt and ff and 0 to 5.5 ps outside it at ss, except code 15 on the dn side, the longest single-sided pulses: -7.4 ps at tt, +6.7 ps at ss, -5.8 ps at ff and -15.6 ps at ff_rc_high (runs `build/pfd2_CORNER`, schematic). In the model_wire2x bench at ff the same reading put code 5's up zone 0.1 ps below code 4's (177.7 against 177.8 ps, two codes 2.6 ps apart by gated width), and the model's fit stopped (clean-clone CI run of c235e2e). The charges of one slot distance agree between codes to about 1 % (3.17 to 3.20 fC, 5.38 to 5.43 fC and 7.62 to 7.65 fC there), and a parabola through three of them extrapolates that noise 70 ps back into 1 to 3 ps of zone. The charge curve is now fitted once a side to every code's slots, and a code moves from it only by its own charges' mean distance from the curve. Read that way from the same waves, the zones rise with the code there (gap at most 2.7 ps), and the largest gap is 4.3 ps at tt, 3.4 ps at ss and 4.9 ps at ff, and 3.3, 2.1, 1.6 and 6.2 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, where every code lies 5.5 to 6.2 ps inside its gated zone. The gap moves by up to 15 ps with the slots' distance from the zone, so the zone by charge is a property of the charge curve over the distances that the slots sample, not of the pump alone.
+
+**Slots too short for the pump's charge tail.** The pfd bench's slots ended 0.5 ns after the later clock fell, with the clocks high for 0.8 ns, while the model's fit ran the same codes with the clocks high for 0.3 ns and 0.8 ns after the fall, because the dump node returns to vctrl within about 0.5 ns of a single-sided pulse and its tail belongs to the slot's charge. The bench therefore cut the tail off every slot: at tt its zones by charge lay about 2 ps inside the fit's (code 0 up 57.8 against 60.0 ps), its pump currents read 42.4 and 43.4 µA against the fit's 44.0 and 44.8 µA, and its largest gap was 4.27 ps against the fit's 2.07 ps on the same circuit (clean-clone CI run of 2212b94, schematic). The bench now runs the fit's slots, with the two inside slots of its own, and the fit runs the bench's three decks, so the two read the same waves. At tt the bench's largest gap is 2.22 ps and the fit's zones moved by at most 0.4 ps (pfd and model benches at tt, commit 850ef9f, schematic), and at ff_rc_high the gap is 4.95 ps (worst code 0 dn, 64.9 ps by charge against 69.7 ps gated; pfd bench of the crossings configuration at ff_rc_high, commit 850ef9f, schematic), within the 5 ps of row crossing_dz_charge_gap, with 0.05 ps to spare.
 
 ## Charge pump
 
