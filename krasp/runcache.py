@@ -25,6 +25,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 ENV = "KRASP_RUN_CACHE"
@@ -45,17 +46,20 @@ def folder():
 
 
 _FIXED = {}
+_FIXED_LOCK = threading.Lock()
 
 
 def _fixed_parts():
-    """ngspice's version and the OSDI library's digest, once a process."""
-    if not _FIXED:
-        version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
-        _FIXED["version"] = version.stdout
-        pdk = os.environ.get("PDK_ROOT", "")
-        osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
-        _FIXED["osdi"] = hashlib.sha256(osdi.read_bytes()).hexdigest() if osdi.is_file() else ""
-    return _FIXED["version"], _FIXED["osdi"]
+    """ngspice's version and the OSDI library's digest, once a process; the
+    benches' worker threads ask at the same time."""
+    with _FIXED_LOCK:
+        if "parts" not in _FIXED:
+            version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+            pdk = os.environ.get("PDK_ROOT", "")
+            osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+            digest = hashlib.sha256(osdi.read_bytes()).hexdigest() if osdi.is_file() else ""
+            _FIXED["parts"] = (version.stdout, digest)
+        return _FIXED["parts"]
 
 
 def _expand(text, base, depth=0):

@@ -133,3 +133,34 @@ def test_comments_and_the_order_of_cells_do_not_change_the_key(tmp_path, run_fol
     blocks = CELLS.split(".ends inv\n")
     netlist.write_text("* cells of another bench\n" + blocks[1] + blocks[0] + ".ends inv\n")
     assert runcache.key(run_folder, deck(netlist)) == before
+
+
+def test_worker_threads_asking_for_the_fixed_parts_at_once_all_get_them(monkeypatch):
+    import hashlib
+    import threading
+    import time
+
+    # the digest is slow, so a second thread asks while the first is still at it
+    real = hashlib.sha256
+
+    def slow(*args):
+        time.sleep(0.2)
+        return real(*args)
+
+    monkeypatch.setattr(runcache, "_FIXED", {})
+    monkeypatch.setattr(runcache.hashlib, "sha256", slow)
+    found, failed = [], []
+
+    def ask():
+        try:
+            found.append(runcache._fixed_parts())
+        except Exception as exc:  # noqa: BLE001, the failure is the finding
+            failed.append(exc)
+
+    threads = [threading.Thread(target=ask) for _ in range(3)]
+    for thread in threads:
+        thread.start()
+        time.sleep(0.1)
+    for thread in threads:
+        thread.join()
+    assert not failed and len(set(found)) == 1

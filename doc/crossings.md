@@ -93,7 +93,7 @@ The ramp-only PFD (a dead-zone output high only while its own flop is set, the o
 
 - The first PFD's zone was the ramp less the reset, so at the hot crossings with the low passive spread code 0 fell below zero (-12.1 ps at ff_hot_low, -39.4 ps at ss_rc_low, codes 1 and 2 too at ss_rc_low) and both gated outputs passed the lagging side's reset pulse. The zone is now the ramp alone. In the first run of the crossings configuration in CI's form, the first PFD's bench also stopped at ss_cold with no pulse in a code's slot; the new bench's slots follow the new capacitors.
 
-With the charge pump's tapered drivers and each zone read from the charge into vctrl as well as from the gated width (a placement run, then slots 70, 120 and 170 ps beyond each side's placed zone read with one charge curve a side, and the onset slots of codes 3 and 15), the pfd bench at the crossings gave the following in the clean-clone CI run of 2212b94 (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run). With the slots placed from the expected zone instead, the bench stopped at ss_cold and ss_rc_low with no pulse in a code's nearest slot (helper note, PFD design failures). Row crossing_dz_charge_gap (5 ps) is not met at ff_rc_high and stands in `signoff/pending`.
+With the charge pump's tapered drivers and each zone read from the charge into vctrl as well as from the gated width (a placement run, then slots 70, 120 and 170 ps beyond each side's placed zone read with one charge curve a side, and the onset slots of codes 3 and 15), the pfd bench at the crossings gave the following in the clean-clone CI run of 2212b94 (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run). With the slots placed from the expected zone instead, the bench stopped at ss_cold and ss_rc_low with no pulse in a code's nearest slot (helper note, PFD design failures). Row crossing_dz_charge_gap (5 ps) was not met at ff_rc_high in that run.
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -105,6 +105,19 @@ With the charge pump's tapered drivers and each zone read from the charge into v
 | narrowest delivering pulse, up / dn (ps) | 42.1 / 41.9 | 27.1 / 33.7 | 38.9 / 37.0 | 31.0 / 31.5 |
 | fallback net charge (fC) | 0.05 | 0.07 | 0.10 | 0.07 |
 | bench CPU (s) | 891 | 765 | 782 | 833 |
+
+The bench's slots ended 0.5 ns after the later clock fell, which cut off the tail of the pump's charge (helper note, PFD design failures, slots too short for the pump's charge tail). With the slots of the model's fit (clocks high 0.3 ns, 0.8 ns after the fall) the same bench gave the following in the clean-clone CI run of commit b8a15a8 (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run), and row crossing_dz_charge_gap is met at all four crossings, at ff_rc_high with 0.05 ps to spare.
+
+| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| pull-in zone, code 3, up / dn by charge (ps) | 123.4 / 123.2 | 59.0 / 58.7 | 71.5 / 72.4 | 94.6 / 93.8 |
+| pull-in zone, code 3, up by gated width (ps) | 125.8 | 59.2 | 69.9 | 99.2 |
+| guard zone, code 15, up / dn by charge (ps) | 945.4 / 945.4 | 403.4 / 403.1 | 439.3 / 440.3 | 840.1 / 839.2 |
+| largest gap, charge against gated width (ps), at | 2.5, code 0 up | 0.3, code 4 up | 3.4, code 14 dn | 4.95, code 1 dn |
+| onset of the charge, code 3, up / dn (ps) | 165.1 / 164.6 | 90.9 / 90.3 | 109.7 / 108.8 | 124.6 / 124.1 |
+| narrowest delivering pulse, up / dn (ps) | 41.7 / 41.4 | 31.9 / 31.6 | 38.2 / 36.4 | 30.0 / 30.3 |
+| fallback net charge (fC) | 0.05 | 0.07 | 0.10 | 0.07 |
+| bench CPU (s) | 1027 | 859 | 896 | 982 |
 
 ## Loop
 
