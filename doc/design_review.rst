@@ -286,7 +286,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At ff, code 3, the charge pump's 2-fin switch drivers lost 18 to 24 ps of each up pulse and 8 to 10 ps of each dn pulse, so the zone by delivered charge was 82.3 ps (up) and 65.2 ps (dn) against 58.1 and 57.5 ps by gated width, the up side past the sampler's wrong-slope point (74 ps), while the model kept one width zone for both sides.
      - serious
      - Switch drivers tapered by about three a stage and skewed towards the closing edge; the pfd bench and the model's fit read each side's zone from the charge into vctrl, with the slots placed from a placement run's gated zones and one charge curve a side fitted to every code's slots; the model keeps a zone per side, and since the charge does not start at the zone but a step later (the gate's end path is one stage longer than its start path), the narrowest delivering pulse of each side (``pulse_min``) too, which the edge model applies. Code 3 stays the pull-in code: with the delivered zone the plan's handover rule holds on both sides (helper note, Pulses near the zone do not reach vctrl).
-     - ``pfd`` bench row ``dz_charge_gap`` at the corners and ``crossing_dz_charge_gap`` at the crossings, with the onset figures; ``model`` bench rows ``handover_margin``, ``handover_failed_starts`` and ``wrong_slope_locked`` with ``pulse_min`` fitted. With the pfd bench's slots holding the pump's charge tail (0.8 ns after the later clock falls, as the fit's did) the largest gap is 2.5, 0.3, 3.4 and 4.95 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high (clean-clone CI run of b8a15a8, crossings configuration, schematic). Not closed: the gate's onset is measured and modelled but not mended (``signoff/pending`` helper_pulse_min).
+     - ``pfd`` bench row ``dz_charge_gap`` at the corners and ``crossing_dz_charge_gap`` at the crossings, with the onset figures; ``model`` bench rows ``handover_margin``, ``handover_failed_starts`` and ``wrong_slope_locked`` with ``pulse_min`` fitted. With the pfd bench's slots holding the pump's charge tail (0.8 ns after the later clock falls, as the fit's did) the largest gap is 2.5, 0.3, 3.4 and 4.95 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high (clean-clone CI runs of b8a15a8 and f84af6c, crossings configuration, schematic). Not closed: the gate's onset is measured and modelled but not mended (``signoff/pending`` helper_pulse_min).
    * - H2
      - No row read the model's handover margin, failed starts or wrong-slope lock; with the first ramp PFD's ff figures and half the gm_pump's charge the margin was -21.2 ps and 328 of 1640 starts failed while CI passed.
      - serious

@@ -106,7 +106,7 @@ With the charge pump's tapered drivers and each zone read from the charge into v
 | fallback net charge (fC) | 0.05 | 0.07 | 0.10 | 0.07 |
 | bench CPU (s) | 891 | 765 | 782 | 833 |
 
-The bench's slots ended 0.5 ns after the later clock fell, which cut off the tail of the pump's charge (helper note, PFD design failures, slots too short for the pump's charge tail). With the slots of the model's fit (clocks high 0.3 ns, 0.8 ns after the fall) the same bench gave the following in the clean-clone CI run of commit b8a15a8 (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run), and row crossing_dz_charge_gap is met at all four crossings, at ff_rc_high with 0.05 ps to spare.
+The bench's slots ended 0.5 ns after the later clock fell, which cut off the tail of the pump's charge (helper note, PFD design failures, slots too short for the pump's charge tail). With the slots of the model's fit (clocks high 0.3 ns, 0.8 ns after the fall) the same bench gave the following in the clean-clone CI runs of commits b8a15a8 and f84af6c, with the same figures (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run), and row crossing_dz_charge_gap is met at all four crossings, at ff_rc_high with 0.05 ps to spare.
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -117,7 +117,7 @@ The bench's slots ended 0.5 ns after the later clock fell, which cut off the tai
 | onset of the charge, code 3, up / dn (ps) | 165.1 / 164.6 | 90.9 / 90.3 | 109.7 / 108.8 | 124.6 / 124.1 |
 | narrowest delivering pulse, up / dn (ps) | 41.7 / 41.4 | 31.9 / 31.6 | 38.2 / 36.4 | 30.0 / 30.3 |
 | fallback net charge (fC) | 0.05 | 0.07 | 0.10 | 0.07 |
-| bench CPU (s) | 1027 | 859 | 896 | 982 |
+| bench CPU (s), run of f84af6c | 911 | 768 | 810 | 875 |
 
 ## Loop
 

@@ -94,7 +94,7 @@ The pfd bench and the model's fit now measure it. Each of the two measuring PFD 
 
 **Zone by charge against the gated zone.** With the tapered drivers and the slots 70 to 170 ps beyond the placed zone, a parabola through each code's own three slots gave zones by charge 2 to 6 ps inside the gated zone at tt and ff and 0 to 5.5 ps outside it at ss, except code 15 on the dn side, the longest single-sided pulses: -7.4 ps at tt, +6.7 ps at ss, -5.8 ps at ff and -15.6 ps at ff_rc_high (runs `build/pfd2_CORNER`, schematic). In the model_wire2x bench at ff the same reading put code 5's up zone 0.1 ps below code 4's (177.7 against 177.8 ps, two codes 2.6 ps apart by gated width), and the model's fit stopped (clean-clone CI run of c235e2e). The charges of one slot distance agree between codes to about 1 % (3.17 to 3.20 fC, 5.38 to 5.43 fC and 7.62 to 7.65 fC there), and a parabola through three of them extrapolates that noise 70 ps back into 1 to 3 ps of zone. The charge curve is now fitted once a side to every code's slots, and a code moves from it only by its own charges' mean distance from the curve. Read that way from the same waves, the zones rise with the code there (gap at most 2.7 ps), and the largest gap is 4.3 ps at tt, 3.4 ps at ss and 4.9 ps at ff, and 3.3, 2.1, 1.6 and 6.2 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, where every code lies 5.5 to 6.2 ps inside its gated zone. The gap moves by up to 15 ps with the slots' distance from the zone, so the zone by charge is a property of the charge curve over the distances that the slots sample, not of the pump alone.
 
-**Slots too short for the pump's charge tail.** The pfd bench's slots ended 0.5 ns after the later clock fell, with the clocks high for 0.8 ns, while the model's fit ran the same codes with the clocks high for 0.3 ns and 0.8 ns after the fall, because the dump node returns to vctrl within about 0.5 ns of a single-sided pulse and its tail belongs to the slot's charge. The bench therefore cut the tail off every slot: at tt its zones by charge lay about 2 ps inside the fit's (code 0 up 57.8 against 60.0 ps), its pump currents read 42.4 and 43.4 µA against the fit's 44.0 and 44.8 µA, and its largest gap was 4.27 ps against the fit's 2.07 ps on the same circuit (clean-clone CI run of 2212b94, schematic). The bench now runs the fit's slots, with the two inside slots of its own, and the fit runs the bench's three decks, so the two read the same waves. At tt the bench's largest gap is 2.22 ps and the fit's zones moved by at most 0.4 ps (pfd and model benches at tt, commit 850ef9f, schematic), and at ff_rc_high the gap is 4.95 ps (worst code 0 dn, 64.9 ps by charge against 69.7 ps gated; pfd bench of the crossings configuration at ff_rc_high, commit 850ef9f, schematic), within the 5 ps of row crossing_dz_charge_gap, with 0.05 ps to spare.
+**Slots too short for the pump's charge tail.** The pfd bench's slots ended 0.5 ns after the later clock fell, with the clocks high for 0.8 ns, while the model's fit ran the same codes with the clocks high for 0.3 ns and 0.8 ns after the fall, because the dump node returns to vctrl within about 0.5 ns of a single-sided pulse and its tail belongs to the slot's charge. The bench therefore cut the tail off every slot: at tt its zones by charge lay about 2 ps inside the fit's (code 0 up 57.8 against 60.0 ps), its pump currents read 42.4 and 43.4 µA against the fit's 44.0 and 44.8 µA, and its largest gap was 4.27 ps against the fit's 2.07 ps on the same circuit (clean-clone CI run of 2212b94, schematic). The bench now runs the fit's slots, with the two inside slots of its own, and the fit runs the bench's three decks, so the two read the same waves. At tt the bench's largest gap is 2.22 ps and the fit's zones moved by at most 0.4 ps (pfd and model benches at tt, commit 850ef9f, schematic), and in the clean-clone CI run of f84af6c the gap is 2.22, 4.81 and 4.19 ps at tt, ss and ff, and at ff_rc_high the gap is 4.95 ps (worst code 0 dn, 64.9 ps by charge against 69.7 ps gated; pfd bench of the crossings configuration at ff_rc_high, commit 850ef9f, schematic), within the 5 ps of row crossing_dz_charge_gap, with 0.05 ps to spare.
 
 ## Charge pump
 
