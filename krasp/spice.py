@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -132,7 +131,7 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def _ngspice(folder, name, timeout):
+def _ngspice(folder, name):
     """ngspice -b deck.sp in folder: exit code, the child's CPU seconds from
     wait4, and stdout followed by stderr."""
     out_path, err_path = folder / "run.out", folder / "run.err"
@@ -142,30 +141,15 @@ def _ngspice(folder, name, timeout):
                                     stdout=out, stderr=err, stdin=subprocess.DEVNULL)
         except FileNotFoundError as exc:
             raise SimulationError("ngspice is not on PATH") from exc
-        expired = threading.Event()
-
-        def expire():
-            expired.set()
-            proc.kill()
-
-        timer = threading.Timer(timeout, expire) if timeout is not None else None
-        if timer is not None:
-            timer.start()
-        try:
-            _, status, usage = os.wait4(proc.pid, 0)
-        finally:
-            if timer is not None:
-                timer.cancel()
+        _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
-    if expired.is_set():
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s")
     log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
     out_path.unlink()
     err_path.unlink()
     return proc.returncode, usage.ru_utime + usage.ru_stime, log
 
 
-def run(corner, name, deck, expect=(), timeout=None):
+def run(corner, name, deck, expect=()):
     """Run one deck in its own folder and return the printed scalars.
 
     Every name in expect must be printed exactly once with a finite value,
@@ -182,7 +166,7 @@ def run(corner, name, deck, expect=(), timeout=None):
         deck = deck.rstrip() + "\n.end\n"
     path.write_text(deck)
     returncode, cpu, log = runcache.simulate(folder, name, deck,
-                                             lambda: _ngspice(folder, name, timeout))
+                                             lambda: _ngspice(folder, name))
     (folder / "run.log").write_text(log)
     # the run's own CPU seconds, children of ngspice included, for the CPU table
     # (0 for a run taken from the run store, krasp/runcache.py)
@@ -207,10 +191,10 @@ def run(corner, name, deck, expect=(), timeout=None):
     return Result(name, folder, values, log)
 
 
-def run_many(corner, jobs, timeout=None):
+def run_many(corner, jobs):
     """jobs: list of (name, deck, expect). Results come back in job order."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, corner, name, deck, expect, timeout)
+        futures = [pool.submit(run, corner, name, deck, expect)
                    for name, deck, expect in jobs]
         return [future.result() for future in futures]
 
