@@ -224,7 +224,7 @@ The figures with the fault come from the fault check of the same CI run.
 
 The last clean-clone `.ci/run` (commit f84af6c, empty HOME, 8 cores, nothing else running) took 3961 s of wall time (66 minutes) and 26,842 CPU seconds (user 26,640 and system 202, from `/usr/bin/time`), and exited 0. pytest passed 490 tests; the crossings configuration took 582 s for its spec check (5 of 5 items passed) and ended SIGNOFF PASS; `signoff run signoff/krasp.toml` printed 2875 s for its spec check (58 of 58 items passed) and 399 s for its fault check (4 of 4 faults caught), and ended SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
-The run of 2212b94 took 37,871 CPU seconds and 101 minutes. The difference, 11,029 CPU seconds and 35 minutes, comes from the run store (Running it, below), which took 145 runs of the krasp configuration and 9 of the crossings from runs of the same deck on the same cells: the pfd bench's three runs a corner come from the model's helper fit, or the fit's from the bench, whichever ran first (3 CPU seconds in all for the pfd bench against 3076); the logic bench's fit is the model's at tt (39 CPU seconds against 1308, and 52 against 1199 for its fault); the gm_pump fault simulates only the runs that reach the gm_pump (897 against 4543); and the loop bench and the model bench share their sampler fit at each corner. The figures are those of the run before within the rounding of the README's tables, except where the pfd bench's slots changed (helper note, slots too short for the pump's charge tail).
+The run of 2212b94 took 37,871 CPU seconds and 101 minutes. The difference, 11,029 CPU seconds and 35 minutes, comes from the run store (Running it, below), which took 145 runs of the krasp configuration and 9 of the crossings from runs of the same deck on the same cells: the pfd bench's three runs a corner come from the model's helper fit, or the fit's from the bench, whichever ran first (3 CPU seconds in all for the pfd bench against 3076); the logic bench's fit is the model's at tt (39 CPU seconds against 1308, and 52 against 1199 for its fault); the gm_pump fault simulates only the runs that reach the gm_pump (897 against 4543); and the loop bench and the model bench share their sampler fit at each corner. The figures are those of the run before within the rounding of the README's tables, except where the pfd bench's slots changed (helper note, slots too short for the pump's charge tail). The store failed twice on its way in. Its first key held the netlist's comment lines and its order of cells, which differ from bench to bench, so the pfd bench and the model bench at tt each simulated the same PFD runs (run folders of a local pair of runs of 850ef9f's parent); the key now leaves out comments and orders the cells by name, and a test holds it. In the clean-clone run of b8a15a8 the phases bench stopped at ss and ff with a KeyError, because two worker threads built the key's fixed parts (the ngspice version and the OSDI digest) at once and one read them half-built; they are now built once under a lock, and a test with a slow digest fails on the old code.
 
 That is still 2.2 times the 12,000 CPU seconds that two cores give in 100 minutes; on two cores this run would need about 3.7 hours, and no two-core run was made, so `signoff/pending` keeps the item (ci_cpu). The rest is spent mostly on the loop bench (5642, of which its two ten-cycle transistor runs a corner take 2636 and its settling runs 1732), the model and model_wire2x benches (4123 and 4839; the model's includes the PFD runs that the pfd bench shares, 813 to 902 a corner), the pfd bench at the four crossings (3364 of the crossings' 3693), the phases, ring and ring_wire2x benches (1642, 1258 and 1401) and the gm_pump bench (1268). The machine's speed moves from run to run: one fixed deck (8 ns of the loop bench's transistor deck at tt on one thread) took 55 to 106 CPU seconds within one day, so CPU counts of different runs (15,685 for 85d4e4d, 17,628 for ce21e0a, 19,149 for a59cf0f, 18,917 for e815425, 23,852 for 7ad0556, 19,830 for 8810e2a, 20,922 for 9a87b2d, 37,871 for 2212b94 and 26,842 for f84af6c) do not compare to better than that spread. Each ngspice run writes its own CPU seconds to `cpu.txt` in its folder (0 for a run taken from the store), each bench prints its own (`bench_cpu_seconds`, children included), and `make cpu-table` writes the table below from the folders of the run of f84af6c (spec part, then each fault's reruns); the benches' sum is 22,984 CPU seconds, and the crossings configuration's benches took 3693 more.
 
