@@ -60,7 +60,7 @@ TABLES = [
         ("highest frequency, band 31 at VDD - 0.2 V (GHz)", "at least 4.4", "ring", "fmax_ghz", ".2f"),
         ("highest frequency with doubled wires (GHz)", "at least 4.8 at ss (plan)", "ring_wire2x", "fmax_ghz", ".2f"),
         ("smallest band overlap (%)", "at least 10", "ring", "overlap_min_pct", ".1f"),
-        ("drift margin, worst band the search can keep (%)", "at least 5", "ring", "drift_margin_pct", ".1f"),
+        ("drift margin across -40 to 125 °C at a fixed supply, worst band the search can keep (%)", "at least 5", "ring", "drift_margin_pct", ".1f"),
         ("largest band step (%)", "at most 6 (plan)", "ring", "max_step_pct", ".2f"),
         ("smallest fine span (%)", "at least 18 (plan)", "ring", "fine_span_min_pct", ".1f"),
         ("half offset time constant (ring cycles)", "at most 2 (plan)", "ring", "half_settle_cycles", ".2f"),

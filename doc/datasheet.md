@@ -51,7 +51,7 @@ Pins
 | div | out | divider output, the ring divided by 16 from tap 3, to the logic |
 | up_dz, dn_dz | out | PFD pulses beyond the present dead zone, to the lock monitor |
 | vctrl | inout | ring control voltage on the loop filter's C2, brought out for observation |
-| vdd | supply | 0.7 V ±5 % |
+| vdd | supply | 0.7 V ±5 %. The band search assumes a steady supply. The kept band holds 4.0 GHz across -40 to 125 °C at the supply of the search. A supply that moves across its ±5 % range after the search can leave 4.0 GHz outside the band (at ss and 125 °C a move from 0.665 V to 0.735 V alone does, in schematic runs of the second ring with its loads, made outside CI; no bench repeats them), and the loop then loses lock until the sequencer has fallen back and searched again, or until a restart (CTRL.restart) starts a new search |
 | vss | supply | ground |
 
 ### Logic (krasp_logic)
@@ -198,8 +198,8 @@ Schematic, ring bench (1x) and ring_wire2x bench (2x), CI run of 41381f4. The co
 | highest frequency, band 31 (GHz) | 2x | at least 4.4 | 5.99 | 4.96 | 7.21 | met |
 | smallest overlap of adjacent bands (%) | 1x | at least 10 | 73.6 | 67.6 | 76.9 | met |
 | smallest overlap of adjacent bands (%) | 2x | at least 10 | 74.2 | 68.3 | 77.3 | met |
-| control range left across -40 to 125 °C at the kept band (%) | 1x | at least 5 | 32.8 | 38.9 | 19.3 | met |
-| control range left across -40 to 125 °C at the kept band (%) | 2x | at least 5 | 19.4 | 34.4 | 20.2 | met |
+| control range left across -40 to 125 °C at the kept band, at the supply of the search (%) | 1x | at least 5 | 32.8 | 38.9 | 19.3 | met |
+| control range left across -40 to 125 °C at the kept band, at the supply of the search (%) | 2x | at least 5 | 19.4 | 34.4 | 20.2 | met |
 | band holding 4.0 GHz | 1x | | 15 | 21 | 10 | |
 | vctrl at 4.0 GHz (V) | 1x | | 0.371 | 0.333 | 0.364 | |
 | K_VCO at 4.0 GHz (GHz/V) | 1x | 2 to 3 (plan) | 3.36 | 2.30 | 4.26 | outside the plan at tt and ff |
