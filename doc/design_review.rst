@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A band chosen cold loses lock hot, and FALLBACK never searches again.
      - serious
      - Bias with a positive temperature coefficient, fixed-code drift under 6 %, fine span at least 18 %, re-search after four bad windows.
-     - ``ring`` bench, ``drift_margin_pct`` (with S2's worst choice). The re-search case is not built yet.
+     - ``ring`` bench, ``drift_margin_pct`` (with S2's worst choice). ``logic`` case ``fallback_slip``: a ring held 0.3 % slow in FALLBACK starts SEARCH after its bad windows.
    * - R9
      - Binary-weighted legs give 12 % steps at code 0, and the search ends one band low.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - 2-fin buffer inputs put the worst phase spacing above 4 ps.
      - moderate
      - 8-fin input pairs in the phase and tap buffers.
-     - Built into both buffers. The phases bench and its mismatch run are not built yet.
+     - Built into both buffers. ``phases`` bench, row ``phase_spacing`` over 30 mismatch seeds at every corner.
    * - R17
      - The loop and repeated sweeps put CI above its time.
      - moderate
@@ -276,7 +276,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The loop at ss, 125 °C with the passives at 0.8 was never run, because the model could not fit a negative PFD zone there, and its estimated bandwidth of 4.7 MHz gave about 4.1 ps of jitter.
      - serious
      - The ramp-only PFD (E6) lets the model fit every crossing. At ss, 125 °C with the passives at 0.8 the model gives 1.13 ps and 1.17 ps of jitter, 10.6 and 16.0 MHz of bandwidth and 61.3° and 63.7° of phase margin (sub-sampling and fallback), with every row of the specification met at the four crossings.
-     - ``make crossings`` record in ``doc/crossings.md`` (runs ``build/model_cross``, model on schematic fits; a make target outside CI, as the crossings' full sweep does not fit CI).
+     - ``make crossings`` record in ``doc/crossings.md`` (runs ``build/model_cross``, model on schematic fits; a make target outside CI, as the crossings' full sweep does not fit CI). Not rerun on the present circuits: ``signoff/pending`` crossings_rerun.
    * - G3
      - A dwell of 1.25 times the slowest pull-in, with zero-charge starts about three times slower, would need 530 to 620 cycles at ss and ff, over the planned 512-cycle time-out (estimate).
      - serious

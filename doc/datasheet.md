@@ -51,7 +51,7 @@ Pins
 | div | out | divider output, the ring divided by 16 from tap 3, to the logic |
 | up_dz, dn_dz | out | PFD pulses beyond the present dead zone, to the lock monitor |
 | vctrl | inout | ring control voltage on the loop filter's C2, brought out for observation |
-| vdd | supply | 0.7 V ±5 %. The band search assumes a steady supply. The kept band holds 4.0 GHz across -40 to 125 °C at the supply of the search. A supply that moves across its ±5 % range after the search can leave 4.0 GHz outside the band (at ss and 125 °C a move from 0.665 V to 0.735 V alone does, in schematic runs of the second ring with its loads, made outside CI; no bench repeats them), and the loop then loses lock until the sequencer has fallen back and searched again, or until a restart (CTRL.restart) starts a new search |
+| vdd | supply | 0.7 V ±5 %. The band search assumes a steady supply. The kept band holds 4.0 GHz across -40 to 125 °C at the supply of the search. A supply that moves across its ±5 % range after the search can leave 4.0 GHz outside the band (at ss and 125 °C a move from 0.665 V to 0.735 V alone does, ring bench at ss and at ss with 0.735 V, schematic of the second ring, run build/supply on commit 8e7687d outside CI; Ring oscillator note, Design notes), and the loop then loses lock until the sequencer has fallen back and searched again, or until a restart (CTRL.restart) starts a new search |
 | vss | supply | ground |
 
 ### Logic (krasp_logic)

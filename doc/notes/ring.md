@@ -113,6 +113,7 @@ The control cell's own line is far under -95 dBc/Hz. The direct legs, whose gate
 - **Lowest band at ff.** The direct legs raised band 0 at 0.2 V at ff to 4.09 GHz against the 3.6 GHz row. Weaker pull-up switches (4 fins a unit for 6) and inverters 10 % wider brought it to 3.32 GHz in probe decks.
 - **Fine span at ss.** The top band's fine span is the smallest at ss, 17.3 % with 10 kOhm a unit (ring bench, schematic), and 18.05 % with 8.5 kOhm. The margin is thin, and a larger fine current raises K_VCO at the other corners.
 - **Half offset floor.** With the 2 ps step the crossings carry an interpolation error near 0.02 ps, which moves between pairs after a kick. A 0.02 ps threshold never saw the halves return, so the fit stops at 0.1 ps.
+- **Supply after the search.** ring_drift holds the kept band across -40 to 125 °C at the supply of the search, not across the supply. At ss, 125 °C band 14, which the search keeps at 0.665 V (4.0 GHz at 0.337 V), reaches down only to 4.007 GHz at 0.735 V with vctrl at 0.2 V (3.607 GHz at 0.665 V), and band 15, which the search may also keep, only to 4.095 GHz: the ring runs faster with the supply by about as much in per cent as the supply (ring bench at ss and at ss, 125 °C, 0.735 V with the passives at 1.2, `signoff sim` of the ring alone at those two corners, run `build/supply` on commit 8e7687d, schematic, outside CI). Not mended in the circuit: the datasheet states that the search assumes a steady supply, and lock returns through FALLBACK and a new search after four bad windows, or through CTRL.restart.
 
 ## Open
 
