@@ -84,9 +84,14 @@ def _expand(text, base, depth=0):
 
 
 def _joined(lines):
-    """Lines with their '+' continuations joined on."""
+    """Lines with their '+' continuations joined on, without blank and comment
+    lines. ngspice drops those first, so a '+' line continues the last line
+    that is neither; the kit's model cards put comment lines between .model
+    and its parameters."""
     out = []
     for line in lines:
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
         if line.startswith("+") and out:
             out[-1] += " " + line[1:]
         else:
@@ -109,8 +114,6 @@ def _pruned(lines):
     without comment lines."""
     top, blocks, order, current = [], {}, [], None
     for line in _joined(lines):
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1:

@@ -164,3 +164,21 @@ def test_worker_threads_asking_for_the_fixed_parts_at_once_all_get_them(monkeypa
     for thread in threads:
         thread.join()
     assert not failed and len(set(found)) == 1
+
+
+def test_model_parameters_continued_past_comment_lines_stay_in_the_key(tmp_path, run_folder):
+    # the kit's model cards put comment lines between .model and its '+' lines;
+    # ngspice drops the comments first and continues the .model line, so the
+    # parameters are what the two files differ in
+    def card(eot):
+        return (".model nmos_rvt bsimcmg_va type = 1\n"
+                "*****\n*  general  *\n*****\n"
+                f"+version = 107  eot = {eot}\n+nfin = 1\n")
+    keys = []
+    for name, eot in (("fast", "7.5e-010"), ("slow", "1.25e-009")):
+        model = tmp_path / f"{name}.pm"
+        model.write_text(card(eot))
+        header = tmp_path / f"{name}_header.spice"
+        header.write_text(f"* {name}\n.include {model}\n.temp 125\n")
+        keys.append(runcache.key(run_folder, f"* title\n.include {header}\nvdd vdd 0 0.7\n"))
+    assert keys[0] != keys[1]
