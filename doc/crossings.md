@@ -106,7 +106,7 @@ With the charge pump's tapered drivers and each zone read from the charge into v
 | fallback net charge (fC) | 0.05 | 0.07 | 0.10 | 0.07 |
 | bench CPU (s) | 891 | 765 | 782 | 833 |
 
-The bench's slots ended 0.5 ns after the later clock fell, which cut off the tail of the pump's charge (helper note, PFD design failures, slots too short for the pump's charge tail). With the slots of the model's fit (clocks high 0.3 ns, 0.8 ns after the fall) the same bench gave the following in the clean-clone CI runs of commits b8a15a8 and f84af6c, with the same figures (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run), and row crossing_dz_charge_gap is met at all four crossings, at ff_rc_high with 0.05 ps to spare.
+The bench's slots ended 0.5 ns after the later clock fell, which cut off the tail of the pump's charge (helper note, PFD design failures, slots too short for the pump's charge tail). With the slots of the model's fit (clocks high 0.3 ns, 0.8 ns after the fall) the same bench gave the following in the clean-clone CI runs of commits b8a15a8 and f84af6c, and of fe29b6c, whose run store no longer lets ff_hot_low and ss_rc_low share runs, with the same figures (crossings configuration, schematic, folders `build/signoff/krasp-crossings/spec/pfd/CROSSING` of that run), and row crossing_dz_charge_gap is met at all four crossings, at ff_rc_high with 0.05 ps to spare.
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
